@@ -1,0 +1,116 @@
+"""Command line: ``bias-sizer <step>``, one sub-command per step of the design flow.
+
+Any :class:`ToolError` (missing kit, unknown corner, malformed spec, bad value) prints one line
+``bias-sizer: error: ...`` and exits with code 2; a spec FAIL exits with code 1.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kit.binding import Corner, ToolError, check_pdk_env, find_kit
+from .specs.measured import VIEWS, load_measured
+from .specs.table import any_fail, check, format_table, load_spec
+
+REPO = Path(__file__).resolve().parents[2]
+DEFAULT_SPEC = REPO / "specs" / "bias_top.yaml"
+DEFAULT_BUILD = REPO / "build"
+
+
+def _positive(text: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"must be positive, got {text}")
+    return value
+
+
+def _corner(text: str) -> Corner:
+    try:
+        return Corner.parse(text)
+    except ToolError as exc:
+        raise argparse.ArgumentTypeError(str(exc)) from None
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # one line and exit 2, as for every other bad input
+        sys.stderr.write(f"bias-sizer: error: {message}\n")
+        sys.exit(2)
+
+
+def build_parser() -> argparse.ArgumentParser:
+    p = _Parser(prog="bias-sizer", description=__doc__.splitlines()[0])
+    p.add_argument("--build", type=Path, default=DEFAULT_BUILD, help="build folder (git-ignored)")
+    p.add_argument("--pdk", default=None, help="must be ihp-sg13g2 if given")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="parallel ngspice processes")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
+
+    c = sub.add_parser("characterise", help="device sweeps -> data/characterisation")
+    c.add_argument("--short", action="store_true", help="CI form: fewer corners and points")
+    c.add_argument("--out", type=Path, default=REPO / "data" / "characterisation")
+
+    k = sub.add_parser("check", help="print the spec table from the measured figures in build/")
+    k.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    k.add_argument("--view", default="schematic", help="schematic, extracted or both (comma list)")
+    k.add_argument("--uc", type=int, action="append", help="only rows of these use cases")
+
+    s = sub.add_parser("corner", help="show the .lib lines of a corner (mos/hbt/res[/cap])")
+    s.add_argument("name", type=_corner)
+    return p
+
+
+def cmd_characterise(args) -> int:
+    from .characterise.run import characterise, summary_lines
+    summary = characterise(out_dir=args.out, work_dir=args.build / "characterise",
+                           short=args.short, workers=args.jobs)
+    print("\n".join(summary_lines(summary)))
+    return 0
+
+
+def spec_report(spec_path: Path, build: Path, views: list[str], ucs: list[int] | None = None) -> tuple[str, bool]:
+    """The spec table text for the given views and whether any row FAILs."""
+    spec = load_spec(spec_path)
+    if ucs:
+        spec.rows = [r for r in spec.rows if r.uc in ucs]
+    verdicts = {v: check(spec, load_measured(build, v)) for v in views}
+    title = f"Specification table {spec_path.name} (views: {', '.join(views)})"
+    return format_table(verdicts, title), any_fail(verdicts)
+
+
+def cmd_check(args) -> int:
+    views = [v.strip() for v in args.view.split(",")] if args.view != "both" else list(VIEWS)
+    for v in views:
+        if v not in VIEWS:
+            raise ToolError(f"unknown view '{v}' (known: {', '.join(VIEWS)})")
+    text, failed = spec_report(args.spec, args.build, views, args.uc)
+    print(text)
+    return 1 if failed else 0
+
+
+def cmd_corner(args) -> int:
+    print("\n".join(args.name.lib_lines()))
+    return 0
+
+
+COMMANDS = {"characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner}
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        check_pdk_env(args.pdk)
+        if args.cmd not in ("check", "corner"):
+            find_kit()
+        return COMMANDS[args.cmd](args)
+    except ToolError as exc:
+        sys.stderr.write(f"bias-sizer: error: {exc}\n")
+        return 2
+    except KeyboardInterrupt:  # pragma: no cover
+        return 130
+
+
+if __name__ == "__main__":  # pragma: no cover
+    sys.exit(main())

@@ -1,0 +1,1 @@
+rows: [ {id: a, measure: {key: x

@@ -1,0 +1,1 @@
+design: {vref_v: 0.6}
