@@ -50,7 +50,8 @@ def build_parser() -> argparse.ArgumentParser:
 
     c = sub.add_parser("characterise", help="device sweeps -> data/characterisation")
     c.add_argument("--short", action="store_true", help="CI form: fewer corners and points")
-    c.add_argument("--out", type=Path, default=REPO / "data" / "characterisation")
+    c.add_argument("--out", type=Path, default=None,
+                   help="output folder (default data/characterisation; build/ for --short)")
 
     k = sub.add_parser("check", help="print the spec table from the measured figures in build/")
     k.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
@@ -63,10 +64,14 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def cmd_characterise(args) -> int:
-    from .characterise.run import characterise, summary_lines
-    summary = characterise(out_dir=args.out, work_dir=args.build / "characterise",
+    from .characterise import characterise
+    out = args.out or (args.build / "characterisation-short" if args.short
+                       else REPO / "data" / "characterisation")
+    summary = characterise(out_dir=out, work_dir=args.build / "characterise",
                            short=args.short, workers=args.jobs)
-    print("\n".join(summary_lines(summary)))
+    print("\n".join(summary["lines"]))
+    print(f"characterisation: {summary['runs']} ngspice runs, {summary['wall_s']:.1f} s wall, "
+          f"{summary['workers']} workers -> {out}")
     return 0
 
 

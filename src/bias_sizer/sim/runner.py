@@ -164,7 +164,7 @@ def run_jobs(jobs: list[SimJob], work_dir: Path, workers: int | None = None,
                 errors.append(exc)
             if show:
                 _progress(label, done, len(jobs), time.perf_counter() - t0)
-    if show:
+    if show and sys.stderr.isatty():
         sys.stderr.write("\n")
     if errors:
         raise errors[0]
@@ -172,6 +172,10 @@ def run_jobs(jobs: list[SimJob], work_dir: Path, workers: int | None = None,
 
 
 def _progress(label: str, done: int, total: int, elapsed: float) -> None:
+    if not sys.stderr.isatty():  # logs: a line at every quarter, not a carriage-return bar
+        if done == total or (done * 4) // total != ((done - 1) * 4) // total:
+            sys.stderr.write(f"{label}: {done}/{total} runs, {elapsed:.1f} s\n")
+        return
     width = 30
     filled = int(width * done / total)
     sys.stderr.write(f"\r{label}: [{'#' * filled}{'.' * (width - filled)}] {done}/{total} "

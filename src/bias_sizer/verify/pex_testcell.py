@@ -14,7 +14,7 @@ from ..kit.binding import find_kit
 CELL = "pextest"
 # Port order of the schematic on purpose differs from the order in which the layout pins are made,
 # so that the port-order check of pex.extract() is exercised.
-PORTS = ("GND", "A", "G")
+PORTS = ("VSS", "A", "G")
 FEED_LEN_NM = 60_000      # long Metal1 feed on A (60 um x 0.5 um ~ 120 sq)
 FEED_W_NM = 500
 
@@ -24,6 +24,12 @@ L_CONT = (6, 0)
 L_METAL1 = (8, 0)
 L_METAL1_PIN = (8, 2)
 L_METAL1_TEXT = (8, 25)
+# Metal1 .. Metal5 with the vias between them (Via1..Via4), then TopVia1 / TopMetal1
+L_STACK = ((8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0))
+L_TOPVIA1 = (125, 0)
+L_TOPMETAL1 = (126, 0)
+VIA_NM = 190
+CMIM_ORIGIN_NM = (-10000, 5000)
 
 
 def _import_pcells():
@@ -54,6 +60,36 @@ def _pin(cell, layout, name, x1, y1, x2, y2):
     cell.shapes(layout.layer(*L_METAL1_TEXT)).insert(db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
 
+def _via_stack(cell, layout, x, y):
+    """Metal1..Metal5 landing pads (x, y lower-left) joined by one 0.19 um via per level."""
+    enc = 100
+    for layer in L_STACK:
+        if layer in ((19, 0), (29, 0), (49, 0), (66, 0)):
+            _box(cell, layout, layer, x, y, x + VIA_NM, y + VIA_NM)
+        else:
+            _box(cell, layout, layer, x - enc, y - enc, x + VIA_NM + enc, y + VIA_NM + enc)
+
+
+def _add_cmim(top, ly, db):
+    """cmim 5 x 5 um between G (top plate) and VSS (bottom plate), both brought down to Metal1."""
+    cap = ly.create_cell("cmim", "SG13_dev", {"w": "5u", "l": "5u"})
+    cx, cy = CMIM_ORIGIN_NM
+    top.insert(db.CellInstArray(cap.cell_index(), db.Trans(cx, cy)))   # Metal5 -600..5600, TopMetal1 -20..5020
+    # bottom plate (Metal5) -> VSS: stack in the Metal5 margin left of the MIM, Metal1 to the ptap
+    sx, sy = cx - 480, cy + 2000
+    _via_stack(top, ly, sx, sy)
+    _box(top, ly, L_METAL1, sx - 100, 300, sx + VIA_NM + 100, sy + VIA_NM + 100)
+    _box(top, ly, L_METAL1, sx - 100, 300, -1920, 700)
+    # top plate (TopMetal1) -> G: TopMetal1 strap right to a Metal5 island, TopVia1, stack, Metal1 to G
+    ix1, iy1, ix2, iy2 = cx + 6600, cy + 2100, cx + 7400, cy + 2900
+    _box(top, ly, L_TOPMETAL1, cx + 4000, cy + 2000, ix2, iy2 + 100)
+    _box(top, ly, L_TOPVIA1, ix1 + 190, iy1 + 190, ix1 + 610, iy1 + 610)
+    _box(top, ly, (67, 0), ix1, iy1, ix2, iy2)
+    _via_stack(top, ly, ix1 + 300, iy1 + 300)
+    _box(top, ly, L_METAL1, ix1, iy1 + 200, 990, iy1 + 600)
+    _box(top, ly, L_METAL1, 690, 2290, 990, iy1 + 600)
+
+
 def build_gds(out_gds: Path, rppd_l_m: float = 10e-6, rppd_w_m: float = 1e-6) -> Path:
     """Write the test cell GDS; returns its path."""
     db = _import_pcells()
@@ -76,9 +112,10 @@ def build_gds(out_gds: Path, rppd_l_m: float = 10e-6, rppd_w_m: float = 1e-6) ->
     # drain -> rppd bottom terminal (net MID)
     _box(top, ly, L_METAL1, 1450, -430, 1610, 0)
     _box(top, ly, L_METAL1, 1450, -430, 3020, -130)
-    # source -> ptap (GND)
+    # source -> ptap (VSS)
     _box(top, ly, L_METAL1, -1080, 300, 70, 700)
-    _pin(top, ly, "GND", -1920, 80, -1080, 920)
+    _pin(top, ly, "VSS", -1920, 80, -1080, 920)
+    _add_cmim(top, ly, db)
     # rppd top terminal -> long feed line to pin A
     y_top = l_nm + 130
     _box(top, ly, L_METAL1, 3020, y_top, 3020 + FEED_LEN_NM, y_top + FEED_W_NM)
@@ -93,10 +130,23 @@ def cdl_text(rppd_l_m: float = 10e-6, rppd_w_m: float = 1e-6) -> str:
     """The LVS schematic (CDL) of the test cell, ports in ``PORTS`` order."""
     return "\n".join([
         f".SUBCKT {CELL} {' '.join(PORTS)}",
-        "M1 MID G GND sub! sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        "M1 MID G VSS sub! sg13_lv_nmos w=2u l=1u ng=1 m=1",
         f"R1 A MID sub! rppd w={rppd_w_m * 1e6:g}u l={rppd_l_m * 1e6:g}u b=0 m=1",
-        "R2 GND sub! ptap1 A=1p P=4u",
+        "R2 VSS sub! ptap1 A=1p P=4u",
+        "C1 G VSS cap_cmim w=5u l=5u m=1",
         ".ENDS",
+        ""])
+
+
+def sim_schematic_text(rppd_l_m: float = 10e-6, rppd_w_m: float = 1e-6) -> str:
+    """Pre-layout simulation netlist of the test cell (kit subcircuit instances, no parasitics)."""
+    return "\n".join([
+        f".SUBCKT {CELL} {' '.join(PORTS)}",
+        "XM1 MID G VSS sub sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        f"XR1 A MID sub rppd w={rppd_w_m * 1e6:g}u l={rppd_l_m * 1e6:g}u b=0 m=1",
+        "XR2 VSS sub ptap1",
+        "XC1 G VSS cap_cmim w=5u l=5u m=1",
+        f".ENDS {CELL}",
         ""])
 
 

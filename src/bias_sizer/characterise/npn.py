@@ -1,0 +1,93 @@
+"""npn13G2 benches: VBE(T, IC) per HBT corner, dVBE(T) for ratios n, and a mismatch Monte Carlo."""
+from __future__ import annotations
+
+import re
+
+import numpy as np
+
+from ..kit.binding import find_kit
+from ..sim.runner import SimJob, render
+from .fits import fit_nf, quad_about, slope_through_origin
+from .plan import Plan, lib_line
+
+T_REF_C = 27.0
+
+
+def vbe_job(plan: Plan, corner: str) -> SimJob:
+    """VBE and dVBE temperature sweep at one HBT corner."""
+    deck = render("characterise/npn_vbe.sp.j2", lib_line=lib_line("hbt", corner), currents_a=plan.ic_a,
+                  ratios=plan.dvbe_ratios, ic_dvbe_a=plan.dvbe_ic_a, t_start_c=plan.t_start_c,
+                  t_stop_c=plan.t_stop_c, t_step_c=plan.t_step_c, out="vbe.txt")
+    return SimJob(f"npn_vbe_{corner}", deck, ["vbe.txt"], meta={"corner": corner, "kind": "npn_vbe"})
+
+
+def mc_configs(plan: Plan) -> list[tuple[str, int, int]]:
+    """(name, units side A, units side B): matched u:u pairs and 1:n ratio pairs."""
+    return ([(f"u{u}", u, u) for u in plan.npn_mc_units] +
+            [(f"r{n}", 1, n) for n in plan.npn_mc_ratios])
+
+
+def mc_pairs(plan: Plan) -> list[tuple[str, int, int]]:
+    """Every configuration in plan.npn_mc_copies independent copies (more samples per draw)."""
+    return [(f"{name}c{k}", a, b) for name, a, b in mc_configs(plan) for k in range(plan.npn_mc_copies)]
+
+
+def mc_job(plan: Plan, chunk: int = 0) -> SimJob:
+    """Fixed-seed mismatch Monte Carlo (typ + hbt mismatch section) of all pairs in one deck.
+
+    The draws are split into chunks of plan.mc_chunk_draws, each its own job with seed mc_seed + chunk,
+    so they run in parallel.
+
+    Side B of a 1:n pair carries n times side A's current (equal current per unit), so the
+    systematic dVBE is zero and the spread is pure mismatch.
+    """
+    pairs = mc_pairs(plan)
+    vectors = [(f"d_{name}", f"v(ba{name})-v(bb{name})") for name, _, _ in pairs]
+    deck = render("characterise/npn_mc.sp.j2", lib_line=lib_line("hbt", "typ", mismatch=True),
+                  seed=plan.mc_seed + chunk, draws=plan.mc_chunk_draws, ic_a=plan.dvbe_ic_a, pairs=pairs,
+                  mc_vectors=vectors, out="mc.txt")
+    return SimJob(f"npn_mc{chunk}", deck, ["mc.txt"], meta={"corner": "typ+mm", "kind": "npn_mc"})
+
+
+def jobs(plan: Plan) -> list[SimJob]:
+    chunks = -(-plan.mc_draws // plan.mc_chunk_draws)
+    return [vbe_job(plan, c) for c in plan.hbt_corners] + [mc_job(plan, k) for k in range(chunks)]
+
+
+def model_nf() -> float:
+    """The npn13G2 model card's nf, read from the kit (for comparison with the fitted value)."""
+    text = (find_kit().models / "sg13g2_hbt_mod.lib").read_text(encoding="latin-1")
+    m = re.search(r"^\+\s*nf\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+    return float(m.group(1)) if m else float("nan")
+
+
+def analyse(plan: Plan, results: list) -> dict:
+    """Turn the npn results into the NpnData fields (JSON-ready dict)."""
+    sweeps = {r.job.meta["corner"]: r.table() for r in results if r.job.meta["kind"] == "npn_vbe"}
+    tables = [r.table() for r in results if r.job.meta["kind"] == "npn_mc"]
+    mc = {k: np.concatenate([t[k] for t in tables]) for k in tables[0]}
+    temps = sweeps[plan.hbt_corners[0]]["temp-sweep"]
+    out = {"temps_c": temps, "ic_a": np.array(plan.ic_a), "vbe_v": {}, "dvbe_by_corner_v": {},
+           "vbe_slope_v_per_k": {}, "vbe_curv_v_per_k2": {}, "dvbe_ic_a": plan.dvbe_ic_a}
+    for corner, t in sweeps.items():
+        vbe = np.array([t[f"vbe{i + 1}"] for i in range(len(plan.ic_a))])
+        out["vbe_v"][corner] = vbe
+        fits = [quad_about(temps, row, T_REF_C) for row in vbe]
+        out["vbe_slope_v_per_k"][corner] = np.array([f[1] for f in fits])
+        out["vbe_curv_v_per_k2"][corner] = np.array([f[2] for f in fits])
+        out["dvbe_by_corner_v"][corner] = {n: t[f"dvbe{n}"] for n in plan.dvbe_ratios}
+    typ = "typ" if "typ" in sweeps else plan.hbt_corners[0]
+    out["dvbe_v"] = out["dvbe_by_corner_v"][typ]
+    out["nf"] = fit_nf(temps, out["dvbe_v"])
+    out["nf_model"] = model_nf()
+    out["dvbe_tc_v_per_k"] = {n: float(np.polyfit(temps, v, 1)[0]) for n, v in out["dvbe_v"].items()}
+    # Monte Carlo: sample std (ddof=1) of each pair's VBE difference
+    sig = {name: float(np.std(np.concatenate([mc[f"d_{name}c{k}"] for k in range(plan.npn_mc_copies)]), ddof=1))
+           for name, _, _ in mc_configs(plan)}
+    out["dvbe_sigma_v"] = {u: sig[f"u{u}"] for u in plan.npn_mc_units}
+    out["dvbe_ratio_sigma_v"] = {n: sig[f"r{n}"] for n in plan.npn_mc_ratios}
+    # sigma(a:b) = s_unit*sqrt(1/a + 1/b): fit s_unit over every pair
+    x = [np.sqrt(1 / a + 1 / b) for _, a, b in mc_configs(plan)]
+    out["vbe_unit_sigma_v"] = slope_through_origin(x, [sig[name] for name, _, _ in mc_configs(plan)])
+    out["mc_draws"], out["mc_seed"] = len(tables) * plan.mc_chunk_draws * plan.npn_mc_copies, plan.mc_seed
+    return out

@@ -1,0 +1,267 @@
+"""RC parasitic extraction with KLayout-PEX (``kpex``, 2.5D engine) into a drop-in SPICE subcircuit.
+
+``kpex`` needs Python >= 3.12 and lives in its own venv, ``.venv-pex`` at the repository root
+(``scripts/install_pex.sh`` makes it). It runs the kit's LVS first (so the cell must be LVS clean
+against its CDL), then extracts wire R (Metal, Poly, contacts and vias) and C (area, fringe, side
+wall, to substrate and net to net). With ``--blackbox true`` the MIM capacitor stays a
+``cap_cmim`` device instead of being modelled as wire capacitance.
+
+kpex writes its subcircuit with the ports in layout order and adds the substrate net (``sub!``)
+as a port, with node names such as ``\\$5.$1.Metal1``. :func:`extract` rewrites it into a drop-in:
+same name and the SAME port order as the schematic ``.SUBCKT``; extracted ports that the
+schematic does not have become internal nodes; ``$`` in names (an ngspice comment character) is
+replaced, and a port called ``gnd`` is renamed (ngspice ties any node ``gnd`` to global ground,
+even inside a subcircuit; the position, which is what an instance connects by, is unchanged). Internal nodes keep kpex's ``<net>.<piece>`` structure, so :func:`cap_on_net` can sum
+the capacitance of one schematic net.
+
+kpex calls the ``klayout`` executable (PATH, or ``KPEX_KLAYOUT_EXE``) for its LVS step; about
+5 of the 7 s for a small cell are that LVS.
+
+Magic (``libs.tech/magic/ihp-sg13g2.magicrc``) is not used: kpex served every need here (LVS
+matched, devices kept, R and C extracted in seconds).
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit.binding import ToolError, find_kit
+
+REPO_ROOT = Path(__file__).resolve().parents[3]
+BUILD_DIR = REPO_ROOT / "build"
+PEX_VENV = REPO_ROOT / ".venv-pex"
+KPEX_PDK = "ihp_sg13g2"
+_SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+class PexError(ToolError):
+    """kpex failed, LVS did not match, or the extracted netlist cannot serve as a drop-in."""
+
+
+@dataclass
+class PexResult:
+    """Extraction result.
+
+    netlist_path: drop-in subcircuit (schematic name and port order); raw_netlist_path: kpex's own;
+    n_res / n_cap: parasitic R and C elements; total_cap_f: sum of all parasitic C [F];
+    wall_s: kpex wall time [s]; ports: the drop-in's port order.
+    """
+
+    netlist_path: Path
+    n_res: int
+    n_cap: int
+    total_cap_f: float
+    wall_s: float
+    raw_netlist_path: Path | None = None
+    ports: tuple[str, ...] = ()
+
+
+def kpex_exe() -> Path:
+    """Path of the ``kpex`` executable (``BIAS_SIZER_KPEX`` overrides ``.venv-pex/bin/kpex``)."""
+    return Path(os.environ.get("BIAS_SIZER_KPEX", PEX_VENV / "bin" / "kpex"))
+
+
+def kpex_available() -> bool:
+    """True when the kpex venv is installed (``scripts/install_pex.sh``)."""
+    return kpex_exe().is_file()
+
+
+def parse_spice_number(text: str) -> float:
+    """SPICE number with scale suffix (``0.16f``, ``2.7k``, ``1meg``) -> float."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def _logical_lines(text: str) -> list[str]:
+    """Join ``+`` continuation lines, drop comments and blank lines."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(netlist: Path | str, cell: str) -> list[str]:
+    """Port names of ``.SUBCKT cell`` in a SPICE/CDL file (case-insensitive name match)."""
+    text = Path(netlist).read_text() if isinstance(netlist, Path) else netlist
+    for line in _logical_lines(text):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == cell.lower():
+            return [t for t in tok[2:] if "=" not in t]
+    raise PexError(f"no .SUBCKT {cell} in {netlist if isinstance(netlist, Path) else 'netlist text'}")
+
+
+def safe_node(name: str) -> str:
+    """Node/instance name ngspice reads safely: ``\\$5.$1.Metal1`` -> ``_x5._x1.Metal1``.
+
+    A node called ``gnd`` (or ``0``) is global ground in ngspice even inside a subcircuit, which
+    would short that port to ground: it becomes ``gnd_net``.
+    """
+    name = name.replace("\\$", "$").replace("$", "_x")
+    return f"{name}_net" if name.lower() in ("gnd", "0") else name
+
+
+def _element_nodes(tok: list[str]) -> tuple[list[str], list[str]]:
+    """Split an element line into (nodes, rest). R/C: 2 nodes; X: all tokens before the model name."""
+    kind = tok[0][0].upper()
+    if kind in "RC":
+        return tok[1:3], tok[3:]
+    if kind == "X":
+        plain = [i for i, t in enumerate(tok) if i > 0 and "=" not in t]
+        model_idx = plain[-1]
+        return tok[1:model_idx], tok[model_idx:]
+    raise PexError(f"unexpected element in extracted netlist: {' '.join(tok)}")
+
+
+def make_dropin(raw_text: str, cell: str, schematic_ports: list[str]) -> tuple[str, list[str]]:
+    """Rewrite kpex's subcircuit into one with the schematic's name and port order.
+
+    Returns (netlist text, element lines). Raises :class:`PexError` if a schematic port is missing.
+    """
+    lines = _logical_lines(raw_text)
+    head = next((ln for ln in lines if ln.lower().startswith(".subckt")), None)
+    if head is None:
+        raise PexError("extracted netlist has no .SUBCKT")
+    ext_ports = [t for t in head.split()[2:] if "=" not in t]
+    by_lower = {p.lower(): p for p in ext_ports}
+    missing = [p for p in schematic_ports if p.lower() not in by_lower]
+    if missing:
+        raise PexError(f"ports {missing} of the schematic are not in the extracted netlist "
+                       f"(extracted ports: {ext_ports}); label them on Metal1 text 8/25")
+    # extracted node name -> drop-in node name (schematic spelling for ports)
+    rename = {by_lower[p.lower()]: safe_node(p) for p in schematic_ports}
+    body: list[str] = []
+    for line in lines[lines.index(head) + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        tok = line.split()
+        nodes, rest = _element_nodes(tok)
+        new_nodes = [rename.get(n, safe_node(n)) for n in nodes]
+        body.append(" ".join([safe_node(tok[0])] + new_nodes + rest))
+    extra = [p for p in ext_ports if p.lower() not in {s.lower() for s in schematic_ports}]
+    text = "\n".join(
+        [f"* drop-in of {cell}: kpex 2.5D RC extraction, ports in schematic order",
+         f"* extracted ports made internal: {' '.join(extra) or 'none'}",
+         f".SUBCKT {cell} {' '.join(safe_node(p) for p in schematic_ports)}", *body, f".ENDS {cell}", ""])
+    return text, body
+
+
+def _check_under_build(out_dir: Path) -> Path:
+    out_dir = out_dir.resolve()
+    if BUILD_DIR.resolve() not in (out_dir, *out_dir.parents):
+        raise PexError(f"extraction output {out_dir} must be below {BUILD_DIR}")
+    return out_dir
+
+
+def kpex_command(gds: Path, cdl: Path, cell: str, run_dir: Path, mode: str = "RC") -> list[str]:
+    """The kpex command line (2.5D engine, MIM caps kept as devices)."""
+    return [str(kpex_exe()), "extract", "--pdk", KPEX_PDK, "--gds", str(gds), "--schematic", str(cdl),
+            "--cell", cell, "--2.5D", "--mode", mode, "--blackbox", "true", "--out-dir", str(run_dir),
+            "--cache-lvs", "false"]
+
+
+def _raw_netlist(run_dir: Path, cell: str) -> Path:
+    hits = sorted(run_dir.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    if not hits:
+        raise PexError(f"kpex wrote no {cell}_k25d_pex_netlist.spice below {run_dir}")
+    return hits[0]
+
+
+def _lvs_matched(run_dir: Path) -> bool:
+    logs = list(run_dir.glob("*/*_lvs.log"))
+    return any("Netlists match" in p.read_text(errors="replace") for p in logs)
+
+
+def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
+            timeout_s: float = 1800.0) -> PexResult:
+    """Extract ``cell`` of ``gds`` (LVS against ``cdl``) into ``out_dir/<cell>_pex.spice``.
+
+    ``out_dir`` must be below ``build/``. Raises :class:`PexError` when kpex is missing or fails,
+    when LVS does not match, or when a schematic port is missing from the layout.
+    """
+    if not kpex_available():
+        raise PexError(f"kpex not installed at {kpex_exe()}: run scripts/install_pex.sh")
+    out_dir = _check_under_build(Path(out_dir))
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+    sch_ports = subckt_ports(cdl, cell)
+    run_dir = out_dir / "kpex"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(find_kit().env)  # PDK=ihp-sg13g2, PDK_ROOT
+    cmd = kpex_command(gds, cdl, cell, run_dir, mode)
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise PexError(f"kpex on {cell} timed out after {timeout_s:.0f} s") from None
+    wall = time.perf_counter() - t0
+    log = out_dir / "kpex.log"
+    log.write_text(" ".join(cmd) + "\n" + proc.stdout + "\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise PexError(f"kpex on {cell} failed with exit code {proc.returncode} (log {log})")
+    if not _lvs_matched(run_dir):
+        raise PexError(f"LVS of {cell} did not match before extraction (log {log})")
+    raw = _raw_netlist(run_dir, cell)
+    text, body = make_dropin(raw.read_text(), cell, sch_ports)
+    dropin = out_dir / f"{cell}_pex.spice"
+    dropin.write_text(text)
+    caps = [parse_spice_number(ln.split()[3]) for ln in body if ln[0].upper() == "C"]
+    n_res = sum(1 for ln in body if ln[0].upper() == "R")
+    return PexResult(dropin, n_res, len(caps), float(sum(caps)), wall, raw, tuple(sch_ports))
+
+
+def _on_net(node: str, net: str) -> bool:
+    """A drop-in node belongs to schematic net ``net`` if it is the net itself or a piece ``net.<...>``."""
+    node = node.lower()
+    base = net.replace("\\$", "$").replace("$", "_x").lower()
+    return node in (base, safe_node(net).lower()) or node.startswith(base + ".")
+
+
+def cap_on_net(netlist: Path, net: str) -> float:
+    """Total parasitic capacitance [F] from ``net`` to everything else (substrate and other nets).
+
+    Sums every C element of the drop-in netlist with exactly one terminal on ``net`` (any of its
+    ``net.<piece>`` nodes); capacitors between two pieces of the same net are not counted.
+    Device capacitance (MOS, cmim) is not included. ``net`` as in the schematic; unnamed nets carry
+    kpex's ``$N`` name, written ``_xN``.
+    """
+    total, seen = 0.0, False
+    for line in _logical_lines(Path(netlist).read_text()):
+        tok = line.split()
+        if tok[0][0].upper() != "C" or len(tok) < 4:
+            continue
+        a, b = _on_net(tok[1], net), _on_net(tok[2], net)
+        seen = seen or a or b
+        if a != b:
+            total += parse_spice_number(tok[3])
+    if not seen:
+        raise PexError(f"net {net} has no parasitic capacitor in {netlist}")
+    return total
+
+
+def check_job(name: str, netlist: Path, cell: str, ports: list[str], port_dc: dict[str, float],
+              dc_port: str, ac_port: str, freq_hz: float = 1e6, corner=None):
+    """A :class:`SimJob` that biases every port of ``cell`` with a DC source and prints the DC
+    current into ``dc_port`` [A] (``i_<port>_a``) and the capacitance seen at ``ac_port`` [F]
+    (``c_<port>_f``, from the AC admittance at ``freq_hz``). Works on the schematic netlist and on
+    the extracted drop-in alike, so the two can be compared.
+    """
+    from ..kit.binding import Corner
+    from ..sim.runner import SimJob, render
+    corner = corner or Corner()
+    deck = render("verify/pex_bench.sp.j2", cell=cell, netlist=str(Path(netlist).resolve()),
+                  lib_lines=corner.lib_lines(), ports=ports, port_dc=port_dc, dc_port=dc_port,
+                  ac_port=ac_port, freq_hz=f"{freq_hz:g}")
+    return SimJob(name, deck, outputs=["pex_ac.txt"], meta={"corner": corner, "netlist": str(netlist)})
