@@ -65,3 +65,14 @@ def test_supply_range_row():
 def test_bad_spec_files_refused(name, message):
     with pytest.raises(ToolError, match=message):
         load_spec(CASES / name)
+
+
+def test_milestone1_revision_is_backed_by_characterised_spread():
+    """The +-8 % -> +-12 % Imaster revision stands only while no kit resistor spreads less than 8 %."""
+    from bias_sizer.characterise import load_device_data
+    data = load_device_data()
+    tightest = min(max(abs(f) for f in r.corner_frac.values()) for r in data.res.values())
+    assert tightest > 0.08
+    spec = load_spec(SPEC)
+    assert spec.row("imaster_min").min == 44.0 and spec.row("imaster_min").revised
+    assert all(len(r["reason"]) > 100 for r in spec.revisions)
