@@ -39,9 +39,9 @@ def test_row_outside_limit_fails_and_inside_passes():
 
 def test_scaled_units_and_not_measured():
     spec = load_spec(SPEC)
-    verdicts = {v.row.id: v for v in check(spec, {"imaster_a": {"min": 45e-6, "max": 50e-6}})}
+    verdicts = {v.row.id: v for v in check(spec, {"imaster_a": {"min": 43e-6, "max": 50e-6}})}
     assert verdicts["imaster_min"].status == "FAIL"
-    assert verdicts["imaster_min"].value == pytest.approx(45.0)
+    assert verdicts["imaster_min"].value == pytest.approx(43.0)
     assert verdicts["imaster_max"].status == "PASS"
     assert verdicts["iq"].status == "not measured"
     text = format_table({"schematic": check(spec, {})})
