@@ -1,0 +1,1 @@
+"""Parameterised layout generators; each returns a klayout cell with labelled pins."""
