@@ -1,0 +1,45 @@
+"""Netlist fault edits change exactly what they claim to change."""
+import pytest
+
+from bias_sizer.kit.binding import ToolError
+from bias_sizer.verify.faults import Fault, apply_netlist_fault, load_faults
+
+NET = """.subckt t a b VSS
+XR4_1 a n1 VSS rppd w=1.000u l=20.000u b=0 m=1
+XR4_2 n1 VSS VSS rppd w=1.000u l=20.000u b=0 m=1
+XQN1 q q VSS VSS npn13G2 Nx=1
+XQN2 q q VSS VSS npn13G2 Nx=1
+XQN3 q q VSS VSS npn13G2 Nx=1
+XMC d g s VSS sg13_lv_nmos w=2.000u l=1.000u ng=1 m=1
+.ends
+"""
+
+
+def _f(edit):
+    return Fault("x", "x", "netlist", edit, ("spec:vref_min",))
+
+
+def test_scale_param_halves_resistor_length():
+    out = apply_netlist_fault(NET, _f({"scale_param": {"instances": "^XR4_\\d+$", "param": "l", "factor": 0.5}}))
+    assert out.count("l=10u") == 2 and "l=20.000u" not in out
+
+
+def test_keep_one_leaves_single_unit():
+    out = apply_netlist_fault(NET, _f({"keep_one": {"instances": "^XQN\\d+$"}}))
+    assert out.count("npn13G2") == 1
+
+
+def test_short_drain_source():
+    out = apply_netlist_fault(NET, _f({"short": {"instance": "XMC", "pins": [0, 2]}}))
+    assert "XMC d g d VSS" in out
+
+
+def test_edit_that_matches_nothing_is_an_error():
+    with pytest.raises(ToolError):
+        apply_netlist_fault(NET, _f({"scale_param": {"instances": "^XNOPE", "param": "l", "factor": 0.5}}))
+
+
+def test_fault_list_is_valid_data():
+    faults = load_faults()
+    assert {"n_set_to_1", "r4_halved", "dist_cascode_shorted"} <= {f.id for f in faults}
+    assert all(f.caught_by for f in faults)
