@@ -29,8 +29,11 @@ def tap(name: str, tie: str, w_m: float, l_m: float, model: str = "ptap1", well:
     return f"R{name} {tie} {well} {model} w={_u(w_m)} l={_u(l_m)}"
 
 
-def npn(name: str, c: str, b: str, e: str, nx: int = 1, sub: str = SUB) -> str:
-    return f"Q{name} {c} {b} {e} {sub} npn13G2 Nx={nx}"
+def npn(name: str, c: str, b: str, e: str, nx: int = 1, sub: str = SUB, we_m: float = 0.07e-6,
+        le_m: float = 0.9e-6) -> str:
+    """npn13G2 line; the kit LVS compares the emitter window ``we``/``le`` (fixed 0.07 x 0.9 um
+    in the PCell), so they are written out (a line without them reads as we=le=0 and mismatches)."""
+    return f"Q{name} {c} {b} {e} {sub} npn13G2 we={_u(we_m)} le={_u(le_m)} Nx={nx}"
 
 
 def cmim(name: str, plus: str, minus: str, w_m: float, l_m: float) -> str:

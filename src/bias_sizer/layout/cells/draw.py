@@ -14,6 +14,7 @@ from laygo2.object.physical import Rect as L2Rect
 
 from ..tech.grids import get_tech, metal_spec, via_spec
 from ..tech.kit_layers import layer
+from ..tech.rules import rule_um
 from ..tech.pcells import PinRect, device_pins, new_layout, pcell
 
 
@@ -72,17 +73,30 @@ class Canvas:
                 self.pins.append(PinRef(net, pins[pname].layer, pins[pname].box))
         return dev
 
-    def via(self, x: int, y: int, lower: int, upper: int) -> None:
-        """Via stack Metal<lower>..Metal<upper> centred on (x, y) with rule enclosures (end enclosure on x)."""
+    def via(self, x: int, y: int, lower: int, upper: int, stretch: str = "x") -> None:
+        """Via stack Metal<lower>..Metal<upper> centred on (x, y) with rule enclosures (end enclosure on x).
+
+        Intermediate metals of a stack (only landing pads) are stretched along ``stretch`` ('x'/'y')
+        to the metal's minimum area (M1_d 0.09 um2, Mn_d 0.144 um2)."""
         for k in range(lower, upper):
             v = via_spec(k)
             h = v.size_nm // 2
             self.box(v.name, db.Box(x - h, y - h, x + h, y + h))
             for mname, side, end in ((v.lower, v.enc_lower_nm, v.enc_lower_end_nm),
                                      (v.upper, v.enc_upper_nm, v.enc_upper_end_nm)):
-                mw = metal_spec(int(mname[5:])).width_nm
+                idx = int(mname[5:])
+                mw = metal_spec(idx).width_nm
+                half_x = h + end
                 half_y = max(h + side, mw // 2, h + end)  # both axes get end enclosure: simple & legal
-                self.box(mname, db.Box(x - h - end, y - half_y, x + h + end, y + half_y))
+                if lower < idx < upper:   # landing pad only: meet min area (rounded up to 10 nm)
+                    area_nm2 = round(rule_um("M1_d" if idx == 1 else "Mn_d") * 1e6)
+                    other = 2 * (half_y if stretch == "x" else half_x)
+                    need = -(-(-(-area_nm2 // other)) // 10) * 5   # half length, 5 nm grid, rounded up
+                    if stretch == "x":
+                        half_x = max(half_x, need)
+                    else:
+                        half_y = max(half_y, need)
+                self.box(mname, db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
 
     def realise(self, objs) -> None:
         """Draw laygo2 routing output: Rects (centre line + extensions) and via Instances."""
@@ -111,19 +125,20 @@ def snap_up(value: int, pitch: int) -> int:
 
 
 def route_channel(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, grid_name: str = "route_m1m2",
-                  first_track: int = 1) -> dict[str, int]:
+                  first_track: int = 1, always: set | None = None) -> dict[str, int]:
     """Connect pins of the same net with one horizontal track each in a channel above (side='top')
     or below (side='bottom') ``edge_y``.
 
     Metal1 pins get a Metal1 stub from the pin to the track, then a Via1 and the Metal2 track
     (laygo2 ``route`` on the m1m2 grid). Returns {net: track y (dbu)}. Pin x centres are snapped to
     the routing grid pitch; the stub jogs on Metal1 where the pin centre is off-grid.
+    Nets in ``always`` get a track even with one pin (to be joined to another channel).
     """
     g = cv.tech.routing[grid_name]
     pitch = int(g.hgrid.range[1])
     nets = []
     for p in pins:
-        if p.net not in nets and sum(q.net == p.net for q in pins) > 1:
+        if p.net not in nets and (sum(q.net == p.net for q in pins) > 1 or p.net in (always or ())):
             nets.append(p.net)
     sign = 1 if side == "top" else -1
     base = snap_up(edge_y, pitch) if side == "top" else -snap_up(-edge_y, pitch)

@@ -35,16 +35,17 @@ def ring_rects(inner: db.Box, width_nm: int, gap_nm: int, sides=SIDES) -> list[t
 
 
 def add_tap_ring(cv: Canvas, inner: db.Box, net: str, width_nm: int = 600, gap_nm: int = 1000,
-                 sides=SIDES, kind: str = "ptap1") -> list[str]:
+                 sides=SIDES, kind: str = "ptap1", well: str = cdl.SUB) -> list[str]:
     """Place ptap1 (or ntap1) PCells as a ring; tie them with Metal1 bridges; label ``net``.
 
-    Returns the CDL lines of the tap devices (each PCell is a device for the kit LVS).
+    Returns the CDL lines of the tap devices (each PCell is a device for the kit LVS); ``well`` is
+    the CDL net of the tapped body (``sub!`` for ptap1, the NWell net for ntap1).
     """
     lines, boxes = [], []
     for i, (side, r) in enumerate(ring_rects(inner, width_nm, gap_nm, sides)):
         w_m, l_m = r.width() * 1e-9, r.height() * 1e-9
         cv.place(kind, {"w": si_to_param(w_m), "l": si_to_param(l_m)}, r.left, r.bottom, {}, f"T{side}")
-        lines.append(cdl.tap(f"tap_{side}", net, w_m, l_m, model=kind))
+        lines.append(cdl.tap(f"tap_{side}", net, w_m, l_m, model=kind, well=well))
         boxes.append(r)
     m1 = db.Region()
     for r in boxes:

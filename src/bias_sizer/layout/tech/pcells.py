@@ -4,7 +4,7 @@ Pins are read from each PCell's own shapes (not hard-coded offsets):
 MOS source/drain are the Metal1 strips (left to right, even index = the first S/D of finger 0),
 gates the GatPoly fingers; npn13G2 C/B are the Metal1 pin rectangles above/below the emitter,
 E the Metal2 pin; rppd/rhigh ends are the two Metal1 pins (PLUS = lower y, MINUS = upper y);
-ptap1/ntap1 the Metal1 area; cmim PLUS = Metal5 plate, MINUS = TopMetal1.
+ptap1/ntap1 the Metal1 area; cmim PLUS = TopMetal1 (top plate), MINUS = Metal5 (bottom plate).
 """
 from __future__ import annotations
 
@@ -111,6 +111,7 @@ def device_pins(cell: db.Cell, kind: str) -> dict[str, list[PinRect]]:
     if kind in ("ptap1", "ntap1"):
         return {"TAP": [PinRect("Metal1", b) for b in _merged(_boxes(cell, "Metal1"))]}
     if kind == "cmim":
-        return {"PLUS": [PinRect("Metal5", _merged(_boxes(cell, "Metal5"))[0])],
-                "MINUS": [PinRect("TopMetal1", _merged(_boxes(cell, "TopMetal1"))[0])]}
+        # kit LVS: first CDL terminal = mim_top (TopMetal1), second = mim_btm (Metal5); not swappable
+        return {"PLUS": [PinRect("TopMetal1", _merged(_boxes(cell, "TopMetal1"))[0])],
+                "MINUS": [PinRect("Metal5", _merged(_boxes(cell, "Metal5"))[0])]}
     raise KeyError(f"no pin reader for PCell kind {kind}")

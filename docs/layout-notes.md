@@ -6,7 +6,9 @@
   `grids.py` (laygo2 placement grid and Metal1..Metal5 routing grids, via specs), `pcells.py`
   (SG13_dev PCell loader and pin reader).
 - `src/bias_sizer/layout/cells/`: `draw.py` (Canvas, via stacks, laygo2 object realisation, channel
-  router), `resistor_array.py`, `tap_ring.py`, `cdl.py` (schematic lines for the kit LVS reader).
+  router), `resistor_array.py`, `tap_ring.py`, `cdl.py` (schematic lines for the kit LVS reader),
+  `npn_array.py` (common-centroid npn13G2 1:n array), `mos_row.py` (MOS mirror / pair rows),
+  `cmim.py` (MIM capacitor), `block.py` (netlist reader + row composition and net routing).
 - `src/bias_sizer/verify/`: `run_drc`, `run_lvs`.
 
 ## Derived rule values (nm, from the kit table)
@@ -36,6 +38,83 @@ rounded up to the routing pitch.
 - ptap1 devices in parallel are combined (A/P summed) on both sides.
 - An LVS with an empty schematic still "runs": `run_lvs` checks device counts and every cross-ref pair.
 
-## Not done (time)
-npn13G2 common-centroid array, MOS mirror/diff pair with gate contacts and guard rings, cmim
-generator. Plan for them in the report.
+## Kit LVS facts found for npn / MOS / cmim (measured with the generators' tests)
+- `Q c b e sub! npn13G2 we=0.07u le=0.9u Nx=1`: the reader compares the emitter window, so a line
+  without `we`/`le` reads as we=le=0 and mismatches. The 4th node is the substrate (`sub!`).
+  Separate Nx=1 units in parallel are combined into one device with m=count on both sides.
+- The npn13G2 PCell (6.70 x 7.11 um outline, origin at the emitter centre) carries its own
+  uncontacted p+ Activ ring; outlines may abut (DRC clean). C = Metal1 bar above the emitter,
+  B = Metal1 bar below, E = Metal2 plate (with Via1) over the emitter.
+- `M d g s b sg13_lv_nmos W=<total> L= ng= M=1`: W and L compared, **ng is not** (an ng=2 layout
+  matches an ng=1 line of the same W), so wide design devices can be folded freely.
+- Bulk nets are separate nets in the kit LVS: NMOS bulk = the substrate `sub!`, joined to VSS only
+  through `ptap1` devices (`R tie sub! ptap1 w l`); PMOS bulk = the NWell net, joined to VDD only
+  through `ntap1` devices (`R VDD <well> ntap1 w l`). A schematic with B=VSS / B=VDD does not match.
+- `C top bottom cap_cmim w= l= m=1`: first node = `mim_top` (TopMetal1), second = `mim_btm`
+  (Metal5); the terminals are NOT swapped by the comparer. `pcells.device_pins('cmim')` now returns
+  PLUS = TopMetal1, MINUS = Metal5 (it had them the other way round).
+- Labels on Metal2.text / Metal5.text / TopMetal1.text are read like Metal1.text (pins).
+
+## Generators added (all DRC 0 on the full deck with --no_density, LVS match; tests plant faults)
+- `npn_array.NpnArraySpec(m, n, a_net, b_net, vss_net, dummy_ring)` -> `npn_array(spec)` returns
+  (canvas, CDL, pattern). `cc_pattern(m, n)`: near-square core, A units nearest the centre and
+  fill dummies farthest, both in point-symmetric pairs, so A/B centroids coincide for even m (or
+  a centre cell); `centroid_error()` reports the residue. Dummy ring of `dummy_ring` cells (C=B=E
+  =VSS, in the CDL). Per unit: Metal1 diode strap (C=B) left of the emitter, Metal1 riser from the
+  collector bar to +2 um, Via1+Via2 onto a Metal3 column track (A at -0.5 um, VSS at 0, B at +0.5 um
+  of the column centre); Via2 from the emitter plate to the VSS column. Columns drop into a Metal2
+  channel below the array; VSS track tied to a ptap1 ring. m=2,n=8 (18+24 dummies): DRC 24 s,
+  LVS 6 s. m=22,n=8 (198 units + ring, 238 devices): DRC 31 s, LVS 8 s, 0 violations, match.
+- `mos_row.MosRowSpec(kind, w_m, l_m, ng, pattern, nets{letter: (d, g, s)}, dummy_net, tap_net)`
+  -> `mos_row(spec)`. Separate PCells 0.4 um apart; drawn gate contact per device (GatPoly bar
+  over the finger ends at Activ + 0.18 um, contacts at 0.34 um pitch, Metal1 bar = gate pin);
+  S/D strips alternate S/D from the left; S/D tracks in a Metal2 channel below, gate tracks
+  above; nets in both channels (diode connections, dummy rails) joined by Metal3 columns left of
+  the row (`join_channels`). NMOS: ptap1 ring; PMOS: one pSD over the row (separate PCell pSD
+  boxes violate pSD.b), ntap1 ring and one NWell over row and ring. `symmetric_pattern(counts)`
+  makes mirror-symmetric interdigitation; `row_spec_from_devices()` builds a spec from netlist
+  devices (each m unit one instance, widths folded into ng fingers of <= 5 um).
+- `cmim.CmimSpec(w_m, l_m, plus_net, minus_net)` -> `cmim(spec)`: PCell plus pin labels.
+- `block.read_devices(text, top)`: flattens a SPICE subckt (X calls of kit models and of local
+  subckts, M/R/Q/C lines), SI values, 0 V probe sources merge their nets; `device_summary()`.
+  `block.compose_block(name, rows, ports)`: copies generated cells (each with its ring) into rows,
+  flattens, drops the cells' metal pin texts (keeps TEXT.drawing device markers), reaches each
+  cell port at its lowest candidate pin with a via stack and a straight-down Metal3 escape to a
+  Metal2 track in the channel under the row, joins nets across channels with Metal3 columns left
+  of the block; CDL = the cells' device lines with ports mapped and internal nets prefixed.
+  Test: 3-row 5-transistor OTA (tail, pair, PMOS load): DRC 0 (25 s), LVS match.
+
+## laygo2 vs klayout.db in these generators
+- laygo2: placement-grid checks of every PCell origin (`Canvas.place`), the m1m2 routing grid
+  and `route()`/`via()` where pins fall on the 500 nm pitch (channel tracks of on-grid pins).
+- klayout.db: everything with geometry that laygo2 cannot represent: the PCells themselves, gate
+  contacts, via stacks with enclosures and minimum-area landing pads (`Canvas.via(stretch=)`), the
+  npn column tracks (the PCell's pins are 7.5 nm off the 5 nm grid, so tracks are computed from
+  the placement origin), Metal3 escapes / columns, rings, flattening and label clean-up in
+  `compose_block`. The PCell pin positions (S/D strip pitch = f(L), npn bars) are not on any
+  common routing pitch, so most tracks take the klayout fallback; laygo2 buys little here
+  beyond the grid bookkeeping.
+
+## Isolated NMOS (nBuLay)
+SG13G2 has an `isolbox` PCell (nBuLay under an NWell ring = isolated p-well; LVS device
+`isolbox`, model `.subckt isolbox isosub NWell bn` in diodes.lib). An lv NMOS inside it is legal,
+but its bulk then becomes the isolated p-well net and the isolbox is a device that must be in the
+schematic (and in simulation, as the diode subckt). `bias_top.sp.j2` has neither, and all its NMOS
+bulks are VSS, so the generators keep NMOS in the substrate with a ptap1 guard ring. Adding it
+would be an `isolated` option of `mos_row` (isolbox around the row, ptap1 inside tied to VSS with
+WELL = the iso net, ntap1 on the NWell ring to VDD) together with isolbox lines in the circuit.
+The ntap1 PCell itself draws nBuLay under each tap (kit default); DRC accepts it in the rings.
+
+## What the whole-block (bias_top) layout still needs
+- A schematic CDL from the design netlist for LVS (not from the generators): `read_devices()`
+  then map X lines to M/R/Q/C, NMOS/npn/resistor substrate node VSS -> `sub!`, PMOS bulk VDD ->
+  the NWell net of the row that holds the device, and add the ring tap devices (ptap1/ntap1,
+  combined per (tie, well) pair, so total area/perimeter must equal the layout's).
+- Device counts of the current hand design (rendered bias_top): 288 npn13G2 (m=32, n=8), 171
+  rppd 1 x 18 um + 4 rppd 2 x 21.5 um, 11 rhigh, 33 PMOS, 25 NMOS (some 66.6 um wide, 40 um
+  long), 3 cmim (20 and 25.4 um). Large NMOS need folding (`row_spec_from_devices`).
+- cmim ports in `compose_block` (Metal5/TopMetal1 -> Via4/TopVia1 stacks down to Metal3) and
+  placement of the caps over circuitry; resistor arrays in rows need their chain ends as
+  candidate pins (they are in `Canvas.pins`); a multi-row resistor array for 171 segments.
+- Rows wider than a few hundred um: the single left Metal3 column per multi-channel net could be
+  doubled on the right; supply nets want wider tracks (all tracks are minimum width now).
