@@ -178,7 +178,8 @@ def _copy_into(block: Canvas, placed: Placed, dx: int, dy: int) -> None:
 
 def _escape_point(pins: list[PinRef], used_x: list[int]) -> tuple[PinRef, int, int] | None:
     """Lowest pin with a point on the 5 nm grid >= one pitch from all used escape x."""
-    for pin in sorted(pins, key=lambda p: (p.box.bottom, p.box.left)):
+    # Metal2 track pins first (a via on a Metal1 ring bar can land on a tie via of the cell)
+    for pin in sorted(pins, key=lambda p: (p.layer != "Metal2", p.box.bottom, p.box.left)):
         if pin.layer not in LAYER_INDEX:
             continue
         b = pin.box
@@ -198,6 +199,8 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
     """Place cells in rows (row 0 at the bottom), route every cell port to its block net,
     label ``ports``; returns (flat canvas, CDL text of the flat block)."""
     block = Canvas(name)
+    block.offsets = {}          # cell instance -> (dx, dy) of its copy (dbu)
+    block.tracks = {}           # net -> [(y, x0, x1)] of its Metal2 channel tracks (dbu)
     w2, w3 = metal_spec(2).width_nm, metal_spec(3).width_nm
     y = 0
     channels: list[dict] = []    # per row: {net: track y}, escapes [(net, x, y_pin, pin layer)]
@@ -218,8 +221,12 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
             dx -= dx % 10
             dy -= dy % 10
             _copy_into(block, p, dx, dy)
-            for port in p.ports():
-                cands = [PinRef(q.net, q.layer, q.box.moved(dx, dy)) for q in p.canvas.pins if q.net == port]
+            block.offsets[p.inst] = (dx, dy)
+            cand = {port: [PinRef(q.net, q.layer, q.box.moved(dx, dy)) for q in p.canvas.pins if q.net == port]
+                    for port in p.ports()}
+            # ports with the fewest escape choices (narrowest widest pin) pick first
+            for port in sorted(p.ports(), key=lambda n: max((q.box.width() for q in cand[n]), default=0)):
+                cands = cand[port]
                 hit = _escape_point(cands, used)
                 if hit is None:
                     raise ValueError(f"{p.inst}: no free escape point for port {port}")
@@ -253,6 +260,7 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
             block.via(lo, yt, 2, 3)
         lo, hi = (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)   # Mn_d min area
         block.box("Metal2", db.Box(lo, yt - w2 // 2, hi, yt + w2 // 2))
+        block.tracks.setdefault(net, []).append((yt, lo, hi))
     for net, xc in col_x.items():
         ys = [channels[r][n] for (r, n) in spans if n == net]
         block.box("Metal3", db.Box(xc - w3 // 2, min(ys), xc + w3 // 2, max(ys)))

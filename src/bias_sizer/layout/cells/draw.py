@@ -167,9 +167,9 @@ def route_channel(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, grid_n
         else:  # off-grid pins (PCell geometry not on the routing pitch): klayout on the same tracks
             for x in xs:
                 cv.via(x, y, 1, 2)
-            if len(xs) > 1:
-                w = metal_spec(2).width_nm
-                cv.box("Metal2", db.Box(xs[0], y - w // 2, xs[-1], y + w // 2))
+            if len(xs) > 1:   # track as tall as the via pads: no notches between close pads
+                h = via_spec(1).size_nm // 2 + via_spec(1).enc_upper_end_nm
+                cv.box("Metal2", db.Box(xs[0], y - h, xs[-1], y + h))
     return tracks
 
 

@@ -122,6 +122,20 @@ def join_channels(cv: Canvas, tracks_lo: dict, tracks_hi: dict, x_left: int, pin
     return x
 
 
+def track_pins(cv: Canvas, tracks: dict, pins: list[PinRef], min_len_nm: int = 2000) -> None:
+    """Offer every S/D channel track as a Metal2 candidate pin for a block router (a net with one
+    S/D strip gets a Metal2 stub of ``min_len_nm`` on its own track, so closely spaced strips of
+    short devices still get escape points one Metal3 pitch apart)."""
+    w2 = metal_spec(2).width_nm
+    for net, y in tracks.items():
+        xs = sorted(p.box.center().x for p in pins if p.net == net)
+        lo, hi = xs[0], max(xs[-1], xs[0] + min_len_nm)
+        lo, hi = lo - lo % 5, hi - hi % 5
+        box = db.Box(lo - 145, y - w2 // 2, hi + 145, y + w2 // 2)
+        cv.box("Metal2", box)
+        cv.pins.append(PinRef(net, "Metal2", box))
+
+
 def mos_row(spec: MosRowSpec) -> tuple[Canvas, str]:
     """Draw the row; returns (canvas, CDL text)."""
     cv = Canvas(spec.name)
@@ -141,10 +155,12 @@ def mos_row(spec: MosRowSpec) -> tuple[Canvas, str]:
                              max(d["bbox"].right for d in cv.devices), max(d["bbox"].top for d in cv.devices)))
     cv.pins.extend(sd_pins + g_pins)      # candidate connection points for a block router
     both = {p.net for p in sd_pins} & {p.net for p in g_pins}
-    lo = route_channel(cv, sd_pins, "bottom", min(p.box.bottom for p in sd_pins), always=both)
+    lo = route_channel(cv, sd_pins, "bottom", min(p.box.bottom for p in sd_pins),
+                       always={p.net for p in sd_pins})
     hi = route_channel(cv, g_pins, "top", max(p.box.top for p in g_pins), always=both)
     x_left = cv.cell.bbox().left
     join_channels(cv, lo, hi, x_left, sd_pins, g_pins)
+    track_pins(cv, lo, sd_pins)
     for net in ports(spec):
         pins = [p for p in sd_pins + g_pins if p.net == net]
         if pins and net != spec.tap_net:
@@ -183,6 +199,17 @@ def symmetric_pattern(counts: dict[str, int], dummies: int = 1) -> str:
     return "D" * dummies + "".join(half) + "".join(centre) + "".join(reversed(half)) + "D" * dummies
 
 
+def fold_fingers(w_m: float, ng_min: int, grid_nm: int = 5, ng_max: int = 64) -> int:
+    """Smallest finger count >= ``ng_min`` whose finger width w/ng lies on the PCell's 5 nm grid
+    (the PCell snaps the finger width, so a total W of e.g. 36.26 um in 8 fingers would be drawn
+    as 36.24 um and fail LVS). Falls back to ``ng_min`` if no count up to ``ng_max`` divides."""
+    w_nm = round(w_m * 1e9)
+    for ng in range(ng_min, ng_max + 1):
+        if w_nm % (ng * grid_nm) == 0:
+            return ng
+    return ng_min
+
+
 def row_spec_from_devices(name: str, devices: list, letters: dict[str, str], max_finger_w_m: float = 5e-6,
                           **kw) -> MosRowSpec:
     """A :class:`MosRowSpec` from netlist devices (``block.Device``: nets d g s b, params w l ng m)
@@ -195,7 +222,7 @@ def row_spec_from_devices(name: str, devices: list, letters: dict[str, str], max
     if len(kinds) != 1 or len(sizes) != 1:
         raise ValueError(f"{name}: devices differ in kind/size {kinds} {sizes}; one row per size")
     (w, l_, ng), = sizes
-    ng = max(ng, math.ceil(w / max_finger_w_m - 1e-9))
+    ng = fold_fingers(w, max(ng, math.ceil(w / max_finger_w_m - 1e-9)))
     counts = {letters[d.name]: int(d.params.get("m", 1)) for d in devices}
     nets = {letters[d.name]: tuple(d.nets[:3]) for d in devices}
     kind = kinds.pop()

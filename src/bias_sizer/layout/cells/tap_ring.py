@@ -42,6 +42,9 @@ def add_tap_ring(cv: Canvas, inner: db.Box, net: str, width_nm: int = 600, gap_n
     the CDL net of the tapped body (``sub!`` for ptap1, the NWell net for ntap1).
     """
     lines, boxes = [], []
+    # snap the enclosed box outward to 10 nm (PCell outlines may end on odd 5 nm steps)
+    inner = db.Box(inner.left - inner.left % 10, inner.bottom - inner.bottom % 10,
+                   inner.right + (-inner.right) % 10, inner.top + (-inner.top) % 10)
     for i, (side, r) in enumerate(ring_rects(inner, width_nm, gap_nm, sides)):
         w_m, l_m = r.width() * 1e-9, r.height() * 1e-9
         cv.place(kind, {"w": si_to_param(w_m), "l": si_to_param(l_m)}, r.left, r.bottom, {}, f"T{side}")

@@ -118,3 +118,26 @@ The ntap1 PCell itself draws nBuLay under each tap (kit default); DRC accepts it
   candidate pins (they are in `Canvas.pins`); a multi-row resistor array for 171 segments.
 - Rows wider than a few hundred um: the single left Metal3 column per multi-channel net could be
   doubled on the right; supply nets want wider tracks (all tracks are minimum width now).
+
+## Whole block (bias_top) - layout/bias_top.py, check_rings.py, faults.py
+- `layout_bias_top(netlist_text, out_gds, logic_side)` -> `LayoutResult` (gds, cdl = schematic CDL
+  from the design netlist + layout-only dummies/taps, layout_cdl, bbox_um, area_mm2); also writes
+  `<gds>.layout.json` (device outlines, channel tracks, logic ring: used only by layout faults).
+  `run_layout(netlist_path, build_dir)`; `schematic_cdl(netlist_text, extra_lines)`.
+- Plan from the netlist only: npn array (A = smaller group), one interleaved resistor array per
+  (model, w, l) split into cells of <= 72 segments (chains cut on nets `<chain>_j<k>`), one MOS row
+  per (kind, w, l) (per hierarchical instance for OTA pairs), cmim with plates brought to Metal3;
+  shelf packing; logic-side ptap1 bar on the west edge, strapped to the VSS track.
+- Fixes made on the way: tap rings snap their inner box to 10 nm; `mos_row.fold_fingers` picks a
+  finger count whose finger width is on the 5 nm grid (36.26 um in 8 fingers was drawn 36.24 um
+  -> LVS W mismatch); S/D channel tracks are offered as Metal2 escape pins (short-L devices have
+  S/D strips < one Metal3 pitch apart); off-grid channel tracks are as tall as the via pads (M2.b
+  notches); `compose_block` serves ports with the fewest escape choices first, Metal2 pins first.
+- Sizing must give resistor w/l on the grid and rhigh l >= Rhi.a 0.5 um: the default sizing's
+  rb_l = 13.882 um and rsh_w/rsh_l = 2.851/0.256 um give 575 DRC errors (offgrid, Rhi.a, Rhi.f,
+  Sal.a, EXTB.a) that the layout cannot fix without breaking LVS. tests/test_layout_top.py renders
+  the template with those values snapped (13.88, 2.85/0.5).
+- Measured (default sizing, snapped resistors): 361 npn, 284 rppd, 11 rhigh, 58 MOS + dummies,
+  3 cmim; 319 x 364 um = 0.116 mm^2 (limit 0.04: the cells alone are 0.066 mm^2, the resistor
+  arrays 4 x 146 x 54 um because each cell's two channels carry ~16 tracks); DRC 0 in 75-87 s
+  (--mp=4), LVS match (91 combined devices) in 13-19 s, ring check 6 s, generation 2 s.
