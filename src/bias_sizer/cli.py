@@ -9,6 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import flow
 from .kit.binding import Corner, ToolError, check_pdk_env, find_kit
 from .specs.measured import VIEWS, load_measured
 from .specs.table import any_fail, check, format_table, load_spec
@@ -58,6 +59,15 @@ def build_parser() -> argparse.ArgumentParser:
     k.add_argument("--view", default="schematic", help="schematic, extracted or both (comma list)")
     k.add_argument("--uc", type=int, action="append", help="only rows of these use cases")
 
+    lay = sub.add_parser("layout", help="generate build/layout/bias_top.gds from the sized netlist")
+    lay.add_argument("--logic-side", default="west", choices=("west", "east"))
+    d = sub.add_parser("drc", help="kit full DRC deck (no density/fill) on the block")
+    d.add_argument("--mp", type=int, default=2, help="DRC deck parallelism")
+    sub.add_parser("lvs", help="kit LVS (pins and sizes) on the block")
+    r = sub.add_parser("rings", help="guard-ring / logic-side ring / npn dummy checker")
+    r.add_argument("--logic-side", default="west", choices=("west", "east"))
+    sub.add_parser("pex", help="RC extraction (KLayout-PEX) of the block")
+
     s = sub.add_parser("corner", help="show the .lib lines of a corner (mos/hbt/res[/cap])")
     s.add_argument("name", type=_corner)
     return p
@@ -100,7 +110,30 @@ def cmd_corner(args) -> int:
     return 0
 
 
-COMMANDS = {"characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner}
+def cmd_layout(args) -> int:
+    flow.step_layout(flow.Paths(args.build), args.logic_side)
+    return 0
+
+
+def cmd_drc(args) -> int:
+    return 1 if flow.step_drc(flow.Paths(args.build), mp=args.mp) else 0
+
+
+def cmd_lvs(args) -> int:
+    return 0 if flow.step_lvs(flow.Paths(args.build)) else 1
+
+
+def cmd_rings(args) -> int:
+    return 0 if flow.step_rings(flow.Paths(args.build), logic_side=args.logic_side) else 1
+
+
+def cmd_pex(args) -> int:
+    flow.step_pex(flow.Paths(args.build))
+    return 0
+
+
+COMMANDS = {"characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner,
+            "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "rings": cmd_rings, "pex": cmd_pex}
 
 
 def main(argv: list[str] | None = None) -> int:
