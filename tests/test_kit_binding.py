@@ -7,8 +7,9 @@ from bias_sizer.kit.binding import Corner, ToolError, all_process_corners, find_
 def test_corner_lib_lines_and_mismatch():
     c = Corner.parse("ss/wcs/bcs+mm")
     lines = c.lib_lines()
-    assert ".lib cornerMOSlv.lib mos_ss" in lines and ".lib cornerMOSlv.lib mos_ss_mismatch" in lines
-    assert ".lib cornerHBT.lib hbt_wcs" in lines and ".lib cornerRES.lib res_bcs" in lines
+    assert ".lib cornerMOSlv.lib mos_ss_mismatch" in lines and ".lib cornerMOSlv.lib mos_ss" not in lines
+    assert ".lib cornerHBT.lib hbt_wcs_mismatch" in lines and ".lib cornerRES.lib res_bcs_mismatch" in lines
+    assert len(lines) == 4
     assert c.name == "ss/wcs/bcs+mm"
 
 

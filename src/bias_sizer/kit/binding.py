@@ -69,15 +69,17 @@ class Corner:
         return cls(parts[0], parts[1], parts[2], cap, mismatch)
 
     def lib_lines(self) -> list[str]:
-        """The ``.lib`` lines that load this corner (mismatch sections appended when asked)."""
+        """The ``.lib`` lines that load this corner.
+
+        With mismatch, only the ``*_mismatch`` sections: each is a complete model set of its corner
+        plus per-instance mismatch, and loading the plain section too would define every model twice.
+        """
         table = corner_table()
         lines = []
         for cls in DEVICE_CLASSES:
             entry = table[cls]
-            name = getattr(self, cls)
-            lines.append(f".lib {entry['lib']} {entry['section'].format(corner=name)}")
-            if self.mismatch:
-                lines.append(f".lib {entry['lib']} {entry['mismatch'].format(corner=name)}")
+            section = entry["mismatch"] if self.mismatch else entry["section"]
+            lines.append(f".lib {entry['lib']} {section.format(corner=getattr(self, cls))}")
         return lines
 
 

@@ -1,0 +1,740 @@
+"""Test-bench suite of ``bias_top``: job builders, measurement maths and the orchestration API.
+
+Every bench is one jinja2 template in this folder (``dc_temp``, ``mc``, ``psrr``, ``loop``,
+``ripple``, ``rout``, ``startup``); this module fills them, runs all jobs at once through
+:func:`bias_sizer.sim.runner.run_jobs` and turns the tables into figures. A figure row is
+``{'value': x, 'where': 'ss/wcs/bcs, 100 C, 1.08 V', 'values': [{'value', 'where'}, ...]}``
+(``vref_v`` and ``imaster_a`` also carry ``min``/``max``). Row ids follow the lead's spec table.
+
+Port conventions of the benches (see ``_common.sp.j2``): I(VSSM) is the master current,
+-I(VSNKk) sink k, I(VSRCk) source k, -I(VDD) the supply current. All values SI.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from ..kit.binding import Corner, ToolError
+from ..sim.runner import PACKAGE_DIR, SimJob, SimResult, render, run_jobs
+
+# ---------------------------------------------------------------------------------------------
+# Nominal design values the checks are relative to (brief: 50 uA master, 10 uA copies, 0.6 V).
+# ---------------------------------------------------------------------------------------------
+IMASTER_NOM_A = 50e-6
+IOUT_NOM_A = 10e-6
+VREF_NOM_V = 0.60
+SINKS = ("isnk1", "isnk2", "isnk3", "isnk4")
+SOURCES = ("isrc1", "isrc2")
+OUTPUTS = SINKS + SOURCES
+BENCH_NETS = ("vdd", "0", "vssm", "pd", "vref") + OUTPUTS  # bias_top port order in the benches
+COMPLIANCE_V = 0.35
+DUT_FILE = "dut.sp"
+# Node pairs an OTA holds equal in regulation (Banba core Va = Vb; current generator Vset = Vref).
+# Checked when the DC table has them (schematic view); a latched core shows a large error.
+LOOP_ERROR_PAIRS = (("xdut.va", "xdut.vb"), ("xdut.vset", "vref"))
+# circuits/bias_top.sp.j2 writes "VLOOP_x <OTA output> <gate net> 0": + node on the driving side.
+PROBE_PLUS_IS_INPUT = False
+LOOP_ERROR_MAX_V = 0.025  # latched cores show 60..190 mV (kit-notes); OTA offset stays below
+T_REF_C = 27.0
+DC_T_LO_C, DC_T_HI_C = -10.0, 100.0
+
+
+@dataclass(frozen=True)
+class Condition:
+    """Where a point was simulated: corner, temperature (C) and supply (V)."""
+
+    corner: Corner
+    temp_c: float | None
+    vdd_v: float
+
+    def where(self, temp_c: float | None = None) -> str:
+        t = self.temp_c if temp_c is None else temp_c
+        t_txt = f"{t:g} C, " if t is not None else ""
+        return f"{self.corner.name}, {t_txt}{self.vdd_v:g} V"
+
+
+# ---------------------------------------------------------------------------------------------
+# DUT netlist: loading and hierarchy walk (npn13G2 terminals, loop probes)
+# ---------------------------------------------------------------------------------------------
+def load_dut(netlist_path: str | Path, loop_probe: bool = False, params: dict | None = None) -> str:
+    """DUT netlist text: a ``.sp`` file as is, or a ``.j2`` template rendered with
+    ``loop_probe`` (inserts VLOOP_BG/VLOOP_CG) and ``params``."""
+    path = Path(netlist_path).resolve()
+    if not path.is_file():
+        raise ToolError(f"DUT netlist {path} not found")
+    if path.suffix != ".j2":
+        return path.read_text()
+    params = dict(params or {}, loop_probe=loop_probe)
+    try:
+        return render(str(path.relative_to(PACKAGE_DIR)), **params)
+    except ValueError:  # template outside the package
+        env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(path.parent)),
+                                 undefined=jinja2.StrictUndefined, trim_blocks=True,
+                                 lstrip_blocks=True)
+        return env.get_template(path.name).render(**params)
+
+
+def _logical_lines(text: str) -> list[list[str]]:
+    """Netlist lines joined over ``+`` continuations, comments dropped, lower-cased tokens."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return [ln.lower().split() for ln in out]
+
+
+def _subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """name -> (ports, body lines) of every ``.subckt`` in the text."""
+    subs, cur = {}, None
+    for tok in _logical_lines(text):
+        if tok[0] == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t]
+            cur = (tok[1], ports, [])
+        elif tok[0] == ".ends" and cur:
+            subs[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur:
+            cur[2].append(tok)
+    return subs
+
+
+def walk_dut(text: str, top: str = "bias_top", inst: str = "xdut",
+             nets: tuple[str, ...] = BENCH_NETS) -> dict:
+    """Flatten the DUT's hierarchy the way ngspice names things.
+
+    Returns ``{'npn': [{'inst', 'c', 'b', 'e'}], 'probes': [{'name', 'vsrc', 'node', 'node_n'}]}``
+    where nodes are flattened names (``xdut.n1``, ``xdut.xcore.n2``, or bench nets for ports).
+    A probe's ``node`` is its + node (current injection point).
+    """
+    subs = _subckts(text)
+    if top not in subs:
+        raise ToolError(f"DUT netlist has no .subckt {top}")
+    found = {"npn": [], "probes": []}
+
+    def visit(name: str, path: str, bind: dict[str, str]) -> None:
+        ports, body = subs[name]
+
+        def net(n: str) -> str:
+            if n in ("0", "gnd"):
+                return "0"
+            return bind.get(n, f"{path}.{n}")
+
+        for tok in body:
+            head = tok[0]
+            if head.startswith("x"):
+                pins = [t for t in tok[1:] if "=" not in t]
+                model = pins[-1]
+                pins = pins[:-1]
+                if model == "npn13g2":
+                    found["npn"].append({"inst": f"{path}.{head}", "c": net(pins[0]),
+                                         "b": net(pins[1]), "e": net(pins[2])})
+                elif model in subs:
+                    sub_ports = subs[model][0]
+                    visit(model, f"{path}.{head}", dict(zip(sub_ports, (net(p) for p in pins))))
+            elif head.startswith("vloop_"):
+                found["probes"].append({"name": head, "vsrc": f"v.{path}.{head}",
+                                        "node": net(tok[1]), "node_n": net(tok[2])})
+
+    visit(top, inst, dict(zip(subs[top][0], nets)))
+    return found
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement maths (pure functions on arrays; unit-tested on synthetic data)
+# ---------------------------------------------------------------------------------------------
+def box_tc_ppm(temp_c: np.ndarray, value: np.ndarray) -> float:
+    """Box temperature coefficient (ppm/C) = (max - min) / (mean * (Tmax - Tmin)) * 1e6."""
+    span_c = float(np.max(temp_c) - np.min(temp_c))
+    return float((np.max(value) - np.min(value)) / (np.mean(value) * span_c) * 1e6)
+
+
+def three_sigma_pct(x: np.ndarray) -> float:
+    """3 sigma (sample std, ddof=1) in % of the mean."""
+    x = np.asarray(x, dtype=float)
+    return float(3.0 * np.std(x, ddof=1) / abs(np.mean(x)) * 100.0)
+
+
+def copy_error_pct(iout_a: np.ndarray, imaster_a: np.ndarray,
+                   ratio: float = IOUT_NOM_A / IMASTER_NOM_A) -> np.ndarray:
+    """Copy error (%) of an output against the ideal copy ratio * master current."""
+    return (np.asarray(iout_a) / (ratio * np.asarray(imaster_a)) - 1.0) * 100.0
+
+
+def regulation_ok(vref_v: np.ndarray, imaster_a: np.ndarray, iouts_a: np.ndarray,
+                  vref_min_v: float = 0.5 * VREF_NOM_V, tol: float = 0.5) -> np.ndarray:
+    """Per-point validity of a DC solution: Vref not near 0 and every branch current within
+    +-tol (fraction) of nominal. ``iouts_a`` is (n_outputs, n_points). Bool array per point."""
+    ok = np.asarray(vref_v) > vref_min_v
+    ok &= np.abs(np.asarray(imaster_a) / IMASTER_NOM_A - 1.0) < tol
+    ok &= np.all(np.abs(np.atleast_2d(iouts_a) / IOUT_NOM_A - 1.0) < tol, axis=0)
+    return ok
+
+
+def npn_junction_max_v(nodes: dict[str, np.ndarray], npn: list[dict]) -> tuple[float, int]:
+    """Max of |VBE|, |VBC|, |VCE| over every npn13G2 and point; also how many devices were found
+    in the table (devices whose nodes are missing are skipped, never guessed)."""
+    worst, seen = 0.0, 0
+
+    def v(n: str):
+        return np.zeros(1) if n == "0" else nodes.get(n, nodes.get(f"v({n})"))
+
+    for q in npn:
+        vc, vb, ve = v(q["c"]), v(q["b"]), v(q["e"])
+        if vc is None or vb is None or ve is None:
+            continue
+        seen += 1
+        worst = max(worst, float(np.max(np.abs(vb - ve))), float(np.max(np.abs(vb - vc))),
+                    float(np.max(np.abs(vc - ve))))
+    return worst, seen
+
+
+def loop_error_v(nodes: dict[str, np.ndarray], pairs=LOOP_ERROR_PAIRS) -> np.ndarray | None:
+    """Per point, the largest |V(a) - V(b)| over the regulated node pairs found in the table
+    (None when no pair is available, e.g. an extracted netlist with renamed nodes)."""
+    errs = []
+    for a, b in pairs:
+        va, vb = nodes.get(a, nodes.get(f"v({a})")), nodes.get(b, nodes.get(f"v({b})"))
+        if va is not None and vb is not None:
+            errs.append(np.abs(va - vb))
+    return np.max(errs, axis=0) if errs else None
+
+
+def interp_log(f_hz: np.ndarray, y: np.ndarray, f0_hz: float) -> float:
+    """Linear interpolation of y over log10(f) at f0."""
+    return float(np.interp(np.log10(f0_hz), np.log10(f_hz), y))
+
+
+def psrr_db(vref_ac: np.ndarray) -> np.ndarray:
+    """PSRR (dB) for a 1 V AC supply source: -20 log10 |vref|."""
+    return -20.0 * np.log10(np.maximum(np.abs(vref_ac), 1e-30))
+
+
+def tian_loop_gain(vx_v: np.ndarray, ix_i: np.ndarray, plus_is_input: bool = True) -> np.ndarray:
+    """Loop gain T by double injection (Middlebrook 1975; Tian et al. 2001 is the same identity).
+
+    Two AC runs at one series probe source (+ node x, - node y, V(x) - V(y) = vz):
+    run V: vz = 1 V AC, vx_v = V(x); run I: 1 A AC injected from ground into x, ix_i = current
+    through the probe from x to y (ngspice i(probe)).
+    With "in" the side feeding the loop input and "out" the side driven by the loop:
+      Tv = -v_out / v_in (voltage run),  Ti = i_out / i_in (current run, currents into each side),
+      T = (Tv Ti - 1) / (Tv + Ti + 2).
+    plus_is_input: the probe's + node is on the input side (else on the output side).
+    T > 0 at DC for a negative-feedback loop. Verified on a known bilateral loop in the tests.
+    """
+    vx, i2 = np.asarray(vx_v), np.asarray(ix_i)
+    if plus_is_input:
+        tv, ti = -(vx - 1.0) / vx, i2 / (1.0 - i2)
+    else:
+        tv, ti = -vx / (vx - 1.0), (1.0 - i2) / i2
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def tian_either_way(vx_v: np.ndarray, ix_i: np.ndarray) -> tuple[np.ndarray, bool]:
+    """Loop gain when the probe's orientation is unknown: the orientation with the larger
+    low-frequency |T| (the wrong one gives roughly 1/T). Returns (T, plus_is_input)."""
+    t_in, t_out = tian_loop_gain(vx_v, ix_i, True), tian_loop_gain(vx_v, ix_i, False)
+    if abs(t_in[0]) >= abs(t_out[0]):
+        return t_in, True
+    return t_out, False
+
+
+def margins(f_hz: np.ndarray, t: np.ndarray) -> tuple[float, float, float]:
+    """Phase margin (deg), gain margin (dB) and unity-gain frequency (Hz) of a loop gain T(f)
+    (T > 0 at DC for negative feedback). PM = 180 + phase at |T| = 1 (first crossing down);
+    GM = -|T|dB where the phase first reaches -180; no -180 crossing: GM = +inf.
+    |T| < 1 already at the lowest frequency means the loop does not regulate: PM = -inf (a
+    failing value, never a silent pass)."""
+    mag_db = 20.0 * np.log10(np.maximum(np.abs(t), 1e-30))
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    ph -= 360.0 * np.round(ph[0] / 360.0)  # start near 0 (or near +-180 for positive feedback)
+    pm, fu = (-math.inf if mag_db[0] < 0 else math.inf), math.nan
+    idx = np.where((mag_db[:-1] >= 0) & (mag_db[1:] < 0))[0]
+    if mag_db[0] >= 0 and len(idx):
+        k = idx[0]
+        w = mag_db[k] / (mag_db[k] - mag_db[k + 1])
+        lf = np.log10(f_hz[k]) + w * (np.log10(f_hz[k + 1]) - np.log10(f_hz[k]))
+        fu = 10 ** lf
+        pm = 180.0 + float(ph[k] + w * (ph[k + 1] - ph[k]))
+    gm = math.inf
+    idx = np.where((ph[:-1] > -180) & (ph[1:] <= -180))[0]
+    if len(idx):
+        k = idx[0]
+        w = (ph[k] + 180) / (ph[k] - ph[k + 1])
+        gm = -float(mag_db[k] + w * (mag_db[k + 1] - mag_db[k]))
+    return pm, gm, fu
+
+
+def settle_time_s(t_s: np.ndarray, x: np.ndarray, t0_s: float, tol: float = 0.01,
+                  final: float | None = None) -> float:
+    """Time after t0 until x stays within tol (fraction) of its final value (last sample unless
+    given). 0 if already settled at t0; inf if the final value is ~0 (never started)."""
+    final = float(x[-1]) if final is None else final
+    if abs(final) < 1e-15:
+        return math.inf
+    bad = np.where((t_s >= t0_s) & (np.abs(x - final) > tol * abs(final)))[0]
+    if not len(bad):
+        return 0.0
+    k = bad[-1]
+    if k + 1 >= len(t_s):
+        return math.inf
+    return float(t_s[k + 1] - t0_s)
+
+
+def ripple_peak_pct(t_s: np.ndarray, x: np.ndarray, t_from_s: float,
+                    t_mean_from_s: float | None = None) -> float:
+    """Peak deviation (%) of x over t >= t_from from its settled value, the time-weighted mean
+    over t >= t_mean_from (default t_from); time weighting because the adaptive steps cluster
+    at the edges."""
+    t_mean_from_s = t_from_s if t_mean_from_s is None else t_mean_from_s
+    w = t_s >= t_mean_from_s
+    settled = np.trapezoid(x[w], t_s[w]) / (t_s[w][-1] - t_s[w][0])
+    sel = t_s >= t_from_s
+    return float(np.max(np.abs(x[sel] - settled)) / abs(settled) * 100.0)
+
+
+def rout_min_ohm(v_v: np.ndarray, i_a: np.ndarray) -> float:
+    """Minimum small-signal output resistance |dV/dI| (ohm) over a swept range."""
+    di_dv = np.gradient(np.asarray(i_a), np.asarray(v_v))
+    return float(1.0 / np.max(np.abs(di_dv)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench helpers
+# ---------------------------------------------------------------------------------------------
+def lib_lines(corner: Corner) -> list[str]:
+    """Corner .lib lines (the binding loads only the mismatch sections when asked)."""
+    return corner.lib_lines()
+
+
+def _port_currents(tab: dict) -> dict[str, np.ndarray]:
+    """Vref (V), master, supply, delivered output currents (A) from a table of port vectors."""
+    out = {"vref": tab["v(vref)"], "imaster": tab["i(vssm)"], "isupply": -tab["i(vdd)"]}
+    for n in SINKS:
+        out[n] = -tab[f"i(v{n[1:]})"]
+    for n in SOURCES:
+        out[n] = tab[f"i(v{n[1:]})"]
+    out["iq"] = out["isupply"] - sum(out[n] for n in SOURCES)
+    return out
+
+
+def _base(cond: Condition, title: str, libs: list[str] | None = None,
+          nodeset: dict | None = None) -> dict:
+    """Placeholders every bench shares (outputs held at VDD/2)."""
+    vdd = cond.vdd_v
+    return dict(title=f"{title} {cond.where()}", nodeset=nodeset or {},
+                lib_lines=lib_lines(cond.corner) if libs is None else libs,
+                dut_file=DUT_FILE, temp_c=cond.temp_c if cond.temp_c is not None else T_REF_C,
+                vdd_v=vdd, vsnk_v=round(vdd / 2, 4), vsrc_v=round(vdd / 2, 4))
+
+
+def _job_name(kind: str, cond: Condition, extra: str = "") -> str:
+    c = re.sub(r"[^a-z0-9]+", "_", cond.corner.name.lower()).strip("_")
+    t = "" if cond.temp_c is None else f"_t{cond.temp_c:g}".replace("-", "m")
+    return f"{kind}_{c}{t}_v{cond.vdd_v:g}{extra}".replace(".", "p").replace("+", "")
+
+
+def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_name: str = "",
+         libs: list[str] | None = None, title: str = "bias_top", meta: dict | None = None,
+         nodeset: dict | None = None, **params) -> SimJob:
+    """Render ``benches/<kind>.sp.j2`` (bench kinds share templates: pd uses startup).
+    nodeset: DC guesses (node -> V), ignored by the start-up benches (they start from zero)."""
+    template = {"pd": "startup"}.get(kind, kind)
+    if template == "startup":
+        nodeset = None
+    deck = render(f"benches/{template}.sp.j2", **(_base(cond, title, libs, nodeset) | params))
+    return SimJob(_job_name(kind, cond, extra_name), deck, outputs,
+                  {"kind": kind, "cond": cond, "corner": cond.corner} | (meta or {}),
+                  {DUT_FILE: dut_text})
+
+
+def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10.0,
+                t_hi_c: float = 100.0, t_step_c: float = 1.0, **kw) -> SimJob:
+    """DC temperature sweep t_lo..t_hi (C) at one corner and supply."""
+    cond = Condition(corner, None, vdd_v)
+    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt"],
+                t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, **kw)
+
+
+def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 40, seed: int = 1,
+           corner: Corner | None = None, **kw) -> SimJob:
+    """Fixed-seed mismatch Monte Carlo (n_runs op points in one ngspice process)."""
+    corner = corner or Corner(mismatch=True)
+    cond = Condition(corner, temp_c, vdd_v)
+    return _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
+                meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
+
+
+def psrr_job(dut_text: str, cond: Condition, **kw) -> SimJob:
+    """AC supply rejection of Vref, 10 Hz .. 1 GHz."""
+    return _job("psrr", cond, dut_text, ["psrr.txt"], f_start_hz=10, f_stop_hz=1e9,
+                points_per_dec=20, **kw)
+
+
+def loop_job(probe_text: str, cond: Condition, plus_is_input: bool | None = PROBE_PLUS_IS_INPUT,
+             **kw) -> SimJob | None:
+    """Tian loop probe at every VLOOP_* source of the DUT (None when it has none)."""
+    probes = walk_dut(probe_text)["probes"]
+    if not probes:
+        return None
+    return _job("loop", cond, probe_text, [f"{q['name']}_{m}.txt" for q in probes for m in "vi"],
+                meta={"probes": probes, "plus_is_input": plus_is_input}, f_start_hz=1, f_stop_hz=1e10, points_per_dec=20,
+                probes=probes, **kw)
+
+
+def ripple_job(dut_text: str, cond: Condition, f_hz: float, ripple_v: float = 0.1,
+               edge_s: float = 1e-9, **kw) -> SimJob:
+    """Square ripple (peak-peak ripple_v, edges edge_s) at f_hz on VDD; long enough for a
+    settled mean over the last periods (>= 4 periods and >= 0.5 us)."""
+    period = 1.0 / f_hz
+    t_stop = max(4 * period, 0.5e-6)
+    return _job("ripple", cond, dut_text, ["ripple.txt"], f"_f{f_hz:g}",
+                meta={"f_hz": f_hz, "t_stop_s": t_stop, "period_s": period},
+                ripple_v=ripple_v, f_hz=f_hz, t_edge_s=edge_s, t_stop_s=t_stop,
+                t_step_s=period / 200, t_max_s=period / 20, **kw)
+
+
+def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01, **kw) -> SimJob:
+    """Sweep each output: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE."""
+    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v} for n in SINKS]
+              + [{"src": f"V{n[1:].upper()}", "start": 0.0,
+                  "stop": round(cond.vdd_v - COMPLIANCE_V, 4)} for n in SOURCES])
+    return _job("rout", cond, dut_text, [f"rout_{s['src'].lower()}.txt" for s in sweeps],
+                v_step_v=v_step_v, sweeps=sweeps, **kw)
+
+
+def startup_job(dut_text: str, cond: Condition, ramp_s: float, settle_window_s: float = 60e-6,
+                nodeset_zero: bool = False, **kw) -> SimJob:
+    """VDD ramp 0 -> VDD in ramp_s from the all-zero state (UIC), then settle_window_s."""
+    return _job("startup", cond, dut_text, ["startup.txt"] + (["op.txt"] if nodeset_zero else []),
+                f"_r{ramp_s:g}", meta={"ramp_s": ramp_s}, ramp_s=ramp_s,
+                t_stop_s=ramp_s + settle_window_s,
+                # step cap: ramp/20 for fast ramps, 100 ns (0.5 % of the 20 us budget) up to
+                # ramp/2000 for slow ones (a 1 ms ramp would otherwise take 10^4 steps)
+                t_max_s=min(ramp_s / 20, max(100e-9, ramp_s / 2000)),
+                pd_high_until_s=0, nodeset_zero=nodeset_zero, **kw)
+
+
+def pd_job(dut_text: str, cond: Condition, t_release_s: float = 20e-6,
+           settle_window_s: float = 40e-6, **kw) -> SimJob:
+    """PD high while VDD ramps (1 us) until t_release, then released: off current and restart."""
+    return _job("pd", cond, dut_text, ["startup.txt"], meta={"t_release_s": t_release_s},
+                ramp_s=1e-6, t_stop_s=t_release_s + settle_window_s, t_max_s=100e-9,
+                pd_high_until_s=t_release_s, nodeset_zero=False, **kw)
+
+
+@dataclass
+class Plan:
+    """Conditions of one suite run."""
+
+    corners: list[Corner]
+    temps_c: list[float]
+    vdds_v: list[float]
+    mc_runs: int = 40
+    mc_seed: int = 1
+    ripple_hz: tuple[float, ...] = (50e6, 1e6)
+    ramps_s: tuple[float, ...] = (1e-6, 10e-6, 100e-6, 1e-3)
+    tran_corners: list[Corner] | None = None  # corners of ripple/rout/startup/pd (None: all)
+    dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
+
+    def conditions(self) -> list[Condition]:
+        return [Condition(c, t, v) for c in self.corners for t in self.temps_c for v in self.vdds_v]
+
+
+def short_corners() -> list[Corner]:
+    """Typical plus two extreme combinations (slow MOS / worst HBT+RES and the opposite)."""
+    return [Corner(), Corner("ss", "wcs", "wcs"), Corner("ff", "bcs", "bcs")]
+
+
+def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_top",
+               nodeset: dict | None = None) -> list[SimJob]:
+    """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd)."""
+    kw = {"title": title, "nodeset": nodeset}
+    # the DC sweep always covers the spec range (-10..100 C), wider if the plan asks for it
+    t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
+    jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **kw)
+            for c in plan.corners for v in plan.vdds_v]
+    t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
+    jobs += [mc_job(dut_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw) for v in plan.vdds_v]
+    for cond in plan.conditions():
+        jobs.append(psrr_job(dut_text, cond, **kw))
+        if (job := loop_job(probe_text, cond, **kw)) is not None:
+            jobs.append(job)
+        if plan.tran_corners is not None and cond.corner not in plan.tran_corners:
+            continue
+        jobs += [ripple_job(dut_text, cond, f, **kw) for f in plan.ripple_hz]
+        jobs.append(rout_job(dut_text, cond, **kw))
+        jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), **kw)
+                 for k, r in enumerate(plan.ramps_s)]
+        jobs.append(pd_job(dut_text, cond, **kw))
+    return jobs
+
+
+# ---------------------------------------------------------------------------------------------
+# Per-job measurements -> points {row_id: value} tagged with 'where'
+# ---------------------------------------------------------------------------------------------
+def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
+    """Vref(T), master current(T), Iq(T), regulation flags (branch currents, Vref, and the OTA
+    loop errors where the nodes are visible), junction maximum, box TC."""
+    pc = _port_currents(res.tables["ports.txt"])
+    temp = res.tables["ports.txt"]["temp-sweep"]
+    iouts = np.array([pc[n] for n in OUTPUTS])
+    ok = regulation_ok(pc["vref"], pc["imaster"], iouts)
+    lerr = loop_error_v(res.tables["nodes.txt"])
+    if lerr is not None:
+        ok &= lerr < LOOP_ERROR_MAX_V
+    jmax, seen = npn_junction_max_v(res.tables["nodes.txt"], npn)
+    return {"loop_error_v": lerr, "temp_c": temp, "vref": pc["vref"], "imaster": pc["imaster"], "iq": pc["iq"],
+            "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
+            "npn_junction_max_v": jmax, "npn_seen": seen}
+
+
+def measure_mc(res: SimResult) -> dict:
+    """3-sigma of Vref (%), master current (%), copy error of each output (% points), and the
+    per-run validity (branch currents, Vref, OTA loop errors)."""
+    n_runs = len(res.job.outputs) // 2
+    rows = [_port_currents(res.tables[f"mc_{k}.txt"]) for k in range(1, n_runs + 1)]
+    vref = np.array([float(r["vref"][0]) for r in rows])
+    im = np.array([float(r["imaster"][0]) for r in rows])
+    iout = {n: np.array([float(r[n][0]) for r in rows]) for n in OUTPUTS}
+    ok = regulation_ok(vref, im, np.array([iout[n] for n in OUTPUTS]))
+    for k in range(n_runs):
+        lerr = loop_error_v(res.tables[f"mcn_{k + 1}.txt"])
+        if lerr is not None and float(lerr[0]) >= LOOP_ERROR_MAX_V:
+            ok[k] = False
+    copy = {n: float(3.0 * np.std(copy_error_pct(iout[n], im), ddof=1)) for n in OUTPUTS}  # % points
+    return {"vref": vref, "imaster": im, "iout": iout, "ok": ok,
+            "vref_3sigma_pct": three_sigma_pct(vref), "imaster_3sigma_pct": three_sigma_pct(im),
+            "copy_3sigma_pct": copy}
+
+
+def measure_loop(res: SimResult, plus_is_input: bool | None = None) -> dict:
+    """Phase and gain margin per probe name (vloop_bg -> bg). plus_is_input: probe orientation
+    (None: job meta, else auto-detect by the larger low-frequency |T|)."""
+    if plus_is_input is None:
+        plus_is_input = res.job.meta.get("plus_is_input")
+    out = {}
+    for q in res.job.meta["probes"]:
+        tv, ti = res.tables[f"{q['name']}_v.txt"], res.tables[f"{q['name']}_i.txt"]
+        node, src = f"v({q['node']})", f"i({q['vsrc']})"
+        f = tv["frequency"].real
+        if plus_is_input is None:
+            t, plus_in = tian_either_way(tv[node], ti[src])
+        else:
+            t, plus_in = tian_loop_gain(tv[node], ti[src], plus_is_input), plus_is_input
+        pm, gm, fu = margins(f, t)
+        out[q["name"].removeprefix("vloop_")] = {"f": f, "t": t, "pm": pm, "gm": gm, "fu": fu,
+                                                 "plus_is_input": plus_in}
+    return out
+
+
+def measure_ripple(res: SimResult) -> dict:
+    """Peak deviation (%) of Vref, master current and every output from the first edge on."""
+    tab = res.tables["ripple.txt"]
+    pc = _port_currents(tab)
+    t = tab["time"]
+    period = res.job.meta["period_s"]
+    t_mean = res.job.meta["t_stop_s"] - 2 * period  # settled value: mean of the last 2 periods
+    dev = {n: ripple_peak_pct(t, pc[n], period / 4, t_mean) for n in ("vref", "imaster") + OUTPUTS}
+    return {"t": t, "pc": pc, "dev": dev}
+
+
+def measure_rout(res: SimResult) -> dict:
+    """Output current vs voltage and min |dV/dI| per output."""
+    out = {}
+    for n, o in zip(OUTPUTS, res.job.outputs):
+        tab = res.tables[o]
+        v = tab["v-sweep"] if "v-sweep" in tab else next(iter(tab.values()))
+        i = _port_currents(tab)[n]
+        out[n] = {"v": v, "i": i, "rout_min": rout_min_ohm(v, i)}
+    return out
+
+
+def measure_startup(res: SimResult, t_ref_s: float) -> dict:
+    """Settling time of Vref and master current after t_ref (1 % band), final validity."""
+    tab = res.tables["startup.txt"]
+    pc = _port_currents(tab)
+    t = tab["time"]
+    ts = max(settle_time_s(t, pc["vref"], t_ref_s), settle_time_s(t, pc["imaster"], t_ref_s))
+    ok_end = bool(regulation_ok(pc["vref"][-1:], pc["imaster"][-1:],
+                                np.array([pc[n][-1:] for n in OUTPUTS]))[0])
+    out = {"t": t, "pc": pc, "settle_s": ts, "ok_end": ok_end}
+    if "op.txt" in res.tables:
+        op = _port_currents(res.tables["op.txt"])
+        out["op_ok"] = bool(regulation_ok(op["vref"], op["imaster"],
+                                          np.array([op[n] for n in OUTPUTS]))[0])
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Aggregation into spec rows
+# ---------------------------------------------------------------------------------------------
+def _row(points: list[tuple[float, str]], worst: str) -> dict:
+    """Row from (value, where) points; worst = 'max' | 'min' | 'far:<nominal>'."""
+    vals = [{"value": float(v), "where": w} for v, w in points]
+    if not vals:
+        return {"value": math.nan, "where": "no data", "values": []}
+    arr = np.array([p["value"] for p in vals])
+    if worst == "max":
+        k = int(np.nanargmax(arr)) if not np.all(np.isnan(arr)) else 0
+    elif worst == "min":
+        k = int(np.nanargmin(arr)) if not np.all(np.isnan(arr)) else 0
+    else:
+        nom = float(worst.split(":")[1])
+        k = int(np.nanargmax(np.abs(arr - nom)))
+    row = {"value": vals[k]["value"], "where": vals[k]["where"], "values": vals}
+    if worst.startswith("far"):
+        kmin, kmax = int(np.nanargmin(arr)), int(np.nanargmax(arr))
+        row["min"], row["min_where"] = vals[kmin]["value"], vals[kmin]["where"]
+        row["max"], row["max_where"] = vals[kmax]["value"], vals[kmax]["where"]
+    return row
+
+
+def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
+    """Spec rows and the per-job measurements (for plots) from all suite results."""
+    pts: dict[str, list] = {k: [] for k in (
+        "vref_v", "box_tc_ppm", "imaster_a", "imaster_temp_pct", "vref_mismatch_3sigma_pct",
+        "imaster_mismatch_3sigma_pct", "iq_a", "npn_junction_max_v", "psrr_10k_db", "psrr_10m_db",
+        "pm_bg_deg", "pm_cg_deg", "gm_bg_db", "gm_cg_db", "ripple_vref_pct", "ripple_iout_pct",
+        "rout_min_ohm", "copy_err_3sigma_pct", "startup_s", "pd_current_a", "zero_state_ok",
+        "dc_regulation_ok")}
+    detail: dict[str, list] = {}
+    for res in results:
+        meta = res.job.meta
+        kind, cond = meta["kind"], meta["cond"]
+        if kind == "dc_temp":
+            m = measure_dc_temp(res, npn)
+            for k in np.where(~m["ok"])[0]:
+                pts["dc_regulation_ok"].append((0, cond.where(m["temp_c"][k])))
+            if m["ok"].all():
+                pts["dc_regulation_ok"].append((1, cond.where()))
+            for x, t in zip(m["vref"], m["temp_c"]):
+                pts["vref_v"].append((x, cond.where(t)))
+            for x, t in zip(m["imaster"], m["temp_c"]):
+                pts["imaster_a"].append((x, cond.where(t)))
+            k = int(np.argmax(m["iq"]))
+            pts["iq_a"].append((m["iq"][k], cond.where(m["temp_c"][k])))
+            pts["box_tc_ppm"].append((m["box_tc_ppm"] if m["ok"].all() else math.inf, cond.where()))
+            if m["npn_seen"]:
+                pts["npn_junction_max_v"].append((m["npn_junction_max_v"], cond.where()))
+            if cond.corner == Corner():
+                i27 = float(np.interp(T_REF_C, m["temp_c"], m["imaster"]))
+                dev = np.abs(m["imaster"] / i27 - 1) * 100
+                k = int(np.argmax(dev))
+                pts["imaster_temp_pct"].append((dev[k], cond.where(m["temp_c"][k])))
+        elif kind == "mc":
+            m = measure_mc(res)
+            where = cond.where() + f", seed {meta['seed']}, {len(m['vref'])} runs"
+            bad = int((~m["ok"]).sum())
+            pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"] if not bad else math.inf, where))
+            pts["imaster_mismatch_3sigma_pct"].append((m["imaster_3sigma_pct"], where))
+            for n, v in m["copy_3sigma_pct"].items():
+                pts["copy_err_3sigma_pct"].append((v, f"{n}, {where}"))
+            if bad:
+                pts["dc_regulation_ok"].append((0, f"{where}: {bad} MC runs not regulating"))
+        elif kind == "psrr":
+            tab = res.tables["psrr.txt"]
+            f, p = tab["frequency"].real, psrr_db(tab["v(vref)"])
+            m = {"f": f, "psrr": p}
+            pts["psrr_10k_db"].append((interp_log(f, p, 1e4), cond.where()))
+            pts["psrr_10m_db"].append((interp_log(f, p, 1e7), cond.where()))
+        elif kind == "loop":
+            m = measure_loop(res)
+            for name, r in m.items():
+                if f"pm_{name}_deg" in pts:
+                    pts[f"pm_{name}_deg"].append((r["pm"], cond.where()))
+                    pts[f"gm_{name}_db"].append((r["gm"], cond.where()))
+        elif kind == "ripple":
+            m = measure_ripple(res)
+            w = cond.where() + f", {meta['f_hz'] / 1e6:g} MHz"
+            pts["ripple_vref_pct"].append((m["dev"]["vref"], w))
+            for n in ("imaster",) + OUTPUTS:
+                pts["ripple_iout_pct"].append((m["dev"][n], f"{n}, {w}"))
+        elif kind == "rout":
+            m = measure_rout(res)
+            for n, r in m.items():
+                pts["rout_min_ohm"].append((r["rout_min"], f"{n}, {cond.where()}"))
+        elif kind == "startup":
+            m = measure_startup(res, meta["ramp_s"])
+            w = cond.where() + f", ramp {meta['ramp_s']:g} s"
+            pts["startup_s"].append((m["settle_s"], w))
+            pts["zero_state_ok"].append((1 if m["ok_end"] else 0, w))
+            if "op_ok" in m:
+                pts["zero_state_ok"].append((1 if m["op_ok"] else 0, cond.where() + ", DC op from 0 V nodeset"))
+        elif kind == "pd":
+            m = measure_startup(res, meta["t_release_s"])
+            t, isup = m["t"], m["pc"]["isupply"]
+            sel = (t > 0.5 * meta["t_release_s"]) & (t < meta["t_release_s"])
+            pts["pd_current_a"].append((float(np.max(np.abs(isup[sel]))), cond.where()))
+            pts["startup_s"].append((m["settle_s"], cond.where() + ", PD release"))
+            pts["zero_state_ok"].append((1 if m["ok_end"] else 0, cond.where() + ", PD release"))
+        else:  # pragma: no cover
+            continue
+        detail.setdefault(kind, []).append({"cond": cond, "meta": meta, "m": m})
+    worst = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}", "psrr_10k_db": "min",
+             "psrr_10m_db": "min", "pm_bg_deg": "min", "pm_cg_deg": "min", "gm_bg_db": "min",
+             "gm_cg_db": "min", "rout_min_ohm": "min", "zero_state_ok": "min", "dc_regulation_ok": "min"}
+    rows = {k: _row(v, worst.get(k, "max")) for k, v in pts.items()}
+    return rows, detail
+
+
+def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | None = None,
+              temps: list[float] | None = None, vdds: list[float] | None = None,
+              short: bool = True, work_dir: str | Path = "build/benches/suite",
+              view: str = "schematic", dut_params: dict | None = None,
+              mc_runs: int | None = None, mc_seed: int = 1, plots_dir: str | Path | None = None,
+              return_detail: bool = False, dut_text: str | None = None,
+              probe_text: str | None = None, nodeset: dict | None = None,
+              full_transients: bool = False):
+    """Run every bench on a DUT and return ``{row_id: {'value', 'where', 'values', ...}}``.
+
+    DUT: ``netlist_path`` to a ``.sp`` holding ``.subckt bias_top`` (used for every bench; the loop
+    bench probes its VLOOP_* sources if any) or to a ``.sp.j2`` template (rendered with
+    ``dut_params`` and ``loop_probe=False``, and ``loop_probe=True`` for the loop bench); or the
+    texts themselves (``dut_text``, optional ``probe_text``).
+    short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V, 10 MC runs; long: all 45
+    MOS x HBT x RES corners, 1.08/1.2/1.32 V, 40 MC runs. Explicit corners/temps/vdds override.
+    view only labels the result (the netlist decides what is simulated, e.g. an extracted one).
+    nodeset: DC guesses such as ``{'xdut.va': 0.65}``; every DC point is still checked (branch
+    currents, Vref, OTA loop errors) and flagged in row ``dc_regulation_ok`` when not regulating.
+    full_transients: in the long form, run ripple/rout/start-up/PD at every corner too (by
+    default they run at the short-form corners only: they cost ~20x a DC/AC job).
+    Row ``_run`` holds the job count, wall time and conditions.
+    """
+    from ..kit.binding import all_process_corners
+
+    corners = corners or (short_corners() if short else all_process_corners())
+    temps = temps or [-10.0, 27.0, 100.0]
+    vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
+    plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
+    if not short and not full_transients:
+        plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
+    if dut_text is None:
+        if netlist_path is None:
+            raise ToolError("run_suite needs netlist_path or dut_text")
+        dut_text = load_dut(netlist_path, False, dut_params)
+        if probe_text is None and str(netlist_path).endswith(".j2"):
+            probe_text = load_dut(netlist_path, True, dut_params)
+    probe_text = probe_text or dut_text
+    jobs = build_jobs(dut_text, probe_text, plan, title=f"bias_top [{view}]", nodeset=nodeset)
+    t0 = time.perf_counter()
+    results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)")
+    rows, detail = aggregate(results, walk_dut(dut_text)["npn"])
+    rows["_run"] = {"jobs": len(jobs), "wall_s": time.perf_counter() - t0, "view": view,
+                    "netlist": str(netlist_path or "<text>"), "mc_seed": mc_seed,
+                    "mc_runs": plan.mc_runs, "corners": [c.name for c in corners],
+                    "temps_c": temps, "vdds_v": vdds}
+    if plots_dir is not None:
+        from .plots import plot_all
+        rows["_run"]["plots"] = [str(p) for p in plot_all(detail, Path(plots_dir))]
+    return (rows, detail) if return_detail else rows

@@ -1,0 +1,149 @@
+"""Measurement maths of the bench suite on synthetic data (no simulator)."""
+import math
+
+import numpy as np
+import pytest
+
+from bias_sizer.benches import measure as M
+
+
+def test_box_tc_of_known_parabola():
+    t = np.linspace(-10, 100, 111)
+    v = 0.6 * (1 + 20e-6 * (t - 45)) + 0.0 * t  # linear 20 ppm/C: box TC = 20 ppm/C
+    assert M.box_tc_ppm(t, v) == pytest.approx(20.0, rel=1e-3)
+    v2 = 0.6 - 1e-6 * (t - 45) ** 2  # (max-min) = 1e-6 * 55^2, mean known
+    expect = (1e-6 * 55 ** 2) / (np.mean(v2) * 110) * 1e6
+    assert M.box_tc_ppm(t, v2) == pytest.approx(expect, rel=1e-9)
+
+
+def test_three_sigma_and_copy_error():
+    x = np.array([0.99, 1.01] * 20)
+    assert M.three_sigma_pct(x) == pytest.approx(3 * np.std(x, ddof=1) * 100, rel=1e-9)
+    assert M.copy_error_pct(np.array([10.1e-6]), np.array([50e-6]))[0] == pytest.approx(1.0)
+
+
+def test_regulation_flags_bad_points():
+    vref = np.array([0.6, 0.02, 0.6])
+    im = np.array([50e-6, 50e-6, 5e-6])
+    iouts = np.full((6, 3), 10e-6)
+    assert list(M.regulation_ok(vref, im, iouts)) == [True, False, False]
+
+
+def test_settle_time_of_exponential():
+    t = np.linspace(0, 100e-6, 100001)
+    tau = 2e-6
+    x = 1.0 - np.exp(-np.maximum(t - 10e-6, 0) / tau)
+    # within 1 %: exp(-dt/tau) = 0.01 -> dt = tau ln 100
+    assert M.settle_time_s(t, x, 10e-6) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert M.settle_time_s(t, np.zeros_like(t), 10e-6) == math.inf
+
+
+def test_ripple_peak_of_square_wave():
+    t = np.linspace(0, 4e-6, 40001)
+    x = 1.0 + 0.02 * np.sign(np.sin(2 * np.pi * 1e6 * t))
+    assert M.ripple_peak_pct(t, x, 0.25e-6, 2e-6) == pytest.approx(2.0, rel=1e-2)
+
+
+def test_rout_min_of_known_slope():
+    v = np.linspace(0.35, 1.2, 86)
+    i = 10e-6 + (v - 0.6) / 2e6 + 1e-6 * np.maximum(0.5 - v, 0) ** 2 * 0  # 2 Mohm everywhere
+    assert M.rout_min_ohm(v, i) == pytest.approx(2e6, rel=1e-6)
+    i2 = np.where(v < 0.5, 10e-6 + (v - 0.5) / 1e5, 10e-6 + (v - 0.5) / 5e6)
+    assert M.rout_min_ohm(v, i2) == pytest.approx(1e5, rel=0.05)
+
+
+def _two_pole(f):
+    s = 2j * np.pi * f
+    return 100 / (1 + s / (2 * np.pi * 1e3)) * 5 / (1 + s / (2 * np.pi * 200e3))
+
+
+def test_margins_of_analytic_loop():
+    f = np.logspace(0, 9, 1801)
+    t = _two_pole(f)
+    pm, gm, fu = M.margins(f, t)
+    # |T| = 1 solved numerically on a fine grid; PM = 180 - atan(fu/1k) - atan(fu/200k)
+    fine = np.logspace(4, 7, 300001)
+    fu_true = fine[np.argmin(np.abs(np.abs(_two_pole(fine)) - 1))]
+    pm_true = 180 - np.degrees(np.arctan(fu_true / 1e3) + np.arctan(fu_true / 200e3))
+    assert fu == pytest.approx(fu_true, rel=1e-3)
+    assert pm == pytest.approx(pm_true, abs=0.05)
+    assert gm == math.inf  # two poles never reach -180
+    def three_pole(ff):
+        return _two_pole(ff) / (1 + 1j * ff / 2e6)  # third pole at 2 MHz: finite gain margin
+    pm3, gm3, _ = M.margins(f, three_pole(f))
+    ph = np.degrees(np.unwrap(np.angle(three_pole(fine))))
+    f180 = fine[np.argmin(np.abs(ph + 180))]
+    assert gm3 == pytest.approx(-20 * np.log10(abs(three_pole(f180))), abs=0.05)
+    assert 0 < gm3 < 40 and pm3 < pm
+    assert M.margins(f, 0.5 * np.ones_like(f, dtype=complex))[0] == -math.inf  # no regulation
+
+
+@pytest.mark.parametrize("plus_is_input", [True, False])
+def test_tian_recovers_loop_gain_of_bilateral_two_port(plus_is_input):
+    """Two-port at the break: in side (admittance Gin), out side (Zo, driven by G*v_in).
+    Probe measurements computed by nodal analysis; T_true = G * (Zo || Rin)."""
+    f = np.logspace(0, 8, 200)
+    s = 2j * np.pi * f
+    gin = 1 / 10e3
+    g = 1e-3 * 100e3 / (1 + s * 100e3 * 1.5915e-9) * 1e-3     # gm1 R1(s) gm2
+    yo = 1 / 10e3 + s * 159.15e-12
+    # admittance matrix with x = probe + node, y = - node
+    if plus_is_input:
+        y11, y12, y21, y22 = gin, 0 * s, g, yo
+    else:
+        y11, y12, y21, y22 = yo, g, 0 * s, gin
+    # voltage run: vy = vx - 1; (y11 + y21) vx + (y12 + y22) vy = 0
+    vx = (y12 + y22) / (y11 + y21 + y12 + y22)
+    # current run: vx = vy = v, 1 A in: v = 1 / sum(Y); current through probe = iy_in
+    v = 1 / (y11 + y12 + y21 + y22)
+    i2 = (y21 + y22) * v
+    t_true = g / (yo + gin)
+    t = M.tian_loop_gain(vx, i2, plus_is_input)
+    np.testing.assert_allclose(t, t_true, rtol=1e-9)
+    t_auto, orient = M.tian_either_way(vx, i2)
+    assert orient == plus_is_input
+    np.testing.assert_allclose(t_auto, t_true, rtol=1e-9)
+    # a voltage-only measurement would be wrong here (the input side loads the loop)
+    tv = -(vx - 1) / vx if plus_is_input else -vx / (vx - 1)
+    assert abs(tv[0] / t_true[0] - 1) > 0.5
+
+
+def test_walk_dut_flattens_hierarchy():
+    text = """
+.subckt core a b vout
+XQ1 a a 0 0 npn13G2 Nx=1
+VLOOP_BG vout_ota vout 0
+.ends core
+.subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2
+XC n1 VREF vg core
+XQ2 n2 n1 VSS VSS npn13G2
++ Nx=1
+.ends bias_top
+"""
+    w = M.walk_dut(text)
+    assert {"inst": "xdut.xc.xq1", "c": "xdut.n1", "b": "xdut.n1", "e": "0"} in w["npn"]
+    assert {"inst": "xdut.xq2", "c": "xdut.n2", "b": "xdut.n1", "e": "0"} in w["npn"]
+    assert w["probes"] == [{"name": "vloop_bg", "vsrc": "v.xdut.xc.vloop_bg",
+                            "node": "xdut.xc.vout_ota", "node_n": "xdut.vg"}]
+
+
+def test_junction_max_from_node_table():
+    nodes = {"v(xdut.n1)": np.array([0.7, 0.75]), "v(xdut.n2)": np.array([1.2, 2.0])}
+    npn = [{"inst": "q", "c": "xdut.n2", "b": "xdut.n1", "e": "0"},
+           {"inst": "q2", "c": "xdut.missing", "b": "xdut.n1", "e": "0"}]
+    vmax, seen = M.npn_junction_max_v(nodes, npn)
+    assert vmax == pytest.approx(2.0) and seen == 1
+
+
+def test_lib_lines_mismatch_keeps_only_mismatch_sections():
+    from bias_sizer.kit.binding import Corner
+    lines = M.lib_lines(Corner("ss", "wcs", "bcs", mismatch=True))
+    assert lines and all(ln.endswith("_mismatch") for ln in lines)
+    assert any("mos_ss_mismatch" in ln for ln in lines)
+
+
+def test_loop_error_uses_available_pairs_only():
+    nodes = {"xdut.va": np.array([0.70, 0.70]), "xdut.vb": np.array([0.70, 0.58]),
+             "vref": np.array([0.6, 0.6])}
+    np.testing.assert_allclose(M.loop_error_v(nodes), [0.0, 0.12])
+    assert M.loop_error_v({"vref": np.array([0.6])}) is None
