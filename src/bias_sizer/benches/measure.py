@@ -21,6 +21,7 @@ import jinja2
 import numpy as np
 
 from ..kit.binding import Corner, ToolError
+from ..sim.netlist import collapse_parallel
 from ..sim.runner import PACKAGE_DIR, SimJob, SimResult, render, run_jobs
 
 # ---------------------------------------------------------------------------------------------
@@ -460,12 +461,17 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
                nodeset: dict | None = None) -> list[SimJob]:
     """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd)."""
     kw = {"title": title, "nodeset": nodeset}
+    # Monte Carlo keeps every separate instance (mismatch is drawn per instance); every other
+    # bench simulates identical parallel npn13G2 units as one instance with m=count (exact
+    # without mismatch, ~10x faster; sim/netlist.py).
+    mc_text = dut_text
+    dut_text, probe_text = collapse_parallel(dut_text), collapse_parallel(probe_text)
     # the DC sweep always covers the spec range (-10..100 C), wider if the plan asks for it
     t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **kw)
             for c in plan.corners for v in plan.vdds_v]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
-    jobs += [mc_job(dut_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw) for v in plan.vdds_v]
+    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw) for v in plan.vdds_v]
     for cond in plan.conditions():
         jobs.append(psrr_job(dut_text, cond, **kw))
         if (job := loop_job(probe_text, cond, **kw)) is not None:
