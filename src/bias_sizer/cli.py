@@ -6,6 +6,7 @@ Any :class:`ToolError` (missing kit, unknown corner, malformed spec, bad value) 
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -59,6 +60,15 @@ def build_parser() -> argparse.ArgumentParser:
     k.add_argument("--view", default="schematic", help="schematic, extracted or both (comma list)")
     k.add_argument("--uc", type=int, action="append", help="only rows of these use cases")
 
+    z = sub.add_parser("size", help="size the block for a spec file -> build/sizing/bias_top.sp")
+    z.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    v = sub.add_parser("verify", help="bench suite over corners, temperature, supply and MC")
+    v.add_argument("--short", action="store_true", help="CI form: typ + two extreme corners")
+    v.add_argument("--view", default="schematic", choices=VIEWS)
+    v.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    v.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
+    v.add_argument("--plots", type=Path, default=None, help="write PNG plots to this folder")
+
     lay = sub.add_parser("layout", help="generate build/layout/bias_top.gds from the sized netlist")
     lay.add_argument("--logic-side", default="west", choices=("west", "east"))
     d = sub.add_parser("drc", help="kit full DRC deck (no density/fill) on the block")
@@ -67,6 +77,10 @@ def build_parser() -> argparse.ArgumentParser:
     r = sub.add_parser("rings", help="guard-ring / logic-side ring / npn dummy checker")
     r.add_argument("--logic-side", default="west", choices=("west", "east"))
     sub.add_parser("pex", help="RC extraction (KLayout-PEX) of the block")
+
+    f = sub.add_parser("faults", help="apply every planted fault and require its check to catch it")
+    f.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    f.add_argument("--only", action="append", help="only these fault ids")
 
     s = sub.add_parser("corner", help="show the .lib lines of a corner (mos/hbt/res[/cap])")
     s.add_argument("name", type=_corner)
@@ -110,6 +124,20 @@ def cmd_corner(args) -> int:
     return 0
 
 
+def cmd_size(args) -> int:
+    spec = load_spec(args.spec)
+    flow.step_size(flow.Paths(args.build), spec)
+    return 0
+
+
+def cmd_verify(args) -> int:
+    flow.step_verify(flow.Paths(args.build), args.view, short=args.short, plots_dir=args.plots,
+                     mc_seed=args.seed)
+    text, failed = spec_report(args.spec, args.build, [args.view], ucs=[1, 2, 3, 4])
+    print(text)
+    return 1 if failed else 0
+
+
 def cmd_layout(args) -> int:
     flow.step_layout(flow.Paths(args.build), args.logic_side)
     return 0
@@ -132,12 +160,20 @@ def cmd_pex(args) -> int:
     return 0
 
 
-COMMANDS = {"characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner,
+def cmd_faults(args) -> int:
+    rows = flow.step_faults(flow.Paths(args.build), load_spec(args.spec), args.only)
+    print(flow.format_fault_table(rows))
+    return 0 if rows and all(r["caught"] for r in rows) else 1
+
+
+COMMANDS = {"faults": cmd_faults, "size": cmd_size, "verify": cmd_verify, "characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner,
             "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "rings": cmd_rings, "pex": cmd_pex}
 
 
 def main(argv: list[str] | None = None) -> int:
     args = build_parser().parse_args(argv)
+    if args.jobs:
+        os.environ["BIAS_SIZER_JOBS"] = str(args.jobs)
     try:
         check_pdk_env(args.pdk)
         if args.cmd not in ("check", "corner"):

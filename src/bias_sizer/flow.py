@@ -61,6 +61,57 @@ def log(msg: str) -> None:
     print(msg, flush=True)
 
 
+# ------------------------------------------------------------------------------ sizing
+def sizing_targets(spec) -> dict:
+    """The sizing's targets (SI) from a spec table: design values plus the limits they must meet."""
+    d = spec.design
+    vref = float(d["vref_v"])
+    rows = {r.id: r for r in spec.rows}
+    tol = min(vref - rows["vref_min"].min, rows["vref_max"].max - vref) / vref
+    return {
+        "vref_v": vref, "vref_tol": tol, "imaster_a": float(d["imaster_a"]),
+        "icopy_a": float(d.get("icopy_a", 10e-6)), "vdd_min_v": float(d["vdd_min_v"]),
+        "vdd_max_v": float(d["vdd_max_v"]), "temp_min_c": float(d.get("temp_min_c", -10)),
+        "temp_max_c": float(d.get("temp_max_c", 100)), "compliance_v": float(d.get("compliance_v", 0.35)),
+        "tc_max_ppm": rows["box_tc"].max, "mc_3sigma_frac": rows["vref_mismatch"].max / 100.0,
+        "iq_max_a": rows["iq"].max / rows["iq"].scale, "psrr_lf_db": rows["psrr_10k"].min,
+        "psrr_hf_db": rows["psrr_10m"].min, "vbe_max_v": rows["npn_junction"].max,
+    }
+
+
+def step_size(p: Paths, spec) -> Path:
+    """Size the block for a spec; writes build/sizing/{bias_top.sp, sizing_report.md, design.json}."""
+    from .sizing import size_design
+    from .sizing.refine import nodeset_guess
+    targets = sizing_targets(spec)
+    (design, wall) = timed(size_design, targets, p.sizing)
+    (p.sizing / "nodeset.json").write_text(json.dumps(nodeset_guess(design)))
+    log(f"size: {p.netlist} and {p.sizing / 'sizing_report.md'} in {wall:.0f} s")
+    return p.netlist
+
+
+# ------------------------------------------------------------------------------ benches
+def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir: Path | None = None,
+                mc_seed: int = 1) -> dict:
+    """Run the bench suite on the schematic or extracted netlist; merge figures into the view's JSON."""
+    from .benches.measure import run_suite
+    netlist = p.need(p.netlist, "size") if view == "schematic" else p.need(p.extracted, "pex")
+    nodeset = _nodeset(p)
+    rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
+                     plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset)
+    run = rows.pop("_run", {})
+    merge_measured(p.build, view, rows)
+    log(f"verify [{view}, {'short' if short else 'full'}]: {run.get('jobs')} ngspice runs in "
+        f"{run.get('wall_s', 0):.0f} s")
+    return rows
+
+
+def _nodeset(p: Paths) -> dict | None:
+    """Operating-point hints from the sizing (design.json), if the sizing wrote them."""
+    path = p.sizing / "nodeset.json"
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
 # ------------------------------------------------------------------------------ layout and sign-off
 def step_layout(p: Paths, logic_side: str = "west") -> dict:
     """Generate the block's GDS and LVS schematic from the sized netlist; record the area."""
@@ -143,3 +194,88 @@ def timed(fn, *args, **kwargs):
 
 def measured(p: Paths, view: str) -> dict:
     return load_measured(p.build, view)
+
+
+# ------------------------------------------------------------------------------ planted faults
+def step_faults(p: Paths, spec, only: list[str] | None = None) -> list[dict]:
+    """Apply every planted fault to a copy and run the check(s) it names; a fault counts as caught
+    only if a named check fails on the faulted copy while it passes on the clean design."""
+    from .verify.faults import apply_netlist_fault, load_faults
+    from .layout.faults import apply_layout_fault
+    from .specs.table import check
+    rows = []
+    for fault in load_faults():
+        if only and fault.id not in only:
+            continue
+        work = p.build / "faults" / fault.id
+        work.mkdir(parents=True, exist_ok=True)
+        if fault.target == "netlist":
+            faulty = work / f"{TOP}.sp"
+            faulty.write_text(apply_netlist_fault(p.need(p.netlist, "size").read_text(), fault))
+            caught, detail = _spec_catches(p, spec, fault, faulty, work)
+        else:
+            gds = apply_layout_fault(p.need(p.gds, "layout"), work / f"{TOP}.gds", fault)
+            caught, detail = _layout_catches(p, fault, gds, work)
+        rows.append({"fault": fault.id, "text": fault.text, "check": ", ".join(fault.caught_by),
+                     "caught": caught, "detail": detail})
+        log(f"fault {fault.id}: {'caught' if caught else 'NOT CAUGHT'} ({detail})")
+    return rows
+
+
+def _spec_catches(p: Paths, spec, fault, netlist: Path, work: Path) -> tuple[bool, str]:
+    """Run the typical-corner benches on a faulted netlist; caught if a named row fails there and
+    passes on the clean design's figures."""
+    from .benches.measure import run_suite
+    from .kit.binding import Corner
+    from .specs.table import check
+    clean = {v.row.id: v for v in check(spec, load_measured(p.build, "schematic"))}
+    figs = run_suite(netlist, corners=[Corner()], temps=[-10.0, 27.0, 100.0], vdds=[1.2],
+                     short=True, work_dir=work / "benches", view="fault", nodeset=_nodeset(p),
+                     mc_runs=4)
+    figs.pop("_run", None)
+    got = {v.row.id: v for v in check(spec, figs)}
+    hits = []
+    for row in fault.spec_rows():
+        if got[row].status == "FAIL" and clean.get(row) is not None and clean[row].status == "PASS":
+            hits.append(f"{row} {got[row].value:.4g} {got[row].row.unit}")
+    return bool(hits), "; ".join(hits) or "no named row failed (or it already failed on the clean design)"
+
+
+def _layout_catches(p: Paths, fault, gds: Path, work: Path) -> tuple[bool, str]:
+    """Run the named layout checks on a faulted GDS copy; the clean layout must pass the same check
+    (figures recorded by `bias-sizer drc/lvs/rings`), so a check that always fails catches nothing."""
+    clean = load_measured(p.build, "schematic")
+    clean_ok = {"drc": _value(clean, "drc_violations") == 0, "lvs": _value(clean, "lvs_match") == 1,
+                "guard_rings": _value(clean, "guard_ring_ok") == 1}
+    bad = [c for c in fault.caught_by if not clean_ok.get(c, False)]
+    if bad:
+        return False, f"clean layout does not pass {', '.join(bad)} (run drc/lvs/rings first)"
+    hits = []
+    for chk in fault.caught_by:
+        if chk == "drc":
+            n = step_drc(p, mp=2, gds=gds, tag=f"faults/{fault.id}/drc")
+            if n > 0:
+                hits.append(f"DRC {n} violations")
+        elif chk == "lvs":
+            if not step_lvs(p, gds=gds, tag=f"faults/{fault.id}/lvs"):
+                hits.append("LVS mismatch")
+        elif chk == "guard_rings":
+            if not step_rings(p, gds=gds):
+                hits.append("ring checker failed")
+    return bool(hits), "; ".join(hits) or "no named check failed"
+
+
+def _value(measured: dict, key: str):
+    entry = measured.get(key)
+    return entry.get("value") if isinstance(entry, dict) else entry
+
+
+def format_fault_table(rows: list[dict]) -> str:
+    head = ("fault", "check expected to catch it", "caught", "detail")
+    body = [(r["fault"], r["check"], "yes" if r["caught"] else "NO", r["detail"]) for r in rows]
+    widths = [max(len(str(x)) for x in col) for col in zip(head, *body)]
+    lines = ["  ".join(h.ljust(w) for h, w in zip(head, widths)), "  ".join("-" * w for w in widths)]
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(r, widths)) for r in body]
+    n = sum(r["caught"] for r in rows)
+    lines.append(f"faults: {n} of {len(rows)} caught")
+    return "\n".join(lines)

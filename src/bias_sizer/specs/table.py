@@ -90,6 +90,8 @@ def load_spec(path: str | Path) -> Spec:
         doc = yaml.safe_load(path.read_text())
     except yaml.YAMLError as exc:
         raise ToolError(f"spec file {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+    if isinstance(doc, dict) and "extends" in doc:
+        doc = _extend(path, doc)
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"]:
         raise ToolError(f"spec file {path} has no 'rows' list")
     design = doc.get("design") or {}
@@ -117,6 +119,34 @@ def load_spec(path: str | Path) -> Spec:
     spec = Spec(path, design, rows, revisions)
     _apply_revisions(spec)
     return spec
+
+
+def _extend(path: Path, doc: dict) -> dict:
+    """A variant spec: ``extends: <base file>``, ``design:`` overrides, ``limits: {row: {min, max}}``.
+
+    Variants change design targets (e.g. Vref 0.55 V) and the limits that follow from them; the
+    base's rows, brief figures and milestone-1 revisions stay.
+    """
+    base_path = (path.parent / str(doc["extends"])).resolve()
+    if not base_path.is_file():
+        raise ToolError(f"spec file {path}: base {base_path} not found")
+    base = yaml.safe_load(base_path.read_text())
+    design = dict(base.get("design") or {})
+    design.update(doc.get("design") or {})
+    limits = doc.get("limits") or {}
+    rows = []
+    for raw in base["rows"]:
+        raw = dict(raw)
+        for bound, value in (limits.get(raw.get("id")) or {}).items():
+            if bound not in ("min", "max"):
+                raise ToolError(f"spec file {path}: limits of '{raw['id']}' may set min or max only")
+            raw[bound] = value
+        rows.append(raw)
+    unknown = set(limits) - {r.get("id") for r in rows}
+    if unknown:
+        raise ToolError(f"spec file {path}: limits for unknown rows {sorted(unknown)}")
+    revisions = [r for r in base.get("revisions") or [] if r.get("row") not in limits]
+    return {"design": design, "rows": rows, "revisions": revisions}
 
 
 _POSITIVE_DESIGN = ("vref_v", "imaster_a", "vdd_min_v", "vdd_nom_v", "vdd_max_v", "icopy_a",
