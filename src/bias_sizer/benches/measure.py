@@ -446,6 +446,8 @@ class Plan:
     ripple_hz: tuple[float, ...] = (50e6, 1e6)
     ramps_s: tuple[float, ...] = (1e-6, 10e-6, 100e-6, 1e-3)
     tran_corners: list[Corner] | None = None  # corners of ripple/rout/startup/pd (None: all)
+    tran_pairs: list[tuple[float, float]] | None = None  # (temp C, vdd V) of those (None: all)
+    mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
     dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
 
     def conditions(self) -> list[Condition]:
@@ -471,12 +473,15 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **kw)
             for c in plan.corners for v in plan.vdds_v]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
-    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw) for v in plan.vdds_v]
+    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw)
+             for v in (plan.mc_vdds_v or plan.vdds_v)]
     for cond in plan.conditions():
         jobs.append(psrr_job(dut_text, cond, **kw))
         if (job := loop_job(probe_text, cond, **kw)) is not None:
             jobs.append(job)
         if plan.tran_corners is not None and cond.corner not in plan.tran_corners:
+            continue
+        if plan.tran_pairs is not None and (cond.temp_c, cond.vdd_v) not in plan.tran_pairs:
             continue
         jobs += [ripple_job(dut_text, cond, f, **kw) for f in plan.ripple_hz]
         jobs.append(rout_job(dut_text, cond, **kw))
@@ -708,7 +713,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     bench probes its VLOOP_* sources if any) or to a ``.sp.j2`` template (rendered with
     ``dut_params`` and ``loop_probe=False``, and ``loop_probe=True`` for the loop bench); or the
     texts themselves (``dut_text``, optional ``probe_text``).
-    short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V, 10 MC runs; long: all 45
+    short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V (DC and AC benches), the
+    transients at (-10 C, 1.08 V) and (100 C, 1.32 V), one 10-run MC at 1.08 V; long: all 45
     MOS x HBT x RES corners, 1.08/1.2/1.32 V, 40 MC runs. Explicit corners/temps/vdds override.
     view only labels the result (the netlist decides what is simulated, e.g. an extracted one).
     nodeset: DC guesses such as ``{'xdut.va': 0.65}``; every DC point is still checked (branch
@@ -725,6 +731,11 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
     if not short and not full_transients:
         plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
+    if short:
+        # CI form: transients at the two stress points (cold at low supply, hot at high supply)
+        # and one Monte Carlo at the lowest supply; DC and AC benches at every condition.
+        plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
+        plan.mc_vdds_v = [min(vdds)]
     if dut_text is None:
         if netlist_path is None:
             raise ToolError("run_suite needs netlist_path or dut_text")

@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from ..sim.runner import default_workers, run_jobs
-from . import mos, npn, plots, res
+from . import cap, mos, npn, plots, res
 from .plan import Plan
-from .store import (MOS_META_FILE, NPN_FILE, REPO_DIR, RES_FILE, DeviceData, default_data_dir,
+from .store import (CAP_FILE, MOS_META_FILE, NPN_FILE, REPO_DIR, RES_FILE, DeviceData, default_data_dir,
                     load_device_data, mos_table_file, write_json, write_mos_table)
 
-DEVICE_MODULES = (npn, res, mos)
+DEVICE_MODULES = (npn, res, mos, cap)
 
 
 def characterise(out_dir: Path | None = None, work_dir: Path | None = None, short: bool = False,
@@ -32,11 +32,12 @@ def characterise(out_dir: Path | None = None, work_dir: Path | None = None, shor
     results = run_jobs(jobs, work_dir / ("short" if short else "full"), workers=workers,
                        label="characterise", progress=progress)
     by_kind = {m: [r for r in results if r.job.name.startswith(p)]
-               for m, p in ((npn, "npn_"), (res, "res_"), (mos, "mos_"))}
+               for m, p in ((npn, "npn_"), (res, "res_"), (mos, "mos_"), (cap, "cap_"))}
     npn_data = npn.analyse(plan, by_kind[npn])
     res_data = res.analyse(plan, by_kind[res])
     mos_data = mos.analyse(plan, by_kind[mos])
     files = write_all(out_dir, npn_data, res_data, mos_data)
+    files.append(write_cap(out_dir, cap.analyse(plan, by_kind[cap])))
     data = load_device_data(out_dir)
     files += plots.plot_all(data, out_dir)
     wall = time.perf_counter() - t0
@@ -57,6 +58,22 @@ def write_all(out_dir: Path, npn_data: dict, res_data: dict, mos_data: dict) -> 
         write_mos_table(path, d["rows"])
         files.append(path)
     return files
+
+
+def write_cap(out_dir: Path, cap_data: dict) -> Path:
+    """Write cmim.json (read by :func:`load_device_data` into ``DeviceData.cap``)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    write_json(out_dir / CAP_FILE, cap_data)
+    return out_dir / CAP_FILE
+
+
+def characterise_cap(out_dir: Path | None = None, work_dir: Path | None = None, short: bool = False) -> Path:
+    """Only the cap_cmim benches (a few seconds): writes ``cmim.json`` beside the other data."""
+    out_dir = Path(out_dir) if out_dir else default_data_dir()
+    work_dir = Path(work_dir) if work_dir else REPO_DIR / "build" / "characterise"
+    plan = Plan.make(short)
+    results = run_jobs(cap.jobs(plan), work_dir / ("short_cap" if short else "full_cap"), progress=False)
+    return write_cap(out_dir, cap.analyse(plan, results))
 
 
 def summary_lines(data: DeviceData) -> list[str]:
@@ -89,6 +106,9 @@ def summary_lines(data: DeviceData) -> list[str]:
                 q = m.lookup(l_m, gmid, "tt", 27.0)
                 lines.append(f"  L={l_m * 1e6:g} um gm/ID={gmid:g}/V tt 27 C: ID/W {q['id_per_w']:.3g} A/m, "
                              f"|VGS| {q['vgs'] * 1e3:.0f} mV, gds/ID {q['gds_per_id']:.3g} /V, fT {q['ft_hz'] / 1e9:.3g} GHz")
+    for name, c in data.cap.items():
+        lines.append(f"{name}: {c.c_area_f_per_m2 * 1e3:.3f} fF/um^2, {c.c_perim_f_per_m * 1e9:.3f} fF/um perimeter "
+                     "(" + ", ".join(f"{k} {v * 1e3:.3f}" for k, v in c.c_area_by_corner.items()) + " fF/um^2)")
     return lines
 
 

@@ -60,6 +60,10 @@ class Plan:
     mos_mc_draws: int = 40
     mos_mc_vgs_v: float = 0.6
     mos_mc_vds_v: float = 0.3
+    # cap_cmim: sizes (um) for the area/perimeter fit, AC frequency (Hz), CAP corners
+    cap_geoms_um: list = field(default_factory=lambda: [(5.0, 5.0), (10.0, 10.0), (20.0, 20.0), (5.0, 40.0)])
+    cap_f_hz: float = 1e6
+    cap_corners: list = field(default_factory=lambda: list(corner_table()["cap"]["corners"]))
 
     @classmethod
     def make(cls, short: bool) -> "Plan":

@@ -16,6 +16,8 @@ Contract (fields are SI: V, A, ohm, K or degC as named):
     rsheet_ohm_sq, tc1_per_k, tc2_per_k2 (R(T) = R27*(1+tc1*dT+tc2*dT^2)),
     corner_frac {'bcs': -0.1, 'wcs': +0.1}, ratio_sigma_coeff_um (sigma(dR/R) = coeff/sqrt(W*L[um^2])),
     r_ohm(w_m, l_m, temp_c=27, corner='typ') estimated resistance (V/A) incl. end resistance
+``DeviceData.cap[name]``  (:class:`CapData`) for 'cap_cmim' (file cmim.json)
+    c_area_f_per_m2, c_perim_f_per_m (C = ca*W*L + cp*2*(W+L)), *_by_corner, c_f(w_m, l_m, corner)
 ``DeviceData.mos[name]``  (:class:`MosTable`) for 'sg13_lv_nmos', 'sg13_lv_pmos'
     lookup(l_m, gm_id, corner='tt', temp_c=27) -> dict(id_per_w, vgs, gds_per_id, ft_hz, vdsat)
     avt_vum                     offset coefficient: sigma(VT) = avt / sqrt(W*L[um^2]) (V*um)
@@ -64,6 +66,7 @@ REPO_DIR = Path(__file__).resolve().parents[3]
 NPN_FILE = "npn13G2.json"
 RES_FILE = "resistors.json"
 MOS_META_FILE = "mos.json"
+CAP_FILE = "cmim.json"
 MOS_TABLE_COLUMNS = ("corner", "temp_c", "l_um", "vds_v", "gm_id", "vgs", "id_per_w", "gds_per_id",
                      "ft_hz", "vdsat")
 T_REF_C = 27.0
@@ -198,10 +201,37 @@ class MosTable:
 
 
 @dataclass
+class CapData:
+    """cap_cmim: C = c_area*W*L + c_perim*2*(W+L) (F/m^2, F/m), per CAP corner too."""
+
+    name: str
+    c_area_f_per_m2: float
+    c_perim_f_per_m: float
+    c_area_by_corner: dict = field(default_factory=dict)
+    c_perim_by_corner: dict = field(default_factory=dict)
+    geoms_um: list = field(default_factory=list)
+    f_hz: float = 0.0
+    c_f_by_corner: dict = field(default_factory=dict)
+
+    def c_f(self, w_m: float, l_m: float, corner: str = "typ") -> float:
+        """Capacitance (F) of one w_m x l_m capacitor."""
+        ca = self.c_area_by_corner.get(corner, self.c_area_f_per_m2)
+        cp = self.c_perim_by_corner.get(corner, self.c_perim_f_per_m)
+        return ca * w_m * l_m + cp * 2 * (w_m + l_m)
+
+    def square_side_m(self, c_f: float, corner: str = "typ") -> float:
+        """Side (m) of the square capacitor of c_f: root of ca*s^2 + 4*cp*s - C = 0."""
+        ca = self.c_area_by_corner.get(corner, self.c_area_f_per_m2)
+        cp = self.c_perim_by_corner.get(corner, self.c_perim_f_per_m)
+        return (-4 * cp + math.sqrt(16 * cp * cp + 4 * ca * c_f)) / (2 * ca)
+
+
+@dataclass
 class DeviceData:
     npn: NpnData
     res: dict
     mos: dict
+    cap: dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------------- writing
@@ -282,4 +312,7 @@ def load_device_data(data_dir: Path | None = None) -> DeviceData:
     res = {name: _load_res(name, d) for name, d in json.loads((data_dir / RES_FILE).read_text()).items()}
     mos_meta = json.loads((data_dir / MOS_META_FILE).read_text())
     mos = {name: _load_mos(data_dir, name, meta) for name, meta in mos_meta.items()}
-    return DeviceData(npn=npn, res=res, mos=mos)
+    cap = {}
+    if (data_dir / CAP_FILE).is_file():
+        cap = {name: CapData(name=name, **d) for name, d in json.loads((data_dir / CAP_FILE).read_text()).items()}
+    return DeviceData(npn=npn, res=res, mos=mos, cap=cap)

@@ -8,6 +8,7 @@ No .lib lines here: the text is the plain subcircuit (CDL/LVS view uses the same
 {{ name }} {{ d_ }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ '%.3f' % w }}u l={{ '%.3f' % l }}u ng=1 m={{ m }}
 {%- endmacro %}
 {% macro rchain(prefix, a, b, model, w, l, count) -%}
+{#- series chain of count equal segments prefix_1..prefix_count from a to b -#}
 {% for k in range(1, count + 1) %}
 {{ prefix }}_{{ k }} {{ a if k == 1 else prefix|lower ~ '_n' ~ (k - 1) }} {{ b if k == count else prefix|lower ~ '_n' ~ k }} VSS {{ model }} w={{ '%.3f' % w }}u l={{ '%.3f' % l }}u b=0 m=1
 {% endfor %}
@@ -36,9 +37,9 @@ No .lib lines here: the text is the plain subcircuit (CDL/LVS view uses the same
 {{ rchain('XR1', 'va', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg) }}
 {{ rchain('XR2', 'vb', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg) }}
 {% for j in range(1, d.r3_par + 1) %}
-{{ rchain('XR3' if d.r3_par == 1 else 'XR3P' ~ j, 'vb', 'vq', d.r_model, d.ru_w, d.ru_l, d.r3_seg) }}
+{{ rchain('XR3' if d.r3_par == 1 else 'XR3P' ~ j, 'vb', 'vq', d.r_model, d.ru_w, d.r3_l if d.r3_l is defined else d.ru_l, d.r3_seg) }}
 {% endfor %}
-{{ rchain('XR4', 'VREF', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r4_seg) }}
+{{ rchain('XR4', 'VREF', 'VSS', d.r_model, d.ru_w, d.r4_l if d.r4_l is defined else d.ru_l, d.r4_seg) }}
 {% for k in range(1, d.q1_units + 1) %}
 XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 {% endfor %}

@@ -7,12 +7,13 @@ Flow::
 
 * :func:`plan_block` groups the netlist devices (deterministic, from the netlist only):
   the npn13G2 units -> one common-centroid array (A = the ``m`` diode units, B = the ``n*m``
-  units) with a dummy ring; resistor chains of one (model, w, l) -> one interleaved array split
-  into cells of at most ``MAX_RES_COLS`` segments (chains cut between cells on nets
-  ``<chain>_j<k>``), dummies at both ends of every cell; MOS of one (kind, w, l) -> one row
+  units) with a dummy ring; resistor chains of one (model, w, l) -> one interleaved multi-row
+  array (serpentine chains joined inside the cell, near-square; the largest re-folded to the
+  height of the npn array, :func:`fit_largest_res`), dummies at both ends of every row; MOS of one (kind, w, l) -> one row
   (devices of a hierarchical instance, e.g. an OTA's input pair, get their own row), every m
   unit a separate instance, interdigitated with dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
   (PMOS); each cmim with Via stacks from both plates down to Metal3.
+* MIM capacitors are stacked over the largest resistor array when they fit (:func:`place_caps_over`);
 * cells are packed into shelves of similar height (:func:`shelf_rows`) and joined by
   :func:`compose_block` (Metal2 channels under every row, Metal3 escapes, Metal3 join columns on
   the west edge).
@@ -26,6 +27,7 @@ No shield is drawn (Vref runs on Metal2/Metal3 channel tracks like every other n
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import re
@@ -47,13 +49,13 @@ from .cells.tap_ring import add_tap_ring
 from .tech.grids import metal_spec
 
 TOP = "bias_top"
-MAX_RES_COLS = 72          # segments per resistor cell (cell width ~ 2 um per column)
 LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"   # pattern letters ('D' = dummy)
 LOGIC_RING_W_NM = 1000     # width of the logic-side ptap1 bar
 LOGIC_RING_GAP_NM = 2000   # space between the join columns and the logic-side bar
 AREA_LIMIT_MM2 = 0.04
+MAX_FINGER_W_M = 12e-6     # MOS finger width limit: few wide fingers = less row overhead per W
 MOS_GAP_NARROW_NM = 1500   # Activ gap between instances of narrow (< 3 um) MOS rows
-EXTRA_RE = re.compile(r"^[MRQ]\S*_(D\d+|tap_\w+)\s")   # layout-only device lines (dummies, taps)
+EXTRA_RE = re.compile(r"^[MRQ]\S*_(D[\d_]+|tap_\w+)\s")   # layout-only device lines (dummies, taps)
 
 
 def _clean(name: str) -> str:
@@ -140,6 +142,22 @@ def interleave(counts: dict[str, int]) -> str:
     return "".join(seq)
 
 
+def res_pattern(seq: str, rows: int) -> str:
+    """Fold a chain-order segment sequence into ``rows`` rows (boustrophedon: odd rows are drawn
+    right to left), one dummy at both ends of every row; rows joined by '/'."""
+    rows = max(1, min(rows, len(seq)))
+    cuts = [round(k * len(seq) / rows) for k in range(rows + 1)]
+    parts = [seq[cuts[r]:cuts[r + 1]] for r in range(rows)]
+    return "/".join("D" + (p if r % 2 == 0 else p[::-1]) + "D" for r, p in enumerate(parts))
+
+
+def square_rows(n_seg: int, w_nm: int, l_nm: int) -> int:
+    """Row count that makes an array of ``n_seg`` segments near-square: pitch about w + 0.82 um
+    across, l + 3 um (heads and a shared channel) along."""
+    col_nm, row_nm = w_nm + 820, l_nm + 3000
+    return max(1, round(math.sqrt(n_seg * col_nm / row_nm)))
+
+
 def plan_block(devs: list[Device]) -> Plan:
     """Deterministic grouping of the devices into generator cells (see module docstring)."""
     plan = Plan()
@@ -154,37 +172,30 @@ def plan_block(devs: list[Device]) -> Plan:
             raise ValueError(f"npn groups {by_net}: not a 1:n ratio")
         spec = NpnArraySpec(name="qarr", m=m, n=mn // m, a_net="QA", b_net="QB", vss_net="VSS")
         plan.cells.append(("qarr", "npn", spec, {"QA": a_net, "QB": b_net}))
-    # resistor arrays
+    # resistor arrays: one multi-row cell per (model, w, l), chains joined inside the cell
     for gi, (key, chains) in enumerate(sorted(res_chains(devs).items())):
         model, w_nm, l_nm = key
         letters = {name: LETTERS[i] for i, (name, _) in enumerate(chains)}
         seq = interleave({letters[n]: len(s) for n, s in chains})
-        n_cells = math.ceil(len(seq) / MAX_RES_COLS)
-        cuts = [round(k * len(seq) / n_cells) for k in range(n_cells + 1)]
-        node = {n: chain_ends(s)[0] for n, s in chains}      # running chain node per chain
-        used = {n: 0 for n, _ in chains}
-        for c in range(n_cells):
-            part = seq[cuts[c]:cuts[c + 1]]
-            nets = {}
-            for name, segs in chains:
-                ch = letters[name]
-                k = part.count(ch)
-                if not k:
-                    continue
-                used[name] += k
-                end = chain_ends(segs)[1] if used[name] == len(segs) else f"{name}_j{c}"
-                nets[f"{ch}1"], nets[f"{ch}2"] = node[name], end
-                node[name] = end
-            spec = ResArraySpec(name=f"res{gi}c{c}", model=model, w_m=w_nm * 1e-9, l_m=l_nm * 1e-9,
-                                pattern="D" + part + "D")
-            plan.cells.append((spec.name, "res", spec, nets))
+        nets = {}
+        for name, segs in chains:
+            a, b = chain_ends(segs)
+            nets[f"{letters[name]}1"], nets[f"{letters[name]}2"] = a, b
+        spec = ResArraySpec(name=f"res{gi}", model=model, w_m=w_nm * 1e-9, l_m=l_nm * 1e-9,
+                            pattern=res_pattern(seq, square_rows(len(seq), w_nm, l_nm)))
+        object.__setattr__(spec, "_seq", seq)           # for re-folding to a target height
+        object.__setattr__(spec, "_letters", {ch: name for name, ch in letters.items()})   # layout_info
+        plan.cells.append((spec.name, "res", spec, nets))
     # MOS rows
     for gi, group in enumerate(mos_groups(devs)):
         name = f"mos{gi}"
         letters = {d.name: LETTERS[i] for i, d in enumerate(group)}
         # narrow devices: wider device gap so every port finds its own escape x (Metal3 pitch)
         gap = MOS_GAP_NARROW_NM if group[0].params["w"] < 3e-6 else 400
-        spec = row_spec_from_devices(name, group, letters, gap_nm=gap)
+        # a lone device (one instance, no matching partner) gets no end dummies
+        dummies = 0 if len(group) == 1 and int(group[0].params.get("m", 1)) == 1 else 1
+        spec = row_spec_from_devices(name, group, letters, max_finger_w_m=MAX_FINGER_W_M, dummies=dummies,
+                                     gap_nm=gap)
         object.__setattr__(spec, "_letters", letters)     # for layout_info (design names)
         plan.cells.append((name, "mos", spec, {}))
         if spec.kind == "pmos":
@@ -248,6 +259,60 @@ def build_cells(plan: Plan) -> list[Placed]:
         else:
             cv, text = cap_cell(spec)
         out.append(Placed(inst, cv, text, dict(nets)))
+    fit_largest_res(plan, out)
+    return out
+
+
+def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
+    """Re-fold the largest resistor cell to the height of the tallest other cell (the npn array),
+    so it fills the shelf beside it: more rows while the cell stays no taller."""
+    res = [(i, p) for i, p in enumerate(placed) if plan.cells[i][1] == "res"]
+    others = [p.canvas.cell.bbox().height() for i, p in enumerate(placed) if plan.cells[i][1] != "res"]
+    if not res or not others:
+        return
+    i, p = max(res, key=lambda ip: ip[1].canvas.cell.bbox().area())
+    inst, kind, spec, nets = plan.cells[i]
+    target = max(others)
+    rows = spec.pattern.count("/") + 1
+    best = (spec, p.canvas, p.cdl)
+    while rows < len(spec._seq):
+        rows += 1
+        cand = dataclasses.replace(spec, pattern=res_pattern(spec._seq, rows))
+        object.__setattr__(cand, "_seq", spec._seq)
+        object.__setattr__(cand, "_letters", spec._letters)
+        cv, text = res_array(cand)
+        if cv.cell.bbox().height() > target:
+            break
+        best = (cand, cv, text)
+    plan.cells[i] = (inst, kind, best[0], nets)
+    placed[i] = Placed(inst, best[1], best[2], dict(nets))
+
+
+CAP_GAP_NM = 2000          # space between stacked overlay capacitors
+CAP_STAGGER_NM = 1000      # x step between stacked capacitors (their Metal3 pads never share an x)
+CAP_EDGE_NM = 12000        # keep-out from the host's west edge (join columns, ring) and east ring
+
+
+def place_caps_over(plan: Plan, placed: list[Placed]) -> list[Placed]:
+    """MIM capacitors (Metal5/TopMetal1, pads on Metal3) stacked over the largest resistor array
+    (which uses only Metal1/Metal2 there), east-aligned, each shifted west by CAP_STAGGER_NM; the
+    caps that do not fit stay ordinary cells. Marks the hosted ones (``host``, ``rel``)."""
+    kinds = {c[0]: c[1] for c in plan.cells}
+    res = [p for p in placed if kinds[p.inst] == "res"]
+    caps = sorted((p for p in placed if kinds[p.inst] == "cap"), key=lambda p: -p.canvas.cell.bbox().area())
+    if not res or not caps:
+        return []
+    host = max(res, key=lambda p: p.canvas.cell.bbox().area())
+    hb = host.canvas.cell.bbox()
+    y, out = CAP_EDGE_NM // 4, []
+    for k, c in enumerate(caps):
+        cb = c.canvas.cell.bbox()
+        x = hb.width() - CAP_EDGE_NM // 4 - cb.width() - k * CAP_STAGGER_NM
+        if x < CAP_EDGE_NM or y + cb.height() > hb.height() - CAP_EDGE_NM // 4:
+            continue
+        c.host, c.rel = host.inst, (x, y)
+        y += cb.height() + CAP_GAP_NM
+        out.append(c)
     return out
 
 
@@ -372,7 +437,9 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
     placed = build_cells(plan)
     for p in placed:          # the VSS net must be a port of some cell for the VSS label/track
         p.nets.setdefault("VSS", "VSS")
-    block, lay_cdl = compose_block(TOP, shelf_rows(placed), [p for p in ports])
+    hosted = place_caps_over(plan, placed)
+    rest = [p for p in placed if p.host is None]
+    block, lay_cdl = compose_block(TOP, shelf_rows(rest), [p for p in ports], overlays=hosted)
     ring_lines = logic_ring(block)
     block.cell.flatten(True)          # one flat cell (the ring's PCell too)
     if logic_side == "east":
@@ -402,7 +469,7 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
         if kind == "mos":
             design[inst] = {ch: name for name, ch in _row_letters(spec).items()}
         elif kind == "res":
-            design[inst] = {k[0]: v.rsplit("_j", 1)[0] for k, v in nets.items() if k.endswith("1")}
+            design[inst] = dict(getattr(spec, "_letters", {}))
     devices = []
     for p in placed:
         dx, dy = block.offsets[p.inst]

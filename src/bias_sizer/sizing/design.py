@@ -11,6 +11,8 @@ Vref = R4/R2 * (VBE1 + R2/R3 * dVBE).
 from __future__ import annotations
 
 import math
+
+import numpy as np
 from dataclasses import asdict, dataclass, field
 from fractions import Fraction
 
@@ -34,12 +36,22 @@ GMID_CORE_PMOS = 10.0       # P2..P4: moderate inversion, low mismatch gain, VDS
 GMID_OTA_IN = 17.0          # OTA input pair: moderate inversion so VGS keeps the tail node low at 1.08 V
 GMID_MASTER_PMOS = 12.0     # master and copy mirrors: low VSG leaves the CG OTA output headroom
 GMID_NMOS_MIRROR = 10.0
-L_CORE_M, L_OTA_IN_M, L_OTA_LOAD_M, L_MIRROR_M, L_CASC_M = 4e-6, 8e-6, 8e-6, 2e-6, 1e-6
+# P2..P4 at L = 10 um: gds/ID ~3x lower than at 4 um, so the VDS difference P2/P3 (VDD - VBE, moves
+# ~0.2 V over temperature) vs P4 (VDD - Vref, fixed) tilts Vref less (box TC at the corners), and
+# W*L ~240 um^2 keeps the P4-vs-P2 copy error (Vref ~ I4) inside its mismatch share.
+L_CORE_M, L_OTA_IN_M, L_OTA_LOAD_M, L_MIRROR_M, L_CASC_M = 10e-6, 8e-6, 8e-6, 2e-6, 1e-6
+GRID_UM = 0.01              # every w/l on a 10 nm grid (kit manufacturing grid 5 nm, PCells centre bodies)
+RES_MIN_UM = 0.5            # rppd/rhigh: Rppd.a/Rhi.a min width 0.50, Rppd.e/Rhi.f min SalBlock length 0.50
+VDS_MASTER_V = 0.28         # wide-swing cascode: VDS held on the master/copy PMOS and the NMOS mirror
+GMID_CASC = 18.0            # cascodes: low VDSsat (~0.13 V) so VDS_MASTER + VDSsat <= VDD_min - Vref
 LOAD_DENSITY_GAIN = 1.2     # OTA load current density / P2 density: > 1 makes Va=Vb (diodes off) unstable
 RU_W_M = 1e-6               # core resistor unit width
 RSET_SEGMENTS_PPD = 4
+RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_OTA_BIAS_FRAC = 0.5       # OTA bias branch current relative to one core branch
 I_BRANCH_MAX_A = 5e-6
+L_BIAS_M = 4e-6             # cascode-bias diodes
+CG_F = 0.6e-12              # gate-to-VDD hold capacitors of the core and master PMOS gates (PSRR at HF)
 
 
 @dataclass
@@ -62,6 +74,17 @@ def merged_spec(spec: dict | None) -> dict:
             raise ToolError(f"spec key '{key}' unknown (known: {', '.join(DEFAULT_SPEC)})")
         out[key] = float(value)
     return out
+
+
+def snap_um(x_um: float, minimum_um: float = GRID_UM) -> float:
+    """x (um) rounded to the GRID_UM grid, and not below minimum_um (itself rounded up to the grid)."""
+    steps = max(round(x_um / GRID_UM), math.ceil(minimum_um / GRID_UM - 1e-9))
+    return round(steps * GRID_UM, 4)
+
+
+def on_grid(x_um: float) -> bool:
+    """True when x (um) is a multiple of GRID_UM (1 pm tolerance)."""
+    return abs(x_um / GRID_UM - round(x_um / GRID_UM)) < 1e-4
 
 
 # ---- bandgap core ---------------------------------------------------------------------------
@@ -116,14 +139,22 @@ def q1_units_for_mismatch(spec: dict, npn, gain_os_to_vref: float, n: int = N_RA
     return Q1_UNITS_MAX
 
 
-def quantise_resistors(core: dict) -> dict:
-    """Integer unit counts: R1=R2=R12_SEGMENTS units, R3 = r3_seg/r3_par units, R4 = r4_seg units."""
-    r3_units = R12_SEGMENTS / core["k_r2_r3"]
-    best = min(((s, p) for p in range(1, R3_PAR_MAX + 1) for s in range(1, 4 * R12_SEGMENTS)),
-               key=lambda sp: (abs(sp[0] / sp[1] - r3_units), sp[1]))
-    r4_seg = max(1, round(R12_SEGMENTS * core["r4_ohm"] / core["r2_ohm"]))
-    return dict(r12_seg=R12_SEGMENTS, r3_seg=best[0], r3_par=best[1], r4_seg=r4_seg,
-                ru_ohm=core["r2_ohm"] / R12_SEGMENTS)
+def quantise_resistors(core: dict, res, w_m: float = RU_W_M) -> dict:
+    """Segments on the grid: R1 = R2 = R12_SEGMENTS units of length ru_l; R3 and R4 the nearest
+    integer number of segments of their own length (r3_l, r4_l, within ~half a unit of ru_l).
+
+    R3 and R4 get their own segment length so the ratios R2/R3 (TC) and R4/R2 (Vref) trim in 10 nm
+    steps of length instead of whole units (the old R3 = 23/3 units used 69 segments for 7.7 units).
+    Lengths in um.
+    """
+    ru_ohm = core["r2_ohm"] / R12_SEGMENTS
+    ru_l = snap_um(unit_length_m(res, ru_ohm, w_m) * 1e6)
+    out = dict(r12_seg=R12_SEGMENTS, ru_ohm=ru_ohm, ru_l=ru_l, r3_par=1)
+    for name, r_ohm in (("r3", core["r3_ohm"]), ("r4", core["r4_ohm"])):
+        seg = max(1, round(r_ohm / ru_ohm))
+        out[f"{name}_seg"] = seg
+        out[f"{name}_l"] = snap_um(unit_length_m(res, r_ohm / seg, w_m) * 1e6, RES_MIN_UM)
+    return out
 
 
 def unit_length_m(res, r_ohm: float, w_m: float) -> float:
@@ -138,6 +169,14 @@ def width_m(table, i_a: float, gm_id: float, l_m: float, corner: str = "tt") -> 
     if not math.isfinite(point["id_per_w"]):
         raise ToolError(f"{table.name}: gm/ID {gm_id} outside the characterised range at L={l_m:g} m")
     return i_a / point["id_per_w"]
+
+
+def width_for_vgs(table, i_a: float, vgs_v: float, l_m: float, corner: str = "tt") -> float:
+    """W (m) of a diode carrying i_a at |VGS| = vgs_v: the gm/ID whose characterised VGS is vgs_v."""
+    grid = [g for g in table.gm_id if math.isfinite(table.lookup(l_m, g, corner)["vgs"])]
+    vgs = [table.lookup(l_m, g, corner)["vgs"] for g in grid]   # falls with gm/ID
+    gm_id = float(np.interp(vgs_v, vgs[::-1], grid[::-1]))
+    return width_m(table, i_a, gm_id, l_m, corner)
 
 
 def check_core_headroom(spec: dict, npn, pmos, ic_unit_a: float) -> dict:
@@ -176,16 +215,20 @@ def rset_split(spec: dict, res_data: dict) -> dict:
     ppd, hi = res_data["rppd"], res_data["rhigh"]
     rset = spec["vref_v"] / spec["imaster_a"]
     x_hi = ppd.tc1_per_k / (ppd.tc1_per_k - hi.tc1_per_k)
-    r_ppd_unit = rset * (1 - x_hi) / RSET_SEGMENTS_PPD
-    w_ppd, w_hi = 2e-6, 1e-6
-    l_ppd = unit_length_m(ppd, r_ppd_unit, w_ppd)
-    l_hi = unit_length_m(hi, rset * x_hi, w_hi)
-    if l_hi < 0.96e-6:  # rhigh minimum length: widen instead
-        w_hi = w_hi * 0.96e-6 / l_hi * 1.2
-        l_hi = unit_length_m(hi, rset * x_hi, w_hi)
-    return dict(rset_ohm=rset, x_rhigh=x_hi, rsp_w=w_ppd * 1e6, rsp_l=l_ppd * 1e6,
-                rsp_seg=RSET_SEGMENTS_PPD, rsh_w=w_hi * 1e6, rsh_l=l_hi * 1e6, rsh_seg=1,
-                corner_spread=max(abs(ppd.corner_frac["wcs"]), abs(hi.corner_frac["wcs"])))
+    w_ppd, w_hi = RSET_W_PPD_M, RSET_W_HI_M
+    l_ppd = snap_um(unit_length_m(ppd, rset * (1 - x_hi) / RSET_SEGMENTS_PPD, w_ppd) * 1e6, RES_MIN_UM)
+    # rhigh part: R = rsheet*l/(w+dw) + rend/w falls with w at a fixed l, so a small resistance
+    # needs a wider body for a legal length: widen in 50 nm steps until l >= RES_MIN_UM
+    l_hi = unit_length_m(hi, rset * x_hi, w_hi) * 1e6
+    while l_hi < RES_MIN_UM and w_hi < 20e-6:
+        w_hi = snap_um(w_hi * 1e6 + 0.05) * 1e-6
+        l_hi = unit_length_m(hi, rset * x_hi, w_hi) * 1e6
+    l_hi = snap_um(l_hi, RES_MIN_UM)
+    # spread of the series combination: the parts move together with their own corner fractions
+    spread = {c: (1 - x_hi) * ppd.corner_frac[c] + x_hi * hi.corner_frac[c] for c in ppd.corner_frac}
+    return dict(rset_ohm=rset, x_rhigh=x_hi, rsp_w=snap_um(w_ppd * 1e6), rsp_l=l_ppd,
+                rsp_seg=RSET_SEGMENTS_PPD, rsh_w=snap_um(w_hi * 1e6), rsh_l=l_hi, rsh_seg=1,
+                corner_frac=spread, corner_spread=max(abs(v) for v in spread.values()))
 
 
 def check_spec_rows(spec: dict) -> None:
@@ -221,8 +264,7 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     q1 = q1_units_for_mismatch(spec, npn, core["gain_os_to_vref"])
     core = size_core(spec, npn, i_branch, q1)
     head = check_core_headroom(spec, npn, pmos, core["ic_unit_a"])
-    quant = quantise_resistors(core)
-    ru_l = unit_length_m(res, quant["ru_ohm"], RU_W_M)
+    quant = quantise_resistors(core, res)
     # P2..P4 (equal), gm/ID sized
     pc_w = width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M)
     # OTA: input area from the offset budget, load density LOAD_DENSITY_GAIN x P2's
@@ -243,39 +285,48 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     rb_ohm = (0.5 * (spec["vdd_min_v"] + spec["vdd_max_v"]) - vgs_nb) / i_ota_bias  # Rb = (VDD-VGS)/I
     rhigh = dev.res["rhigh"]
     rb_seg = 10
-    rb_w = 0.5e-6
+    rb_w = RES_MIN_UM * 1e-6
     rb_l = unit_length_m(rhigh, rb_ohm / rb_seg, rb_w)
     # master mirror and copies
     pm_w = width_m(pmos, i_unit, GMID_MASTER_PMOS, L_MIRROR_M)
-    pmc_w = width_m(pmos, i_unit, GMID_MASTER_PMOS * 1.5, L_CASC_M)
+    pmc_w = width_m(pmos, i_unit, GMID_CASC, L_CASC_M)
     nm_w = width_m(nmos, i_unit, GMID_NMOS_MIRROR, L_MIRROR_M)
-    nc_w = width_m(nmos, i_unit, GMID_NMOS_MIRROR * 1.5, L_CASC_M)
+    nc_w = width_m(nmos, i_unit, GMID_CASC, L_CASC_M)
     rset = rset_split(spec, dev.res)
-    # cascode bias diodes: VGS(diode) = VGS(cascode) + VDSsat(main): diode W/L = cascode W/L / 16 (moderate inversion: more than the square-law 4)
-    # (square law: VGS - VT doubles), run at the OTA-bias / core-branch current.
-    ncb_w = nc_w * (i_branch / i_unit) / 16 * (4e-6 / L_CASC_M)
-    pcb_w = pmc_w * (i_ota_bias / i_unit) / 16 * (4e-6 / L_CASC_M)
+    # Wide-swing cascode biases: diode VGS = VGS(cascode at its gm/ID) + VDS_MASTER_V, so the master,
+    # copy and NMOS mirror devices sit at VDS = VDS_MASTER_V (> their VDSsat) and the cascode keeps
+    # VDD_min - Vref - VDS_MASTER_V >= its VDSsat (current generator in regulation at 1.08 V).
+    # The diode's gm/ID comes from the characterised VGS(gm/ID) at the bias length (tt, 27 C);
+    # the PMOS diode runs at the OTA-bias mirror current, the NMOS one at a core-branch copy.
+    i_pcb = i_ota_bias / 2  # XNCB: one unit of the XNB (nb_m units) mirror
+    pcb_w = width_for_vgs(pmos, i_pcb, pmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_MASTER_V, L_BIAS_M)
+    ncb_w = width_for_vgs(nmos, i_branch, nmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_MASTER_V, L_BIAS_M)
     # PSRR filter: Vref pole 1/(2 pi R4 C) a decade below 10 MHz; gate caps hold the PMOS VSG at HF
     r4_ohm = core["r4_ohm"]
     c_ref_f = 1 / (2 * math.pi * r4_ohm * 1e6)
+    cmim = dev.cap["cap_cmim"] if dev.cap else None
+    if cmim is None:
+        raise ToolError("no cap_cmim characterisation (data/characterisation/cmim.json): run the characterisation")
+    u = lambda x_m, lo=0.15: snap_um(x_m * 1e6, lo)  # m -> um on the grid (MOS min W 0.15 um)
     params = dict(
-        ota_win=round(win, 2), ota_lin=round(lin * 1e6, 2), ota_min=1,
-        ota_wld=round(wld * 1e6, 2), ota_lld=L_OTA_LOAD_M * 1e6, ota_mld=1,
-        nb_w=round(nb_w * 1e6, 2), nb_l=nb_l * 1e6, nb_m=2, ota_mtail=1,
-        rb_w=rb_w * 1e6, rb_l=round(rb_l * 1e6, 3), rb_seg=rb_seg,
+        ota_win=u(win * 1e-6), ota_lin=u(lin), ota_min=1,
+        ota_wld=u(wld), ota_lld=u(L_OTA_LOAD_M), ota_mld=1,
+        nb_w=u(nb_w), nb_l=u(nb_l), nb_m=2, ota_mtail=1,
+        rb_w=snap_um(rb_w * 1e6, RES_MIN_UM), rb_l=snap_um(rb_l * 1e6, RES_MIN_UM), rb_seg=rb_seg,
         sw_w=0.5, sw_l=0.13,
-        pc_w=round(pc_w * 1e6, 2), pc_l=L_CORE_M * 1e6, pc_m=1,
-        r_model="rppd", ru_w=RU_W_M * 1e6, ru_l=round(ru_l * 1e6, 3),
+        pc_w=u(pc_w), pc_l=u(L_CORE_M), pc_m=1,
+        r_model="rppd", ru_w=snap_um(RU_W_M * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
         r12_seg=quant["r12_seg"], r3_seg=quant["r3_seg"], r3_par=quant["r3_par"], r4_seg=quant["r4_seg"],
+        r3_l=quant["r3_l"], r4_l=quant["r4_l"],
         q1_units=q1, n_ratio=N_RATIO,
-        cref_w=round(math.sqrt(c_ref_f / CMIM_F_PER_UM2), 1), cg_w=20.0, cg2_w=20.0,
+        cref_w=u(cmim.square_side_m(c_ref_f)), cg_w=u(cmim.square_side_m(CG_F)), cg2_w=u(cmim.square_side_m(CG_F)),
         su1_w=2.0, su1_l=1.0, su2_w=0.15, su2_l=40.0, su3_w=1.0, su3_l=0.5,
-        pm_w=round(pm_w * 1e6, 2), pm_l=L_MIRROR_M * 1e6, pmc_w=round(pmc_w * 1e6, 2), pmc_l=L_CASC_M * 1e6,
+        pm_w=u(pm_w), pm_l=u(L_MIRROR_M), pmc_w=u(pmc_w), pmc_l=u(L_CASC_M),
         master_units=master_units, copy_units=copy_units,
-        nm_w=round(nm_w * 1e6, 2), nm_l=L_MIRROR_M * 1e6, nc_w=round(nc_w * 1e6, 2), nc_l=L_CASC_M * 1e6,
-        ncb_w=round(max(0.3e-6, ncb_w) * 1e6, 2), ncb_l=4.0, pcb_w=round(max(0.3e-6, pcb_w) * 1e6, 2), pcb_l=4.0,
-        rsp_w=rset["rsp_w"], rsp_l=round(rset["rsp_l"], 3), rsp_seg=rset["rsp_seg"],
-        rsh_w=round(rset["rsh_w"], 3), rsh_l=round(rset["rsh_l"], 3), rsh_seg=rset["rsh_seg"],
+        nm_w=u(nm_w), nm_l=u(L_MIRROR_M), nc_w=u(nc_w), nc_l=u(L_CASC_M),
+        ncb_w=u(ncb_w, 0.3), ncb_l=u(L_BIAS_M), pcb_w=u(pcb_w, 0.3), pcb_l=u(L_BIAS_M),
+        rsp_w=rset["rsp_w"], rsp_l=rset["rsp_l"], rsp_seg=rset["rsp_seg"],
+        rsh_w=rset["rsh_w"], rsh_l=rset["rsh_l"], rsh_seg=rset["rsh_seg"],
     )
     report = dict(spec=spec, i_branch_a=i_branch, core=core, headroom=head, resistors=quant,
                   rset=rset, ota_input_area_um2=area_in, rb_ohm=rb_ohm, i_unit_a=i_unit,
@@ -286,9 +337,6 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     return Design(params=params, report=report)
 
 
-# MIM capacitance density (F/um^2). Capacitors are not characterised by the project yet: this is
-# the kit's nominal cap_cmim figure, the one device number left here until characterise/ provides it.
-CMIM_F_PER_UM2 = 1.5e-15
 
 
 def design_dict(design: Design) -> dict:

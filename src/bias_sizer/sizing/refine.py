@@ -14,11 +14,13 @@ import numpy as np
 from ..characterise.store import load_device_data
 from ..kit.binding import Corner, ToolError
 from ..sim.runner import SimJob, render, run_jobs
-from .design import R3_PAR_MAX, Design, dvbe_v, hand_design, N_RATIO
+from .design import (GRID_UM, RES_MIN_UM, Design, N_RATIO, dvbe_v, hand_design, snap_um,
+                     unit_length_m)
 
 TEMPS = (-10, 100, 5)
-REFINE_ROUNDS = 3
+REFINE_ROUNDS = 4
 LOOP_ERR_MAX_V = 2e-3       # |Va - Vb| above this = not in regulation
+CG_ERR_MAX_V = 5e-3         # |Vset - Vref| above this = current generator not in regulation
 
 
 def netlist_text(design: Design, loop_probe: bool = False) -> str:
@@ -52,42 +54,78 @@ def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=TEMPS,
 
 
 def summarise(table: dict) -> dict:
-    """Vref mean/min/max, box TC (ppm/C), max loop error, master current range, Iq range."""
+    """Vref mean/min/max, box TC (ppm/C), max loop errors (bandgap Va-Vb, current generator
+    Vset-Vref), master current range, Iq range."""
     vref = table["v(vref)"]
     span_t = (table["temp-sweep"][-1] - table["temp-sweep"][0]) if "temp-sweep" in table else 1.0
     err = np.abs(table["v(xdut.va)"] - table["v(xdut.vb)"])
+    cg_err = np.abs(table["v(xdut.vset)"] - vref)
     slope = float(np.polyfit(table["temp-sweep"], vref, 1)[0]) if "temp-sweep" in table else 0.0
     return dict(vref_mean_v=float(vref.mean()), vref_min_v=float(vref.min()), vref_max_v=float(vref.max()),
                 tc_box_ppm=float((vref.max() - vref.min()) / vref.mean() / span_t * 1e6),
-                slope_v_per_k=slope, loop_err_max_v=float(err.max()),
+                slope_v_per_k=slope, loop_err_max_v=float(err.max()), cg_err_max_v=float(cg_err.max()),
                 imaster_min_a=float(table["imaster"].min()), imaster_max_a=float(table["imaster"].max()),
                 iq_max_a=float(table["iq"].max()),
                 isnk_a=float(np.mean(table["i(vsnk1)"])), isrc_a=float(np.mean(table["i(vsrc1)"])))
 
 
-def r3_choices(r3_units: float) -> list[tuple[int, int]]:
-    """The (r3_seg, r3_par) pairs nearest r3_units (one from each parallel count)."""
-    out = {(max(1, round(r3_units * p)), p) for p in range(1, R3_PAR_MAX + 1)}
-    return sorted(out, key=lambda sp: abs(sp[0] / sp[1] - r3_units))[:3]
+def regulated(summary: dict) -> bool:
+    """Both loops hold their inputs equal within LOOP_ERR_MAX_V at every swept point."""
+    return summary["loop_err_max_v"] <= LOOP_ERR_MAX_V and summary["cg_err_max_v"] <= CG_ERR_MAX_V
 
 
 def score(summary: dict, vref_target_v: float) -> float:
     """Box TC (ppm/C) + Vref error weighted (1 % = 10 ppm/C), huge if out of regulation."""
-    if summary["loop_err_max_v"] > LOOP_ERR_MAX_V:
+    if not regulated(summary):
         return 1e6
     return summary["tc_box_ppm"] + 1000 * abs(summary["vref_mean_v"] / vref_target_v - 1)
 
 
-def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
-    """Trim R2/R3 (TC) and R4 (Vref) at typ, 1.2 V by Newton steps on the simulated slope.
+def length_for_ohm(res, r_ohm: float, w_um: float) -> float:
+    """Segment length (um, on the grid, >= RES_MIN_UM) of r_ohm at width w_um."""
+    return snap_um(unit_length_m(res, r_ohm, w_um * 1e-6) * 1e6, RES_MIN_UM)
+
+
+def segment_ohm(res, w_um: float, l_um: float) -> float:
+    return res.r_ohm(w_um * 1e-6, l_um * 1e-6)
+
+
+def next_candidates(best: Design, summary: dict, dev, target_v: float) -> list[Design]:
+    """Newton step on R2/R3 (slope) and R4 (Vref mean), realised as R3/R4 segment lengths.
 
     d(slope)/d(R2/R3) = R4/R2 * d(dVBE)/dT  (brief's Vref equation differentiated in T);
-    R4_new = R4 * Vref_target / Vref_mean.
+    Vref = R4/R2 * Vbg and Vbg = VBE1 + k dVBE, so R4_new = R4 * target/Vref * Vbg/Vbg_new.
+    Candidates: the rounded lengths and one grid step either side of R3's.
     """
+    res = dev.res[best.params["r_model"]]
+    p = best.params
+    w = p["ru_w"]
+    r2 = p["r12_seg"] * segment_ohm(res, w, p["ru_l"])
+    r3 = p["r3_seg"] * segment_ohm(res, w, p["r3_l"])
+    r4 = p["r4_seg"] * segment_ohm(res, w, p["r4_l"])
+    k = r2 / r3
+    d_dvbe_dt = dvbe_v(dev.npn, N_RATIO, 28) - dvbe_v(dev.npn, N_RATIO, 27)
+    k_new = k - summary["slope_v_per_k"] / (r4 / r2 * d_dvbe_dt)
+    vbg = summary["vref_mean_v"] * r2 / r4
+    vbe = best.report["core"]["vbe_v"]
+    vbg_new = vbg + (k_new - k) * (vbg - vbe) / k
+    r4_new = r4 * target_v / summary["vref_mean_v"] * vbg / vbg_new
+    l3 = length_for_ohm(res, r2 / k_new / p["r3_seg"], w)
+    l4 = length_for_ohm(res, r4_new / p["r4_seg"], w)
+    out = []
+    for dl3 in (0.0, -GRID_UM, GRID_UM):
+        params = {**p, "r3_l": round(l3 + dl3, 4), "r4_l": l4}
+        if params != p:
+            out.append(replace(best, params=params, report=dict(best.report)))
+    return out
+
+
+def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
+    """Trim R2/R3 (TC) and R4 (Vref) at typ, mid supply, by Newton steps on the simulated slope,
+    then Rset (master current), all in 10 nm length steps."""
     spec = design.report["spec"]
     vdd = 0.5 * (spec["vdd_min_v"] + spec["vdd_max_v"])
     target = spec["vref_v"]
-    d_dvbe_dt = dvbe_v(dev.npn, N_RATIO, 28) - dvbe_v(dev.npn, N_RATIO, 27)
     best, best_score, best_sum, history = design, math.inf, None, []
     candidates = [design]
     for rnd in range(REFINE_ROUNDS):
@@ -96,53 +134,64 @@ def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
         for cand, res in zip(candidates, results):
             s = summarise(res.table())
             sc = score(s, target)
-            history.append(dict(round=rnd, r3_seg=cand.params["r3_seg"], r3_par=cand.params["r3_par"],
-                                r4_seg=cand.params["r4_seg"], score=sc, **s))
+            history.append(dict(round=rnd, r3_l=cand.params["r3_l"], r4_l=cand.params["r4_l"], score=sc, **s))
             if sc < best_score:
                 best, best_score, best_sum = cand, sc, s
-        if verbose:
-            print(f"refine round {rnd}: best score {best_score:.1f} (TC {best_sum['tc_box_ppm']:.1f} ppm/C, "
-                  f"Vref {best_sum['vref_mean_v']:.4f} V, r3 {best.params['r3_seg']}/{best.params['r3_par']}, "
-                  f"r4 {best.params['r4_seg']})" if best_sum else f"refine round {rnd}: no regulated point")
         if best_sum is None:
             raise ToolError("sizing: no candidate in regulation at typ (loop error above "
                             f"{LOOP_ERR_MAX_V*1e3:.0f} mV); see {work_dir}")
-        p = best.params
-        k = p["r12_seg"] * p["r3_par"] / p["r3_seg"]
-        k_new = k - best_sum["slope_v_per_k"] / (p["r4_seg"] / p["r12_seg"] * d_dvbe_dt)
-        # Vref scales with R4 and (for a fixed Vbg) with R4/R2 * k
-        r4_new = p["r4_seg"] * target / best_sum["vref_mean_v"]
-        vbg = best_sum["vref_mean_v"] * p["r12_seg"] / p["r4_seg"]
-        r4_new *= vbg / (vbg + (k_new - k) * (vbg - design.report["core"]["vbe_v"]) / k)
-        candidates = []
-        for seg, par in r3_choices(p["r12_seg"] / k_new):
-            for r4 in {math.floor(r4_new), math.ceil(r4_new)}:
-                cand = replace(best, params={**p, "r3_seg": seg, "r3_par": par, "r4_seg": int(r4)},
-                               report=dict(best.report))
-                if all(cand.params != h.params for h in [best]):
-                    candidates.append(cand)
+        if verbose:
+            print(f"refine round {rnd}: best score {best_score:.1f} (TC {best_sum['tc_box_ppm']:.1f} ppm/C, "
+                  f"Vref {best_sum['vref_mean_v']:.4f} V, r3_l {best.params['r3_l']}, r4_l {best.params['r4_l']})")
+        candidates = [c for c in next_candidates(best, best_sum, dev, target)
+                      if all(c.params != h.params for h in [best])]
         if not candidates:
             break
-    best = trim_rset(best, best_sum, work_dir, vdd, verbose)
+    best = trim_rset(best, best_sum, work_dir, vdd, dev, verbose)
     best.report["refine_history"] = history
     return best
 
 
-def trim_rset(design: Design, summary: dict, work_dir: Path, vdd_v: float, verbose: bool) -> Design:
-    """Scale the Rset segment lengths by Imaster_sim/Imaster_target (Imaster = Vref/Rset), re-simulate."""
-    target = design.report["spec"]["imaster_a"]
+def imaster_target_a(design: Design) -> float:
+    """Typical master current that centres the resistor-corner window on the spec value.
+
+    Imaster = Vref/Rset and Rset moves by the characterised fractions f_bcs, f_wcs of the series
+    combination, so I_typ = 2 I_spec / (1/(1+f_bcs) + 1/(1+f_wcs)) puts both corners equally far
+    from I_spec (the +-12 % window is only ~1 % wider than the +-10.8 % Rset spread)."""
+    spec_i = design.report["spec"]["imaster_a"]
+    frac = design.report["rset"]["corner_frac"]
+    return 2 * spec_i / sum(1 / (1 + f) for f in frac.values())
+
+
+def trim_rset(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev, verbose: bool) -> Design:
+    """Scale the Rset segment lengths by Imaster_sim/Imaster_target (Imaster = Vref/Rset), re-simulate.
+
+    Refuses (ToolError) when the simulated point is not regulating: a master current read from an
+    unregulated loop says nothing about Rset.
+    """
+    if not regulated(summary):
+        raise ToolError(f"Rset trim refused: loops not in regulation at typ, {vdd_v:g} V (bandgap error "
+                        f"{summary['loop_err_max_v']*1e3:.1f} mV, current generator error "
+                        f"{summary['cg_err_max_v']*1e3:.1f} mV)")
+    target = imaster_target_a(design)
     i_mean = 0.5 * (summary["imaster_min_a"] + summary["imaster_max_a"])
     scale = i_mean / target
     p = dict(design.params)
-    p["rsp_l"] = round(p["rsp_l"] * scale, 3)
-    p["rsh_l"] = round(p["rsh_l"] * scale, 3)
+    ppd, hi = dev.res["rppd"], dev.res["rhigh"]
+    # each part scaled in ohms, realised in length grid steps
+    p["rsp_l"] = length_for_ohm(ppd, segment_ohm(ppd, p["rsp_w"], p["rsp_l"]) * scale, p["rsp_w"])
+    if p["rsh_seg"] > 0:
+        p["rsh_l"] = length_for_ohm(hi, segment_ohm(hi, p["rsh_w"], p["rsh_l"]) * scale, p["rsh_w"])
     trimmed = replace(design, params=p, report=dict(design.report))
     res = run_jobs([dc_job(trimmed, "refine_rset", Corner(), vdd_v)], work_dir, progress=False)[0]
     s = summarise(res.table())
+    if not regulated(s):
+        raise ToolError("Rset trim: the trimmed design left regulation at typ")
     if verbose:
-        print(f"Rset trim x{scale:.4f}: Imaster {s['imaster_min_a']*1e6:.2f}..{s['imaster_max_a']*1e6:.2f} uA, "
-              f"Vref {s['vref_mean_v']:.4f} V, TC {s['tc_box_ppm']:.1f} ppm/C")
+        print(f"Rset trim x{scale:.4f} (target {target*1e6:.2f} uA): Imaster {s['imaster_min_a']*1e6:.2f}.."
+              f"{s['imaster_max_a']*1e6:.2f} uA, Vref {s['vref_mean_v']:.4f} V, TC {s['tc_box_ppm']:.1f} ppm/C")
     trimmed.report["simulated_typ"] = s
+    trimmed.report["imaster_target_a"] = target
     return trimmed
 
 
@@ -172,9 +221,8 @@ def write_report(design: Design, path: Path) -> Path:
         f"| n, Q1 units | {p['n_ratio']}, {p['q1_units']} (QN {p['n_ratio']*p['q1_units']}) | "
         f"3-sigma dVBE mismatch x R4/R3 within {r['spec']['mc_3sigma_frac']*100:.1f} % share |",
         f"| R2/R3 (hand) | {core['k_r2_r3']:.3f} | -dVBE/dT / d(dVBE)/dT |",
-        f"| R2/R3 (trimmed) | {p['r12_seg']*p['r3_par']/p['r3_seg']:.3f} | ngspice slope Newton steps |",
-        f"| R4/R2 | {p['r4_seg']/p['r12_seg']:.4f} | Vref / Vbg |",
-        f"| unit resistor | {p['r_model']} {p['ru_w']} x {p['ru_l']} um ({r['resistors']['ru_ohm']/1e3:.2f} kohm) | |",
+        f"| R3, R4 segments | {p['r3_seg']} x {p['r3_l']} um, {p['r4_seg']} x {p['r4_l']} um | trimmed lengths (TC, Vref) |",
+        f"| unit resistor R1/R2 | {p['r_model']} {p['ru_w']} x {p['ru_l']} um ({r['resistors']['ru_ohm']/1e3:.2f} kohm) x {p['r12_seg']} | |",
         f"| Rset | {r['rset']['rset_ohm']/1e3:.2f} kohm, rhigh share {r['rset']['x_rhigh']*100:.1f} % | zero first-order TC |",
         f"| OTA input area | {r['ota_input_area_um2']:.0f} um^2 each | offset share of the MC budget |",
         f"| mirror unit | {r['i_unit_a']*1e6:.1f} uA (master {p['master_units']}, copy {p['copy_units']}) | |",
@@ -182,7 +230,7 @@ def write_report(design: Design, path: Path) -> Path:
         f"| Vref | {r['predicted_vref_v']:.4f} V | {sim.get('vref_mean_v', float('nan')):.4f} V |",
         f"| box TC | 0 (first order) | {sim.get('tc_box_ppm', float('nan')):.1f} ppm/C |",
         f"| sigma Vref (mismatch) | {r['predicted_sigma_vref_v']*1e3:.2f} mV | - |",
-        f"| Imaster | {r['spec']['imaster_a']*1e6:.1f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
+        f"| Imaster (typ target centring the corner window) | {r.get('imaster_target_a', 0)*1e6:.2f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",
     ]

@@ -166,11 +166,103 @@ def _check_under_build(out_dir: Path) -> Path:
     return out_dir
 
 
-def kpex_command(gds: Path, cdl: Path, cell: str, run_dir: Path, mode: str = "RC") -> list[str]:
-    """The kpex command line (2.5D engine, MIM caps kept as devices)."""
-    return [str(kpex_exe()), "extract", "--pdk", KPEX_PDK, "--gds", str(gds), "--schematic", str(cdl),
+# ---------------------------------------------------------------------------------------------
+# Run-time overrides (generated into the run folder; nothing inside .venv-pex is edited)
+# ---------------------------------------------------------------------------------------------
+# The kit's npn13G2 emitter window (EmWind 33/0) is an LVS layer (npn13G2_e_pin <-> emwind_drw
+# <-> Metal1) that kpex 0.6.12's ihp_sg13g2 tech info does not know; its R extractor refuses to
+# run then ("the tech info has no layer derived from it"). The override declares it as a pin-only
+# layer: kpex skips it as a conductor and puts the emitter terminal where it overlaps the Metal1
+# of its net (kpex's rule for terminal layers it has no conductor for), which is where the
+# emitter really connects. Lost: the emitter window's own resistance (part of the model card).
+EMWIND_LAYER = {"purpose": "PURPOSE_CONTACT", "name": "EmWind",
+                "description": "npn13G2 emitter window (device-internal; terminal on Metal1)",
+                "drw_gds_pair": {"layer": 33}}
+EMWIND_COMPUTED = {"kind": "KIND_PIN", "original_layer_name": "EmWind",
+                   "layer_info": {"purpose": "PURPOSE_CONTACT", "name": "emwind_drw",
+                                  "description": "npn13G2 emitter window", "drw_gds_pair": {"layer": 33}}}
+# kpex_cli reads the tech file path from its PDK table; the wrapper swaps in the override.
+_WRAPPER = '''"""kpex with a run-time tech override (written by bias_sizer.verify.pex)."""
+import sys
+import klayout_pex.kpex_cli as cli
+TECH = sys.argv.pop(1)
+_validate = cli.KpexCLI.validate_args
+def validate_args(args):
+    _validate(args)
+    args.tech_pbjson_path = TECH
+cli.KpexCLI.validate_args = staticmethod(validate_args)
+from klayout_pex.__main__ import main
+sys.argv[0] = "kpex"
+main()
+'''
+
+
+def kpex_python() -> Path:
+    """Python of the kpex venv (next to the ``kpex`` executable)."""
+    return kpex_exe().parent / "python"
+
+
+def kpex_tech_json() -> Path:
+    """kpex's own ihp-sg13g2 tech file inside the kpex venv."""
+    hits = sorted(kpex_exe().parent.parent.glob("lib/python3*/site-packages/klayout_pex_protobuf/ihp-sg13g2_tech.pb.json"))
+    if not hits:
+        raise PexError(f"kpex tech file ihp-sg13g2_tech.pb.json not found in {kpex_exe().parent.parent}")
+    return hits[0]
+
+
+def write_tech_override(run_dir: Path) -> Path:
+    """Copy of kpex's ihp-sg13g2 tech info plus the EmWind pin layer -> ``run_dir/sg13g2_tech_override.pb.json``."""
+    import json
+    tech = json.loads(kpex_tech_json().read_text())
+    if not any(layer["name"] == "EmWind" for layer in tech["layers"]):
+        tech["layers"].append(EMWIND_LAYER)
+    if not any(c["layer_info"]["name"] == "emwind_drw" for c in tech["lvs_computed_layers"]):
+        tech["lvs_computed_layers"].append(EMWIND_COMPUTED)
+    out = run_dir / "sg13g2_tech_override.pb.json"
+    out.write_text(json.dumps(tech, indent=1))
+    return out
+
+
+_MOS_LINE = re.compile(r"^(M\S+)\s+((?:\S+\s+){4})(\S*mos\S*)\s+(.*)$", re.IGNORECASE)
+
+
+def per_finger_cdl(text: str) -> str:
+    """CDL with every MOS of ``ng`` fingers and multiplier ``M`` written as ng*M single-finger
+    devices of width W/ng.
+
+    kpex runs its LVS without device combination (each finger keeps its own terminals on the
+    RC network), so a schematic device with ng=14 only matches 14 layout devices when the
+    schematic lists them one by one. Other lines are kept as they are.
+    """
+    out = []
+    for line in text.splitlines():
+        m = _MOS_LINE.match(line.strip())
+        if not m:
+            out.append(line)
+            continue
+        name, nodes, model, params = m.group(1), m.group(2).split(), m.group(3), m.group(4).split()
+        kv = {p.split("=", 1)[0].lower(): p.split("=", 1)[1] for p in params if "=" in p}
+        ng, mult = int(float(kv.pop("ng", "1"))), int(float(kv.pop("m", "1")))
+        w_m = parse_spice_number(kv.pop("w")) / ng
+        rest = " ".join(f"{k.upper() if k in ('l',) else k}={v}" for k, v in kv.items())
+        for k in range(ng * mult):
+            suffix = f"_f{k}" if ng * mult > 1 else ""
+            out.append(f"{name}{suffix} {' '.join(nodes)} {model} W={w_m * 1e6:.6g}u {rest} ng=1 M=1".rstrip())
+    return "\n".join(out) + "\n"
+
+
+def kpex_command(gds: Path, cdl: Path, cell: str, run_dir: Path, mode: str = "RC",
+                 tech_json: Path | None = None) -> list[str]:
+    """The kpex command line (2.5D engine, MIM caps kept as devices); with ``tech_json`` it runs
+    through the override wrapper (``run_dir/kpex_override.py``)."""
+    args = ["extract", "--pdk", KPEX_PDK, "--gds", str(gds), "--schematic", str(cdl),
             "--cell", cell, "--2.5D", "--mode", mode, "--blackbox", "true", "--out-dir", str(run_dir),
             "--cache-lvs", "false"]
+    if tech_json is None:
+        return [str(kpex_exe()), *args]
+    wrapper = run_dir / "kpex_override.py"
+    wrapper.write_text(_WRAPPER)
+    return [str(kpex_python()), str(wrapper), str(tech_json), *args]
 
 
 def _raw_netlist(run_dir: Path, cell: str) -> Path:
@@ -185,12 +277,22 @@ def _lvs_matched(run_dir: Path) -> bool:
     return any("Netlists match" in p.read_text(errors="replace") for p in logs)
 
 
-def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
-            timeout_s: float = 1800.0) -> PexResult:
-    """Extract ``cell`` of ``gds`` (LVS against ``cdl``) into ``out_dir/<cell>_pex.spice``.
+def lvs_cdl_for(cdl: Path) -> Path:
+    """The CDL kpex's LVS should compare against: the layout generator's own device-level CDL
+    (``<stem>.layout.cdl``, one line per placed device, dummies included) when it sits next to
+    ``cdl``, else ``cdl``."""
+    layout_cdl = cdl.with_suffix(".layout.cdl")
+    return layout_cdl if layout_cdl.is_file() else cdl
 
-    ``out_dir`` must be below ``build/``. Raises :class:`PexError` when kpex is missing or fails,
-    when LVS does not match, or when a schematic port is missing from the layout.
+
+def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
+            timeout_s: float = 1800.0, lvs_cdl: Path | None = None) -> PexResult:
+    """Extract ``cell`` of ``gds`` into ``out_dir/<cell>_pex.spice``.
+
+    ``cdl`` gives the drop-in's port order; kpex's LVS compares against ``lvs_cdl`` (default
+    :func:`lvs_cdl_for`) written one finger per device (:func:`per_finger_cdl`). ``out_dir`` must
+    be below ``build/``. Raises :class:`PexError` when kpex is missing or fails, when LVS does not
+    match, or when a schematic port is missing from the layout.
     """
     if not kpex_available():
         raise PexError(f"kpex not installed at {kpex_exe()}: run scripts/install_pex.sh")
@@ -199,8 +301,10 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
     sch_ports = subckt_ports(cdl, cell)
     run_dir = out_dir / "kpex"
     run_dir.mkdir(parents=True, exist_ok=True)
+    fingers_cdl = run_dir / f"{cell}.fingers.cdl"
+    fingers_cdl.write_text(per_finger_cdl(Path(lvs_cdl or lvs_cdl_for(cdl)).read_text()))
     env = dict(find_kit().env)  # PDK=ihp-sg13g2, PDK_ROOT
-    cmd = kpex_command(gds, cdl, cell, run_dir, mode)
+    cmd = kpex_command(gds, fingers_cdl, cell, run_dir, mode, write_tech_override(run_dir))
     t0 = time.perf_counter()
     try:
         proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True, timeout=timeout_s)

@@ -146,6 +146,8 @@ class Placed:
     canvas: Canvas
     cdl: str
     nets: dict[str, str] = field(default_factory=dict)
+    host: str | None = None          # overlay: drawn over cell ``host`` (same row) at ``rel`` (dbu,
+    rel: tuple[int, int] = (0, 0)    # own bbox lower-left relative to the host's bbox lower-left)
 
     def ports(self) -> list[str]:
         return re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", self.cdl, re.M | re.I).group(1).split()
@@ -195,9 +197,14 @@ def _escape_point(pins: list[PinRef], used_x: list[int]) -> tuple[PinRef, int, i
     return None
 
 
-def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tuple[Canvas, str]:
+def compose_block(name: str, rows: list[list[Placed]], ports: list[str],
+                  overlays: list[Placed] = ()) -> tuple[Canvas, str]:
     """Place cells in rows (row 0 at the bottom), route every cell port to its block net,
-    label ``ports``; returns (flat canvas, CDL text of the flat block)."""
+    label ``ports``; returns (flat canvas, CDL text of the flat block).
+
+    ``overlays`` (e.g. MIM capacitors, Metal3 pads and up) are drawn over their ``host`` cell of a
+    row; their ports escape first, straight down across the host (which must leave Metal3 free
+    there), and the host's escapes keep one pitch away from them."""
     block = Canvas(name)
     block.offsets = {}          # cell instance -> (dx, dy) of its copy (dbu)
     block.tracks = {}           # net -> [(y, x0, x1)] of its Metal2 channel tracks (dbu)
@@ -207,7 +214,7 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
     escapes: list[list[tuple]] = []
     for row in rows:
         row_nets = []
-        for p in row:
+        for p in row + [o for o in overlays if o.host in {q.inst for q in row}]:
             for port in p.ports():
                 if p.net(port) not in row_nets:
                     row_nets.append(p.net(port))
@@ -220,19 +227,17 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
             dx, dy = x - bb.left, row_bottom - bb.bottom
             dx -= dx % 10
             dy -= dy % 10
-            _copy_into(block, p, dx, dy)
-            block.offsets[p.inst] = (dx, dy)
-            cand = {port: [PinRef(q.net, q.layer, q.box.moved(dx, dy)) for q in p.canvas.pins if q.net == port]
-                    for port in p.ports()}
-            # ports with the fewest escape choices (narrowest widest pin) pick first
-            for port in sorted(p.ports(), key=lambda n: max((q.box.width() for q in cand[n]), default=0)):
-                cands = cand[port]
-                hit = _escape_point(cands, used)
-                if hit is None:
-                    raise ValueError(f"{p.inst}: no free escape point for port {port}")
-                pin, ex, ey = hit
-                used.append(ex)
-                esc.append((p.net(port), ex, ey, LAYER_INDEX[pin.layer]))
+            mine = [o for o in overlays if o.host == p.inst]
+            for o in mine + [p]:
+                if o is p:
+                    odx, ody = dx, dy
+                else:
+                    ob = o.canvas.cell.bbox()
+                    odx, ody = dx + bb.left + o.rel[0] - ob.left, dy + bb.bottom + o.rel[1] - ob.bottom
+                    odx, ody = odx - odx % 10, ody - ody % 10
+                _copy_into(block, o, odx, ody)
+                block.offsets[o.inst] = (odx, ody)
+                _escapes(o, odx, ody, used, esc)
             x = dx + bb.right + ROW_GAP_NM
         channels.append(tracks)
         escapes.append(esc)
@@ -268,8 +273,22 @@ def compose_block(name: str, rows: list[list[Placed]], ports: list[str]) -> tupl
         r = next(r for (r, n) in spans if n == net)
         xs, yt = spans[(r, net)], channels[r][net]
         block.label(net, "Metal2", db.Box(xs[0] - 145, yt - w2 // 2, xs[0] + 145, yt + w2 // 2))
-    lines = [ln for row in rows for p in row for ln in flat_cdl(p)]
+    lines = [ln for row in rows for p in row for ln in flat_cdl(p)] + [ln for o in overlays for ln in flat_cdl(o)]
     return block, cdlmod.subckt(name, ports, lines)
+
+
+def _escapes(p: Placed, dx: int, dy: int, used: list[int], esc: list[tuple]) -> None:
+    """Pick an escape point per port of cell ``p`` placed at (dx, dy); appends to ``used``/``esc``."""
+    cand = {port: [PinRef(q.net, q.layer, q.box.moved(dx, dy)) for q in p.canvas.pins if q.net == port]
+            for port in p.ports()}
+    # ports with the fewest escape choices (narrowest widest pin) pick first
+    for port in sorted(p.ports(), key=lambda n: max((q.box.width() for q in cand[n]), default=0)):
+        hit = _escape_point(cand[port], used)
+        if hit is None:
+            raise ValueError(f"{p.inst}: no free escape point for port {port}")
+        pin, ex, ey = hit
+        used.append(ex)
+        esc.append((p.net(port), ex, ey, LAYER_INDEX[pin.layer]))
 
 
 def _drop_sub_labels(block: Canvas) -> None:

@@ -211,7 +211,7 @@ def fold_fingers(w_m: float, ng_min: int, grid_nm: int = 5, ng_max: int = 64) ->
 
 
 def row_spec_from_devices(name: str, devices: list, letters: dict[str, str], max_finger_w_m: float = 5e-6,
-                          **kw) -> MosRowSpec:
+                          dummies: int = 1, **kw) -> MosRowSpec:
     """A :class:`MosRowSpec` from netlist devices (``block.Device``: nets d g s b, params w l ng m)
     that share kind, w, l, ng; ``letters`` maps device name -> pattern letter. Each of a device's
     ``m`` units becomes a separate instance (the kit LVS adds parallel widths back up). Wide devices
@@ -229,6 +229,6 @@ def row_spec_from_devices(name: str, devices: list, letters: dict[str, str], max
     rail = "VSS" if kind == "nmos" else "VDD"
     kw.setdefault("dummy_net", rail)
     kw.setdefault("tap_net", rail)
-    return MosRowSpec(name=name, kind=kind, w_m=w, l_m=l_, ng=ng, pattern=symmetric_pattern(counts),
+    return MosRowSpec(name=name, kind=kind, w_m=w, l_m=l_, ng=ng, pattern=symmetric_pattern(counts, dummies),
                       nets=nets, **kw)
 

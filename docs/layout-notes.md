@@ -141,3 +141,39 @@ The ntap1 PCell itself draws nBuLay under each tap (kit default); DRC accepts it
   3 cmim; 319 x 364 um = 0.116 mm^2 (limit 0.04: the cells alone are 0.066 mm^2, the resistor
   arrays 4 x 146 x 54 um because each cell's two channels carry ~16 tracks); DRC 0 in 75-87 s
   (--mp=4), LVS match (91 combined devices) in 13-19 s, ring check 6 s, generation 2 s.
+
+## Area reduction (Dec 2026) - what changed and what it bought
+Measured on the test netlist (tests/test_layout_top.py `netlist()`: saved design.json, resistor w/l
+snapped to 10 nm, rhigh l >= 0.5 um), DRC --mp=4, generation ~1-2 s.
+- Start: 319 x 364 um = 0.117 mm^2 (cells alone 0.059).
+- Resistor arrays (`resistor_array.py`, rewritten): multi-row arrays (`pattern` rows split by
+  `/`, boustrophedon chain order), minimum column pitch w + 2*Sal_c + Sal_b on 10 nm (1.82 um
+  for w = 1 um, was snapped to 2.0), odd rows shifted half a pitch, channels shared between rows,
+  serpentine chains: consecutive segments alternate orientation so each joint is one local Metal2
+  strap; straps packed on tracks by the left-edge algorithm (tracks = overlapping joints, not one
+  per net); a joint whose heads land in different channels gets a Metal3 join column west of the
+  array; chain ends get 2 um Metal2 stubs (escape range); dummies only at row ends, strapped on
+  Metal1 to the ptap1 bars (one dummy track in channel 0 joins both bars). One cell per
+  (model, w, l); the largest is re-folded to the npn array's height (`fit_largest_res`).
+  242 x rppd 1 x 18 um + others: 0.024 -> 0.013 mm^2 (7 interleaved chains still need 7..12
+  tracks per shared channel; blocked interleaving or fewer chains per array would cut that).
+- MOS: finger width limit 5 -> 12 um (`MAX_FINGER_W_M`, less per-finger overhead: the 22.99 um
+  PMOS row went 273 -> 59 um wide), no end dummies on rows that hold one single-unit device
+  (start-up/bias devices with no matching partner). MOS rows 0.013 -> 0.008 mm^2.
+- MIM caps over the largest resistor array (`place_caps_over`, `compose_block(overlays=)`): caps
+  use Metal5/TopMetal1 and Metal3 pads; their Metal3 escapes go first, straight down across the
+  array (which has Metal3 only in its west join columns), staggered 1 um so pads never share an x.
+  DRC accepts MIM over rppd. Caps that do not fit stay ordinary cells.
+- Dummy tags of multi-row arrays are `D<row>_<col>`: bias_top.EXTRA_RE accepts them.
+- Result with the Dec 16 02:xx sizing: 249 x 240 um = 0.060 mm^2, DRC 0 (39-54 s), LVS match
+  (87 devices, 7 s), rings pass. With the sizing saved at 03:17 (two rppd sizes, a 196 um wide
+  PMOS row): 256 x 270 um = 0.069 mm^2 (caps only partly hosted: the largest array is 48 um wide).
+- Still wasted (next steps): shelf packing leaves the area above the smaller resistor array
+  beside the npn array empty and each shelf has its own full Metal2 channel (one track per net of
+  the shelf, ~7 um) plus the west join-column field (~15 um x block height); block channels want the
+  same interval packing as the resistor channels; MOS rows of one type could share a ring
+  (not done); the npn array (19 x 19 abutted units incl. the 72-unit dummy ring, 0.018 mm^2) is
+  at the PCell pitch already: only dropping the ring (-0.0034) or fewer units would shrink it.
+- Floor: npn 0.018 + resistors ~0.011 + MOS ~0.008 = 0.037 mm^2 of cells before routing, so
+  0.04 needs fewer npn units (e.g. 16 + 128 instead of 32 + 256 diode units: -0.008) and/or
+  fewer/shorter resistor segments.
