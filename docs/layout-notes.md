@@ -177,3 +177,4 @@ snapped to 10 nm, rhigh l >= 0.5 um), DRC --mp=4, generation ~1-2 s.
 - Floor: npn 0.018 + resistors ~0.011 + MOS ~0.008 = 0.037 mm^2 of cells before routing, so
   0.04 needs fewer npn units (e.g. 16 + 128 instead of 32 + 256 diode units: -0.008) and/or
   fewer/shorter resistor segments.
+- tests/test_layout_top.py + test_layout_resistor.py: 16 passed (5 min, 2 blocks + faults).
