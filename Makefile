@@ -1,14 +1,19 @@
-# utility bias sizer: the two commands for a fresh machine are `make` and `make test`.
+# utility bias sizer. On a fresh machine: `make` (install + main job) and `make test` (CI gate).
 PY      := .venv/bin/python
 BS      := .venv/bin/bias-sizer
 STAMP   := .venv/.installed
+PEX     := .venv-pex/bin/kpex
+SPEC    ?= specs/bias_top.yaml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all install test characterise check bench clean
+.PHONY: all install test unit ci signoff characterise size verify layout drc lvs rings pex extracted \
+        check faults bench clean
 
-all: $(STAMP) characterise check
+# Main job on the default design: characterise, size, verify (full), lay out, sign off, extract,
+# re-verify post-layout, print the spec table.
+all: $(STAMP) $(PEX) characterise size verify layout drc lvs rings pex extracted check
 
 $(STAMP): pyproject.toml
 	python3 -m venv .venv
@@ -16,18 +21,54 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
-install: $(STAMP)
+$(PEX):
+	bash scripts/install_pex.sh
+
+install: $(STAMP) $(PEX)
+
+# CI: unit tests, then the end-to-end gate (short forms) with the spec and fault tables.
+test: install unit ci
+
+unit: $(STAMP)
+	$(PY) -m pytest -q -m "not slow"
+
+ci: $(STAMP) $(PEX)
+	$(PY) -m bias_sizer.reports.ci
+
+# Long runs: all corners, 40-run Monte Carlo, slow layout tests.
+signoff: install
+	$(PY) -m pytest -q -m slow
+	$(BS) size --spec $(SPEC)
+	$(BS) verify --spec $(SPEC) --plots docs/plots
+	$(BS) layout && $(BS) drc && $(BS) lvs && $(BS) rings && $(BS) pex
+	$(BS) verify --view extracted --spec $(SPEC)
+	$(BS) check --view both --spec $(SPEC)
+	$(BS) faults --spec $(SPEC)
 
 characterise: $(STAMP)
 	$(BS) characterise
-
+size: $(STAMP)
+	$(BS) size --spec $(SPEC)
+verify: $(STAMP)
+	$(BS) verify --spec $(SPEC) --plots docs/plots
+layout: $(STAMP)
+	$(BS) layout
+drc: $(STAMP)
+	$(BS) drc
+lvs: $(STAMP)
+	$(BS) lvs
+rings: $(STAMP)
+	$(BS) rings
+pex: $(STAMP) $(PEX)
+	$(BS) pex
+extracted: $(STAMP)
+	$(BS) verify --view extracted --short --spec $(SPEC)
 check: $(STAMP)
-	$(BS) check
+	$(BS) check --view both --spec $(SPEC)
+faults: $(STAMP)
+	$(BS) faults --spec $(SPEC)
 
-test: $(STAMP)
-	$(PY) -m pytest -q
-
-bench: $(STAMP)
+bench: install
 	$(PY) -m bias_sizer.reports.bench
 
 clean:

@@ -14,12 +14,14 @@ Flow::
   unit a separate instance, interdigitated with dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
   (PMOS); each cmim with Via stacks from both plates down to Metal3.
 * MIM capacitors are stacked over the largest resistor array when they fit (:func:`place_caps_over`);
-* cells are packed into shelves of similar height (:func:`shelf_rows`) and joined by
-  :func:`compose_block` (Metal2 channels under every row, Metal3 escapes, Metal3 join columns on
-  the west edge).
-* the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge, outside the
-  join columns, tied by its own Metal2 strap to a VSS channel track (the VSS net).
-  ``logic_side='east'`` mirrors the finished block.
+* cells are packed into shelves of columns (:func:`column_pack`: each column headed by a tall
+  cell, smaller cells stacked above it in sub-rows with local channels); :func:`best_packing`
+  tries block widths, the ``PACK_TRIALS`` best estimates are composed and the smallest block
+  wins. :func:`compose_block` routes: Metal3 escapes down to Metal2 channel tracks shared by
+  nets with disjoint spans, Metal4 vertical joins at the nets' own x over the cells.
+* the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge, 2 um west of
+  the cells, tied by its own Metal2 strap to the VSS track of the bottom channel (which runs to
+  the west edge). ``logic_side='east'`` mirrors the finished block.
 * :func:`schematic_cdl` writes the kit-LVS CDL of the design netlist (M/R/Q/C, substrate
   ``sub!``, PMOS bulk = the NWell net of its row) plus the layout-only devices (dummies, taps).
 
@@ -39,7 +41,7 @@ import klayout.db as db
 
 from . import cells  # noqa: F401
 from .cells import cdl as cdlmod
-from .cells.block import Device, Placed, compose_block, read_devices
+from .cells.block import Column, Device, Placed, compose_block, read_devices
 from .cells.cmim import CmimSpec, cmim
 from .cells.draw import Canvas, PinRef
 from .cells.mos_row import mos_row, row_spec_from_devices
@@ -290,7 +292,7 @@ def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
 
 CAP_GAP_NM = 2000          # space between stacked overlay capacitors
 CAP_STAGGER_NM = 1000      # x step between stacked capacitors (their Metal3 pads never share an x)
-CAP_EDGE_NM = 12000        # keep-out from the host's west edge (join columns, ring) and east ring
+CAP_EDGE_NM = 10000        # keep-out from the host's west edge (join columns, ring) and east ring
 
 
 def place_caps_over(plan: Plan, placed: list[Placed]) -> list[Placed]:
@@ -335,6 +337,78 @@ def shelf_rows(cells: list[Placed], gap_nm: int = 2000) -> list[list[Placed]]:
             rows.append([p])
             widths.append(w)
     return rows
+
+
+def channel_estimate_nm(cells: list[Placed], shared: bool = True) -> int:
+    """Height estimate of the channel under a (sub-)row: 3 pitches margin + one track per net, or
+    per two nets in a wide (``shared``) channel, whose tracks serve nets with disjoint spans."""
+    nets = {p.net(port) for p in cells for port in p.ports()}
+    return (3 + (math.ceil(len(nets) / 2) if shared else len(nets))) * 500
+
+
+def column_pack(cells: list[Placed], width_nm: int, gap_nm: int = 2000) -> tuple[list[list], int, int]:
+    """Shelves of columns for a block ``width_nm`` wide: each shelf's height is set by its tallest
+    remaining cell; the shelf is filled left to right with columns, each headed by the tallest
+    remaining cell that still fits the width, with smaller cells stacked above it in sub-rows
+    (each with its own channel) up to the shelf height. Returns (shelves, est. width, est. height) (nm)."""
+    dims = {p.inst: p.canvas.cell.bbox() for p in cells}
+    w = lambda p: dims[p.inst].width()       # noqa: E731
+    h = lambda p: dims[p.inst].height()      # noqa: E731
+    rem = sorted(cells, key=lambda p: (-h(p), -w(p), p.inst))
+    shelves, est_h, est_w = [], 0, 0
+    while rem:
+        shelf_h = h(rem[0])
+        shelf, x = [], 0
+        while True:
+            head = next((p for p in rem if x + w(p) <= width_nm or not shelf), None)
+            if head is None:
+                break
+            rem.remove(head)
+            subrows, top = [[head]], h(head)
+            while True:                       # stack sub-rows above the head inside its width
+                sub, sx = [], 0
+                for p in list(rem):
+                    ch = channel_estimate_nm(sub + [p], shared=False)
+                    if sx + w(p) <= w(head) and top + ch + h(p) <= shelf_h:
+                        sub.append(p)
+                        sx += w(p) + gap_nm
+                        rem.remove(p)
+                if not sub:
+                    break
+                top += channel_estimate_nm(sub, shared=False) + max(h(p) for p in sub)
+                subrows.append(sub)
+            shelf.append(Column(subrows) if len(subrows) > 1 else head)
+            x += w(head) + gap_nm
+        shelves.append(shelf)
+        base = [it.subrows[0][0] if isinstance(it, Column) else it for it in shelf]
+        est_h += shelf_h + channel_estimate_nm(base)
+        est_w = max(est_w, x - gap_nm)
+    return shelves, est_w, est_h
+
+
+def best_packing(cells: list[Placed], gap_nm: int = 2000, step_nm: int = 2000, keep: int = 1) -> list[list[list]]:
+    """:func:`column_pack` at block widths from the widest cell up to 2 x the square side
+    (``step_nm`` apart); returns the ``keep`` distinct packings of smallest estimated area
+    (a slightly non-square block is penalised), best first."""
+    dims = [p.canvas.cell.bbox() for p in cells]
+    side = math.sqrt(sum((b.width() + gap_nm) * (b.height() + 3000) for b in dims))
+    lo = max(b.width() for b in dims)
+    found = {}
+    for width in range(lo, max(lo, int(2 * side)) + step_nm, step_nm):
+        shelves, ew, eh = column_pack(cells, width, gap_nm)
+        score = ew * eh * (1 + 0.1 * max(0.0, max(ew, eh) / min(ew, eh) - 1.2))
+        key = repr([[_item_names(it) for it in sh] for sh in shelves])
+        if key not in found or score < found[key][0]:
+            found[key] = (score, shelves)
+    return [sh for _, sh in sorted(found.values(), key=lambda v: v[0])[:keep]]
+
+
+def _item_names(item) -> list:
+    """Instance names of a shelf item (a cell or a Column), for comparing packings."""
+    return [[p.inst for p in sub] for sub in item.subrows] if isinstance(item, Column) else item.inst
+
+
+PACK_TRIALS = 4            # packings composed for real (smallest estimated areas); the smallest block wins
 
 
 # --------------------------------------------------------------------------- schematic
@@ -439,7 +513,16 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
         p.nets.setdefault("VSS", "VSS")
     hosted = place_caps_over(plan, placed)
     rest = [p for p in placed if p.host is None]
-    block, lay_cdl = compose_block(TOP, shelf_rows(rest), [p for p in ports], overlays=hosted)
+    block, lay_cdl = None, None
+    for shelves in best_packing(rest, keep=PACK_TRIALS):
+        try:
+            cand = compose_block(TOP, shelves, list(ports), overlays=hosted, west_net="VSS")
+        except ValueError:          # no free x for a vertical join in this packing
+            continue
+        if block is None or cand[0].cell.bbox().area() < block.cell.bbox().area():
+            block, lay_cdl = cand
+    if block is None:
+        raise ValueError("no packing could be routed")
     ring_lines = logic_ring(block)
     block.cell.flatten(True)          # one flat cell (the ring's PCell too)
     if logic_side == "east":

@@ -178,3 +178,35 @@ snapped to 10 nm, rhigh l >= 0.5 um), DRC --mp=4, generation ~1-2 s.
   0.04 needs fewer npn units (e.g. 16 + 128 instead of 32 + 256 diode units: -0.008) and/or
   fewer/shorter resistor segments.
 - tests/test_layout_top.py + test_layout_resistor.py: 16 passed (5 min, 2 blocks + faults).
+
+## Routing/packing overhead (Dec 2026, second pass) - block.py / bias_top.py
+Measured on the test netlist (tests/test_layout_top.py `netlist()`, design.json of 03:17: 288 npn,
+two rppd sizes, 196 um PMOS row), DRC --mp=4 full deck --no_density.
+- Start: 255.9 x 270.1 um = 0.0691 mm^2 (cells 0.0394 not counting the hosted caps; ~0.030 of
+  channels, join-column field and empty shelf space).
+- Channels share tracks (`compose_block` phase 3): per channel the nets' x spans (escapes + join
+  pads, +-145 nm pad / +-360 nm min-area ends) are packed by the left-edge algorithm with a 500 nm
+  end gap (> Mn_b, and > the 300 nm margin of the `open_net` fault op). Bottom channel 27 nets ->
+  16 tracks, others ~2:1.
+- West Metal3 join-column field removed: a net in several channels gets a Metal4 vertical at a
+  free x next to the median of its own escapes (>= 500 nm from every escape and pad of the channels
+  it lands in, from other verticals overlapping its shelf span, and outside any cell's Metal4 x
+  range + 500 nm: only the cmim via stacks use Metal4), Via2+Via3 onto a stretched Metal3 pad on
+  each of its tracks. Metal4 over npn/rppd/MOS cells is DRC clean. `west_net="VSS"`: the VSS
+  track of the bottom channel runs to x = 0 so the logic-ring strap still meets only VSS.
+  Steps 1+2 together: 240.9 x 246.2 um = 0.0593 mm^2 (DRC 0 47 s, LVS match 7 s, rings pass).
+- Packer (`bias_top.column_pack`, `best_packing`): shelves of columns; a column is headed by the
+  tallest remaining cell that fits the block width, smaller cells are stacked above it in
+  sub-rows (`block.Column`), each with a local channel as wide as the column (joined to the shelf
+  channel by a vertical inside the column). Block widths from the widest cell to 2x the square
+  side are estimated (channel = 3 pitches + nets/2 tracks, nets/1 in narrow stacks); the 4 best
+  estimates are composed for real, the smallest wins (~0.6 s each). Caps: keep-out from the
+  host's west edge 12 -> 10 um, so all three MIM caps sit over the largest resistor array.
+- Result: 224.1 x 225.1 um = 0.0504 mm^2 (cells 0.0385, channels 0.0062 in 8 channels / 53
+  tracks, gaps and empty 0.0046, logic ring strip 0.0007). DRC 0 (105 s with two DRCs in
+  parallel, ~50 s alone), LVS match 10 s, rings pass, generation 2.6 s.
+  Second test sizing (16+128 npn, fewer segments): 204.1 x 196.2 um = 0.0400 mm^2, DRC 0, LVS match.
+- Still open: the resistor arrays' own channels (res3 is mostly Metal2 channel between segment rows)
+  and ROW_GAP 2 um between cells; 8 interleaved chains per array drive the in-cell track count.
+  With the circuit designer's ~150-200 npn units and fewer segments the block should land below
+  0.04 mm^2 (the second test sizing already reaches 0.0400).
