@@ -37,7 +37,8 @@ BENCH_NETS = ("vdd", "0", "vssm", "pd", "vref") + OUTPUTS  # bias_top port order
 COMPLIANCE_V = 0.35
 DUT_FILE = "dut.sp"
 # Node pairs an OTA holds equal in regulation (Banba core Va = Vb; current generator Vset = Vref).
-# Checked when the DC table has them (schematic view); a latched core shows a large error.
+# A latched core shows a large error. Both views must have them (the extracted drop-in keeps the
+# schematic net names through the LVS cross-reference); if not, dc_regulation_ok fails.
 LOOP_ERROR_PAIRS = (("xdut.va", "xdut.vb"), ("xdut.vset", "vref"))
 # circuits/bias_top.sp.j2 writes "VLOOP_x <OTA output> <gate net> 0": + node on the driving side.
 PROBE_PLUS_IS_INPUT = False
@@ -372,8 +373,10 @@ def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 4
     """Fixed-seed mismatch Monte Carlo (n_runs op points in one ngspice process)."""
     corner = corner or Corner(mismatch=True)
     cond = Condition(corner, temp_c, vdd_v)
-    return _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
-                meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
+    job = _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
+               meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
+    job.timeout_s = 120.0 * n_runs  # every separate npn13G2 instance is simulated: ~10-60 s a run
+    return job
 
 
 def psrr_job(dut_text: str, cond: Condition, **kw) -> SimJob:
@@ -636,8 +639,15 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             k = int(np.argmax(m["iq"]))
             pts["iq_a"].append((m["iq"][k], cond.where(m["temp_c"][k])))
             pts["box_tc_ppm"].append((m["box_tc_ppm"] if m["ok"].all() else math.inf, cond.where()))
-            if m["npn_seen"]:
+            if m["npn_seen"] < len(npn):  # never a silent pass on devices whose nodes are missing
+                pts["npn_junction_max_v"].append(
+                    (math.inf, f"{cond.where()}: {len(npn) - m['npn_seen']} of {len(npn)} npn13G2 "
+                               f"not measurable (nodes not in the table)"))
+            elif npn:
                 pts["npn_junction_max_v"].append((m["npn_junction_max_v"], cond.where()))
+            if m["loop_error_v"] is None:
+                pts["dc_regulation_ok"].append((0, f"{cond.where()}: OTA loop error not measurable "
+                                                   f"(nodes {LOOP_ERROR_PAIRS} not in the table)"))
             if cond.corner == Corner():
                 i27 = float(np.interp(T_REF_C, m["temp_c"], m["imaster"]))
                 dev = np.abs(m["imaster"] / i27 - 1) * 100
@@ -742,6 +752,10 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
         dut_text = load_dut(netlist_path, False, dut_params)
         if probe_text is None and str(netlist_path).endswith(".j2"):
             probe_text = load_dut(netlist_path, True, dut_params)
+    if probe_text is None and view == "extracted":
+        # an extracted drop-in has no VLOOP_* sources: splice them in at the OTA output devices
+        from ..verify.pex import insert_loop_probes
+        probe_text = insert_loop_probes(dut_text)
     probe_text = probe_text or dut_text
     jobs = build_jobs(dut_text, probe_text, plan, title=f"bias_top [{view}]", nodeset=nodeset)
     t0 = time.perf_counter()

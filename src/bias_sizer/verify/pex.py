@@ -1,24 +1,46 @@
 """RC parasitic extraction with KLayout-PEX (``kpex``, 2.5D engine) into a drop-in SPICE subcircuit.
 
 ``kpex`` needs Python >= 3.12 and lives in its own venv, ``.venv-pex`` at the repository root
-(``scripts/install_pex.sh`` makes it). It runs the kit's LVS first (so the cell must be LVS clean
-against its CDL), then extracts wire R (Metal, Poly, contacts and vias) and C (area, fringe, side
-wall, to substrate and net to net). With ``--blackbox true`` the MIM capacitor stays a
-``cap_cmim`` device instead of being modelled as wire capacitance.
+(``scripts/install_pex.sh`` makes it). It runs its own LVS first (the cell must match), then
+extracts wire R (Metal, Poly, contacts and vias) and C (area, fringe, side wall, to substrate and
+net to net). With ``--blackbox true`` the MIM capacitor stays a ``cap_cmim`` device.
 
-kpex writes its subcircuit with the ports in layout order and adds the substrate net (``sub!``)
-as a port, with node names such as ``\\$5.$1.Metal1``. :func:`extract` rewrites it into a drop-in:
-same name and the SAME port order as the schematic ``.SUBCKT``; extracted ports that the
-schematic does not have become internal nodes; ``$`` in names (an ngspice comment character) is
-replaced, and a port called ``gnd`` is renamed (ngspice ties any node ``gnd`` to global ground,
-even inside a subcircuit; the position, which is what an instance connects by, is unchanged). Internal nodes keep kpex's ``<net>.<piece>`` structure, so :func:`cap_on_net` can sum
-the capacitance of one schematic net.
+How the whole block is extracted (``extract(gds, cdl, cell, out_dir)``, default mode ``R+CC``):
 
-kpex calls the ``klayout`` executable (PATH, or ``KPEX_KLAYOUT_EXE``) for its LVS step; about
-5 of the 7 s for a small cell are that LVS.
+* **Emitter window override.** kpex 0.6.12's ihp_sg13g2 tech info has no layer for the npn13G2
+  emitter window (EmWind 33/0), which the LVS deck connects between the emitter pin and Metal1,
+  so its R extractor stops ("emwind_drw (33/0): the tech info has no layer derived from it").
+  :func:`write_tech_override` writes a copy of kpex's tech file into the run folder with EmWind
+  declared as a pin-only layer; kpex then puts each npn terminal where it overlaps the Metal1 of
+  its net (its rule for terminal layers without a conductor), i.e. where the emitter connects.
+  kpex has no option for the tech file, so a small wrapper written next to it
+  (``kpex_override.py``) swaps the path in; nothing inside ``.venv-pex`` is edited, a fresh
+  install reproduces it. Lost: only the emitter window's own resistance (in the model card).
+* **Per-finger LVS schematic.** kpex runs LVS without device combination (every finger keeps its
+  own terminals on the RC network), so the schematic must list every finger: the layout
+  generator's device-level CDL (``<cell>.layout.cdl``, dummies included) rewritten one finger per
+  line by :func:`per_finger_cdl`. The drop-in still takes its ports from ``cdl``.
+* **R and C in two runs, side by side.** kpex ``--mode RC`` distributes each capacitance over the
+  R nodes nearest to it; on bias_top that step ran for more than 8 min and was stopped. Instead
+  ``--mode R --reduce ticer`` (wire R network; TICER removes the internal nodes of the C-free
+  network, exact at DC: 52 k -> 6 k resistors, Vref identical to 1 uV) and ``--mode CC``
+  (net-to-net and net-to-substrate C) run in parallel (~1 min and ~3.6 min on one core each);
+  :func:`merge_r_and_cc` puts each net's C on the root node of its R network (lumped per net).
+  ``mode='RC'`` still selects kpex's single distributed run (fine for small cells).
+* **Names.** kpex names nets after the layout (``$N``); :func:`lvs_net_names` maps them back to
+  the schematic names through the LVS cross-reference, so internal nets keep their names
+  (``va``, ``vb``, ``vg``, ``vset``, ``xota_bg_ota_t``; pieces ``vg.P3.nSD``) and the benches'
+  loop-error and junction checks find their nodes. The drop-in has the schematic's name and port
+  order; extracted ports the schematic does not have (``sub!``) become internal nodes; ``$``
+  (an ngspice comment character) is replaced, a port called ``gnd`` is renamed (ngspice ties any
+  node ``gnd`` to global ground, even inside a subcircuit). :func:`cap_on_net` sums the
+  capacitance of one schematic net.
+* **Loop probes.** :func:`insert_loop_probes` splices ``VLOOP_BG``/``VLOOP_CG`` 0 V sources
+  between each OTA's output devices and the rest of its output net, like the schematic template.
 
-Magic (``libs.tech/magic/ihp-sg13g2.magicrc``) is not used: kpex served every need here (LVS
-matched, devices kept, R and C extracted in seconds).
+Magic (``libs.tech/magic/ihp-sg13g2.magicrc``, extresist) was not needed: kpex keeps the kit
+devices, gives the schematic ports and names back through LVS, and runs in ~4 min on the block.
+kpex calls the ``klayout`` executable (PATH, or ``KPEX_KLAYOUT_EXE``) for its LVS step.
 """
 from __future__ import annotations
 
@@ -126,9 +148,44 @@ def _element_nodes(tok: list[str]) -> tuple[list[str], list[str]]:
     raise PexError(f"unexpected element in extracted netlist: {' '.join(tok)}")
 
 
-def make_dropin(raw_text: str, cell: str, schematic_ports: list[str]) -> tuple[str, list[str]]:
+def lvs_net_names(lvsdb_path: Path) -> dict[str, str]:
+    """Layout net name (kpex's ``$N``) -> schematic net name, from the LVS cross-reference.
+
+    kpex names the nets of its netlist after the layout (only labelled nets have names), so
+    internal nets such as the Banba core's ``va``/``vb`` or the OTA outputs would otherwise be
+    anonymous ``$N``; the LVS pairing gives them back their schematic names.
+    """
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb_path))
+    xref = lvs.xref()
+    names: dict[str, str] = {}
+    for cpair in xref.each_circuit_pair():
+        for npair in xref.each_net_pair(cpair):
+            lay, sch = npair.first(), npair.second()
+            if lay is not None and sch is not None and sch.name:
+                names[lay.expanded_name()] = sch.name
+    return names
+
+
+def _renamer(net_names: dict[str, str] | None):
+    """Node renaming ``$N.<piece>`` -> ``<schematic net>.<piece>`` (lower case), then :func:`safe_node`."""
+    lookup = {k.replace("\\$", "$"): v.lower() for k, v in (net_names or {}).items()}
+
+    def rename(node: str) -> str:
+        raw = node.replace("\\$", "$")
+        base, dot, rest = raw.partition(".")
+        if base in lookup and base.startswith("$"):
+            raw = lookup[base] + dot + rest
+        return safe_node(raw)
+    return rename
+
+
+def make_dropin(raw_text: str, cell: str, schematic_ports: list[str],
+                net_names: dict[str, str] | None = None) -> tuple[str, list[str]]:
     """Rewrite kpex's subcircuit into one with the schematic's name and port order.
 
+    ``net_names`` (:func:`lvs_net_names`) gives anonymous layout nets their schematic names.
     Returns (netlist text, element lines). Raises :class:`PexError` if a schematic port is missing.
     """
     lines = _logical_lines(raw_text)
@@ -143,13 +200,14 @@ def make_dropin(raw_text: str, cell: str, schematic_ports: list[str]) -> tuple[s
                        f"(extracted ports: {ext_ports}); label them on Metal1 text 8/25")
     # extracted node name -> drop-in node name (schematic spelling for ports)
     rename = {by_lower[p.lower()]: safe_node(p) for p in schematic_ports}
+    node_name = _renamer(net_names)
     body: list[str] = []
     for line in lines[lines.index(head) + 1:]:
         if line.lower().startswith(".ends"):
             break
         tok = line.split()
         nodes, rest = _element_nodes(tok)
-        new_nodes = [rename.get(n, safe_node(n)) for n in nodes]
+        new_nodes = [rename.get(n, node_name(n)) for n in nodes]
         body.append(" ".join([safe_node(tok[0])] + new_nodes + rest))
     extra = [p for p in ext_ports if p.lower() not in {s.lower() for s in schematic_ports}]
     text = "\n".join(
@@ -266,9 +324,18 @@ def kpex_command(gds: Path, cdl: Path, cell: str, run_dir: Path, mode: str = "RC
 
 
 def _raw_netlist(run_dir: Path, cell: str) -> Path:
-    hits = sorted(run_dir.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    """kpex's netlist in ``run_dir`` (the reduced one when kpex wrote it)."""
+    hits = (sorted(run_dir.glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"))
+            or sorted(run_dir.glob(f"*/{cell}_k25d_pex_netlist.spice")))
     if not hits:
         raise PexError(f"kpex wrote no {cell}_k25d_pex_netlist.spice below {run_dir}")
+    return hits[0]
+
+
+def _lvsdb(run_dir: Path, cell: str) -> Path:
+    hits = sorted(run_dir.glob(f"*/{cell}.lvsdb.gz")) or sorted(run_dir.glob(f"*/{cell}.lvsdb"))
+    if not hits:
+        raise PexError(f"kpex wrote no {cell}.lvsdb(.gz) below {run_dir}")
     return hits[0]
 
 
@@ -285,10 +352,66 @@ def lvs_cdl_for(cdl: Path) -> Path:
     return layout_cdl if layout_cdl.is_file() else cdl
 
 
-def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
+def _start_kpex(gds: Path, cdl: Path, cell: str, run_dir: Path, mode: str, env: dict) -> tuple:
+    """Start one kpex run (its own run folder, tech override, per-finger CDL); (proc, cmd, log)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = kpex_command(gds, cdl, cell, run_dir, mode, write_tech_override(run_dir))
+    cmd += ["--log-level", "warning"]  # the info level prints every R and C (minutes on a block)
+    if mode != "CC":
+        # TICER node elimination: on the C-free R network of --mode R every internal node
+        # (no device terminal, no port) goes, exactly at DC (star-mesh), 52k -> 6k R on bias_top
+        cmd += ["--reduce", "ticer"]
+    log = run_dir.parent / f"kpex_{mode}.log"
+    fh = log.open("w")
+    fh.write(" ".join(cmd) + "\n")
+    fh.flush()
+    return subprocess.Popen(cmd, cwd=run_dir.parent, env=env, stdout=fh, stderr=subprocess.STDOUT, text=True), cmd, log
+
+
+def _dropin_of(run_dir: Path, cell: str, sch_ports: list[str], log: Path) -> tuple[str, list[str]]:
+    if not _lvs_matched(run_dir):
+        raise PexError(f"LVS of {cell} did not match before extraction (log {log}, {run_dir})")
+    raw = _raw_netlist(run_dir, cell)
+    return make_dropin(raw.read_text(), cell, sch_ports, lvs_net_names(_lvsdb(run_dir, cell)))
+
+
+def merge_r_and_cc(r_body: list[str], cc_body: list[str]) -> list[str]:
+    """Element lines of the R-only extraction plus the capacitors of the C-only (CC) one.
+
+    The CC run puts each net's capacitance on the net's node (``vg``); the R run has that node
+    too (the root of the net's resistor network), so the C lands there, lumped per net pair.
+    Raises :class:`PexError` if a capacitor names a node the R netlist does not have.
+    """
+    nodes = set()
+    for ln in r_body:
+        tok = ln.split()
+        nodes.update(_element_nodes(tok)[0])
+    # a net's root node may have been reduced away: then its C goes to another node of the net
+    # (the shortest name, i.e. the one nearest the root, e.g. a port or device terminal piece)
+    by_net: dict[str, str] = {}
+    for n in sorted(nodes, key=lambda x: (len(x), x)):
+        by_net.setdefault(n.split(".", 1)[0].lower(), n)
+    caps, missing = [], set()
+    for ln in cc_body:
+        tok = ln.split()
+        if tok[0][0].upper() != "C":
+            continue
+        ends = [n if n in nodes else by_net.get(n.split(".", 1)[0].lower(), "") for n in tok[1:3]]
+        missing.update(n for n, e in zip(tok[1:3], ends) if not e)
+        caps.append(" ".join([f"Ccc{tok[0][1:]}", *ends, *tok[3:]]))
+    if missing:
+        raise PexError(f"nets of the CC extraction missing from the R extraction: {sorted(missing)[:10]}")
+    return r_body + caps
+
+
+def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "R+CC",
             timeout_s: float = 1800.0, lvs_cdl: Path | None = None) -> PexResult:
     """Extract ``cell`` of ``gds`` into ``out_dir/<cell>_pex.spice``.
 
+    mode: ``R+CC`` (default) runs kpex ``--mode R`` and ``--mode CC`` side by side and merges
+    them (wire R network plus net-to-net and net-to-substrate C lumped at each net's root node);
+    ``RC`` is kpex's single run with C distributed over the R nodes (exact, but its C
+    distribution step took more than 8 min on bias_top), ``R`` or ``CC`` one of the two.
     ``cdl`` gives the drop-in's port order; kpex's LVS compares against ``lvs_cdl`` (default
     :func:`lvs_cdl_for`) written one finger per device (:func:`per_finger_cdl`). ``out_dir`` must
     be below ``build/``. Raises :class:`PexError` when kpex is missing or fails, when LVS does not
@@ -299,31 +422,46 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "RC",
     out_dir = _check_under_build(Path(out_dir))
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     sch_ports = subckt_ports(cdl, cell)
-    run_dir = out_dir / "kpex"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    fingers_cdl = run_dir / f"{cell}.fingers.cdl"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    fingers_cdl = out_dir / f"{cell}.fingers.cdl"
     fingers_cdl.write_text(per_finger_cdl(Path(lvs_cdl or lvs_cdl_for(cdl)).read_text()))
     env = dict(find_kit().env)  # PDK=ihp-sg13g2, PDK_ROOT
-    cmd = kpex_command(gds, fingers_cdl, cell, run_dir, mode, write_tech_override(run_dir))
+    modes = ("R", "CC") if mode == "R+CC" else (mode,)
     t0 = time.perf_counter()
-    try:
-        proc = subprocess.run(cmd, cwd=out_dir, env=env, capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise PexError(f"kpex on {cell} timed out after {timeout_s:.0f} s") from None
+    runs = {m: _start_kpex(gds, fingers_cdl, cell, out_dir / f"kpex_{m}", m, env) for m in modes}
+    for m, (proc, _cmd, log) in runs.items():
+        try:
+            proc.wait(timeout=max(1.0, timeout_s - (time.perf_counter() - t0)))
+        except subprocess.TimeoutExpired:
+            for p, _c, _l in runs.values():
+                p.kill()
+            raise PexError(f"kpex --mode {m} on {cell} timed out after {timeout_s:.0f} s") from None
+        if proc.returncode != 0:
+            raise PexError(f"kpex --mode {m} on {cell} failed with exit code {proc.returncode} (log {log})")
     wall = time.perf_counter() - t0
-    log = out_dir / "kpex.log"
-    log.write_text(" ".join(cmd) + "\n" + proc.stdout + "\n" + proc.stderr)
-    if proc.returncode != 0:
-        raise PexError(f"kpex on {cell} failed with exit code {proc.returncode} (log {log})")
-    if not _lvs_matched(run_dir):
-        raise PexError(f"LVS of {cell} did not match before extraction (log {log})")
-    raw = _raw_netlist(run_dir, cell)
-    text, body = make_dropin(raw.read_text(), cell, sch_ports)
+    bodies = {m: _dropin_of(out_dir / f"kpex_{m}", cell, sch_ports, log)[1] for m, (_p, _c, log) in runs.items()}
+    body = merge_r_and_cc(bodies["R"], bodies["CC"]) if mode == "R+CC" else bodies[mode]
+    text = dropin_text(cell, sch_ports, body, mode,
+                       [p for p in _ports_of_raw(out_dir / f"kpex_{modes[0]}", cell) if p.lower() not in {s.lower() for s in sch_ports}])
     dropin = out_dir / f"{cell}_pex.spice"
     dropin.write_text(text)
     caps = [parse_spice_number(ln.split()[3]) for ln in body if ln[0].upper() == "C"]
     n_res = sum(1 for ln in body if ln[0].upper() == "R")
-    return PexResult(dropin, n_res, len(caps), float(sum(caps)), wall, raw, tuple(sch_ports))
+    return PexResult(dropin, n_res, len(caps), float(sum(caps)), wall,
+                     _raw_netlist(out_dir / f"kpex_{modes[0]}", cell), tuple(sch_ports))
+
+
+def _ports_of_raw(run_dir: Path, cell: str) -> list[str]:
+    head = next(ln for ln in _logical_lines(_raw_netlist(run_dir, cell).read_text()) if ln.lower().startswith(".subckt"))
+    return [t for t in head.split()[2:] if "=" not in t]
+
+
+def dropin_text(cell: str, ports: list[str], body: list[str], mode: str, extra_ports: list[str]) -> str:
+    """The drop-in file: header comments, ``.SUBCKT cell <schematic ports>``, elements, ``.ENDS``."""
+    return "\n".join(
+        [f"* drop-in of {cell}: kpex 2.5D extraction (mode {mode}), ports in schematic order",
+         f"* extracted ports made internal: {' '.join(extra_ports) or 'none'}",
+         f".SUBCKT {cell} {' '.join(safe_node(p) for p in ports)}", *body, f".ENDS {cell}", ""])
 
 
 def _on_net(node: str, net: str) -> bool:
@@ -369,3 +507,59 @@ def check_job(name: str, netlist: Path, cell: str, ports: list[str], port_dc: di
                   lib_lines=corner.lib_lines(), ports=ports, port_dc=port_dc, dc_port=dc_port,
                   ac_port=ac_port, freq_hz=f"{freq_hz:g}")
     return SimJob(name, deck, outputs=["pex_ac.txt"], meta={"corner": corner, "netlist": str(netlist)})
+
+
+# ---------------------------------------------------------------------------------------------
+# Loop-probe variant of an extracted netlist
+# ---------------------------------------------------------------------------------------------
+# OTA output net and the prefix of the OTA's own (internal) nets, per probe of
+# circuits/bias_top.sp.j2 ("VLOOP_x <OTA output> <gate net> 0": + node on the driving side).
+LOOP_PROBES = {"VLOOP_BG": ("vg", "xota_bg_"), "VLOOP_CG": ("vg2", "xota_cg_")}
+_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def _net_of(node: str) -> str:
+    """Schematic net of a drop-in node (``vg.P3.nSD`` -> ``vg``), lower case."""
+    return node.split(".", 1)[0].lower()
+
+
+def insert_loop_probes(text: str, cell: str = "bias_top",
+                       probes: dict[str, tuple[str, str]] | None = None) -> str:
+    """Probe variant of an extracted drop-in: a 0 V source ``VLOOP_x`` between each OTA's output
+    transistors and the rest of the OTA output net, like the schematic template's.
+
+    The OTA output devices are the MOS whose drain or source is on the output net ``out`` and
+    that have another terminal on one of the OTA's own nets (prefix ``ota_prefix``: the tail
+    node for the input device, the mirror gate for the load), which leaves out the power-down
+    switch and the start-up device on the same net. Their terminals on ``out`` move to a new node
+    ``<out>_ota``; ``VLOOP_x <out>_ota <node> 0`` joins it to the node where the first of them
+    sat. Approximation: the wiring between the fingers of the output devices (a few ohms) is
+    shorted. Raises :class:`PexError` if an OTA has no output device or the probe exists.
+    """
+    probes = probes or LOOP_PROBES
+    lines = text.splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {cell.lower()} "))
+    end = next(i for i, ln in enumerate(lines) if i > start and ln.lower().startswith(".ends"))
+    extra: list[str] = []
+    for vname, (out, prefix) in probes.items():
+        if any(ln.split()[:1] == [vname] for ln in lines[start:end]):
+            raise PexError(f"{vname} already in the netlist")
+        drv_node, anchor, n_dev = f"{out}_ota", None, 0
+        for i in range(start + 1, end):
+            tok = lines[i].split()
+            if not tok or tok[0][0].upper() != "X" or not any(t.lower() in _MOS_MODELS for t in tok):
+                continue
+            d, g, s = tok[1], tok[2], tok[3]
+            nets = [_net_of(n) for n in (d, g, s)]
+            if out not in (nets[0], nets[2]) or not any(n.startswith(prefix) for n in nets):
+                continue
+            for k in (1, 3):  # drain, source
+                if _net_of(tok[k]) == out:
+                    anchor = anchor or tok[k]
+                    tok[k] = drv_node
+            lines[i] = " ".join(tok)
+            n_dev += 1
+        if not n_dev:
+            raise PexError(f"{vname}: no output device of the OTA ({prefix}*) on net {out}")
+        extra.append(f"{vname} {drv_node} {anchor} 0")
+    return "\n".join(lines[:end] + [f"* loop probes: {len(extra)} (extracted view)", *extra] + lines[end:]) + "\n"
