@@ -13,6 +13,8 @@ from bias_sizer.layout.cells.block import Placed, compose_block, device_summary,
 from bias_sizer.layout.cells.mos_row import MosRowSpec, mos_row
 from bias_sizer.verify import run_drc, run_lvs
 
+pytestmark = pytest.mark.slow  # DRC/LVS of each generator: `make signoff`; the CI gate signs off the block
+
 OUT = Path(__file__).resolve().parents[1] / "build" / "layout" / "test_block"
 CASES = Path(__file__).resolve().parent / "cases"
 needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")

@@ -9,7 +9,8 @@ from bias_sizer.layout.cells.cmim import CmimSpec, cmim
 from bias_sizer.verify import run_drc, run_lvs
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "layout" / "test_cmim"
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")
+pytestmark = [pytest.mark.slow,  # generator DRC/LVS: `make signoff`; the CI gate signs off the block
+              pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")]
 
 
 @pytest.fixture(scope="module")

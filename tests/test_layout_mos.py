@@ -16,7 +16,8 @@ from bias_sizer.layout.cells.mos_row import (MosRowSpec, device_nets, mos_row, r
 from bias_sizer.verify import run_drc, run_lvs
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "layout" / "test_mos"
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")
+pytestmark = [pytest.mark.slow,  # generator DRC/LVS: `make signoff`; the CI gate signs off the block
+              pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")]
 
 SPECS = {
     "mir_n": MosRowSpec(name="mir_n", kind="nmos", w_m=2e-6, l_m=1e-6, ng=2, pattern="DABBAD",

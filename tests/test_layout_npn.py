@@ -12,6 +12,8 @@ from bias_sizer.layout.cells.npn_array import (NpnArraySpec, cc_pattern, centroi
                                                with_dummy_ring)
 from bias_sizer.verify import run_drc, run_lvs
 
+pytestmark = pytest.mark.slow  # DRC/LVS of each generator: `make signoff`; the CI gate signs off the block
+
 OUT = Path(__file__).resolve().parents[1] / "build" / "layout" / "test_npn"
 needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")
 

@@ -9,7 +9,8 @@ import pytest
 from bias_sizer.layout.cells.resistor_array import ResArraySpec, res_array
 from bias_sizer.verify import run_drc, run_lvs
 
-pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")
+pytestmark = [pytest.mark.slow,  # generator DRC/LVS: `make signoff`; the CI gate signs off the block
+              pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not found")]
 
 
 @pytest.fixture(scope="module")

@@ -41,6 +41,7 @@ def test_netlist_ports_and_probe(dev):
     assert "VLOOP_BG" in probed and "VLOOP_CG" in probed
 
 
+@pytest.mark.slow  # the CI gate sizes the default spec and checks it on every bench
 def test_sized_vref_at_typ(tmp_path: Path):
     d = size_design({}, tmp_path)
     s = d.report["simulated_typ"]

@@ -1,0 +1,126 @@
+"""RC extraction of the whole bias_top block (kpex R + CC, drop-in with schematic ports) and the
+benches on it: the extracted netlist really carries parasitics, keeps the schematic's internal
+net names (loop-error and junction checks find their nodes), gets loop probes spliced in, and a
+deliberately added parasitic moves the bench figures (the post-layout check cannot pass vacuously).
+
+Slow: layout (~10 s) + extraction (~4 min on 2 cores) + a few extracted-netlist simulations
+(~1 min). Artefacts in build/pex/test_block/.
+"""
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bias_sizer.benches import measure as M
+from bias_sizer.kit.binding import Corner
+from bias_sizer.sim.runner import render, run_jobs
+from bias_sizer.verify import pex
+
+pytestmark = [pytest.mark.slow,
+              pytest.mark.skipif(not pex.kpex_available(),
+                                 reason="KLayout-PEX not installed (.venv-pex): run scripts/install_pex.sh")]
+ROOT = Path(__file__).resolve().parents[1]
+OUT = pex.BUILD_DIR / "pex" / "test_block"
+SIZED = ROOT / "build" / "sizing" / "bias_top.sp"
+DESIGN = ROOT / "build" / "sizing" / "default" / "design.json"
+PORTS = ["VDD", "VSS", "VSSM", "PD", "VREF", "ISNK1", "ISNK2", "ISNK3", "ISNK4", "ISRC1", "ISRC2"]
+VDD_V = 1.2
+
+
+def _sized_netlist() -> str:
+    """The sized block: build/sizing/bias_top.sp, else the template with the saved design."""
+    if SIZED.is_file():
+        return SIZED.read_text()
+    if DESIGN.is_file():
+        params = json.loads(DESIGN.read_text())
+        return render("circuits/bias_top.sp.j2", d=type("D", (), params), loop_probe=False)
+    pytest.skip("no sized bias_top (run `bias-sizer size` first)")
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    from bias_sizer.layout.bias_top import layout_bias_top
+    lay = layout_bias_top(_sized_netlist(), OUT / "layout" / "bias_top.gds")
+    return pex.extract(lay.gds, lay.cdl, "bias_top", OUT / "extract")
+
+
+def test_parasitics_present(extracted):
+    assert extracted.ports == tuple(PORTS)
+    assert pex.subckt_ports(extracted.netlist_path, "bias_top") == PORTS
+    # a block of ~800 devices: thousands of wire/via resistors (after TICER), hundreds of net C
+    assert extracted.n_res > 1000 and extracted.n_cap > 300
+    assert 1e-12 < extracted.total_cap_f < 1e-9
+    c_vref = pex.cap_on_net(extracted.netlist_path, "VREF")
+    assert 10e-15 < c_vref < 5e-12, c_vref
+    text = extracted.netlist_path.read_text()
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rhigh", "cap_cmim"):
+        assert model in text, model
+    assert "$" not in text
+
+
+def test_internal_names_and_probes(extracted):
+    text = extracted.netlist_path.read_text()
+    walk = M.walk_dut(pex.insert_loop_probes(text))
+    assert sorted(q["name"] for q in walk["probes"]) == ["vloop_bg", "vloop_cg"]
+    assert len(walk["npn"]) > 100
+    nodes = {n for q in walk["npn"] for n in (q["c"], q["b"], q["e"])}
+    assert "xdut.va" in nodes or any(n.startswith("xdut.va.") for n in nodes)
+
+
+def add_fault(text: str, kind: str) -> str:
+    """A deliberate parasitic on the extracted netlist: 'r_vref' puts 100 kOhm in series with the
+    resistors on VREF (between the net and their terminals); 'c_vg' 10 pF from the bandgap OTA
+    output to VSS."""
+    lines = text.splitlines()
+    end = max(i for i, ln in enumerate(lines) if ln.upper().startswith(".ENDS"))
+    if kind == "c_vg":
+        return "\n".join(lines[:end] + ["CFAULT vg VSS 10p"] + lines[end:]) + "\n"
+    moved = 0
+    for i, ln in enumerate(lines[:end]):
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and any(t in ("rppd", "rhigh") for t in tok):
+            for k in (1, 2):
+                if tok[k].split(".")[0].upper() == "VREF":
+                    tok[k] = "vref_fault"
+                    moved += 1
+            lines[i] = " ".join(tok)
+    assert moved, "no resistor terminal on VREF"
+    return "\n".join(lines[:end] + ["RFAULT VREF vref_fault 100k"] + lines[end:]) + "\n"
+
+
+def _figures(text: str, tag: str) -> dict:
+    """Typical corner, 27 C, VDD_V: Vref, master current (DC) and the BG loop's phase margin."""
+    cond = M.Condition(Corner(), 27.0, VDD_V)
+    jobs = [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
+            M.loop_job(pex.insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}")]
+    dc_res, loop_res = run_jobs(jobs, OUT / "sim" / tag, progress=False)
+    dc = M.measure_dc_temp(dc_res, M.walk_dut(text)["npn"])
+    loop = M.measure_loop(loop_res)
+    return {"vref": float(dc["vref"][0]), "imaster": float(dc["imaster"][0]),
+            "loop_err": None if dc["loop_error_v"] is None else float(dc["loop_error_v"][0]),
+            "npn_seen": dc["npn_seen"], "pm_bg": loop["bg"]["pm"], "fu_bg": loop["bg"]["fu"]}
+
+
+@pytest.fixture(scope="module")
+def clean(extracted):
+    return _figures(extracted.netlist_path.read_text(), "clean")
+
+
+def test_extracted_regulates(clean, extracted):
+    assert 0.5 < clean["vref"] < 0.7 and 30e-6 < clean["imaster"] < 70e-6
+    # the loop-error nodes exist in the extracted view and the loop is in regulation
+    assert clean["loop_err"] is not None and clean["loop_err"] < M.LOOP_ERROR_MAX_V
+    assert clean["npn_seen"] == len(M.walk_dut(extracted.netlist_path.read_text())["npn"])
+    assert np.isfinite(clean["pm_bg"])
+
+
+def test_series_resistor_on_vref_moves_dc(clean, extracted):
+    bad = _figures(add_fault(extracted.netlist_path.read_text(), "r_vref"), "r_vref")
+    assert abs(bad["vref"] - clean["vref"]) > 0.05, (clean, bad)
+
+
+def test_cap_on_ota_output_moves_loop(clean, extracted):
+    bad = _figures(add_fault(extracted.netlist_path.read_text(), "c_vg"), "c_vg")
+    assert abs(bad["vref"] - clean["vref"]) < 1e-3  # DC unchanged by a capacitor
+    assert bad["fu_bg"] < 0.7 * clean["fu_bg"] or abs(bad["pm_bg"] - clean["pm_bg"]) > 5, (clean, bad)
