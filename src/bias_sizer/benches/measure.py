@@ -293,6 +293,16 @@ def settle_time_s(t_s: np.ndarray, x: np.ndarray, t0_s: float, tol: float = 0.01
     return float(t_s[k + 1] - t0_s)
 
 
+def startup_settle_s(t_s: np.ndarray, vref_v: np.ndarray, imaster_a: np.ndarray, t_ref_s: float,
+                     regulating_at_end: bool, tol: float = 0.01) -> float:
+    """Start-up time (s) after t_ref: the later of Vref and master current settling to tol of their
+    last sample. inf when the last sample is not a regulating state: a block stuck in the zero or
+    a partial-current state is 'settled' on a wrong value and must never pass."""
+    if not regulating_at_end:
+        return math.inf
+    return max(settle_time_s(t_s, vref_v, t_ref_s, tol), settle_time_s(t_s, imaster_a, t_ref_s, tol))
+
+
 def ripple_peak_pct(t_s: np.ndarray, x: np.ndarray, t_from_s: float,
                     t_mean_from_s: float | None = None) -> float:
     """Peak deviation (%) of x over t >= t_from from its settled value, the time-weighted mean
@@ -579,9 +589,9 @@ def measure_startup(res: SimResult, t_ref_s: float) -> dict:
     tab = res.tables["startup.txt"]
     pc = _port_currents(tab)
     t = tab["time"]
-    ts = max(settle_time_s(t, pc["vref"], t_ref_s), settle_time_s(t, pc["imaster"], t_ref_s))
     ok_end = bool(regulation_ok(pc["vref"][-1:], pc["imaster"][-1:],
                                 np.array([pc[n][-1:] for n in OUTPUTS]))[0])
+    ts = startup_settle_s(t, pc["vref"], pc["imaster"], t_ref_s, ok_end)
     out = {"t": t, "pc": pc, "settle_s": ts, "ok_end": ok_end}
     if "op.txt" in res.tables:
         op = _port_currents(res.tables["op.txt"])
@@ -726,7 +736,11 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V (DC and AC benches), the
     transients at (-10 C, 1.08 V) and (100 C, 1.32 V), one 10-run MC at 1.08 V; long: all 45
     MOS x HBT x RES corners, 1.08/1.2/1.32 V, 40 MC runs. Explicit corners/temps/vdds override.
-    view only labels the result (the netlist decides what is simulated, e.g. an extracted one).
+    view labels the result (the netlist decides what is simulated); with ``view='extracted'`` and
+    no ``probe_text``, the loop bench gets VLOOP_BG/VLOOP_CG spliced in at the OTA output devices
+    of the extracted drop-in (verify.pex.insert_loop_probes). On any view, OTA loop-error nodes
+    missing from the DC table fail row ``dc_regulation_ok`` and npn13G2 whose nodes are missing
+    make ``npn_junction_max_v`` inf (never a silent pass).
     nodeset: DC guesses such as ``{'xdut.va': 0.65}``; every DC point is still checked (branch
     currents, Vref, OTA loop errors) and flagged in row ``dc_regulation_ok`` when not regulating.
     full_transients: in the long form, run ripple/rout/start-up/PD at every corner too (by
