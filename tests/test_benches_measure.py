@@ -38,6 +38,18 @@ def test_settle_time_of_exponential():
     assert M.settle_time_s(t, np.zeros_like(t), 10e-6) == math.inf
 
 
+def test_startup_settle_is_inf_when_stuck_in_a_wrong_state():
+    """A trace that sits still on a non-regulating value (zero state) is not 'settled'."""
+    t = np.linspace(0, 60e-6, 601)
+    vref, im = np.full_like(t, 0.074), np.full_like(t, 1e-10)
+    assert M.startup_settle_s(t, vref, im, 1e-6, regulating_at_end=False) == math.inf
+    tau = 2e-6
+    vref_ok = 0.6 * (1 - np.exp(-t / tau))
+    im_ok = 50e-6 * (1 - np.exp(-np.maximum(t - 4e-6, 0) / tau))
+    ts = M.startup_settle_s(t, vref_ok, im_ok, 0.0, regulating_at_end=True)
+    assert ts == pytest.approx(4e-6 + tau * math.log(100), abs=0.2e-6)  # the later of the two
+
+
 def test_ripple_peak_of_square_wave():
     t = np.linspace(0, 4e-6, 40001)
     x = 1.0 + 0.02 * np.sign(np.sin(2 * np.pi * 1e6 * t))

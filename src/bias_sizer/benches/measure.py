@@ -463,7 +463,11 @@ class Plan:
     mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
     dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
 
+    ac_conditions: list[Condition] | None = None  # conditions of the AC/transient benches (None: all)
+
     def conditions(self) -> list[Condition]:
+        if self.ac_conditions is not None:
+            return list(self.ac_conditions)
         return [Condition(c, t, v) for c in self.corners for t in self.temps_c for v in self.vdds_v]
 
 
@@ -755,7 +759,15 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
     if not short and not full_transients:
         plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
-    if short:
+    if short and view == "extracted":
+        # Extracted CI form (each job costs ~10-30x the schematic's): DC sweeps at every short-form
+        # corner at the lowest supply, the AC and transient benches at typ, 27 C, nominal supply.
+        plan.vdds_v = [min(vdds)]
+        plan.ac_conditions = [Condition(Corner(), T_REF_C, 1.2)]
+        plan.ramps_s = (1e-6, 1e-3)
+        plan.ripple_hz = (50e6,)
+        plan.mc_vdds_v = [1.2]
+    elif short:
         # CI form: transients at the two stress points (cold at low supply, hot at high supply)
         # and one Monte Carlo at the lowest supply; DC and AC benches at every condition.
         plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]

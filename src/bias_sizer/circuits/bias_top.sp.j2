@@ -58,14 +58,16 @@ VLOOP_BG vg_ota vg 0
 {{ mos('XPBS', 'rbt', 'PD', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 {{ rchain('XRB', 'rbt', 'vbn', 'rhigh', d.rb_w, d.rb_l, d.rb_seg) }}
 {{ mos('XNB', 'vbn', 'vbn', 'VSS', 'VSS', N, d.nb_w, d.nb_l, d.nb_m) }}
-* ---- start-up: MS1 copies the core current against the weak sink MS2; MS3 pulls vg low at zero current
-{{ mos('XMS1', 'sux', 'vg', 'VDD', 'VDD', P, d.su1_w, d.su1_l) }}
-{{ mos('XMS2', 'sux', 'pdb', 'VSS', 'VSS', N, d.su2_w, d.su2_l) }}
-{{ mos('XMS3', 'VSS', 'sux', 'vg', 'VDD', P, d.su3_w, d.su3_l) }}
+* ---- start-up: MS1 senses VREF against the weak PMOS load MS2 (off in power-down). While VREF is
+* below MS1's trip point (~0.3 V: zero or resistor-only state of the core) sux is high and MS3 pulls
+* the core gate vg to VSS; once VREF is up sux falls to VSS and MS3 is off (released, ~0.1 uA static).
+{{ mos('XMS1', 'sux', 'VREF', 'VSS', 'VSS', N, d.su1_w, d.su1_l) }}
+{{ mos('XMS2', 'sux', 'PD', 'VDD', 'VDD', P, d.su2_w, d.su2_l) }}
+{{ mos('XMS3', 'vg', 'sux', 'VSS', 'VSS', N, d.su3_w, d.su3_l) }}
 * ---- power-down switches: every gate to its off rail, no path VDD->VSS
 {{ mos('XPD1', 'vg', 'pdb', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 {{ mos('XPD2', 'vg2', 'pdb', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
-{{ mos('XPD3', 'sux', 'pdb', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
+{{ mos('XPD3', 'sux', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}
 {{ mos('XPD4', 'vcp', 'pdb', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 {{ mos('XPD5', 'vbn', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}
 {{ mos('XPD6', 'vgn', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}

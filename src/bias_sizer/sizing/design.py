@@ -320,7 +320,9 @@ def hand_design(spec_in: dict | None, dev) -> Design:
         r3_l=quant["r3_l"], r4_l=quant["r4_l"],
         q1_units=q1, n_ratio=N_RATIO,
         cref_w=u(cmim.square_side_m(c_ref_f)), cg_w=u(cmim.square_side_m(CG_F)), cg2_w=u(cmim.square_side_m(CG_F)),
-        su1_w=2.0, su1_l=1.0, su2_w=0.15, su2_l=40.0, su3_w=1.0, su3_l=0.5,
+        # start-up: MS1 (VREF sense, weak: trip ~0.4 V, below the lowest regulated Vref 0.57 V and
+        # above the resistor-only state ~0.23 V seen with a 2/1 sense device), MS2 weak load, MS3 pull
+        su1_w=0.15, su1_l=10.0, su2_w=0.15, su2_l=40.0, su3_w=1.0, su3_l=0.5,
         pm_w=u(pm_w), pm_l=u(L_MIRROR_M), pmc_w=u(pmc_w), pmc_l=u(L_CASC_M),
         master_units=master_units, copy_units=copy_units,
         nm_w=u(nm_w), nm_l=u(L_MIRROR_M), nc_w=u(nc_w), nc_l=u(L_CASC_M),
