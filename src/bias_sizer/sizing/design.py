@@ -43,6 +43,8 @@ L_CORE_M, L_OTA_IN_M, L_OTA_LOAD_M, L_MIRROR_M, L_CASC_M = 10e-6, 8e-6, 8e-6, 2e
 GRID_UM = 0.01              # every w/l on a 10 nm grid (kit manufacturing grid 5 nm, PCells centre bodies)
 RES_MIN_UM = 0.5            # rppd/rhigh: Rppd.a/Rhi.a min width 0.50, Rppd.e/Rhi.f min SalBlock length 0.50
 VDS_MASTER_V = 0.28         # wide-swing cascode: VDS held on the master/copy PMOS and the NMOS mirror
+VDS_NMIRROR_V = 0.16        # NMOS sink mirror VDS (hand model; sim ~0.2 V): lower than the PMOS one so the sink cascode keeps its
+                            # VDSsat inside the 0.35 V compliance at ff/100 C/1.32 V (Rout >= 1 MOhm there)
 GMID_CASC = 18.0            # cascodes: low VDSsat (~0.13 V) so VDS_MASTER + VDSsat <= VDD_min - Vref
 LOAD_DENSITY_GAIN = 1.2     # OTA load current density / P2 density: > 1 makes Va=Vb (diodes off) unstable
 RU_W_M = 1e-6               # core resistor unit width
@@ -300,7 +302,7 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     # the PMOS diode runs at the OTA-bias mirror current, the NMOS one at a core-branch copy.
     i_pcb = i_ota_bias / 2  # XNCB: one unit of the XNB (nb_m units) mirror
     pcb_w = width_for_vgs(pmos, i_pcb, pmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_MASTER_V, L_BIAS_M)
-    ncb_w = width_for_vgs(nmos, i_branch, nmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_MASTER_V, L_BIAS_M)
+    ncb_w = width_for_vgs(nmos, i_branch, nmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_NMIRROR_V, L_BIAS_M)
     # PSRR filter: Vref pole 1/(2 pi R4 C) a decade below 10 MHz; gate caps hold the PMOS VSG at HF
     r4_ohm = core["r4_ohm"]
     c_ref_f = 1 / (2 * math.pi * r4_ohm * 1e6)
@@ -322,7 +324,7 @@ def hand_design(spec_in: dict | None, dev) -> Design:
         cref_w=u(cmim.square_side_m(c_ref_f)), cg_w=u(cmim.square_side_m(CG_F)), cg2_w=u(cmim.square_side_m(CG_F)),
         # start-up: MS1 (VREF sense, weak: trip ~0.4 V, below the lowest regulated Vref 0.57 V and
         # above the resistor-only state ~0.23 V seen with a 2/1 sense device), MS2 weak load, MS3 pull
-        su1_w=0.15, su1_l=10.0, su2_w=0.15, su2_l=40.0, su3_w=1.0, su3_l=0.5,
+        su1_w=0.5, su1_l=4.0, su2_w=0.15, su2_l=40.0, su3_w=0.5, su3_l=2.0,
         pm_w=u(pm_w), pm_l=u(L_MIRROR_M), pmc_w=u(pmc_w), pmc_l=u(L_CASC_M),
         master_units=master_units, copy_units=copy_units,
         nm_w=u(nm_w), nm_l=u(L_MIRROR_M), nc_w=u(nc_w), nc_l=u(L_CASC_M),
