@@ -32,6 +32,10 @@ class Paths:
         return self.sizing / f"{TOP}.sp"
 
     @property
+    def probe_netlist(self) -> Path:
+        return self.sizing / f"{TOP}_probe.sp"
+
+    @property
     def layout(self) -> Path:
         return self.build / "layout"
 
@@ -84,8 +88,10 @@ def step_size(p: Paths, spec) -> Path:
     from .sizing import size_design
     from .sizing.refine import nodeset_guess
     targets = sizing_targets(spec)
+    from .sizing import write_netlist
     (design, wall) = timed(size_design, targets, p.sizing)
     (p.sizing / "nodeset.json").write_text(json.dumps(nodeset_guess(design)))
+    write_netlist(design, p.probe_netlist, loop_probe=True)  # VLOOP_BG/VLOOP_CG for the loop bench
     log(f"size: {p.netlist} and {p.sizing / 'sizing_report.md'} in {wall:.0f} s")
     return p.netlist
 
@@ -97,13 +103,27 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
     from .benches.measure import run_suite
     netlist = p.need(p.netlist, "size") if view == "schematic" else p.need(p.extracted, "pex")
     nodeset = _nodeset(p)
+    probe_text = (p.probe_netlist.read_text() if view == "schematic" and p.probe_netlist.is_file()
+                  else None)
     rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
-                     plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset)
+                     plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset, probe_text=probe_text)
     run = rows.pop("_run", {})
+    rows["supply_ok_v"] = supply_range(rows, run)
     merge_measured(p.build, view, rows)
     log(f"verify [{view}, {'short' if short else 'full'}]: {run.get('jobs')} ngspice runs in "
         f"{run.get('wall_s', 0):.0f} s")
     return rows
+
+
+def supply_range(rows: dict, run: dict) -> dict:
+    """The supply row: the range of supplies over which every DC point of every corner regulated."""
+    vdds = run.get("vdds_v") or []
+    reg = rows.get("dc_regulation_ok") or {}
+    ok = bool(vdds) and reg.get("value") == 1
+    nan = float("nan")
+    return {"min": min(vdds) if ok else nan, "max": max(vdds) if ok else nan,
+            "where": (f"all DC points regulated at {', '.join(f'{v:g}' for v in vdds)} V" if ok
+                      else f"not regulated: {reg.get('where', 'no DC data')}")}
 
 
 def _nodeset(p: Paths) -> dict | None:

@@ -223,7 +223,7 @@ def _pick(entry, stat: str) -> tuple[float | None, str, tuple | None]:
         lo, hi = entry.get("min"), entry.get("max")
         return None, entry.get("where", ""), (lo, hi) if lo is not None and hi is not None else None
     value = entry.get(stat, entry.get("value"))
-    where = entry.get(f"where_{stat}", entry.get("where", ""))
+    where = entry.get(f"where_{stat}", entry.get(f"{stat}_where", entry.get("where", "")))
     return (None if value is None else float(value)), str(where), None
 
 
