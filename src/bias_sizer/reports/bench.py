@@ -34,7 +34,51 @@ def bench_characterise(workers: int) -> dict:
             "parallel_s": res[workers]["wall_s"], "workers": workers}
 
 
-STEPS = {"characterise": bench_characterise}
+def _paths():
+    from ..flow import Paths
+    return Paths(BUILD / "flow")
+
+
+def bench_size(workers: int) -> dict:
+    """Sizing of the default spec (hand equations + ngspice trim), all workers."""
+    from ..flow import step_size
+    from ..specs.table import load_spec
+    wall, _ = _timed(step_size, p=_paths(), spec=load_spec(REPO / "specs" / "bias_top.yaml"))
+    return {"step": "size (default spec)", "runs": 0, "serial_s": float("nan"), "parallel_s": wall,
+            "workers": workers}
+
+
+def bench_corner_sweep(workers: int) -> dict:
+    """DC temperature sweeps over all 45 MOS x HBT x RES corners x 3 supplies, 1 vs all workers."""
+    from ..benches import measure as M
+    from ..kit.binding import all_process_corners
+    from ..sim.netlist import collapse_parallel
+    from ..sim.runner import run_jobs
+    dut = collapse_parallel(M.load_dut(_paths().netlist))
+    jobs = [M.dc_temp_job(dut, c, v) for c in all_process_corners() for v in (1.08, 1.2, 1.32)]
+    res = {}
+    for w in (1, workers):
+        wall, _ = _timed(run_jobs, jobs=jobs, work_dir=BUILD / f"sweep_{w}", workers=w)
+        res[w] = wall
+    return {"step": "full corner sweep (DC/temp)", "runs": len(jobs), "serial_s": res[1],
+            "parallel_s": res[workers], "workers": workers}
+
+
+def bench_signoff(workers: int) -> dict:
+    """Layout generation, DRC, LVS and extraction of the sized block (their own parallelism)."""
+    from ..flow import step_drc, step_layout, step_lvs, step_pex
+    p = _paths()
+    times = {}
+    for name, fn, kw in (("layout", step_layout, {}), ("drc", step_drc, {"mp": workers}),
+                         ("lvs", step_lvs, {}), ("pex", step_pex, {})):
+        times[name], _ = _timed(fn, p=p, **kw)
+    print("  " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()))
+    return {"step": "layout+DRC+LVS+PEX", "runs": 4, "serial_s": float("nan"),
+            "parallel_s": sum(times.values()), "workers": workers}
+
+
+STEPS = {"characterise": bench_characterise, "size": bench_size, "sweep": bench_corner_sweep,
+         "signoff": bench_signoff}
 
 
 def main(argv: list[str] | None = None) -> int:
