@@ -75,3 +75,36 @@ caught only when its check fails on the faulted copy and passes on the clean des
   ngspice with the kit's `.spiceinit` and reads `wrdata` tables, which avoids spicelib's
   compatibility-mode problems with the kit libraries noted in `kit-notes.md`.
 - **Extraction**: see `src/bias_sizer/verify/pex.py`.
+
+## Measured (clean clone, `bash .ci/run`, this machine: 8 cores)
+
+| step | wall time |
+|---|---|
+| install + unit tests (84, `-m "not slow"`) | ~1.7 min |
+| size (default spec, hand equations + ngspice trim) | 47 s |
+| short benches, schematic (91 ngspice runs) | 291 s |
+| layout / DRC (full deck, 0 violations) / LVS (match) / rings | 2 / 78 / 10 / 2 s |
+| RC extraction (kpex R with TICER + CC) | 178 s |
+| short benches, extracted (11 runs) | 182 s |
+| planted faults (9; 8 caught, 1 blocked by the open `rout` shortfall) | 362 s |
+| **total** | **1259 s (21 min)** |
+
+The 2-core figure (`taskset -c 0,1`) has not been measured yet. The ngspice work is parallel, so
+expect about 2–3× longer.
+
+The spec table currently shows 17 FAIL cells, counted over both views (schematic and extracted).
+Each row that fails is listed with its measured number and reason in `specs/open_shortfalls.yaml`.
+The CI gate reports those rows and fails on any *other* row that does not pass.
+The block is not yet signed off against the whole table: see the open issues.
+
+## Extraction
+
+KLayout-PEX 0.6.12 (Python 3.12 venv `.venv-pex`, `scripts/install_pex.sh`).
+- kpex's SG13G2 tech file has no layer for the npn emitter window. A copy with that layer declared
+  pin-only is generated at run time into `build/`.
+- kpex runs twice: `--mode R --reduce ticer` for the wire resistance and `--mode CC` for the
+  capacitance. The two results are merged, because the single RC mode took over 8 minutes on the
+  block.
+- Net names are mapped back to the schematic's through the LVS cross-reference.
+- The ports are reordered to the schematic's.
+Magic was not needed.
