@@ -16,6 +16,8 @@ from pathlib import Path
 import yaml
 
 PDK_NAME = "ihp-sg13g2"
+# Appended to the copied .spiceinit of every run (see Kit.prepare_run_dir).
+SPICEINIT_EXTRA = "* bias_sizer: one solver thread per ngspice process (the runner runs processes in parallel)\nset num_threads=1\n"
 DEVICE_CLASSES = ("mos", "hbt", "res", "cap")
 
 
@@ -120,9 +122,13 @@ class Kit:
         return self.tech / "klayout"
 
     def prepare_run_dir(self, run_dir: Path) -> None:
-        """Copy the kit's ``.spiceinit`` into a run folder (ngspice reads it from the cwd)."""
+        """Copy the kit's ``.spiceinit`` into a run folder (ngspice reads it from the cwd), plus
+        ``set num_threads=1``: the runner parallelises over processes, and ngspice's own device
+        threads spin against each other when several runs share the cores (8 runs on 8 cores took
+        80 s each instead of 2.5 s; measured in this project, see README)."""
         run_dir.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(self.spiceinit, run_dir / ".spiceinit")
+        text = Path(self.spiceinit).read_text()
+        (run_dir / ".spiceinit").write_text(text.rstrip("\n") + "\n" + SPICEINIT_EXTRA)
 
 
 @lru_cache(maxsize=1)
