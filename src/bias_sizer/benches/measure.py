@@ -22,7 +22,7 @@ import numpy as np
 
 from ..kit.binding import Corner, ToolError
 from ..sim.netlist import collapse_parallel
-from ..sim.runner import PACKAGE_DIR, SimJob, SimResult, render, run_jobs
+from ..sim.runner import PACKAGE_DIR, FailedRun, SimJob, SimResult, render, run_jobs
 
 # ---------------------------------------------------------------------------------------------
 # Nominal design values the checks are relative to (brief: 50 uA master, 10 uA copies, 0.6 V).
@@ -487,7 +487,9 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     dut_text, probe_text = collapse_parallel(dut_text), collapse_parallel(probe_text)
     # the DC sweep always covers the spec range (-10..100 C), wider if the plan asks for it
     t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
-    jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **kw)
+    # temperature sweeps start cold, away from the 27 C operating point the nodesets describe: they
+    # converge on their own (a 27 C nodeset at -10 C was seen to land a sweep on a 9 mV-off branch)
+    jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **(kw | {'nodeset': None}))
             for c in plan.corners for v in plan.vdds_v]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
     jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw)
@@ -637,9 +639,19 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         "rout_min_ohm", "copy_err_3sigma_pct", "startup_s", "pd_current_a", "zero_state_ok",
         "dc_regulation_ok")}
     detail: dict[str, list] = {}
+    failed_row = {"dc_temp": "dc_regulation_ok", "mc": "vref_mismatch_3sigma_pct", "psrr": "psrr_10k_db",
+                  "loop": "pm_bg_deg", "ripple": "ripple_iout_pct", "rout": "rout_min_ohm",
+                  "startup": "startup_s", "pd": "startup_s"}
     for res in results:
         meta = res.job.meta
         kind, cond = meta["kind"], meta["cond"]
+        if isinstance(res, FailedRun):
+            # a run that did not finish (e.g. 'timestep too small' in a transient) is a failed
+            # measurement of its row, never a silent pass
+            worst = {"dc_regulation_ok": 0, "psrr_10k_db": -math.inf, "pm_bg_deg": -math.inf,
+                     "rout_min_ohm": 0.0}.get(failed_row[kind], math.inf)
+            pts[failed_row[kind]].append((worst, f"{cond.where()}: run failed ({res.error[:80]})"))
+            continue
         if kind == "dc_temp":
             m = measure_dc_temp(res, npn)
             for k in np.where(~m["ok"])[0]:
@@ -785,7 +797,7 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     probe_text = probe_text or dut_text
     jobs = build_jobs(dut_text, probe_text, plan, title=f"bias_top [{view}]", nodeset=nodeset)
     t0 = time.perf_counter()
-    results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)")
+    results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)", keep_going=True)
     rows, detail = aggregate(results, walk_dut(dut_text)["npn"])
     rows["_run"] = {"jobs": len(jobs), "wall_s": time.perf_counter() - t0, "view": view,
                     "netlist": str(netlist_path or "<text>"), "mc_seed": mc_seed,

@@ -32,6 +32,6 @@ op
 {% endif %}
 let iq = -i(VDD)
 let imaster = i(VSSM)
-wrdata {{ out }} v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg) v(xdut.vg2) v(xdut.vset) v(xdut.vcp) v(xdut.vcn) v(xdut.vgn) v(xdut.vbn) v(xdut.sux) iq imaster i(VSNK1) i(VSNK2) i(VSNK3) i(VSNK4) i(VSRC1) i(VSRC2)
+wrdata {{ out }} v(vref) v(xdut.va) v(xdut.vb) v(xdut.vg) v(xdut.vg2) v(xdut.vset) v(xdut.vcpc) v(xdut.vcn) v(xdut.vgn) v(xdut.vbn) v(xdut.vbp) v(xdut.vbc) v(xdut.sux) iq imaster i(VSNK1) i(VSNK2) i(VSNK3) i(VSNK4) i(VSRC1) i(VSRC2)
 .endc
 .end

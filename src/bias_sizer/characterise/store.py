@@ -103,10 +103,17 @@ class NpnData:
     mc_seed: int = 0
 
     def vbe(self, ic_a: float, temp_c: float = T_REF_C, corner: str = "typ") -> float:
-        """VBE (V) of one unit at collector current ic_a (A), interpolated linearly in ln(IC) and T."""
+        """VBE (V) of one unit at collector current ic_a (A), interpolated linearly in ln(IC) and T;
+        outside the characterised currents extrapolated along ln(IC) from the nearest two points
+        (VBE is linear in ln IC there: the core runs its units at ~0.06 uA, below the sweep)."""
         table = np.asarray(self.vbe_v[corner])
-        per_ic = [np.interp(temp_c, self.temps_c, row) for row in table]
-        return float(np.interp(math.log(ic_a), np.log(self.ic_a), per_ic))
+        per_ic = np.array([np.interp(temp_c, self.temps_c, row) for row in table])
+        x, xs = math.log(ic_a), np.log(self.ic_a)
+        if x < xs[0] or x > xs[-1]:
+            j = 0 if x < xs[0] else len(xs) - 2
+            slope = (per_ic[j + 1] - per_ic[j]) / (xs[j + 1] - xs[j])
+            return float(per_ic[j] + slope * (x - xs[j]))
+        return float(np.interp(x, xs, per_ic))
 
     def dvbe_sigma(self, units_a: int, units_b: int) -> float:
         """1-sigma (V) of VBE(a units) - VBE(b units): sigma_unit*sqrt(1/a + 1/b) (separate Nx=1 units)."""

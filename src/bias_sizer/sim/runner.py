@@ -139,11 +139,14 @@ def default_workers() -> int:
 
 
 def run_jobs(jobs: list[SimJob], work_dir: Path, workers: int | None = None,
-             label: str = "ngspice", progress: bool = True) -> list[SimResult]:
+             label: str = "ngspice", progress: bool = True,
+             keep_going: bool = False) -> list[SimResult]:
     """Run jobs in parallel (one ngspice process each); results in job order.
 
     Shows a progress line on stderr when there are more than 4 jobs. Raises the first
-    :class:`SimError` after all jobs finished.
+    :class:`SimError` after all jobs finished, unless ``keep_going``: then a failed job's place
+    holds a :class:`FailedRun` (the error names the deck and corner), for the caller to count as a
+    failed measurement.
     """
     names = [j.name for j in jobs]
     if len(set(names)) != len(names):
@@ -166,9 +169,21 @@ def run_jobs(jobs: list[SimJob], work_dir: Path, workers: int | None = None,
                 _progress(label, done, len(jobs), time.perf_counter() - t0)
     if show and sys.stderr.isatty():
         sys.stderr.write("\n")
-    if errors:
+    if errors and not keep_going:
         raise errors[0]
+    for i, job in enumerate(jobs):
+        if i not in results:
+            err = next((e for e in errors if f"deck {job.name} " in str(e)), None)
+            results[i] = FailedRun(job, str(err) if err else "failed")
     return [results[i] for i in range(len(jobs))]
+
+
+@dataclass
+class FailedRun:
+    """Stands in for the result of a job that failed (``run_jobs(..., keep_going=True)``)."""
+
+    job: SimJob
+    error: str
 
 
 def _progress(label: str, done: int, total: int, elapsed: float) -> None:

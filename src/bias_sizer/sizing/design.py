@@ -4,9 +4,11 @@ Spec in (dict, SI units), characterisation data in (``load_device_data()``), a :
 Every device number comes from the characterisation data; the constants below are design choices
 (gm/ID targets, lengths, budgets), not device data.
 
-Topology (circuits/bias_top.sp.j2): P2..P4 equal PMOS branches, Q1 = m separate Nx=1 units with
-R1 across them, R3 in series with n*m units and R2 across that branch, R4 at the output;
-Vref = R4/R2 * (VBE1 + R2/R3 * dVBE).
+Topology (circuits/bias_top.sp.j2): P2..P4 equal cascoded PMOS branches, Q1 = m separate Nx=1 units
+with R1 across them, R3 in series with n*m units and R2 across that branch, R4 at the output;
+Vref = R4/R2 * (VBE1 + R2/R3 * dVBE) (brief's equation). The bandgap OTA is a telescopic NMOS stage
+fed from taps on R1/R2, biased with the other OTA by a beta multiplier; the current generator forces
+Vref across Rset (5-transistor OTA, cascoded master) and cascode mirrors deliver the copies.
 """
 from __future__ import annotations
 
@@ -28,32 +30,46 @@ DEFAULT_SPEC = dict(
 )
 N_RATIO = 8                 # n: 8 units around 1 in a 3x3 common-centroid cell
 R12_SEGMENTS = 64           # unit segments of R1 (= R2): sets the ratio resolution of R3, R4
+TAP_FRACTION = 0.75         # OTA inputs at x*Va, x*Vb (taps on R1, R2): keeps the NMOS pair's tail
+                            # in saturation at 100 C (Va 0.46 V) and its drain below the cascode at -10 C
 R3_PAR_MAX = 4              # R3 = r3_seg/r3_par units: finer R2/R3 steps
 Q1_UNITS_MAX = 32           # cap on the npn array (area and layout)
 MC_SHARE_NPN = 0.7          # share of the Vref sigma budget given to npn dVBE mismatch
-MC_SHARE_OTA = 0.5          # share given to the OTA offset (shares add in quadrature, <= 1 total)
+MC_SHARE_OTA = 0.5          # share given to the OTA input pair (shares add in quadrature, <= 1 total)
 GMID_CORE_PMOS = 10.0       # P2..P4: moderate inversion, low mismatch gain, VDSsat fits headroom
-GMID_OTA_IN = 17.0          # OTA input pair: moderate inversion so VGS keeps the tail node low at 1.08 V
+GMID_OTA_IN = 16.0          # OTA input pairs: moderate inversion; their VGS sets the room d1 - x*Va + VGS
+                            # that the pair and its cascode share at -10 C, 1.08 V
+GMID_OTA_CASC = 24.0        # bias-cell K-side cascode (gate on Va)
+GMID_OTA_CASC_MAX = 26.0    # bandgap OTA cascodes: the deepest characterised weak inversion, and
+OTA_CASC_WI_FACTOR = 2.0    # twice that width: their VGS must sit well below the pair's (measured
+                            # ~60-70 mV at 100 C), because the pair's VDS is (1-x)*Va + VGS(in) - VGS(casc)
+GMID_BIAS_N = 22.0          # NMOS bias unit (beta multiplier, tails, cascode-bias sinks)
+GMID_CASC_P = 18.0          # core PMOS cascodes
 GMID_MASTER_PMOS = 12.0     # master and copy mirrors: low VSG leaves the CG OTA output headroom
-GMID_NMOS_MIRROR = 10.0
-# P2..P4 at L = 10 um: gds/ID ~3x lower than at 4 um, so the VDS difference P2/P3 (VDD - VBE, moves
-# ~0.2 V over temperature) vs P4 (VDD - Vref, fixed) tilts Vref less (box TC at the corners), and
-# W*L ~240 um^2 keeps the P4-vs-P2 copy error (Vref ~ I4) inside its mismatch share.
-L_CORE_M, L_OTA_IN_M, L_OTA_LOAD_M, L_MIRROR_M, L_CASC_M = 10e-6, 8e-6, 8e-6, 2e-6, 1e-6
+GMID_NMOS_MIRROR = 12.0     # sink mirror: VDSsat ~0.17 V, so mirror + cascode fit 0.35 V compliance
+GMID_CASC = 22.0            # distribution cascodes: VDSsat ~0.12 V
+# P2..P4 at L = 10 um: gds/ID low, and W*L ~270 um^2 keeps the P4-vs-P2 copy error inside its share.
+L_CORE_M, L_OTA_IN_M, L_MIRROR_M, L_CASC_M = 10e-6, 10e-6, 2e-6, 1e-6
+L_BIAS_M = 4e-6             # NMOS bias unit and cascode-bias diodes
 GRID_UM = 0.01              # every w/l on a 10 nm grid (kit manufacturing grid 5 nm, PCells centre bodies)
 RES_MIN_UM = 0.5            # rppd/rhigh: Rppd.a/Rhi.a min width 0.50, Rppd.e/Rhi.f min SalBlock length 0.50
-VDS_MASTER_V = 0.28         # wide-swing cascode: VDS held on the master/copy PMOS and the NMOS mirror
-VDS_NMIRROR_V = 0.16        # NMOS sink mirror VDS (hand model; sim ~0.2 V): lower than the PMOS one so the sink cascode keeps its
-                            # VDSsat inside the 0.35 V compliance at ff/100 C/1.32 V (Rout >= 1 MOhm there)
-GMID_CASC = 18.0            # cascodes: low VDSsat (~0.13 V) so VDS_MASTER + VDSsat <= VDD_min - Vref
-LOAD_DENSITY_GAIN = 1.2     # OTA load current density / P2 density: > 1 makes Va=Vb (diodes off) unstable
+HEADROOM_MARGIN_V = 0.03     # supply check: margin above the cascode VDSsat (ss, -10 C)
+VSD_CORE_V = 0.25           # VSD held on P2..P4 by their cascodes: > VDSsat (0.19 V), and the cascode
+                            # keeps >= 0.15 V at 1.08 V with Va = 0.65 V (-10 C)
+VDS_NMIRROR_V = 0.17        # NMOS sink mirror VDS: its VDSsat, so the sink cascode keeps its own VDSsat
+                            # at 0.35 V compliance (Rout >= 1 MOhm there)
+BIAS_K = 8                  # beta-multiplier width ratio
+N_SLOPE = 1.3               # weak-inversion slope factor of sg13_lv_nmos (I = n VT ln K / Rb)
+RB_SEGMENTS = 4
 RU_W_M = 1e-6               # core resistor unit width
 RSET_SEGMENTS_PPD = 4
 RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
-I_OTA_BIAS_FRAC = 0.5       # OTA bias branch current relative to one core branch
 I_BRANCH_MAX_A = 5e-6
-L_BIAS_M = 4e-6             # cascode-bias diodes
-CG_F = 0.6e-12              # gate-to-VDD hold capacitors of the core and master PMOS gates (PSRR at HF)
+IQ_MARGIN = 0.55            # share of the quiescent budget left after master and reference copy that
+                            # the sizing spends (the rest is margin for the PTAT bias at 100 C / ff)
+CG_F = 1.2e-12              # gate-to-VDD hold capacitors of the core and master PMOS gates (PSRR at HF)
+CG2_F = 0.6e-12             # master gate hold: sets the current-generator loop's dominant pole
+F_VREF_POLE_HZ = 0.5e6      # Vref filter pole R4*C1: PSRR at 10 MHz, above the loop bandwidth
 
 
 @dataclass
@@ -166,37 +182,48 @@ def unit_length_m(res, r_ohm: float, w_m: float) -> float:
 
 # ---- MOS by gm/ID ---------------------------------------------------------------------------
 def width_m(table, i_a: float, gm_id: float, l_m: float, corner: str = "tt") -> float:
-    """W = I / (ID/W at gm/ID, L)."""
-    point = table.lookup(l_m, gm_id, corner)
+    """W (m) = I / (ID/W at gm/ID, L). Beyond the longest characterised L the long-channel scaling
+    ID/W ~ 1/L is applied (the table lookup clamps L)."""
+    l_max = max(table.l_m)
+    point = table.lookup(min(l_m, l_max), gm_id, corner)
     if not math.isfinite(point["id_per_w"]):
         raise ToolError(f"{table.name}: gm/ID {gm_id} outside the characterised range at L={l_m:g} m")
-    return i_a / point["id_per_w"]
+    return i_a / (point["id_per_w"] * min(1.0, l_max / l_m))
 
 
-def width_for_vgs(table, i_a: float, vgs_v: float, l_m: float, corner: str = "tt") -> float:
-    """W (m) of a diode carrying i_a at |VGS| = vgs_v: the gm/ID whose characterised VGS is vgs_v."""
-    grid = [g for g in table.gm_id if math.isfinite(table.lookup(l_m, g, corner)["vgs"])]
-    vgs = [table.lookup(l_m, g, corner)["vgs"] for g in grid]   # falls with gm/ID
-    gm_id = float(np.interp(vgs_v, vgs[::-1], grid[::-1]))
+def vgs_v(table, gm_id: float, l_m: float, corner: str = "tt", temp_c: float = T_REF_C) -> float:
+    """|VGS| (V) at gm/ID and L (the longest characterised L stands in for longer devices)."""
+    return float(table.lookup(min(l_m, max(table.l_m)), gm_id, corner, temp_c)["vgs"])
+
+
+def width_for_vgs(table, i_a: float, vgs_target_v: float, l_m: float, corner: str = "tt") -> float:
+    """W (m) of a diode carrying i_a at |VGS| = vgs_target_v: the gm/ID whose characterised VGS is
+    vgs_target_v (interpolated), then W from that gm/ID."""
+    grid = [g for g in table.gm_id if math.isfinite(vgs_v(table, g, l_m, corner))]
+    vgs = [vgs_v(table, g, l_m, corner) for g in grid]   # falls with gm/ID
+    gm_id = float(np.interp(vgs_target_v, vgs[::-1], grid[::-1]))
     return width_m(table, i_a, gm_id, l_m, corner)
 
 
 def check_core_headroom(spec: dict, npn, pmos, ic_unit_a: float) -> dict:
-    """Row 'supply 1.08 V': VDD_min - VBE1(cold) must exceed the P2 VDSsat with margin."""
+    """Row 'supply 1.08 V': VDD_min - VBE1(cold, wcs) must hold the P2 branch (VSD_CORE_V) and its
+    cascode (VDSsat + HEADROOM_MARGIN_V)."""
     vbe_cold = npn.vbe(ic_unit_a, spec["temp_min_c"], "wcs")
-    vdsat = pmos.lookup(L_CORE_M, GMID_CORE_PMOS, "ss", spec["temp_min_c"])["vdsat"]
+    vdsat_c = pmos.lookup(L_CASC_M, GMID_CASC_P, "ss", spec["temp_min_c"])["vdsat"]
     headroom = spec["vdd_min_v"] - vbe_cold
-    if headroom < vdsat + 0.05:
+    need = VSD_CORE_V + vdsat_c + HEADROOM_MARGIN_V
+    if headroom < need:
         raise ToolError(f"spec row 'supply {spec['vdd_min_v']:.2f} V' infeasible: VBE at "
                         f"{spec['temp_min_c']:.0f} C is {vbe_cold:.3f} V, leaving {headroom*1e3:.0f} mV "
-                        f"for the PMOS branch that needs {vdsat*1e3 + 50:.0f} mV")
-    return dict(vbe_cold_v=vbe_cold, p_vdsat_v=vdsat, headroom_v=headroom)
+                        f"for the cascoded PMOS branch that needs {need*1e3:.0f} mV")
+    return dict(vbe_cold_v=vbe_cold, p_vsd_v=VSD_CORE_V, pc_vdsat_v=vdsat_c, headroom_v=headroom)
 
 
 def ota_input_area_um2(spec: dict, nmos, gain_os_to_vref: float) -> float:
-    """W*L of each input device: sigma_os = Avt*sqrt(2/(WL)) (pair; load adds ~the same) <= share."""
+    """W*L (um^2) of each OTA input device: sigma_os = Avt*sqrt(2/(W L)) <= the OTA's share of the
+    3-sigma Vref budget, referred to the inputs through gain_os_to_vref (R4/R3 over the tap fraction)."""
     sigma_os_v = MC_SHARE_OTA * spec["mc_3sigma_frac"] * spec["vref_v"] / 3 / gain_os_to_vref
-    return 2 * 2 * (nmos.avt_vum / sigma_os_v) ** 2  # factor 2: pair, factor 2: load contribution
+    return 2 * (nmos.avt_vum / sigma_os_v) ** 2
 
 
 def mirror_units(imaster_a: float, icopy_a: float) -> tuple[int, int, float]:
@@ -209,28 +236,28 @@ def mirror_units(imaster_a: float, icopy_a: float) -> tuple[int, int, float]:
     return master, copy, imaster_a / master
 
 
-def rset_split(spec: dict, res_data: dict) -> dict:
-    """Rset = Vref/Imaster, rppd + rhigh in series with zero first-order TC.
+def rset_split(spec: dict, res_data: dict, x_hi: float = 0.0) -> dict:
+    """Rset = Vref/Imaster in rppd (plus an rhigh share x_hi if asked: x_hi*tc_hi + (1-x_hi)*tc_ppd).
 
-    x_hi * tc_hi + (1 - x_hi) * tc_ppd = 0  ->  x_hi = tc_ppd / (tc_ppd - tc_hi).
-    """
+    rppd alone: its corner spread (+-9.9 %) is the smallest of the kit and its +155 ppm/C drift moves
+    Imaster by only ~+-1 % over -10..100 C (row +-2 %), so the default uses no rhigh (rhigh would add
+    its +-25 % corner spread to the Imaster window)."""
     ppd, hi = res_data["rppd"], res_data["rhigh"]
     rset = spec["vref_v"] / spec["imaster_a"]
-    x_hi = ppd.tc1_per_k / (ppd.tc1_per_k - hi.tc1_per_k)
     w_ppd, w_hi = RSET_W_PPD_M, RSET_W_HI_M
     l_ppd = snap_um(unit_length_m(ppd, rset * (1 - x_hi) / RSET_SEGMENTS_PPD, w_ppd) * 1e6, RES_MIN_UM)
-    # rhigh part: R = rsheet*l/(w+dw) + rend/w falls with w at a fixed l, so a small resistance
-    # needs a wider body for a legal length: widen in 50 nm steps until l >= RES_MIN_UM
-    l_hi = unit_length_m(hi, rset * x_hi, w_hi) * 1e6
-    while l_hi < RES_MIN_UM and w_hi < 20e-6:
-        w_hi = snap_um(w_hi * 1e6 + 0.05) * 1e-6
+    out = dict(rset_ohm=rset, x_rhigh=x_hi, rsp_w=snap_um(w_ppd * 1e6), rsp_l=l_ppd,
+               rsp_seg=RSET_SEGMENTS_PPD, rsh_w=snap_um(w_hi * 1e6), rsh_l=RES_MIN_UM, rsh_seg=0)
+    if x_hi > 0:
+        # R = rsheet*l/(w+dw) + rend/w falls with w at a fixed l: widen until l >= RES_MIN_UM
         l_hi = unit_length_m(hi, rset * x_hi, w_hi) * 1e6
-    l_hi = snap_um(l_hi, RES_MIN_UM)
-    # spread of the series combination: the parts move together with their own corner fractions
+        while l_hi < RES_MIN_UM and w_hi < 20e-6:
+            w_hi = snap_um(w_hi * 1e6 + 0.05) * 1e-6
+            l_hi = unit_length_m(hi, rset * x_hi, w_hi) * 1e6
+        out.update(rsh_w=snap_um(w_hi * 1e6), rsh_l=snap_um(l_hi, RES_MIN_UM), rsh_seg=1)
     spread = {c: (1 - x_hi) * ppd.corner_frac[c] + x_hi * hi.corner_frac[c] for c in ppd.corner_frac}
-    return dict(rset_ohm=rset, x_rhigh=x_hi, rsp_w=snap_um(w_ppd * 1e6), rsp_l=l_ppd,
-                rsp_seg=RSET_SEGMENTS_PPD, rsh_w=snap_um(w_hi * 1e6), rsh_l=l_hi, rsh_seg=1,
-                corner_frac=spread, corner_spread=max(abs(v) for v in spread.values()))
+    out.update(corner_frac=spread, corner_spread=max(abs(v) for v in spread.values()))
+    return out
 
 
 def check_spec_rows(spec: dict) -> None:
@@ -248,99 +275,143 @@ def check_spec_rows(spec: dict) -> None:
                         "saturated devices need >= 0.2 V")
 
 
+# ---- the block, part by part (each returns template parameters in um, plus report entries) -----
+def branch_current_a(spec: dict) -> float:
+    """Core branch current (A) from the quiescent budget.
+
+    Iq = Imaster + Icopy(NMOS reference) + 3 I_br (P2..P4) + I_br (vcn bias) + 7 I_u (bias cell 2,
+    P5 + vcpc diode 2, bandgap OTA 2, CG OTA 1) with I_u = I_br/4, i.e. 6 I_br;
+    IQ_MARGIN of what is left is spent."""
+    i_left = spec["iq_max_a"] - spec["imaster_a"] - spec["icopy_a"]
+    i_branch = min(I_BRANCH_MAX_A, IQ_MARGIN * i_left / 6.0)
+    if i_branch < 0.5e-6:
+        raise ToolError(f"spec row 'quiescent current <= {spec['iq_max_a']*1e6:g} uA' infeasible: "
+                        f"{i_branch*1e6:.2f} uA per core branch is too little")
+    return i_branch
+
+
+def size_bias_cell(nmos, pmos, res, i_u: float, pc_w_m: float, i_branch: float) -> dict:
+    """Beta multiplier: I_u = N_SLOPE*VT*ln(K)/Rb (weak inversion, PTAT) -> Rb; NMOS unit at
+    GMID_BIAS_N and L_BIAS_M; PMOS mirror at the core PMOS density (same VSG as P2); K-side cascode."""
+    vt = 8.617333e-5 * (T_REF_C + 273.15)
+    rb = N_SLOPE * vt * math.log(BIAS_K) / i_u
+    rb_w_m = RES_MIN_UM * 1e-6
+    return dict(
+        nb_w=width_m(nmos, i_u, GMID_BIAS_N, L_BIAS_M), nb_l=L_BIAS_M,
+        bp_w=pc_w_m * i_u / i_branch, bp_l=L_CORE_M,
+        bnc_w=width_m(nmos, i_u, GMID_OTA_CASC, L_CASC_M), bnc_l=L_CASC_M,
+        b_k=BIAS_K, rb_w=rb_w_m, rb_l=unit_length_m(res, rb / RB_SEGMENTS, rb_w_m), rb_seg=RB_SEGMENTS,
+        _rb_ohm=rb)
+
+
+def size_core_pmos(pmos, nmos, i_branch: float, i_u: float) -> dict:
+    """P2..P4 at GMID_CORE_PMOS; cascodes at GMID_CASC_P; cascode gate from a PMOS diode whose
+    VSG = VSG(cascode) + VSD_CORE_V (so P2..P4 sit at VSD_CORE_V), fed by the copy P5 (I_u)."""
+    pc_w = width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M)
+    vsg_pcc = vgs_v(pmos, GMID_CASC_P, L_CASC_M)
+    return dict(pc_w=pc_w, pc_l=L_CORE_M, pc_m=1,
+                pcc_w=width_m(pmos, i_branch, GMID_CASC_P, L_CASC_M), pcc_l=L_CASC_M,
+                p5_w=pc_w * i_u / i_branch, nb5_w=width_m(nmos, i_u, GMID_CORE_PMOS, L_BIAS_M),
+                pccb_w=width_for_vgs(pmos, i_u, vsg_pcc + VSD_CORE_V, L_CORE_M), pccb_l=L_CORE_M)
+
+
+def size_bg_ota(spec: dict, nmos, i_u: float, pc_w_m: float, i_branch: float, gain: float) -> dict:
+    """Telescopic bandgap OTA: tail 2 I_u; input W*L from the offset budget at GMID_OTA_IN
+    (L = sqrt(A / (W/L)), at least L_OTA_IN_M); cascodes at GMID_OTA_CASC; PMOS loads at the P2..P4
+    density, so the OTA's output sits at VDD - VSG(P2) with zero input (no systematic offset)."""
+    i_side = i_u
+    area = ota_input_area_um2(spec, nmos, gain / TAP_FRACTION)
+    lin = L_OTA_IN_M
+    for _ in range(3):
+        w_over_l = width_m(nmos, i_side, GMID_OTA_IN, lin) / lin
+        lin = max(L_OTA_IN_M, math.sqrt(area / w_over_l) * 1e-6)
+    # cascode gate = Va, input gate = x*Va: the pair keeps VDS = (1-x)*Va + VGS(in) - VGS(casc)
+    return dict(ot_mtail=2, ot_win=w_over_l * lin, ot_lin=lin,
+                ot_wc=OTA_CASC_WI_FACTOR * width_m(nmos, i_side, GMID_OTA_CASC_MAX, L_CASC_M),
+                ot_lc=L_CASC_M,
+                ot_wl=pc_w_m * i_side / i_branch, ot_ll=L_CORE_M, _ota_area_um2=area)
+
+
+def size_master(pmos, nmos, i_unit: float, i_u: float, i_branch: float) -> dict:
+    """Master/copy PMOS (GMID_MASTER_PMOS) with cascodes (GMID_CASC); NMOS sink mirror
+    (GMID_NMOS_MIRROR) with cascodes; current-generator 5T OTA (tail I_u, loads at the master's
+    density); the master/copy PMOS cascodes share the core's vcpc (same GMID_CASC_P, so the master
+    sits at VSD_CORE_V); NMOS wide-swing bias: a diode at the cascode's L with
+    VGS = VGS(cascode) + VDS_NMIRROR_V, fed by a master copy (follows the 10 uA unit)."""
+    pm_w = width_m(pmos, i_unit, GMID_MASTER_PMOS, L_MIRROR_M)
+    vgs_nc = vgs_v(nmos, GMID_CASC, L_CASC_M)
+    i_vcn = i_branch
+    return dict(
+        pm_w=pm_w, pm_l=L_MIRROR_M, pmc_w=width_m(pmos, i_unit, GMID_CASC_P, L_CASC_M), pmc_l=L_CASC_M,
+        nm_w=width_m(nmos, i_unit, GMID_NMOS_MIRROR, L_MIRROR_M), nm_l=L_MIRROR_M,
+        nc_w=width_m(nmos, i_unit, GMID_CASC, L_CASC_M), nc_l=L_CASC_M,
+        o5_mtail=1, o5_win=width_m(nmos, i_u / 2, GMID_OTA_IN, L_OTA_IN_M), o5_lin=L_OTA_IN_M,
+        o5_wl=pm_w * (i_u / 2) / i_unit, o5_ll=L_MIRROR_M,
+        pcn_w=pm_w * i_vcn / i_unit, ncb_w=width_for_vgs(nmos, i_vcn, vgs_nc + VDS_NMIRROR_V, L_CASC_M),
+        ncb_l=L_CASC_M)
+
+
+def size_caps(cmim, r4_ohm: float) -> dict:
+    """cmim squares: Vref filter C1 = 1/(2 pi R4 F_VREF_POLE_HZ); gate-to-VDD holds of vg and vg2."""
+    c_ref = 1 / (2 * math.pi * r4_ohm * F_VREF_POLE_HZ)
+    return dict(cref_w=cmim.square_side_m(c_ref), cg_w=cmim.square_side_m(CG_F),
+                cg2_w=cmim.square_side_m(CG2_F), _c_ref_f=c_ref)
+
+
+START_UP_UM = dict(
+    # MS1 (VREF sense, weak: trip ~0.4 V, between the resistor-only state and the lowest regulated
+    # Vref), MS2/MS5 weak PMOS loads (off in power-down), MS3 inverter pull, MS6 injector into va
+    # (a few uA: enough to turn the OTA towards 'more current', small enough not to overshoot)
+    su1_w=0.5, su1_l=4.0, su2_w=0.15, su2_l=40.0, su3_w=0.5, su3_l=2.0, inj_w=0.5, inj_l=2.0,
+    sw_w=0.5, sw_l=0.13)
+
+
 def hand_design(spec_in: dict | None, dev) -> Design:
     """All template parameters from equations and characterisation data (no simulation)."""
     spec = merged_spec(spec_in)
     check_spec_rows(spec)
     npn, pmos, nmos = dev.npn, dev.mos["sg13_lv_pmos"], dev.mos["sg13_lv_nmos"]
     res = dev.res["rppd"]
+    cmim = dev.cap["cap_cmim"] if dev.cap else None
+    if cmim is None:
+        raise ToolError("no cap_cmim characterisation (data/characterisation/cmim.json): run the characterisation")
     master_units, copy_units, i_unit = mirror_units(spec["imaster_a"], spec["icopy_a"])
-    # Branch current: what is left of the quiescent budget after master, NMOS reference copy,
-    # cascode biases and OTA bias, over 3 core branches + the vcn bias copy (4 copies), halved margin.
-    i_left = spec["iq_max_a"] - spec["imaster_a"] - spec["icopy_a"]
-    i_branch = min(I_BRANCH_MAX_A, 0.5 * i_left / (4 + 3 * I_OTA_BIAS_FRAC))
-    if i_branch < 0.5e-6:
-        raise ToolError(f"spec row 'quiescent current <= {spec['iq_max_a']*1e6:g} uA' infeasible: "
-                        f"{i_branch*1e6:.2f} uA per core branch is too little")
+    i_branch = branch_current_a(spec)
+    i_u = i_branch / 4
     core = size_core(spec, npn, i_branch, 8)
     q1 = q1_units_for_mismatch(spec, npn, core["gain_os_to_vref"])
     core = size_core(spec, npn, i_branch, q1)
     head = check_core_headroom(spec, npn, pmos, core["ic_unit_a"])
     quant = quantise_resistors(core, res)
-    # P2..P4 (equal), gm/ID sized
-    pc_w = width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M)
-    # OTA: input area from the offset budget, load density LOAD_DENSITY_GAIN x P2's
-    i_ota_bias = I_OTA_BIAS_FRAC * i_branch
-    area_in = ota_input_area_um2(spec, nmos, core["gain_os_to_vref"])
-    # W/L from gm/ID (VGS high enough for the tail at VCM = VBE), W*L from the offset budget:
-    # L = sqrt(A / (W/L)), iterated because ID/W depends on L.
-    lin = L_OTA_IN_M
-    for _ in range(3):
-        w_over_l = width_m(nmos, i_ota_bias / 2, GMID_OTA_IN, lin) / lin
-        lin = min(20e-6, max(L_OTA_IN_M, math.sqrt(area_in / w_over_l) * 1e-6))
-    win = w_over_l * lin * 1e6
-    # load W/L = (P2 W/L) * (I_tail/2)/I_branch / LOAD_DENSITY_GAIN
-    wld = pc_w / L_CORE_M * (i_ota_bias / 2) / i_branch / LOAD_DENSITY_GAIN * L_OTA_LOAD_M
-    nb_l = 4e-6
-    nb_w = width_m(nmos, i_ota_bias, GMID_NMOS_MIRROR, nb_l)
-    vgs_nb = nmos.lookup(nb_l, GMID_NMOS_MIRROR)["vgs"]
-    rb_ohm = (0.5 * (spec["vdd_min_v"] + spec["vdd_max_v"]) - vgs_nb) / i_ota_bias  # Rb = (VDD-VGS)/I
-    rhigh = dev.res["rhigh"]
-    rb_seg = 10
-    rb_w = RES_MIN_UM * 1e-6
-    rb_l = unit_length_m(rhigh, rb_ohm / rb_seg, rb_w)
-    # master mirror and copies
-    pm_w = width_m(pmos, i_unit, GMID_MASTER_PMOS, L_MIRROR_M)
-    pmc_w = width_m(pmos, i_unit, GMID_CASC, L_CASC_M)
-    nm_w = width_m(nmos, i_unit, GMID_NMOS_MIRROR, L_MIRROR_M)
-    nc_w = width_m(nmos, i_unit, GMID_CASC, L_CASC_M)
+    m = {}   # metres
+    m.update(size_core_pmos(pmos, nmos, i_branch, i_u))
+    m.update(size_bias_cell(nmos, pmos, res, i_u, m["pc_w"], i_branch))
+    m.update(size_bg_ota(spec, nmos, i_u, m["pc_w"], i_branch, core["gain_os_to_vref"]))
+    m.update(size_master(pmos, nmos, i_unit, i_u, i_branch))
+    m.update(size_caps(cmim, core["r4_ohm"]))
     rset = rset_split(spec, dev.res)
-    # Wide-swing cascode biases: diode VGS = VGS(cascode at its gm/ID) + VDS_MASTER_V, so the master,
-    # copy and NMOS mirror devices sit at VDS = VDS_MASTER_V (> their VDSsat) and the cascode keeps
-    # VDD_min - Vref - VDS_MASTER_V >= its VDSsat (current generator in regulation at 1.08 V).
-    # The diode's gm/ID comes from the characterised VGS(gm/ID) at the bias length (tt, 27 C);
-    # the PMOS diode runs at the OTA-bias mirror current, the NMOS one at a core-branch copy.
-    i_pcb = i_ota_bias / 2  # XNCB: one unit of the XNB (nb_m units) mirror
-    pcb_w = width_for_vgs(pmos, i_pcb, pmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_MASTER_V, L_BIAS_M)
-    ncb_w = width_for_vgs(nmos, i_branch, nmos.lookup(L_CASC_M, GMID_CASC)["vgs"] + VDS_NMIRROR_V, L_BIAS_M)
-    # PSRR filter: Vref pole 1/(2 pi R4 C) a decade below 10 MHz; gate caps hold the PMOS VSG at HF
-    r4_ohm = core["r4_ohm"]
-    c_ref_f = 1 / (2 * math.pi * r4_ohm * 1e6)
-    cmim = dev.cap["cap_cmim"] if dev.cap else None
-    if cmim is None:
-        raise ToolError("no cap_cmim characterisation (data/characterisation/cmim.json): run the characterisation")
-    u = lambda x_m, lo=0.15: snap_um(x_m * 1e6, lo)  # m -> um on the grid (MOS min W 0.15 um)
-    params = dict(
-        ota_win=u(win * 1e-6), ota_lin=u(lin), ota_min=1,
-        ota_wld=u(wld), ota_lld=u(L_OTA_LOAD_M), ota_mld=1,
-        nb_w=u(nb_w), nb_l=u(nb_l), nb_m=2, ota_mtail=1,
-        rb_w=snap_um(rb_w * 1e6, RES_MIN_UM), rb_l=snap_um(rb_l * 1e6, RES_MIN_UM), rb_seg=rb_seg,
-        sw_w=0.5, sw_l=0.13,
-        pc_w=u(pc_w), pc_l=u(L_CORE_M), pc_m=1,
+    report_extra = {k.lstrip("_"): m.pop(k) for k in [k for k in m if k.startswith("_")]}
+    counts = {k: v for k, v in m.items() if isinstance(v, int)}
+    params = {k: snap_um(v * 1e6, 0.15) for k, v in m.items() if not isinstance(v, int)}
+    params.update(counts)
+    for k in ("rb_w", "rb_l"):
+        params[k] = snap_um(m[k] * 1e6, RES_MIN_UM)
+    params.update(
         r_model="rppd", ru_w=snap_um(RU_W_M * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
         r12_seg=quant["r12_seg"], r3_seg=quant["r3_seg"], r3_par=quant["r3_par"], r4_seg=quant["r4_seg"],
-        r3_l=quant["r3_l"], r4_l=quant["r4_l"],
-        q1_units=q1, n_ratio=N_RATIO,
-        cref_w=u(cmim.square_side_m(c_ref_f)), cg_w=u(cmim.square_side_m(CG_F)), cg2_w=u(cmim.square_side_m(CG_F)),
-        # start-up: MS1 (VREF sense, weak: trip ~0.4 V, below the lowest regulated Vref 0.57 V and
-        # above the resistor-only state ~0.23 V seen with a 2/1 sense device), MS2 weak load, MS3 pull
-        su1_w=0.5, su1_l=4.0, su2_w=0.15, su2_l=40.0, su3_w=0.5, su3_l=2.0,
-        pm_w=u(pm_w), pm_l=u(L_MIRROR_M), pmc_w=u(pmc_w), pmc_l=u(L_CASC_M),
-        master_units=master_units, copy_units=copy_units,
-        nm_w=u(nm_w), nm_l=u(L_MIRROR_M), nc_w=u(nc_w), nc_l=u(L_CASC_M),
-        ncb_w=u(ncb_w, 0.3), ncb_l=u(L_BIAS_M), pcb_w=u(pcb_w, 0.3), pcb_l=u(L_BIAS_M),
+        r3_w=snap_um(RU_W_M * 1e6, RES_MIN_UM), r3_l=quant["r3_l"], r4_l=quant["r4_l"],
+        tap_seg=round(quant["r12_seg"] * (1 - TAP_FRACTION)),
+        q1_units=q1, n_ratio=N_RATIO, master_units=master_units, copy_units=copy_units,
         rsp_w=rset["rsp_w"], rsp_l=rset["rsp_l"], rsp_seg=rset["rsp_seg"],
-        rsh_w=rset["rsh_w"], rsh_l=rset["rsh_l"], rsh_seg=rset["rsh_seg"],
-    )
-    report = dict(spec=spec, i_branch_a=i_branch, core=core, headroom=head, resistors=quant,
-                  rset=rset, ota_input_area_um2=area_in, rb_ohm=rb_ohm, i_unit_a=i_unit,
-                  predicted_vref_v=spec["vref_v"], c_ref_f=c_ref_f,
-                  predicted_sigma_vref_v=math.hypot(npn.dvbe_sigma(q1, N_RATIO * q1) * core["gain_os_to_vref"],
-                                                    nmos.avt_vum * 2 / math.sqrt(win * lin * 1e6)
-                                                    * core["gain_os_to_vref"]))
+        rsh_w=rset["rsh_w"], rsh_l=rset["rsh_l"], rsh_seg=rset["rsh_seg"], **START_UP_UM)
+    gain_in = core["gain_os_to_vref"] / TAP_FRACTION
+    sig_npn = npn.dvbe_sigma(q1, N_RATIO * q1) * core["gain_os_to_vref"]
+    sig_ota = nmos.avt_vum * math.sqrt(2 / (params["ot_win"] * params["ot_lin"])) * gain_in
+    report = dict(spec=spec, i_branch_a=i_branch, i_bias_unit_a=i_u, core=core, headroom=head,
+                  resistors=quant, rset=rset, i_unit_a=i_unit, predicted_vref_v=spec["vref_v"],
+                  gain_ota_in_to_vref=gain_in, predicted_sigma_vref_v=math.hypot(sig_npn, sig_ota),
+                  sigma_vref_npn_v=sig_npn, sigma_vref_ota_in_v=sig_ota, **report_extra)
     return Design(params=params, report=report)
-
-
 
 
 def design_dict(design: Design) -> dict:

@@ -19,7 +19,7 @@ from .design import (GRID_UM, RES_MIN_UM, Design, N_RATIO, dvbe_v, hand_design, 
 
 TEMPS = (-10, 100, 5)
 REFINE_ROUNDS = 4
-LOOP_ERR_MAX_V = 2e-3       # |Va - Vb| above this = not in regulation
+LOOP_ERR_MAX_V = 5e-3       # |Va - Vb| above this = not in regulation (latched cores: 60..190 mV)
 CG_ERR_MAX_V = 5e-3         # |Vset - Vref| above this = current generator not in regulation
 
 
@@ -36,12 +36,26 @@ def write_netlist(design: Design, path: Path, loop_probe: bool = False) -> Path:
     return path
 
 
+NODESET_NODES = ("xdut.va", "xdut.vb", "vref", "xdut.vg", "xdut.vg2", "xdut.vset", "xdut.vcpc",
+                 "xdut.vcn", "xdut.vgn", "xdut.vbn", "xdut.vbp", "xdut.vbc")
+
+
 def nodeset_guess(design: Design) -> dict:
-    """DC initial guesses from the hand analysis (results are still checked for regulation)."""
+    """DC initial guesses: the simulated typical operating point at 27 C, mid supply, once the
+    trim has run (``report['op_27c']``), else the hand analysis (Va, Vb, Vref). Every bench still
+    checks each point for regulation."""
+    if design.report.get("op_27c"):
+        return {k: round(v, 3) for k, v in design.report["op_27c"].items()}
     core = design.report.get("core", {})
     vbe = core.get("vbe_v", 0.65)
     return {"xdut.va": round(vbe, 3), "xdut.vb": round(vbe, 3),
             "vref": design.report.get("spec", {}).get("vref_v", 0.6)}
+
+
+def op_at_27c(table: dict) -> dict:
+    """Node voltages (V) at 27 C from a quick_dc temperature sweep table."""
+    t = table["temp-sweep"]
+    return {n: float(np.interp(27.0, t, table[f"v({n})"])) for n in NODESET_NODES if f"v({n})" in table}
 
 
 def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=TEMPS, pd_v: float = 0.0,
@@ -191,6 +205,7 @@ def trim_rset(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev, 
         print(f"Rset trim x{scale:.4f} (target {target*1e6:.2f} uA): Imaster {s['imaster_min_a']*1e6:.2f}.."
               f"{s['imaster_max_a']*1e6:.2f} uA, Vref {s['vref_mean_v']:.4f} V, TC {s['tc_box_ppm']:.1f} ppm/C")
     trimmed.report["simulated_typ"] = s
+    trimmed.report["op_27c"] = op_at_27c(res.table())
     trimmed.report["imaster_target_a"] = target
     return trimmed
 
@@ -218,18 +233,21 @@ def write_report(design: Design, path: Path) -> Path:
         f"VDD {r['spec']['vdd_min_v']}..{r['spec']['vdd_max_v']} V", "",
         "| quantity | value | why |", "|---|---|---|",
         f"| core branch current | {r['i_branch_a']*1e6:.2f} uA | quiescent budget after master and copies |",
+        f"| bias unit (beta multiplier) | {r['i_bias_unit_a']*1e6:.2f} uA, Rb {r['rb_ohm']/1e3:.1f} kohm rppd, K {p['b_k']} | I = n VT ln K / Rb |",
         f"| n, Q1 units | {p['n_ratio']}, {p['q1_units']} (QN {p['n_ratio']*p['q1_units']}) | "
         f"3-sigma dVBE mismatch x R4/R3 within {r['spec']['mc_3sigma_frac']*100:.1f} % share |",
         f"| R2/R3 (hand) | {core['k_r2_r3']:.3f} | -dVBE/dT / d(dVBE)/dT |",
         f"| R3, R4 segments | {p['r3_seg']} x {p['r3_l']} um, {p['r4_seg']} x {p['r4_l']} um | trimmed lengths (TC, Vref) |",
-        f"| unit resistor R1/R2 | {p['r_model']} {p['ru_w']} x {p['ru_l']} um ({r['resistors']['ru_ohm']/1e3:.2f} kohm) x {p['r12_seg']} | |",
-        f"| Rset | {r['rset']['rset_ohm']/1e3:.2f} kohm, rhigh share {r['rset']['x_rhigh']*100:.1f} % | zero first-order TC |",
-        f"| OTA input area | {r['ota_input_area_um2']:.0f} um^2 each | offset share of the MC budget |",
+        f"| unit resistor R1/R2 | {p['r_model']} {p['ru_w']} x {p['ru_l']} um ({r['resistors']['ru_ohm']/1e3:.2f} kohm) x {p['r12_seg']}, OTA taps {p['r12_seg'] - p['tap_seg']}/{p['r12_seg']} | tail headroom at 100 C |",
+        f"| Rset | {r['rset']['rset_ohm']/1e3:.2f} kohm rppd ({p['rsp_seg']} x {p['rsp_w']} x {p['rsp_l']} um) | Vref/Imaster |",
+        f"| bandgap OTA input area | {r['ota_area_um2']:.0f} um^2 each ({p['ot_win']} x {p['ot_lin']} um) | offset share of the MC budget |",
+        f"| offset gain OTA input -> Vref | {r['gain_ota_in_to_vref']:.2f} | R4/R3 over the tap fraction |",
         f"| mirror unit | {r['i_unit_a']*1e6:.1f} uA (master {p['master_units']}, copy {p['copy_units']}) | |",
+        f"| Vref filter C1 | {r['c_ref_f']*1e12:.2f} pF | R4*C1 pole |",
         "", "| | hand | simulated (typ, mid VDD) |", "|---|---|---|",
         f"| Vref | {r['predicted_vref_v']:.4f} V | {sim.get('vref_mean_v', float('nan')):.4f} V |",
         f"| box TC | 0 (first order) | {sim.get('tc_box_ppm', float('nan')):.1f} ppm/C |",
-        f"| sigma Vref (mismatch) | {r['predicted_sigma_vref_v']*1e3:.2f} mV | - |",
+        f"| sigma Vref (npn + OTA input pair) | {r['predicted_sigma_vref_v']*1e3:.2f} mV (npn {r['sigma_vref_npn_v']*1e3:.2f}, OTA {r['sigma_vref_ota_in_v']*1e3:.2f}) | see the Monte Carlo row |",
         f"| Imaster (typ target centring the corner window) | {r.get('imaster_target_a', 0)*1e6:.2f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",
