@@ -64,9 +64,12 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {{ mos('XNB5', 'vbc', 'vbc', 'VSS', 'VSS', N, d.nb5_w, d.nb_l) }}
 {{ mos('XPCCB', 'vcpc', 'vcpc', 'VDD', 'VDD', P, d.pccb_w, d.pccb_l) }}
 {{ mos('XNCCB', 'vcpc', 'vbc', 'VSS', 'VSS', N, d.nb5_w, d.nb_l) }}
-* R1 across Q1, R2 across the R3 + n-unit branch (both tapped at tap_seg for the OTA), R4 at the output
-{{ rchain('XR1', 'va', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg) }}
-{{ rchain('XR2', 'vb', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg) }}
+* R1 across Q1, R2 across the R3 + n-unit branch, each as two chains with the OTA tap between them
+* (r1t, r2t at (r12_seg - tap_seg)/r12_seg of Va, Vb), R4 at the output
+{{ rchain('XR1A', 'va', 'r1t', d.r_model, d.ru_w, d.ru_l, d.tap_seg) }}
+{{ rchain('XR1B', 'r1t', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg - d.tap_seg) }}
+{{ rchain('XR2A', 'vb', 'r2t', d.r_model, d.ru_w, d.ru_l, d.tap_seg) }}
+{{ rchain('XR2B', 'r2t', 'VSS', d.r_model, d.ru_w, d.ru_l, d.r12_seg - d.tap_seg) }}
 {% for j in range(1, d.r3_par + 1) %}
 {{ rchain('XR3' if d.r3_par == 1 else 'XR3P' ~ j, 'vb', 'vq', d.r_model, d.r3_w, d.r3_l, d.r3_seg) }}
 {% endfor %}
@@ -80,7 +83,7 @@ XQN{{ k }} vq vq VSS VSS npn13G2 Nx=1
 XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
 XCG VDD vg cap_cmim w={{ '%.3f' % d.cg_w }}u l={{ '%.3f' % d.cg_w }}u
 * bandgap OTA (non-inverting from inp): R2 tap to inp, R1 tap to inn, cascode gates on va
-XOTA_BG xr2_n{{ d.tap_seg }} xr1_n{{ d.tap_seg }} {{ 'vg_ota' if loop_probe else 'vg' }} va vbn VDD VSS bias_otat
+XOTA_BG r2t r1t {{ 'vg_ota' if loop_probe else 'vg' }} va vbn VDD VSS bias_otat
 {% if loop_probe %}
 VLOOP_BG vg_ota vg 0
 {% endif %}
