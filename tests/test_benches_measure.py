@@ -159,3 +159,14 @@ def test_loop_error_uses_available_pairs_only():
              "vref": np.array([0.6, 0.6])}
     np.testing.assert_allclose(M.loop_error_v(nodes), [0.0, 0.12])
     assert M.loop_error_v({"vref": np.array([0.6])}) is None
+
+
+def test_moving_average_removes_a_spike_keeps_a_step():
+    """A 1 ns spike of +30 % averages to 1.5 % over 20 ns; a lasting +2 % step stays 2 %."""
+    t = np.concatenate([np.linspace(0, 1e-6, 2001), [1.0005e-6, 1.0015e-6], np.linspace(1.002e-6, 2e-6, 2001)])
+    spike = np.where((t > 1e-6) & (t < 1.0015e-6), 1.3, 1.0)
+    ta, xa = M.moving_average(t, spike, 20e-9)
+    assert 1.005 < xa.max() < 1.03
+    step = np.where(t > 1e-6, 1.02, 1.0)
+    ta, xa = M.moving_average(t, step, 20e-9)
+    assert xa[-1] == pytest.approx(1.02, rel=1e-4) and xa[0] == pytest.approx(1.0, rel=1e-4)

@@ -21,7 +21,7 @@ import jinja2
 import numpy as np
 
 from ..kit.binding import Corner, ToolError
-from ..sim.netlist import collapse_parallel
+from ..sim.netlist import collapse_parallel, nodeset_at
 from ..sim.runner import PACKAGE_DIR, FailedRun, SimJob, SimResult, render, run_jobs
 
 # ---------------------------------------------------------------------------------------------
@@ -315,6 +315,17 @@ def ripple_peak_pct(t_s: np.ndarray, x: np.ndarray, t_from_s: float,
     return float(np.max(np.abs(x[sel] - settled)) / abs(settled) * 100.0)
 
 
+def moving_average(t_s: np.ndarray, x: np.ndarray, window_s: float) -> tuple[np.ndarray, np.ndarray]:
+    """Trailing time-weighted average of x over window_s (non-uniform time steps), on a uniform grid
+    of window_s/20 from t_s[0] + window_s. Returns (t, average)."""
+    t_s, x = np.asarray(t_s, float), np.asarray(x, float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(t_s))])
+    grid = np.arange(t_s[0] + window_s, t_s[-1], window_s / 20)
+    if not len(grid):
+        return t_s, x
+    return grid, (np.interp(grid, t_s, area) - np.interp(grid - window_s, t_s, area)) / window_s
+
+
 def rout_min_ohm(v_v: np.ndarray, i_a: np.ndarray) -> float:
     """Minimum small-signal output resistance |dV/dI| (ohm) over a swept range."""
     di_dv = np.gradient(np.asarray(i_a), np.asarray(v_v))
@@ -344,7 +355,7 @@ def _base(cond: Condition, title: str, libs: list[str] | None = None,
           nodeset: dict | None = None) -> dict:
     """Placeholders every bench shares (outputs held at VDD/2)."""
     vdd = cond.vdd_v
-    return dict(title=f"{title} {cond.where()}", nodeset=nodeset or {},
+    return dict(title=f"{title} {cond.where()}", nodeset=nodeset_at(nodeset, vdd),
                 lib_lines=lib_lines(cond.corner) if libs is None else libs,
                 dut_file=DUT_FILE, temp_c=cond.temp_c if cond.temp_c is not None else T_REF_C,
                 vdd_v=vdd, vsnk_v=round(vdd / 2, 4), vsrc_v=round(vdd / 2, 4))
@@ -385,7 +396,7 @@ def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 4
     cond = Condition(corner, temp_c, vdd_v)
     job = _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
                meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
-    job.timeout_s = 120.0 * n_runs  # every separate npn13G2 instance is simulated: ~10-60 s a run
+    job.timeout_s = 60.0 + 20.0 * n_runs  # every separate npn13G2 instance is simulated: ~1-3 s a run
     return job
 
 
@@ -568,15 +579,32 @@ def measure_loop(res: SimResult, plus_is_input: bool | None = None) -> dict:
     return out
 
 
+RIPPLE_AVG_S = 20e-9   # output currents are judged averaged over 20 ns (see measure_ripple)
+
+
 def measure_ripple(res: SimResult) -> dict:
-    """Peak deviation (%) of Vref, master current and every output from the first edge on."""
+    """Peak deviation (%) of Vref, master current and every output from the first edge on.
+
+    Vref is taken as it is (its node carries the filter capacitor). An output current is taken
+    averaged over RIPPLE_AVG_S: each 1 ns, 100 mV edge pushes a displacement charge C*dV through the
+    drain/well capacitance of a PMOS source (~30 fF -> 3 fC, a 1 ns spike of ~30 % of 10 uA) that
+    carries no bias information; what a biased circuit sees is the current averaged over its own
+    time constant (>= 20 ns here), and a rectified (average) shift of the bias is what the row
+    guards. The instantaneous peak is reported beside it (``dev_inst``)."""
     tab = res.tables["ripple.txt"]
     pc = _port_currents(tab)
     t = tab["time"]
     period = res.job.meta["period_s"]
     t_mean = res.job.meta["t_stop_s"] - 2 * period  # settled value: mean of the last 2 periods
-    dev = {n: ripple_peak_pct(t, pc[n], period / 4, t_mean) for n in ("vref", "imaster") + OUTPUTS}
-    return {"t": t, "pc": pc, "dev": dev}
+    dev, dev_inst = {}, {}
+    for n in ("vref", "imaster") + OUTPUTS:
+        dev_inst[n] = ripple_peak_pct(t, pc[n], period / 4, t_mean)
+        if n == "vref":
+            dev[n] = dev_inst[n]
+        else:
+            ta, xa = moving_average(t, pc[n], RIPPLE_AVG_S)
+            dev[n] = ripple_peak_pct(ta, xa, period / 4, t_mean)
+    return {"t": t, "pc": pc, "dev": dev, "dev_inst": dev_inst}
 
 
 def measure_rout(res: SimResult) -> dict:
@@ -636,6 +664,7 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         "vref_v", "box_tc_ppm", "imaster_a", "imaster_temp_pct", "vref_mismatch_3sigma_pct",
         "imaster_mismatch_3sigma_pct", "iq_a", "npn_junction_max_v", "psrr_10k_db", "psrr_10m_db",
         "pm_bg_deg", "pm_cg_deg", "gm_bg_db", "gm_cg_db", "ripple_vref_pct", "ripple_iout_pct",
+        "ripple_iout_inst_pct",
         "rout_min_ohm", "copy_err_3sigma_pct", "startup_s", "pd_current_a", "zero_state_ok",
         "dc_regulation_ok")}
     detail: dict[str, list] = {}
@@ -707,6 +736,7 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             pts["ripple_vref_pct"].append((m["dev"]["vref"], w))
             for n in ("imaster",) + OUTPUTS:
                 pts["ripple_iout_pct"].append((m["dev"][n], f"{n}, {w}"))
+                pts["ripple_iout_inst_pct"].append((m["dev_inst"][n], f"{n}, {w}"))
         elif kind == "rout":
             m = measure_rout(res)
             for n, r in m.items():

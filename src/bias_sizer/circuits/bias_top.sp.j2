@@ -4,8 +4,10 @@ Placeholders (w/l in um as numbers, counts as integers), see sizing/design.py:
   loop_probe   : bool, insert 0 V sources VLOOP_BG / VLOOP_CG at each OTA output (feedback point)
 No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the same text).
 -#}
+{#- MOS with fingers of at most 5 um (the width the gm/ID tables were characterised at): the kit's
+    PSP model gives a single wide finger too little current (w=40u ng=1 conducts less than w=10u) -#}
 {% macro mos(name, d_, g, s, b, model, w, l, m=1) -%}
-{{ name }} {{ d_ }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ '%.3f' % w }}u l={{ '%.3f' % l }}u ng=1 m={{ m }}
+{{ name }} {{ d_ }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ '%.3f' % w }}u l={{ '%.3f' % l }}u ng={{ [1, (w / 5.0)|round(0, 'ceil')|int]|max }} m={{ m }}
 {%- endmacro %}
 {% macro rchain(prefix, a, b, model, w, l, count) -%}
 {#- series chain of count equal segments prefix_1..prefix_count from a to b; inner nodes prefix_n<k> -#}
@@ -15,15 +17,17 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {%- endmacro %}
 {% set N = 'sg13_lv_nmos' %}{% set P = 'sg13_lv_pmos' %}
 * ---------------------------------------------------------------------------
-* Bandgap OTA, single stage telescopic: NMOS pair at the taps, NMOS cascodes with their gates on the
-* untapped core node (vcas = Va: the input devices keep VDS = (1-x)*Va over temperature), PMOS
-* mirror load; out follows inp. Dominant pole at the output (the P2..P4 gate node).
-.subckt bias_otat inp inn out vcas vbn VDD VSS
+* Bandgap OTA, single stage telescopic: NMOS pair at the taps x*Vb (inp) and x*Va (inn), NMOS
+* cascodes with their gates on the untapped nodes (vcasp = Vb over the inp device, vcasn = Va over
+* the inn device): each input device keeps VDS ~ (1-x)*V over temperature, and stays on in both
+* large-signal directions (start-up, overshoot), PMOS mirror load; out follows inp.
+* Dominant pole at the output (the P2..P4 gate node).
+.subckt bias_otat inp inn out vcasp vcasn vbn VDD VSS
 {{ mos('XMT', 'ot_t', 'vbn', 'VSS', 'VSS', N, d.nb_w, d.nb_l, d.ot_mtail) }}
 {{ mos('XMI1', 'ot_c1', 'inp', 'ot_t', 'VSS', N, d.ot_win, d.ot_lin) }}
 {{ mos('XMI2', 'ot_c2', 'inn', 'ot_t', 'VSS', N, d.ot_win, d.ot_lin) }}
-{{ mos('XMC1', 'ot_d1', 'vcas', 'ot_c1', 'VSS', N, d.ot_wc, d.ot_lc) }}
-{{ mos('XMC2', 'out', 'vcas', 'ot_c2', 'VSS', N, d.ot_wc, d.ot_lc) }}
+{{ mos('XMC1', 'ot_d1', 'vcasp', 'ot_c1', 'VSS', N, d.ot_wc, d.ot_lc) }}
+{{ mos('XMC2', 'out', 'vcasn', 'ot_c2', 'VSS', N, d.ot_wc, d.ot_lc) }}
 {{ mos('XML1', 'ot_d1', 'ot_d1', 'VDD', 'VDD', P, d.ot_wl, d.ot_ll) }}
 {{ mos('XML2', 'out', 'ot_d1', 'VDD', 'VDD', P, d.ot_wl, d.ot_ll) }}
 .ends bias_otat
@@ -41,14 +45,14 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 * power-down inverter (PD high = off), static current zero in both states
 {{ mos('XPDI_P', 'pdb', 'PD', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 {{ mos('XPDI_N', 'pdb', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}
-* ---- bias: weak-inversion beta multiplier, I = n VT ln(K) / Rb (PTAT); the K side is cascoded with
-* its gate on va (like the bandgap OTA's cascodes), so its current does not follow VDD.
+* ---- bias: weak-inversion beta multiplier, I = n VT ln(K) / Rb (PTAT). Not cascoded: a K-side
+* cascode with its gate on va made the core bistable (two regulated states 2.7 % apart in Vref,
+* reached by a temperature sweep); its supply sensitivity only moves OTA tail currents.
 * vbn = NMOS unit gate (OTA tails, sinks of the cascode-bias diodes), vbp = PMOS unit gate.
 {{ mos('XBP1', 'vbn', 'vbp', 'VDD', 'VDD', P, d.bp_w, d.bp_l) }}
 {{ mos('XBP2', 'vbp', 'vbp', 'VDD', 'VDD', P, d.bp_w, d.bp_l) }}
 {{ mos('XBN1', 'vbn', 'vbn', 'VSS', 'VSS', N, d.nb_w, d.nb_l) }}
-{{ mos('XBN2C', 'vbp', 'va', 'bn2d', 'VSS', N, d.bnc_w, d.bnc_l) }}
-{{ mos('XBN2', 'bn2d', 'vbn', 'bsrc', 'VSS', N, d.nb_w, d.nb_l, d.b_k) }}
+{{ mos('XBN2', 'vbp', 'vbn', 'bsrc', 'VSS', N, d.nb_w, d.nb_l, d.b_k) }}
 {{ rchain('XRB', 'bsrc', 'VSS', 'rppd', d.rb_w, d.rb_l, d.rb_seg) }}
 * ---- Banba core: equal PMOS branches P2..P4 (gate vg) with cascodes (gate vcpc)
 {{ mos('XP2', 'p2d', 'vg', 'VDD', 'VDD', P, d.pc_w, d.pc_l, d.pc_m) }}
@@ -83,7 +87,7 @@ XQN{{ k }} vq vq VSS VSS npn13G2 Nx=1
 XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
 XCG VDD vg cap_cmim w={{ '%.3f' % d.cg_w }}u l={{ '%.3f' % d.cg_w }}u
 * bandgap OTA (non-inverting from inp): R2 tap to inp, R1 tap to inn, cascode gates on va
-XOTA_BG r2t r1t {{ 'vg_ota' if loop_probe else 'vg' }} va vbn VDD VSS bias_otat
+XOTA_BG r2t r1t {{ 'vg_ota' if loop_probe else 'vg' }} vb va vbn VDD VSS bias_otat
 {% if loop_probe %}
 VLOOP_BG vg_ota vg 0
 {% endif %}

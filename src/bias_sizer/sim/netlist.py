@@ -48,3 +48,19 @@ def _flush(out: list[str], groups: "OrderedDict[tuple, list[int]]") -> None:
         toks = [t for t in toks if not _M.match(t)]
         out[idx] = " ".join(toks + [f"m={count}"])
     groups.clear()
+
+
+def nodeset_at(nodeset: dict | None, vdd_v: float) -> dict:
+    """Node guesses for a bench at supply vdd_v. A nodeset may carry ``_vdd_v`` (the supply it was
+    taken at) and ``_vdd_nodes`` (nodes that sit a fixed VSG below VDD: PMOS gates): those move
+    with the supply, the others stay (a 1.2 V gate guess at 1.32 V stalled Monte Carlo op points)."""
+    if not nodeset:
+        return {}
+    ref = nodeset.get("_vdd_v")
+    moving = set(nodeset.get("_vdd_nodes", []))
+    out = {}
+    for node, v in nodeset.items():
+        if node.startswith("_"):
+            continue
+        out[node] = round(v + (vdd_v - ref if ref is not None and node in moving else 0.0), 4)
+    return out

@@ -39,7 +39,6 @@ MC_SHARE_OTA = 0.5          # share given to the OTA input pair (shares add in q
 GMID_CORE_PMOS = 10.0       # P2..P4: moderate inversion, low mismatch gain, VDSsat fits headroom
 GMID_OTA_IN = 16.0          # OTA input pairs: moderate inversion; their VGS sets the room d1 - x*Va + VGS
                             # that the pair and its cascode share at -10 C, 1.08 V
-GMID_OTA_CASC = 24.0        # bias-cell K-side cascode (gate on Va)
 GMID_OTA_CASC_MAX = 26.0    # bandgap OTA cascodes: the deepest characterised weak inversion, and
 OTA_CASC_WI_FACTOR = 2.0    # twice that width: their VGS must sit well below the pair's (measured
                             # ~60-70 mV at 100 C), because the pair's VDS is (1-x)*Va + VGS(in) - VGS(casc)
@@ -51,6 +50,8 @@ GMID_CASC = 22.0            # distribution cascodes: VDSsat ~0.12 V
 # P2..P4 at L = 10 um: gds/ID low, and W*L ~270 um^2 keeps the P4-vs-P2 copy error inside its share.
 L_CORE_M, L_OTA_IN_M, L_MIRROR_M, L_CASC_M = 10e-6, 10e-6, 2e-6, 1e-6
 L_BIAS_M = 4e-6             # NMOS bias unit and cascode-bias diodes
+L_OTA_LOAD_M = 10e-6        # bandgap OTA loads at P2 density (W/L) and L. Their mismatch is
+                            # the largest MOS term of Vref (sensitivity ~4.9 V/V, sizing report)
 GRID_UM = 0.01              # every w/l on a 10 nm grid (kit manufacturing grid 5 nm, PCells centre bodies)
 RES_MIN_UM = 0.5            # rppd/rhigh: Rppd.a/Rhi.a min width 0.50, Rppd.e/Rhi.f min SalBlock length 0.50
 HEADROOM_MARGIN_V = 0.03     # supply check: margin above the cascode VDSsat (ss, -10 C)
@@ -67,7 +68,8 @@ RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_BRANCH_MAX_A = 5e-6
 IQ_MARGIN = 0.55            # share of the quiescent budget left after master and reference copy that
                             # the sizing spends (the rest is margin for the PTAT bias at 100 C / ff)
-CG_F = 1.2e-12              # gate-to-VDD hold capacitors of the core and master PMOS gates (PSRR at HF)
+CG_F = 2.4e-12              # core gate (vg) to VDD: with the P2..P4 gates it is the bandgap loop's
+                            # dominant pole (phase margin >= 50 deg at ff/wcs/wcs, -10 C, 1.32 V needs ~2.4 pF)
 CG2_F = 0.6e-12             # master gate hold: sets the current-generator loop's dominant pole
 F_VREF_POLE_HZ = 0.5e6      # Vref filter pole R4*C1: PSRR at 10 MHz, above the loop bandwidth
 
@@ -292,14 +294,13 @@ def branch_current_a(spec: dict) -> float:
 
 def size_bias_cell(nmos, pmos, res, i_u: float, pc_w_m: float, i_branch: float) -> dict:
     """Beta multiplier: I_u = N_SLOPE*VT*ln(K)/Rb (weak inversion, PTAT) -> Rb; NMOS unit at
-    GMID_BIAS_N and L_BIAS_M; PMOS mirror at the core PMOS density (same VSG as P2); K-side cascode."""
+    GMID_BIAS_N and L_BIAS_M; PMOS mirror at the core PMOS density (same VSG as P2)."""
     vt = 8.617333e-5 * (T_REF_C + 273.15)
     rb = N_SLOPE * vt * math.log(BIAS_K) / i_u
     rb_w_m = RES_MIN_UM * 1e-6
     return dict(
         nb_w=width_m(nmos, i_u, GMID_BIAS_N, L_BIAS_M), nb_l=L_BIAS_M,
         bp_w=pc_w_m * i_u / i_branch, bp_l=L_CORE_M,
-        bnc_w=width_m(nmos, i_u, GMID_OTA_CASC, L_CASC_M), bnc_l=L_CASC_M,
         b_k=BIAS_K, rb_w=rb_w_m, rb_l=unit_length_m(res, rb / RB_SEGMENTS, rb_w_m), rb_seg=RB_SEGMENTS,
         _rb_ohm=rb)
 
@@ -329,7 +330,8 @@ def size_bg_ota(spec: dict, nmos, i_u: float, pc_w_m: float, i_branch: float, ga
     return dict(ot_mtail=2, ot_win=w_over_l * lin, ot_lin=lin,
                 ot_wc=OTA_CASC_WI_FACTOR * width_m(nmos, i_side, GMID_OTA_CASC_MAX, L_CASC_M),
                 ot_lc=L_CASC_M,
-                ot_wl=pc_w_m * i_side / i_branch, ot_ll=L_CORE_M, _ota_area_um2=area)
+                ot_wl=pc_w_m * i_side / i_branch * L_OTA_LOAD_M / L_CORE_M, ot_ll=L_OTA_LOAD_M,
+                _ota_area_um2=area)
 
 
 def size_master(pmos, nmos, i_unit: float, i_u: float, i_branch: float) -> dict:
@@ -363,7 +365,9 @@ START_UP_UM = dict(
     # Vref), MS2/MS5 weak PMOS loads (off in power-down), MS3 inverter pull, MS6 injector into va
     # (a few uA: enough to turn the OTA towards 'more current', small enough not to overshoot)
     su1_w=0.5, su1_l=4.0, su2_w=0.15, su2_l=40.0, su3_w=0.5, su3_l=2.0, inj_w=0.5, inj_l=2.0,
-    sw_w=0.5, sw_l=0.13)
+    # power-down switches: L = 0.5 um, so the off switches on high-impedance nodes (vcpc, vg) leak
+    # little (at L = 0.13 um the vcpc switch's leakage spread was 0.3 mV of Vref sigma)
+    sw_w=0.5, sw_l=0.5)
 
 
 def hand_design(spec_in: dict | None, dev) -> Design:

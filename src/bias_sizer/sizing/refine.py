@@ -13,6 +13,7 @@ import numpy as np
 
 from ..characterise.store import load_device_data
 from ..kit.binding import Corner, ToolError
+from ..sim.netlist import collapse_parallel, nodeset_at
 from ..sim.runner import SimJob, render, run_jobs
 from .design import (GRID_UM, RES_MIN_UM, Design, N_RATIO, dvbe_v, hand_design, snap_um,
                      unit_length_m)
@@ -38,6 +39,8 @@ def write_netlist(design: Design, path: Path, loop_probe: bool = False) -> Path:
 
 NODESET_NODES = ("xdut.va", "xdut.vb", "vref", "xdut.vg", "xdut.vg2", "xdut.vset", "xdut.vcpc",
                  "xdut.vcn", "xdut.vgn", "xdut.vbn", "xdut.vbp", "xdut.vbc")
+# PMOS gate and cascode-gate nodes: a fixed VSG below VDD, so their guesses move with the supply
+VDD_REFERENCED_NODES = ("xdut.vg", "xdut.vg2", "xdut.vcpc", "xdut.vbp")
 
 
 def nodeset_guess(design: Design) -> dict:
@@ -45,7 +48,10 @@ def nodeset_guess(design: Design) -> dict:
     trim has run (``report['op_27c']``), else the hand analysis (Va, Vb, Vref). Every bench still
     checks each point for regulation."""
     if design.report.get("op_27c"):
-        return {k: round(v, 3) for k, v in design.report["op_27c"].items()}
+        out = {k: round(v, 3) for k, v in design.report["op_27c"].items()}
+        out["_vdd_v"] = design.report["op_27c_vdd_v"]
+        out["_vdd_nodes"] = [n for n in VDD_REFERENCED_NODES if n in out]
+        return out
     core = design.report.get("core", {})
     vbe = core.get("vbe_v", 0.65)
     return {"xdut.va": round(vbe, 3), "xdut.vb": round(vbe, 3),
@@ -61,9 +67,10 @@ def op_at_27c(table: dict) -> dict:
 def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=TEMPS, pd_v: float = 0.0,
            temp_c: float = 27.0) -> SimJob:
     """A quick_dc bench job (temperature sweep when temps is given)."""
-    deck = render("benches/quick_dc.sp.j2", lib_lines=corner.lib_lines(), dut=netlist_text(design),
+    # identical parallel npn units as one m=count instance: exact without mismatch, ~10x faster
+    deck = render("benches/quick_dc.sp.j2", lib_lines=corner.lib_lines(), dut=collapse_parallel(netlist_text(design)),
                   vdd_v=vdd_v, temp_c=temp_c, temps=temps, pd_v=pd_v, out="dc.txt", vsnk_v=0.6,
-                  vsrc_drop_v=0.6, nodeset=nodeset_guess(design))
+                  vsrc_drop_v=0.6, nodeset=nodeset_at(nodeset_guess(design), vdd_v))
     return SimJob(name, deck, ["dc.txt"], {"corner": corner, "vdd_v": vdd_v})
 
 
@@ -206,6 +213,7 @@ def trim_rset(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev, 
               f"{s['imaster_max_a']*1e6:.2f} uA, Vref {s['vref_mean_v']:.4f} V, TC {s['tc_box_ppm']:.1f} ppm/C")
     trimmed.report["simulated_typ"] = s
     trimmed.report["op_27c"] = op_at_27c(res.table())
+    trimmed.report["op_27c_vdd_v"] = vdd_v
     trimmed.report["imaster_target_a"] = target
     return trimmed
 
