@@ -8,30 +8,35 @@ Flow::
 * :func:`plan_block` groups the netlist devices (deterministic, from the netlist only):
   the npn13G2 units -> one common-centroid array (A = the ``m`` diode units, B = the ``n*m``
   units) with a dummy ring; resistor chains of one (model, w, l) -> one interleaved multi-row
-  array (serpentine chains joined inside the cell, near-square; the largest re-folded to the
-  height of the npn array, :func:`fit_largest_res`), dummies at both ends of every row; MOS of one (kind, w, l) -> one row
-  (devices of a hierarchical instance, e.g. an OTA's input pair, get their own row), every m
-  unit a separate instance, interdigitated with dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
+  array (serpentine chains joined inside the cell, near-square, other row counts offered to the
+  packer; the largest re-folded to the height of the npn array, :func:`fit_largest_res`), dummies
+  at both ends of every row; MOS of one (kind, w, l) -> one cell (devices of a hierarchical
+  instance, e.g. an OTA's input pair, get their own), every m unit a separate instance (wide ones
+  split into parallel units), folded into one or more rows with a common centroid where the counts
+  allow (:func:`mos_row.row_spec_choices`: matching first, then area and shape; a few shapes
+  offered to the packer), one-finger short end dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
   (PMOS); each cmim with Via stacks from both plates down to Metal3.
-* MIM capacitors are stacked over the largest resistor array when they fit (:func:`place_caps_over`);
+* MIM capacitors are placed over resistor arrays / MOS cells where their Metal3 pads and escapes
+  stay clear of the host's Metal3 (:func:`place_caps_over`);
 * cells are packed into shelves of columns (:func:`column_pack`: each column headed by a tall
-  cell, smaller cells stacked above it in sub-rows with local channels); :func:`best_packing`
-  tries block widths, the ``PACK_TRIALS`` best estimates are composed and the smallest block
-  wins. :func:`compose_block` routes: Metal3 escapes down to Metal2 channel tracks shared by
-  nets with disjoint spans, Metal4 vertical joins at the nets' own x over the cells.
-* the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge, 2 um west of
-  the cells, tied by its own Metal2 strap to the VSS track of the bottom channel (which runs to
-  the west edge). ``logic_side='east'`` mirrors the finished block.
+  cell, smaller cells stacked above it in sub-rows), :func:`cell_gap` apart; :func:`best_packing`
+  anneals over block width, cell order and cell shapes, the ``PACK_TRIALS`` best estimates are
+  composed and the smallest block wins. :func:`compose_block` routes over the cells: Metal3
+  escapes to Metal4 tracks, Metal5 verticals between rows.
+* the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge,
+  ``LOGIC_RING_GAP_NM`` west of the cells, tied by a Metal1 strap to the VSS tap ring of the
+  west-edge cell that carries the VSS label. ``logic_side='east'`` mirrors the finished block.
 * :func:`schematic_cdl` writes the kit-LVS CDL of the design netlist (M/R/Q/C, substrate
   ``sub!``, PMOS bulk = the NWell net of its row) plus the layout-only devices (dummies, taps).
 
-No shield is drawn (Vref runs on Metal2/Metal3 channel tracks like every other net).
+No shield is drawn (Vref runs on Metal3/Metal4 like every other net).
 """
 from __future__ import annotations
 
 import dataclasses
 import json
 import math
+import random
 import re
 import time
 from dataclasses import dataclass, field
@@ -41,10 +46,10 @@ import klayout.db as db
 
 from . import cells  # noqa: F401
 from .cells import cdl as cdlmod
-from .cells.block import Column, Device, Placed, compose_block, read_devices
+from .cells.block import Column, Device, Placed, _metal3, cell_gap, compose_block, read_devices, row_width
 from .cells.cmim import CmimSpec, cmim
 from .cells.draw import Canvas, PinRef
-from .cells.mos_row import mos_row, row_spec_from_devices
+from .cells.mos_row import mos_row, row_spec_choices
 from .cells.npn_array import NpnArraySpec, npn_array
 from .cells.resistor_array import ResArraySpec, res_array
 from .cells.tap_ring import add_tap_ring
@@ -53,10 +58,12 @@ from .tech.grids import metal_spec
 TOP = "bias_top"
 LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"   # pattern letters ('D' = dummy)
 LOGIC_RING_W_NM = 1000     # width of the logic-side ptap1 bar
-LOGIC_RING_GAP_NM = 2000   # space between the join columns and the logic-side bar
+LOGIC_RING_GAP_NM = 1000   # space between the cells and the logic-side bar
+LOGIC_RING_STRAP_NM = 1000 # Metal1 strap from the bar to the west cell's VSS ring bar
 AREA_LIMIT_MM2 = 0.04
-MAX_FINGER_W_M = 12e-6     # MOS finger width limit: few wide fingers = less row overhead per W
-MOS_GAP_NARROW_NM = 1500   # Activ gap between instances of narrow (< 3 um) MOS rows
+MOS_SHAPES = 3             # shape variants per MOS group offered to the packer
+DUMMY_L_MAX_M = 2e-6       # MOS end dummies: one finger, L capped here (a long-L dummy only costs area;
+                           # the outer gates see the same poly/Activ neighbour either way)
 EXTRA_RE = re.compile(r"^[MRQ]\S*_(D[\d_]+|tap_\w+)\s")   # layout-only device lines (dummies, taps)
 
 
@@ -80,9 +87,11 @@ def design_devices(netlist_text: str, top: str = TOP) -> tuple[list[str], list[D
 # --------------------------------------------------------------------------- planning
 @dataclass
 class Plan:
-    """Cells to place: ``cells`` = [(inst name, kind, spec, port->net map)], ``wells`` = PMOS device -> NWell net."""
+    """Cells to place: ``cells`` = [(inst name, kind, spec, port->net map)], ``wells`` = PMOS device
+    -> NWell net, ``alts`` = inst -> other specs of the same cell (shapes the packer may choose)."""
     cells: list = field(default_factory=list)
     wells: dict = field(default_factory=dict)
+    alts: dict = field(default_factory=dict)
 
 
 def _size_key(d: Device) -> tuple:
@@ -153,6 +162,14 @@ def res_pattern(seq: str, rows: int) -> str:
     return "/".join("D" + (p if r % 2 == 0 else p[::-1]) + "D" for r, p in enumerate(parts))
 
 
+RES_ROW_STEPS = (-2, -1, 1, 2)   # resistor arrays: row counts offered to the packer beside the square one
+
+
+def _res_row_alts(rows: int, n_seg: int) -> list[int]:
+    """Other row counts of a resistor array (``RES_ROW_STEPS`` from ``rows``, 1..n_seg)."""
+    return [rows + k for k in RES_ROW_STEPS if 1 <= rows + k <= n_seg]
+
+
 def square_rows(n_seg: int, w_nm: int, l_nm: int) -> int:
     """Row count that makes an array of ``n_seg`` segments near-square: pitch about w + 0.82 um
     across, l + 3 um (heads and a shared channel) along."""
@@ -183,23 +200,27 @@ def plan_block(devs: list[Device]) -> Plan:
         for name, segs in chains:
             a, b = chain_ends(segs)
             nets[f"{letters[name]}1"], nets[f"{letters[name]}2"] = a, b
-        spec = ResArraySpec(name=f"res{gi}", model=model, w_m=w_nm * 1e-9, l_m=l_nm * 1e-9,
-                            pattern=res_pattern(seq, square_rows(len(seq), w_nm, l_nm)))
-        object.__setattr__(spec, "_seq", seq)           # for re-folding to a target height
-        object.__setattr__(spec, "_letters", {ch: name for name, ch in letters.items()})   # layout_info
+        rows = square_rows(len(seq), w_nm, l_nm)
+        spec, *alts = [ResArraySpec(name=f"res{gi}", model=model, w_m=w_nm * 1e-9, l_m=l_nm * 1e-9,
+                                    pattern=res_pattern(seq, r))
+                       for r in [rows] + _res_row_alts(rows, len(seq))]
+        for sp in (spec, *alts):
+            object.__setattr__(sp, "_seq", seq)           # for re-folding to a target height
+            object.__setattr__(sp, "_letters", {ch: name for name, ch in letters.items()})   # layout_info
         plan.cells.append((spec.name, "res", spec, nets))
+        plan.alts[spec.name] = alts
     # MOS rows
     for gi, group in enumerate(mos_groups(devs)):
         name = f"mos{gi}"
         letters = {d.name: LETTERS[i] for i, d in enumerate(group)}
-        # narrow devices: wider device gap so every port finds its own escape x (Metal3 pitch)
-        gap = MOS_GAP_NARROW_NM if group[0].params["w"] < 3e-6 else 400
         # a lone device (one instance, no matching partner) gets no end dummies
         dummies = 0 if len(group) == 1 and int(group[0].params.get("m", 1)) == 1 else 1
-        spec = row_spec_from_devices(name, group, letters, max_finger_w_m=MAX_FINGER_W_M, dummies=dummies,
-                                     gap_nm=gap)
-        object.__setattr__(spec, "_letters", letters)     # for layout_info (design names)
+        dummy_l = min(group[0].params["l"], DUMMY_L_MAX_M)
+        spec, *alts = row_spec_choices(name, group, letters, MOS_SHAPES, dummies=dummies, dummy_l_m=dummy_l)
+        for sp in (spec, *alts):
+            object.__setattr__(sp, "_letters", letters)     # for layout_info (design names)
         plan.cells.append((name, "mos", spec, {}))
+        plan.alts[name] = alts
         if spec.kind == "pmos":
             for d in group:
                 plan.wells[d.name] = f"{name}_{spec.bulk}"     # flat_cdl prefixes internal nets
@@ -265,6 +286,17 @@ def build_cells(plan: Plan) -> list[Placed]:
     return out
 
 
+def cell_choices(plan: Plan, placed: list[Placed]) -> dict[str, list[Placed]]:
+    """inst -> [the placed cell, its alternative shapes built] (``plan.alts``), for the packer."""
+    kinds = {c[0]: c[1] for c in plan.cells}
+    out = {}
+    for p in placed:
+        gen = {"mos": mos_row, "res": res_array}.get(kinds[p.inst])
+        alts = [Placed(p.inst, *gen(sp), dict(p.nets)) for sp in plan.alts.get(p.inst, [])] if gen else []
+        out[p.inst] = [p] + alts
+    return out
+
+
 def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
     """Re-fold the largest resistor cell to the height of the tallest other cell (the npn array),
     so it fills the shelf beside it: more rows while the cell stays no taller."""
@@ -287,128 +319,187 @@ def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
             break
         best = (cand, cv, text)
     plan.cells[i] = (inst, kind, best[0], nets)
+    plan.alts[inst] = []              # fitted to the npn array: no other shapes
     placed[i] = Placed(inst, best[1], best[2], dict(nets))
 
 
-CAP_GAP_NM = 2000          # space between stacked overlay capacitors
-CAP_STAGGER_NM = 1000      # x step between stacked capacitors (their Metal3 pads never share an x)
-CAP_EDGE_NM = 10000        # keep-out from the host's west edge (join columns, ring) and east ring
+CAP_GAP_NM = 2000          # space between overlay capacitors on one host
+CAP_EDGE_NM = 1000         # overlay capacitor inside its host's outline by this much
+CAP_STEP_NM = 1000         # search step of overlay positions
+CAP_HOSTS = ("res", "mos") # cells with Metal3 only in a few join columns and no Metal4 and up
 
 
 def place_caps_over(plan: Plan, placed: list[Placed]) -> list[Placed]:
-    """MIM capacitors (Metal5/TopMetal1, pads on Metal3) stacked over the largest resistor array
-    (which uses only Metal1/Metal2 there), east-aligned, each shifted west by CAP_STAGGER_NM; the
-    caps that do not fit stay ordinary cells. Marks the hosted ones (``host``, ``rel``)."""
+    """MIM capacitors (Metal5/TopMetal1, via stacks to Metal3 pads) placed over resistor arrays and
+    MOS cells (largest cap first, hosts largest first, first fit from the host's south-east
+    corner): a position is taken when the cap stays ``CAP_EDGE_NM`` inside the host, ``CAP_GAP_NM``
+    from other caps there, and its Metal3 pads and their straight-down escapes keep clear of the
+    host's Metal3 and of the other caps' pads and escapes (:func:`_cap_fits`). The caps that find no
+    host stay ordinary cells. Marks the hosted ones (``host``, ``rel``)."""
     kinds = {c[0]: c[1] for c in plan.cells}
-    res = [p for p in placed if kinds[p.inst] == "res"]
+    hosts = sorted((p for p in placed if kinds[p.inst] in CAP_HOSTS), key=lambda p: -p.canvas.cell.bbox().area())
     caps = sorted((p for p in placed if kinds[p.inst] == "cap"), key=lambda p: -p.canvas.cell.bbox().area())
-    if not res or not caps:
-        return []
-    host = max(res, key=lambda p: p.canvas.cell.bbox().area())
-    hb = host.canvas.cell.bbox()
-    y, out = CAP_EDGE_NM // 4, []
-    for k, c in enumerate(caps):
-        cb = c.canvas.cell.bbox()
-        x = hb.width() - CAP_EDGE_NM // 4 - cb.width() - k * CAP_STAGGER_NM
-        if x < CAP_EDGE_NM or y + cb.height() > hb.height() - CAP_EDGE_NM // 4:
-            continue
-        c.host, c.rel = host.inst, (x, y)
-        y += cb.height() + CAP_GAP_NM
-        out.append(c)
+    taken = {h.inst: [] for h in hosts}     # host -> [(cap bbox, cap Metal3 + escapes)] in host coordinates
+    out = []
+    for c in caps:
+        for h in hosts:
+            rel = _cap_position(c, h, taken[h.inst])
+            if rel is not None:
+                c.host, c.rel = h.inst, rel
+                out.append(c)
+                break
     return out
 
 
-def shelf_rows(cells: list[Placed], gap_nm: int = 2000) -> list[list[Placed]]:
-    """Pack cells into rows (shelves): tallest first, each row filled up to a target width
-    = max(widest cell, 1.1 * sqrt(total cell area)) (a near-square block)."""
-    dims = {id(p): p.canvas.cell.bbox() for p in cells}
-    area = sum((b.width() + gap_nm) * (b.height() + 6000) for b in dims.values())
-    target = max(max(b.width() for b in dims.values()), 1.1 * math.sqrt(area))
-    rows: list[list[Placed]] = []
-    widths: list[int] = []
-    for p in sorted(cells, key=lambda p: (-dims[id(p)].height(), p.inst)):
-        w = dims[id(p)].width() + gap_nm
-        for i, rw in enumerate(widths):
-            if rw + w <= target:
-                rows[i].append(p)
-                widths[i] += w
-                break
-        else:
-            rows.append([p])
-            widths.append(w)
-    return rows
+def _cap_position(cap: Placed, host: Placed, taken: list) -> tuple[int, int] | None:
+    """First free (dx, dy) of the cap's bbox lower-left relative to the host's (dbu), or None."""
+    hb, cb = host.canvas.cell.bbox(), cap.canvas.cell.bbox()
+    host_m3 = _metal3(host.canvas)
+    for y in range(hb.bottom + CAP_EDGE_NM, hb.top - CAP_EDGE_NM - cb.height() + 1, CAP_STEP_NM):
+        for x in range(hb.right - CAP_EDGE_NM - cb.width(), hb.left + CAP_EDGE_NM - 1, -CAP_STEP_NM):
+            x, y = x - x % 10, y - y % 10
+            box = db.Box(x, y, x + cb.width(), y + cb.height())
+            if any(box.enlarged(CAP_GAP_NM, CAP_GAP_NM).overlaps(b) for b, _ in taken):
+                continue
+            own = _cap_metal3(cap, x - cb.left, y - cb.bottom, (hb.bottom, hb.top))
+            if _cap_fits(own, host_m3, taken):
+                taken.append((box, own))
+                return x - hb.left, y - hb.bottom
+    return None
 
 
-def channel_estimate_nm(cells: list[Placed], shared: bool = True) -> int:
-    """Height estimate of the channel under a (sub-)row: 3 pitches margin + one track per net, or
-    per two nets in a wide (``shared``) channel, whose tracks serve nets with disjoint spans."""
-    nets = {p.net(port) for p in cells for port in p.ports()}
-    return (3 + (math.ceil(len(nets) / 2) if shared else len(nets))) * 500
+def _cap_metal3(cap: Placed, dx: int, dy: int, y_range: tuple[int, int]) -> db.Region:
+    """The cap's Metal3 (pads) moved by (dx, dy) plus its pads' escape lines across ``y_range`` (the
+    host's height: :func:`compose_block` keeps such a line free of other Metal3)."""
+    w3 = metal_spec(3).width_nm
+    reg = _metal3(cap.canvas).moved(dx, dy)
+    for pin in cap.canvas.pins:
+        x = pin.box.moved(dx, dy).center().x
+        reg.insert(db.Box(x - w3 // 2, y_range[0], x + w3 // 2, y_range[1]))
+    return reg.merged()
 
 
-def column_pack(cells: list[Placed], width_nm: int, gap_nm: int = 2000) -> tuple[list[list], int, int]:
+def _cap_fits(own: db.Region, host_m3: db.Region, taken: list) -> bool:
+    """True if ``own`` (Metal3 + escapes) keeps Metal3 spacing from the host and the other caps."""
+    space = round(metal_spec(3).pitch_nm - metal_spec(3).width_nm) + 100    # Mn_b with a margin
+    grown = own.sized(space)
+    others = host_m3.dup()
+    for _, r in taken:
+        others += r
+    return not grown.interacting(others).count()
+
+
+def column_pack(cells: list[Placed], width_nm: int, jitter: dict[str, float] | None = None) -> tuple[list[list], int, int]:
     """Shelves of columns for a block ``width_nm`` wide: each shelf's height is set by its tallest
     remaining cell; the shelf is filled left to right with columns, each headed by the tallest
-    remaining cell that still fits the width, with smaller cells stacked above it in sub-rows
-    (each with its own channel) up to the shelf height. Returns (shelves, est. width, est. height) (nm)."""
+    remaining cell that still fits the width, with smaller cells stacked above it in sub-rows up to
+    the shelf height. Cells, sub-rows and shelves are :func:`cell_gap` apart (routing runs over the
+    cells). ``jitter`` = {inst: factor} scales the heights the cells are ordered by (the search in
+    :func:`best_packing`). Returns (shelves, width, height) (nm) of the packing."""
     dims = {p.inst: p.canvas.cell.bbox() for p in cells}
     w = lambda p: dims[p.inst].width()       # noqa: E731
     h = lambda p: dims[p.inst].height()      # noqa: E731
-    rem = sorted(cells, key=lambda p: (-h(p), -w(p), p.inst))
-    shelves, est_h, est_w = [], 0, 0
+    jitter = jitter or {}
+    rem = sorted(cells, key=lambda p: (-h(p) * jitter.get(p.inst, 1.0), -w(p), p.inst))
+    shelves, est_h, est_w, below = [], 0, 0, []
     while rem:
         shelf_h = h(rem[0])
-        shelf, x = [], 0
+        shelf, x, prev, top_h = [], 0, [], 0
         while True:
-            head = next((p for p in rem if x + w(p) <= width_nm or not shelf), None)
+            head = next((p for p in rem if not shelf or x + cell_gap(prev, [p]) + w(p) <= width_nm), None)
             if head is None:
                 break
             rem.remove(head)
+            x += cell_gap(prev, [head]) if shelf else 0
             subrows, top = [[head]], h(head)
             while True:                       # stack sub-rows above the head inside its width
-                sub, sx = [], 0
+                sub = []
                 for p in list(rem):
-                    ch = channel_estimate_nm(sub + [p], shared=False)
-                    if sx + w(p) <= w(head) and top + ch + h(p) <= shelf_h:
+                    gap = cell_gap(subrows[-1], [p])
+                    if row_width(sub + [p]) <= w(head) and top + gap + h(p) <= shelf_h:
                         sub.append(p)
-                        sx += w(p) + gap_nm
                         rem.remove(p)
                 if not sub:
                     break
-                top += channel_estimate_nm(sub, shared=False) + max(h(p) for p in sub)
+                top += cell_gap(subrows[-1], sub) + max(h(p) for p in sub)
                 subrows.append(sub)
             shelf.append(Column(subrows) if len(subrows) > 1 else head)
-            x += w(head) + gap_nm
+            top_h = max(top_h, top)
+            prev = [p for sub in subrows for p in sub]
+            x += w(head)
+        cells_s = [p for it in shelf for p in (it.cells() if isinstance(it, Column) else [it])]
+        est_h += (cell_gap(below, cells_s) if shelves else 0) + top_h
+        below = cells_s
         shelves.append(shelf)
-        base = [it.subrows[0][0] if isinstance(it, Column) else it for it in shelf]
-        est_h += shelf_h + channel_estimate_nm(base)
-        est_w = max(est_w, x - gap_nm)
+        est_w = max(est_w, x)
     return shelves, est_w, est_h
 
 
-def best_packing(cells: list[Placed], gap_nm: int = 2000, step_nm: int = 2000, keep: int = 1) -> list[list[list]]:
-    """:func:`column_pack` at block widths from the widest cell up to 2 x the square side
-    (``step_nm`` apart); returns the ``keep`` distinct packings of smallest estimated area
-    (a slightly non-square block is penalised), best first."""
-    dims = [p.canvas.cell.bbox() for p in cells]
-    side = math.sqrt(sum((b.width() + gap_nm) * (b.height() + 3000) for b in dims))
-    lo = max(b.width() for b in dims)
+PACK_SEED = 1              # the packing search is random but reproducible
+PACK_RESTARTS = 3          # simulated-annealing runs of the packing search ...
+PACK_STEPS = 1200          # ... and steps per run
+PACK_T0 = 0.05             # initial temperature (relative area increase accepted with p = 1/e)
+PACK_COOL = 0.996          # temperature factor per step
+PACK_JITTER = 0.8          # cell heights scaled by 1..1+PACK_JITTER for the cell order
+
+
+def best_packing(cells: list[Placed], keep: int = 1, choices: dict[str, list[Placed]] | None = None) -> list[list[list]]:
+    """Seeded simulated annealing over :func:`column_pack`. A state is (block width, a height
+    factor per cell that sets the cell order, a shape per cell from ``choices``: inst -> variants);
+    a step changes the width, one factor or one shape. Returns the ``keep`` distinct packings of
+    smallest estimated area seen (a slightly non-square block is penalised), best first."""
+    choices = choices or {}
+    pool = {p.inst: choices.get(p.inst, [p]) for p in cells}
+    lo = max(q.canvas.cell.bbox().width() for c in pool.values() for q in c)
+    rng = random.Random(PACK_SEED)
     found = {}
-    for width in range(lo, max(lo, int(2 * side)) + step_nm, step_nm):
-        shelves, ew, eh = column_pack(cells, width, gap_nm)
+
+    def evaluate(state):
+        width, jitter, shape = state
+        shelves, ew, eh = column_pack([pool[i][shape[i]] for i in pool], width, jitter)
         score = ew * eh * (1 + 0.1 * max(0.0, max(ew, eh) / min(ew, eh) - 1.2))
         key = repr([[_item_names(it) for it in sh] for sh in shelves])
         if key not in found or score < found[key][0]:
             found[key] = (score, shelves)
-    return [sh for _, sh in sorted(found.values(), key=lambda v: v[0])[:keep]]
+        return score
+
+    for _ in range(PACK_RESTARTS):
+        side = math.sqrt(sum(p.canvas.cell.bbox().area() for p in cells))
+        state = (max(lo, int(side * rng.uniform(1.0, 1.4)) // 1000 * 1000), {i: 1.0 for i in pool}, {i: 0 for i in pool})
+        cur, temp = evaluate(state), PACK_T0
+        for _ in range(PACK_STEPS):
+            state_new = _pack_step(state, pool, lo, rng)
+            new = evaluate(state_new)
+            if new < cur or rng.random() < math.exp(-(new - cur) / (temp * cur)):
+                state, cur = state_new, new
+            temp *= PACK_COOL
+    best = {}                  # one packing per estimated area (equal areas: equal packings, mostly)
+    for score, shelves in sorted(found.values(), key=lambda v: v[0]):
+        best.setdefault(round(score), shelves)
+    return list(best.values())[:keep]
+
+
+def _pack_step(state: tuple, pool: dict[str, list[Placed]], lo: int, rng: random.Random) -> tuple:
+    """A random neighbour of a packing state (width, factors, shapes): see :func:`best_packing`."""
+    width, jitter, shape = state
+    r = rng.random()
+    if r < 0.2:
+        return max(lo, width + rng.choice((-1, 1)) * rng.randrange(1000, 20000, 1000)), jitter, shape
+    multi = [i for i, c in pool.items() if len(c) > 1]
+    if r < 0.7 or not multi:
+        inst = rng.choice(sorted(pool))
+        return width, {**jitter, inst: 1 + rng.uniform(0, PACK_JITTER)}, shape
+    inst = rng.choice(multi)
+    return width, jitter, {**shape, inst: rng.randrange(len(pool[inst]))}
 
 
 def _item_names(item) -> list:
-    """Instance names of a shelf item (a cell or a Column), for comparing packings."""
-    return [[p.inst for p in sub] for sub in item.subrows] if isinstance(item, Column) else item.inst
+    """Instance names and shapes of a shelf item (a cell or a Column), for comparing packings."""
+    name = lambda p: (p.inst, p.canvas.cell.bbox().width(), p.canvas.cell.bbox().height())   # noqa: E731
+    return [[name(p) for p in sub] for sub in item.subrows] if isinstance(item, Column) else name(item)
 
 
-PACK_TRIALS = 4            # packings composed for real (smallest estimated areas); the smallest block wins
+PACK_TRIALS = 6            # packings composed for real (smallest estimated areas); the smallest block wins
 
 
 # --------------------------------------------------------------------------- schematic
@@ -462,11 +553,13 @@ class LayoutResult:
 
 
 def logic_ring(block: Canvas, side: str = "west") -> list[str]:
-    """ptap1 bar along the block's west edge (the whole height) tied to VSS by a Metal2 strap from
-    the lowest VSS channel track; returns its CDL line (net VSS, substrate ``sub!``)."""
+    """ptap1 bar along the block's west edge (the whole height), ``LOGIC_RING_GAP_NM`` west of the
+    cells, tied by a Metal1 strap to the VSS ring bar of the west-edge cell that carries the VSS
+    label (``block.west_tie``, see :func:`compose_block`); returns its CDL line (net VSS,
+    substrate ``sub!``)."""
     bb = block.cell.bbox()
-    m2 = block.layout.layer(*_lay("Metal2", "drawing"))
-    w2 = metal_spec(2).width_nm
+    if block.west_tie is None:
+        raise ValueError("no VSS ring bar on the block's west edge to tie the logic-side ring to")
     x1 = bb.left - LOGIC_RING_GAP_NM
     x1 -= x1 % 10
     inner = db.Box(x1, bb.bottom, x1 + 10, bb.top)          # ring_rects puts the bar left of this
@@ -476,26 +569,11 @@ def logic_ring(block: Canvas, side: str = "west") -> list[str]:
     for s in list(block.cell.each_shape(txt)):
         if s.is_text() and s.text.string == "VSS" and s.text.x < bb.left:
             s.delete()
-    vss_y, x_end = _vss_track_y(block, bb)
-    xr = x1 - LOGIC_RING_W_NM // 2
-    block.cell.shapes(m2).insert(db.Box(xr, vss_y - w2 // 2, x_end + 200, vss_y + w2 // 2))
-    block.via(xr, vss_y, 1, 2)
+    tie = block.west_tie
+    yc = tie.center().y - tie.center().y % 10
+    half = LOGIC_RING_STRAP_NM // 2
+    block.box("Metal1", db.Box(x1 - LOGIC_RING_W_NM // 2, yc - half, tie.center().x, yc + half))
     return [ln.replace("Rtap_left", "Rlogic_tap_left") for ln in lines]
-
-
-def _vss_track_y(block: Canvas, bb: db.Box) -> tuple[int, int]:
-    """(y, west end x) of the VSS Metal2 track carrying the VSS port label. A strap at that y
-    westwards crosses only Metal3 columns (other nets' tracks and via pads sit at other y)."""
-    lay = block.layout.layer(*_lay("Metal2", "text"))
-    for s in block.cell.each_shape(lay):
-        if s.is_text() and s.text.string == "VSS":
-            y = s.text.y
-            m2 = db.Region(block.cell.begin_shapes_rec(block.layout.layer(*_lay("Metal2", "drawing"))))
-            hit = m2.interacting(db.Region(db.Box(s.text.x - 1, y - 1, s.text.x + 1, y + 1))).merged()
-            for poly in hit.each():
-                return y, poly.bbox().left
-            raise RuntimeError("no Metal2 under the VSS label")
-    raise RuntimeError("no VSS label on Metal2")
 
 
 def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "west") -> LayoutResult:
@@ -513,16 +591,19 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
         p.nets.setdefault("VSS", "VSS")
     hosted = place_caps_over(plan, placed)
     rest = [p for p in placed if p.host is None]
-    block, lay_cdl = None, None
-    for shelves in best_packing(rest, keep=PACK_TRIALS):
+    choices = {inst: c for inst, c in cell_choices(plan, rest).items()
+               if not any(o.host == inst for o in hosted)}      # a host keeps its shape
+    block, lay_cdl, chosen = None, None, None
+    for shelves in best_packing(rest, keep=PACK_TRIALS, choices=choices):
         try:
             cand = compose_block(TOP, shelves, list(ports), overlays=hosted, west_net="VSS")
-        except ValueError:          # no free x for a vertical join in this packing
+        except ValueError:          # no free escape / vertical / track in this packing
             continue
         if block is None or cand[0].cell.bbox().area() < block.cell.bbox().area():
-            block, lay_cdl = cand
+            (block, lay_cdl), chosen = cand, shelves
     if block is None:
         raise ValueError("no packing could be routed")
+    placed = [p for sh in chosen for it in sh for p in (it.cells() if isinstance(it, Column) else [it])] + hosted
     ring_lines = logic_ring(block)
     block.cell.flatten(True)          # one flat cell (the ring's PCell too)
     if logic_side == "east":
@@ -544,7 +625,8 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
 
 def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = False) -> dict:
     """Where things are (dbu), for scripted layout edits (layout/faults.py; not used by checks):
-    ``devices``: [{inst, tag, kind, design, bbox}], ``tracks``: {net: [[y, x0, x1]]}, ``logic_ring``: bbox."""
+    ``devices``: [{inst, tag, kind, design, bbox}], ``tracks``: {net: [[y, x0, x1]]} on
+    ``track_layer``, ``logic_ring``: bbox."""
     fx = (lambda x: -x) if mirror else (lambda x: x)   # noqa: E731
     box = lambda b: sorted([fx(b.left), fx(b.right)]) + [b.bottom, b.top]   # noqa: E731
     design = {}
@@ -564,7 +646,8 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
     tracks = {net: [[y, *sorted([fx(a), fx(b)])] for y, a, b in v] for net, v in block.tracks.items()}
     ring = [d for d in block.devices if d["tag"] == "Tleft"][-1]["bbox"]
     x0, x1, y0, y1 = box(ring)
-    return {"devices": devices, "tracks": tracks, "logic_ring": [x0, y0, x1, y1]}
+    return {"devices": devices, "tracks": tracks, "track_layer": f"Metal{block.track_layer}",
+            "logic_ring": [x0, y0, x1, y1]}
 
 
 def _row_letters(spec) -> dict:

@@ -6,10 +6,10 @@ Entries of ``faults/faults.yaml`` with ``target: layout`` carry ``edit: {<op>: {
 * ``delete_shapes: {layer, box_um: [x0, y0, x1, y1]}``    delete the layer's shapes touching a box
 * ``move_shapes: {layer, box_um, dx_um, dy_um}``           move the layer's shapes inside a box
 * ``add_rect: {layer, box_um}``                            add a rectangle (e.g. a short)
-* ``open_net: {net, layer: Via2}``                         delete the vias on the net's channel tracks
-  (every cell of the net is cut off its track: the net is opened)
-* ``short_nets: {a, b}``                                   Metal3 bar + Via2s between the two nets'
-  tracks in a channel where both run
+* ``open_net: {net, layer}``                               delete the vias on the net's tracks (default:
+  the vias the escapes land with, Via3 on Metal4 tracks): every cell of the net is cut off its track
+* ``short_nets: {a, b}``                                   bar on the metal above the tracks + vias
+  between the two nets' tracks where both run side by side
 * ``delete_logic_ring: {}``                                delete the logic-side substrate ring
 * ``move_device: {device, index: 0, dx_um}``               move every shape inside a device outline
   (``device`` = design name such as ``XR4`` or ``XP2``; ``index`` = which unit/segment)
@@ -95,8 +95,15 @@ def _tracks(ed: Edit, net: str) -> list:
     return tracks
 
 
-def open_net(ed: Edit, net: str, layer: str = "Via2") -> int:
-    """Delete every via of ``layer`` sitting on the net's Metal2 channel tracks."""
+def _track_metal(ed: Edit) -> int:
+    """Metal index of the block's net tracks (``track_layer`` in the layout info; Metal2 before)."""
+    return int(ed.info.get("track_layer", "Metal2").removeprefix("Metal"))
+
+
+def open_net(ed: Edit, net: str, layer: str | None = None) -> int:
+    """Delete every via of ``layer`` sitting on the net's tracks (default: the via from the metal
+    below onto the track layer, which every escape lands with)."""
+    layer = layer or f"Via{_track_metal(ed) - 1}"
     n = 0
     for y, x0, x1 in _tracks(ed, net):
         n += delete_shapes(ed, layer, [(x0 - 300) / 1e3, (y - 50) / 1e3, (x1 + 300) / 1e3, (y + 50) / 1e3])
@@ -106,17 +113,19 @@ def open_net(ed: Edit, net: str, layer: str = "Via2") -> int:
 
 
 def short_nets(ed: Edit, a: str, b: str) -> int:
-    """Metal3 bar with Via2 at both ends between tracks of ``a`` and ``b`` whose x ranges overlap."""
+    """A bar on the metal above the tracks, with vias at both ends, between tracks of ``a`` and
+    ``b`` whose x ranges overlap."""
+    k = _track_metal(ed)
     for ya, a0, a1 in _tracks(ed, a):
         for yb, b0, b1 in _tracks(ed, b):
             lo, hi = max(a0, b0) + 400, min(a1, b1) - 400
             if hi > lo and abs(ya - yb) < 20000:
                 x = (lo + hi) // 2
                 x -= x % 10
-                w3 = metal_spec(3).width_nm // 2
-                ed.shapes("Metal3").insert(db.Box(x - w3, min(ya, yb) - 150, x + w3, max(ya, yb) + 150))
+                w = metal_spec(k + 1).width_nm // 2
+                ed.shapes(f"Metal{k + 1}").insert(db.Box(x - w, min(ya, yb) - 150, x + w, max(ya, yb) + 150))
                 for y in (ya, yb):
-                    ed.shapes("Via2").insert(db.Box(x - 95, y - 95, x + 95, y + 95))
+                    ed.shapes(f"Via{k}").insert(db.Box(x - 95, y - 95, x + 95, y + 95))
                 return 1
     raise ToolError(f"layout fault short_nets: no channel where {a} and {b} run side by side")
 

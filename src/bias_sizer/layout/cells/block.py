@@ -1,5 +1,6 @@
 """(d) Block from netlist: read a SPICE/CDL subcircuit into device records, place generated cells
-in rows and connect their ports by net name on Metal2 channels and Metal3 escapes/columns.
+in shelves and connect their ports by net name over the cells (Metal3 escapes, Metal4 tracks,
+Metal5 verticals).
 
 Flow (see tests/test_layout_block.py)::
 
@@ -9,18 +10,21 @@ Flow (see tests/test_layout_block.py)::
 
 Routing model (all cells keep their own guard ring), see :func:`compose_block`:
 
-* shelves are stacked bottom-up; below each shelf is a Metal2 channel; a shelf item may be a
-  :class:`Column` whose upper sub-rows get local channels as wide as the column;
-* each cell port is reached at one of its candidate pins (``Canvas.pins``, the lowest first) by
-  a via stack up to Metal3 and a Metal3 *escape* running straight down out of the cell to its
-  track; escapes of one channel keep >= one Metal3 pitch apart (other candidate points are tried);
-* channel tracks are shared by nets whose spans do not overlap (left-edge algorithm);
-* a net with tracks in several channels is joined by a Metal4 vertical at a free x near its
-  own escapes (Via2+Via3 at each track), running over the cells.
+* shelves are stacked bottom-up, :func:`cell_gap` apart (0.6 um, 1.8 um between two NWell
+  cells), no channels; a shelf item may be a :class:`Column` whose upper sub-rows stack in it;
+  every (sub-)row is a routing *band*;
+* each cell port is reached at one of its candidate pins (``Canvas.pins``) by a via stack up to
+  Metal3 and a Metal3 *escape* to its net's Metal4 track; the escape x is one where a Metal3 line
+  across the whole cell is clear of the cell's own Metal3 (MOS / resistor join columns, npn
+  columns, overlay pads), >= one pitch from the band's other escapes;
+* Metal4 tracks run over the cells (which use Metal1..Metal3 only; cmim Metal4 is kept clear):
+  one per net and band, inside the y range of the cells it serves, on one y grid shared by all
+  bands, nets with disjoint spans sharing a y;
+* a net in several bands is joined by Metal5 verticals at a free x near its escapes (Via4 onto
+  its track in each band), clear of cmim upper metal.
 
-Cells must leave Metal3 free below their pins (true for mos_row, res_array, npn_array whose
-Metal3 columns end at the channel tracks the escapes start from) and Metal4 free (cells with
-Metal4, e.g. cmim via stacks, keep the verticals M4_KEEP_NM away over their whole x range).
+Cells must draw no Metal4/Metal5 except in caps (kept clear of tracks and verticals) and keep their
+Metal3 in a few columns (escapes avoid it).
 """
 from __future__ import annotations
 
@@ -34,8 +38,9 @@ from ..tech.kit_layers import layer_map
 from . import cdl as cdlmod
 from .draw import Canvas, PinRef
 
-PITCH = 500          # Metal2/Metal3 routing pitch (nm), = metal_spec(2).pitch_nm
-ROW_GAP_NM = 2000    # space between neighbouring cells in a row (rings: NWell / pSD spacing)
+PITCH = 500          # Metal3..Metal5 routing pitch (nm), = metal_spec(3).pitch_nm
+CELL_GAP_NM = 600    # space between neighbouring cells (tap rings: Activ / pSD / Metal1 spaces, margin)
+WELL_GAP_NM = 1800   # ... between two cells with an NWell each (NW.b1: wells of different nets)
 LAYER_INDEX = {"Metal1": 1, "Metal2": 2, "Metal3": 3}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "npn13G2": "npn13G2", "rppd": "rppd",
@@ -180,36 +185,43 @@ def _copy_into(block: Canvas, placed: Placed, dx: int, dy: int) -> None:
     block.cell.insert(db.CellInstArray(sub.cell_index(), db.Trans(dx, dy)))
 
 
-def _escape_point(pins: list[PinRef], used_x: list[int]) -> tuple[PinRef, int, int] | None:
-    """Lowest pin with a point on the 5 nm grid >= one pitch from all used escape x."""
-    # Metal2 track pins first (a via on a Metal1 ring bar can land on a tie via of the cell)
-    for pin in sorted(pins, key=lambda p: (p.layer != "Metal2", p.box.bottom, p.box.left)):
-        if pin.layer not in LAYER_INDEX:
-            continue
-        b = pin.box
-        xc = b.center().x - b.center().x % 5
-        half = max(0, (b.width() - 290) // 2)
-        for k in range(0, 2 * (half // PITCH) + 2):
-            x = xc + (k + 1) // 2 * PITCH * (1 if k % 2 else -1)
-            if abs(x - xc) > half:
-                continue
-            if all(abs(x - u) >= PITCH for u in used_x):
-                y = b.center().y - b.center().y % 5
-                return pin, x, y
-    return None
-
-
 @dataclass
 class Column:
-    """Cells stacked in a shelf: ``subrows[0]`` sits on the shelf's channel, every further
-    sub-row gets its own local channel (only as wide as the column) under it."""
+    """Cells stacked in a shelf: ``subrows[0]`` sits on the shelf's band, every further sub-row
+    is a band of its own (only as wide as the column), :func:`cell_gap` above the one below."""
     subrows: list[list[Placed]]
+
+    def cells(self) -> list[Placed]:
+        return [p for sub in self.subrows for p in sub]
+
+
+def has_nwell(p: Placed) -> bool:
+    """True if the cell draws NWell (PMOS rows: the NWell is the cell's outline)."""
+    if getattr(p.canvas, "_nwell", None) is None:
+        li = p.canvas.layout.find_layer(*layer_map()["NWell.drawing"])
+        p.canvas._nwell = li is not None and not db.Region(p.canvas.cell.begin_shapes_rec(li)).is_empty()
+    return p.canvas._nwell
+
+
+def cell_gap(a: list[Placed], b: list[Placed]) -> int:
+    """Space (dbu) between cell groups ``a`` and ``b`` placed side by side or one above the other:
+    ``WELL_GAP_NM`` if both hold NWell cells, else ``CELL_GAP_NM``."""
+    return WELL_GAP_NM if any(map(has_nwell, a)) and any(map(has_nwell, b)) else CELL_GAP_NM
+
+
+def row_width(cells: list[Placed]) -> int:
+    """Width (dbu) of cells placed side by side :func:`cell_gap` apart."""
+    return sum(p.canvas.cell.bbox().width() for p in cells) + \
+        sum(cell_gap([a], [b]) for a, b in zip(cells, cells[1:]))
 
 
 @dataclass
-class _Channel:
-    """A Metal2 channel: x range (dbu), shelf index, escapes [(net, x, pin y in cell coords,
-    layer, cell key)], vertical-join pads {net: x}, tracks {net: (track, lo, hi)}."""
+class _Band:
+    """A routing band = one (sub-)row of cells; its Metal4 tracks run over those cells.
+    x range (dbu), shelf index, sub-row level, escapes [(net, x, pin y, pin layer, placement,
+    (y lo, y hi) of the escape's free line)] with y in the placement's own frame, vertical-join
+    pads {net: [x]}, tracks {net: (y, lo, hi)} (block coordinates), y0 / y1 = bottom / top of the
+    band's cells."""
     x0: int
     x1: int
     shelf: int
@@ -217,12 +229,16 @@ class _Channel:
     esc: list = field(default_factory=list)
     pads: dict = field(default_factory=dict)
     track: dict = field(default_factory=dict)
-    n_tracks: int = 0
     y0: int = 0
+    y1: int = 0
 
 
-TRACK_GAP_NM = 500     # end-to-end space of two nets sharing a channel track (> Mn_b, fault-op margin)
-M4_KEEP_NM = 500       # x keep-out of a vertical join from Metal4 already in a cell (cmim via stacks)
+TRACK_LAYER = 4        # horizontal block tracks: Metal4 over the cells (cells use Metal1..3 only)
+VERTICAL_LAYER = 5     # vertical joins between bands: Metal5
+TRACK_GAP_NM = 500     # end-to-end space of two nets sharing a track (> Mn_b, fault-op margin)
+TRACK_MARGIN_NM = 500  # tracks keep this far inside the y range of the cells they serve
+UPPER_KEEP_NM = 500    # x keep-out of a vertical join from Metal4/Metal5 in a cell (cmim)
+TRACK_KEEP_NM = 210 + 100   # track space from Metal4 already in a cell (Mn_b + margin)
 
 
 def compose_block(name: str, rows: list[list], ports: list[str],
@@ -230,180 +246,273 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     """Place cells in shelves (row 0 at the bottom), route every cell port to its block net,
     label ``ports``; returns (flat canvas, CDL text of the flat block).
 
-    A shelf is a list of :class:`Placed` cells and :class:`Column` stacks. Routing:
+    A shelf is a list of :class:`Placed` cells and :class:`Column` stacks; shelves and sub-rows
+    are :func:`cell_gap` apart (no channels). Routing over the cells (which use Metal1..Metal3):
 
-    * every cell port escapes straight down on Metal3 to its net's Metal2 track in the channel
-      under its (sub-)row; escapes of one channel keep >= one Metal3 pitch apart;
-    * channel tracks are shared by nets whose x spans do not overlap (left-edge algorithm), so a
-      channel is as tall as its largest span overlap, not its net count;
-    * a net in several channels is joined by Metal4 verticals at its own x (Via2+Via3 onto a
-      Metal3 pad on each track, the Metal4 runs over the cells, which use Metal4 only in cmim via
-      stacks); a column's local channel is joined to its shelf's channel inside the column.
-    * ``west_net``: its track in the bottom channel runs to the block's west edge (for a strap).
+    * every cell port escapes on Metal3 from one of its pins to its net's Metal4 track in the
+      band of its (sub-)row; the escape x is chosen where a Metal3 line across the whole cell
+      keeps clear of the cell's own Metal3 (join columns, npn columns, overlay pads) and >= one
+      pitch from the band's other escapes;
+    * a band's tracks are shared by nets whose x spans do not overlap; each net's track lies
+      inside the y range of every cell it serves and clear of Metal4 in the cells;
+    * a net in several bands is joined by Metal5 verticals (Via4 onto its track in each band) at
+      a free x near its escapes, tracks extended to it; all tracks share one y grid and one
+      occupancy map, so a track may run over any cell;
+    * ``west_net``: its label sits on the escape of the westmost cell of the bottom shelf that has
+      a ``west_net`` Metal1 pin on its west edge (a tap-ring bar); ``block.west_tie`` = that pin
+      (block coordinates) for a strap from a logic-side ring.
 
     ``overlays`` (e.g. MIM capacitors, Metal3 pads and up) are drawn over their ``host`` cell;
-    their ports escape first, straight down across the host (which must leave Metal3 free
-    there), and the host's escapes keep one pitch away from them."""
+    their ports escape first across the host, and the host's escapes keep clear of them."""
     block = Canvas(name)
     block.offsets = {}          # cell instance -> (dx, dy) of its copy (dbu)
-    block.tracks = {}           # net -> [(y, x0, x1)] of its Metal2 channel tracks (dbu)
-    w2, w3, w4 = metal_spec(2).width_nm, metal_spec(3).width_nm, metal_spec(4).width_nm
+    block.tracks = {}           # net -> [(y, x0, x1)] of its tracks (dbu)
+    block.track_layer = TRACK_LAYER
     shelves = [[it if isinstance(it, Column) else Column([[it]]) for it in shelf] for shelf in rows]
-    # --- phase 1: x placement, escapes per channel (y relative to the cell's own bottom)
-    channels: list[_Channel] = []
-    placements = []             # (cell, dx, channel index, y offset of an overlay over its host's dy)
-    col_of = []                 # (shelf, column) of each placement
+    bands, placements, col_of, width = _place_x(shelves, overlays)
+    dys = _place_y(shelves, bands, placements, col_of)
+    # vertical joins between the bands of every net, then the tracks
+    keep = _upper_metal_keep(placements, dys)
+    verticals = []              # (net, x, [band indices], (y lo, y hi) of the bands)
+    for net, bis in _plan_links(bands):
+        yr = (min(bands[b].y0 for b in bis), max(bands[b].y1 for b in bis))
+        x = _vertical_x(net, bis, yr, width, bands, verticals, keep)
+        verticals.append((net, x, bis, yr))
+        for b in bis:
+            bands[b].pads.setdefault(net, []).append(x)
+    _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER))
+    for k, (p, dx, _, _) in enumerate(placements):
+        _copy_into(block, p, dx, dys[k])
+        block.offsets[p.inst] = (dx, dys[k])
+    block.channels = bands      # for reports: the routing bands
+    block.cell.flatten(True)
+    _drop_sub_labels(block)
+    _draw_routes(block, bands, verticals, dys)
+    _label_ports(block, bands, ports, placements, dys, west_net)
+    cells = [p for shelf in shelves for col in shelf for sub in col.subrows for p in sub]
+    lines = [ln for p in cells for ln in flat_cdl(p)] + [ln for o in overlays for ln in flat_cdl(o)]
+    return block, cdlmod.subckt(name, ports, lines)
+
+
+def _place_x(shelves: list[list[Column]], overlays: list[Placed]) -> tuple[list[_Band], list, list, int]:
+    """x placement of every cell (and its overlays) and its escapes; returns (bands, placements
+    [(cell, dx, band, overlay dy over the host)], (shelf, column) per placement, block width)."""
+    bands: list[_Band] = []
+    placements, col_of = [], []
     width = 0
     for s, shelf in enumerate(shelves):
-        base = len(channels)
-        channels.append(_Channel(0, 0, s, 0))
-        x = 0
+        base = len(bands)
+        bands.append(_Band(0, 0, s, 0))
+        x, prev_col = 0, None
         for cj, col in enumerate(shelf):
-            col_w = max(sum(p.canvas.cell.bbox().width() + ROW_GAP_NM for p in sub) - ROW_GAP_NM
-                        for sub in col.subrows)
+            if prev_col is not None:
+                x += cell_gap(prev_col.cells(), col.cells())
+            prev_col = col
+            col_w = max(row_width(sub) for sub in col.subrows)
             for lev, sub in enumerate(col.subrows):
                 if lev:
-                    channels.append(_Channel(x, x + col_w, s, lev))
-                ci = base if lev == 0 else len(channels) - 1
-                used = [e[1] for e in channels[ci].esc]
-                xc = x
+                    bands.append(_Band(x, x + col_w, s, lev))
+                bi = base if lev == 0 else len(bands) - 1
+                used = [e[1] for e in bands[bi].esc]
+                xc, prev = x, None
                 for p in sub:
+                    if prev is not None:
+                        xc += cell_gap([prev], [p])
+                    prev = p
                     bb = p.canvas.cell.bbox()
                     dx = xc - bb.left
-                    dx -= dx % 10
-                    for o in [o for o in overlays if o.host == p.inst] + [p]:
+                    dx += (-dx) % 10
+                    group = [o for o in overlays if o.host == p.inst] + [p]
+                    frames = {}
+                    for o in group:
                         odx, oy = dx, 0          # oy: overlay dy relative to the host's dy
                         if o is not p:
                             ob = o.canvas.cell.bbox()
                             odx = dx + bb.left + o.rel[0] - ob.left
                             oy = bb.bottom + o.rel[1] - ob.bottom
                             odx, oy = odx - odx % 10, oy - oy % 10
-                        placements.append((o, odx, ci, oy))
+                        frames[o.inst] = (odx, oy)
+                    obstacles = db.Region()
+                    for o in group:
+                        obstacles += _metal3(o.canvas).moved(*frames[o.inst])
+                    for o in group:
+                        placements.append((o, frames[o.inst][0], bi, frames[o.inst][1]))
                         col_of.append((s, cj))
-                        _escapes(o, odx, 0, used, channels[ci].esc, key=len(placements) - 1)
-                    xc = dx + bb.right + ROW_GAP_NM
-            x += col_w + ROW_GAP_NM
-        width = max(width, x - ROW_GAP_NM)
-    for ch in channels:
-        if ch.level == 0:
-            ch.x1 = width
-    # --- phase 2: vertical joins (Metal4) between the channels of every net
-    m4_block = _metal4_x(placements)
-    links = _plan_links(channels, west_net)
-    verticals = []              # (net, x, [channel indices], (shelf lo, shelf hi))
-    for net, chs, (lo, hi) in links:
-        span = (min(channels[c].shelf for c in chs), max(channels[c].shelf for c in chs))
-        x = _vertical_x(net, chs, lo, hi, span, channels, verticals, m4_block)
-        verticals.append((net, x, chs, span))
-        for c in chs:
-            channels[c].pads.setdefault(net, []).append(x)
-    # --- phase 3: tracks (left-edge interval packing per channel)
-    for ci, ch in enumerate(channels):
-        spans = {}
-        for net, ex, *_ in ch.esc:
-            spans.setdefault(net, []).append(ex)
-        for net, xs in ch.pads.items():
-            spans.setdefault(net, []).extend(xs)
-        if ci == 0 and west_net in spans:
-            spans[west_net].append(0)
-        ivs = []
-        for net, xs in spans.items():
-            lo, hi = min(xs), max(xs)
-            lo, hi = (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)   # Mn_d min area
-            ivs.append((lo, hi, net))
-        ends: list[int] = []
-        for lo, hi, net in sorted(ivs):
-            t = next((k for k, e in enumerate(ends) if e + TRACK_GAP_NM <= lo), len(ends))
-            if t == len(ends):
-                ends.append(hi)
-            ends[t] = hi
-            ch.track[net] = (t, lo, hi)
-        ch.n_tracks = len(ends)
-    # --- phase 4: y placement (shelf channel, then each column's stacked sub-rows)
-    y = 0
+                        _escapes(o, frames[o.inst], used, bands[bi].esc, len(placements) - 1, obstacles,
+                                 (bb.bottom, bb.top))
+                    xc = dx + bb.right
+            x += col_w
+        width = max(width, x)
+    for band in bands:
+        if band.level == 0:
+            band.x1 = width
+    return bands, placements, col_of, width
+
+
+def _place_y(shelves: list[list[Column]], bands: list[_Band], placements: list, col_of: list) -> dict[int, int]:
+    """y offset of every placement: shelves bottom-up, each column's sub-rows stacked in it,
+    :func:`cell_gap` apart; sets each band's ``y0`` / ``y1``. Overlays follow their host."""
     dys: dict[int, int] = {}
-    by_ch: dict[int, list[int]] = {}
-    for k, (_, _, ci, _) in enumerate(placements):
-        by_ch.setdefault(ci, []).append(k)
-    ci = 0
+    by_band: dict[int, list[int]] = {}
+    for k, (_, _, bi, _) in enumerate(placements):
+        by_band.setdefault(bi, []).append(k)
+    y, bi = 0, 0
     for s, shelf in enumerate(shelves):
-        top = y
-        base = ci
-        ci += 1
-        col_chs = []
-        for col in shelf:
-            chs = [base] + list(range(ci, ci + len(col.subrows) - 1))
-            ci += len(col.subrows) - 1
-            col_chs.append(chs)
-        for cj, chs in enumerate(col_chs):
-            y_ch = y
-            for c in chs:
-                ch = channels[c]
-                ch.y0 = y_ch + PITCH
-                row_bottom = ch.y0 + (ch.n_tracks + 2) * PITCH
-                sub_top = row_bottom
-                for k in by_ch.get(c, []):
+        if s:
+            y += cell_gap([p for col in shelves[s - 1] for p in col.cells()], [p for col in shelf for p in col.cells()])
+        top, base = y, bi
+        bi += 1
+        for cj, col in enumerate(shelf):
+            chain = [base] + list(range(bi, bi + len(col.subrows) - 1))
+            bi += len(col.subrows) - 1
+            y_sub = y
+            for lev, b in enumerate(chain):
+                if lev:
+                    y_sub += cell_gap(col.subrows[lev - 1], col.subrows[lev])
+                bands[b].y0 = y if b == base else y_sub
+                sub_top = y_sub
+                for k in by_band.get(b, []):
                     p = placements[k][0]
                     if p.host is None and col_of[k] == (s, cj):
                         bb = p.canvas.cell.bbox()
-                        dy = row_bottom - bb.bottom
-                        dy -= dy % 10
+                        dy = y_sub - bb.bottom
+                        dy += (-dy) % 10
                         dys[k] = dy
                         sub_top = max(sub_top, dy + bb.top)
-                y_ch = sub_top
-            top = max(top, y_ch)
+                bands[b].y1 = max(bands[b].y1, sub_top)
+                y_sub = sub_top
+            top = max(top, y_sub)
         y = top
-    for k, (p, dx, _, oy) in enumerate(placements):
+    for k, (p, _, _, oy) in enumerate(placements):
         if p.host is not None:
             hk = next(j for j, q in enumerate(placements) if q[0].inst == p.host)
             dys[k] = dys[hk] + oy
-    for k, (p, dx, _, _) in enumerate(placements):
-        _copy_into(block, p, dx, dys[k])
-        block.offsets[p.inst] = (dx, dys[k])
-    block.channels = channels   # for reports: tracks per channel
-    block.cell.flatten(True)
-    _drop_sub_labels(block)
-    # --- drawing: escapes, tracks, vertical joins
-    def track_y(ch: _Channel, net: str) -> int:
-        return ch.y0 + ch.track[net][0] * PITCH
+    return dys
 
-    for ch in channels:
-        for net, ex, py, lay, k in ch.esc:
+
+def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region) -> None:
+    """Tracks of all bands on one y grid (``PITCH``): each band's net gets its x span (escapes, join
+    pads) on the lowest grid y inside the y range of all the cells it serves there
+    (``TRACK_MARGIN_NM`` in; a net with join pads only: the band's range), free of other tracks at
+    that y (``TRACK_GAP_NM`` end gap) and ``TRACK_KEEP_NM`` from cell Metal4. Nets with the
+    tightest y range go first. Raises ValueError if a net finds no track."""
+    items = []
+    for bi, band in enumerate(bands):
+        spans: dict[str, list[int]] = {}
+        ylim: dict[str, tuple[int, int]] = {}
+        for net, ex, _, _, k, (ylo, yhi) in band.esc:
+            spans.setdefault(net, []).append(ex)
+            lo, hi = ylim.get(net, (-10**12, 10**12))
+            ylim[net] = (max(lo, ylo + dys[k] + TRACK_MARGIN_NM), min(hi, yhi + dys[k] - TRACK_MARGIN_NM))
+        for net, xs in band.pads.items():
+            spans.setdefault(net, []).extend(xs)
+            ylim.setdefault(net, (band.y0 + TRACK_MARGIN_NM, band.y1 - TRACK_MARGIN_NM))
+        items += [(ylim[n][1] - ylim[n][0], bi, n, spans[n], ylim[n]) for n in spans]
+    w = metal_spec(TRACK_LAYER).width_nm
+    used: dict[int, list[tuple[int, int]]] = {}
+    for _, bi, net, xs, (y_lo, y_hi) in sorted(items, key=lambda it: it[:3]):
+        lo, hi = min(xs), max(xs)
+        lo, hi = (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)   # Mn_d min area
+        y = y_lo + (-y_lo) % PITCH
+        while y <= y_hi:
+            free = all(hi + TRACK_GAP_NM <= a or b + TRACK_GAP_NM <= lo for a, b in used.get(y, []))
+            box = db.Box(lo, y - w // 2, hi, y + w // 2).enlarged(TRACK_KEEP_NM, TRACK_KEEP_NM)
+            if free and not m4.interacting(db.Region(box)).count():
+                break
+            y += PITCH
+        else:
+            band = bands[bi]
+            raise ValueError(f"no Metal{TRACK_LAYER} track for net {net} in band {band.shelf}/{band.level}")
+        used.setdefault(y, []).append((lo, hi))
+        bands[bi].track[net] = (y, lo, hi)
+
+
+def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[int, int]) -> None:
+    """Escapes (via stack at the pin, Metal3 to the track, Via3), tracks and vertical joins."""
+    w3, wt, wv = (metal_spec(n).width_nm for n in (3, TRACK_LAYER, VERTICAL_LAYER))
+    for band in bands:
+        for net, ex, py, lay, k, _ in band.esc:
             ey = py + dys[k]
-            yt = track_y(ch, net)
+            yt = band.track[net][0]
             if lay < 3:
                 block.via(ex, ey, lay, 3, stretch="y")
-            block.box("Metal3", db.Box(ex - w3 // 2, yt, ex + w3 // 2, ey))
-            block.via(ex, yt, 2, 3)
-        for net, (t, lo, hi) in ch.track.items():
-            yt = track_y(ch, net)
-            block.box("Metal2", db.Box(lo, yt - w2 // 2, hi, yt + w2 // 2))
+            block.box("Metal3", _escape_box(ex, ey, yt, w3))
+            block.via(ex, yt, 3, TRACK_LAYER)
+        for net, (yt, lo, hi) in band.track.items():
+            block.box(f"Metal{TRACK_LAYER}", db.Box(lo, yt - wt // 2, hi, yt + wt // 2))
             block.tracks.setdefault(net, []).append((yt, lo, hi))
-    for net, x, chs, _ in verticals:
-        ys = [track_y(channels[c], net) for c in chs]
+    for net, x, bis, _ in verticals:
+        ys = [bands[b].track[net][0] for b in bis]
         for yt in ys:
-            block.via(x, yt, 2, 4, stretch="y")
-        block.box("Metal4", db.Box(x - w4 // 2, min(ys), x + w4 // 2, max(ys)))
+            block.via(x, yt, TRACK_LAYER, VERTICAL_LAYER)
+        block.box(f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, min(ys), x + wv // 2, max(ys)))
+
+
+def _escape_box(x: int, y_pin: int, y_track: int, w3: int) -> db.Box:
+    """Metal3 of an escape between its two via pads: a ``w3`` line, or, when the pads are closer
+    than ``ESCAPE_SHORT_NM`` (no notch between them), one pad-wide box at least Mn_d in area."""
+    lo, hi = sorted((y_pin, y_track))
+    if hi - lo >= ESCAPE_SHORT_NM:
+        return db.Box(x - w3 // 2, lo, x + w3 // 2, hi)
+    h = PAD_NM // 2
+    ext = max(h, -(-(500 - (hi - lo)) // 10) * 5)   # 290 x 500 nm >= Mn_d (0.144 um2), 5 nm grid
+    return db.Box(x - h, lo - ext, x + h, hi + ext)
+
+
+def _label_ports(block: Canvas, bands: list[_Band], ports: list[str], placements: list, dys: dict[int, int],
+                 west_net: str | None) -> None:
+    """A Metal3 label per port on the track end of one of its escapes; ``west_net`` on the escape of
+    the west-edge cell found by :func:`_west_tie` (sets ``block.west_tie``)."""
+    block.west_tie = None
+    tie = _west_tie(placements, dys, west_net) if west_net else None
     for net in ports:
-        ch = next((c for c in channels if c.level == 0 and net in c.track), None) or \
-            next(c for c in channels if net in c.track)
-        xs = [e[1] for e in ch.esc if e[0] == net] + ch.pads.get(net, [])
-        yt = track_y(ch, net)
-        block.label(net, "Metal2", db.Box(xs[0] - 145, yt - w2 // 2, xs[0] + 145, yt + w2 // 2))
-    cells = [p for shelf in shelves for col in shelf for sub in col.subrows for p in sub]
-    lines = [ln for p in cells for ln in flat_cdl(p)] + [ln for o in overlays for ln in flat_cdl(o)]
-    return block, cdlmod.subckt(name, ports, lines)
+        esc = [(e, b) for b in bands for e in b.esc if e[0] == net]
+        if not esc:
+            raise ValueError(f"port {net} reaches no cell")
+        if net == west_net and tie is not None:
+            block.west_tie = tie[1]
+            esc = [eb for eb in esc if eb[0][4] == tie[0]] or esc
+        (_, ex, *_), band = esc[0]
+        yt = band.track[net][0]
+        block.label(net, "Metal3", db.Box(ex - 100, yt - 100, ex + 100, yt + 100))
 
 
-def _metal4_x(placements: list) -> list[tuple[int, int]]:
-    """x intervals (block coordinates, dbu) holding Metal4 in any placed cell (kept free of joins)."""
-    out = []
-    for p, dx, _, _ in placements:
-        li = p.canvas.layout.find_layer(*layer_map()["Metal4.drawing"])
-        if li is None:
+def _west_tie(placements: list, dys: dict[int, int], net: str) -> tuple[int, db.Box] | None:
+    """(placement index, pin box in block coordinates) of a Metal1 ``net`` pin on the west edge
+    (within 1 um of x = 0) of a cell, lowest cell first."""
+    best = None
+    for k, (p, dx, _, _) in enumerate(placements):
+        if p.host is not None or p.canvas.cell.bbox().left + dx > 0:
             continue
-        for sh in _rec_shapes(p.canvas, li):
-            out.append((sh.left + dx - M4_KEEP_NM, sh.right + dx + M4_KEEP_NM))
+        for q in p.canvas.pins:
+            b = q.box.moved(dx, dys[k])
+            if q.net == net and q.layer == "Metal1" and b.left <= 1000 and b.height() > b.width():
+                if best is None or b.bottom < best[1].bottom:
+                    best = (k, b)
+    return best
+
+
+def _upper_metal(placements: list, dys: dict[int, int], n: int) -> db.Region:
+    """Metal<n> of every placed cell in block coordinates."""
+    out = db.Region()
+    for k, (p, dx, _, _) in enumerate(placements):
+        li = p.canvas.layout.find_layer(*layer_map()[f"Metal{n}.drawing"])
+        if li is not None:
+            out += db.Region(p.canvas.cell.begin_shapes_rec(li)).moved(dx, dys[k])
+    return out.merged()
+
+
+def _upper_metal_keep(placements: list, dys: dict[int, int]) -> list[db.Box]:
+    """Boxes (block coordinates) holding Metal4/Metal5/TopMetal1 in any placed cell (cmim),
+    ``UPPER_KEEP_NM`` larger: vertical joins keep out of them."""
+    out = []
+    for k, (p, dx, _, _) in enumerate(placements):
+        for lname in (f"Metal{TRACK_LAYER}", f"Metal{VERTICAL_LAYER}", "TopMetal1"):
+            li = p.canvas.layout.find_layer(*layer_map()[f"{lname}.drawing"])
+            if li is None:
+                continue
+            for sh in _rec_shapes(p.canvas, li):
+                out.append(sh.moved(dx, dys[k]).enlarged(UPPER_KEEP_NM, UPPER_KEEP_NM))
     return out
 
 
@@ -417,69 +526,120 @@ def _rec_shapes(cv: Canvas, li: int) -> list[db.Box]:
     return out
 
 
-def _plan_links(channels: list[_Channel], west_net: str | None) -> list[tuple[str, list[int], tuple[int, int]]]:
-    """Vertical joins [(net, channel indices, allowed x range)]: each local (column) channel of a
-    net to its shelf's channel, inside the column; then all shelf channels of the net in one."""
+def _plan_links(bands: list[_Band]) -> list[tuple[str, list[int]]]:
+    """Vertical joins [(net, band indices)]: each local (column) band of a net to its shelf's
+    band; then all shelf bands of the net in one (a net in one column only: one join for all)."""
     where: dict[str, set[int]] = {}
-    for ci, ch in enumerate(channels):
-        for e in ch.esc:
-            where.setdefault(e[0], set()).add(ci)
-    if west_net in where:
-        where[west_net].add(0)
-    shelf_ch = {ch.shelf: ci for ci, ch in enumerate(channels) if ch.level == 0}
+    for bi, band in enumerate(bands):
+        for e in band.esc:
+            where.setdefault(e[0], set()).add(bi)
+    shelf_band = {b.shelf: bi for bi, b in enumerate(bands) if b.level == 0}
     links = []
     for net in sorted(where):
-        full = {c for c in where[net] if channels[c].level == 0}
-        cols: dict[tuple, list[int]] = {}        # local channels per column (same shelf and x range)
-        for c in sorted(where[net] - full):
-            cols.setdefault((channels[c].shelf, channels[c].x0, channels[c].x1), []).append(c)
-        for (shelf, x0, x1), chs in cols.items():
-            base = shelf_ch[shelf]
+        full = {b for b in where[net] if bands[b].level == 0}
+        cols: dict[tuple, list[int]] = {}        # local bands per column (same shelf and x range)
+        for b in sorted(where[net] - full):
+            cols.setdefault((bands[b].shelf, bands[b].x0, bands[b].x1), []).append(b)
+        for (shelf, _, _), bis in cols.items():
+            base = shelf_band[shelf]
             full.add(base)
-            if len(cols) == 1:                    # one column: the trunk joins inside it too
-                links.append((net, sorted(full | set(chs)), (x0, x1)))
+            if len(cols) == 1:                    # one column: the trunk joins there too
+                links.append((net, sorted(full | set(bis))))
                 full = set()
             else:
-                links.append((net, [base] + chs, (x0, x1)))
+                links.append((net, [base] + bis))
         if len(full) > 1:
-            links.append((net, sorted(full), (0, channels[0].x1)))
+            links.append((net, sorted(full)))
     return links
 
 
-def _vertical_x(net: str, chs: list[int], lo: int, hi: int, span: tuple[int, int], channels: list[_Channel],
-                verticals: list, m4_block: list) -> int:
-    """x of a Metal4 vertical joining ``chs``: nearest free point to the net's own escapes.
-
-    Free = >= one pitch from every escape and join pad in those channels, from every other
-    vertical whose shelf span overlaps, and outside the cells' Metal4 keep-outs."""
-    own = sorted(e[1] for c in chs for e in channels[c].esc if e[0] == net)
-    want = own[len(own) // 2] if own else (lo + hi) // 2
-    blocked = [e[1] for c in chs for e in channels[c].esc] + \
-        [x for c in chs for xs in channels[c].pads.values() for x in xs] + \
-        [v[1] for v in verticals if v[3][0] <= span[1] and span[0] <= v[3][1]]
-    lo, hi = lo + 400, hi - 400
+def _vertical_x(net: str, bis: list[int], yr: tuple[int, int], width: int, bands: list[_Band],
+                verticals: list, keep: list[db.Box]) -> int:
+    """x of a Metal5 vertical joining bands ``bis`` (y range ``yr``): the free point nearest to the
+    median of the net's own escapes. Free = >= one pitch from every escape and join pad in those
+    bands (no pad notches on a track) and from every other vertical whose y range overlaps, and outside the cells' upper-metal keep-outs that
+    overlap ``yr``. The tracks are extended to it (they may run over any cell)."""
+    own = sorted(e[1] for b in bis for e in bands[b].esc if e[0] == net)
+    want = own[len(own) // 2] if own else width // 2
+    blocked = [e[1] for b in bis for e in bands[b].esc] + \
+        [x for b in bis for xs in bands[b].pads.values() for x in xs] + \
+        [v[1] for v in verticals if v[3][0] <= yr[1] and yr[0] <= v[3][1]]
+    keep_x = [(k.left, k.right) for k in keep if k.bottom < yr[1] and yr[0] < k.top]
+    lo, hi = 400, width - 400
     want = min(max(want - want % 10, lo), hi)
     for k in range(0, 2 * (hi - lo) // 10 + 2):
         x = want + (k + 1) // 2 * 10 * (1 if k % 2 else -1)
         if not lo <= x <= hi:
             continue
-        if all(abs(x - b) >= PITCH for b in blocked) and not any(a <= x <= b for a, b in m4_block):
+        if all(abs(x - b) >= PITCH for b in blocked) and not any(a <= x <= b for a, b in keep_x):
             return x
     raise ValueError(f"no free x for the vertical join of net {net}")
 
 
-def _escapes(p: Placed, dx: int, dy: int, used: list[int], esc: list[tuple], key=None) -> None:
-    """Pick an escape point per port of cell ``p`` placed at (dx, dy); appends to ``used``/``esc``."""
-    cand = {port: [PinRef(q.net, q.layer, q.box.moved(dx, dy)) for q in p.canvas.pins if q.net == port]
+def _escapes(p: Placed, frame: tuple[int, int], used: list[int], esc: list[tuple], key: int,
+             obstacles: db.Region, host_y: tuple[int, int]) -> None:
+    """Pick an escape point per port of cell ``p`` placed at ``frame`` = (dx, dy over its host's
+    frame); appends to ``used``/``esc`` (pin y in the cell's own frame). The escape's Metal3 line
+    spans the host's y range ``host_y`` (host frame) clear of ``obstacles`` (host frame)."""
+    dx, oy = frame
+    cand = {port: [PinRef(q.net, q.layer, q.box.moved(dx, oy)) for q in p.canvas.pins if q.net == port]
             for port in p.ports()}
     # ports with the fewest escape choices (narrowest widest pin) pick first
     for port in sorted(p.ports(), key=lambda n: max((q.box.width() for q in cand[n]), default=0)):
-        hit = _escape_point(cand[port], used)
+        hit = _escape_point(cand[port], used, obstacles, host_y)
         if hit is None:
             raise ValueError(f"{p.inst}: no free escape point for port {port}")
         pin, ex, ey = hit
         used.append(ex)
-        esc.append((p.net(port), ex, ey, LAYER_INDEX[pin.layer], key))
+        esc.append((p.net(port), ex, ey - oy, LAYER_INDEX[pin.layer], key, (host_y[0] - oy, host_y[1] - oy)))
+
+
+def _escape_point(pins: list[PinRef], used_x: list[int], obstacles: db.Region,
+                  y_range: tuple[int, int]) -> tuple[PinRef, int, int] | None:
+    """A pin and an escape x on the 5 nm grid >= one pitch from all used escape x, whose Metal3
+    line across ``y_range`` is clear of ``obstacles`` (:func:`_escape_free`); Metal2 pins first,
+    then the lowest."""
+    # Metal2 track pins first (a via on a Metal1 ring bar can land on a tie via of the cell)
+    for pin in sorted(pins, key=lambda p: (p.layer != "Metal2", p.box.bottom, p.box.left)):
+        if pin.layer not in LAYER_INDEX:
+            continue
+        b = pin.box
+        xc = b.center().x - b.center().x % 5
+        half = max(0, (b.width() - 290) // 2)
+        y = b.center().y - b.center().y % 5
+        for k in range(0, 2 * (half // PITCH) + 2):
+            x = xc + (k + 1) // 2 * PITCH * (1 if k % 2 else -1)
+            if abs(x - xc) > half:
+                continue
+            if all(abs(x - u) >= PITCH for u in used_x) and _escape_free(x, y, y_range, pin, obstacles):
+                return pin, x, y
+    return None
+
+
+ESCAPE_CLEAR_NM = 145 + 210 - 1   # half a via landing pad (anywhere on the line: the track via) + Mn_b
+ESCAPE_SHORT_NM = 700             # pin-to-track distance below which the escape is one pad-wide box
+PAD_NM = 290                      # Metal3 via landing pad width
+
+
+def _escape_free(x: int, y: int, y_range: tuple[int, int], pin: PinRef, obstacles: db.Region) -> bool:
+    """True if a Metal3 line at ``x`` across ``y_range`` (with a via pad at the pin) meets no
+    obstacle shape, except, for a Metal3 pin, the pin's own shape."""
+    if obstacles.is_empty():
+        return True
+    c = ESCAPE_CLEAR_NM
+    probe = db.Region(db.Box(x - c, y_range[0], x + c, y_range[1])) + db.Region(db.Box(x - c, y - c, x + c, y + c))
+    hits = obstacles.interacting(probe)
+    if pin.layer == "Metal3":
+        hits -= hits.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+    return hits.is_empty()
+
+
+def _metal3(cv: Canvas) -> db.Region:
+    """Merged Metal3 of a canvas' cell tree (cell coordinates), cached on the canvas."""
+    if getattr(cv, "_m3", None) is None:
+        li = cv.layout.find_layer(*layer_map()["Metal3.drawing"])
+        cv._m3 = db.Region() if li is None else db.Region(cv.cell.begin_shapes_rec(li)).merged()
+    return cv._m3
 
 
 def _drop_sub_labels(block: Canvas) -> None:

@@ -28,6 +28,7 @@ from .tap_ring import add_tap_ring
 RISER_Y_NM = 2000            # collector riser via height above the emitter centre (free area of the PCell)
 MIN_TRACK_NM = 1000       # shortest channel track (Metal2 min area 0.144 um2 at 0.2 um width)
 TRACK_DX_NM = {"A": -500, "V": 0, "B": 500}   # Metal3 column track offsets (pitch 500 = Mn routing pitch)
+RING_GAP_NM = 400             # array (incl. its channel) -> ptap1 ring
 
 
 @dataclass(frozen=True)
@@ -178,11 +179,13 @@ def npn_array(spec: NpnArraySpec) -> tuple[Canvas, str, list[str]]:
         half_min = max(145, (MIN_TRACK_NM - (hi - lo)) // 2)   # Mn_d minimum area on short tracks
         cv.box("Metal2", db.Box(lo - half_min, y - w2 // 2, hi + half_min, y + w2 // 2))
         end = db.Box(lo - 145, y - w2 // 2, lo + 145, y + w2 // 2)   # left end, centred on a column
-        cv.pins.append(PinRef(names[track], "Metal2", end))
+        cv.pins.append(PinRef(names[track], "Metal2", db.Box(lo - half_min, y - w2 // 2, hi + half_min,
+                                                             y + w2 // 2)))   # the whole track
+
         if track != "V":
             cv.label(names[track], "Metal2", end)
     bbox = cv.cell.bbox()
-    gap = 700
+    gap = RING_GAP_NM
     lines += add_tap_ring(cv, bbox, spec.vss_net, gap_nm=gap)
     yv = track_y["V"]
     tie_track(cv, yv, bbox.center().x, bbox.left - gap - 300)

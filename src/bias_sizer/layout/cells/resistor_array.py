@@ -37,7 +37,7 @@ from .tap_ring import add_tap_ring
 PITCH_NM = 500            # Metal2 track pitch / Metal3 column pitch (Mn routing pitch)
 TRACK_GAP_NM = 500        # min x gap between two straps on one track (pads + Mn_b, rounded up)
 PORT_STUB_NM = 2000       # half length of a port's Metal2 stub
-RING_GAP_NM = 700         # array edge -> ptap1 bar
+RING_GAP_NM = 400         # array edge -> ptap1 bar
 RING_W_NM = 600
 
 

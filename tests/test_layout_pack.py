@@ -1,0 +1,71 @@
+"""Area work on the whole block (fast, no DRC): common-centroid MOS folding, MOS shape choice,
+escape geometry and the shelf/column packer on stand-in cells."""
+import klayout.db as db
+import pytest
+
+from bias_sizer.layout.bias_top import column_pack
+from bias_sizer.layout.cells.block import CELL_GAP_NM, Column, Device, Placed, _escape_box, cell_gap
+from bias_sizer.layout.cells.draw import Canvas
+from bias_sizer.layout.cells.mos_row import (cc_pattern, centroid_error_um, folded_pattern, row_patterns,
+                                          row_spec_choices)
+
+
+def centroids(pattern: str) -> dict[str, tuple[float, float]]:
+    """Letter -> centroid of its units, each row centred on x = 0, rows centred on y = 0."""
+    rows = pattern.split("/")
+    pos: dict[str, list] = {}
+    for r, row in enumerate(rows):
+        for i, ch in enumerate(row):
+            pos.setdefault(ch, []).append((i - (len(row) - 1) / 2, r - (len(rows) - 1) / 2))
+    return {k: (sum(p[0] for p in v) / len(v), sum(p[1] for p in v) / len(v)) for k, v in pos.items() if k != "D"}
+
+
+@pytest.mark.parametrize("counts, rows", [({"A": 2, "B": 2}, 2), ({"A": 16, "B": 2, "C": 4, "E": 2}, 4),
+                                          ({"A": 8, "B": 1, "C": 2}, 3), ({"A": 10, "B": 2, "C": 2, "E": 2}, 3)])
+def test_cc_pattern_common_centroid(counts, rows):
+    p = cc_pattern(counts, rows)
+    assert len(p.split("/")) == rows
+    assert {ch: p.count(ch) for ch in counts} == counts
+    for cx, cy in centroids(p).values():
+        assert cx == pytest.approx(0) and cy == pytest.approx(0)
+
+
+def test_cc_pattern_refuses_what_cannot_be_centred():
+    assert cc_pattern({"A": 1, "B": 1}, 2) is None            # odd counts in an even row count
+    assert cc_pattern({"A": 1, "B": 1, "C": 1}, 3) is None     # two odd letters off centre
+    assert folded_pattern({"A": 1, "B": 1}, 2) == "DAD/DBD"    # the fallback keeps both near the centre
+
+
+def test_input_pair_gets_a_cross_coupled_quad():
+    """A long-L pair (the bandgap OTA input) is split into units so that both devices share one
+    centroid; the end dummies are single short fingers."""
+    devs = [Device(f"XMI{k}", "nmos", [f"d{k}", f"g{k}", "t", "VSS"], {"w": 18.79e-6, "l": 32.57e-6, "m": 1})
+            for k in (1, 2)]
+    spec, *alts = row_spec_choices("pair", devs, {"XMI1": "A", "XMI2": "B"}, 3, dummy_l_m=2e-6)
+    assert centroid_error_um(spec) == pytest.approx(0)
+    assert all(centroid_error_um(a) <= 1.0 for a in alts)
+    assert len(row_patterns(spec)) >= 2 and spec.dummy_l == 2e-6
+    assert spec.w_m * spec.pattern.count("A") == pytest.approx(18.79e-6)   # units add up to W
+
+
+def test_escape_box_meets_min_area_without_notches():
+    for d in (0, 100, 300, 650):
+        b = _escape_box(1000, 5000, 5000 + d, 200)
+        assert b.width() == 290 and b.area() >= 144000 and b.height() >= d
+        assert all(v % 5 == 0 for v in (b.left, b.bottom, b.right, b.top))
+    assert _escape_box(1000, 5000, 6000, 200).width() == 200
+
+
+def _stand_in(name: str, w_um: float, h_um: float) -> Placed:
+    cv = Canvas(name)
+    cv.box("Metal1", db.Box(0, 0, int(w_um * 1000), int(h_um * 1000)))
+    return Placed(name, cv, f".SUBCKT {name} a\n.ENDS {name}\n")
+
+
+def test_column_pack_keeps_cells_apart_and_inside():
+    cells = [_stand_in("big", 100, 100)] + [_stand_in(f"c{k}", 10 + 7 * k, 30 - 3 * k) for k in range(8)]
+    shelves, w, h = column_pack(cells, 150_000)
+    placed = [p for sh in shelves for it in sh for p in (it.cells() if isinstance(it, Column) else [it])]
+    assert sorted(p.inst for p in placed) == sorted(p.inst for p in cells)
+    assert w <= 150_000 and w * h >= sum(p.canvas.cell.bbox().area() for p in cells)
+    assert cell_gap(cells[:1], cells[1:]) == CELL_GAP_NM           # no NWell: the plain gap

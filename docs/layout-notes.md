@@ -210,3 +210,47 @@ two rppd sizes, 196 um PMOS row), DRC --mp=4 full deck --no_density.
   and ROW_GAP 2 um between cells; 8 interleaved chains per array drive the in-cell track count.
   With the circuit designer's ~150-200 npn units and fewer segments the block should land below
   0.04 mm^2 (the second test sizing already reaches 0.0400).
+
+## Area, third pass (Dec 2026) - folded MOS, over-the-cell routing, annealed packing
+Measured on the fixed test netlist of the redesigned circuit (/tmp/layout_helper/bias_top.sp: 288
+npn, 128 + 35 + 7 + 4 + 4 rppd, 58 MOS, 3 cmim), DRC full deck --mp=2, generation ~12 s.
+- Start: 274.4 x 230.9 um = 0.0643 mm^2 (bbox incl. logic ring); cells 0.050 (MOS 0.0167 alone),
+  5 shelf channels of 10..15 Metal2 tracks (~0.0065), 2 um gaps.
+- MOS (`mos_row.py`): a pattern may have several rows (`/`, stacked in one ring, nets in several
+  channels joined by Metal3 columns left of all rows, `join_channels` for N channels);
+  `cc_pattern(counts, rows)`: row R-1-k = row k reversed (point symmetry: every letter's centroid
+  is the array centre, odd row counts get a mirror-symmetric middle row); `folded_pattern` for
+  counts that cannot be centred (e.g. `DAD/DBD` for two single devices). Devices may be split into
+  parallel units (W/units, LVS combines parallel MOS: matched). End dummies are one finger of the
+  device's finger width with L = min(L, 2 um) (`DUMMY_L_MAX_M`: a 32.57 um long dummy only cost
+  area; the outer gates see the same neighbour). `row_spec_choices` enumerates (units, fingers,
+  rows), keeps the variants within `CENTROID_TOL_UM` (1 um) of the best centroid error (matching
+  first), then the best area/shape; the OTA input pair (18.79/32.57) became a cross-coupled
+  quad `DABD/DBAD`. MOS cells 0.0167 -> 0.0129 mm^2. Tap-ring gap 0.7 -> 0.4 um (MOS, npn,
+  resistors; DRC clean), narrow-row device gap 1.5 -> 0.4 um.
+- Routing (`block.compose_block`, rewritten): no channels. Every port escapes on Metal3 to a
+  Metal4 track that runs over the cells (cells use Metal1..3; the escape x is one where a Metal3
+  line across the whole cell misses the cell's own Metal3: MOS/resistor join columns, npn columns
+  (npn pins are now the whole Metal2 tracks under the array), cap pads); tracks of all bands share
+  one 500 nm y grid and one occupancy map, each (band, net) track inside the y range of the cells
+  it serves; nets in several bands are joined by Metal5 verticals (y-aware keep-out from cmim
+  upper metal). Short escapes are one pad-wide Metal3 box (no notch, >= Mn_d). Cells are
+  `cell_gap` apart: 0.6 um, 1.8 um between two NWell cells (NW.b1).
+- Logic-side ring: the VSS label sits on the escape of the west-edge cell whose VSS tap ring the
+  bar is strapped to on Metal1 (the ring checker still proves bar -> VSS on Metal1..3; LVS proves
+  the rest). Layout faults: `open_net` deletes the vias the escapes land with on the track layer
+  (Via3), `short_nets` draws the bar on the metal above the tracks (Metal5 + Via4);
+  `layout.json` records `track_layer`.
+- Caps: `place_caps_over` takes any resistor or MOS cell as host (first fit from its south-east
+  corner) when the cap's pads and their full-height escape lines stay clear of the host's Metal3;
+  all three caps sit on the largest resistor array.
+- Packing: `column_pack` with real gaps is an accurate estimate (within ~1 % of the composed
+  block), so `best_packing` anneals (3 x 1200 steps, seeded) over block width, cell order and the
+  cell shapes (3 MOS variants per group, +-1/2 rows for resistor arrays) and composes the 6 best.
+- Result: 194.1 x 234.2 um = 0.0455 mm^2 incl. the logic ring (0.0446 without), DRC 0, LVS match
+  (107 devices), rings pass, all layout faults apply and are caught. Second test sizing
+  (vref055): ~0.047, DRC 0, LVS match.
+- Floor: the cells alone are 0.0415 mm^2 (npn array 0.0180 incl. its 72-unit dummy ring,
+  resistor arrays 0.0099, MOS cells 0.0129 incl. rings) and the packing reaches ~91 % use, so
+  0.04 mm^2 is not reachable with this netlist: it needs fewer npn units (the array is at the
+  PCell pitch) or fewer/shorter resistor segments, i.e. a sizing change.
