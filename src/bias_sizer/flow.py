@@ -92,7 +92,22 @@ def step_size(p: Paths, spec) -> Path:
     (design, wall) = timed(size_design, targets, p.sizing)
     (p.sizing / "nodeset.json").write_text(json.dumps(nodeset_guess(design)))
     write_netlist(design, p.probe_netlist, loop_probe=True)  # VLOOP_BG/VLOOP_CG for the loop bench
+    append_mismatch_budget(p, design)
     log(f"size: {p.netlist} and {p.sizing / 'sizing_report.md'} in {wall:.0f} s")
+
+
+def append_mismatch_budget(p: Paths, design) -> None:
+    """Add the per-device Vref mismatch budget (benches/mismatch.py) to the sizing report."""
+    from .benches.mismatch import format_budget, mismatch_budget
+    from .characterise.store import load_device_data
+    from .sim.netlist import nodeset_at
+    from .sizing.refine import nodeset_guess
+    vdd = float(design.report["spec"]["vdd_min_v"] + design.report["spec"]["vdd_max_v"]) / 2
+    terms = mismatch_budget(p.netlist.read_text(), load_device_data(), p.sizing / "mismatch",
+                            vdd_v=vdd, nodeset=nodeset_at(nodeset_guess(design), vdd))
+    report = p.sizing / "sizing_report.md"
+    report.write_text(report.read_text() + "\n## Vref mismatch budget by device (typ, 27 C)\n\n" +
+                      format_budget(terms, design.report["spec"]["vref_v"]) + "\n")
     return p.netlist
 
 
