@@ -62,7 +62,8 @@ VDS_NMIRROR_V = 0.17        # NMOS sink mirror VDS: its VDSsat, so the sink casc
 BIAS_K = 8                  # beta-multiplier width ratio
 N_SLOPE = 1.3               # weak-inversion slope factor of sg13_lv_nmos (I = n VT ln K / Rb)
 RB_SEGMENTS = 4
-RU_W_M = 1e-6               # core resistor unit width
+RU_W_M = 0.5e-6             # core resistor unit width: the kit minimum (area: the arrays were 0.01 mm2 at
+                            # 1 um; mismatch of the R ratios stays ~1 mV of Vref sigma)
 RSET_SEGMENTS_PPD = 4
 RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_BRANCH_MAX_A = 5e-6
