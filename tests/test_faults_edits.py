@@ -31,7 +31,11 @@ def test_keep_one_leaves_single_unit():
 
 def test_short_drain_source():
     out = apply_netlist_fault(NET, _f({"short": {"instance": "XMC", "pins": [0, 2]}}))
-    assert "XMC d g d VSS" in out
+    lines = out.splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("XMC "))
+    assert lines[k].split()[1:4] == NET.split("XMC ")[1].split()[:3]   # the device is untouched
+    d, s_ = lines[k].split()[1], lines[k].split()[3]
+    assert lines[k + 1] == f"VFAULT_XMC {d} {s_} 0"                     # and its D and S are shorted
 
 
 def test_edit_that_matches_nothing_is_an_error():

@@ -429,12 +429,15 @@ def ripple_job(dut_text: str, cond: Condition, f_hz: float, ripple_v: float = 0.
                 t_step_s=period / 200, t_max_s=period / 20, **kw)
 
 
-def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01, **kw) -> SimJob:
-    """Sweep each output: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE."""
-    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v} for n in SINKS]
-              + [{"src": f"V{n[1:].upper()}", "start": 0.0,
-                  "stop": round(cond.vdd_v - COMPLIANCE_V, 4)} for n in SOURCES])
+def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01,
+             outputs: tuple[str, ...] = OUTPUTS, **kw) -> SimJob:
+    """Sweep each of ``outputs``: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE."""
+    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v}
+               for n in SINKS if n in outputs]
+              + [{"src": f"V{n[1:].upper()}", "start": 0.0, "stop": round(cond.vdd_v - COMPLIANCE_V, 4)}
+                 for n in SOURCES if n in outputs])
     return _job("rout", cond, dut_text, [f"rout_{s['src'].lower()}.txt" for s in sweeps],
+                meta={"outputs": [n for n in OUTPUTS if n in outputs]},
                 v_step_v=v_step_v, sweeps=sweeps, **kw)
 
 
@@ -473,6 +476,8 @@ class Plan:
     tran_pairs: list[tuple[float, float]] | None = None  # (temp C, vdd V) of those (None: all)
     mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
     dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
+    rout_step_v: float = 0.01
+    rout_outputs: tuple[str, ...] = OUTPUTS
 
     ac_conditions: list[Condition] | None = None  # conditions of the AC/transient benches (None: all)
 
@@ -514,7 +519,7 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
         if plan.tran_pairs is not None and (cond.temp_c, cond.vdd_v) not in plan.tran_pairs:
             continue
         jobs += [ripple_job(dut_text, cond, f, **kw) for f in plan.ripple_hz]
-        jobs.append(rout_job(dut_text, cond, **kw))
+        jobs.append(rout_job(dut_text, cond, plan.rout_step_v, plan.rout_outputs, **kw))
         jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), **kw)
                  for k, r in enumerate(plan.ramps_s)]
         jobs.append(pd_job(dut_text, cond, **kw))
@@ -610,7 +615,7 @@ def measure_ripple(res: SimResult) -> dict:
 def measure_rout(res: SimResult) -> dict:
     """Output current vs voltage and min |dV/dI| per output."""
     out = {}
-    for n, o in zip(OUTPUTS, res.job.outputs):
+    for n, o in zip(res.job.meta.get("outputs", OUTPUTS), res.job.outputs):
         tab = res.tables[o]
         v = tab["v-sweep"] if "v-sweep" in tab else next(iter(tab.values()))
         i = _port_currents(tab)[n]
@@ -809,6 +814,9 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
         plan.ramps_s = (1e-6, 1e-3)
         plan.ripple_hz = (50e6,)
         plan.mc_vdds_v = [1.2]
+        # one sink and one source (all outputs share one layout structure per kind), 20 mV steps:
+        # each extracted DC point costs ~2.5 s
+        plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
     elif short:
         # CI form: transients at the two stress points (cold at low supply, hot at high supply)
         # and one Monte Carlo at the lowest supply; DC and AC benches at every condition.

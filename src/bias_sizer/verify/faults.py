@@ -93,7 +93,9 @@ def keep_one(text: str, instances: str) -> str:
 
 
 def short(text: str, instance: str, pins: list[int]) -> str:
-    """Connect pin ``pins[1]`` of an instance to the net on pin ``pins[0]`` (0-based)."""
+    """Short the nets on two pins of an instance (0-based) with a 0 V source placed right after it,
+    in the same subcircuit: both nets stay connected to everything else, as a metal short would
+    leave them (re-wiring the pin instead would float the other net)."""
     lines = text.splitlines()
     for i, toks in _instance_lines(text):
         if toks[0] == instance:
@@ -101,8 +103,7 @@ def short(text: str, instance: str, pins: list[int]) -> str:
             a, b = pins
             if max(a, b) >= n_pins:
                 raise ToolError(f"fault edit short: {instance} has {n_pins} pins")
-            toks[1 + b] = toks[1 + a]
-            lines[i] = " ".join(toks)
+            lines.insert(i + 1, f"VFAULT_{instance} {toks[1 + a]} {toks[1 + b]} 0")
             return "\n".join(lines) + "\n"
     raise ToolError(f"fault edit short: no instance {instance}")
 

@@ -1,0 +1,75 @@
+# Design notes: the bias_top circuit and why it is drawn this way
+
+The circuit is the template `src/bias_sizer/circuits/bias_top.sp.j2`; every number in it comes from
+`src/bias_sizer/sizing/design.py` (hand equations on the characterisation data) and the ngspice trim
+in `sizing/refine.py`. This page records the measured reasons behind the topology, in the order the
+second design pass found them. Figures are from the project's own benches unless stated.
+
+## 1. Blocks
+
+| block | devices | what sets it |
+|---|---|---|
+| Banba core | P2..P4 (`pc`, gm/ID 10, L 10 um) with cascodes P2C..P4C (`pcc`, gm/ID 18, L 1 um); Q1 = 32 separate npn13G2, Qn = 256; R1 = R2 (64 rppd segments each, split into two chains at the OTA tap), R3, R4 | brief's equation Vref = R4/R2 (VBE1 + R2/R3 dVBE); m from the mismatch share |
+| core cascode bias | P5 (a quarter of P2) -> NMOS diode `vbc` -> sink of the PMOS diode `PCCB` (`vcpc`) | VSD(P2) = VSG(PCCB) - VSG(P2C) = 0.25 V |
+| bias cell | weak-inversion beta multiplier (K = 8, Rb rppd), unit I_u = I_branch / 4 | I = n VT ln K / Rb |
+| bandgap OTA | telescopic: NMOS pair at the taps x*Va, x*Vb (x = 0.75), NMOS cascodes gated by Vb (over the Vb-tap device) and Va (over the Va-tap device), PMOS mirror load at the P2 density | offset share of the MC budget; tail 2 I_u |
+| current generator | 5T OTA (NMOS pair, PMOS load at the master's density) forcing Vref on `vset`; master PMOS (5 units) + cascode on `vcpc`; Rset = 4 rppd segments to VSSM | Imaster = Vref / Rset |
+| distribution | 2 PMOS cascode sources (vg2 / vcpc), NMOS reference (PMOS copy into a wide-swing cascode diode), 4 NMOS cascode sinks | 10 uA units; `vcn` from a master copy |
+| start-up / PD | VREF sense MS1 vs weak load MS2 -> `sux`; inverter MS3/MS5 -> `suxb`; PMOS injector MS6 into Va; MS4 kicks the bias cell; PD switches on every gate | no zero-current state, < 1 uA off |
+| caps (cmim) | C1 Vref to VSS (R4 C1 pole 0.5 MHz), CG vg to VDD (2.4 pF), C2 vg2 to VDD | PSRR at 10 MHz, loop phase margins |
+
+## 2. Why each piece (measured)
+
+- **Cascoded P2..P4.** Without cascodes P4's drain sits at Vref while P2/P3 sit at VBE(T): their VDS
+  difference moves 0.2 V over temperature and tilted Vref by tens of uV/K at the MOS corners, and P4's
+  output conductance alone limited the 10 kHz PSRR to ~30 dB (Vref/VDD = R4 gds).
+- **No 5-transistor or two-stage OTA for the bandgap.** The sg13_lv_nmos output conductance is poor
+  even at long L (gds/ID ~0.27 /V at L = 10 um, gm/ID 18, from `data/characterisation`), so an
+  NMOS-input 5T OTA has ~35 dB of gain: the OTA offset then moved with temperature and corner
+  (MOS-corner slope spread 35 uV/K, > 40 ppm/C), and PSRR stayed near 30 dB. A two-stage Miller OTA
+  reached 75 dB, but (a) a second stage whose sink is biased from the core current is a
+  positive-feedback path (vg -> core -> bias -> sink -> vg; phase margin -40 deg), and (b) even with an
+  independent bias it slew-locked into a large-signal limit cycle after a 1 us VDD ramp or a PD
+  release (Vref swinging 0.15..1.2 V). The telescopic single stage keeps the dominant pole on the P2..P4
+  gate node (phase margin 55..60 deg), has ~50 dB of gain, and starts cleanly at every corner.
+- **Taps at x = 0.75 and cascode gates on the untapped nodes.** The pair's common mode x*VBE leaves its
+  tail in saturation at 100 C (Va = 0.46 V); each input keeps VDS ~ (1-x) V over temperature because
+  its cascode gate is the node above its own tap. With both cascodes on Va the OTA locked up when Vb >>
+  Va (the Vb-side input lost its VDS): Vref stuck at 1.2 V after a fast ramp.
+- **Beta-multiplier bias, not cascoded.** The OTAs are biased independently of the loop they close.
+  A K-side cascode with its gate on Va made the whole core bistable: a temperature sweep reached a
+  second regulated state 16 mV (2.7 %) below the one every operating point and transient reaches.
+- **Injector start-up.** Pulling the core gate vg to VSS overshot Vref to 1.2 V and, with the OTA
+  slewing, could oscillate; a few uA injected into Va turns the OTA towards 'more current' and lets the
+  loop itself bring the core up (start-up <= 12 us at every short-form condition, PD release included).
+- **One PMOS cascode bias for core, master and copies (`vcpc`).** A separate wide-swing diode for the
+  master, fed from the PTAT bias, did not track the master's cascode over corners: at ss/wcs, -10 C,
+  1.08 V the master sat in triode and the current generator lost regulation (Imaster 40 uA).
+- **`vcn` from a master copy.** The sinks' wide-swing bias must follow their own 10 uA unit, not the
+  PTAT bias current (Rout fell to 0.57 MOhm at ff/100 C when it did).
+- **MOS fingers <= 5 um in the netlist.** The kit's PSP model gives a wide single finger far too little
+  current (w = 40 um ng = 1 conducts less than w = 10 um ng = 1 at the same bias); the characterisation
+  was done at w = 5 um. The layout folds fingers anyway and the kit LVS does not compare ng.
+- **Rset in rppd only.** rppd has the smallest corner spread of the kit (+-9.9 %); its +155 ppm/C drift
+  moves Imaster by only 1.3 % over -10..100 C (row +-2 %), so no rhigh share is needed.
+
+## 3. Simulator facts found on the way (ngspice 45, kit 0.3.0)
+
+- `set num_threads=1` in each run's `.spiceinit`: ngspice's own device threads spin against each other
+  when several runs share the cores (8 parallel runs took 80 s each instead of 2.5 s). The runner adds
+  it; the short schematic suite went from 393 s to 15 s.
+- DC temperature sweeps take no 27 C nodesets (started cold from a 27 C guess, a sweep landed on a
+  second branch); op-point benches take the typical operating point as nodesets, with the PMOS gate
+  guesses moved by the supply difference (a 1.2 V gate guess at 1.32 V stalled Monte Carlo points).
+- A run that does not finish (e.g. 'timestep too small') is a failed measurement of its row, never a
+  silent pass and never a crash of the whole suite.
+
+## 4. Where the mismatch comes from
+
+`bias-sizer size` appends a per-device budget (`benches/mismatch.py`) to the sizing report. For the
+default design: sigma(Vref) ~4.0 mV (3-sigma ~2.0 %): the npn groups 2.7 mV (Q1 alone 2.6 mV: the kit
+draws a fixed 10 % area sigma per npn instance, so only the instance count helps), the OTA loads and
+inputs ~1.2-1.3 mV each, P3 1.25 mV, P4 0.8 mV. Meeting 3-sigma 1.5 % (sigma 3.0 mV) would need the npn
+term near 2 mV (about 500 instances, +0.013 mm2) and the MOS terms halved (4x their area): both beyond
+the 0.04 mm2 area row. The two rows conflict on this kit's statistics; the sizing keeps the area row
+and reports the mismatch shortfall.
