@@ -3,9 +3,13 @@ escape geometry and the shelf/column packer on stand-in cells."""
 import klayout.db as db
 import pytest
 
-from bias_sizer.layout.bias_top import column_pack
-from bias_sizer.layout.cells.block import CELL_GAP_NM, Column, Device, Placed, _escape_box, cell_gap
+from bias_sizer.layout.bias_top import caps_on_shapes, column_pack, set_cap_positions, shelf_cells
+from bias_sizer.layout.cells.block import (CELL_GAP_NM, SAME_WELL_GAP_NM, WELL_EDGE_GAP_NM, WELL_GAP_NM, Column,
+                                           Device, Placed, _escape_box, cell_gap)
 from bias_sizer.layout.cells.draw import Canvas
+from bias_sizer.layout.cells.draw import PinRef
+from bias_sizer.layout.cells.npn_array import cc_pattern as npn_pattern
+from bias_sizer.layout.cells.npn_array import centroid_error, core_shapes
 from bias_sizer.layout.cells.mos_row import (cc_pattern, centroid_error_um, folded_pattern, row_patterns,
                                           row_spec_choices)
 
@@ -69,3 +73,64 @@ def test_column_pack_keeps_cells_apart_and_inside():
     assert sorted(p.inst for p in placed) == sorted(p.inst for p in cells)
     assert w <= 150_000 and w * h >= sum(p.canvas.cell.bbox().area() for p in cells)
     assert cell_gap(cells[:1], cells[1:]) == CELL_GAP_NM           # no NWell: the plain gap
+
+
+def test_column_pack_follows_the_given_order():
+    cells = [_stand_in("big", 100, 100)] + [_stand_in(f"c{k}", 20, 10) for k in range(3)]
+    shelves, _, _ = column_pack(cells, 300_000, order=["c0", "big", "c1", "c2"])
+    assert shelf_cells(shelves)[0].inst == "c0"                  # the first cell heads the first shelf
+    assert sorted(p.inst for p in shelf_cells(shelves)) == sorted(p.inst for p in cells)
+
+
+def _well_cell(name: str, net: str | None) -> Placed:
+    """Stand-in PMOS cell: NWell outline, well tied to port ``w`` mapped to block net ``net``."""
+    p = _stand_in(name, 10, 10)
+    p.canvas.box("NWell", db.Box(0, 0, 10_000, 10_000))
+    if net:
+        p.canvas.well_net, p.nets = "w", {"w": net}
+    return p
+
+
+def test_cell_gap_follows_the_well_nets():
+    """Same-net wells: NBL.b (the ntap1 nBuLay reaches the outline), not NW.b1; unknown or different
+    nets keep NW.b1; a ptap-ringed cell next to a well keeps the NBL.f margin."""
+    a, b, c, d = _well_cell("a", "VDD"), _well_cell("b", "VDD"), _well_cell("c", "VX"), _well_cell("d", None)
+    plain = _stand_in("p", 10, 10)
+    assert SAME_WELL_GAP_NM == 1500 and WELL_GAP_NM == 1800
+    assert cell_gap([a], [b]) == SAME_WELL_GAP_NM
+    assert cell_gap([a], [c]) == WELL_GAP_NM and cell_gap([a], [d]) == WELL_GAP_NM
+    assert cell_gap([a], [plain]) == WELL_EDGE_GAP_NM and cell_gap([plain, a], [b]) == SAME_WELL_GAP_NM
+
+
+def test_npn_core_shapes_keep_the_common_centroid():
+    shapes = core_shapes(32, 8, 0.03)
+    assert shapes[0] == 17 and {16, 18, 12, 24} <= set(shapes)      # near-square first; exact fits
+    for cols in shapes:
+        p = npn_pattern(32, 8, cols)
+        assert len(p[0]) == cols and "".join(p).count("A") == 32 and "".join(p).count("B") == 256
+        assert centroid_error(p) == pytest.approx(0)
+
+
+def _cap_stand_in(name: str, w_um: float) -> Placed:
+    """Stand-in cap: a Metal5 plate with two Metal3 pads as its pins."""
+    cv = Canvas(name)
+    w = int(w_um * 1000)
+    cv.box("Metal5", db.Box(0, 0, w, w))
+    pins = []
+    for net, x in (("P", 1000), ("M", w - 1000)):
+        box = db.Box(x - 145, 1000 - 145, x + 145, 1000 + 145)
+        cv.box("Metal3", box)
+        pins.append(PinRef(net, "Metal3", box))
+    cv.pins = pins
+    return Placed(name, cv, f".SUBCKT {name} P M\n.ENDS {name}\n")
+
+
+def test_caps_follow_their_host_shape():
+    """A host's shapes are offered only where its caps fit; the chosen shape sets the cap position."""
+    big, small = _stand_in("h", 60, 60), _stand_in("h", 15, 15)
+    cap = _cap_stand_in("cap", 20)
+    cap.host = "h"
+    kept = caps_on_shapes({"h": [big, small]}, [cap])["h"]
+    assert kept == [big] and set(big.cap_rels) == {"cap"}
+    set_cap_positions([big], [cap])
+    assert cap.rel == big.cap_rels["cap"]

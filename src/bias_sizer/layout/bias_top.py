@@ -7,21 +7,24 @@ Flow::
 
 * :func:`plan_block` groups the netlist devices (deterministic, from the netlist only):
   the npn13G2 units -> one common-centroid array (A = the ``m`` diode units, B = the ``n*m``
-  units) with a dummy ring; resistor chains of one (model, w, l) -> one interleaved multi-row
+  units) with a dummy ring, near-square plus other core shapes (columns x rows, few fill units)
+  offered to the packer; resistor chains of one (model, w, l) -> one interleaved multi-row
   array (serpentine chains joined inside the cell, near-square, other row counts offered to the
-  packer; the largest re-folded to the height of the npn array, :func:`fit_largest_res`), dummies
+  packer, the largest also folded to the height of the npn array, :func:`fit_largest_res`), dummies
   at both ends of every row; MOS of one (kind, w, l) -> one cell (devices of a hierarchical
   instance, e.g. an OTA's input pair, get their own), every m unit a separate instance (wide ones
   split into parallel units), folded into one or more rows with a common centroid where the counts
   allow (:func:`mos_row.row_spec_choices`: matching first, then area and shape; a few shapes
   offered to the packer), one-finger short end dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
   (PMOS); each cmim with Via stacks from both plates down to Metal3.
-* MIM capacitors are placed over resistor arrays / MOS cells where their Metal3 pads and escapes
-  stay clear of the host's Metal3 (:func:`place_caps_over`);
+* MIM capacitors are placed over the npn array / resistor arrays / MOS cells where their Metal3
+  pads and escapes stay clear of the host's Metal3 (:func:`place_caps_over`; in practice all on
+  the npn array, whose Metal3 is only its unit columns); a host's other shapes are offered only
+  if its caps fit on them too (:func:`caps_on_shapes`);
 * cells are packed into shelves of columns (:func:`column_pack`: each column headed by a tall
   cell, smaller cells stacked above it in sub-rows), :func:`cell_gap` apart; :func:`best_packing`
-  anneals over block width, cell order and cell shapes, the ``PACK_TRIALS`` best estimates are
-  composed and the smallest block wins. :func:`compose_block` routes over the cells: Metal3
+  anneals over block width, cell order and cell shapes (``PACK_RUNS`` seeded runs, in parallel),
+  the ``PACK_TRIALS`` best estimates are composed and the smallest block wins. :func:`compose_block` routes over the cells: Metal3
   escapes to Metal4 tracks, Metal5 verticals between rows.
 * the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge,
   ``LOGIC_RING_GAP_NM`` west of the cells, tied by a Metal1 strap to the VSS tap ring of the
@@ -46,11 +49,11 @@ import klayout.db as db
 
 from . import cells  # noqa: F401
 from .cells import cdl as cdlmod
-from .cells.block import Column, Device, Placed, _metal3, cell_gap, compose_block, read_devices, row_width
+from .cells.block import Column, Device, Placed, _metal3, compose_block, gap_of_keys, read_devices, well_key
 from .cells.cmim import CmimSpec, cmim
 from .cells.draw import Canvas, PinRef
 from .cells.mos_row import mos_row, row_spec_choices
-from .cells.npn_array import NpnArraySpec, npn_array
+from .cells.npn_array import NpnArraySpec, core_shapes, npn_array
 from .cells.resistor_array import ResArraySpec, res_array
 from .cells.tap_ring import add_tap_ring
 from .tech.grids import metal_spec
@@ -58,10 +61,13 @@ from .tech.grids import metal_spec
 TOP = "bias_top"
 LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"   # pattern letters ('D' = dummy)
 LOGIC_RING_W_NM = 1000     # width of the logic-side ptap1 bar
-LOGIC_RING_GAP_NM = 1000   # space between the cells and the logic-side bar
+LOGIC_RING_GAP_NM = 600    # space between the cells and the logic-side bar (a P+ tap: NBL.f 0.50 um from
+                           # the nBuLay of an NWell cell on the west edge + margin; pSD.b 0.31 um otherwise)
 LOGIC_RING_STRAP_NM = 1000 # Metal1 strap from the bar to the west cell's VSS ring bar
 AREA_LIMIT_MM2 = 0.04
 MOS_SHAPES = 3             # shape variants per MOS group offered to the packer
+NPN_SHAPES = 7             # npn array core shapes (columns x rows) offered to the packer ...
+NPN_MAX_FILL = 0.03        # ... each with at most this fraction of fill dummies in its core
 DUMMY_L_MAX_M = 2e-6       # MOS end dummies: one finger, L capped here (a long-L dummy only costs area;
                            # the outer gates see the same poly/Activ neighbour either way)
 EXTRA_RE = re.compile(r"^[MRQ]\S*_(D[\d_]+|tap_\w+)\s")   # layout-only device lines (dummies, taps)
@@ -189,8 +195,10 @@ def plan_block(devs: list[Device]) -> Plan:
         (a_net, m), (b_net, mn) = sorted(by_net.items(), key=lambda kv: kv[1])
         if mn % m:
             raise ValueError(f"npn groups {by_net}: not a 1:n ratio")
-        spec = NpnArraySpec(name="qarr", m=m, n=mn // m, a_net="QA", b_net="QB", vss_net="VSS")
+        spec, *alts = [NpnArraySpec(name="qarr", m=m, n=mn // m, a_net="QA", b_net="QB", vss_net="VSS", cols=c)
+                       for c in core_shapes(m, mn // m, NPN_MAX_FILL)[:NPN_SHAPES]]
         plan.cells.append(("qarr", "npn", spec, {"QA": a_net, "QB": b_net}))
+        plan.alts["qarr"] = alts
     # resistor arrays: one multi-row cell per (model, w, l), chains joined inside the cell
     for gi, (key, chains) in enumerate(sorted(res_chains(devs).items())):
         model, w_nm, l_nm = key
@@ -291,15 +299,24 @@ def cell_choices(plan: Plan, placed: list[Placed]) -> dict[str, list[Placed]]:
     kinds = {c[0]: c[1] for c in plan.cells}
     out = {}
     for p in placed:
-        gen = {"mos": mos_row, "res": res_array}.get(kinds[p.inst])
+        gen = {"mos": mos_row, "res": res_array, "npn": _npn_cell}.get(kinds[p.inst])
         alts = [Placed(p.inst, *gen(sp), dict(p.nets)) for sp in plan.alts.get(p.inst, [])] if gen else []
         out[p.inst] = [p] + alts
     return out
 
 
+def _npn_cell(spec: NpnArraySpec) -> tuple[Canvas, str]:
+    """(canvas, CDL) of an npn array (the generator also returns its pattern)."""
+    cv, text, _ = npn_array(spec)
+    return cv, text
+
+
 def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
-    """Re-fold the largest resistor cell to the height of the tallest other cell (the npn array),
-    so it fills the shelf beside it: more rows while the cell stays no taller."""
+    """Offer the packer one more shape of the largest resistor cell: re-folded to the height of the
+    tallest other cell (the npn array), so it can fill the shelf beside it (more rows while the cell
+    stays no taller). The square fold stays the default; every extra row adds a channel, so the
+    tall fold is larger (0.5 um x 9 um rppd, 135 segments: 2 rows 2780 um^2, 9 rows 4300 um^2) and
+    the packer takes it only where it pays."""
     res = [(i, p) for i, p in enumerate(placed) if plan.cells[i][1] == "res"]
     others = [p.canvas.cell.bbox().height() for i, p in enumerate(placed) if plan.cells[i][1] != "res"]
     if not res or not others:
@@ -307,26 +324,31 @@ def fit_largest_res(plan: Plan, placed: list[Placed]) -> None:
     i, p = max(res, key=lambda ip: ip[1].canvas.cell.bbox().area())
     inst, kind, spec, nets = plan.cells[i]
     target = max(others)
-    rows = spec.pattern.count("/") + 1
-    best = (spec, p.canvas, p.cdl)
+    rows = max([spec.pattern.count("/")] + [a.pattern.count("/") for a in plan.alts.get(inst, [])]) + 1
+    best = None
     while rows < len(spec._seq):
         rows += 1
-        cand = dataclasses.replace(spec, pattern=res_pattern(spec._seq, rows))
-        object.__setattr__(cand, "_seq", spec._seq)
-        object.__setattr__(cand, "_letters", spec._letters)
+        cand = _refold(spec, rows)
         cv, text = res_array(cand)
         if cv.cell.bbox().height() > target:
             break
-        best = (cand, cv, text)
-    plan.cells[i] = (inst, kind, best[0], nets)
-    plan.alts[inst] = []              # fitted to the npn array: no other shapes
-    placed[i] = Placed(inst, best[1], best[2], dict(nets))
+        best = cand
+    if best is not None:
+        plan.alts.setdefault(inst, []).append(best)
+
+
+def _refold(spec: ResArraySpec, rows: int) -> ResArraySpec:
+    """The same resistor array folded into ``rows`` rows (keeps the plan's private attributes)."""
+    cand = dataclasses.replace(spec, pattern=res_pattern(spec._seq, rows))
+    object.__setattr__(cand, "_seq", spec._seq)
+    object.__setattr__(cand, "_letters", spec._letters)
+    return cand
 
 
 CAP_GAP_NM = 2000          # space between overlay capacitors on one host
 CAP_EDGE_NM = 1000         # overlay capacitor inside its host's outline by this much
 CAP_STEP_NM = 1000         # search step of overlay positions
-CAP_HOSTS = ("res", "mos") # cells with Metal3 only in a few join columns and no Metal4 and up
+CAP_HOSTS = ("npn", "res", "mos")   # cells with Metal3 only in a few columns and no Metal4 and up
 
 
 def place_caps_over(plan: Plan, placed: list[Placed]) -> list[Placed]:
@@ -349,6 +371,36 @@ def place_caps_over(plan: Plan, placed: list[Placed]) -> list[Placed]:
                 out.append(c)
                 break
     return out
+
+
+def caps_on_shapes(choices: dict[str, list[Placed]], hosted: list[Placed]) -> dict[str, list[Placed]]:
+    """Host shapes that carry the same caps: for every host of ``hosted`` caps, keep the variants in
+    ``choices`` on which all its caps fit (same first-fit as :func:`place_caps_over`), each with its
+    cap positions in ``cap_rels`` (cap inst -> rel); :func:`set_cap_positions` applies them."""
+    out = dict(choices)
+    for inst in {c.host for c in hosted}:
+        caps = sorted((c for c in hosted if c.host == inst), key=lambda c: -c.canvas.cell.bbox().area())
+        keep = []
+        for v in choices.get(inst, []):
+            taken, rels = [], {}
+            for c in caps:
+                rel = _cap_position(c, v, taken)
+                if rel is None:
+                    break
+                rels[c.inst] = rel
+            else:
+                v.cap_rels = rels
+                keep.append(v)
+        out[inst] = keep
+    return out
+
+
+def set_cap_positions(cells: list[Placed], hosted: list[Placed]) -> None:
+    """Move the hosted caps to their positions on the host shapes chosen in ``cells``."""
+    by_inst = {c.inst: c for c in hosted}
+    for p in cells:
+        for inst, rel in getattr(p, "cap_rels", {}).items():
+            by_inst[inst].rel = rel
 
 
 def _cap_position(cap: Placed, host: Placed, taken: list) -> tuple[int, int] | None:
@@ -389,94 +441,153 @@ def _cap_fits(own: db.Region, host_m3: db.Region, taken: list) -> bool:
     return not grown.interacting(others).count()
 
 
-def column_pack(cells: list[Placed], width_nm: int, jitter: dict[str, float] | None = None) -> tuple[list[list], int, int]:
+def column_pack(cells: list[Placed], width_nm: int, order: list[str] | None = None) -> tuple[list[list], int, int]:
     """Shelves of columns for a block ``width_nm`` wide: each shelf's height is set by its tallest
     remaining cell; the shelf is filled left to right with columns, each headed by the tallest
     remaining cell that still fits the width, with smaller cells stacked above it in sub-rows up to
     the shelf height. Cells, sub-rows and shelves are :func:`cell_gap` apart (routing runs over the
-    cells). ``jitter`` = {inst: factor} scales the heights the cells are ordered by (the search in
-    :func:`best_packing`). Returns (shelves, width, height) (nm) of the packing."""
-    dims = {p.inst: p.canvas.cell.bbox() for p in cells}
-    w = lambda p: dims[p.inst].width()       # noqa: E731
-    h = lambda p: dims[p.inst].height()      # noqa: E731
-    jitter = jitter or {}
-    rem = sorted(cells, key=lambda p: (-h(p) * jitter.get(p.inst, 1.0), -w(p), p.inst))
-    shelves, est_h, est_w, below = [], 0, 0, []
+    cells). Cells are taken in ``order`` (instance names; default: tallest first), the order
+    :func:`best_packing` searches over. Returns (shelves, width, height) (nm) of the packing."""
+    info = {p.inst: _pack_info(p) for p in cells}
+    w = lambda p: info[p.inst][0]       # noqa: E731
+    h = lambda p: info[p.inst][1]       # noqa: E731
+    keys = lambda ps: {info[p.inst][2] for p in ps}     # noqa: E731
+    if order is None:
+        rem = sorted(cells, key=lambda p: (-h(p), -w(p), p.inst))
+    else:
+        by_name = {p.inst: p for p in cells}
+        rem = [by_name[i] for i in order]
+    shelves, est_h, est_w, below = [], 0, 0, set()
     while rem:
         shelf_h = h(rem[0])
-        shelf, x, prev, top_h = [], 0, [], 0
+        shelf, x, prev, top_h, shelf_keys = [], 0, set(), 0, set()
         while True:
-            head = next((p for p in rem if not shelf or x + cell_gap(prev, [p]) + w(p) <= width_nm), None)
+            head = next((p for p in rem if not shelf or x + gap_of_keys(prev, keys([p])) + w(p) <= width_nm), None)
             if head is None:
                 break
             rem.remove(head)
-            x += cell_gap(prev, [head]) if shelf else 0
-            subrows, top = [[head]], h(head)
+            x += gap_of_keys(prev, keys([head])) if shelf else 0
+            subrows, top, col_keys = [[head]], h(head), keys([head])
             while True:                       # stack sub-rows above the head inside its width
-                sub = []
+                sub, sub_w, sub_keys, last = [], 0, set(), keys(subrows[-1])
                 for p in list(rem):
-                    gap = cell_gap(subrows[-1], [p])
-                    if row_width(sub + [p]) <= w(head) and top + gap + h(p) <= shelf_h:
+                    kp = keys([p])
+                    pw = sub_w + (gap_of_keys(sub_keys, kp) if sub else 0) + w(p)
+                    if pw <= w(head) and top + gap_of_keys(last, kp) + h(p) <= shelf_h:
                         sub.append(p)
+                        sub_w, sub_keys = pw, sub_keys | kp
                         rem.remove(p)
                 if not sub:
                     break
-                top += cell_gap(subrows[-1], sub) + max(h(p) for p in sub)
+                top += gap_of_keys(last, sub_keys) + max(h(p) for p in sub)
                 subrows.append(sub)
+                col_keys |= sub_keys
             shelf.append(Column(subrows) if len(subrows) > 1 else head)
             top_h = max(top_h, top)
-            prev = [p for sub in subrows for p in sub]
+            prev = col_keys
+            shelf_keys |= col_keys
             x += w(head)
-        cells_s = [p for it in shelf for p in (it.cells() if isinstance(it, Column) else [it])]
-        est_h += (cell_gap(below, cells_s) if shelves else 0) + top_h
-        below = cells_s
+        est_h += (gap_of_keys(below, shelf_keys) if shelves else 0) + top_h
+        below = shelf_keys
         shelves.append(shelf)
         est_w = max(est_w, x)
     return shelves, est_w, est_h
 
 
-PACK_SEED = 1              # the packing search is random but reproducible
-PACK_RESTARTS = 3          # simulated-annealing runs of the packing search ...
-PACK_STEPS = 1200          # ... and steps per run
+def _pack_info(p: Placed) -> tuple[int, int, object]:
+    """(width, height, :func:`well_key`) of a cell (dbu), cached on its canvas for the packer."""
+    if getattr(p.canvas, "_pack_info", None) is None:
+        bb = p.canvas.cell.bbox()
+        p.canvas._pack_info = (bb.width(), bb.height(), well_key(p))
+    return p.canvas._pack_info
+
+
+PACK_SEED = 1              # the packing search is random but reproducible: run k uses seed PACK_SEED + k
+PACK_RUNS = 16             # independent simulated-annealing runs of the packing search ...
+PACK_STEPS = 4000          # ... and steps per run
+PACK_WORKERS = 8           # runs in parallel (forked processes; at most the CPU count)
 PACK_T0 = 0.05             # initial temperature (relative area increase accepted with p = 1/e)
-PACK_COOL = 0.996          # temperature factor per step
+PACK_COOL = 0.01 ** (1 / PACK_STEPS)   # temperature factor per step (T0 / 100 at the end of a run)
 PACK_JITTER = 0.8          # cell heights scaled by 1..1+PACK_JITTER for the cell order
+PACK_ASPECT = 1.2          # blocks more elongated than this are penalised (10 % area per unit of ratio)
 
 
 def best_packing(cells: list[Placed], keep: int = 1, choices: dict[str, list[Placed]] | None = None) -> list[list[list]]:
     """Seeded simulated annealing over :func:`column_pack`. A state is (block width, a height
     factor per cell that sets the cell order, a shape per cell from ``choices``: inst -> variants);
-    a step changes the width, one factor or one shape. Returns the ``keep`` distinct packings of
-    smallest estimated area seen (a slightly non-square block is penalised), best first."""
-    choices = choices or {}
-    pool = {p.inst: choices.get(p.inst, [p]) for p in cells}
-    lo = max(q.canvas.cell.bbox().width() for c in pool.values() for q in c)
-    rng = random.Random(PACK_SEED)
+    a step changes the width, one factor or one shape. The estimated area counts the logic-side
+    ring strip. ``PACK_RUNS`` runs (:func:`_anneal`, in parallel where the platform forks) each
+    keep their best states; returns the ``keep`` distinct packings of smallest estimated area (a
+    block more elongated than ``PACK_ASPECT`` is penalised), best first. (A free permutation of the
+    order instead of the height factors searched worse: 0.039-0.041 mm^2 against 0.038-0.039; the
+    spread between seeds, ~3 %, is why many short runs beat a few long ones.)"""
+    pool = {p.inst: (choices or {}).get(p.inst, [p]) for p in cells}
+    for variants in pool.values():
+        for q in variants:
+            _pack_info(q)                    # cached before the runs fork
+    seeds = [PACK_SEED + k for k in range(PACK_RUNS)]
+    runs = _map_runs(pool, seeds, keep)
     found = {}
+    for score, state in sorted((r for run in runs for r in run), key=lambda r: r[0]):
+        shelves = _evaluate(pool, state)[1]
+        found.setdefault(repr([[_item_names(it) for it in sh] for sh in shelves]), shelves)
+    return list(found.values())[:keep]
 
-    def evaluate(state):
-        width, jitter, shape = state
-        shelves, ew, eh = column_pack([pool[i][shape[i]] for i in pool], width, jitter)
-        score = ew * eh * (1 + 0.1 * max(0.0, max(ew, eh) / min(ew, eh) - 1.2))
-        key = repr([[_item_names(it) for it in sh] for sh in shelves])
-        if key not in found or score < found[key][0]:
-            found[key] = (score, shelves)
-        return score
 
-    for _ in range(PACK_RESTARTS):
-        side = math.sqrt(sum(p.canvas.cell.bbox().area() for p in cells))
-        state = (max(lo, int(side * rng.uniform(1.0, 1.4)) // 1000 * 1000), {i: 1.0 for i in pool}, {i: 0 for i in pool})
-        cur, temp = evaluate(state), PACK_T0
-        for _ in range(PACK_STEPS):
-            state_new = _pack_step(state, pool, lo, rng)
-            new = evaluate(state_new)
-            if new < cur or rng.random() < math.exp(-(new - cur) / (temp * cur)):
-                state, cur = state_new, new
-            temp *= PACK_COOL
-    best = {}                  # one packing per estimated area (equal areas: equal packings, mostly)
-    for score, shelves in sorted(found.values(), key=lambda v: v[0]):
-        best.setdefault(round(score), shelves)
-    return list(best.values())[:keep]
+def _map_runs(pool: dict[str, list[Placed]], seeds: list[int], keep: int) -> list[list]:
+    """:func:`_anneal` for every seed, in forked worker processes when possible, else in turn."""
+    import multiprocessing as mp
+    import os
+    workers = min(PACK_WORKERS, os.cpu_count() or 1, len(seeds))
+    if workers > 1 and "fork" in mp.get_all_start_methods():
+        global _RUN_POOL
+        _RUN_POOL = pool
+        try:
+            with mp.get_context("fork").Pool(workers) as procs:
+                return procs.starmap(_anneal_forked, [(s, keep) for s in seeds])
+        finally:
+            _RUN_POOL = None
+    return [_anneal(pool, s, keep) for s in seeds]
+
+
+_RUN_POOL = None           # the cell pool handed to forked annealing runs
+
+
+def _anneal_forked(seed: int, keep: int) -> list:
+    return _anneal(_RUN_POOL, seed, keep)
+
+
+def _evaluate(pool: dict[str, list[Placed]], state: tuple) -> tuple[float, list]:
+    """(score, shelves) of a packing state: estimated area (nm^2) incl. the logic-ring strip, with
+    the aspect penalty."""
+    width, jitter, shape = state
+    cells_now = [pool[i][shape[i]] for i in pool]
+    order = [p.inst for p in sorted(cells_now, key=lambda p: (-_pack_info(p)[1] * jitter[p.inst],
+                                                              -_pack_info(p)[0], p.inst))]
+    shelves, ew, eh = column_pack(cells_now, width, order)
+    ew += LOGIC_RING_GAP_NM + LOGIC_RING_W_NM
+    return ew * eh * (1 + 0.1 * max(0.0, max(ew, eh) / min(ew, eh) - PACK_ASPECT)), shelves
+
+
+def _anneal(pool: dict[str, list[Placed]], seed: int, keep: int) -> list[tuple[float, tuple]]:
+    """One annealing run of ``PACK_STEPS`` steps from a random block width; returns its ``keep``
+    best distinct (score, state)."""
+    rng = random.Random(seed)
+    lo = max(_pack_info(q)[0] for c in pool.values() for q in c)
+    side = math.sqrt(sum(_pack_info(c[0])[0] * _pack_info(c[0])[1] for c in pool.values()))
+    state = (max(lo, int(side * rng.uniform(1.0, 1.4)) // 1000 * 1000), {i: 1.0 for i in pool}, {i: 0 for i in pool})
+    cur, temp = _evaluate(pool, state)[0], PACK_T0
+    best: dict[int, tuple] = {round(cur): (cur, state)}
+    for _ in range(PACK_STEPS):
+        state_new = _pack_step(state, pool, lo, rng)
+        new = _evaluate(pool, state_new)[0]
+        best.setdefault(round(new), (new, state_new))
+        if len(best) > 4 * keep:
+            best = dict(sorted(best.items())[:keep])
+        if new < cur or rng.random() < math.exp(-(new - cur) / (temp * cur)):
+            state, cur = state_new, new
+        temp *= PACK_COOL
+    return sorted(best.values(), key=lambda r: r[0])[:keep]
 
 
 def _pack_step(state: tuple, pool: dict[str, list[Placed]], lo: int, rng: random.Random) -> tuple:
@@ -576,6 +687,11 @@ def logic_ring(block: Canvas, side: str = "west") -> list[str]:
     return [ln.replace("Rtap_left", "Rlogic_tap_left") for ln in lines]
 
 
+def shelf_cells(shelves: list[list]) -> list[Placed]:
+    """All cells of a packing (shelves of cells and :class:`Column` stacks)."""
+    return [p for sh in shelves for it in sh for p in (it.cells() if isinstance(it, Column) else [it])]
+
+
 def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "west") -> LayoutResult:
     """Generate the whole block as one flat cell ``bias_top``; write GDS, schematic CDL and the
     generators' own CDL (``*.layout.cdl``) next to it."""
@@ -591,10 +707,10 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
         p.nets.setdefault("VSS", "VSS")
     hosted = place_caps_over(plan, placed)
     rest = [p for p in placed if p.host is None]
-    choices = {inst: c for inst, c in cell_choices(plan, rest).items()
-               if not any(o.host == inst for o in hosted)}      # a host keeps its shape
+    choices = caps_on_shapes(cell_choices(plan, rest), hosted)   # a host's shapes carry its caps
     block, lay_cdl, chosen = None, None, None
     for shelves in best_packing(rest, keep=PACK_TRIALS, choices=choices):
+        set_cap_positions(shelf_cells(shelves), hosted)
         try:
             cand = compose_block(TOP, shelves, list(ports), overlays=hosted, west_net="VSS")
         except ValueError:          # no free escape / vertical / track in this packing
@@ -603,7 +719,8 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
             (block, lay_cdl), chosen = cand, shelves
     if block is None:
         raise ValueError("no packing could be routed")
-    placed = [p for sh in chosen for it in sh for p in (it.cells() if isinstance(it, Column) else [it])] + hosted
+    set_cap_positions(shelf_cells(chosen), hosted)
+    placed = shelf_cells(chosen) + hosted
     ring_lines = logic_ring(block)
     block.cell.flatten(True)          # one flat cell (the ring's PCell too)
     if logic_side == "east":

@@ -10,8 +10,9 @@ Flow (see tests/test_layout_block.py)::
 
 Routing model (all cells keep their own guard ring), see :func:`compose_block`:
 
-* shelves are stacked bottom-up, :func:`cell_gap` apart (0.6 um, 1.8 um between two NWell
-  cells), no channels; a shelf item may be a :class:`Column` whose upper sub-rows stack in it;
+* shelves are stacked bottom-up, :func:`cell_gap` apart (0.4 um between ptap-ringed cells,
+  0.6 um next to an NWell cell, 1.5 um between NWells on one net, 1.8 um otherwise), no channels;
+  a shelf item may be a :class:`Column` whose upper sub-rows stack in it;
   every (sub-)row is a routing *band*;
 * each cell port is reached at one of its candidate pins (``Canvas.pins``) by a via stack up to
   Metal3 and a Metal3 *escape* to its net's Metal4 track; the escape x is one where a Metal3 line
@@ -35,12 +36,19 @@ import klayout.db as db
 
 from ..tech.grids import metal_spec
 from ..tech.kit_layers import layer_map
+from ..tech.rules import rule_um
 from . import cdl as cdlmod
 from .draw import Canvas, PinRef
 
 PITCH = 500          # Metal3..Metal5 routing pitch (nm), = metal_spec(3).pitch_nm
-CELL_GAP_NM = 600    # space between neighbouring cells (tap rings: Activ / pSD / Metal1 spaces, margin)
+CELL_GAP_NM = 400    # space between neighbouring cells without NWell (ptap1 rings, pSD at the outline:
+                     # pSD.b 0.31 um + margin)
+WELL_EDGE_GAP_NM = 600   # ... between an NWell cell and one without (the ntap1 nBuLay reaches the
+                         # NWell outline: NBL.f 0.50 um to the other cell's P+ tap Activ + margin)
 WELL_GAP_NM = 1800   # ... between two cells with an NWell each (NW.b1: wells of different nets)
+SAME_WELL_GAP_NM = round(1000 * max(rule_um("NW_b"), rule_um("NBL_b")))  # 1500: ... whose wells are tied to one block net: DRC joins them through the ntap1
+                         # rings and the routing, so NW.b (0.62 um) applies, but the ntap1 PCells'
+                         # nBuLay reaches the NWell edge and NBL.b (same net) is 1.50 um
 LAYER_INDEX = {"Metal1": 1, "Metal2": 2, "Metal3": 3}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "npn13G2": "npn13G2", "rppd": "rppd",
@@ -203,10 +211,35 @@ def has_nwell(p: Placed) -> bool:
     return p.canvas._nwell
 
 
+def well_net(p: Placed) -> str | None:
+    """Block net the cell's NWell is tied to by its ntap1 ring (``canvas.well_net``, a cell port set
+    by the MOS generator), None if unknown."""
+    net = getattr(p.canvas, "well_net", None)
+    return p.net(net) if net else None
+
+
+def well_key(p: Placed):
+    """What the spacing of cell ``p`` to other cells depends on: None (no NWell), its well net, or
+    the cell itself (an NWell of unknown net)."""
+    if not has_nwell(p):
+        return None
+    return well_net(p) or ("?", p.inst)
+
+
+def gap_of_keys(a: set, b: set) -> int:
+    """:func:`cell_gap` from the :func:`well_key` sets of two groups."""
+    wa, wb = a - {None}, b - {None}
+    if wa and wb:
+        both = wa | wb
+        return SAME_WELL_GAP_NM if len(both) == 1 and isinstance(next(iter(both)), str) else WELL_GAP_NM
+    return WELL_EDGE_GAP_NM if wa or wb else CELL_GAP_NM
+
+
 def cell_gap(a: list[Placed], b: list[Placed]) -> int:
     """Space (dbu) between cell groups ``a`` and ``b`` placed side by side or one above the other:
-    ``WELL_GAP_NM`` if both hold NWell cells, else ``CELL_GAP_NM``."""
-    return WELL_GAP_NM if any(map(has_nwell, a)) and any(map(has_nwell, b)) else CELL_GAP_NM
+    if both hold NWell cells ``SAME_WELL_GAP_NM`` when all those wells are tied to one net, else
+    ``WELL_GAP_NM``; ``WELL_EDGE_GAP_NM`` if one of them does; ``CELL_GAP_NM`` otherwise."""
+    return gap_of_keys({well_key(p) for p in a}, {well_key(p) for p in b})
 
 
 def row_width(cells: list[Placed]) -> int:

@@ -239,6 +239,7 @@ def mos_row(spec: MosRowSpec) -> tuple[Canvas, str]:
     ring = bbox.enlarged(gap + 600, gap + 600)
     if spec.kind == "pmos":   # one NWell over row and ring (NW_c: NWell enclosure of the p+ Activ)
         cv.box("NWell", ring.enlarged(nm("NW_e"), nm("NW_e")))
+        cv.well_net = spec.tap_net      # the well's tie (port): block.cell_gap spaces same-net wells closer
     for tracks, _ in channels:      # dummy / tap net tracks tied to both ring bars
         for net, ty in tracks.items():
             if net in (spec.tap_net, spec.dummy_net):

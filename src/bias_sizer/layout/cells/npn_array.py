@@ -42,6 +42,7 @@ class NpnArraySpec:
     vss_net: str = "VSS"
     dummy_ring: int = 1
     gap_nm: int = 0            # extra space between PCell outlines (0 = abutted outlines)
+    cols: int | None = None    # core columns (without the dummy ring); None = near-square
 
 
 def _mirror(p, rows, cols):
@@ -74,15 +75,15 @@ def _pick_symmetric(cands, count, rows, cols, taken):
     return out
 
 
-def cc_pattern(m: int, n: int) -> list[str]:
+def cc_pattern(m: int, n: int, cols: int | None = None) -> list[str]:
     """Core pattern (no dummy ring) as rows of letters: ``A`` (m units), ``B`` (m*n units), ``D`` fill.
 
-    Columns = ceil(sqrt(total)); A units are the cells nearest the centre and fill cells the
+    Columns = ``cols`` (default ceil(sqrt(total))), rows = ceil(total / cols); A units are the cells nearest the centre and fill cells the
     farthest, both taken in point-symmetric pairs, so A and B share their centroid whenever the
     counts allow (see :func:`centroid_error`).
     """
     total = m * (n + 1)
-    cols = math.ceil(math.sqrt(total))
+    cols = cols or math.ceil(math.sqrt(total))
     rows = math.ceil(total / cols)
     cy, cx = (rows - 1) / 2, (cols - 1) / 2
     cells = [(r, c) for r in range(rows) for c in range(cols)]
@@ -96,6 +97,17 @@ def cc_pattern(m: int, n: int) -> list[str]:
     for r, c in a_cells:
         grid[r][c] = "A"
     return ["".join(row) for row in grid]
+
+
+def core_shapes(m: int, n: int, max_fill: float, max_aspect: float = 1.5) -> list[int]:
+    """Core column counts whose rectangle holds the ``m*(n+1)`` units with at most ``max_fill`` of
+    them as fill dummies and columns within ``max_aspect`` of the near-square count (which is
+    always offered), near-square first."""
+    total = m * (n + 1)
+    square = math.ceil(math.sqrt(total))
+    fits = [c for c in range(max(1, math.ceil(square / max_aspect)), math.floor(square * max_aspect) + 1)
+            if c * math.ceil(total / c) - total <= max_fill * total]
+    return sorted(set(fits) | {square}, key=lambda c: (abs(c - square), c))
 
 
 def with_dummy_ring(core: list[str], ring: int) -> list[str]:
@@ -138,7 +150,7 @@ def _unit_wiring(cv: Canvas, dev: dict, track: str, x0: int, y0: int) -> tuple[i
 
 def npn_array(spec: NpnArraySpec) -> tuple[Canvas, str, list[str]]:
     """Draw the array; returns (canvas, CDL text, pattern rows incl. dummies)."""
-    pattern = with_dummy_ring(cc_pattern(spec.m, spec.n), spec.dummy_ring)
+    pattern = with_dummy_ring(cc_pattern(spec.m, spec.n, spec.cols), spec.dummy_ring)
     cv = Canvas(spec.name)
     probe = cv.layout.create_cell("probe_tmp")
     from ..tech.pcells import pcell

@@ -254,3 +254,47 @@ npn, 128 + 35 + 7 + 4 + 4 rppd, 58 MOS, 3 cmim), DRC full deck --mp=2, generatio
   resistor arrays 0.0099, MOS cells 0.0129 incl. rings) and the packing reaches ~91 % use, so
   0.04 mm^2 is not reachable with this netlist: it needs fewer npn units (the array is at the
   PCell pitch) or fewer/shorter resistor segments, i.e. a sizing change.
+
+## Area, fourth pass (Dec 2026) - caps over the npn array, shapes, gaps, parallel search
+Measured on /tmp/layout_helper2/bias_top.sp (288 npn, 128 + 35 + 7 + 4 + 4 rppd at w = 0.5 um, 4
+rppd 2 x 23 um, 58 MOS, 3 cmim 20/36/40 um), DRC full deck --mp=2, area incl. the logic ring.
+- Start: 214.5 x 215.0 um = 0.0461 mm^2 (0.0451 without the ring strip). Cells without the caps
+  0.0367 mm^2; cap_xc1 / cap_xcg stood as cells (0.0036), cap_xc2 over a MOS row.
+- Caps over the npn array (`CAP_HOSTS` += "npn"): the array's Metal3 is only its three column
+  lines per unit column (A/VSS/B at -0.5/0/+0.5 um), so the caps' Metal3 pads and straight-down
+  escapes fit in the ~5 um lanes between them; the plates (Metal5/TopMetal1) sit over Metal1..3
+  only. Kit deck (6_11_mim.drc): MIM.c Metal5 enclosure 0.6, MIM.d TopVia1 enclosure 0.36, MIM.a/f
+  width/area; nothing forbids MIM over devices or Metal4 under it. The Metal5 verticals already
+  keep out of cap upper metal (y-aware), Metal4 tracks keep `TRACK_KEEP_NM` from the cap via
+  stacks. All three caps land on the array: 0.0461 -> 0.0408.
+- Largest resistor array (`fit_largest_res`): the fold to the npn height is now one more shape
+  for the packer, not a replacement. With 0.5 um segments the channels dominate: 135 x 9 um
+  segments are 2780 um^2 in 2 rows, 2810 in 3, 4300 in 9 (the old fit). -> 0.0396.
+- Gaps (`block.cell_gap`, rule values from the kit table): two ptap-ringed cells 0.6 -> 0.4 um
+  (pSD at the outline: pSD.b 0.31); NWell next to ptap 0.6 (the ntap1 PCell's nBuLay reaches the
+  NWell outline: NBL.f 0.50 to P+ Activ); two NWells tied to one block net (`canvas.well_net`,
+  set by mos_row; DRC joins wells through ntap + routing, so NW.b 0.62 applies, not NW.b1 1.8)
+  1.5 um because of NBL.b (same-net nBuLay space 1.50); other NWell pairs keep 1.8.
+  Logic-ring gap 1.0 -> 0.6 um. (0.7 um between same-net wells gave 14 NBL.b errors.)
+- npn array core shapes (`npn_array.core_shapes`, `NpnArraySpec.cols`): 17x17 plus the column
+  counts within 1.5x of it with <= 3 % fill units (16x18, 18x16, 14x21, 21x14, 12x24, 24x12:
+  288 units, 0-6 fill), all common-centroid (A/B centroid error 0), dummy ring as before (the
+  ring checker accepts any full rectangle). A host's shapes are offered only where all its caps
+  fit (`caps_on_shapes`; `set_cap_positions` moves them for each composed packing).
+- Packer: `column_pack(cells, width, order)` precomputes (w, h, well key) per cell
+  (`_pack_info`) and spaces groups by `gap_of_keys` (3x faster); `best_packing` runs
+  `PACK_RUNS` = 16 seeded annealing runs of 4000 steps (cooling to T0/100) in forked worker
+  processes (`PACK_WORKERS` 8; serial where fork is missing) and composes the 6 best distinct
+  packings. Between seeds the result spreads ~3 % (0.0383..0.0392), hence many short runs.
+  Tried and dropped: a free permutation of the order as the state (worse, 0.039-0.041), columns
+  wider than their head (no gain), more MOS shapes (no gain).
+- Result: 196.1 x 195.5 um = 0.0383 mm^2 incl. the logic ring (npn 24 x 12 core, caps on it),
+  DRC 0 (full deck, 75-89 s at mp=2), LVS match (106 devices), rings pass (26 x 14 npn grid), all 6
+  layout faults caught, generation 16-19 s (cells ~5 s incl. 7 npn shapes, search ~7 s on 8 cores,
+  6 compositions).
+- Floor with this netlist: cells 0.0352 mm^2 in the chosen shapes (npn 0.0182, MOS 0.0122,
+  resistors 0.0049) + ring strip 0.0003; the shelf/column packing reaches ~92 % incl. the
+  0.4-1.8 um gaps (~2.5 %), so ~0.038 is where this packer stops. Below that needs less cell
+  overhead (shared rings for the eight smallest MOS cells: ~0.0007 of cell area for
+  ~0.0001 of devices) or a packer that is not shelf-based (the router assumes shelves / columns /
+  sub-rows as bands). Other seeds (PACK_SEED 100, 200) give 0.0389 / 0.0392.
