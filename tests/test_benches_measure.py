@@ -170,3 +170,14 @@ def test_moving_average_removes_a_spike_keeps_a_step():
     step = np.where(t > 1e-6, 1.02, 1.0)
     ta, xa = M.moving_average(t, step, 20e-9)
     assert xa[-1] == pytest.approx(1.02, rel=1e-4) and xa[0] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_sweep_disagreement_flags_a_branch_carried_along():
+    t = np.arange(-10.0, 101.0, 5.0)
+    down = {"temp-sweep": t, "v(vref)": np.full_like(t, 0.5975)}
+    up_ok = {"temp-sweep": t, "v(vref)": np.full_like(t, 0.5975) + 2e-4}
+    up_bad = {"temp-sweep": t, "v(vref)": np.where(t > -10, 0.575, 0.5975)}  # stuck low after -10 C
+    assert M.sweep_disagreement_v(down, up_ok).max() <= M.SWEEP_AGREE_V
+    bad = M.sweep_disagreement_v(down, up_bad) > M.SWEEP_AGREE_V
+    assert not bad[0] and bad[1:].all()
+    assert not M.sweep_disagreement_v(down, None).any()

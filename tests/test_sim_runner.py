@@ -46,3 +46,32 @@ def test_missing_output_is_error_not_stale(tmp_path):
     no_write = DIODE.replace("wrdata out.txt v(b)", "")
     with pytest.raises(SimError, match="wrote no out.txt"):
         run_jobs([_job("same", c, no_write)], tmp_path)
+
+
+def test_timestep_failure_is_retried_once_with_tighter_tolerance(tmp_path, monkeypatch):
+    import subprocess
+
+    from bias_sizer.sim import runner
+    decks = []
+
+    def fake(job, run_dir, kit, deck):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise SimError("deck t failed: Timestep too small; time = 1e-4")
+        (run_dir / "out.txt").write_text("time v(b)\n0 1\n")
+        return subprocess.CompletedProcess([], 0, "", "")
+
+    monkeypatch.setattr(runner, "_ngspice", fake)
+    res = runner.run_one(_job("t", Corner()), tmp_path)
+    assert len(decks) == 2 and runner.RETRY_OPTIONS not in decks[0] and runner.RETRY_OPTIONS in decks[1]
+    assert "retried with" in (res.run_dir / "retry.txt").read_text()
+    decks.clear()
+
+    def always(job, run_dir, kit, deck):
+        decks.append(deck)
+        raise SimError("deck t failed: singular matrix")
+
+    monkeypatch.setattr(runner, "_ngspice", always)
+    with pytest.raises(SimError, match="singular"):
+        runner.run_one(_job("t", Corner()), tmp_path)
+    assert len(decks) == 1          # only the timestep failure is retried

@@ -1,16 +1,21 @@
 {#- dc_temp: DC temperature sweep at one supply.
 Placeholders: title, lib_lines, dut_file, nodeset, vdd_v, vsnk_v, vsrc_v, t_start_c, t_stop_c, t_step_c.
-Writes ports.txt (temp-sweep, Vref, port currents) and nodes.txt (every saved node, for the
-npn13G2 junction voltages; internal names appear as xdut.<path>.<node>). -#}
+Sweeps hot to cold first (ports.txt, nodes.txt: every saved node, for the npn13G2 junction
+voltages; internal names appear as xdut.<path>.<node>), then cold to hot again (ports_up.txt): a
+sweep that carries a not-quite-converged point along (seen: an extracted core stepping from -10 C
+stayed 22 mV low up to 100 C while a fresh op and the opposite sweep agreed) shows as a
+disagreement of the two directions, which the measurement refuses. -#}
 {% import 'benches/_common.sp.j2' as c %}
-{{ c.header(title, lib_lines, dut_file, t_start_c, nodeset) }}
+{{ c.header(title, lib_lines, dut_file, t_stop_c, nodeset) }}
 {{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
 .control
 set wr_vecnames
 set wr_singlescale
 save all
-dc temp {{ t_start_c }} {{ t_stop_c }} {{ t_step_c }}
+dc temp {{ t_stop_c }} {{ t_start_c }} {{ -t_step_c }}
 wrdata ports.txt {{ c.port_vecs() }}
 wrdata nodes.txt all
+dc temp {{ t_start_c }} {{ t_stop_c }} {{ t_step_c }}
+wrdata ports_up.txt {{ c.port_vecs() }}
 .endc
 .end

@@ -385,7 +385,7 @@ def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10
                 t_hi_c: float = 100.0, t_step_c: float = 1.0, **kw) -> SimJob:
     """DC temperature sweep t_lo..t_hi (C) at one corner and supply."""
     cond = Condition(corner, None, vdd_v)
-    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt"],
+    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt"],
                 t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, **kw)
 
 
@@ -532,17 +532,33 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
 def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     """Vref(T), master current(T), Iq(T), regulation flags (branch currents, Vref, and the OTA
     loop errors where the nodes are visible), junction maximum, box TC."""
-    pc = _port_currents(res.tables["ports.txt"])
-    temp = res.tables["ports.txt"]["temp-sweep"]
+    order = np.argsort(res.tables["ports.txt"]["temp-sweep"])      # the main sweep runs hot to cold
+    tab = {k: np.asarray(v)[order] for k, v in res.tables["ports.txt"].items()}
+    nodes = {k: np.asarray(v)[order] for k, v in res.tables["nodes.txt"].items()}
+    pc = _port_currents(tab)
+    temp = tab["temp-sweep"]
     iouts = np.array([pc[n] for n in OUTPUTS])
     ok = regulation_ok(pc["vref"], pc["imaster"], iouts)
-    lerr = loop_error_v(res.tables["nodes.txt"])
+    lerr = loop_error_v(nodes)
     if lerr is not None:
         ok &= lerr < LOOP_ERROR_MAX_V
-    jmax, seen = npn_junction_max_v(res.tables["nodes.txt"], npn)
-    return {"loop_error_v": lerr, "temp_c": temp, "vref": pc["vref"], "imaster": pc["imaster"], "iq": pc["iq"],
+    disagree = sweep_disagreement_v(tab, res.tables.get("ports_up.txt"))
+    ok &= disagree <= SWEEP_AGREE_V
+    jmax, seen = npn_junction_max_v(nodes, npn)
+    return {"loop_error_v": lerr, "sweep_disagree_v": disagree, "temp_c": temp, "vref": pc["vref"], "imaster": pc["imaster"], "iq": pc["iq"],
             "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
             "npn_junction_max_v": jmax, "npn_seen": seen}
+
+
+SWEEP_AGREE_V = 1e-3   # Vref of the hot-to-cold and cold-to-hot sweeps must agree to 1 mV at every point
+
+
+def sweep_disagreement_v(down: dict, up: dict | None) -> np.ndarray:
+    """|Vref(down sweep) - Vref(up sweep)| (V) at the temperatures of ``down`` (ascending); zeros
+    when the deck made no second sweep."""
+    if up is None:
+        return np.zeros_like(down["temp-sweep"])
+    return np.abs(down["v(vref)"] - np.interp(down["temp-sweep"], up["temp-sweep"], up["v(vref)"]))
 
 
 def measure_mc(res: SimResult) -> dict:
@@ -689,7 +705,9 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         if kind == "dc_temp":
             m = measure_dc_temp(res, npn)
             for k in np.where(~m["ok"])[0]:
-                pts["dc_regulation_ok"].append((0, cond.where(m["temp_c"][k])))
+                why = (f" (up/down sweeps differ by {m['sweep_disagree_v'][k] * 1e3:.1f} mV)"
+                       if m["sweep_disagree_v"][k] > SWEEP_AGREE_V else "")
+                pts["dc_regulation_ok"].append((0, cond.where(m["temp_c"][k]) + why))
             if m["ok"].all():
                 pts["dc_regulation_ok"].append((1, cond.where()))
             for x, t in zip(m["vref"], m["temp_c"]):

@@ -85,6 +85,7 @@ XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 XQN{{ k }} vq vq VSS VSS npn13G2 Nx=1
 {% endfor %}
 XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
+XCCP VDD vcpc cap_cmim w={{ '%.3f' % d.ccp_w }}u l={{ '%.3f' % d.ccp_w }}u
 XCG VDD vg cap_cmim w={{ '%.3f' % d.cg_w }}u l={{ '%.3f' % d.cg_w }}u
 * bandgap OTA (non-inverting from inp): R2 tap to inp, R1 tap to inn, cascode gates on va
 XOTA_BG r2t r1t {{ 'vg_ota' if loop_probe else 'vg' }} vb va vbn VDD VSS bias_otat

@@ -242,11 +242,14 @@ def plan_block(devs: list[Device]) -> Plan:
 
 
 # --------------------------------------------------------------------------- cells
-def cap_cell(spec: CmimSpec) -> tuple[Canvas, str]:
+def cap_cell(spec: CmimSpec, shield: bool = False) -> tuple[Canvas, str]:
     """cmim with both plates brought down to Metal3 pads (candidate pins for the block router).
 
     Bottom plate (Metal5): a Metal5 tab right of the plate with a Via4/Via3 stack. Top plate
     (TopMetal1): a TopMetal1 strap west onto a separate Metal5 island (TopVia1), then Via4/Via3.
+    ``shield``: a Metal4 plate of the top-plate net under the whole bottom plate, joined to the
+    island's Metal4 pad (:func:`_shield_box`), so the bottom plate sees its own cap's other net
+    instead of the host cell and the tracks below it.
     """
     cv, text = cmim(spec)
     for s in list(cv.cell.each_shape(cv.layout.layer(*_lay("Metal5", "text")))) + \
@@ -266,10 +269,50 @@ def cap_cell(spec: CmimSpec) -> tuple[Canvas, str]:
     xt, yt = isl.center().x, isl.center().y
     cv.box("TopVia1", db.Box(xt - 210, yt - 210, xt + 210, yt + 210))
     cv.via(xt, yt, 3, 5, stretch="y")
+    if shield:
+        for box in _shield_boxes(bot, isl):
+            cv.box("Metal4", box)
     h = 145
     cv.pins = [PinRef(spec.plus_net, "Metal3", db.Box(xt - h, yt - h, xt + h, yt + h)),
                PinRef(spec.minus_net, "Metal3", db.Box(xm - h, ym - h, xm + h, ym + h))]
     return cv, text
+
+
+SHIELD_STRIPE_NM = 20000   # cap shield stripes: at most this tall (Slt.c: no metal wider than 30 um
+SHIELD_SLOT_NM = 1000      # without slits) and this far apart (Mn.f 0.6 um between wide lines + margin)
+
+
+def _shield_boxes(bot: db.Box, island: db.Box) -> list[db.Box]:
+    """Metal4 shield under a cap's bottom plate ``bot`` (Metal5): horizontal stripes from the
+    top-plate island's west edge to the plate's east edge, at most ``SHIELD_STRIPE_NM`` tall and
+    ``SHIELD_SLOT_NM`` apart, joined by a spine as wide as the island along its west edge (the
+    island's via stack lands its Metal4 pad in the shield). The bottom-plate tab's Metal4 pad,
+    ~0.85 um east of the plate, keeps Mn.b/Mn.e clear (short parallel run, no Mn.f)."""
+    n = max(1, -(-(bot.height() + SHIELD_SLOT_NM) // (SHIELD_STRIPE_NM + SHIELD_SLOT_NM)))
+    pitch = (bot.height() + SHIELD_SLOT_NM) // n
+    pitch -= pitch % 10
+    out = [db.Box(island.left, bot.bottom + k * pitch, bot.right,
+                  bot.top if k == n - 1 else bot.bottom + (k + 1) * pitch - SHIELD_SLOT_NM) for k in range(n)]
+    return out + [db.Box(island.left, bot.bottom, island.right, bot.top)]
+
+
+def shield_cap(nets: dict[str, str]) -> bool:
+    """True if a cap's bottom plate (``M``) should be shielded by its top-plate net (``P``): the top
+    plate is a supply (``SHIELD_NETS``) and the bottom plate is not. A supply-decoupled gate (e.g.
+    ``vg`` on CG to VDD) must follow the supply; every fF from its Metal5 plate to the host below
+    (substrate, VSS, collector lines) divides that against the cap (measured: vg's plate over the
+    npn array, 54 fF to VSS/sub!/vq, cost 5 dB of 10 kHz PSRR)."""
+    return nets["P"] in SHIELD_NETS and nets["M"] not in SHIELD_NETS
+
+
+def quiet_nets(plan: Plan) -> tuple[str, ...]:
+    """Block nets the router keeps away from neighbour tracks (:func:`compose_block` ``quiet``): the
+    bottom plates of shielded caps (:func:`shield_cap`), i.e. gates decoupled to a supply. (Measured:
+    vg on a track one pitch from vbc over 120 um, 10 fF, cost 1.3 dB of 10 kHz PSRR.)"""
+    return tuple(sorted({nets["M"] for _, kind, _, nets in plan.cells if kind == "cap" and shield_cap(nets)}))
+
+
+SHIELD_NETS = ("VDD", "VSS")   # supply nets a cap's bottom plate may be shielded with (:func:`shield_cap`)
 
 
 def _lay(name: str, purpose: str):
@@ -288,7 +331,7 @@ def build_cells(plan: Plan) -> list[Placed]:
         elif kind == "mos":
             cv, text = mos_row(spec)
         else:
-            cv, text = cap_cell(spec)
+            cv, text = cap_cell(spec, shield=shield_cap(nets))
         out.append(Placed(inst, cv, text, dict(nets)))
     fit_largest_res(plan, out)
     return out
@@ -706,13 +749,14 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
     for p in placed:          # the VSS net must be a port of some cell for the VSS label/track
         p.nets.setdefault("VSS", "VSS")
     hosted = place_caps_over(plan, placed)
+    quiet = quiet_nets(plan)
     rest = [p for p in placed if p.host is None]
     choices = caps_on_shapes(cell_choices(plan, rest), hosted)   # a host's shapes carry its caps
     block, lay_cdl, chosen = None, None, None
     for shelves in best_packing(rest, keep=PACK_TRIALS, choices=choices):
         set_cap_positions(shelf_cells(shelves), hosted)
         try:
-            cand = compose_block(TOP, shelves, list(ports), overlays=hosted, west_net="VSS")
+            cand = compose_block(TOP, shelves, list(ports), overlays=hosted, west_net="VSS", quiet=quiet)
         except ValueError:          # no free escape / vertical / track in this packing
             continue
         if block is None or cand[0].cell.bbox().area() < block.cell.bbox().area():

@@ -86,30 +86,32 @@ def _describe(job: SimJob) -> str:
     return f"deck {job.name}" + (f" at corner {corner_txt}" if corner_txt else "")
 
 
+# A transient that stops on 'Timestep too small' (seen in the npn13G2 VBIC self-heating node during
+# slow start-up ramps of the extracted netlist) is run once more with a tighter relative tolerance;
+# the retry is written to the run folder (retry.txt) and to the log, never hidden.
+RETRY_ON = "timestep too small"
+RETRY_OPTIONS = ".options reltol=1e-4"
+
+
 def run_one(job: SimJob, work_dir: Path) -> SimResult:
-    """Run one job in ``work_dir/job.name`` (wiped first)."""
+    """Run one job in ``work_dir/job.name`` (wiped first); one retry with RETRY_OPTIONS when the
+    run stops on RETRY_ON."""
     kit = find_kit()
     run_dir = work_dir / job.name
     if run_dir.exists():
         shutil.rmtree(run_dir)
     kit.prepare_run_dir(run_dir)
-    (run_dir / "deck.sp").write_text(job.deck)
     for fname, text in job.extra_files.items():
         (run_dir / fname).write_text(text)
     t0 = time.perf_counter()
     try:
-        proc = subprocess.run([kit.ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit.env,
-                              capture_output=True, text=True, timeout=job.timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{_describe(job)} timed out after {job.timeout_s:.0f} s ({run_dir})") from None
+        proc = _ngspice(job, run_dir, kit, job.deck)
+    except SimError as exc:
+        if RETRY_ON not in str(exc).lower() or ".control" not in job.deck:
+            raise
+        (run_dir / "retry.txt").write_text(f"first run: {exc}\nretried with: {RETRY_OPTIONS}\n")
+        proc = _ngspice(job, run_dir, kit, job.deck.replace(".control", RETRY_OPTIONS + "\n.control", 1))
     wall = time.perf_counter() - t0
-    log = proc.stdout + "\n" + proc.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    fatal = [m.group(0) for m in _FATAL.finditer(log)
-             if "no such vector" not in m.group(0).lower() and "warning" not in m.group(0).lower()]
-    if proc.returncode != 0 or fatal:
-        reason = fatal[0] if fatal else f"exit code {proc.returncode}"
-        raise SimError(f"{_describe(job)} failed: {reason.strip()} (log {run_dir / 'ngspice.log'})")
     tables = {}
     for out in job.outputs:
         path = run_dir / out
@@ -125,6 +127,25 @@ def run_one(job: SimJob, work_dir: Path) -> SimResult:
     if failed:
         measures["_failed"] = failed
     return SimResult(job, tables, measures, run_dir, wall)
+
+
+def _ngspice(job: SimJob, run_dir: Path, kit, deck: str) -> subprocess.CompletedProcess:
+    """One batch ngspice run of ``deck`` in ``run_dir``; raises SimError on a timeout, a non-zero
+    exit or a fatal message in the log (ngspice.log)."""
+    (run_dir / "deck.sp").write_text(deck)
+    try:
+        proc = subprocess.run([kit.ngspice, "-b", "deck.sp"], cwd=run_dir, env=kit.env,
+                              capture_output=True, text=True, timeout=job.timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{_describe(job)} timed out after {job.timeout_s:.0f} s ({run_dir})") from None
+    log = proc.stdout + "\n" + proc.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    fatal = [m.group(0) for m in _FATAL.finditer(log)
+             if "no such vector" not in m.group(0).lower() and "warning" not in m.group(0).lower()]
+    if proc.returncode != 0 or fatal:
+        reason = fatal[0] if fatal else f"exit code {proc.returncode}"
+        raise SimError(f"{_describe(job)} failed: {reason.strip()} (log {run_dir / 'ngspice.log'})")
+    return proc
 
 
 def default_workers() -> int:

@@ -49,6 +49,9 @@ GMID_NMOS_MIRROR = 12.0     # sink mirror: VDSsat ~0.17 V, so mirror + cascode f
 GMID_CASC = 22.0            # distribution cascodes: VDSsat ~0.12 V
 # P2..P4 at L = 10 um: gds/ID low, and W*L ~270 um^2 keeps the P4-vs-P2 copy error inside its share.
 L_CORE_M, L_OTA_IN_M, L_MIRROR_M, L_CASC_M = 10e-6, 10e-6, 2e-6, 1e-6
+L_CASC_PM_M = 0.35e-6       # master/copy PMOS cascodes: short, so their drain-to-well capacitance (the
+                            # output node of a source against its VDD well) is small: each 1 ns, 100 mV
+                            # VDD edge pushes C*dV into the output (ripple row; Rout stays >= 3 MOhm)
 L_BIAS_M = 4e-6             # NMOS bias unit and cascode-bias diodes
 L_OTA_LOAD_M = 10e-6        # bandgap OTA loads at P2 density (W/L) and L. Their mismatch is
                             # the largest MOS term of Vref (sensitivity ~4.9 V/V, sizing report)
@@ -71,7 +74,10 @@ IQ_MARGIN = 0.55            # share of the quiescent budget left after master an
                             # the sizing spends (the rest is margin for the PTAT bias at 100 C / ff)
 CG_F = 2.4e-12              # core gate (vg) to VDD: with the P2..P4 gates it is the bandgap loop's
                             # dominant pole (phase margin >= 50 deg at ff/wcs/wcs, -10 C, 1.32 V needs ~2.4 pF)
-CG2_F = 0.6e-12             # master gate hold: sets the current-generator loop's dominant pole
+CG2_F = 2.6e-12             # master gate (vg2) to VDD: the current-generator loop's dominant pole, and
+                            # the master/copy gates follow VDD edges (ripple row; 0.6 pF left 2.1 %)
+CCP_F = 3.0e-12             # PMOS cascode gate (vcpc) to VDD: the cascodes of master, copies and core
+                            # follow VDD edges (ripple row: without it the sources moved 1.9 %)
 F_VREF_POLE_HZ = 0.5e6      # Vref filter pole R4*C1: PSRR at 10 MHz, above the loop bandwidth
 
 
@@ -338,14 +344,14 @@ def size_bg_ota(spec: dict, nmos, i_u: float, pc_w_m: float, i_branch: float, ga
 def size_master(pmos, nmos, i_unit: float, i_u: float, i_branch: float) -> dict:
     """Master/copy PMOS (GMID_MASTER_PMOS) with cascodes (GMID_CASC); NMOS sink mirror
     (GMID_NMOS_MIRROR) with cascodes; current-generator 5T OTA (tail I_u, loads at the master's
-    density); the master/copy PMOS cascodes share the core's vcpc (same GMID_CASC_P, so the master
+    density); the master/copy PMOS cascodes (L_CASC_PM_M) share the core's vcpc (same GMID_CASC_P, so the master
     sits at VSD_CORE_V); NMOS wide-swing bias: a diode at the cascode's L with
     VGS = VGS(cascode) + VDS_NMIRROR_V, fed by a master copy (follows the 10 uA unit)."""
     pm_w = width_m(pmos, i_unit, GMID_MASTER_PMOS, L_MIRROR_M)
     vgs_nc = vgs_v(nmos, GMID_CASC, L_CASC_M)
     i_vcn = i_branch
     return dict(
-        pm_w=pm_w, pm_l=L_MIRROR_M, pmc_w=width_m(pmos, i_unit, GMID_CASC_P, L_CASC_M), pmc_l=L_CASC_M,
+        pm_w=pm_w, pm_l=L_MIRROR_M, pmc_w=width_m(pmos, i_unit, GMID_CASC_P, L_CASC_PM_M), pmc_l=L_CASC_PM_M,
         nm_w=width_m(nmos, i_unit, GMID_NMOS_MIRROR, L_MIRROR_M), nm_l=L_MIRROR_M,
         nc_w=width_m(nmos, i_unit, GMID_CASC, L_CASC_M), nc_l=L_CASC_M,
         o5_mtail=1, o5_win=width_m(nmos, i_u / 2, GMID_OTA_IN, L_OTA_IN_M), o5_lin=L_OTA_IN_M,
@@ -355,10 +361,10 @@ def size_master(pmos, nmos, i_unit: float, i_u: float, i_branch: float) -> dict:
 
 
 def size_caps(cmim, r4_ohm: float) -> dict:
-    """cmim squares: Vref filter C1 = 1/(2 pi R4 F_VREF_POLE_HZ); gate-to-VDD holds of vg and vg2."""
+    """cmim squares: Vref filter C1 = 1/(2 pi R4 F_VREF_POLE_HZ); gate-to-VDD holds of vg, vg2, vcpc."""
     c_ref = 1 / (2 * math.pi * r4_ohm * F_VREF_POLE_HZ)
     return dict(cref_w=cmim.square_side_m(c_ref), cg_w=cmim.square_side_m(CG_F),
-                cg2_w=cmim.square_side_m(CG2_F), _c_ref_f=c_ref)
+                cg2_w=cmim.square_side_m(CG2_F), ccp_w=cmim.square_side_m(CCP_F), _c_ref_f=c_ref)
 
 
 START_UP_UM = dict(

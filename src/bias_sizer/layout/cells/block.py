@@ -272,10 +272,12 @@ TRACK_GAP_NM = 500     # end-to-end space of two nets sharing a track (> Mn_b, f
 TRACK_MARGIN_NM = 500  # tracks keep this far inside the y range of the cells they serve
 UPPER_KEEP_NM = 500    # x keep-out of a vertical join from Metal4/Metal5 in a cell (cmim)
 TRACK_KEEP_NM = 210 + 100   # track space from Metal4 already in a cell (Mn_b + margin)
+WIDE_KEEP_NM = round(1000 * rule_um("Mn_f")) + 100   # ... from wide cell Metal4 (cap shields: Mn.f + margin)
 
 
 def compose_block(name: str, rows: list[list], ports: list[str],
-                  overlays: list[Placed] = (), west_net: str | None = None) -> tuple[Canvas, str]:
+                  overlays: list[Placed] = (), west_net: str | None = None,
+                  quiet: tuple = ()) -> tuple[Canvas, str]:
     """Place cells in shelves (row 0 at the bottom), route every cell port to its block net,
     label ``ports``; returns (flat canvas, CDL text of the flat block).
 
@@ -295,6 +297,9 @@ def compose_block(name: str, rows: list[list], ports: list[str],
       a ``west_net`` Metal1 pin on its west edge (a tap-ring bar); ``block.west_tie`` = that pin
       (block coordinates) for a strap from a logic-side ring.
 
+    ``quiet`` nets (high-impedance nodes held to a supply by a cap, e.g. a core gate) get no
+    neighbour track one pitch above or below theirs and no neighbour vertical one pitch beside.
+
     ``overlays`` (e.g. MIM capacitors, Metal3 pads and up) are drawn over their ``host`` cell;
     their ports escape first across the host, and the host's escapes keep clear of them."""
     block = Canvas(name)
@@ -309,11 +314,11 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     verticals = []              # (net, x, [band indices], (y lo, y hi) of the bands)
     for net, bis in _plan_links(bands):
         yr = (min(bands[b].y0 for b in bis), max(bands[b].y1 for b in bis))
-        x = _vertical_x(net, bis, yr, width, bands, verticals, keep)
+        x = _vertical_x(net, bis, yr, width, bands, verticals, keep, quiet)
         verticals.append((net, x, bis, yr))
         for b in bis:
             bands[b].pads.setdefault(net, []).append(x)
-    _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER))
+    _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER), set(quiet))
     for k, (p, dx, _, _) in enumerate(placements):
         _copy_into(block, p, dx, dys[k])
         block.offsets[p.inst] = (dx, dys[k])
@@ -423,12 +428,14 @@ def _place_y(shelves: list[list[Column]], bands: list[_Band], placements: list, 
     return dys
 
 
-def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region) -> None:
+def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region, quiet: set = frozenset()) -> None:
     """Tracks of all bands on one y grid (``PITCH``): each band's net gets its x span (escapes, join
     pads) on the lowest grid y inside the y range of all the cells it serves there
     (``TRACK_MARGIN_NM`` in; a net with join pads only: the band's range), free of other tracks at
-    that y (``TRACK_GAP_NM`` end gap) and ``TRACK_KEEP_NM`` from cell Metal4. Nets with the
-    tightest y range go first. Raises ValueError if a net finds no track."""
+    that y (``TRACK_GAP_NM`` end gap) and ``TRACK_KEEP_NM`` from cell Metal4. ``quiet`` nets go
+    first and also need the grid y above and below free over their span, which then stays empty
+    (no neighbour track one pitch away); then the nets with the tightest y range. Raises
+    ValueError if a net finds no track."""
     items = []
     for bi, band in enumerate(bands):
         spans: dict[str, list[int]] = {}
@@ -442,22 +449,36 @@ def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region) -> No
             ylim.setdefault(net, (band.y0 + TRACK_MARGIN_NM, band.y1 - TRACK_MARGIN_NM))
         items += [(ylim[n][1] - ylim[n][0], bi, n, spans[n], ylim[n]) for n in spans]
     w = metal_spec(TRACK_LAYER).width_nm
+    keep = _track_keepout(m4)
     used: dict[int, list[tuple[int, int]]] = {}
-    for _, bi, net, xs, (y_lo, y_hi) in sorted(items, key=lambda it: it[:3]):
+    free_at = lambda y, lo, hi: all(hi + TRACK_GAP_NM <= a or b + TRACK_GAP_NM <= lo  # noqa: E731
+                                    for a, b in used.get(y, []))
+    for _, bi, net, xs, (y_lo, y_hi) in sorted(items, key=lambda it: (it[2] not in quiet, *it[:3])):
         lo, hi = min(xs), max(xs)
         lo, hi = (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)   # Mn_d min area
+        rows = (-PITCH, 0, PITCH) if net in quiet else (0,)
         y = y_lo + (-y_lo) % PITCH
         while y <= y_hi:
-            free = all(hi + TRACK_GAP_NM <= a or b + TRACK_GAP_NM <= lo for a, b in used.get(y, []))
-            box = db.Box(lo, y - w // 2, hi, y + w // 2).enlarged(TRACK_KEEP_NM, TRACK_KEEP_NM)
-            if free and not m4.interacting(db.Region(box)).count():
+            free = all(free_at(y + d, lo, hi) for d in rows)
+            box = db.Box(lo, y - w // 2, hi, y + w // 2)
+            if free and not keep.interacting(db.Region(box)).count():
                 break
             y += PITCH
         else:
             band = bands[bi]
             raise ValueError(f"no Metal{TRACK_LAYER} track for net {net} in band {band.shelf}/{band.level}")
-        used.setdefault(y, []).append((lo, hi))
+        for d in rows:
+            used.setdefault(y + d, []).append((lo, hi))
         bands[bi].track[net] = (y, lo, hi)
+
+
+def _track_keepout(m4: db.Region) -> db.Region:
+    """Where no track may run: cell Metal4 grown by ``TRACK_KEEP_NM``, its wide parts (wider than
+    Mn_f_w, e.g. cap shields) by Mn.f + a margin (``WIDE_KEEP_NM``: a track runs > Mn_f_cr beside
+    them)."""
+    half = round(500 * rule_um("Mn_f_w"))
+    wide = m4.sized(-half).sized(half) & m4
+    return (m4.sized(TRACK_KEEP_NM) + wide.sized(WIDE_KEEP_NM)).merged()
 
 
 def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[int, int]) -> None:
@@ -587,7 +608,7 @@ def _plan_links(bands: list[_Band]) -> list[tuple[str, list[int]]]:
 
 
 def _vertical_x(net: str, bis: list[int], yr: tuple[int, int], width: int, bands: list[_Band],
-                verticals: list, keep: list[db.Box]) -> int:
+                verticals: list, keep: list[db.Box], quiet: tuple = ()) -> int:
     """x of a Metal5 vertical joining bands ``bis`` (y range ``yr``): the free point nearest to the
     median of the net's own escapes. Free = >= one pitch from every escape and join pad in those
     bands (no pad notches on a track) and from every other vertical whose y range overlaps, and outside the cells' upper-metal keep-outs that
@@ -597,6 +618,8 @@ def _vertical_x(net: str, bis: list[int], yr: tuple[int, int], width: int, bands
     blocked = [e[1] for b in bis for e in bands[b].esc] + \
         [x for b in bis for xs in bands[b].pads.values() for x in xs] + \
         [v[1] for v in verticals if v[3][0] <= yr[1] and yr[0] <= v[3][1]]
+    # a quiet net's vertical and any other vertical keep two pitches (no neighbour one pitch away)
+    far = [v[1] for v in verticals if v[3][0] <= yr[1] and yr[0] <= v[3][1] and (net in quiet or v[0] in quiet)]
     keep_x = [(k.left, k.right) for k in keep if k.bottom < yr[1] and yr[0] < k.top]
     lo, hi = 400, width - 400
     want = min(max(want - want % 10, lo), hi)
@@ -604,7 +627,8 @@ def _vertical_x(net: str, bis: list[int], yr: tuple[int, int], width: int, bands
         x = want + (k + 1) // 2 * 10 * (1 if k % 2 else -1)
         if not lo <= x <= hi:
             continue
-        if all(abs(x - b) >= PITCH for b in blocked) and not any(a <= x <= b for a, b in keep_x):
+        if all(abs(x - b) >= PITCH for b in blocked) and all(abs(x - b) >= 2 * PITCH for b in far) \
+                and not any(a <= x <= b for a, b in keep_x):
             return x
     raise ValueError(f"no free x for the vertical join of net {net}")
 

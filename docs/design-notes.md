@@ -16,7 +16,7 @@ second design pass found them. Figures are from the project's own benches unless
 | current generator | 5T OTA (NMOS pair, PMOS load at the master's density) forcing Vref on `vset`; master PMOS (5 units) + cascode on `vcpc`; Rset = 4 rppd segments to VSSM | Imaster = Vref / Rset |
 | distribution | 2 PMOS cascode sources (vg2 / vcpc), NMOS reference (PMOS copy into a wide-swing cascode diode), 4 NMOS cascode sinks | 10 uA units; `vcn` from a master copy |
 | start-up / PD | VREF sense MS1 vs weak load MS2 -> `sux`; inverter MS3/MS5 -> `suxb`; PMOS injector MS6 into Va; MS4 kicks the bias cell; PD switches on every gate | no zero-current state, < 1 uA off |
-| caps (cmim) | C1 Vref to VSS (R4 C1 pole 0.5 MHz), CG vg to VDD (2.4 pF), C2 vg2 to VDD | PSRR at 10 MHz, loop phase margins |
+| caps (cmim) | C1 Vref to VSS (R4 C1 pole 0.5 MHz), CG vg to VDD (2.4 pF), C2 vg2 to VDD (2.6 pF), CCP vcpc to VDD (3 pF); in the layout each supply-side plate shields its gate-side plate (Metal4 under it) | PSRR at 10 MHz, loop phase margins, VDD ripple |
 
 ## 2. Why each piece (measured)
 
@@ -50,6 +50,15 @@ second design pass found them. Figures are from the project's own benches unless
 - **MOS fingers <= 5 um in the netlist.** The kit's PSP model gives a wide single finger far too little
   current (w = 40 um ng = 1 conducts less than w = 10 um ng = 1 at the same bias); the characterisation
   was done at w = 5 um. The layout folds fingers anyway and the kit LVS does not compare ng.
+- **Short master/copy PMOS cascodes (L = 0.35 um) and gate caps to VDD.** A 1 ns, 100 mV VDD edge
+  pushes C dV through the drain-to-well capacitance of each source's PMOS cascode (its well is at VDD)
+  into the output, and moves the gates vg2 and vcpc against VDD. With L = 1 um cascodes (36 um wide),
+  C2 = 0.6 pF and no cap on vcpc the sources moved 2.1 % (20 ns average, ss/wcs/wcs, -10 C, 1.08 V,
+  1 MHz ripple). Cascode L 1 -> 0.35 um (a third of the drain area) with C2 = 2.6 pF and CCP = 3 pF
+  brings the worst case over 28 corner/temperature/supply points to 0.96 %; Rout stays >= 3 MOhm on the
+  sources, the current-generator loop keeps >= 64 deg. In the layout, the Metal4 shield of each gate
+  cap (`layout/bias_top.py: shield_cap`) and the 'quiet' routing of those gate nets raised the extracted 10 kHz
+  PSRR from 48.7 to 54.8 dB (their plates had 54 fF to VSS/substrate over the npn array).
 - **Rset in rppd only.** rppd has the smallest corner spread of the kit (+-9.9 %); its +155 ppm/C drift
   moves Imaster by only 1.3 % over -10..100 C (row +-2 %), so no rhigh share is needed.
 
@@ -62,7 +71,14 @@ second design pass found them. Figures are from the project's own benches unless
   second branch); op-point benches take the typical operating point as nodesets, with the PMOS gate
   guesses moved by the supply difference (a 1.2 V gate guess at 1.32 V stalled Monte Carlo points).
 - A run that does not finish (e.g. 'timestep too small') is a failed measurement of its row, never a
-  silent pass and never a crash of the whole suite.
+  silent pass and never a crash of the whole suite. A transient that stops on 'timestep too small'
+  (seen in the npn13G2 VBIC self-heating node, 1 ms ramp on the extracted netlist) is run once more with
+  `reltol=1e-4` (`sim/runner.py`, the retry is written to `retry.txt` in the run folder).
+- DC temperature sweeps of the extracted netlist can carry a not-converged point along: stepping up
+  from -10 C at ff/bcs/bcs, 1.08 V, one sweep stayed 22 mV low up to 100 C (box TC 399 ppm/C) while
+  a fresh op at each temperature and the sweep in the opposite direction agreed at the right value
+  (the 'second branch' of the line above was probably the same effect). The DC bench now sweeps hot to
+  cold and back; the two must agree within 1 mV at every point or the point fails `dc_regulation_ok`.
 
 ## 4. Where the mismatch comes from
 
