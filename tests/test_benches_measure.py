@@ -181,3 +181,55 @@ def test_sweep_disagreement_flags_a_branch_carried_along():
     bad = M.sweep_disagreement_v(down, up_bad) > M.SWEEP_AGREE_V
     assert not bad[0] and bad[1:].all()
     assert not M.sweep_disagreement_v(down, None).any()
+
+
+def _ports(v, i_src1):
+    """A port table: sweep column v, every output at 10 uA except isrc1."""
+    n = len(v)
+    tab = {"v-sweep": np.asarray(v, float), "v(vref)": np.full(n, 0.6), "i(vssm)": np.full(n, 50e-6),
+           "i(vdd)": np.full(n, -100e-6)}
+    for s in M.SINKS:
+        tab[f"i(v{s[1:]})"] = np.full(n, -10e-6)
+    for s in M.SOURCES:
+        tab[f"i(v{s[1:]})"] = np.full(n, 10e-6)
+    tab["i(vsrc1)"] = np.asarray(i_src1, float)
+    return tab
+
+
+def _result(job, tables):
+    from pathlib import Path
+
+    from bias_sizer.sim.runner import SimResult
+    return SimResult(job, tables, {}, Path("."), 0.0)
+
+
+def test_rout_refuses_a_sweep_that_disagrees_with_its_way_down():
+    from bias_sizer.kit.binding import Corner
+    job = M.rout_job("", M.Condition(Corner(), 27.0, 1.2), 0.1, ("isrc1",))
+    v_up, v_down = np.arange(0.0, 0.851, 0.1), np.arange(0.6, -0.001, -0.1)
+    good = 10e-6 - 1e-8 * v_up                   # 100 MOhm
+    down = 10e-6 - 1e-8 * v_down
+    ok = M.measure_rout(_result(job, {"rout_vsrc1.txt": _ports(v_up, good),
+                                      "rout_vsrc1_down.txt": _ports(v_down, down)}))["isrc1"]
+    assert ok["disagree"] < M.ROUT_AGREE and ok["rout_min"] == pytest.approx(1e8, rel=1e-6)
+    stuck = good.copy()
+    stuck[0] = 20e-6                             # a non-converged first point
+    bad = M.measure_rout(_result(job, {"rout_vsrc1.txt": _ports(v_up, stuck),
+                                       "rout_vsrc1_down.txt": _ports(v_down, down)}))["isrc1"]
+    assert bad["disagree"] > M.ROUT_AGREE
+
+
+def test_dc_temp_op_points_are_stacked_in_temperature_order():
+    from bias_sizer.kit.binding import Corner
+    job = M.dc_temp_job("", Corner(), 1.2, -10.0, 100.0, 55.0, op_points=True)
+    assert job.meta["temps_c"] == [-10.0, 45.0, 100.0]
+    assert "option temp = 45.0" in job.deck and "dc temp" not in job.deck
+    tables = {}
+    for k, t in enumerate(job.meta["temps_c"]):
+        p = _ports([0.0], [10e-6])
+        p["v(vref)"] = np.array([0.6 + 1e-5 * t])
+        tables[f"ports_{k}.txt"], tables[f"nodes_{k}.txt"] = p, {"xdut.va": np.array([0.6])}
+    ports, nodes = M.dc_temp_tables(_result(job, tables))
+    assert list(ports["temp-sweep"]) == [-10.0, 45.0, 100.0]
+    assert ports["v(vref)"] == pytest.approx([0.5999, 0.60045, 0.601])
+    assert len(nodes["xdut.va"]) == 3

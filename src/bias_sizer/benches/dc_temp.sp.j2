@@ -1,5 +1,6 @@
 {#- dc_temp: DC temperature sweep at one supply.
-Placeholders: title, lib_lines, dut_file, nodeset, vdd_v, vsnk_v, vsrc_v, t_start_c, t_stop_c, t_step_c.
+Placeholders: title, lib_lines, dut_file, nodeset, vdd_v, vsnk_v, vsrc_v, t_start_c, t_stop_c, t_step_c,
+temps_c (list: one fresh op per temperature instead of the sweeps; ports_<k>.txt, nodes_<k>.txt).
 Sweeps hot to cold first (ports.txt, nodes.txt: every saved node, for the npn13G2 junction
 voltages; internal names appear as xdut.<path>.<node>), then cold to hot again (ports_up.txt): a
 sweep that carries a not-quite-converged point along (seen: an extracted core stepping from -10 C
@@ -12,10 +13,19 @@ disagreement of the two directions, which the measurement refuses. -#}
 set wr_vecnames
 set wr_singlescale
 save all
+{% if temps_c %}
+{% for t in temps_c %}
+option temp = {{ t }}
+op
+wrdata ports_{{ loop.index0 }}.txt {{ c.port_vecs() }}
+wrdata nodes_{{ loop.index0 }}.txt all
+{% endfor %}
+{% else %}
 dc temp {{ t_stop_c }} {{ t_start_c }} {{ -t_step_c }}
 wrdata ports.txt {{ c.port_vecs() }}
 wrdata nodes.txt all
 dc temp {{ t_start_c }} {{ t_stop_c }} {{ t_step_c }}
 wrdata ports_up.txt {{ c.port_vecs() }}
+{% endif %}
 .endc
 .end

@@ -382,11 +382,19 @@ def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_na
 
 
 def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10.0,
-                t_hi_c: float = 100.0, t_step_c: float = 1.0, **kw) -> SimJob:
-    """DC temperature sweep t_lo..t_hi (C) at one corner and supply."""
+                t_hi_c: float = 100.0, t_step_c: float = 1.0, op_points: bool = False,
+                **kw) -> SimJob:
+    """DC temperature sweep t_lo..t_hi (C) at one corner and supply; ``op_points``: a fresh op at
+    every temperature instead (no continuation from the previous point: the schematic form, ~0.3 s
+    a point; the extracted netlist takes minutes per fresh op and keeps the two-way sweep)."""
     cond = Condition(corner, None, vdd_v)
+    if op_points:
+        temps = [round(float(t), 4) for t in np.arange(t_lo_c, t_hi_c + t_step_c / 2, t_step_c)]
+        files = [f"{kind}_{k}.txt" for k in range(len(temps)) for kind in ("ports", "nodes")]
+        return _job("dc_temp", cond, dut_text, files, meta={"temps_c": temps},
+                    t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=temps, **kw)
     return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt"],
-                t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, **kw)
+                t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=[], **kw)
 
 
 def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 40, seed: int = 1,
@@ -431,12 +439,15 @@ def ripple_job(dut_text: str, cond: Condition, f_hz: float, ripple_v: float = 0.
 
 def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01,
              outputs: tuple[str, ...] = OUTPUTS, **kw) -> SimJob:
-    """Sweep each of ``outputs``: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE."""
-    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v}
+    """Sweep each of ``outputs``: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE, each from its
+    held value (VDD/2) down to the start first (rout.sp.j2)."""
+    hold = round(cond.vdd_v / 2, 4)
+    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v, "hold": hold}
                for n in SINKS if n in outputs]
-              + [{"src": f"V{n[1:].upper()}", "start": 0.0, "stop": round(cond.vdd_v - COMPLIANCE_V, 4)}
-                 for n in SOURCES if n in outputs])
-    return _job("rout", cond, dut_text, [f"rout_{s['src'].lower()}.txt" for s in sweeps],
+              + [{"src": f"V{n[1:].upper()}", "start": 0.0, "stop": round(cond.vdd_v - COMPLIANCE_V, 4),
+                  "hold": hold} for n in SOURCES if n in outputs])
+    files = [f"rout_{s['src'].lower()}{d}.txt" for s in sweeps for d in ("", "_down")]
+    return _job("rout", cond, dut_text, files,
                 meta={"outputs": [n for n in OUTPUTS if n in outputs]},
                 v_step_v=v_step_v, sweeps=sweeps, **kw)
 
@@ -476,6 +487,7 @@ class Plan:
     tran_pairs: list[tuple[float, float]] | None = None  # (temp C, vdd V) of those (None: all)
     mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
     dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
+    dc_op_points: bool = True  # a fresh op per temperature (schematic); False: two-way sweeps
     rout_step_v: float = 0.01
     rout_outputs: tuple[str, ...] = OUTPUTS
 
@@ -505,10 +517,13 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
     # temperature sweeps start cold, away from the 27 C operating point the nodesets describe: they
     # converge on their own (a 27 C nodeset at -10 C was seen to land a sweep on a 9 mV-off branch)
-    jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, **(kw | {'nodeset': None}))
+    jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, plan.dc_op_points,
+                        **(kw | {'nodeset': None}))
             for c in plan.corners for v in plan.vdds_v]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
-    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **kw)
+    # Monte Carlo ops start without nodesets: with them one draw of 40 (seed 1, 1.2 V) found no
+    # operating point (gmin and source stepping failed); without, all 40 converge at every supply
+    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **(kw | {'nodeset': None}))
              for v in (plan.mc_vdds_v or plan.vdds_v)]
     for cond in plan.conditions():
         jobs.append(psrr_job(dut_text, cond, **kw))
@@ -532,9 +547,7 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
 def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     """Vref(T), master current(T), Iq(T), regulation flags (branch currents, Vref, and the OTA
     loop errors where the nodes are visible), junction maximum, box TC."""
-    order = np.argsort(res.tables["ports.txt"]["temp-sweep"])      # the main sweep runs hot to cold
-    tab = {k: np.asarray(v)[order] for k, v in res.tables["ports.txt"].items()}
-    nodes = {k: np.asarray(v)[order] for k, v in res.tables["nodes.txt"].items()}
+    tab, nodes = dc_temp_tables(res)
     pc = _port_currents(tab)
     temp = tab["temp-sweep"]
     iouts = np.array([pc[n] for n in OUTPUTS])
@@ -542,12 +555,27 @@ def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     lerr = loop_error_v(nodes)
     if lerr is not None:
         ok &= lerr < LOOP_ERROR_MAX_V
-    disagree = sweep_disagreement_v(tab, res.tables.get("ports_up.txt"))
+    disagree = sweep_disagreement_v(tab, res.tables.get("ports_up.txt"))   # zeros for op points
     ok &= disagree <= SWEEP_AGREE_V
     jmax, seen = npn_junction_max_v(nodes, npn)
     return {"loop_error_v": lerr, "sweep_disagree_v": disagree, "temp_c": temp, "vref": pc["vref"], "imaster": pc["imaster"], "iq": pc["iq"],
             "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
             "npn_junction_max_v": jmax, "npn_seen": seen}
+
+
+def dc_temp_tables(res: SimResult) -> tuple[dict, dict]:
+    """(ports, nodes) tables of a dc_temp job in ascending temperature ('temp-sweep' column): the
+    hot-to-cold sweep reordered, or the per-temperature op files stacked."""
+    temps = res.job.meta.get("temps_c")
+    if temps:
+        def stack(kind):
+            rows = [res.tables[f"{kind}_{k}.txt"] for k in range(len(temps))]
+            return {n: np.array([float(r[n][0]) for r in rows]) for n in rows[0]} | \
+                {"temp-sweep": np.array(temps, float)}
+        return stack("ports"), stack("nodes")
+    order = np.argsort(res.tables["ports.txt"]["temp-sweep"])      # the sweep runs hot to cold
+    return ({k: np.asarray(v)[order] for k, v in res.tables["ports.txt"].items()},
+            {k: np.asarray(v)[order] for k, v in res.tables["nodes.txt"].items()})
 
 
 SWEEP_AGREE_V = 1e-3   # Vref of the hot-to-cold and cold-to-hot sweeps must agree to 1 mV at every point
@@ -628,14 +656,24 @@ def measure_ripple(res: SimResult) -> dict:
     return {"t": t, "pc": pc, "dev": dev, "dev_inst": dev_inst}
 
 
+ROUT_AGREE = 1e-3   # the down and up sweeps of an output must agree to 0.1 % of its current
+
+
 def measure_rout(res: SimResult) -> dict:
-    """Output current vs voltage and min |dV/dI| per output."""
+    """Output current vs voltage, min |dV/dI| per output, and the largest relative difference of
+    the up sweep from the down sweep (``disagree``) at the voltages both cover."""
     out = {}
-    for n, o in zip(res.job.meta.get("outputs", OUTPUTS), res.job.outputs):
-        tab = res.tables[o]
+    for n in res.job.meta.get("outputs", OUTPUTS):
+        src = f"rout_v{n[1:]}"
+        tab, down = res.tables[f"{src}.txt"], res.tables[f"{src}_down.txt"]
         v = tab["v-sweep"] if "v-sweep" in tab else next(iter(tab.values()))
-        i = _port_currents(tab)[n]
-        out[n] = {"v": v, "i": i, "rout_min": rout_min_ohm(v, i)}
+        vd = down["v-sweep"] if "v-sweep" in down else next(iter(down.values()))
+        i, i_down = _port_currents(tab)[n], _port_currents(down)[n]
+        order = np.argsort(vd)
+        both = v <= vd.max() + 1e-9
+        disagree = float(np.max(np.abs(i[both] - np.interp(v[both], vd[order], i_down[order])))
+                         / np.max(np.abs(i))) if both.any() else 0.0
+        out[n] = {"v": v, "i": i, "rout_min": rout_min_ohm(v, i), "disagree": disagree}
     return out
 
 
@@ -763,7 +801,11 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         elif kind == "rout":
             m = measure_rout(res)
             for n, r in m.items():
-                pts["rout_min_ohm"].append((r["rout_min"], f"{n}, {cond.where()}"))
+                if r["disagree"] > ROUT_AGREE:   # a sweep that carried a non-converged point
+                    pts["rout_min_ohm"].append((0.0, f"{n}, {cond.where()}: up/down sweeps differ by "
+                                                     f"{r['disagree'] * 100:.2f} % of the current"))
+                else:
+                    pts["rout_min_ohm"].append((r["rout_min"], f"{n}, {cond.where()}"))
         elif kind == "startup":
             m = measure_startup(res, meta["ramp_s"])
             w = cond.where() + f", ramp {meta['ramp_s']:g} s"
@@ -822,6 +864,7 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     temps = temps or [-10.0, 27.0, 100.0]
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
     plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
+    plan.dc_op_points = view != "extracted"
     if not short and not full_transients:
         plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
     if short and view == "extracted":

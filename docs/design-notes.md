@@ -67,18 +67,22 @@ second design pass found them. Figures are from the project's own benches unless
 - `set num_threads=1` in each run's `.spiceinit`: ngspice's own device threads spin against each other
   when several runs share the cores (8 parallel runs took 80 s each instead of 2.5 s). The runner adds
   it; the short schematic suite went from 393 s to 15 s.
-- DC temperature sweeps take no 27 C nodesets (started cold from a 27 C guess, a sweep landed on a
-  second branch); op-point benches take the typical operating point as nodesets, with the PMOS gate
-  guesses moved by the supply difference (a 1.2 V gate guess at 1.32 V stalled Monte Carlo points).
+- ngspice DC sweeps (continuation from the previous point) are not trusted on this block. Seen: a
+  schematic temperature sweep whose points scatter by 1-2 mV where a fresh op at each temperature
+  gives a smooth curve; an extracted sweep stepping up from -10 C that stayed 22 mV low up to 100 C;
+  an output sweep started at 0 V after another sweep that read 20 uA on both sources where an op gives
+  11 uA. Hence: the schematic DC temperature bench runs a fresh `op` per temperature (23 points,
+  ~8 s); the extracted one (a fresh op there takes minutes) sweeps hot to cold and back, and the two
+  directions must agree within 1 mV at every point or the point fails `dc_regulation_ok`; every
+  output-resistance sweep starts at the held operating point, goes down to the compliance end and back
+  up, and the two must agree within 0.1 % of the current or the row reads 0 MOhm.
+- Op-point benches (PSRR, loop, ripple, Rout) take the typical operating point as nodesets, with the
+  PMOS gate guesses moved by the supply difference. The Monte Carlo takes none: with them one draw of
+  40 found no operating point; without, all 40 converge at 1.08, 1.2 and 1.32 V.
 - A run that does not finish (e.g. 'timestep too small') is a failed measurement of its row, never a
   silent pass and never a crash of the whole suite. A transient that stops on 'timestep too small'
   (seen in the npn13G2 VBIC self-heating node, 1 ms ramp on the extracted netlist) is run once more with
   `reltol=1e-4` (`sim/runner.py`, the retry is written to `retry.txt` in the run folder).
-- DC temperature sweeps of the extracted netlist can carry a not-converged point along: stepping up
-  from -10 C at ff/bcs/bcs, 1.08 V, one sweep stayed 22 mV low up to 100 C (box TC 399 ppm/C) while
-  a fresh op at each temperature and the sweep in the opposite direction agreed at the right value
-  (the 'second branch' of the line above was probably the same effect). The DC bench now sweeps hot to
-  cold and back; the two must agree within 1 mV at every point or the point fails `dc_regulation_ok`.
 
 ## 4. Where the mismatch comes from
 
