@@ -13,9 +13,9 @@ import numpy as np
 import pytest
 
 from bias_sizer.benches import measure as M
-from bias_sizer.kit.binding import Corner
-from bias_sizer.sim.runner import render, run_jobs
+from bias_sizer.sim.runner import render
 from bias_sizer.verify import pex
+from bias_sizer.verify import pex_sanity as sanity
 
 pytestmark = [pytest.mark.slow,
               pytest.mark.skipif(not pex.kpex_available(),
@@ -68,38 +68,8 @@ def test_internal_names_and_probes(extracted):
     assert "xdut.va" in nodes or any(n.startswith("xdut.va.") for n in nodes)
 
 
-def add_fault(text: str, kind: str) -> str:
-    """A deliberate parasitic on the extracted netlist: 'r_vref' puts 100 kOhm in series with the
-    resistors on VREF (between the net and their terminals); 'c_vg' 10 pF from the bandgap OTA
-    output to VSS."""
-    lines = text.splitlines()
-    end = max(i for i, ln in enumerate(lines) if ln.upper().startswith(".ENDS"))
-    if kind == "c_vg":
-        return "\n".join(lines[:end] + ["CFAULT vg VSS 10p"] + lines[end:]) + "\n"
-    moved = 0
-    for i, ln in enumerate(lines[:end]):
-        tok = ln.split()
-        if tok and tok[0][0] in "Xx" and any(t in ("rppd", "rhigh") for t in tok):
-            for k in (1, 2):
-                if tok[k].split(".")[0].upper() == "VREF":
-                    tok[k] = "vref_fault"
-                    moved += 1
-            lines[i] = " ".join(tok)
-    assert moved, "no resistor terminal on VREF"
-    return "\n".join(lines[:end] + ["RFAULT VREF vref_fault 100k"] + lines[end:]) + "\n"
-
-
 def _figures(text: str, tag: str) -> dict:
-    """Typical corner, 27 C, VDD_V: Vref, master current (DC) and the BG loop's phase margin."""
-    cond = M.Condition(Corner(), 27.0, VDD_V)
-    jobs = [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
-            M.loop_job(pex.insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}")]
-    dc_res, loop_res = run_jobs(jobs, OUT / "sim" / tag, progress=False)
-    dc = M.measure_dc_temp(dc_res, M.walk_dut(text)["npn"])
-    loop = M.measure_loop(loop_res)
-    return {"vref": float(dc["vref"][0]), "imaster": float(dc["imaster"][0]),
-            "loop_err": None if dc["loop_error_v"] is None else float(dc["loop_error_v"][0]),
-            "npn_seen": dc["npn_seen"], "pm_bg": loop["bg"]["pm"], "fu_bg": loop["bg"]["fu"]}
+    return sanity.figures(text, OUT / "sim", tag)
 
 
 @pytest.fixture(scope="module")
@@ -116,11 +86,11 @@ def test_extracted_regulates(clean, extracted):
 
 
 def test_series_resistor_on_vref_moves_dc(clean, extracted):
-    bad = _figures(add_fault(extracted.netlist_path.read_text(), "r_vref"), "r_vref")
+    bad = _figures(sanity.add_parasitic(extracted.netlist_path.read_text(), "r_vref"), "r_vref")
     assert abs(bad["vref"] - clean["vref"]) > 0.05, (clean, bad)
 
 
 def test_cap_on_ota_output_moves_loop(clean, extracted):
-    bad = _figures(add_fault(extracted.netlist_path.read_text(), "c_vg"), "c_vg")
+    bad = _figures(sanity.add_parasitic(extracted.netlist_path.read_text(), "c_vg"), "c_vg")
     assert abs(bad["vref"] - clean["vref"]) < 1e-3  # DC unchanged by a capacitor
     assert bad["fu_bg"] < 0.7 * clean["fu_bg"] or abs(bad["pm_bg"] - clean["pm_bg"]) > 5, (clean, bad)

@@ -115,6 +115,13 @@ def fault_gate(p: flow.Paths, spec_path: Path) -> tuple[bool, str]:
     return bool(rows) and not missed, ("not caught: " + ", ".join(missed)) if missed else "; ".join(blocked)
 
 
+def pex_sanity_gate(p: flow.Paths) -> tuple[bool, str]:
+    """Parasitic counts of the CI's extraction, and two deliberate parasitics that must move the
+    figures (verify/pex_sanity.py)."""
+    from ..verify.pex_sanity import check
+    return check(p.need(p.extracted, "pex"), p.build / "benches" / "pex_sanity")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m bias_sizer.reports.ci")
     ap.add_argument("--build", type=Path, default=REPO / "build" / "ci")
@@ -136,6 +143,7 @@ def main(argv: list[str] | None = None) -> int:
     if not args.no_extracted:
         gate.step("PEX (KLayout-PEX RC)", flow.step_pex, p)
         gate.step("verify short (extracted)", flow.step_verify, p, "extracted", True)
+        gate.step("extraction not vacuous", pex_sanity_gate, p)
         views.append("extracted")
     gate.step("spec table", spec_gate, p, args.spec, views)
     gate.step("planted faults", fault_gate, p, args.spec)

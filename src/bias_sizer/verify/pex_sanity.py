@@ -1,0 +1,82 @@
+"""The post-layout check cannot pass vacuously: the extracted netlist carries parasitics, and a
+deliberately added parasitic on a sensitive node moves the figures the benches measure.
+
+Used by the CI gate (on the CI's own extraction) and by ``tests/test_pex_block.py``.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..benches import measure as M
+from ..kit.binding import Corner
+from ..sim.runner import run_jobs
+from .pex import cap_on_net, insert_loop_probes
+
+VDD_V = 1.2
+MIN_RES, MIN_CAP = 1000, 300          # a block of ~800 devices: thousands of R after TICER, hundreds of C
+VREF_CAP_F = (10e-15, 5e-12)          # wiring capacitance on VREF (the cmim filter is a device, not counted)
+R_FAULT_OHM = 100e3                   # series resistor on VREF's resistor terminals: moves Vref > 50 mV
+C_FAULT = "10p"                       # capacitor on the bandgap OTA output: moves its loop, not its DC
+VREF_MOVE_V = 0.05
+
+
+def parasitic_counts(netlist: Path) -> dict:
+    """R and C element counts of the drop-in body and the wiring capacitance on VREF (F)."""
+    body = [ln for ln in Path(netlist).read_text().splitlines() if ln and ln[0] in "RrCc"]
+    return {"n_res": sum(1 for ln in body if ln[0] in "Rr"),
+            "n_cap": sum(1 for ln in body if ln[0] in "Cc"),
+            "c_vref_f": cap_on_net(Path(netlist), "VREF")}
+
+
+def add_parasitic(text: str, kind: str) -> str:
+    """A deliberate parasitic in the extracted netlist text: ``r_vref`` puts R_FAULT_OHM in series
+    with the resistor terminals on VREF; ``c_vg`` puts C_FAULT from the bandgap OTA output to VSS."""
+    lines = text.splitlines()
+    end = max(i for i, ln in enumerate(lines) if ln.upper().startswith(".ENDS"))
+    if kind == "c_vg":
+        return "\n".join(lines[:end] + [f"CFAULT vg VSS {C_FAULT}"] + lines[end:]) + "\n"
+    moved = 0
+    for i, ln in enumerate(lines[:end]):
+        tok = ln.split()
+        if tok and tok[0][0] in "Xx" and any(t in ("rppd", "rhigh") for t in tok):
+            for k in (1, 2):
+                if tok[k].split(".")[0].upper() == "VREF":
+                    tok[k] = "vref_fault"
+                    moved += 1
+            lines[i] = " ".join(tok)
+    if not moved:
+        raise ValueError("no resistor terminal on VREF in the extracted netlist")
+    return "\n".join(lines[:end] + [f"RFAULT VREF vref_fault {R_FAULT_OHM:g}"] + lines[end:]) + "\n"
+
+
+def figures(text: str, work_dir: Path, tag: str) -> dict:
+    """Typical corner, 27 C, VDD_V: Vref (V), master current (A), the bandgap OTA loop error (V),
+    npn seen, and the bandgap loop's phase margin (deg) and unity-gain frequency (Hz)."""
+    cond = M.Condition(Corner(), 27.0, VDD_V)
+    jobs = [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
+            M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}")]
+    dc_res, loop_res = run_jobs(jobs, Path(work_dir) / tag, progress=False)
+    dc = M.measure_dc_temp(dc_res, M.walk_dut(text)["npn"])
+    loop = M.measure_loop(loop_res)
+    return {"vref": float(dc["vref"][0]), "imaster": float(dc["imaster"][0]),
+            "loop_err": None if dc["loop_error_v"] is None else float(dc["loop_error_v"][0]),
+            "npn_seen": dc["npn_seen"], "pm_bg": loop["bg"]["pm"], "fu_bg": loop["bg"]["fu"]}
+
+
+def check(netlist: Path, work_dir: Path) -> tuple[bool, str]:
+    """Counts, then the clean figures against the two deliberate parasitics. (ok, one-line report)."""
+    c = parasitic_counts(netlist)
+    text = Path(netlist).read_text()
+    clean = figures(text, work_dir, "clean")
+    r_bad = figures(add_parasitic(text, "r_vref"), work_dir, "r_vref")
+    c_bad = figures(add_parasitic(text, "c_vg"), work_dir, "c_vg")
+    dv = abs(r_bad["vref"] - clean["vref"])
+    loop_moved = c_bad["fu_bg"] < 0.7 * clean["fu_bg"] or abs(c_bad["pm_bg"] - clean["pm_bg"]) > 5
+    ok = (c["n_res"] > MIN_RES and c["n_cap"] > MIN_CAP and VREF_CAP_F[0] < c["c_vref_f"] < VREF_CAP_F[1]
+          and dv > VREF_MOVE_V and loop_moved and abs(c_bad["vref"] - clean["vref"]) < 1e-3)
+    msg = (f"{c['n_res']} R, {c['n_cap']} C, {c['c_vref_f'] * 1e15:.1f} fF wiring on VREF; "
+           f"+{R_FAULT_OHM / 1e3:g} kOhm on VREF moves Vref {dv * 1e3:.0f} mV; "
+           f"+{C_FAULT}F on vg: bandgap loop f_u {clean['fu_bg'] / 1e3:.0f} -> {c_bad['fu_bg'] / 1e3:.0f} kHz, "
+           f"PM {clean['pm_bg']:.1f} -> {c_bad['pm_bg']:.1f} deg")
+    print("pex sanity: " + msg)
+    return ok, msg
