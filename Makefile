@@ -35,13 +35,15 @@ unit: $(STAMP)
 ci: $(STAMP) $(PEX)
 	$(PY) -m bias_sizer.reports.ci
 
-# Long runs: all corners, 40-run Monte Carlo, slow layout tests.
+# Long runs: all 45 corners and the 40-run Monte Carlo on the schematic, slow tests (second spec's
+# layout, extraction tests), then the extracted short form (a full-corner extracted run would take
+# hours: each extracted job costs 10-30x a schematic one).
 signoff: install
 	$(PY) -m pytest -q -m slow
 	$(BS) size --spec $(SPEC)
 	$(BS) verify --spec $(SPEC) --plots docs/plots
 	$(BS) layout && $(BS) drc && $(BS) lvs && $(BS) rings && $(BS) pex
-	$(BS) verify --view extracted --spec $(SPEC)
+	$(BS) verify --view extracted --short --spec $(SPEC)
 	$(BS) check --view both --spec $(SPEC)
 	$(BS) faults --spec $(SPEC)
 

@@ -1,13 +1,11 @@
 {#- rout: DC sweep of each output pin's voltage in turn (others held at their DC value).
 Placeholders: title, lib_lines, dut_file, nodeset, temp_c, vdd_v, vsnk_v, vsrc_v, v_step_v,
 sweeps: list of dicts {src: 'VSNK1', start: 0.35, stop: 1.2, hold: 0.6}.
-Each output starts from a fresh circuit (`reset`: the first op of a dc analysis otherwise starts
-from the previous sweep's end state, and was seen to land on Imaster 94 uA, then 46.5 uA for the
-whole sweep, where a fresh op gives 55 uA), and is swept from its held value down to start (rout_<src>_down.txt), then start to stop
-(rout_<src>.txt, swept voltage and port currents): every sweep begins where the operating point
-is known, because a dc analysis started at the far end from the previous sweep's end state was seen
-to land on a non-converged point (both sources read 20 uA at 0 V, ff/bcs/bcs, 27 C, 1.2 V, where an
-op gives 11 uA) and carry it along; the measurement compares the two directions. -#}
+Each output starts from a fresh circuit (`reset`) at its held value, is swept down to start
+(rout_<src>_down.txt), then from start to stop (rout_<src>.txt: swept voltage, port currents); the
+measurement requires the two directions to agree. Without the reset, a dc analysis started from the
+previous sweep's end state landed on Imaster 94 uA, then 46.5 uA for the whole sweep (ff/bcs/bcs,
+27 C, 1.2 V; a fresh op gives 55 uA). -#}
 {% import 'benches/_common.sp.j2' as c %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset) }}
 {{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}

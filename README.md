@@ -96,11 +96,39 @@ all 45 MOS×HBT×RES corners × 3 supplies, 40-run MC) is the third column. The 
 covers the three corners at 1.08 V for DC and typ/27 °C/1.2 V for AC and transient; a full-corner
 extracted run was not made.
 
-RESULTS_TABLE
+| row | limit | brief | paper | schematic, CI short | schematic, full (signoff) | extracted, CI short |
+|---|---|---|---|---|---|---|
+| supply | 1.08..1.32 V | 1.08 to 1.32 V | - | all points regulate | all points regulate (45 corners) | all points regulate |
+| Vref lowest | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5968 (ff/bcs/bcs, 100 °C, 1.08 V) | 0.593 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5973 (ff/bcs/bcs, 100 °C, 1.08 V) |
+| Vref highest | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.6039 (ss/wcs/wcs, 100 °C, 1.32 V) | 0.6077 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.6045 (ss/wcs/wcs, 100 °C) |
+| box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 19.8 (ss/wcs/wcs, 1.08 V) | 37.8 (fs/wcs/bcs, 1.2 V) | 21.2 (ss/wcs/wcs) |
+| Imaster lowest | ≥ 44 µA (M1: 46 → 44) | 50 µA ±8 % | 50.2 µA | 44.98 (ss/wcs/wcs, 100 °C) | 44.18 (ff/bcs/wcs, 100 °C, 1.08 V) | 44.59 (ss/wcs/wcs, 100 °C) |
+| Imaster highest | ≤ 56 µA (M1: 54 → 56) | 50 µA ±8 % | 50.2 µA | 55.25 (ff/bcs/bcs, −10 °C) | 55.94 (fs/wcs/bcs, −10 °C, 1.32 V) | 54.62 (ff/bcs/bcs, −10 °C) |
+| Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.27 % | 1.27 % | 1.21 % |
+| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **2.19 % FAIL** (10 runs) | **2.59 % FAIL** (40 runs, seed 1) | **3.18 % FAIL** (10 runs); 2.98 % (40 runs, seed 1, 1.2 V, 850 s) |
+| Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 90.5 (ff/bcs/bcs, 90 °C) | 91.9 (ff/wcs/bcs, 100 °C) | 89.6 |
+| area (layout bbox) | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.0384 (177.9 × 215.7 µm) | 0.0384 | 0.0384 |
+| npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.65 | 0.65 | 0.65 |
+| PSRR 10 kHz | ≥ 50 dB | ≥ 50 dB | - | 53.1 (ss/wcs/wcs, 27 °C, 1.08 V) | 53.1 (same point) | 54.8 (typ) |
+| PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 45.0 | 44.5 (fs/wcs/bcs, 100 °C) | 39.3 |
+| phase margin, bandgap loop | ≥ 50° | ≥ 50° | - | 55.2 (ff/bcs/bcs, −10 °C, 1.32 V) | 52.6 (ff/wcs/wcs, −10 °C, 1.32 V) | 58.5 |
+| phase margin, current generator | ≥ 50° | ≥ 50° | - | 81.9 | 81.6 | 81.6 |
+| ripple: outputs (20 ns avg) | < 1 % | < 1 % | - | 0.95 (isrc1, ss/wcs/wcs, −10 °C, 1 MHz) | 0.97 (isrc1, typ, 27 °C, 1.08 V, 1 MHz) | 0.33 |
+| ripple: Vref | < 1 % | (issue 4) | - | 0.38 | 0.53 | 0.52 |
+| Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.76 (isnk3, ff/bcs/bcs, 100 °C) | 1.74 (isnk2, ff/bcs/bcs, 100 °C, 1.08 V) | 4.0 |
+| start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 7.8 (ss/wcs/wcs, 100 °C, PD release) | 8.3 | 7.1 |
+| no zero-current state | yes | yes | - | yes | yes | yes |
+| PD supply current | ≤ 1 µA (stated) | (issue 4) | - | 0.37 µA | 0.37 µA | 0.014 µA |
+| DRC / LVS / rings | 0 / match / pass | clean | - | 0 / match (107 devices) / 4 checks pass |  | same layout |
 
-**Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 %. We measure 2.6 % in the 40-run
-full form (seed 1) and 2.2 % (schematic) and 3.2 % (extracted) in the 10-run CI form. The per-device
-budget predicts 2.0 %.
+Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
+histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
+The 45-corner run takes 1164 ngspice runs, 756 s on 6 cores. The earlier box TC readings of 48–79
+ppm/°C at ff/bcs/wcs were DC-sweep artefacts (`docs/design-notes.md` §3); fresh ops give 37.8.
+
+**Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 %. We measure 2.59 % (schematic)
+and 2.98 % (extracted) in the 40-run form (seed 1), and 2.19 % and 3.18 % in the 10-run CI form.
+The per-device budget predicts 2.0 %.
 - The npn13G2 groups alone give 2.7 mV of σ. The kit draws a fixed 10 % area sigma per instance, so
   only the instance count helps.
 - Meeting the row needs about 500 npn instances and four times the MOS pair area. That goes beyond
@@ -120,13 +148,32 @@ does not pass.
   4. The nine planted faults, each of which must be caught.
 
   It ends with `N passed, M failed` and the wall time.
-- `make signoff`: all 45 corners × 3 supplies, the 40-run Monte Carlo and the slow tests. It writes
-  the plots to `docs/plots/`.
+- `make signoff`: the schematic at all 45 corners × 3 supplies with the 40-run Monte Carlo (it
+  writes the plots to `docs/plots/`), the slow tests (second spec's layout DRC/LVS, extraction), then
+  the extracted short form. A full-corner extracted run would take hours (each extracted job costs
+  10–30× a schematic one) and is not made.
 - `make bench`: wall times, with 1 worker versus all.
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-TIMING_TABLE
+Measured on this machine from a fresh clone of commit `b60b443` (`git clone . /tmp/x && cd
+/tmp/x && taskset -c 0,1 bash .ci/run`). Other simulations were running on the other six cores at
+the same time.
+
+| step | 2 cores (`taskset -c 0,1`) | 8 cores (gate only, earlier commit) |
+|---|---|---|
+| install (.venv, .venv-pex) + unit tests (102, `-m "not slow"`) | 253 s (unit tests 201 s) | – |
+| size (default spec: hand equations + ngspice trim) | 28 s | 17 s |
+| short benches, schematic (91 runs; DC points as fresh ops) | 207 s | 51 s |
+| layout / DRC (full deck, 0) / LVS (match) / rings | 50 / 108 / 12 / 2 s | 21 / 70 / 9 / 2 s |
+| RC extraction (kpex R with TICER + CC) | 448 s | 344 s |
+| short benches, extracted (11 runs) | 397 s | 154 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 272 s | – |
+| planted faults (9, all caught) | 329 s | 233 s |
+| **total** | **2107 s (35 min)**, limit 60 min | 899 s (gate) |
+
+`make signoff` is not part of CI: the 45-corner schematic form takes 756 s on 6 cores, and the
+40-run extracted MC takes 850 s.
 
 ## Planted faults
 
