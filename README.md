@@ -91,10 +91,10 @@ since then.
 ## Results of the default design
 
 The 8-core CI gate runs the schematic short form (typ, ss/wcs/wcs, ff/bcs/bcs; −10/27/100 °C;
-1.08/1.32 V; 10-run MC) and the extracted short form. The full schematic run (`make signoff`,
-all 45 MOS×HBT×RES corners × 3 supplies, 40-run MC) is the third column. The extracted column
-covers the three corners at 1.08 V for DC and typ/27 °C/1.2 V for AC and transient; a full-corner
-extracted run was not made.
+1.08/1.32 V; 10-run MC) and the extracted short form. The column "schematic, full" is the
+`make signoff` run: all 45 MOS×HBT×RES corners × 3 supplies, with the 40-run MC. The extracted
+column covers the three corners at 1.08 V for DC, and typ at 27 °C and 1.2 V for AC and transient. A
+full-corner extracted run was not made.
 
 | row | limit | brief | paper | schematic, CI short | schematic, full (signoff) | extracted, CI short |
 |---|---|---|---|---|---|---|
