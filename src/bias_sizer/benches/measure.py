@@ -515,8 +515,8 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     dut_text, probe_text = collapse_parallel(dut_text), collapse_parallel(probe_text)
     # the DC sweep always covers the spec range (-10..100 C), wider if the plan asks for it
     t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
-    # temperature sweeps start cold, away from the 27 C operating point the nodesets describe: they
-    # converge on their own (a 27 C nodeset at -10 C was seen to land a sweep on a 9 mV-off branch)
+    # DC temperature points take no 27 C nodesets (from a 27 C guess at -10 C a sweep landed 9 mV
+    # off): fresh ops per temperature on the schematic, two-way sweeps on the extracted netlist
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, plan.dc_op_points,
                         **(kw | {'nodeset': None}))
             for c in plan.corners for v in plan.vdds_v]
@@ -558,8 +558,8 @@ def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     disagree = sweep_disagreement_v(tab, res.tables.get("ports_up.txt"))   # zeros for op points
     ok &= disagree <= SWEEP_AGREE_V
     jmax, seen = npn_junction_max_v(nodes, npn)
-    return {"loop_error_v": lerr, "sweep_disagree_v": disagree, "temp_c": temp, "vref": pc["vref"], "imaster": pc["imaster"], "iq": pc["iq"],
-            "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
+    return {"loop_error_v": lerr, "sweep_disagree_v": disagree, "temp_c": temp, "vref": pc["vref"],
+            "imaster": pc["imaster"], "iq": pc["iq"], "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
             "npn_junction_max_v": jmax, "npn_seen": seen}
 
 
