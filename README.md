@@ -123,7 +123,16 @@ full-corner extracted run was not made.
 
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
 histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
-The 45-corner run takes 1164 ngspice runs, 756 s on 6 cores. The earlier box TC readings of 48–79
+The 45-corner run takes 1164 ngspice runs, 756 s on 6 cores. Its transients run at typ and the two
+short-form extremes. A separate transient run covered the eight corners {ss, ff, sf, fs} ×
+{wcs/wcs, bcs/bcs} at −10 and 100 °C, 1.08 and 1.32 V (306 runs, 245 s) and found:
+- ripple on the outputs: 0.95 % (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz);
+- ripple on Vref: 0.41 %;
+- Rout: 1.74 MΩ;
+- start-up: 9.2 µs at most (fs/wcs/wcs, 100 °C, PD release);
+- the zero state is always left.
+
+This run is done with `benches.measure.run_suite(..., full_transients=True)`. The earlier box TC readings of 48–79
 ppm/°C at ff/bcs/wcs were DC-sweep artefacts (`docs/design-notes.md` §3); fresh ops give 37.8.
 
 **Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 %. We measure 2.59 % (schematic)
