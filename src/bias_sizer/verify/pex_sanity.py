@@ -49,13 +49,13 @@ def add_parasitic(text: str, kind: str) -> str:
     return "\n".join(lines[:end] + [f"RFAULT VREF vref_fault {R_FAULT_OHM:g}"] + lines[end:]) + "\n"
 
 
-def figures(text: str, work_dir: Path, tag: str) -> dict:
-    """Typical corner, 27 C, VDD_V: Vref (V), master current (A), the bandgap OTA loop error (V),
-    npn seen, and the bandgap loop's phase margin (deg) and unity-gain frequency (Hz)."""
+def _jobs(text: str, tag: str) -> list:
     cond = M.Condition(Corner(), 27.0, VDD_V)
-    jobs = [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
+    return [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
             M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}")]
-    dc_res, loop_res = run_jobs(jobs, Path(work_dir) / tag, progress=False)
+
+
+def _measure(text: str, dc_res, loop_res) -> dict:
     dc = M.measure_dc_temp(dc_res, M.walk_dut(text)["npn"])
     loop = M.measure_loop(loop_res)
     return {"vref": float(dc["vref"][0]), "imaster": float(dc["imaster"][0]),
@@ -63,13 +63,31 @@ def figures(text: str, work_dir: Path, tag: str) -> dict:
             "npn_seen": dc["npn_seen"], "pm_bg": loop["bg"]["pm"], "fu_bg": loop["bg"]["fu"]}
 
 
+def figures_of(texts: dict[str, str], work_dir: Path) -> dict[str, dict]:
+    """Typical corner, 27 C, VDD_V, for each ``tag -> netlist text`` (all runs in parallel): Vref
+    (V), master current (A), the bandgap OTA loop error (V), npn seen, and the bandgap loop's phase
+    margin (deg) and unity-gain frequency (Hz)."""
+    jobs = []
+    for tag, text in texts.items():
+        for j in _jobs(text, tag):
+            j.name = f"{tag}_{j.name}"
+            jobs.append(j)
+    res = run_jobs(jobs, Path(work_dir), progress=False)
+    return {tag: _measure(text, res[2 * k], res[2 * k + 1]) for k, (tag, text) in enumerate(texts.items())}
+
+
+def figures(text: str, work_dir: Path, tag: str) -> dict:
+    """:func:`figures_of` for one netlist text."""
+    return figures_of({tag: text}, work_dir)[tag]
+
+
 def check(netlist: Path, work_dir: Path) -> tuple[bool, str]:
     """Counts, then the clean figures against the two deliberate parasitics. (ok, one-line report)."""
     c = parasitic_counts(netlist)
     text = Path(netlist).read_text()
-    clean = figures(text, work_dir, "clean")
-    r_bad = figures(add_parasitic(text, "r_vref"), work_dir, "r_vref")
-    c_bad = figures(add_parasitic(text, "c_vg"), work_dir, "c_vg")
+    f = figures_of({"clean": text, "r_vref": add_parasitic(text, "r_vref"),
+                    "c_vg": add_parasitic(text, "c_vg")}, work_dir)
+    clean, r_bad, c_bad = f["clean"], f["r_vref"], f["c_vg"]
     dv = abs(r_bad["vref"] - clean["vref"])
     loop_moved = c_bad["fu_bg"] < 0.7 * clean["fu_bg"] or abs(c_bad["pm_bg"] - clean["pm_bg"]) > 5
     ok = (c["n_res"] > MIN_RES and c["n_cap"] > MIN_CAP and VREF_CAP_F[0] < c["c_vref_f"] < VREF_CAP_F[1]
