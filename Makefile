@@ -8,12 +8,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all install test unit ci signoff characterise size verify layout drc lvs rings pex extracted \
-        check faults bench clean
+.PHONY: all install test unit ci signoff characterise size verify mismatch layout drc lvs rings pex \
+        extracted check faults bench clean
 
 # Main job on the default design: characterise, size, verify (full), lay out, sign off, extract,
 # re-verify post-layout, print the spec table.
-all: $(STAMP) $(PEX) characterise size verify layout drc lvs rings pex extracted check
+all: $(STAMP) $(PEX) characterise size verify layout drc lvs rings mismatch pex extracted check
 
 $(STAMP): pyproject.toml
 	python3 -m venv .venv
@@ -43,6 +43,7 @@ signoff: install
 	$(BS) size --spec $(SPEC)
 	$(BS) verify --spec $(SPEC) --plots docs/plots
 	$(BS) layout && $(BS) drc && $(BS) lvs && $(BS) rings && $(BS) pex
+	$(BS) mismatch --spec $(SPEC) && cp build/reports/mismatch.md docs/mismatch-report.md
 	$(BS) verify --view extracted --short --spec $(SPEC)
 	$(BS) check --view both --spec $(SPEC)
 	$(BS) faults --spec $(SPEC)
@@ -53,6 +54,9 @@ size: $(STAMP)
 	$(BS) size --spec $(SPEC)
 verify: $(STAMP)
 	$(BS) verify --spec $(SPEC) --plots docs/plots
+# Where the Vref spread comes from (device budget, class-split MC) and the area the row would take.
+mismatch: $(STAMP)
+	$(BS) mismatch --spec $(SPEC)
 layout: $(STAMP)
 	$(BS) layout
 drc: $(STAMP)

@@ -69,6 +69,11 @@ def build_parser() -> argparse.ArgumentParser:
     v.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
     v.add_argument("--plots", type=Path, default=None, help="write PNG plots to this folder")
 
+    mm = sub.add_parser("mismatch", help="Vref mismatch by device (budget) and by class (Monte Carlo)")
+    mm.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    mm.add_argument("--runs", type=int, default=40, help="Monte Carlo runs per class")
+    mm.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
+
     lay = sub.add_parser("layout", help="generate build/layout/bias_top.gds from the sized netlist")
     lay.add_argument("--logic-side", default="west", choices=("west", "east"))
     d = sub.add_parser("drc", help="kit full DRC deck (no density/fill) on the block")
@@ -138,6 +143,12 @@ def cmd_verify(args) -> int:
     return 1 if failed else 0
 
 
+def cmd_mismatch(args) -> int:
+    out = flow.step_mismatch(flow.Paths(args.build), load_spec(args.spec), args.runs, args.seed)
+    print(out.read_text())
+    return 0
+
+
 def cmd_layout(args) -> int:
     flow.step_layout(flow.Paths(args.build), args.logic_side)
     return 0
@@ -166,7 +177,8 @@ def cmd_faults(args) -> int:
     return 0 if rows and all(r["caught"] for r in rows) else 1
 
 
-COMMANDS = {"faults": cmd_faults, "size": cmd_size, "verify": cmd_verify, "characterise": cmd_characterise, "check": cmd_check, "corner": cmd_corner,
+COMMANDS = {"faults": cmd_faults, "size": cmd_size, "verify": cmd_verify, "characterise": cmd_characterise,
+            "check": cmd_check, "corner": cmd_corner, "mismatch": cmd_mismatch,
             "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "rings": cmd_rings, "pex": cmd_pex}
 
 

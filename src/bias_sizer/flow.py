@@ -111,6 +111,45 @@ def append_mismatch_budget(p: Paths, design) -> None:
     return p.netlist
 
 
+def step_mismatch(p: Paths, spec, n_runs: int = 40, seed: int = 1, vdd_v: float = 1.2) -> Path:
+    """Where the Vref spread comes from: the per-device budget (sensitivities) beside the measured
+    class-split Monte Carlo (MOS, HBT, RES mismatch alone, and all), and, once a layout exists, the
+    device area the mismatch row would need; report -> build/reports/mismatch.md."""
+    from .benches.mismatch import class_split_mc, format_budget, format_class_split, mismatch_budget
+    from .characterise.store import load_device_data
+    from .sim.netlist import nodeset_at
+    netlist = p.need(p.netlist, "size").read_text()
+    vref_v = sizing_targets(spec)["vref_v"]
+    terms = mismatch_budget(netlist, load_device_data(), p.build / "mismatch" / "budget",
+                            vdd_v=vdd_v, nodeset=nodeset_at(_nodeset(p), vdd_v))
+    split = class_split_mc(netlist, p.build / "mismatch" / "mc", vdd_v, n_runs, seed)
+    text = ["# Vref mismatch: predicted by device, measured by class", "",
+            format_class_split(split, seed, vdd_v), "", "## Budget by device (typ, 27 C)", "",
+            format_budget(terms, vref_v, top=20), "", "## Mismatch row against the area row", "",
+            _area_section(p, spec, terms, vref_v)]
+    out = p.build / "reports" / "mismatch.md"
+    _write_report(out, text)
+    log(f"mismatch: {out}")
+    return out
+
+
+def _area_section(p: Paths, spec, terms: list, vref_v: float) -> str:
+    """The least device area for the mismatch row (benches.mismatch.area_to_meet) and the block it
+    implies at the present packing; needs the layout info and the measured area."""
+    from .benches.mismatch import area_to_meet, format_area_bound, term_footprints
+    info = p.layout / f"{TOP}.layout.json"
+    area = load_measured(p.build, "schematic").get("area_mm2", {}).get("value")
+    if not (info.is_file() and area):
+        return "No layout yet: run `bias-sizer layout` for the area bound."
+    rows = {r.id: r for r in spec.rows}
+    devices = json.loads(info.read_text())["devices"]
+    sigma_t = rows["vref_mismatch"].max / 100 * vref_v / 3
+    bound = area_to_meet(terms, term_footprints(terms, devices), sigma_t)
+    footprint = sum((d["bbox"][2] - d["bbox"][0]) * (d["bbox"][3] - d["bbox"][1]) * 1e-6
+                    for d in devices if d["kind"] != "cmim")   # the caps sit over the npn array
+    return format_area_bound(bound, sigma_t, float(area), footprint, rows["area"].max)
+
+
 # ------------------------------------------------------------------------------ benches
 def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir: Path | None = None,
                 mc_seed: int = 1) -> dict:

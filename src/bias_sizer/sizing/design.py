@@ -66,7 +66,9 @@ BIAS_K = 8                  # beta-multiplier width ratio
 N_SLOPE = 1.3               # weak-inversion slope factor of sg13_lv_nmos (I = n VT ln K / Rb)
 RB_SEGMENTS = 4
 RU_W_M = 0.5e-6             # core resistor unit width: the kit minimum (area: the arrays were 0.01 mm2 at
-                            # 1 um; mismatch of the R ratios stays ~1 mV of Vref sigma)
+                            # 1 um). The price is mismatch: the R1/R2 tap ratios are an OTA input offset
+                            # (tap_offset_sigma_v), 3.2 mV of Vref sigma here; 1 um units halve it but
+                            # do not fit the area row (docs/design-notes.md section 4)
 RSET_SEGMENTS_PPD = 4
 RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_BRANCH_MAX_A = 5e-6
@@ -164,6 +166,20 @@ def q1_units_for_mismatch(spec: dict, npn, gain_os_to_vref: float, n: int = N_RA
         if npn.dvbe_sigma(m, n * m) * gain_os_to_vref <= budget_v:
             return m
     return Q1_UNITS_MAX
+
+
+def tap_offset_sigma_v(res, va_v: float, w_m: float, l_m: float, r12_seg: int, tap_seg: int) -> float:
+    """Sigma (V) of the bandgap OTA's input offset that the R1/R2 tap ratios add.
+
+    Each of R1, R2 is tap_seg segments above the tap and r12_seg - tap_seg below; the tap sits at
+    x*Va with x = below/total, and dx = (1-x)*(dR_below/R_below - dR_above/R_above). The OTA forces
+    x1*Va = x2*Vb, so Va - Vb moves by Va*(dx1 - dx2): sigma = sqrt(2) * Va * (1-x) * sqrt(s_a^2 + s_b^2),
+    with s = coeff / sqrt(2 W L) / sqrt(segments) (characterised rppd ratio coefficient, per resistor).
+    """
+    s_seg = res.ratio_sigma_coeff_um / math.sqrt(2 * w_m * l_m * 1e12)
+    s_above, s_below = s_seg / math.sqrt(tap_seg), s_seg / math.sqrt(r12_seg - tap_seg)
+    x = (r12_seg - tap_seg) / r12_seg
+    return math.sqrt(2) * va_v * (1 - x) * math.hypot(s_above, s_below)
 
 
 def quantise_resistors(core: dict, res, w_m: float = RU_W_M) -> dict:
@@ -418,10 +434,14 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     gain_in = core["gain_os_to_vref"] / TAP_FRACTION
     sig_npn = npn.dvbe_sigma(q1, N_RATIO * q1) * core["gain_os_to_vref"]
     sig_ota = nmos.avt_vum * math.sqrt(2 / (params["ot_win"] * params["ot_lin"])) * gain_in
+    sig_tap = tap_offset_sigma_v(res, core["vbe_v"], params["ru_w"] * 1e-6, params["ru_l"] * 1e-6,
+                                 params["r12_seg"], params["tap_seg"]) * core["gain_os_to_vref"]
     report = dict(spec=spec, i_branch_a=i_branch, i_bias_unit_a=i_u, core=core, headroom=head,
                   resistors=quant, rset=rset, i_unit_a=i_unit, predicted_vref_v=spec["vref_v"],
-                  gain_ota_in_to_vref=gain_in, predicted_sigma_vref_v=math.hypot(sig_npn, sig_ota),
-                  sigma_vref_npn_v=sig_npn, sigma_vref_ota_in_v=sig_ota, **report_extra)
+                  gain_ota_in_to_vref=gain_in,
+                  predicted_sigma_vref_v=math.sqrt(sig_npn ** 2 + sig_ota ** 2 + sig_tap ** 2),
+                  sigma_vref_npn_v=sig_npn, sigma_vref_ota_in_v=sig_ota, sigma_vref_r_taps_v=sig_tap,
+                  **report_extra)
     return Design(params=params, report=report)
 
 

@@ -255,7 +255,9 @@ def write_report(design: Design, path: Path) -> Path:
         "", "| | hand | simulated (typ, mid VDD) |", "|---|---|---|",
         f"| Vref | {r['predicted_vref_v']:.4f} V | {sim.get('vref_mean_v', float('nan')):.4f} V |",
         f"| box TC | 0 (first order) | {sim.get('tc_box_ppm', float('nan')):.1f} ppm/C |",
-        f"| sigma Vref (npn + OTA input pair) | {r['predicted_sigma_vref_v']*1e3:.2f} mV (npn {r['sigma_vref_npn_v']*1e3:.2f}, OTA {r['sigma_vref_ota_in_v']*1e3:.2f}) | see the Monte Carlo row |",
+        f"| sigma Vref (npn + OTA input pair + R1/R2 taps) | {r['predicted_sigma_vref_v']*1e3:.2f} mV "
+        f"(npn {r['sigma_vref_npn_v']*1e3:.2f}, OTA {r['sigma_vref_ota_in_v']*1e3:.2f}, "
+        f"taps {r['sigma_vref_r_taps_v']*1e3:.2f}) | see the budget below and the Monte Carlo row |",
         f"| Imaster (typ target centring the corner window) | {r.get('imaster_target_a', 0)*1e6:.2f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",

@@ -15,7 +15,7 @@ make test       # unit tests + the CI gate (short forms); .ci/run calls this
 
 `make` characterises the devices and sizes the block for `specs/bias_top.yaml`. It then runs every
 bench over all corners, lays out the block, and runs the kit's DRC and LVS and the guard-ring checker.
-Last come RC extraction, the short benches on the extracted netlist, and the spec table. The table has
+It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short benches on the extracted netlist, and the spec table. The table has
 a schematic column and an extracted column, with the brief's and the paper's figures beside ours.
 
 ## The circuit (`src/bias_sizer/circuits/bias_top.sp.j2`)
@@ -50,6 +50,7 @@ equations (the brief's equation, the mismatch budget, the headroom checks) are i
 | sizing (equations from the brief, then an ngspice trim) | `sizing/` | `bias-sizer size --spec specs/bias_top.yaml` |
 | circuit template (jinja2 SPICE) | `circuits/` | (rendered by `size`) |
 | bench templates and measurement | `benches/` | `bias-sizer verify [--short] [--view extracted]` |
+| mismatch: budget by device, Monte Carlo by class, area the row needs | `benches/mismatch.py` | `bias-sizer mismatch` |
 | the one ngspice runner and result reader | `sim/` | (used by every step) |
 | spec table and checker | `specs/` (code) and `specs/*.yaml` (data) | `bias-sizer check --view both` |
 | layout (laygo2 grids, SG13_dev PCells, generators, ring checker, layout faults) | `layout/` | `bias-sizer layout`, `bias-sizer rings` |
@@ -135,17 +136,32 @@ short-form extremes. A separate transient run covered the eight corners {ss, ff,
 This run is done with `benches.measure.run_suite(..., full_transients=True)`. The earlier box TC readings of 48–79
 ppm/°C at ff/bcs/wcs were DC-sweep artefacts (`docs/design-notes.md` §3); fresh ops give 37.8.
 
-**Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 %. We measure 2.59 % (schematic)
-and 2.98 % (extracted) in the 40-run form (seed 1), and 2.19 % and 3.18 % in the 10-run CI form.
-The per-device budget predicts 2.0 %.
-- The npn13G2 groups alone give 2.7 mV of σ. The kit draws a fixed 10 % area sigma per instance, so
-  only the instance count helps.
-- Meeting the row needs about 500 npn instances and four times the MOS pair area. That goes beyond
-  the 0.04 mm² area row.
+**Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 %. We measure 2.59 % on the
+schematic and 2.98 % on the extracted netlist in the 40-run form (seed 1). The 10-run CI form gives
+2.19 % and 3.18 %. `bias-sizer mismatch` (report: `docs/mismatch-report.md`) shows where the spread
+comes from.
 
-The conflict is written up in `docs/design-notes.md` §4 and in `specs/open_shortfalls.yaml`. The
-table prints this row as FAIL in both views. The CI gate reports it and fails on any other row that
+- A Monte Carlo with one device class's mismatch at a time gives: MOS alone 1.69 %, HBT alone
+  1.22 %, resistors alone 1.67 %. Each of these is more than half the limit.
+- The per-device budget predicts 2.64 %. It splits as npn 2.72 mV, MOS 2.98 mV and resistors
+  3.40 mV of sigma.
+  - The resistor share is nearly all the ratio of the R1/R2 taps that feed the OTA (an input
+    offset of Va·(1−x)·dR/R).
+  - The npn share is the kit's fixed 10 % area sigma per npn13G2 instance, which only the unit count
+    averages.
+- The report also takes every device's layout footprint and assumes each term's variance falls as
+  1/area. With the best split of area between the terms, 1.5 % needs 37,300 µm² of devices. Today
+  there are 20,200 µm². That is a block of at least 0.062 mm², against the 0.04 mm² row.
+
+The two rows conflict for this topology on this kit, and the design keeps the area row. The table
+prints the mismatch row as FAIL in both views. The CI gate reports it and fails on any other row that
 does not pass.
+
+Two routes would bring the bound near 0.042 mm² (`docs/design-notes.md` §4):
+- an OTA that needs no input taps;
+- a rebalanced area split: fewer npn units, more resistor and OTA area.
+
+Neither has been tried on the circuit.
 
 ## Targets
 
@@ -158,9 +174,10 @@ does not pass.
 
   It ends with `N passed, M failed` and the wall time.
 - `make signoff`: the schematic at all 45 corners × 3 supplies with the 40-run Monte Carlo (it
-  writes the plots to `docs/plots/`), the slow tests (second spec's layout DRC/LVS, extraction), then
-  the extracted short form. A full-corner extracted run would take hours (each extracted job costs
-  10–30× a schematic one) and is not made.
+  writes the plots to `docs/plots/`), the slow tests (second spec's layout DRC/LVS, extraction), the
+  mismatch report (copied to `docs/mismatch-report.md`), then the extracted short form. A
+  full-corner extracted run would take hours (each extracted job costs 10–30× a schematic one) and
+  is not made.
 - `make bench`: wall times, with 1 worker versus all.
 
 ### Wall time of `bash .ci/run` from a fresh clone

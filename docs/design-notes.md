@@ -86,10 +86,83 @@ second design pass found them. Figures are from the project's own benches unless
 
 ## 4. Where the mismatch comes from
 
-`bias-sizer size` appends a per-device budget (`benches/mismatch.py`) to the sizing report. For the
-default design: sigma(Vref) ~4.0 mV (3-sigma ~2.0 %): the npn groups 2.7 mV (Q1 alone 2.6 mV: the kit
-draws a fixed 10 % area sigma per npn instance, so only the instance count helps), the OTA loads and
-inputs ~1.2-1.3 mV each, P3 1.25 mV, P4 0.8 mV. Meeting 3-sigma 1.5 % (sigma 3.0 mV) would need the npn
-term near 2 mV (about 500 instances, +0.013 mm2) and the MOS terms halved (4x their area): both beyond
-the 0.04 mm2 area row. The two rows conflict on this kit's statistics; the sizing keeps the area row
-and reports the mismatch shortfall.
+`bias-sizer mismatch` writes `build/reports/mismatch.md` (a copy from the last signoff run is
+`docs/mismatch-report.md`). It holds three things: a Monte Carlo per device class, the budget per
+device, and the area that the row would need.
+
+**Monte Carlo, one class at a time.** The deck loads the `_mismatch` section of one class and the
+plain sections of the others (typ, 27 °C, 1.2 V, 40 runs, seed 1). These are the results for the
+default design:
+
+| mismatch in | sigma(Vref) | 3-sigma |
+|---|---|---|
+| all classes (the spec row) | 5.18 mV | 2.59 % |
+| MOS only | 3.38 mV | 1.69 % |
+| HBT only | 2.45 mV | 1.22 % |
+| resistors only | 3.34 mV | 1.67 % |
+
+**Budget per device (`benches/mismatch.py`).** Each device's sensitivity is multiplied by its
+characterised sigma. That covers MOS gates, the npn groups and, since this stop, every resistor
+chain. The budget predicts 5.28 mV (2.64 %), against 5.18 mV measured. By kind it gives npn
+2.72 mV, MOS 2.98 mV and resistors 3.40 mV, which agrees with the class split.
+
+Until this stop the budget had no resistor terms. Its 4.0 mV missed the largest single kind, and
+the earlier notes blamed the npn alone.
+
+The resistor term is almost all the **R1/R2 tap ratio**. The OTA's inputs sit at 3/4 taps of R1 and
+R2. Any mismatch between the 16 segments above a tap and the 48 below it is therefore an OTA input
+offset of Va·(1−x)·(dR_above/R_above − dR_below/R_below).
+- At 0.5 µm-wide units that is 3.2 mV of Vref sigma. The four chain halves give 1.3–1.8 mV each.
+- The OTA's own devices give less: its inputs 1.22 mV each and its loads 1.30 mV each.
+
+The next largest terms are:
+- Q1, the 32-unit npn group: 2.59 mV. The kit draws a fixed 10 % area sigma per npn13G2
+  instance, so only the unit count helps.
+- P3: 1.25 mV.
+- R3 and R4: 0.9 mV each.
+
+The hand sizing now predicts the tap term too (`sizing/design.py: tap_offset_sigma_v`, 2.7 mV).
+
+**Experiments on the netlist (resistor-only MC, 40 runs).**
+
+| change | resistor-only 3σ | whole block |
+|---|---|---|
+| none | 1.67 % | 2.59 % |
+| R1/R2 units at 4× area | 1.03 % | – |
+| every core resistor at 4× area (1 µm units) | 0.78 % | 2.07 % |
+
+Even the last of these fails the row. The 1 µm arrays also did not pack: the layout generator
+found no routable packing. They are not adopted.
+
+**Against the area row.** The report takes each term's layout footprint from the layout info (npn
+units × cell, resistor segments, MOS fingers). Each term's variance scales as 1/area. The npn
+groups are held together, because n fixes ΔVBE and every sensitivity. The report then computes the
+least total footprint that brings sigma(Vref) to 3.0 mV (Lagrange optimum: a_i ∝ sqrt(v_i a_i)):
+
+| kind | footprint now | footprint needed |
+|---|---|---|
+| npn units | 13,700 µm² | 20,500 µm² |
+| MOS | 4,600 µm² | 8,700 µm² |
+| resistors | 1,900 µm² | 8,100 µm² |
+| total | 20,200 µm² | 37,300 µm² |
+
+At the present packing, 1.41 µm² of block per µm² of device, that is a block of at least
+**0.062 mm²**, against the 0.04 mm² row. The two rows conflict at this topology's sensitivities and
+the kit's statistics, and the design keeps the area row.
+
+The present allocation is not the best one, however. The npn array takes more area than its share,
+and the resistors take less. The best split of today's footprint would give sigma 4.07 mV (3σ
+2.04 %): better, but still a FAIL.
+
+Two routes would cut the needed area:
+- an OTA input stage that needs no taps (a folded cascode, for instance). It removes the 3.2 mV tap
+  term and cuts the OTA terms by x = 0.75.
+  - The same bound, recomputed without the tap terms and with the OTA terms × 0.75, needs
+    23,100 µm² of device footprint: a block of about **0.042 mm²**.
+  - The best split of today's footprint would then give 3.30 mV (3σ 1.65 %).
+  - This does not count the folded cascode's own added current sources, whose offsets would add to
+    it.
+- a rebalanced allocation: fewer npn units, wider R1/R2 units, larger OTA loads.
+
+Even together, the two routes land at the edge of the area row. Neither was tried on the circuit at
+this stop.
