@@ -398,13 +398,14 @@ def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10
 
 
 def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 40, seed: int = 1,
-           corner: Corner | None = None, **kw) -> SimJob:
-    """Fixed-seed mismatch Monte Carlo (n_runs op points in one ngspice process)."""
+           corner: Corner | None = None, run_s: float = 20.0, **kw) -> SimJob:
+    """Fixed-seed mismatch Monte Carlo (n_runs op points in one ngspice process); run_s: the
+    timeout's allowance per run (s)."""
     corner = corner or Corner(mismatch=True)
     cond = Condition(corner, temp_c, vdd_v)
     job = _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
                meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
-    job.timeout_s = 60.0 + 20.0 * n_runs  # every separate npn13G2 instance is simulated: ~1-3 s a run
+    job.timeout_s = 60.0 + run_s * n_runs  # every separate npn13G2 instance is simulated: ~1-3 s a run
     return job
 
 
@@ -486,6 +487,7 @@ class Plan:
     tran_corners: list[Corner] | None = None  # corners of ripple/rout/startup/pd (None: all)
     tran_pairs: list[tuple[float, float]] | None = None  # (temp C, vdd V) of those (None: all)
     mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
+    mc_run_s: float = 20.0  # Monte Carlo timeout allowance per run (s); extracted runs take 20-45 s each
     dc_step_c: float = 5.0  # 23 points over -10..100 C; a 290-BJT core costs ~1 s per point
     dc_op_points: bool = True  # a fresh op per temperature (schematic); False: two-way sweeps
     rout_step_v: float = 0.01
@@ -523,7 +525,8 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
     # Monte Carlo ops start without nodesets: with them one draw of 40 (seed 1, 1.2 V) found no
     # operating point (gmin and source stepping failed); without, all 40 converge at every supply
-    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, **(kw | {'nodeset': None}))
+    jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, run_s=plan.mc_run_s,
+                    **(kw | {'nodeset': None}))
              for v in (plan.mc_vdds_v or plan.vdds_v)]
     for cond in plan.conditions():
         jobs.append(psrr_job(dut_text, cond, **kw))
@@ -865,6 +868,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
     plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
     plan.dc_op_points = view != "extracted"
+    if view == "extracted":
+        plan.mc_run_s = 90.0   # 21 s a run alone, 43 s with the CI's other jobs on the cores
     if not short and not full_transients:
         plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
     if short and view == "extracted":

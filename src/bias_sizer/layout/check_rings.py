@@ -29,7 +29,10 @@ from .tech.kit_layers import layer
 
 BRIDGE_NM = 250          # tap growth that closes the ring's corner gaps (370 nm) and nothing wider
 EDGE_NM = 6000           # logic-side ring: within this distance of the block edge
-CONNECT = ["Metal1", "Via1", "Metal2", "Via2", "Metal3"]
+# the whole routing stack: the block routes over the cells on Metal4/Metal5, so a net may reach its
+# label only up there (a Metal1..Metal3 netlister read a VSS-tied dummy ring as unnamed nets)
+CONNECT = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+           "TopVia1", "TopMetal1"]
 
 
 @dataclass

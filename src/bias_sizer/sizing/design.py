@@ -65,10 +65,11 @@ VDS_NMIRROR_V = 0.17        # NMOS sink mirror VDS: its VDSsat, so the sink casc
 BIAS_K = 8                  # beta-multiplier width ratio
 N_SLOPE = 1.3               # weak-inversion slope factor of sg13_lv_nmos (I = n VT ln K / Rb)
 RB_SEGMENTS = 4
-RU_W_M = 0.5e-6             # core resistor unit width: the kit minimum (area: the arrays were 0.01 mm2 at
-                            # 1 um). The price is mismatch: the R1/R2 tap ratios are an OTA input offset
-                            # (tap_offset_sigma_v), 3.2 mV of Vref sigma here; 1 um units halve it but
-                            # do not fit the area row (docs/design-notes.md section 4)
+RU_W_M = 0.65e-6            # core resistor unit width. The R1/R2 tap ratios are an OTA input offset
+                            # (tap_offset_sigma_v); its share falls as 1/W at a fixed resistance, the
+                            # arrays grow as W^2. Measured (40-run MC, seed 1; layout bbox): 0.5 um
+                            # 2.59 % / 0.0384 mm2, 0.65 um 2.31 % / 0.0393 mm2, 0.75 um 2.21 % /
+                            # 0.0401 mm2 (over the area row); 0.7 um found no routable packing
 RSET_SEGMENTS_PPD = 4
 RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_BRANCH_MAX_A = 5e-6
