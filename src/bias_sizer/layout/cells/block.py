@@ -23,6 +23,9 @@ Routing model (all cells keep their own guard ring), see :func:`compose_block`:
   bands, nets with disjoint spans sharing a y;
 * a net in several bands is joined by Metal5 verticals at a free x near its escapes (Via4 onto
   its track in each band), clear of cmim upper metal.
+* a net that finds no single track in a band (its span crosses cap Metal4, or the shortest cell
+  it serves has no grid y left) gets one track per group of its cells there, x-neighbours joined
+  by a Metal5 vertical (:func:`_split_track`).
 
 Cells must draw no Metal4/Metal5 except in caps (kept clear of tracks and verticals) and keep their
 Metal3 in a few columns (escapes avoid it).
@@ -293,6 +296,8 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     * a net in several bands is joined by Metal5 verticals (Via4 onto its track in each band) at
       a free x near its escapes, tracks extended to it; all tracks share one y grid and one
       occupancy map, so a track may run over any cell;
+    * a net with no single track in a band is split there: one track per group of its cells,
+      joined by Metal5 verticals (:func:`_split_track`);
     * ``west_net``: its label sits on the escape of the westmost cell of the bottom shelf that has
       a ``west_net`` Metal1 pin on its west edge (a tap-ring bar); ``block.west_tie`` = that pin
       (block coordinates) for a strap from a logic-side ring.
@@ -318,7 +323,7 @@ def compose_block(name: str, rows: list[list], ports: list[str],
         verticals.append((net, x, bis, yr))
         for b in bis:
             bands[b].pads.setdefault(net, []).append(x)
-    _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER), set(quiet))
+    _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER), set(quiet), verticals, keep)
     for k, (p, dx, _, _) in enumerate(placements):
         _copy_into(block, p, dx, dys[k])
         block.offsets[p.inst] = (dx, dys[k])
@@ -428,48 +433,312 @@ def _place_y(shelves: list[list[Column]], bands: list[_Band], placements: list, 
     return dys
 
 
-def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region, quiet: set = frozenset()) -> None:
+def _assign_tracks(bands: list[_Band], dys: dict[int, int], m4: db.Region, quiet: set = frozenset(),
+                   verticals: list | None = None, keep: list[db.Box] = ()) -> None:
     """Tracks of all bands on one y grid (``PITCH``): each band's net gets its x span (escapes, join
     pads) on the lowest grid y inside the y range of all the cells it serves there
     (``TRACK_MARGIN_NM`` in; a net with join pads only: the band's range), free of other tracks at
     that y (``TRACK_GAP_NM`` end gap) and ``TRACK_KEEP_NM`` from cell Metal4. ``quiet`` nets go
     first and also need the grid y above and below free over their span, which then stays empty
-    (no neighbour track one pitch away); then the nets with the tightest y range. Raises
-    ValueError if a net finds no track."""
+    (no neighbour track one pitch away); then the nets with the tightest y range.
+
+    A net that finds no such track (its span crosses cell Metal4, e.g. caps on the npn array, or
+    the shortest cell it serves has no grid y left) is split (:func:`_split_track`, needs
+    ``verticals`` and the vertical keep-outs ``keep``): one track per group of its cells, joined
+    by Metal5 verticals appended to ``verticals``. Raises ValueError if that fails too."""
     items = []
     for bi, band in enumerate(bands):
         spans: dict[str, list[int]] = {}
         ylim: dict[str, tuple[int, int]] = {}
         for net, ex, _, _, k, (ylo, yhi) in band.esc:
             spans.setdefault(net, []).append(ex)
-            lo, hi = ylim.get(net, (-10**12, 10**12))
-            ylim[net] = (max(lo, ylo + dys[k] + TRACK_MARGIN_NM), min(hi, yhi + dys[k] - TRACK_MARGIN_NM))
+            ylim[net] = _clip(ylim.get(net), _esc_range(ylo, yhi, dys[k]))
         for net, xs in band.pads.items():
             spans.setdefault(net, []).extend(xs)
             ylim.setdefault(net, (band.y0 + TRACK_MARGIN_NM, band.y1 - TRACK_MARGIN_NM))
         items += [(ylim[n][1] - ylim[n][0], bi, n, spans[n], ylim[n]) for n in spans]
-    w = metal_spec(TRACK_LAYER).width_nm
-    keep = _track_keepout(m4)
-    used: dict[int, list[tuple[int, int]]] = {}
-    free_at = lambda y, lo, hi: all(hi + TRACK_GAP_NM <= a or b + TRACK_GAP_NM <= lo  # noqa: E731
-                                    for a, b in used.get(y, []))
-    for _, bi, net, xs, (y_lo, y_hi) in sorted(items, key=lambda it: (it[2] not in quiet, *it[:3])):
-        lo, hi = min(xs), max(xs)
-        lo, hi = (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)   # Mn_d min area
-        rows = (-PITCH, 0, PITCH) if net in quiet else (0,)
-        y = y_lo + (-y_lo) % PITCH
-        while y <= y_hi:
-            free = all(free_at(y + d, lo, hi) for d in rows)
-            box = db.Box(lo, y - w // 2, hi, y + w // 2)
-            if free and not keep.interacting(db.Region(box)).count():
-                break
-            y += PITCH
-        else:
+    grid = _TrackGrid(_track_keepout(m4), quiet)
+    for _, bi, net, xs, ylim in sorted(items, key=lambda it: (it[2] not in quiet, *it[:3])):
+        y = grid.find(net, xs, ylim)
+        if y is not None:
+            bands[bi].track[net] = grid.take(net, y, xs)
+            continue
+        if verticals is None or not _split_track(bands, bi, net, dys, grid, verticals, keep):
             band = bands[bi]
             raise ValueError(f"no Metal{TRACK_LAYER} track for net {net} in band {band.shelf}/{band.level}")
-        for d in rows:
-            used.setdefault(y + d, []).append((lo, hi))
-        bands[bi].track[net] = (y, lo, hi)
+
+
+def _esc_range(ylo: int, yhi: int, dy: int) -> tuple[int, int]:
+    """y range (dbu, block) where an escape's track may lie: its host cell's range, ``TRACK_MARGIN_NM`` in."""
+    return ylo + dy + TRACK_MARGIN_NM, yhi + dy - TRACK_MARGIN_NM
+
+
+def _clip(a: tuple[int, int] | None, b: tuple[int, int]) -> tuple[int, int]:
+    """Intersection of two y ranges (``a`` None: no limit yet)."""
+    return b if a is None else (max(a[0], b[0]), min(a[1], b[1]))
+
+
+class _TrackGrid:
+    """Occupancy of the shared track grid: {y: [(lo, hi, owner id)]} (dbu) of tracks and of the
+    empty neighbour rows reserved by ``quiet`` nets; ``keep`` = where no track may run."""
+
+    def __init__(self, keep: db.Region, quiet: set):
+        self.keep, self.quiet = keep, quiet
+        self.used: dict[int, list[tuple[int, int, int]]] = {}
+        self.width = metal_spec(TRACK_LAYER).width_nm
+        self._next = 0
+        self._strips: dict[int, list[tuple[int, int]]] = {}
+
+    @staticmethod
+    def span(xs: list[int]) -> tuple[int, int]:
+        """x extent (dbu) of a track through via pads at ``xs`` (pad half 145 nm; a short one
+        grown to Mn_d min area)."""
+        lo, hi = min(xs), max(xs)
+        return (lo - 145, hi + 145) if hi - lo >= 430 else (lo - 360, hi + 360)
+
+    def rows(self, net: str) -> tuple[int, ...]:
+        """Grid rows (dy, dbu) a track of ``net`` occupies: its own, and both neighbours if quiet."""
+        return (-PITCH, 0, PITCH) if net in self.quiet else (0,)
+
+    def free(self, net: str, y: int, lo: int, hi: int, owner: int | None = None) -> bool:
+        """True if a track of ``net`` at ``y`` over ``lo..hi`` keeps ``TRACK_GAP_NM`` from the
+        other tracks (not ``owner``'s) and ``TRACK_KEEP_NM`` from cell Metal4."""
+        for d in self.rows(net):
+            if any(o != owner and not (hi + TRACK_GAP_NM <= a or b + TRACK_GAP_NM <= lo)
+                   for a, b, o in self.used.get(y + d, [])):
+                return False
+        box = db.Box(lo, y - self.width // 2, hi, y + self.width // 2)
+        return not self.keep.interacting(db.Region(box)).count()
+
+    def reach(self, net: str, y: int, lo: int, hi: int, owner: int | None = None) -> tuple[int, int] | None:
+        """How far a track of ``net`` at ``y`` over ``lo..hi`` could be widened: (x min, x max) (dbu)
+        of the widest free span holding it (other tracks, not ``owner``'s, ``TRACK_GAP_NM`` off;
+        cell Metal4 keep-out taken by its x extent in the track's strip, a conservative
+        :meth:`free`), or None if ``lo..hi`` itself is not free."""
+        xl, xr = -10**12, 10**12
+        for d in self.rows(net):
+            for a, b, o in self.used.get(y + d, []):
+                if o == owner:
+                    continue
+                if b + TRACK_GAP_NM <= lo:
+                    xl = max(xl, b + TRACK_GAP_NM)
+                elif hi + TRACK_GAP_NM <= a:
+                    xr = min(xr, a - TRACK_GAP_NM)
+                else:
+                    return None
+        for a, b in self._keep_strip(y):
+            if b < lo:
+                xl = max(xl, b + 1)
+            elif hi < a:
+                xr = min(xr, a - 1)
+            else:
+                return None
+        return xl, xr
+
+    def _keep_strip(self, y: int) -> list[tuple[int, int]]:
+        """x extents (dbu) of the keep-out where it meets a track at ``y`` (1 nm margin), cached."""
+        if y not in self._strips:
+            h = self.width // 2 + 1
+            strip = self.keep & db.Region(db.Box(-10**9, y - h, 10**9, y + h))
+            self._strips[y] = [(p.bbox().left, p.bbox().right) for p in strip.each()]
+        return self._strips[y]
+
+    def find(self, net: str, xs: list[int], ylim: tuple[int, int]) -> int | None:
+        """Lowest free grid y (dbu) in ``ylim`` for a track of ``net`` through ``xs``, or None."""
+        lo, hi = self.span(xs)
+        y = ylim[0] + (-ylim[0]) % PITCH
+        while y <= ylim[1]:
+            if self.free(net, y, lo, hi):
+                return y
+            y += PITCH
+        return None
+
+    def take(self, net: str, y: int, xs: list[int]) -> tuple[int, int, int]:
+        """Occupy the track (and a quiet net's neighbour rows); returns (y, lo, hi)."""
+        lo, hi = self.span(xs)
+        self._next += 1
+        for d in self.rows(net):
+            self.used.setdefault(y + d, []).append((lo, hi, self._next))
+        return y, lo, hi
+
+    def owner(self, y: int, lo: int, hi: int) -> int:
+        """Owner id of the track entry at ``y`` spanning exactly ``lo..hi``."""
+        return next(o for a, b, o in self.used[y] if (a, b) == (lo, hi))
+
+    def extend(self, net: str, track: tuple[int, int, int], x: int) -> tuple[int, int, int] | None:
+        """``track`` (y, lo, hi) widened to carry a via pad at ``x``, if still free (occupancy
+        updated); None (nothing changed) if not."""
+        y, lo, hi = track
+        nlo, nhi = min(lo, self.span([x])[0]), max(hi, self.span([x])[1])
+        if (nlo, nhi) == (lo, hi):
+            return track
+        owner = self.owner(y, lo, hi)
+        if not self.free(net, y, nlo, nhi, owner):
+            return None
+        for d in self.rows(net):
+            self.used[y + d] = [(nlo, nhi, o) if o == owner else (a, b, o) for a, b, o in self.used[y + d]]
+        return y, nlo, nhi
+
+
+def _split_track(bands: list[_Band], bi: int, net: str, dys: dict[int, int], grid: _TrackGrid,
+                 verticals: list, keep: list[db.Box]) -> bool:
+    """Fallback for a net without a track in band ``bi``: its escapes and join pads there are
+    grouped (:func:`_track_groups`, x-neighbours merged while one track serves them), and each group
+    west to east gets a track joined to the previous group's by a Metal5 vertical
+    (:func:`_join_next`; the first group's track is placed with the first join). The first group
+    stays in ``bi``, the others become bands of their own (the verticals landing on them
+    re-pointed). Returns False (occupancy may be partly taken) if a group finds no track or join."""
+    groups = _merge_groups(_track_groups(bands[bi], net, dys), net, grid)
+    if len(groups) < 2:
+        return False
+    blocked = [e[1] for e in bands[bi].esc] + [x for xs in bands[bi].pads.values() for x in xs]
+    prev = (groups[0][1] + groups[0][2], groups[0][3], None)     # (via xs, y range, track or None)
+    tracks, joins = [], []
+    for _, ex, pads, ylim in groups[1:]:
+        hit = _join_next(net, prev, (ex + pads, ylim), grid, verticals, keep, blocked)
+        if hit is None:
+            return False
+        x, before, cur = hit
+        tracks[-1:] = [before, cur]
+        joins.append(x)
+        blocked.append(x)
+        prev = (ex + pads + [x], ylim, cur)
+    _apply_split(bands, bi, net, groups, tracks, joins, verticals)
+    return True
+
+
+def _apply_split(bands: list[_Band], bi: int, net: str, groups: list, tracks: list, joins: list,
+                 verticals: list) -> None:
+    """Record a split net (:func:`_split_track`): groups after the first move to new bands with
+    their tracks and join pads, verticals of ``net`` landing on a moved pad are re-pointed to its
+    band, and a vertical (net, x, [band, next band], y range) is appended per join x."""
+    home = bands[bi]
+    idx = []
+    for g, (esc, _, pads, _) in enumerate(groups):
+        if g == 0:
+            b = bi
+        else:
+            home.esc = [e for e in home.esc if e not in esc]
+            xs = [e[1] for e in esc] + pads
+            bands.append(_Band(min(xs), max(xs), home.shelf, home.level, esc=list(esc), y0=home.y0, y1=home.y1))
+            b = len(bands) - 1
+            for v, (n, x, bis, yr) in enumerate(verticals):
+                if n == net and x in pads and bi in bis:
+                    verticals[v] = (n, x, [b if i == bi else i for i in bis], yr)
+        bands[b].pads[net] = list(pads)
+        bands[b].track[net] = tracks[g]
+        idx.append(b)
+    for g, x in enumerate(joins):
+        a, b = idx[g], idx[g + 1]
+        for i in (a, b):
+            bands[i].pads[net].append(x)
+        ya, yb = bands[a].track[net][0], bands[b].track[net][0]
+        verticals.append((net, x, [a, b], (min(ya, yb), max(ya, yb))))
+
+
+def _track_groups(band: _Band, net: str, dys: dict[int, int]) -> list[tuple]:
+    """[(escapes, escape xs, join pad xs, y range)] of ``net`` in ``band``, west to east: runs of
+    escapes from cells with one y range (:func:`_esc_range`), each join pad a run of its own (the
+    band's range)."""
+    band_r = (band.y0 + TRACK_MARGIN_NM, band.y1 - TRACK_MARGIN_NM)
+    pts = [(e[1], e, _esc_range(*e[5], dys[e[4]])) for e in band.esc if e[0] == net]
+    pts += [(x, None, band_r) for x in band.pads.get(net, [])]
+    runs: list[tuple] = []
+    for x, e, r in sorted(pts, key=lambda p: (p[0], p[1] is None)):
+        if runs and runs[-1][3] == r and (e is None) == (runs[-1][1] == []):
+            esc, ex, pads, _ = runs[-1]
+            runs[-1] = (esc + [e], ex + [x], pads, r) if e else (esc, ex, pads + [x], r)
+        else:
+            runs.append(([e], [x], [], r) if e else ([], [], [x], r))
+    return runs
+
+
+def _merge_groups(groups: list[tuple], net: str, grid: _TrackGrid) -> list[tuple]:
+    """:func:`_track_groups` with x-neighbours merged while one free track still serves both (fewer
+    joins)."""
+    out: list[tuple] = []
+    for g in groups:
+        if out:
+            esc, ex, pads, r = out[-1]
+            both = (esc + g[0], ex + g[1], pads + g[2], _clip(r, g[3]))
+            if both[3][0] <= both[3][1] and grid.find(net, both[1] + both[2], both[3]) is not None:
+                out[-1] = both
+                continue
+        out.append(g)
+    return out
+
+
+JOIN_STEP_NM = 10       # search step of a split net's join x
+
+
+def _join_next(net: str, prev: tuple, cur: tuple, grid: _TrackGrid, verticals: list, keep: list[db.Box],
+               blocked: list[int]) -> tuple | None:
+    """Tracks for two x-neighbouring groups of a split net joined by a Metal5 vertical: ``prev`` =
+    (via xs, y range, its track (y, lo, hi) or None if not placed yet), ``cur`` = (via xs, y range).
+    Join x candidates by least widening of the two tracks (both run to it), then nearest the group
+    with the narrower y range (its track, the harder one to place, stays short); per x the lowest
+    free y of each (:func:`_join_ys`; a placed ``prev`` keeps its y and is widened). The x keeps
+    one pitch from ``blocked`` (the band's escapes and pads); the vertical keeps clear of other
+    verticals and upper metal (:func:`_vertical_clear`). Returns (x, prev track, cur track) with
+    the occupancy taken, or None."""
+    pxs, pyl, placed = prev
+    xs, ylim = cur
+    ext = lambda x, v: max(0, min(v) - x, x - max(v))          # noqa: E731
+    tight = xs if ylim[1] - ylim[0] <= pyl[1] - pyl[0] else pxs
+    lo, hi = min(pxs + xs), max(pxs + xs)
+    key = lambda x: (ext(x, pxs) + ext(x, xs), ext(x, tight), x)   # noqa: E731
+    if placed is None:
+        rows_a = _reaches(net, pxs, pyl, grid)
+    else:
+        rows_a = {placed[0]: grid.reach(net, placed[0], placed[1], placed[2], grid.owner(*placed))}
+    rows_b = _reaches(net, xs, ylim, grid)
+    for x in sorted(range(lo - lo % JOIN_STEP_NM, hi + 1, JOIN_STEP_NM), key=key):
+        if any(abs(x - u) < PITCH for u in blocked):
+            continue
+        for y0, y1 in _join_ys(net, x, (pxs, rows_a), (xs, rows_b), grid, verticals, keep):
+            own = grid.owner(*placed) if placed else None
+            if grid.free(net, y0, *grid.span(pxs + [x]), own) and grid.free(net, y1, *grid.span(xs + [x])):
+                before = grid.extend(net, placed, x) if placed else grid.take(net, y0, pxs + [x])
+                return x, before, grid.take(net, y1, xs + [x])
+    return None
+
+
+def _reaches(net: str, xs: list[int], ylim: tuple[int, int], grid: _TrackGrid) -> dict[int, tuple[int, int]]:
+    """{grid y: :meth:`_TrackGrid.reach`} of a track through ``xs`` at every free y in ``ylim``."""
+    lo, hi = grid.span(xs)
+    out = {y: grid.reach(net, y, lo, hi) for y in _grid_ys(ylim)}
+    return {y: r for y, r in out.items() if r is not None}
+
+
+def _join_ys(net: str, x: int, prev: tuple, cur: tuple, grid: _TrackGrid, verticals: list,
+             keep: list[db.Box]):
+    """(prev y, cur y) pairs, lowest first, of tracks of two split-net groups (``prev`` / ``cur`` =
+    (via xs, {y: reach})) that can both be widened to a join at ``x`` and whose vertical is clear
+    (:func:`_vertical_clear`)."""
+    def fits(xs: list[int], r: tuple[int, int]) -> bool:
+        lo, hi = grid.span(xs + [x])
+        return r[0] <= lo and hi <= r[1]
+    ya = [y for y, r in sorted(prev[1].items()) if fits(prev[0], r)]
+    yb = [y for y, r in sorted(cur[1].items()) if fits(cur[0], r)] if ya else []
+    for y0 in ya:
+        for y1 in yb:
+            if y1 != y0 and _vertical_clear(net, x, (min(y0, y1), max(y0, y1)), verticals, keep, grid.quiet):
+                yield y0, y1
+
+
+def _grid_ys(r: tuple[int, int]) -> range:
+    """Track grid ys (dbu) inside the y range ``r``."""
+    return range(r[0] + (-r[0]) % PITCH, r[1] + 1, PITCH)
+
+
+def _vertical_clear(net: str, x: int, yr: tuple[int, int], verticals: list, keep: list[db.Box],
+                    quiet: set) -> bool:
+    """True if a Metal5 vertical of ``net`` at ``x`` over ``yr`` keeps one pitch from the other
+    verticals overlapping in y (two next to a quiet net) and out of the upper-metal keep-outs."""
+    for n, vx, _, (a, b) in verticals:
+        if a <= yr[1] and yr[0] <= b and abs(x - vx) < (2 if net in quiet or n in quiet else 1) * PITCH:
+            return False
+    return not any(k.left <= x <= k.right for k in keep if k.bottom < yr[1] and yr[0] < k.top)
 
 
 def _track_keepout(m4: db.Region) -> db.Region:
