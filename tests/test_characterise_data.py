@@ -53,6 +53,12 @@ def test_npn_mismatch_averages_with_units(data):
     # kit: 10 % area sigma per instance -> unit VBE sigma ~ kT/q * 0.1 ~ 2.6 mV
     assert 1.8e-3 < data.npn.vbe_unit_sigma_v < 3.5e-3
     assert data.npn.dvbe_sigma(1, 8) < data.npn.dvbe_sigma(1, 1)
+    # the kit draws one area factor per instance: a multi-emitter unit matches no better than Nx=1
+    by_nx = data.npn.vbe_unit_sigma_by_nx_v
+    assert set(by_nx) >= {1, 4, 8}
+    assert all(abs(s / by_nx[1] - 1) < 0.15 for s in by_nx.values())
+    # while its PCell grows by far less than Nx unit cells
+    assert data.npn.footprint_um2(8) < 4 * data.npn.footprint_um2(1)
 
 
 def test_resistor_tc_signs_and_rsheet(data):

@@ -94,6 +94,9 @@ def summary_lines(data: DeviceData) -> list[str]:
                  ", ".join(f"{u}:{u} {s * 1e3:.2f} mV" for u, s in n.dvbe_sigma_v.items()))
     lines.append("  dVBE sigma, 1:n: " + ", ".join(f"1:{r} {s * 1e3:.2f} mV" for r, s in n.dvbe_ratio_sigma_v.items())
                  + f"  (unit VBE sigma {n.vbe_unit_sigma_v * 1e3:.2f} mV, {n.mc_draws} samples = draws x copies, seed {n.mc_seed})")
+    if n.vbe_unit_sigma_by_nx_v:
+        lines.append("  one instance's VBE sigma by emitter count: " + ", ".join(
+            f"Nx={k} {s * 1e3:.2f} mV ({n.footprint_um2(k):.1f} um^2)" for k, s in sorted(n.vbe_unit_sigma_by_nx_v.items())))
     for name, r in data.res.items():
         spread = ", ".join(f"{c} {f * 100:+.1f} %" for c, f in r.corner_frac.items())
         lines.append(f"{name}: rsheet {r.rsheet_ohm_sq:.1f} ohm/sq, TC1 {r.tc1_per_k * 1e6:+.0f} ppm/C, "

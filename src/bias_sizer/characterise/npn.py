@@ -21,15 +21,17 @@ def vbe_job(plan: Plan, corner: str) -> SimJob:
     return SimJob(f"npn_vbe_{corner}", deck, ["vbe.txt"], meta={"corner": corner, "kind": "npn_vbe"})
 
 
-def mc_configs(plan: Plan) -> list[tuple[str, int, int]]:
-    """(name, units side A, units side B): matched u:u pairs and 1:n ratio pairs."""
-    return ([(f"u{u}", u, u) for u in plan.npn_mc_units] +
-            [(f"r{n}", 1, n) for n in plan.npn_mc_ratios])
+def mc_configs(plan: Plan) -> list[tuple[str, int, int, int]]:
+    """(name, units side A, units side B, Nx of every unit): matched u:u pairs and 1:n ratio pairs of
+    Nx=1 units, and u:u pairs of multi-emitter units (Nx = k, ``plan.npn_mc_nx``)."""
+    return ([(f"u{u}", u, u, 1) for u in plan.npn_mc_units] +
+            [(f"r{n}", 1, n, 1) for n in plan.npn_mc_ratios] +
+            [(f"x{k}", plan.npn_mc_nx_units, plan.npn_mc_nx_units, k) for k in plan.npn_mc_nx])
 
 
-def mc_pairs(plan: Plan) -> list[tuple[str, int, int]]:
+def mc_pairs(plan: Plan) -> list[tuple[str, int, int, int]]:
     """Every configuration in plan.npn_mc_copies independent copies (more samples per draw)."""
-    return [(f"{name}c{k}", a, b) for name, a, b in mc_configs(plan) for k in range(plan.npn_mc_copies)]
+    return [(f"{name}c{k}", a, b, nx) for name, a, b, nx in mc_configs(plan) for k in range(plan.npn_mc_copies)]
 
 
 def mc_job(plan: Plan, chunk: int = 0) -> SimJob:
@@ -42,7 +44,7 @@ def mc_job(plan: Plan, chunk: int = 0) -> SimJob:
     systematic dVBE is zero and the spread is pure mismatch.
     """
     pairs = mc_pairs(plan)
-    vectors = [(f"d_{name}", f"v(ba{name})-v(bb{name})") for name, _, _ in pairs]
+    vectors = [(f"d_{name}", f"v(ba{name})-v(bb{name})") for name, *_ in pairs]
     deck = render("characterise/npn_mc.sp.j2", lib_line=lib_line("hbt", "typ", mismatch=True),
                   seed=plan.mc_seed + chunk, draws=plan.mc_chunk_draws, ic_a=plan.dvbe_ic_a, pairs=pairs,
                   mc_vectors=vectors, out="mc.txt")
@@ -52,6 +54,18 @@ def mc_job(plan: Plan, chunk: int = 0) -> SimJob:
 def jobs(plan: Plan) -> list[SimJob]:
     chunks = -(-plan.mc_draws // plan.mc_chunk_draws)
     return [vbe_job(plan, c) for c in plan.hbt_corners] + [mc_job(plan, k) for k in range(chunks)]
+
+
+def pcell_footprints_um2(nx_values=range(1, 11)) -> dict:
+    """Bounding-box area (um^2) of the kit's npn13G2 PCell for each Nx (the emitter count grows the
+    cell in x only): what a unit costs in the layout, read from the kit's own PCell code."""
+    from ..layout.tech.pcells import new_layout, pcell   # needs the kit's SG13_dev PCell library
+    ly = new_layout()
+    out = {}
+    for nx in nx_values:
+        box = pcell(ly, "npn13G2", {"Nx": nx}).bbox()
+        out[nx] = box.width() * box.height() * 1e-6
+    return out
 
 
 def model_nf() -> float:
@@ -83,11 +97,17 @@ def analyse(plan: Plan, results: list) -> dict:
     out["dvbe_tc_v_per_k"] = {n: float(np.polyfit(temps, v, 1)[0]) for n, v in out["dvbe_v"].items()}
     # Monte Carlo: sample std (ddof=1) of each pair's VBE difference
     sig = {name: float(np.std(np.concatenate([mc[f"d_{name}c{k}"] for k in range(plan.npn_mc_copies)]), ddof=1))
-           for name, _, _ in mc_configs(plan)}
+           for name, *_ in mc_configs(plan)}
     out["dvbe_sigma_v"] = {u: sig[f"u{u}"] for u in plan.npn_mc_units}
     out["dvbe_ratio_sigma_v"] = {n: sig[f"r{n}"] for n in plan.npn_mc_ratios}
-    # sigma(a:b) = s_unit*sqrt(1/a + 1/b): fit s_unit over every pair
-    x = [np.sqrt(1 / a + 1 / b) for _, a, b in mc_configs(plan)]
-    out["vbe_unit_sigma_v"] = slope_through_origin(x, [sig[name] for name, _, _ in mc_configs(plan)])
+    # sigma(a:b) = s_unit*sqrt(1/a + 1/b): fit s_unit over every pair of Nx=1 units
+    unit_cfgs = [c for c in mc_configs(plan) if c[3] == 1]
+    x = [np.sqrt(1 / a + 1 / b) for _, a, b, _ in unit_cfgs]
+    out["vbe_unit_sigma_v"] = slope_through_origin(x, [sig[name] for name, *_ in unit_cfgs])
+    # one multi-emitter instance: sigma = sigma(u:u) / sqrt(2/u)
+    out["vbe_unit_sigma_by_nx_v"] = {1: out["vbe_unit_sigma_v"]}
+    out["vbe_unit_sigma_by_nx_v"].update({nx: sig[name] / np.sqrt(2 / a) for name, a, _, nx in mc_configs(plan)
+                                          if nx > 1})
+    out["footprint_um2_by_nx"] = pcell_footprints_um2()
     out["mc_draws"], out["mc_seed"] = len(tables) * plan.mc_chunk_draws * plan.npn_mc_copies, plan.mc_seed
     return out

@@ -32,6 +32,8 @@ class Plan:
     dvbe_ic_a: float = 5e-6
     npn_mc_units: list = field(default_factory=lambda: [1, 2, 4, 8, 16])
     npn_mc_ratios: list = field(default_factory=lambda: [8, 24])
+    npn_mc_nx: list = field(default_factory=lambda: [4, 8])   # multi-emitter units: u:u pairs of Nx=k
+    npn_mc_nx_units: int = 4                                  # (is the per-instance sigma Nx-independent?)
     npn_mc_copies: int = 4
     mc_draws: int = 40
     mc_chunk_draws: int = 5

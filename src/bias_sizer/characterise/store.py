@@ -37,6 +37,9 @@ Added fields (all optional for readers of the contract above):
     dvbe_ratio_sigma_v[n]       sigma of dVBE for 1 unit against n separate units (the Banba/PTAT pair)
     vbe_unit_sigma_v            fitted sigma of one unit's VBE: sigma(a:b) = vbe_unit_sigma*sqrt(1/a + 1/b)
     dvbe_sigma(units_a, units_b) that model (V)
+    vbe_unit_sigma_by_nx_v[nx]  sigma of one instance's VBE (V) for an Nx-emitter npn13G2 (from u:u pairs)
+    footprint_um2_by_nx[nx]     the kit PCell's bounding-box area (um^2) for Nx emitters
+    group_dvbe_sigma(a, nx_a, b, nx_b)  sigma (V) of VBE(a instances of Nx=nx_a) - VBE(b of Nx=nx_b)
     mc_draws, mc_seed           Monte Carlo samples per configuration (draws x copies) and seed
 ``ResData``
     dw_m, rend_ohm_m            geometry fit R = rsheet*l/(w+dw) + rend_ohm_m/w (both ends together)
@@ -99,6 +102,8 @@ class NpnData:
     dvbe_tc_v_per_k: dict = field(default_factory=dict)
     dvbe_ratio_sigma_v: dict = field(default_factory=dict)
     vbe_unit_sigma_v: float = float("nan")
+    vbe_unit_sigma_by_nx_v: dict = field(default_factory=dict)
+    footprint_um2_by_nx: dict = field(default_factory=dict)
     mc_draws: int = 0
     mc_seed: int = 0
 
@@ -118,6 +123,22 @@ class NpnData:
     def dvbe_sigma(self, units_a: int, units_b: int) -> float:
         """1-sigma (V) of VBE(a units) - VBE(b units): sigma_unit*sqrt(1/a + 1/b) (separate Nx=1 units)."""
         return self.vbe_unit_sigma_v * math.sqrt(1.0 / units_a + 1.0 / units_b)
+
+    def instance_sigma(self, nx: int) -> float:
+        """Sigma (V) of one npn13G2 instance's VBE at Nx emitters: the measured value at that Nx, else
+        the largest measured Nx below it (the kit draws one area factor per instance)."""
+        known = self.vbe_unit_sigma_by_nx_v or {1: self.vbe_unit_sigma_v}
+        return known[max(k for k in known if k <= nx)]
+
+    def group_dvbe_sigma(self, count_a: int, nx_a: int, count_b: int, nx_b: int) -> float:
+        """Sigma (V) of VBE(group A) - VBE(group B), each a parallel group of separate instances:
+        sqrt(s(nx_a)^2/count_a + s(nx_b)^2/count_b)."""
+        return math.hypot(self.instance_sigma(nx_a) / math.sqrt(count_a),
+                          self.instance_sigma(nx_b) / math.sqrt(count_b))
+
+    def footprint_um2(self, nx: int) -> float:
+        """Layout area (um^2) of one npn13G2 PCell with nx emitters."""
+        return self.footprint_um2_by_nx[nx]
 
 
 @dataclass
@@ -286,6 +307,8 @@ def _load_npn(d: dict) -> NpnData:
         dvbe_tc_v_per_k={int(n): v for n, v in d.get("dvbe_tc_v_per_k", {}).items()},
         dvbe_ratio_sigma_v={int(n): v for n, v in d.get("dvbe_ratio_sigma_v", {}).items()},
         vbe_unit_sigma_v=d.get("vbe_unit_sigma_v") or float("nan"),
+        vbe_unit_sigma_by_nx_v={int(k): v for k, v in d.get("vbe_unit_sigma_by_nx_v", {}).items()},
+        footprint_um2_by_nx={int(k): v for k, v in d.get("footprint_um2_by_nx", {}).items()},
         mc_draws=d.get("mc_draws", 0), mc_seed=d.get("mc_seed", 0))
 
 
