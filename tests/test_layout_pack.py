@@ -8,8 +8,8 @@ from bias_sizer.layout.cells.block import (CELL_GAP_NM, SAME_WELL_GAP_NM, WELL_E
                                            Device, Placed, _escape_box, cell_gap)
 from bias_sizer.layout.cells.draw import Canvas
 from bias_sizer.layout.cells.draw import PinRef
+from bias_sizer.layout.cells.npn_array import NpnArraySpec, core_shapes
 from bias_sizer.layout.cells.npn_array import cc_pattern as npn_pattern
-from bias_sizer.layout.cells.npn_array import centroid_error, core_shapes
 from bias_sizer.layout.cells.mos_row import (cc_pattern, centroid_error_um, folded_pattern, row_patterns,
                                           row_spec_choices)
 
@@ -103,12 +103,26 @@ def test_cell_gap_follows_the_well_nets():
 
 
 def test_npn_core_shapes_keep_the_common_centroid():
-    shapes = core_shapes(32, 8, 0.03)
-    assert shapes[0] == 17 and {16, 18, 12, 24} <= set(shapes)      # near-square first; exact fits
-    for cols in shapes:
-        p = npn_pattern(32, 8, cols)
-        assert len(p[0]) == cols and "".join(p).count("A") == 32 and "".join(p).count("B") == 256
-        assert centroid_error(p) == pytest.approx(0)
+    """288 Nx=1 units: the smallest arrays first (16 x 18 and 18 x 16 cores, 0 fill), the exact
+    fits 12 and 24 rows among them, all with A and B on one centroid."""
+    spec = NpnArraySpec(m=32, u=256)
+    shapes = core_shapes(spec, 7, 0.25)
+    assert shapes[:2] == [16, 18] and {12, 24} <= set(shapes)
+    for rows in shapes:
+        p = npn_pattern(NpnArraySpec(m=32, u=256, rows=rows))
+        assert len(p.rows) == rows and "".join(p.rows).count("A") == 32 and "".join(p.rows).count("B") == 256
+        assert p.centroid_error_um() == pytest.approx(0)
+
+
+def test_npn_core_shapes_of_a_mixed_array():
+    """27 x Nx=1 + 81 x Nx=9: columns of two widths; the shapes offered differ in width (the
+    packer's choice) and stay within the centroid tolerance of the best."""
+    spec = NpnArraySpec(m=27, u=81, nx_a=1, nx_b=9)
+    shapes = core_shapes(spec, 7, 0.25)
+    widths = {npn_pattern(NpnArraySpec(m=27, u=81, nx_a=1, nx_b=9, rows=r)).size_um()[0] for r in shapes}
+    assert len(widths) >= 4
+    errs = [npn_pattern(NpnArraySpec(m=27, u=81, nx_a=1, nx_b=9, rows=r)).centroid_error_um() for r in shapes]
+    assert max(errs) <= min(errs) + 0.25
 
 
 def _cap_stand_in(name: str, w_um: float) -> Placed:

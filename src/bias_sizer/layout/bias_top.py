@@ -6,17 +6,19 @@ Flow::
     run_drc(res.gds, "bias_top", ...); run_lvs(res.gds, res.cdl, "bias_top", ...)
 
 * :func:`plan_block` groups the netlist devices (deterministic, from the netlist only):
-  the npn13G2 units -> one common-centroid array (A = the ``m`` diode units, B = the ``n*m``
-  units) with a dummy ring, near-square plus other core shapes (columns x rows, few fill units)
-  offered to the packer; resistor chains of one (model, w, l) -> one interleaved multi-row
-  array (serpentine chains joined inside the cell, near-square, other row counts offered to the
-  packer, the largest also folded to the height of the npn array, :func:`fit_largest_res`), dummies
-  at both ends of every row; MOS of one (kind, w, l) -> one cell (devices of a hierarchical
-  instance, e.g. an OTA's input pair, get their own), every m unit a separate instance (wide ones
-  split into parallel units), folded into one or more rows with a common centroid where the counts
-  allow (:func:`mos_row.row_spec_choices`: matching first, then area and shape; a few shapes
-  offered to the packer), one-finger short end dummies, ptap1 ring (NMOS) / NWell + ntap1 ring
-  (PMOS); each cmim with Via stacks from both plates down to Metal3.
+  the npn13G2 units -> one common-centroid array (:func:`npn_groups`: A = the ``m`` diode units of
+  ``Nx=nx_a``, B = the ``u`` units of ``Nx=nx_b``, A the group of smaller emitter area) with a
+  dummy ring, the ``NPN_SHAPES`` smallest core shapes (rows) whose centroid error is within
+  ``NPN_CENTROID_TOL_UM`` of the best offered to the packer; resistor chains of one (model, w, l)
+  -> one interleaved multi-row array (serpentine chains joined inside the cell, near-square, other
+  row counts offered to the packer, the largest also folded to the height of the npn array,
+  :func:`fit_largest_res`), dummies at both ends of every row; MOS of one (kind, w, l) -> one
+  cell (devices of a hierarchical instance, e.g. an OTA's input pair, get their own), every m
+  unit a separate instance (wide ones split into parallel units), folded into one or more rows
+  with a common centroid where the counts allow (:func:`mos_row.row_spec_choices`: matching
+  first, then area and shape; a few shapes offered to the packer), one-finger short end dummies,
+  ptap1 ring (NMOS) / NWell + ntap1 ring (PMOS); each cmim with Via stacks from both plates down
+  to Metal3.
 * MIM capacitors are placed over the npn array / resistor arrays / MOS cells where their Metal3
   pads and escapes stay clear of the host's Metal3 (:func:`place_caps_over`; in practice all on
   the npn array, whose Metal3 is only its unit columns); a host's other shapes are offered only
@@ -53,7 +55,7 @@ from .cells.block import Column, Device, Placed, _metal3, compose_block, gap_of_
 from .cells.cmim import CmimSpec, cmim
 from .cells.draw import Canvas, PinRef
 from .cells.mos_row import mos_row, row_spec_choices
-from .cells.npn_array import NpnArraySpec, core_shapes, npn_array
+from .cells.npn_array import CENTROID_TOL_UM, NX_RANGE, NpnArraySpec, core_shapes, npn_array
 from .cells.resistor_array import ResArraySpec, res_array
 from .cells.tap_ring import add_tap_ring
 from .tech.grids import metal_spec
@@ -66,8 +68,8 @@ LOGIC_RING_GAP_NM = 600    # space between the cells and the logic-side bar (a P
 LOGIC_RING_STRAP_NM = 1000 # Metal1 strap from the bar to the west cell's VSS ring bar
 AREA_LIMIT_MM2 = 0.04
 MOS_SHAPES = 3             # shape variants per MOS group offered to the packer
-NPN_SHAPES = 7             # npn array core shapes (columns x rows) offered to the packer ...
-NPN_MAX_FILL = 0.03        # ... each with at most this fraction of fill dummies in its core
+NPN_SHAPES = 7             # npn array core shapes (rows) offered to the packer, smallest arrays first ...
+NPN_CENTROID_TOL_UM = CENTROID_TOL_UM   # ... whose A/B centroid error is within this of the best (npn_array)
 DUMMY_L_MAX_M = 2e-6       # MOS end dummies: one finger, L capped here (a long-L dummy only costs area;
                            # the outer gates see the same poly/Activ neighbour either way)
 EXTRA_RE = re.compile(r"^[MRQ]\S*_(D[\d_]+|tap_\w+)\s")   # layout-only device lines (dummies, taps)
@@ -183,20 +185,42 @@ def square_rows(n_seg: int, w_nm: int, l_nm: int) -> int:
     return max(1, round(math.sqrt(n_seg * col_nm / row_nm)))
 
 
+def npn_groups(npn: list[Device], vss: str = "VSS") -> tuple[tuple[str, int, int], tuple[str, int, int]]:
+    """The two diode-connected npn13G2 groups as (collector net, units, Nx), A (the smaller total
+    emitter count units * Nx: Q1) first. Checked, because the array draws exactly this: two groups
+    (collector nets), every unit C = B = its group net and E = ``vss``, one Nx per group (one PCell
+    width per column class) in the kit's 1..10, and an emitter-count ratio
+    n = u*nx_b / (m*nx_a) > 1 (dVBE = VT ln n; any ratio, integer or not)."""
+    groups: dict[str, list[Device]] = {}
+    for d in npn:
+        groups.setdefault(d.nets[0], []).append(d)
+    if len(groups) != 2:
+        raise ValueError(f"npn13G2: {len(groups)} collector nets {sorted(groups)}, the array needs two")
+    out = []
+    for net, ds in groups.items():
+        bad = [d.name for d in ds if d.nets[1] != net or d.nets[2] != vss]
+        if bad:
+            raise ValueError(f"npn group {net}: {', '.join(bad[:3])} not diode-connected with E = {vss}")
+        nxs = {int(d.params.get("nx", 1)) for d in ds}
+        if len(nxs) != 1 or not set(nxs) <= set(NX_RANGE):
+            raise ValueError(f"npn group {net}: Nx {sorted(nxs)}, the array needs one Nx in 1..10 per group")
+        out.append((net, sum(int(d.params.get("m", 1)) for d in ds), nxs.pop()))
+    a, b = sorted(out, key=lambda g: (g[1] * g[2], g[1], g[0]))
+    if a[1] * a[2] == b[1] * b[2]:
+        raise ValueError(f"npn groups {a} and {b}: equal emitter counts (n = 1, no dVBE)")
+    return a, b
+
+
 def plan_block(devs: list[Device]) -> Plan:
     """Deterministic grouping of the devices into generator cells (see module docstring)."""
     plan = Plan()
-    # npn array: the group on the smaller count is A (the m diode units), the other B
     npn = [d for d in devs if d.kind == "npn13G2"]
     if npn:
-        by_net: dict[str, int] = {}
-        for d in npn:
-            by_net[d.nets[0]] = by_net.get(d.nets[0], 0) + int(d.params.get("m", 1))
-        (a_net, m), (b_net, mn) = sorted(by_net.items(), key=lambda kv: kv[1])
-        if mn % m:
-            raise ValueError(f"npn groups {by_net}: not a 1:n ratio")
-        spec, *alts = [NpnArraySpec(name="qarr", m=m, n=mn // m, a_net="QA", b_net="QB", vss_net="VSS", cols=c)
-                       for c in core_shapes(m, mn // m, NPN_MAX_FILL)[:NPN_SHAPES]]
+        (a_net, m, nx_a), (b_net, u, nx_b) = npn_groups(npn)
+        base = NpnArraySpec(name="qarr", m=m, u=u, nx_a=nx_a, nx_b=nx_b, a_net="QA", b_net="QB",
+                            vss_net="VSS")
+        spec, *alts = [dataclasses.replace(base, rows=r)
+                       for r in core_shapes(base, NPN_SHAPES, NPN_CENTROID_TOL_UM)]
         plan.cells.append(("qarr", "npn", spec, {"QA": a_net, "QB": b_net}))
         plan.alts["qarr"] = alts
     # resistor arrays: one multi-row cell per (model, w, l), chains joined inside the cell
@@ -808,7 +832,19 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
     ring = [d for d in block.devices if d["tag"] == "Tleft"][-1]["bbox"]
     x0, x1, y0, y1 = box(ring)
     return {"devices": devices, "tracks": tracks, "track_layer": f"Metal{block.track_layer}",
-            "logic_ring": [x0, y0, x1, y1]}
+            "logic_ring": [x0, y0, x1, y1], "npn_array": _npn_info(block, placed, box)}
+
+
+def _npn_info(block: Canvas, placed: list[Placed], box) -> dict | None:
+    """The npn array as drawn: bbox (dbu, block coordinates, incl. its tap ring), size (um), column
+    Nx, pattern rows (top first, incl. the dummy ring) and A/B centroid error (um)."""
+    cell = next((p for p in placed if getattr(p.canvas, "pattern", None) is not None), None)
+    if cell is None:
+        return None
+    pat, bb = cell.canvas.pattern, cell.canvas.cell.bbox()
+    x0, x1, y0, y1 = box(bb.moved(*block.offsets[cell.inst]))
+    return {"inst": cell.inst, "bbox": [x0, y0, x1, y1], "size_um": [bb.width() / 1e3, bb.height() / 1e3],
+            "col_nx": list(pat.col_nx), "rows": list(pat.rows), "centroid_error_um": pat.centroid_error_um()}
 
 
 def _row_letters(spec) -> dict:

@@ -7,19 +7,23 @@
 * 2. the logic-side substrate ring: a p-tap bar within ``EDGE_NM`` of the chosen block edge spanning
    >= 90 % of the block height, whose Metal1 is connected (Metal1/Via1/Metal2/Via2/Metal3) to the net that
    carries the ``VSS`` label;
-3. the npn array's dummy ring: the npn units (EmWind) form a full rectangular grid, and every unit
-   on its outer ring has its base on the VSS net (C = B = E = VSS dummies) while inner units exist
-   whose base is not on VSS.
+3. the npn array's dummy ring: the npn13G2 devices (one TRANS marker each, as the kit LVS sees
+   them; an Nx=k device has k EmWind windows) form a full rectangular grid of rows and columns
+   (columns may differ in width), every device on its outer ring has its base on the VSS net
+   (C = B = E = VSS dummies), inner devices exist whose base is not on VSS, and the active devices
+   (base not on VSS) match the netlist's active npn13G2 lines in number per Nx (the schematic CDL
+   beside the GDS, ``<gds>.cdl``, unless another netlist is given).
 
 No shield check: the generator draws no shield (see layout/bias_top.py).
 
-CLI: ``python -m bias_sizer.layout.check_rings X.gds [--top bias_top] [--logic-side west]``;
+CLI: ``python -m bias_sizer.layout.check_rings X.gds [--top bias_top] [--logic-side west] [--netlist X.cdl]``;
 prints one line per check and exits 1 on any miss.
 """
 from __future__ import annotations
 
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -132,38 +136,90 @@ def check_logic_ring(g: Geometry, side: str = "west", l2n=None) -> Check:
                  f"bar {bars[0].bbox().height() / 1e3:.1f} um long on net {name}")
 
 
-def check_npn_dummy_ring(g: Geometry, l2n=None) -> Check:
-    """Check 3: npn units on a full grid, outer ring = dummies (base on VSS)."""
+@dataclass
+class NpnUnit:
+    """One npn13G2 device of the layout: its TRANS marker box (dbu), emitter window count, the
+    centre of its first (westmost) emitter window, and the net of its base (None if unnamed)."""
+    box: db.Box
+    nx: int
+    emitter: db.Point
+    base: str | None = None
+
+
+def npn_units(g: Geometry) -> list[NpnUnit]:
+    """The npn13G2 devices: merged TRANS markers holding emitter windows (the kit LVS's device
+    marker ``npn_mk`` is TRANS; one marker per PCell, whatever its Nx)."""
     em = g.region("EmWind")
-    if em.is_empty():
-        return Check("npn dummy ring", False, "no npn13G2 emitter found")
-    centres = [p.bbox().center() for p in em.each_merged()]
-    xs, ys = sorted({c.x for c in centres}), sorted({c.y for c in centres})
-    full = len(centres) == len(xs) * len(ys)
+    out = []
+    for mk in g.region("TRANS").each_merged():
+        wins = [p.bbox() for p in em.interacting(db.Region(mk)).each_merged()]
+        if wins:
+            out.append(NpnUnit(mk.bbox(), len(wins), min(wins, key=lambda b: b.left).center()))
+    return out
+
+
+def _base_net(unit: NpnUnit, pins: db.Region, l2n, reg) -> str | None:
+    """Net of the base bar: the Metal1 pin right below the unit's first emitter window."""
+    c = unit.emitter
+    probe = db.Region(db.Box(c.x - 1, c.y - 3000, c.x + 1, c.y))
+    below = [p.bbox() for p in pins.interacting(probe).each_merged() if p.bbox().top < c.y]
+    if not below:
+        return None
+    return _net_name(l2n, reg, max(below, key=lambda b: b.top).center())
+
+
+def netlist_active_npn(netlist: Path, vss: str = "VSS") -> Counter:
+    """Nx -> number of npn13G2 devices whose base is not ``vss`` in a CDL/SPICE netlist (``Q c b e
+    [s] npn13G2 ... Nx= m=`` lines, and ``X... c b e s npn13G2 Nx=`` calls)."""
+    out: Counter = Counter()
+    for line in netlist.read_text().splitlines():
+        tok = line.split()
+        if len(tok) < 4 or tok[0][0].upper() not in "QX" or "npn13G2" not in tok:
+            continue
+        params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok if "=" in t)}
+        if tok[2] != vss:
+            out[int(float(params.get("nx", 1)))] += int(float(params.get("m", 1)))
+    return out
+
+
+def check_npn_dummy_ring(g: Geometry, l2n=None, netlist: Path | None = None) -> Check:
+    """Check 3: npn devices on a full grid, outer ring = dummies (base on VSS), the active devices
+    as in the netlist (per Nx)."""
+    units = npn_units(g)
+    if not units:
+        return Check("npn dummy ring", False, "no npn13G2 device found")
+    xs = sorted({u.box.center().x for u in units})
+    ys = sorted({u.box.center().y for u in units})
+    full = len({(u.box.center().x, u.box.center().y) for u in units}) == len(units) == len(xs) * len(ys)
     pins = g.region("Metal1", "pin")
     l2n, regs = l2n or _netlister(g)
-    outer_bad, inner_active = [], 0
-    for c in centres:
-        below = [p.bbox() for p in pins.each_merged()
-                 if p.bbox().left <= c.x <= p.bbox().right and c.y - 3000 < p.bbox().top < c.y]
-        base = _net_name(l2n, regs["Metal1"], below[0].center()) if below else None
-        on_vss = base is not None and "VSS" in base.split(",")
-        if c.x in (xs[0], xs[-1]) or c.y in (ys[0], ys[-1]):
-            if not on_vss:
-                outer_bad.append(c)
-        elif not on_vss:
-            inner_active += 1
-    ok = full and not outer_bad and inner_active > 0
-    return Check("npn dummy ring", ok, f"{len(centres)} units on a {len(xs)}x{len(ys)} grid "
-                 f"({'full' if full else 'NOT full'}), {len(outer_bad)} outer units not dummies, "
-                 f"{inner_active} active inner units")
+    outer_bad, active = 0, Counter()
+    for u in units:
+        u.base = _base_net(u, pins, l2n, regs["Metal1"])
+        on_vss = u.base is not None and "VSS" in u.base.split(",")
+        outer = u.box.center().x in (xs[0], xs[-1]) or u.box.center().y in (ys[0], ys[-1])
+        outer_bad += outer and not on_vss
+        if not on_vss:
+            active[u.nx] += 1
+    inner_active = sum(active.values()) - outer_bad
+    want = netlist_active_npn(netlist) if netlist is not None and netlist.is_file() else None
+    counts_ok = want is not None and active == want
+    nx_text = lambda c: ", ".join(f"{n} x Nx={k}" for k, n in sorted(c.items())) or "none"   # noqa: E731
+    detail = (f"{len(units)} devices ({sum(u.nx for u in units)} emitters) on a {len(xs)}x{len(ys)} grid "
+              f"({'full' if full else 'NOT full'}), {outer_bad} outer devices not dummies, "
+              f"{inner_active} active inner devices ({nx_text(active)}); netlist: "
+              + (nx_text(want) if want is not None else f"none found ({netlist})"))
+    return Check("npn dummy ring", full and not outer_bad and inner_active > 0 and counts_ok, detail)
 
 
-def check_rings(gds: Path | str, top: str | None = "bias_top", logic_side: str = "west") -> list[Check]:
-    """All checks of the module docstring on ``top`` of ``gds``."""
+def check_rings(gds: Path | str, top: str | None = "bias_top", logic_side: str = "west",
+                netlist: Path | str | None = None) -> list[Check]:
+    """All checks of the module docstring on ``top`` of ``gds``; ``netlist`` (default: the CDL
+    beside the GDS) gives check 3 the active npn count."""
     g = Geometry(gds, top)
     net = _netlister(g)
-    return [*check_mos_rings(g), check_logic_ring(g, logic_side, net), check_npn_dummy_ring(g, net)]
+    netlist = Path(netlist) if netlist else Path(gds).with_suffix(".cdl")
+    return [*check_mos_rings(g), check_logic_ring(g, logic_side, net), check_npn_dummy_ring(g, net, netlist)]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -171,8 +227,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("gds")
     ap.add_argument("--top", default="bias_top")
     ap.add_argument("--logic-side", default="west", choices=("west", "east"))
+    ap.add_argument("--netlist", default=None, help="CDL with the design's npn13G2 (default: <gds>.cdl)")
     a = ap.parse_args(argv)
-    results = check_rings(a.gds, a.top, a.logic_side)
+    results = check_rings(a.gds, a.top, a.logic_side, a.netlist)
     for r in results:
         print(r.line())
     print("shields: none drawn by the generator, not checked")

@@ -7,7 +7,7 @@
   (SG13_dev PCell loader and pin reader).
 - `src/bias_sizer/layout/cells/`: `draw.py` (Canvas, via stacks, laygo2 object realisation, channel
   router), `resistor_array.py`, `tap_ring.py`, `cdl.py` (schematic lines for the kit LVS reader),
-  `npn_array.py` (common-centroid npn13G2 1:n array), `mos_row.py` (MOS mirror / pair rows),
+  `npn_array.py` (common-centroid npn13G2 array, m x Nx=a vs u x Nx=b), `mos_row.py` (MOS mirror / pair rows),
   `cmim.py` (MIM capacitor), `block.py` (netlist reader + row composition and net routing).
 - `src/bias_sizer/verify/`: `run_drc`, `run_lvs`.
 
@@ -42,9 +42,15 @@ rounded up to the routing pitch.
 - `Q c b e sub! npn13G2 we=0.07u le=0.9u Nx=1`: the reader compares the emitter window, so a line
   without `we`/`le` reads as we=le=0 and mismatches. The 4th node is the substrate (`sub!`).
   Separate Nx=1 units in parallel are combined into one device with m=count on both sides.
+  Nx is extracted (EmWind count inside one TRANS marker) and compared; parallel units combine only
+  at equal Nx (`BJTDeviceCombiner` checks we, le, Nx), so 27 x Nx=1 + 81 x Nx=9 units plus
+  Nx=1 and Nx=9 dummies are 4 devices a side; one B unit written Nx=3 in the CDL mismatches.
 - The npn13G2 PCell (6.70 x 7.11 um outline, origin at the emitter centre) carries its own
   uncontacted p+ Activ ring; outlines may abut (DRC clean). C = Metal1 bar above the emitter,
-  B = Metal1 bar below, E = Metal2 plate (with Via1) over the emitter.
+  B = Metal1 bar below, E = Metal2 plate (with Via1) over the emitter. Nx=k (kit range 1..10):
+  6.70 + 1.85*(k-1) um wide, 7.11 um tall, origin at the first emitter (3.35 um inside the west
+  edge, the last one 3.35 um inside the east edge); the C bar (0.44 um tall at k > 1), the B bar
+  and the E plate span all k emitters, so `device_pins` needs no change (test_layout_npn).
 - `M d g s b sg13_lv_nmos W=<total> L= ng= M=1`: W and L compared, **ng is not** (an ng=2 layout
   matches an ng=1 line of the same W), so wide design devices can be folded freely.
 - Bulk nets are separate nets in the kit LVS: NMOS bulk = the substrate `sub!`, joined to VSS only
@@ -56,7 +62,8 @@ rounded up to the routing pitch.
 - Labels on Metal2.text / Metal5.text / TopMetal1.text are read like Metal1.text (pins).
 
 ## Generators added (all DRC 0 on the full deck with --no_density, LVS match; tests plant faults)
-- `npn_array.NpnArraySpec(m, n, a_net, b_net, vss_net, dummy_ring)` -> `npn_array(spec)` returns
+- (Superseded by the mixed-Nx array below: `NpnArraySpec(m, u, nx_a, nx_b, ..., rows)`.)
+  `npn_array.NpnArraySpec(m, n, a_net, b_net, vss_net, dummy_ring)` -> `npn_array(spec)` returns
   (canvas, CDL, pattern). `cc_pattern(m, n)`: near-square core, A units nearest the centre and
   fill dummies farthest, both in point-symmetric pairs, so A/B centroids coincide for even m (or
   a centre cell); `centroid_error()` reports the residue. Dummy ring of `dummy_ring` cells (C=B=E
@@ -276,7 +283,7 @@ rppd 2 x 23 um, 58 MOS, 3 cmim 20/36/40 um), DRC full deck --mp=2, area incl. th
   set by mos_row; DRC joins wells through ntap + routing, so NW.b 0.62 applies, not NW.b1 1.8)
   1.5 um because of NBL.b (same-net nBuLay space 1.50); other NWell pairs keep 1.8.
   Logic-ring gap 1.0 -> 0.6 um. (0.7 um between same-net wells gave 14 NBL.b errors.)
-- npn array core shapes (`npn_array.core_shapes`, `NpnArraySpec.cols`): 17x17 plus the column
+- npn array core shapes (`npn_array.core_shapes`, `NpnArraySpec.cols`, now `rows`): 17x17 plus the column
   counts within 1.5x of it with <= 3 % fill units (16x18, 18x16, 14x21, 21x14, 12x24, 24x12:
   288 units, 0-6 fill), all common-centroid (A/B centroid error 0), dummy ring as before (the
   ring checker accepts any full rectangle). A host's shapes are offered only where all its caps
@@ -298,3 +305,59 @@ rppd 2 x 23 um, 58 MOS, 3 cmim 20/36/40 um), DRC full deck --mp=2, area incl. th
   overhead (shared rings for the eight smallest MOS cells: ~0.0007 of cell area for
   ~0.0001 of devices) or a packer that is not shelf-based (the router assumes shelves / columns /
   sub-rows as bands). Other seeds (PACK_SEED 100, 200) give 0.0389 / 0.0392.
+
+## Mixed-Nx npn array (Dec 2026) - m x Nx=1 vs u x Nx=k
+Why: the kit's npn13G2 mismatch draws one area factor per instance whatever Nx is (VBE sigma of one
+instance 2.64 / 2.62 / 2.63 mV at Nx = 1 / 4 / 8), so Qn can be u wide units instead of m*n narrow
+ones. Frozen netlist: build/npn_helper/sizing/bias_top.sp, Q1 = 27 x Nx=1 (va), Qn = 81 x Nx=9 (vq).
+- `npn_array.NpnArraySpec(m, u, nx_a, nx_b, a_net, b_net, vss_net, dummy_ring, gap_nm, rows)`;
+  `npn_array(spec)` -> (canvas, CDL with Nx per unit, `Pattern`); `Pattern(rows, col_nx)` carries
+  the letters and the Nx of every column, `centroid_error_um()` (emitter centroids = outline
+  centres), `with_ring()`, `size_um()`.
+- Arrangement (`cc_pattern`): column-typed - every column holds one PCell width; with nx_a != nx_b
+  the A columns hold A (+ fill) and the B columns B (+ fill), with nx_a == nx_b every column holds
+  both (the old Nx=1 scheme, A nearest the centre). `column_counts`: ceil(m/rows) A and ceil(u/rows)
+  B columns; both odd has no mirror-symmetric order, so the narrower class gets one more column.
+  `column_sequences`: mirror-symmetric orders (the odd class in the middle); the 8 with the closest
+  A/B x second moments get the letter assignment, the one with the smallest centroid error wins
+  (second-moment mismatch only breaks ties). 27 + 81 in 14 rows has 4 orders: bbbaabbb 0.091 um
+  / 1814 um^2 (taken), bbabbabb 0.174 / 1145, babbbbab 0.970 / 545, abbbbbba 1.849 / 3255 (error /
+  x^2 mismatch); ranking the second moment first within the 0.25 um tolerance would take bbabbabb
+  (a parabolic gradient matters more than 0.08 um of centroid), not done: the brief asks for the
+  smallest centroid error. Letters per class point-symmetric: fill farthest first,
+  A nearest first, in mirrored pairs; an odd remainder takes the centre cell, else the cell that
+  minimises |sum k_d v_d| (closed form, `_odd_cells`). 27 + 81 (both odd, no cell can be the
+  centre of both) in 14 rows: fill 1 A + 3 B, error 0.091 um (the best over all odd-cell pairs;
+  a farthest-first odd fill, as the old `_pick_symmetric` fallback, gives 1.30 um); 4 + 6 x Nx=4,
+  8 + 20 x Nx=5, 1 + 8 x Nx=8, 32 + 256 x Nx=1: 0.
+- Dummy ring: ring rows keep each column's Nx (the column's width and Metal3 tracks continue; each
+  active unit sees the same unit above/below as inside its column); ring columns are Nx=1: an edge
+  unit's nearest foreign emitter is 6.70 um away across the outline whatever the neighbour's Nx,
+  exactly as next to an A column inside the core, and Nx=9 side columns would add
+  2 x 14.8 um x the array height (~0.0035 mm^2 here).
+- Routing unchanged: strap, riser and vias at the first emitter of each unit (bars and plate span
+  all emitters); A track -0.5, VSS 0, B +0.5 um of the column's first emitter, so a 21.5 um B column
+  leaves a ~20 um Metal3-free lane for cap pads (all 4 caps sit on the array, `CAP_HOSTS`).
+- Shapes (`core_shapes(spec, count, centroid_tol_um)`): row counts, smallest array (incl. ring)
+  first, outline aspect <= 3, of the 16 smallest those within `CENTROID_TOL_UM` 0.25 um of the best
+  error (at -2 mV/K and 1 K/mm, 0.25 um is 0.5 uV of dVBE). 27 + 81 x Nx=9: rows 14, 21, 15, 12,
+  11, 18, 22 (errors 0.07..0.17 um; 17, 9, 27 rows at 0.52 um are dropped).
+- Plan (`bias_top.npn_groups`): two collector nets, every unit diode-connected with E = VSS, one Nx
+  per group in 1..10, A = the smaller emitter count m*nx_a, n = u*nx_b/(m*nx_a) > 1 (no integer
+  unit ratio needed); the CDL writes Nx per unit (schematic from the netlist's `Nx=`, dummies from
+  their column). `layout.json` gains `npn_array` (bbox, col_nx, rows, centroid_error_um).
+- Ring checker check 3 counts devices (merged TRANS markers with their EmWind count = Nx) on a full
+  grid of distinct centre x / y (columns of two widths), outer devices on VSS, and the active
+  devices per Nx equal to the active npn13G2 lines of the CDL beside the GDS (`--netlist`).
+- Measured on the frozen netlist (`bias-sizer --build build/npn_helper layout/drc/lvs/rings`, 8
+  cores shared with another session's simulations): 207.0 x 190.2 um = 0.0394 mm^2, npn array
+  157.9 x 117.5 um incl. its tap ring and channel (10 x 16 units: core 8 x 14, columns
+  9 9 9 1 1 9 9 9, 160 devices, 928 emitters), centroid error 0.091 um; layout 30 s, DRC 0 (full
+  deck) 54 s, LVS match (108 devices) 7 s, rings pass 2 s; all 6 layout faults caught.
+- Area against the 288 x Nx=1 array on the same netlist (XQ lines replaced by 32 + 256 Nx=1):
+  0.0381..0.0383 mm^2 over 4 seeds vs 0.0387..0.0399 (default seed 0.0394). The array itself is
+  +0.0006 mm^2 (0.01854 vs 0.01792: odd 27/81 force 4 fill units, 3 of them Nx=9, and a longer
+  ring), the packing +0.0004 (estimate 0.0387 vs 0.0377 mm^2; the packer takes the 14-row shape in
+  every run). Tried: `NPN_CENTROID_TOL_UM` 1.0 (adds the 0.52 um shapes), `NPN_SHAPES` 12,
+  `PACK_SEED` 100/200/300, `PACK_RUNS` 32, `PACK_STEPS` 8000, `PACK_TRIALS` 12: 0.0387..0.0399,
+  always the same npn shape; the spread is the packer's seed noise (~3 %), none kept.
