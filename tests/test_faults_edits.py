@@ -7,9 +7,11 @@ from bias_sizer.verify.faults import Fault, apply_netlist_fault, load_faults
 NET = """.subckt t a b VSS
 XR4_1 a n1 VSS rppd w=1.000u l=20.000u b=0 m=1
 XR4_2 n1 VSS VSS rppd w=1.000u l=20.000u b=0 m=1
-XQN1 q q VSS VSS npn13G2 Nx=1
-XQN2 q q VSS VSS npn13G2 Nx=1
-XQN3 q q VSS VSS npn13G2 Nx=1
+XQ1_1 a a VSS VSS npn13G2 Nx=1
+XQ1_2 a a VSS VSS npn13G2 Nx=1
+XQN1 q q VSS VSS npn13G2 Nx=8
+XQN2 q q VSS VSS npn13G2 Nx=8
+XQN3 q q VSS VSS npn13G2 Nx=8
 XMC d g s VSS sg13_lv_nmos w=2.000u l=1.000u ng=1 m=1
 .ends
 """
@@ -26,7 +28,16 @@ def test_scale_param_halves_resistor_length():
 
 def test_keep_one_leaves_single_unit():
     out = apply_netlist_fault(NET, _f({"keep_one": {"instances": "^XQN\\d+$"}}))
-    assert out.count("npn13G2") == 1
+    assert out.count("npn13G2 Nx=8") == 1
+
+
+def test_copy_group_sets_n_to_one():
+    """The n-device becomes the unit device's twin: Q1's count and Nx, on the n-device's own nets."""
+    out = apply_netlist_fault(NET, _f({"copy_group": {"instances": "^XQN\\d+$", "like": "^XQ1_\\d+$"}}))
+    qn = [ln.split() for ln in out.splitlines() if ln.startswith("XQN")]
+    assert [t[0] for t in qn] == ["XQN1", "XQN2"]
+    assert all(t[1:5] == ["q", "q", "VSS", "VSS"] and t[5:] == ["npn13G2", "Nx=1"] for t in qn)
+    assert "Nx=8" not in out and out.count("XQ1_") == 2
 
 
 def test_short_drain_source():

@@ -36,7 +36,11 @@ def test_netlist_ports_and_probe(dev):
     text = netlist_text(d)
     assert ".subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2" in text
     assert "VLOOP_BG" not in text and ".lib" not in text
-    assert text.count("npn13G2 Nx=1") == d.params["q1_units"] * (1 + d.params["n_ratio"])
+    p = d.params
+    assert text.count("npn13G2 Nx=1\n") == p["q1_units"]
+    assert text.count(f"npn13G2 Nx={p['qn_nx']}\n") == p["qn_units"]
+    # the density ratio n is the emitter-count ratio of the two groups
+    assert p["qn_units"] * p["qn_nx"] == p["n_ratio"] * p["q1_units"]
     probed = netlist_text(d, loop_probe=True)
     assert "VLOOP_BG" in probed and "VLOOP_CG" in probed
 
@@ -80,3 +84,36 @@ def test_rset_trim_refuses_unregulated(dev, tmp_path):
     bad = dict(loop_err_max_v=0.05, cg_err_max_v=0.2, imaster_min_a=20e-6, imaster_max_a=40e-6)
     with pytest.raises(ToolError, match="regulation"):
         trim_rset(d, bad, tmp_path, 1.2, dev, verbose=False)
+
+
+def test_npn_split_uses_wide_units_and_fits_footprint(dev):
+    """Qn from multi-emitter units (one mismatch draw per instance, PCell far smaller than Nx units):
+    the split beats the all-Nx=1 array of the same footprint and stays within its cap."""
+    from bias_sizer.sizing.design import branch_current_a, merged_spec, npn_sigma_vref_v, npn_split, size_core
+    spec = merged_spec({})
+    i_br = branch_current_a(spec)
+    split = npn_split(spec, dev.npn, i_br, 13_800.0)
+    assert split["footprint_um2"] <= 13_800.0 and split["qn_nx"] > 1
+    # the old array: 32 Nx=1 units against 256 (n = 8), 288 * 47.6 um2 = 13,720 um2
+    core8 = size_core(spec, dev.npn, i_br, 32, 8)
+    old = npn_sigma_vref_v(dev.npn, core8, 32, 256, 1)
+    assert split["sigma_vref_v"] < 0.85 * old
+
+
+def test_allocation_meets_target_or_area():
+    """The Lagrange split meets its variance target at the least weighted area, respects bounds, and
+    falls back to the area allowance (with a larger sigma) when the target needs more."""
+    import math
+    from bias_sizer.sizing.allocation import Group, allocate
+    groups = [Group("a", 4.0, 1.0, 1.0, 100.0), Group("b", 1.0, 2.0, 1.0, 100.0), Group("c", 9.0, 1.0, 5.0, 5.0)]
+    out = allocate(groups, sigma_target_v=math.sqrt(4.0), block_allowance_um2=1e9)
+    assert out["limited_by"] == "mismatch" and abs(out["sigma_v"] - 2.0) < 1e-9
+    assert out["areas"]["c"] == 5.0
+    # free groups at A ~ sqrt(c/w): a/b = sqrt(4/1)/sqrt(1/2)
+    assert abs(out["areas"]["a"] / out["areas"]["b"] - 2 / math.sqrt(0.5)) < 1e-9
+    tight = allocate(groups, sigma_target_v=math.sqrt(4.0), block_allowance_um2=0.85 * out["block_um2"])
+    assert tight["limited_by"] == "area" and tight["sigma_v"] > 2.0
+    assert abs(tight["block_um2"] - 0.85 * out["block_um2"]) < 1e-3 * out["block_um2"]
+    # below the groups' least areas (5 + 1 + 2*1): every group at its minimum, reported over the allowance
+    floor = allocate(groups, sigma_target_v=math.sqrt(4.0), block_allowance_um2=6.0)
+    assert floor["block_um2"] == 8.0 and floor["limited_by"] == "area"

@@ -833,6 +833,10 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
     return rows, detail
 
 
+MC_RUNS = 40                   # the spec row's Monte Carlo (fixed seed), schematic in both forms
+MC_RUNS_EXTRACTED_SHORT = 10   # extracted CI form: an extracted run takes 20-45 s
+
+
 def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | None = None,
               temps: list[float] | None = None, vdds: list[float] | None = None,
               short: bool = True, work_dir: str | Path = "build/benches/suite",
@@ -848,7 +852,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     ``dut_params`` and ``loop_probe=False``, and ``loop_probe=True`` for the loop bench); or the
     texts themselves (``dut_text``, optional ``probe_text``).
     short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V (DC and AC benches), the
-    transients at (-10 C, 1.08 V) and (100 C, 1.32 V), one 10-run MC at 1.08 V; long: all 45
+    transients at (-10 C, 1.08 V) and (100 C, 1.32 V), one 40-run MC at 1.08 V (the row's own
+    definition; 10 runs on the extracted view, whose runs take 20-45 s each); long: all 45
     MOS x HBT x RES corners, 1.08/1.2/1.32 V, 40 MC runs. Explicit corners/temps/vdds override.
     view labels the result (the netlist decides what is simulated); with ``view='extracted'`` and
     no ``probe_text``, the loop bench gets VLOOP_BG/VLOOP_CG spliced in at the OTA output devices
@@ -866,7 +871,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     corners = corners or (short_corners() if short else all_process_corners())
     temps = temps or [-10.0, 27.0, 100.0]
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
-    plan = Plan(corners, temps, vdds, mc_runs or (10 if short else 40), mc_seed)
+    plan = Plan(corners, temps, vdds, mc_runs or (MC_RUNS_EXTRACTED_SHORT if short and view == "extracted"
+                                                  else MC_RUNS), mc_seed)
     plan.dc_op_points = view != "extracted"
     if view == "extracted":
         plan.mc_run_s = 90.0   # 21 s a run alone, 43 s with the CI's other jobs on the cores

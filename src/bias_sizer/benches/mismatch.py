@@ -37,7 +37,7 @@ STEP_R = 1e-3              # relative resistor step of a chain
 R_IDLE_OHM = 1.0           # the analysis resistor at rest (1 ohm: ~1e-5 of a chain; a micro-ohm
                            # element made every following op point re-converge slowly)
 _SEG = re.compile(r"^(.*?)(_\d+)?$")
-_PARAM = re.compile(r"\b([wlm])=([0-9.eE+-]+)(u?)")
+_PARAM = re.compile(r"\b([wlm]|[Nn]x)=([0-9.eE+-]+)(u?)")
 
 
 @dataclass
@@ -53,12 +53,13 @@ class Term:
     imaster_sigma: float
     layout_name: str = ""   # the device name in the layout info ('XOTA_BG_XML2', chain 'XR1A'); '' for npn
     units: int = 1          # npn units of the group
+    nx: int = 1             # emitters per npn unit of the group
 
 
 def _params(line: str) -> dict:
     out = {}
     for key, val, unit in _PARAM.findall(line):
-        out[key] = float(val) * (1e-6 if unit else 1.0)
+        out[key.lower()] = float(val) * (1e-6 if unit else 1.0)
     return out
 
 
@@ -113,7 +114,9 @@ def instrument(text: str) -> tuple[str, list[dict]]:
             src = f"VQ_{tok[0][1:]}"
             node = f"qn_{tok[0]}"
             out += [f"{src} {tok[1]} {node} 0", f"{tok[0]} {node} {node} {' '.join(tok[3:])}"]
-            perts.append(dict(sub=sub, src=src, kind="npn", inst=tok[0], m=_params(line).get("m", 1)))
+            prm = _params(line)
+            perts.append(dict(sub=sub, src=src, kind="npn", inst=tok[0], m=prm.get("m", 1),
+                              nx=int(prm.get("nx", 1))))
             continue
         if i in chains:
             ch = chains[i]
@@ -201,10 +204,11 @@ def mismatch_budget(netlist_text: str, dev, work_dir: Path, vdd_v: float = 1.2,
             sigma = dev.mos[p["model"]].avt_vum * 1e-6 / math.sqrt(p["w"] * p["l"] * p.get("m", 1))
             label = f"{p['inst']} ({p['model'][-4:]} {p['w'] * 1e6:.2f}/{p['l'] * 1e6:.2f} m={int(p.get('m', 1))})"
         else:
-            sigma = npn.vbe_unit_sigma_v / math.sqrt(p["m"])
-            label = f"{p['inst']} (npn13G2 group of {int(p['m'])})"
+            sigma = npn.instance_sigma(p["nx"]) / math.sqrt(p["m"])   # one mismatch draw per instance
+            label = f"{p['inst']} (npn13G2 group of {int(p['m'])} x Nx={p['nx']})"
         terms.append(Term(f"{name.split('.', 1)[1]}: {label}", p["kind"], sens, sigma, abs(sens) * sigma,
-                          abs(isens) * sigma, layout_name(name, p), int(p.get("m", 1)) if p["kind"] == "npn" else 1))
+                          abs(isens) * sigma, layout_name(name, p), int(p.get("m", 1)) if p["kind"] == "npn" else 1,
+                          int(p.get("nx", 1)) if p["kind"] == "npn" else 1))
     terms.sort(key=lambda t: -t.vref_sigma_v)
     return terms
 
@@ -241,13 +245,17 @@ def format_budget(terms: list[Term], vref_v: float, top: int = 15) -> str:
 
 
 # ---- what area the row would take: each term's variance falls as 1/area ----------------------------
-def term_footprints(terms: list[Term], devices: list[dict]) -> list[float | None]:
+def term_footprints(terms: list[Term], devices: list[dict], npn_footprint_um2=None) -> list[float | None]:
     """Layout footprint (um^2) behind each term, from the layout info's device boxes (nm): a MOS by
     its name (all its fingers), a resistor chain by its segments (``<name>_<k>``), an npn group as
-    units x the mean npn cell (dummies not counted). None where the layout has no such device."""
+    units x its unit's PCell footprint (``npn_footprint_um2(nx)``, default the characterised one;
+    dummies not counted). None where the layout has no such device."""
     def box(d):
         x0, y0, x1, y1 = d["bbox"]
         return (x1 - x0) * (y1 - y0) * 1e-6
+    if npn_footprint_um2 is None:
+        from ..characterise.store import load_device_data
+        npn_footprint_um2 = load_device_data().npn.footprint_um2
     npn = [box(d) for d in devices if d["kind"] == "npn13G2"]
     by_name: dict[str, float] = {}
     for d in devices:
@@ -256,7 +264,7 @@ def term_footprints(terms: list[Term], devices: list[dict]) -> list[float | None
     out = []
     for t in terms:
         if t.kind == "npn":
-            out.append(t.units * sum(npn) / len(npn) if npn else None)
+            out.append(t.units * npn_footprint_um2(t.nx) if npn else None)
             continue
         area = sum(a for n, a in by_name.items() if n == t.layout_name or n.startswith(t.layout_name + "_"))
         out.append(area or None)

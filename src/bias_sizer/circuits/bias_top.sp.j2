@@ -81,8 +81,10 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {% for k in range(1, d.q1_units + 1) %}
 XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 {% endfor %}
-{% for k in range(1, d.q1_units * d.n_ratio + 1) %}
-XQN{{ k }} vq vq VSS VSS npn13G2 Nx=1
+{#- Qn: separate units of qn_nx emitters each (n = qn_units * qn_nx / q1_units): the kit's npn
+    mismatch is one draw per instance, so only the instance count averages it -#}
+{% for k in range(1, d.qn_units + 1) %}
+XQN{{ k }} vq vq VSS VSS npn13G2 Nx={{ d.qn_nx }}
 {% endfor %}
 XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
 XCCP VDD vcpc cap_cmim w={{ '%.3f' % d.ccp_w }}u l={{ '%.3f' % d.ccp_w }}u

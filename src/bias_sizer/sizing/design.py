@@ -5,7 +5,8 @@ Every device number comes from the characterisation data; the constants below ar
 (gm/ID targets, lengths, budgets), not device data.
 
 Topology (circuits/bias_top.sp.j2): P2..P4 equal cascoded PMOS branches, Q1 = m separate Nx=1 units
-with R1 across them, R3 in series with n*m units and R2 across that branch, R4 at the output;
+with R1 across them, R3 in series with Qn (u separate units of Nx = k emitters, n = u*k/m) and R2
+across that branch, R4 at the output;
 Vref = R4/R2 * (VBE1 + R2/R3 * dVBE) (brief's equation). The bandgap OTA is a telescopic NMOS stage
 fed from taps on R1/R2, biased with the other OTA by a beta multiplier; the current generator forces
 Vref across Rset (5-transistor OTA, cascoded master) and cascode mirrors deliver the copies.
@@ -19,6 +20,7 @@ from dataclasses import asdict, dataclass, field
 from fractions import Fraction
 
 from ..kit.binding import ToolError
+from .allocation import Group, allocate, branch_sensitivities_v, c_core_branches, c_mos_pair_offset
 
 T_COLD_C, T_REF_C, T_HOT_C = -10.0, 27.0, 100.0
 
@@ -28,33 +30,58 @@ DEFAULT_SPEC = dict(
     tc_max_ppm=40.0, mc_3sigma_frac=0.015, iq_max_a=100e-6, psrr_lf_db=50.0, psrr_hf_db=25.0,
     temp_min_c=-10.0, temp_max_c=100.0, vbe_max_v=1.5, compliance_v=0.35,
 )
-N_RATIO = 8                 # n: 8 units around 1 in a 3x3 common-centroid cell
-R12_SEGMENTS = 64           # unit segments of R1 (= R2): sets the ratio resolution of R3, R4
-TAP_FRACTION = 0.75         # OTA inputs at x*Va, x*Vb (taps on R1, R2): keeps the NMOS pair's tail
-                            # in saturation at 100 C (Va 0.46 V) and its drain below the cascode at -10 C
+N_RATIO_RANGE = (4, 32)      # n searched by npn_split (dVBE = VT ln n from 36 to 90 mV)
+QN_NX_MAX = 10              # npn13G2 emitters per instance: the model card's valid range is Nx = 1..10
+NPN_FOOTPRINT_MAX_UM2 = 13_800.0   # largest npn PCell area (dummy ring not counted) the allocation may
+                            # give the array: the 0.0393 mm2 layout of the old design held 288 Nx=1 units
+NPN_SPLIT_TIE = 0.01        # splits within 1 % of the best npn sigma count as equal: the largest n wins
+R12_SEGMENTS = 32           # unit segments of R1 (= R2): the tap resolution (x = 28/32) and the unit of
+                            # R3, R4 (whose own segment lengths trim in 10 nm steps). 32 longer segments
+                            # instead of 64: R1..R4 cells 5,508 -> 4,655 um2 at the same W*L (fewer heads)
+TAP_FRACTION = 0.875        # OTA inputs at x*Va, x*Vb (taps on R1, R2): the NMOS pair's tail stays in
+                            # saturation at 100 C, and the pair keeps VDS = (1-x)*Va + VGS(in) - VGS(casc).
+                            # The tap ratios are an input offset ~ Va*sqrt((1-x) + (1-x)^2/x)*sigma(R):
+                            # x = 0.75 -> 0.875 cut the tap terms by 57 % in variance and the OTA's own
+                            # terms by (0.75/0.875)^2, with every short-form row still passing
 R3_PAR_MAX = 4              # R3 = r3_seg/r3_par units: finer R2/R3 steps
-Q1_UNITS_MAX = 32           # cap on the npn array (area and layout)
-MC_SHARE_NPN = 0.7          # share of the Vref sigma budget given to npn dVBE mismatch
-MC_SHARE_OTA = 0.5          # share given to the OTA input pair (shares add in quadrature, <= 1 total)
+MC_MARGIN = 0.93            # sizing target sigma = MC_MARGIN * the row's limit: a 40-run Monte Carlo reads
+                            # sigma with a relative spread of ~11 %, the device budget is a linear estimate
+# mismatch allocation (sizing/allocation.py): block um^2 per um^2 of the group's area (npn: PCell
+# footprint; MOS and resistors: W*L), measured on a 0.0379 mm2 block of this sizing flow (21 x Nx=1 /
+# 63 x Nx=9; 32-segment R1/R2 of 0.68 um units): npn array 15,177 / 10,631; R1..R4 arrays 4,655 / 1,432
+# (heads and spacing of narrow segments: 3.85 with 64 segments); P2..P4 and OTA input cells 5,104 / 2,907
+W_NPN, W_RES, W_MOS = 1.43, 3.25, 1.76
+MATCHED_BLOCK_ALLOWANCE_UM2 = 26_400.0   # block area for those cells: 0.04 mm2 less the rest of the
+                            # block and the packer's seed-to-seed spread (~600 um2). Calibrated on layouts of
+                            # this flow: 26,400 um2 -> 0.0380 mm2 block, sigma budget 3.17 mV; 27,400 um2 ->
+                            # 0.0394 mm2, 3.15 mV (the optimum is flat: the area margin is worth more)
+OTA_IN_AREA_MAX_UM2 = 1_400.0   # bandgap OTA input pair (both devices): their gate capacitance on the tap
+                            # nodes (R_th ~33 kOhm) is the loop's second pole; measured at x = 0.875:
+                            # 2 x 704 um2 -> phase margin 55.5 deg (P2..P4 at L = 15 um), 2 x 490 um2 with
+                            # P2..P4 at L = 10 um -> 43 deg
+L_CORE_MAX_M = 30e-6        # P2..P4 longest L the allocation may choose (beyond it the cell is a strip)
+RU_W_MAX_M = 2.0e-6         # widest core resistor unit the allocation may choose
 GMID_CORE_PMOS = 10.0       # P2..P4: moderate inversion, low mismatch gain, VDSsat fits headroom
 GMID_OTA_IN = 16.0          # OTA input pairs: moderate inversion; their VGS sets the room d1 - x*Va + VGS
                             # that the pair and its cascode share at -10 C, 1.08 V
 GMID_OTA_CASC_MAX = 26.0    # bandgap OTA cascodes: the deepest characterised weak inversion, and
-OTA_CASC_WI_FACTOR = 2.0    # twice that width: their VGS must sit well below the pair's (measured
-                            # ~60-70 mV at 100 C), because the pair's VDS is (1-x)*Va + VGS(in) - VGS(casc)
+OTA_CASC_WI_FACTOR = 4.0    # four times that width: their VGS must sit well below the pair's, because the
+                            # pair's VDS is (1-x)*Va + VGS(in) - VGS(casc) and (1-x)*Va is only ~60 mV at
+                            # 100 C with x = 0.875 (2x was enough at x = 0.75)
 GMID_BIAS_N = 22.0          # NMOS bias unit (beta multiplier, tails, cascode-bias sinks)
 GMID_CASC_P = 18.0          # core PMOS cascodes
 GMID_MASTER_PMOS = 12.0     # master and copy mirrors: low VSG leaves the CG OTA output headroom
 GMID_NMOS_MIRROR = 12.0     # sink mirror: VDSsat ~0.17 V, so mirror + cascode fit 0.35 V compliance
 GMID_CASC = 22.0            # distribution cascodes: VDSsat ~0.12 V
-# P2..P4 at L = 10 um: gds/ID low, and W*L ~270 um^2 keeps the P4-vs-P2 copy error inside its share.
+# L_CORE_M: shortest P2..P4 (gds/ID low); the mismatch allocation makes them longer at the same W/L.
 L_CORE_M, L_OTA_IN_M, L_MIRROR_M, L_CASC_M = 10e-6, 10e-6, 2e-6, 1e-6
 L_CASC_PM_M = 0.35e-6       # master/copy PMOS cascodes: short, so their drain-to-well capacitance (the
                             # output node of a source against its VDD well) is small: each 1 ns, 100 mV
                             # VDD edge pushes C*dV into the output (ripple row; Rout stays >= 3 MOhm)
 L_BIAS_M = 4e-6             # NMOS bias unit and cascode-bias diodes
-L_OTA_LOAD_M = 10e-6        # bandgap OTA loads at P2 density (W/L) and L. Their mismatch is
-                            # the largest MOS term of Vref (sensitivity ~4.9 V/V, sizing report)
+L_OTA_LOAD_M = 10e-6        # bandgap OTA loads at P2 density (W/L) and L, not allocated: their gates are
+                            # the OTA's mirror pole, and L = 14 um cost 5 deg of phase margin and 4 dB of
+                            # 10 kHz PSRR (at 10.9 % of the Vref variance they are the cheapest term left)
 GRID_UM = 0.01              # every w/l on a 10 nm grid (kit manufacturing grid 5 nm, PCells centre bodies)
 RES_MIN_UM = 0.5            # rppd/rhigh: Rppd.a/Rhi.a min width 0.50, Rppd.e/Rhi.f min SalBlock length 0.50
 HEADROOM_MARGIN_V = 0.03     # supply check: margin above the cascode VDSsat (ss, -10 C)
@@ -65,11 +92,8 @@ VDS_NMIRROR_V = 0.17        # NMOS sink mirror VDS: its VDSsat, so the sink casc
 BIAS_K = 8                  # beta-multiplier width ratio
 N_SLOPE = 1.3               # weak-inversion slope factor of sg13_lv_nmos (I = n VT ln K / Rb)
 RB_SEGMENTS = 4
-RU_W_M = 0.65e-6            # core resistor unit width. The R1/R2 tap ratios are an OTA input offset
-                            # (tap_offset_sigma_v); its share falls as 1/W at a fixed resistance, the
-                            # arrays grow as W^2. Measured (40-run MC, seed 1; layout bbox): 0.5 um
-                            # 2.59 % / 0.0384 mm2, 0.65 um 2.31 % / 0.0393 mm2, 0.75 um 2.21 % /
-                            # 0.0401 mm2 (over the area row); 0.7 um found no routable packing
+RU_W_M = 0.65e-6            # core resistor unit width at which the allocation takes the resistors'
+                            # variance coefficient (core_res_sigma_area); the allocation then sets the width
 RSET_SEGMENTS_PPD = 4
 RSET_W_PPD_M, RSET_W_HI_M = 2e-6, 1e-6
 I_BRANCH_MAX_A = 5e-6
@@ -135,7 +159,7 @@ def ptat_ratio(npn, n: int, ic_unit_a: float) -> float:
     return -vbe_slope_v_per_k(npn, ic_unit_a) / d_dvbe_dt
 
 
-def size_core(spec: dict, npn, i_branch_a: float, q1_units: int, n: int = N_RATIO) -> dict:
+def size_core(spec: dict, npn, i_branch_a: float, q1_units: int, n: float) -> dict:
     """Branch split and resistor values (ohm) for one branch current.
 
     I_Q = dVBE/R3 (diode current), I_R = VBE1/R1, I_branch = I_Q + I_R.
@@ -157,16 +181,48 @@ def size_core(spec: dict, npn, i_branch_a: float, q1_units: int, n: int = N_RATI
                 r2_ohm=r2, r3_ohm=r3, r4_ohm=r4, gain_os_to_vref=r4 / r3)
 
 
-def q1_units_for_mismatch(spec: dict, npn, gain_os_to_vref: float, n: int = N_RATIO) -> int:
-    """Smallest m with 3*sigma(dVBE(m, n*m))*R4/R3 <= MC_SHARE_NPN * 3-sigma budget.
+def npn_sigma_vref_v(npn, core: dict, q1_units: int, qn_units: int, qn_nx: int) -> float:
+    """Sigma (V) of Vref from npn13G2 mismatch (brief's equation differentiated in each VBE):
 
-    sigma(dVBE) = sigma_unit * sqrt(1/m + 1/(n m)) (separate units; kit mismatch per instance).
-    """
-    budget_v = MC_SHARE_NPN * spec["mc_3sigma_frac"] * spec["vref_v"] / 3
-    for m in range(1, Q1_UNITS_MAX + 1):
-        if npn.dvbe_sigma(m, n * m) * gain_os_to_vref <= budget_v:
-            return m
-    return Q1_UNITS_MAX
+    dVref/dVBE1 = R4/R2 + R4/R3,  dVref/dVBEn = -R4/R3;  each group's VBE sigma is the per-instance
+    sigma s(Nx) over sqrt(instances) (the kit draws one area factor per instance, whatever its Nx)."""
+    g_n = core["gain_os_to_vref"]
+    g_1 = g_n + core["r4_ohm"] / core["r2_ohm"]
+    return math.hypot(g_1 * npn.instance_sigma(1) / math.sqrt(q1_units),
+                      g_n * npn.instance_sigma(qn_nx) / math.sqrt(qn_units))
+
+
+def npn_split(spec: dict, npn, i_branch_a: float, footprint_max_um2: float | None = None) -> dict:
+    """Q1 and Qn as separate instances: m Nx=1 units against u units of k emitters (n = u k / m).
+
+    Only the instance count averages the kit's npn mismatch, while an Nx=k PCell costs far less than k
+    Nx=1 cells (characterised footprints). So Qn is made of few wide units and the area saved goes to
+    more Q1 units, whose sigma dominates (gain R4/R2 + R4/R3). Searched: every integer n in
+    N_RATIO_RANGE, m, and k | n m with k <= QN_NX_MAX, within footprint_max_um2 of PCells. Kept: the
+    least npn sigma of Vref; among splits within NPN_SPLIT_TIE of it, the largest n (the smallest R4/R3,
+    which every other input offset of the loop is multiplied by), then the smallest footprint."""
+    footprint_max_um2 = footprint_max_um2 or NPN_FOOTPRINT_MAX_UM2
+    a1 = npn.footprint_um2(1)
+    cands = []
+    for n in range(N_RATIO_RANGE[0], N_RATIO_RANGE[1] + 1):
+        for m in range(1, int(footprint_max_um2 // a1) + 1):
+            core = None
+            for k in range(1, QN_NX_MAX + 1):
+                if (n * m) % k:
+                    continue
+                u = n * m // k
+                area = m * a1 + u * npn.footprint_um2(k)
+                if area > footprint_max_um2:
+                    continue
+                core = core or size_core(spec, npn, i_branch_a, m, n)
+                cands.append((npn_sigma_vref_v(npn, core, m, u, k), n, m, u, k, area))
+    if not cands:
+        raise ToolError(f"spec row 'area': no npn13G2 pair fits {footprint_max_um2:.0f} um^2")
+    best = min(c[0] for c in cands)
+    sig, n, m, u, k, area = min((c for c in cands if c[0] <= best * (1 + NPN_SPLIT_TIE)),
+                                key=lambda c: (-c[1], c[5]))
+    return dict(n_ratio=n, q1_units=m, qn_units=u, qn_nx=k, footprint_um2=area, sigma_vref_v=sig,
+                candidates=len(cands))
 
 
 def tap_offset_sigma_v(res, va_v: float, w_m: float, l_m: float, r12_seg: int, tap_seg: int) -> float:
@@ -183,7 +239,7 @@ def tap_offset_sigma_v(res, va_v: float, w_m: float, l_m: float, r12_seg: int, t
     return math.sqrt(2) * va_v * (1 - x) * math.hypot(s_above, s_below)
 
 
-def quantise_resistors(core: dict, res, w_m: float = RU_W_M) -> dict:
+def quantise_resistors(core: dict, res, w_m: float | None = None) -> dict:
     """Segments on the grid: R1 = R2 = R12_SEGMENTS units of length ru_l; R3 and R4 the nearest
     integer number of segments of their own length (r3_l, r4_l, within ~half a unit of ru_l).
 
@@ -191,6 +247,7 @@ def quantise_resistors(core: dict, res, w_m: float = RU_W_M) -> dict:
     steps of length instead of whole units (the old R3 = 23/3 units used 69 segments for 7.7 units).
     Lengths in um.
     """
+    w_m = w_m or RU_W_M
     ru_ohm = core["r2_ohm"] / R12_SEGMENTS
     ru_l = snap_um(unit_length_m(res, ru_ohm, w_m) * 1e6)
     out = dict(r12_seg=R12_SEGMENTS, ru_ohm=ru_ohm, ru_l=ru_l, r3_par=1)
@@ -243,13 +300,6 @@ def check_core_headroom(spec: dict, npn, pmos, ic_unit_a: float) -> dict:
                         f"{spec['temp_min_c']:.0f} C is {vbe_cold:.3f} V, leaving {headroom*1e3:.0f} mV "
                         f"for the cascoded PMOS branch that needs {need*1e3:.0f} mV")
     return dict(vbe_cold_v=vbe_cold, p_vsd_v=VSD_CORE_V, pc_vdsat_v=vdsat_c, headroom_v=headroom)
-
-
-def ota_input_area_um2(spec: dict, nmos, gain_os_to_vref: float) -> float:
-    """W*L (um^2) of each OTA input device: sigma_os = Avt*sqrt(2/(W L)) <= the OTA's share of the
-    3-sigma Vref budget, referred to the inputs through gain_os_to_vref (R4/R3 over the tap fraction)."""
-    sigma_os_v = MC_SHARE_OTA * spec["mc_3sigma_frac"] * spec["vref_v"] / 3 / gain_os_to_vref
-    return 2 * (nmos.avt_vum / sigma_os_v) ** 2
 
 
 def mirror_units(imaster_a: float, icopy_a: float) -> tuple[int, int, float]:
@@ -316,36 +366,51 @@ def branch_current_a(spec: dict) -> float:
     return i_branch
 
 
-def size_bias_cell(nmos, pmos, res, i_u: float, pc_w_m: float, i_branch: float) -> dict:
+def size_bias_cell(nmos, pmos, res, i_u: float, pc_density: float, i_branch: float) -> dict:
     """Beta multiplier: I_u = N_SLOPE*VT*ln(K)/Rb (weak inversion, PTAT) -> Rb; NMOS unit at
-    GMID_BIAS_N and L_BIAS_M; PMOS mirror at the core PMOS density (same VSG as P2)."""
+    GMID_BIAS_N and L_BIAS_M; PMOS mirror at L_CORE_M and the core PMOS density pc_density = W/L of
+    P2 (same VSG as P2)."""
     vt = 8.617333e-5 * (T_REF_C + 273.15)
     rb = N_SLOPE * vt * math.log(BIAS_K) / i_u
     rb_w_m = RES_MIN_UM * 1e-6
     return dict(
         nb_w=width_m(nmos, i_u, GMID_BIAS_N, L_BIAS_M), nb_l=L_BIAS_M,
-        bp_w=pc_w_m * i_u / i_branch, bp_l=L_CORE_M,
+        bp_w=pc_density * L_CORE_M * i_u / i_branch, bp_l=L_CORE_M,
         b_k=BIAS_K, rb_w=rb_w_m, rb_l=unit_length_m(res, rb / RB_SEGMENTS, rb_w_m), rb_seg=RB_SEGMENTS,
         _rb_ohm=rb)
 
 
-def size_core_pmos(pmos, nmos, i_branch: float, i_u: float) -> dict:
-    """P2..P4 at GMID_CORE_PMOS; cascodes at GMID_CASC_P; cascode gate from a PMOS diode whose
-    VSG = VSG(cascode) + VSD_CORE_V (so P2..P4 sit at VSD_CORE_V), fed by the copy P5 (I_u)."""
-    pc_w = width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M)
+def core_pmos_density(pmos, i_branch: float) -> float:
+    """W/L of P2..P4 at GMID_CORE_PMOS (long channel: W/L at L_CORE_M holds for longer L)."""
+    return width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M) / L_CORE_M
+
+
+def size_core_pmos(pmos, nmos, i_branch: float, i_u: float, area_each_um2: float) -> dict:
+    """P2..P4 at GMID_CORE_PMOS with W*L = area_each_um2 (the mismatch allocation), L >= L_CORE_M;
+    cascodes at GMID_CASC_P; cascode gate from a PMOS diode whose VSG = VSG(cascode) + VSD_CORE_V
+    (so P2..P4 sit at VSD_CORE_V), fed by the copy P5 (I_u, same L and density as P2)."""
+    density = core_pmos_density(pmos, i_branch)
+    pc_l = max(L_CORE_M, math.sqrt(area_each_um2 / density) * 1e-6)
+    pc_w = density * pc_l
     vsg_pcc = vgs_v(pmos, GMID_CASC_P, L_CASC_M)
-    return dict(pc_w=pc_w, pc_l=L_CORE_M, pc_m=1,
+    return dict(pc_w=pc_w, pc_l=pc_l, pc_m=1,
                 pcc_w=width_m(pmos, i_branch, GMID_CASC_P, L_CASC_M), pcc_l=L_CASC_M,
                 p5_w=pc_w * i_u / i_branch, nb5_w=width_m(nmos, i_u, GMID_CORE_PMOS, L_BIAS_M),
                 pccb_w=width_for_vgs(pmos, i_u, vsg_pcc + VSD_CORE_V, L_CORE_M), pccb_l=L_CORE_M)
 
 
-def size_bg_ota(spec: dict, nmos, i_u: float, pc_w_m: float, i_branch: float, gain: float) -> dict:
-    """Telescopic bandgap OTA: tail 2 I_u; input W*L from the offset budget at GMID_OTA_IN
-    (L = sqrt(A / (W/L)), at least L_OTA_IN_M); cascodes at GMID_OTA_CASC; PMOS loads at the P2..P4
-    density, so the OTA's output sits at VDD - VSG(P2) with zero input (no systematic offset)."""
+def ota_input_density(nmos, i_u: float) -> float:
+    """W/L of a bandgap OTA input device at GMID_OTA_IN and L_OTA_IN_M (I_u per side)."""
+    return width_m(nmos, i_u, GMID_OTA_IN, L_OTA_IN_M) / L_OTA_IN_M
+
+
+def size_bg_ota(nmos, i_u: float, pc_density: float, i_branch: float, area_each_um2: float) -> dict:
+    """Telescopic bandgap OTA: tail 2 I_u; input W*L = area_each_um2 (the mismatch allocation) at
+    GMID_OTA_IN (L = sqrt(A / (W/L)), at least L_OTA_IN_M); cascodes at GMID_OTA_CASC; PMOS loads at the
+    P2..P4 density pc_density and L_OTA_LOAD_M, so the OTA's output sits at VDD - VSG(P2) with zero
+    input (no systematic offset)."""
     i_side = i_u
-    area = ota_input_area_um2(spec, nmos, gain / TAP_FRACTION)
+    area = area_each_um2
     lin = L_OTA_IN_M
     for _ in range(3):
         w_over_l = width_m(nmos, i_side, GMID_OTA_IN, lin) / lin
@@ -354,7 +419,7 @@ def size_bg_ota(spec: dict, nmos, i_u: float, pc_w_m: float, i_branch: float, ga
     return dict(ot_mtail=2, ot_win=w_over_l * lin, ot_lin=lin,
                 ot_wc=OTA_CASC_WI_FACTOR * width_m(nmos, i_side, GMID_OTA_CASC_MAX, L_CASC_M),
                 ot_lc=L_CASC_M,
-                ot_wl=pc_w_m * i_side / i_branch * L_OTA_LOAD_M / L_CORE_M, ot_ll=L_OTA_LOAD_M,
+                ot_wl=pc_density * L_OTA_LOAD_M * i_side / i_branch, ot_ll=L_OTA_LOAD_M,
                 _ota_area_um2=area)
 
 
@@ -394,6 +459,85 @@ START_UP_UM = dict(
     sw_w=0.5, sw_l=0.5)
 
 
+# ---- mismatch allocation (sizing/allocation.py) ------------------------------------------------
+def loop_gain_to_vref(core: dict) -> float:
+    """dVref/dV of an offset between Va and Vb (V/V): R4/R3 + R4/R2 (the brief's equation; the R4/R2
+    part because Va itself moves with the offset, as VBE1 does)."""
+    return core["r4_ohm"] / core["r3_ohm"] + core["r4_ohm"] / core["r2_ohm"]
+
+
+def core_res_sigma_area(spec: dict, res, core: dict, w_m: float) -> tuple[float, float]:
+    """(sigma of Vref (V) from the core resistors, their total body area W*L (um^2)) at unit width w_m.
+
+    Terms: the R1/R2 tap ratios (an OTA input offset, tap_offset_sigma_v, times loop_gain_to_vref);
+    R4 (Vref moves by Vref * dR4/R4); R3 (the PTAT part R4/R3 * dVBE moves by its dR3/R3). A chain
+    of N segments has sigma(dR/R) = coeff / sqrt(2 W L N) (coeff: the characterised pair-ratio one)."""
+    q = quantise_resistors(core, res, w_m)
+    w_um = w_m * 1e6
+    tap_seg = round(q["r12_seg"] * (1 - TAP_FRACTION))
+
+    def chain(l_um: float, n: int) -> float:
+        return res.ratio_sigma_coeff_um / math.sqrt(2 * w_um * l_um * n)
+
+    s_tap = tap_offset_sigma_v(res, core["vbe_v"], w_m, q["ru_l"] * 1e-6, q["r12_seg"], tap_seg) \
+        * loop_gain_to_vref(core)
+    s_r4 = spec["vref_v"] * chain(q["r4_l"], q["r4_seg"])
+    s_r3 = core["gain_os_to_vref"] * core["dvbe_v"] * chain(q["r3_l"], q["r3_seg"])
+    area = w_um * (2 * q["r12_seg"] * q["ru_l"] + q["r3_seg"] * q["r3_l"] + q["r4_seg"] * q["r4_l"])
+    return math.sqrt(s_tap ** 2 + s_r4 ** 2 + s_r3 ** 2), area
+
+
+def core_res_width_m(spec: dict, res, core: dict, area_um2: float) -> float:
+    """Unit width (m, on the grid) whose core resistors take area_um2 (bisection; area grows with W)."""
+    lo, hi = RES_MIN_UM * 1e-6, RU_W_MAX_M
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if core_res_sigma_area(spec, res, core, mid)[1] < area_um2 else (lo, mid)
+    return snap_um(hi * 1e6, RES_MIN_UM) * 1e-6
+
+
+def mismatch_groups(spec: dict, dev, core: dict, split: dict, i_branch: float, i_u: float,
+                    npn_fixed: bool = False) -> list[Group]:
+    """The device groups that carry the Vref mismatch, with their variance coefficients (V^2 um^2),
+    layout weights and area bounds (um^2). npn_fixed: hold the npn array at the split's footprint."""
+    npn, pmos, nmos, res = dev.npn, dev.mos["sg13_lv_pmos"], dev.mos["sg13_lv_nmos"], dev.res["rppd"]
+    g_in = loop_gain_to_vref(core) / TAP_FRACTION
+    pc_d = core_pmos_density(pmos, i_branch)
+    a_load = 2 * pc_d * i_u / i_branch * (L_OTA_LOAD_M * 1e6) ** 2
+    a_in_min = 2 * ota_input_density(nmos, i_u) * (L_OTA_IN_M * 1e6) ** 2
+    s_res, a_res = core_res_sigma_area(spec, res, core, RU_W_M)
+    fp = split["footprint_um2"]
+    sens = branch_sensitivities_v(core, i_branch, spec["vref_v"], npn.nf)
+    return [
+        Group("npn", split["sigma_vref_v"] ** 2 * fp, W_NPN, fp if npn_fixed else npn.footprint_um2(1) * 8,
+              fp if npn_fixed else NPN_FOOTPRINT_MAX_UM2),
+        Group("ota_in", c_mos_pair_offset(g_in, nmos.avt_vum), W_MOS, a_in_min, max(a_in_min, OTA_IN_AREA_MAX_UM2)),
+        Group("ota_load", c_mos_pair_offset(g_in, pmos.avt_vum, GMID_CORE_PMOS / GMID_OTA_IN), W_MOS, a_load, a_load),
+        Group("core_pmos", c_core_branches(GMID_CORE_PMOS, pmos.avt_vum, sens), W_MOS,
+              3 * pc_d * (L_CORE_M * 1e6) ** 2, 3 * pc_d * (L_CORE_MAX_M * 1e6) ** 2),
+        Group("core_res", s_res ** 2 * a_res, W_RES, core_res_sigma_area(spec, res, core, RES_MIN_UM * 1e-6)[1],
+              core_res_sigma_area(spec, res, core, RU_W_MAX_M)[1]),
+    ]
+
+
+def allocate_mismatch(spec: dict, dev, i_branch: float, i_u: float) -> tuple[dict, dict, dict]:
+    """(npn split, core, allocation): the npn split at the footprint cap fixes n and the loop gain; the
+    allocation then gives every group its area for sigma = MC_MARGIN * the row's limit; if it asks for
+    less npn footprint, the split is redone there and the other groups re-solved at its loop gain."""
+    sigma_target = MC_MARGIN * spec["mc_3sigma_frac"] * spec["vref_v"] / 3
+    split = npn_split(spec, dev.npn, i_branch)
+    core = size_core(spec, dev.npn, i_branch, split["q1_units"], split["n_ratio"])
+    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u), sigma_target,
+                     MATCHED_BLOCK_ALLOWANCE_UM2)
+    if alloc["areas"]["npn"] < 0.99 * split["footprint_um2"]:
+        split = npn_split(spec, dev.npn, i_branch, alloc["areas"]["npn"])
+        core = size_core(spec, dev.npn, i_branch, split["q1_units"], split["n_ratio"])
+    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u, npn_fixed=True), sigma_target,
+                     MATCHED_BLOCK_ALLOWANCE_UM2)
+    alloc["sigma_target_v"] = sigma_target
+    return split, core, alloc
+
+
 def hand_design(spec_in: dict | None, dev) -> Design:
     """All template parameters from equations and characterisation data (no simulation)."""
     spec = merged_spec(spec_in)
@@ -406,15 +550,16 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     master_units, copy_units, i_unit = mirror_units(spec["imaster_a"], spec["icopy_a"])
     i_branch = branch_current_a(spec)
     i_u = i_branch / 4
-    core = size_core(spec, npn, i_branch, 8)
-    q1 = q1_units_for_mismatch(spec, npn, core["gain_os_to_vref"])
-    core = size_core(spec, npn, i_branch, q1)
+    split, core, alloc = allocate_mismatch(spec, dev, i_branch, i_u)
+    q1, n_ratio = split["q1_units"], split["n_ratio"]
     head = check_core_headroom(spec, npn, pmos, core["ic_unit_a"])
-    quant = quantise_resistors(core, res)
+    ru_w = core_res_width_m(spec, res, core, alloc["areas"]["core_res"])
+    quant = quantise_resistors(core, res, ru_w)
+    pc_density = core_pmos_density(pmos, i_branch)
     m = {}   # metres
-    m.update(size_core_pmos(pmos, nmos, i_branch, i_u))
-    m.update(size_bias_cell(nmos, pmos, res, i_u, m["pc_w"], i_branch))
-    m.update(size_bg_ota(spec, nmos, i_u, m["pc_w"], i_branch, core["gain_os_to_vref"]))
+    m.update(size_core_pmos(pmos, nmos, i_branch, i_u, alloc["areas"]["core_pmos"] / 3))
+    m.update(size_bias_cell(nmos, pmos, res, i_u, pc_density, i_branch))
+    m.update(size_bg_ota(nmos, i_u, pc_density, i_branch, alloc["areas"]["ota_in"] / 2))
     m.update(size_master(pmos, nmos, i_unit, i_u, i_branch))
     m.update(size_caps(cmim, core["r4_ohm"]))
     rset = rset_split(spec, dev.res)
@@ -425,24 +570,18 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     for k in ("rb_w", "rb_l"):
         params[k] = snap_um(m[k] * 1e6, RES_MIN_UM)
     params.update(
-        r_model="rppd", ru_w=snap_um(RU_W_M * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
+        r_model="rppd", ru_w=snap_um(ru_w * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
         r12_seg=quant["r12_seg"], r3_seg=quant["r3_seg"], r3_par=quant["r3_par"], r4_seg=quant["r4_seg"],
-        r3_w=snap_um(RU_W_M * 1e6, RES_MIN_UM), r3_l=quant["r3_l"], r4_l=quant["r4_l"],
+        r3_w=snap_um(ru_w * 1e6, RES_MIN_UM), r3_l=quant["r3_l"], r4_l=quant["r4_l"],
         tap_seg=round(quant["r12_seg"] * (1 - TAP_FRACTION)),
-        q1_units=q1, n_ratio=N_RATIO, master_units=master_units, copy_units=copy_units,
+        q1_units=q1, n_ratio=n_ratio, qn_units=split["qn_units"], qn_nx=split["qn_nx"],
+        master_units=master_units, copy_units=copy_units,
         rsp_w=rset["rsp_w"], rsp_l=rset["rsp_l"], rsp_seg=rset["rsp_seg"],
         rsh_w=rset["rsh_w"], rsh_l=rset["rsh_l"], rsh_seg=rset["rsh_seg"], **START_UP_UM)
-    gain_in = core["gain_os_to_vref"] / TAP_FRACTION
-    sig_npn = npn.dvbe_sigma(q1, N_RATIO * q1) * core["gain_os_to_vref"]
-    sig_ota = nmos.avt_vum * math.sqrt(2 / (params["ot_win"] * params["ot_lin"])) * gain_in
-    sig_tap = tap_offset_sigma_v(res, core["vbe_v"], params["ru_w"] * 1e-6, params["ru_l"] * 1e-6,
-                                 params["r12_seg"], params["tap_seg"]) * core["gain_os_to_vref"]
-    report = dict(spec=spec, i_branch_a=i_branch, i_bias_unit_a=i_u, core=core, headroom=head,
+    report = dict(spec=spec, i_branch_a=i_branch, i_bias_unit_a=i_u, core=core, headroom=head, npn_split=split,
                   resistors=quant, rset=rset, i_unit_a=i_unit, predicted_vref_v=spec["vref_v"],
-                  gain_ota_in_to_vref=gain_in,
-                  predicted_sigma_vref_v=math.sqrt(sig_npn ** 2 + sig_ota ** 2 + sig_tap ** 2),
-                  sigma_vref_npn_v=sig_npn, sigma_vref_ota_in_v=sig_ota, sigma_vref_r_taps_v=sig_tap,
-                  **report_extra)
+                  gain_ota_in_to_vref=loop_gain_to_vref(core) / TAP_FRACTION, allocation=alloc,
+                  predicted_sigma_vref_v=alloc["sigma_v"], **report_extra)
     return Design(params=params, report=report)
 
 

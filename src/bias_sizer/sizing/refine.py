@@ -15,7 +15,7 @@ from ..characterise.store import load_device_data
 from ..kit.binding import Corner, ToolError
 from ..sim.netlist import collapse_parallel, nodeset_at
 from ..sim.runner import SimJob, render, run_jobs
-from .design import (GRID_UM, RES_MIN_UM, Design, N_RATIO, dvbe_v, hand_design, snap_um,
+from .design import (GRID_UM, RES_MIN_UM, Design, dvbe_v, hand_design, snap_um,
                      unit_length_m)
 
 TEMPS = (-10, 100, 5)
@@ -125,7 +125,7 @@ def next_candidates(best: Design, summary: dict, dev, target_v: float) -> list[D
     r3 = p["r3_seg"] * segment_ohm(res, w, p["r3_l"])
     r4 = p["r4_seg"] * segment_ohm(res, w, p["r4_l"])
     k = r2 / r3
-    d_dvbe_dt = dvbe_v(dev.npn, N_RATIO, 28) - dvbe_v(dev.npn, N_RATIO, 27)
+    d_dvbe_dt = dvbe_v(dev.npn, p["n_ratio"], 28) - dvbe_v(dev.npn, p["n_ratio"], 27)
     k_new = k - summary["slope_v_per_k"] / (r4 / r2 * d_dvbe_dt)
     vbg = summary["vref_mean_v"] * r2 / r4
     vbe = best.report["core"]["vbe_v"]
@@ -230,6 +230,19 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
     return design
 
 
+def allocation_lines(alloc: dict) -> list[str]:
+    """Markdown table of the mismatch allocation (sizing/allocation.py): area, share and sigma per group."""
+    sigma = alloc["sigma_v"]
+    lines = ["## Mismatch allocation (least block area for the Vref sigma target)", "",
+             f"Target sigma {alloc['sigma_target_v']*1e3:.2f} mV; allocated {sigma*1e3:.2f} mV with "
+             f"{alloc['block_um2']:.0f} um^2 of block for these cells (limited by {alloc['limited_by']}).", "",
+             "| group | device area | share of Vref variance | sigma(Vref) |", "|---|---|---|---|"]
+    for name, area in alloc["areas"].items():
+        share = float(alloc["shares"][name])
+        lines.append(f"| {name} | {area:.0f} um^2 | {share*100:.1f} % | {sigma*share**0.5*1e3:.2f} mV |")
+    return lines
+
+
 def write_report(design: Design, path: Path) -> Path:
     """Markdown sizing report: chosen values and why, hand-predicted vs simulated Vref and TC."""
     r = design.report
@@ -242,24 +255,26 @@ def write_report(design: Design, path: Path) -> Path:
         "| quantity | value | why |", "|---|---|---|",
         f"| core branch current | {r['i_branch_a']*1e6:.2f} uA | quiescent budget after master and copies |",
         f"| bias unit (beta multiplier) | {r['i_bias_unit_a']*1e6:.2f} uA, Rb {r['rb_ohm']/1e3:.1f} kohm rppd, K {p['b_k']} | I = n VT ln K / Rb |",
-        f"| n, Q1 units | {p['n_ratio']}, {p['q1_units']} (QN {p['n_ratio']*p['q1_units']}) | "
-        f"3-sigma dVBE mismatch x R4/R3 within {r['spec']['mc_3sigma_frac']*100:.1f} % share |",
+        f"| n; Q1; Qn | {p['n_ratio']}; {p['q1_units']} x npn13G2 Nx=1; {p['qn_units']} x Nx={p['qn_nx']} "
+        f"({r['npn_split']['footprint_um2']:.0f} um^2 of PCells) | least npn share of the Vref sigma "
+        f"({r['npn_split']['sigma_vref_v']*1e3:.2f} mV) within the array's footprint; one mismatch draw per instance |",
         f"| R2/R3 (hand) | {core['k_r2_r3']:.3f} | -dVBE/dT / d(dVBE)/dT |",
         f"| R3, R4 segments | {p['r3_seg']} x {p['r3_l']} um, {p['r4_seg']} x {p['r4_l']} um | trimmed lengths (TC, Vref) |",
         f"| unit resistor R1/R2 | {p['r_model']} {p['ru_w']} x {p['ru_l']} um ({r['resistors']['ru_ohm']/1e3:.2f} kohm) x {p['r12_seg']}, OTA taps {p['r12_seg'] - p['tap_seg']}/{p['r12_seg']} | tail headroom at 100 C |",
         f"| Rset | {r['rset']['rset_ohm']/1e3:.2f} kohm rppd ({p['rsp_seg']} x {p['rsp_w']} x {p['rsp_l']} um) | Vref/Imaster |",
-        f"| bandgap OTA input area | {r['ota_area_um2']:.0f} um^2 each ({p['ot_win']} x {p['ot_lin']} um) | offset share of the MC budget |",
+        f"| bandgap OTA input area | {r['ota_area_um2']:.0f} um^2 each ({p['ot_win']} x {p['ot_lin']} um) | mismatch allocation |",
         f"| offset gain OTA input -> Vref | {r['gain_ota_in_to_vref']:.2f} | R4/R3 over the tap fraction |",
         f"| mirror unit | {r['i_unit_a']*1e6:.1f} uA (master {p['master_units']}, copy {p['copy_units']}) | |",
         f"| Vref filter C1 | {r['c_ref_f']*1e12:.2f} pF | R4*C1 pole |",
         "", "| | hand | simulated (typ, mid VDD) |", "|---|---|---|",
         f"| Vref | {r['predicted_vref_v']:.4f} V | {sim.get('vref_mean_v', float('nan')):.4f} V |",
         f"| box TC | 0 (first order) | {sim.get('tc_box_ppm', float('nan')):.1f} ppm/C |",
-        f"| sigma Vref (npn + OTA input pair + R1/R2 taps) | {r['predicted_sigma_vref_v']*1e3:.2f} mV "
-        f"(npn {r['sigma_vref_npn_v']*1e3:.2f}, OTA {r['sigma_vref_ota_in_v']*1e3:.2f}, "
-        f"taps {r['sigma_vref_r_taps_v']*1e3:.2f}) | see the budget below and the Monte Carlo row |",
+        f"| sigma Vref (mismatch allocation, hand) | {r['predicted_sigma_vref_v']*1e3:.2f} mV "
+        f"(target {r['allocation']['sigma_target_v']*1e3:.2f} mV; limited by {r['allocation']['limited_by']}) | "
+        f"see the allocation and the simulated budget below |",
         f"| Imaster (typ target centring the corner window) | {r.get('imaster_target_a', 0)*1e6:.2f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
+        "", *allocation_lines(r["allocation"]),
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",
     ]
     path = Path(path)

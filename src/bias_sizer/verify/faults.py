@@ -92,6 +92,32 @@ def keep_one(text: str, instances: str) -> str:
     return "\n".join(ln for i, ln in enumerate(text.splitlines()) if i not in drop) + "\n"
 
 
+def copy_group(text: str, instances: str, like: str) -> str:
+    """Rebuild the group of instances matching ``instances`` as a copy of the group matching ``like``:
+    as many instances as ``like`` has, each with the ``like`` instance's model and parameters, on the
+    first matched instance's nets (e.g. the n-device made identical to the unit device: n = 1)."""
+    pat, ref = re.compile(instances), re.compile(like)
+    found = list(_instance_lines(text))
+    matched = [(i, toks) for i, toks in found if pat.search(toks[0])]
+    model_like = [toks for _, toks in found if ref.search(toks[0])]
+    if not matched or not model_like:
+        raise ToolError(f"fault edit copy_group: no instance matches {instances if not matched else like}")
+    first, toks0 = matched[0]
+    n_nets = _params_start(toks0) - 2
+    nets = toks0[1:1 + n_nets]
+    prefix = re.sub(r"\d+$", "", toks0[0])
+    copies = [" ".join([f"{prefix}{k + 1}", *nets, *t[1 + n_nets:]]) for k, t in enumerate(model_like)]
+    lines = text.splitlines()
+    drop = {i for i, _ in matched}
+    out = []
+    for i, ln in enumerate(lines):
+        if i == first:
+            out += copies
+        elif i not in drop:
+            out.append(ln)
+    return "\n".join(out) + "\n"
+
+
 def short(text: str, instance: str, pins: list[int]) -> str:
     """Short the nets on two pins of an instance (0-based) with a 0 V source placed right after it,
     in the same subcircuit: both nets stay connected to everything else, as a metal short would
@@ -108,7 +134,7 @@ def short(text: str, instance: str, pins: list[int]) -> str:
     raise ToolError(f"fault edit short: no instance {instance}")
 
 
-NETLIST_EDITS = {"scale_param": scale_param, "keep_one": keep_one, "short": short}
+NETLIST_EDITS = {"scale_param": scale_param, "keep_one": keep_one, "copy_group": copy_group, "short": short}
 
 
 def apply_netlist_fault(text: str, fault: Fault) -> str:
