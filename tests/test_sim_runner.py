@@ -75,3 +75,27 @@ def test_timestep_failure_is_retried_once_with_tighter_tolerance(tmp_path, monke
     with pytest.raises(SimError, match="singular"):
         runner.run_one(_job("t", Corner()), tmp_path)
     assert len(decks) == 1          # only the timestep failure is retried
+
+
+def test_op_failure_falls_back_to_no_nodesets(tmp_path, monkeypatch):
+    """A run whose op fails with its nodesets and with the tighter tolerance is run once more without
+    the .nodeset guesses; each attempt is on record in retry.txt."""
+    import subprocess
+
+    from bias_sizer.sim import runner
+    decks = []
+
+    def fake(job, run_dir, kit, deck):
+        decks.append(deck)
+        if ".nodeset" in deck:
+            raise SimError("deck t failed: Error: Transient op failed, timestep too small")
+        (run_dir / "out.txt").write_text("time v(b)\n0 1\n")
+        return subprocess.CompletedProcess([], 0, "", "")
+
+    job = _job("t", Corner())
+    job.deck = job.deck.replace(".control", ".nodeset v(b)=0.5\n.control", 1)
+    monkeypatch.setattr(runner, "_ngspice", fake)
+    res = runner.run_one(job, tmp_path)
+    assert len(decks) == 3 and ".nodeset" not in decks[2] and runner.RETRY_OPTIONS not in decks[2]
+    log = (res.run_dir / "retry.txt").read_text()
+    assert "no .nodeset guesses" in log and log.count("retried with") == 2

@@ -506,6 +506,13 @@ def short_corners() -> list[Corner]:
     return [Corner(), Corner("ss", "wcs", "wcs"), Corner("ff", "bcs", "bcs")]
 
 
+def short_dc_corners() -> list[Corner]:
+    """The short form's DC temperature bench also runs at the HBT/RES anti-correlated pairs: they set
+    the box TC (a VBE corner shift tilts VBE's slope by dVBE/T) and the Imaster window in the full
+    form, which the three short corners never visit (45 ppm/C at ss/wcs/bcs was found only there)."""
+    return short_corners() + [Corner("ss", "wcs", "bcs"), Corner("ff", "bcs", "wcs")]
+
+
 def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_top",
                nodeset: dict | None = None) -> list[SimJob]:
     """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd)."""
@@ -868,7 +875,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     """
     from ..kit.binding import all_process_corners
 
-    corners = corners or (short_corners() if short else all_process_corners())
+    default_short = short and corners is None
+    corners = corners or (short_dc_corners() if short else all_process_corners())
     temps = temps or [-10.0, 27.0, 100.0]
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
     plan = Plan(corners, temps, vdds, mc_runs or (MC_RUNS_EXTRACTED_SHORT if short and view == "extracted"
@@ -891,9 +899,12 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
         plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
     elif short:
         # CI form: transients at the two stress points (cold at low supply, hot at high supply)
-        # and one Monte Carlo at the lowest supply; DC and AC benches at every condition.
+        # and one Monte Carlo at the lowest supply; DC benches at every corner, AC benches at the
+        # three short_corners() x temperatures x supplies.
         plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
         plan.mc_vdds_v = [min(vdds)]
+        if default_short:
+            plan.ac_conditions = [Condition(c, t, v) for c in short_corners() for t in temps for v in vdds]
     if dut_text is None:
         if netlist_path is None:
             raise ToolError("run_suite needs netlist_path or dut_text")

@@ -86,16 +86,28 @@ def _describe(job: SimJob) -> str:
     return f"deck {job.name}" + (f" at corner {corner_txt}" if corner_txt else "")
 
 
-# A transient that stops on 'Timestep too small' (seen in the npn13G2 VBIC self-heating node during
-# slow start-up ramps of the extracted netlist) is run once more with a tighter relative tolerance;
-# the retry is written to the run folder (retry.txt) and to the log, never hidden.
+# A run that stops on 'Timestep too small' is run again with fallbacks, in order, until one finishes;
+# each attempt is written to the run folder (retry.txt), never hidden:
+# - a tighter relative tolerance (seen: the npn13G2 VBIC self-heating node during slow start-up ramps
+#   of the extracted netlist);
+# - the deck without its .nodeset guesses (seen: the loop bench's operating point at sf/wcs/wcs,
+#   100 C, where the typical 27 C guesses put Va 0.14 V off; gmin, source stepping and the transient
+#   op all failed from there, and the op converges with no guess at all).
 RETRY_ON = "timestep too small"
 RETRY_OPTIONS = ".options reltol=1e-4"
 
 
+def retry_decks(deck: str) -> list[tuple[str, str]]:
+    """(label, deck) fallbacks for a run that stopped on RETRY_ON (see above)."""
+    out = [(RETRY_OPTIONS, deck.replace(".control", RETRY_OPTIONS + "\n.control", 1))]
+    if ".nodeset" in deck:
+        out.append(("no .nodeset guesses", "\n".join(ln for ln in deck.splitlines()
+                                                      if not ln.lower().startswith(".nodeset")) + "\n"))
+    return out
+
+
 def run_one(job: SimJob, work_dir: Path) -> SimResult:
-    """Run one job in ``work_dir/job.name`` (wiped first); one retry with RETRY_OPTIONS when the
-    run stops on RETRY_ON."""
+    """Run one job in ``work_dir/job.name`` (wiped first); on RETRY_ON, the retry_decks fallbacks."""
     kit = find_kit()
     run_dir = work_dir / job.name
     if run_dir.exists():
@@ -109,8 +121,21 @@ def run_one(job: SimJob, work_dir: Path) -> SimResult:
     except SimError as exc:
         if RETRY_ON not in str(exc).lower() or ".control" not in job.deck:
             raise
-        (run_dir / "retry.txt").write_text(f"first run: {exc}\nretried with: {RETRY_OPTIONS}\n")
-        proc = _ngspice(job, run_dir, kit, job.deck.replace(".control", RETRY_OPTIONS + "\n.control", 1))
+        log, proc = [f"first run: {exc}"], None
+        for label, deck in retry_decks(job.deck):
+            log.append(f"retried with: {label}")
+            (run_dir / "retry.txt").write_text("\n".join(log) + "\n")
+            try:
+                proc = _ngspice(job, run_dir, kit, deck)
+                break
+            except SimError as again:
+                if RETRY_ON not in str(again).lower():
+                    raise
+                log.append(f"  failed: {again}")
+        if proc is None:
+            (run_dir / "retry.txt").write_text("\n".join(log) + "\n")
+            raise SimError(f"{_describe(job)}: every fallback failed ({', '.join(l for l, _ in retry_decks(job.deck))}); "
+                           f"see {run_dir / 'retry.txt'}")
     wall = time.perf_counter() - t0
     tables = {}
     for out in job.outputs:

@@ -62,10 +62,13 @@ OTA_IN_AREA_MAX_UM2 = 1_400.0   # bandgap OTA input pair (both devices): their g
 L_CORE_MAX_M = 30e-6        # P2..P4 longest L the allocation may choose (beyond it the cell is a strip)
 RU_W_MAX_M = 2.0e-6         # widest core resistor unit the allocation may choose
 GMID_CORE_PMOS = 10.0       # P2..P4: moderate inversion, low mismatch gain, VDSsat fits headroom
-GMID_OTA_IN = 16.0          # OTA input pairs: moderate inversion; their VGS sets the room d1 - x*Va + VGS
-                            # that the pair and its cascode share at -10 C, 1.08 V
+GMID_OTA_IN = 12.0          # OTA input pairs: moderate inversion. With the taps at 7/8 the pair's VDS is
+                            # (1-x)*Va + VGS(in) - VGS(casc); at gm/ID 16 its offset drifted with T at the
+                            # slow MOS corner (+4.6 uV/K of Vref at ss/typ/typ, box TC 45 ppm/C at
+                            # ss/wcs/bcs); gm/ID 12 (more VGS) with 8x cascodes: 37.7 ppm/C. The lower OTA
+                            # gm also buys phase margin (56.8 vs 53.8 deg) for 2-3 dB of 10 kHz PSRR
 GMID_OTA_CASC_MAX = 26.0    # bandgap OTA cascodes: the deepest characterised weak inversion, and
-OTA_CASC_WI_FACTOR = 4.0    # four times that width: their VGS must sit well below the pair's, because the
+OTA_CASC_WI_FACTOR = 8.0    # eight times that width: their VGS must sit well below the pair's, because the
                             # pair's VDS is (1-x)*Va + VGS(in) - VGS(casc) and (1-x)*Va is only ~60 mV at
                             # 100 C with x = 0.875 (2x was enough at x = 0.75)
 GMID_BIAS_N = 22.0          # NMOS bias unit (beta multiplier, tails, cascode-bias sinks)

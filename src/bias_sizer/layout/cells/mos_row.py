@@ -431,6 +431,17 @@ def row_variants(name: str, devices: list, letters: dict[str, str], **kw) -> lis
     return out
 
 
+LU_MAX_UM = 20.0           # kit LU.a / LU.b: any P+ (N+) Activ within 20 um of its NWell (substrate) tie
+LU_MARGIN_UM = 2.0         # ... less the ring's offset from the contents and the estimate's error
+
+
+def latchup_ok(w_um: float, h_um: float) -> bool:
+    """A cell whose only tie is its ring keeps every point within LU_MAX_UM of it when its shorter
+    side is at most 2 * (LU_MAX_UM - LU_MARGIN_UM). (Seen: P2..P4 at L ~15 um as a 2 x 2 cell of
+    58.7 x 50.8 um put the inner device corners 21-25 um from the ring: 4 LU.a errors.)"""
+    return min(w_um, h_um) <= 2 * (LU_MAX_UM - LU_MARGIN_UM)
+
+
 SHAPE_AREA_SLACK = 1.3     # shape alternatives may be this much larger (estimated) than the best
 SHAPE_ASPECT_STEP = 1.4    # ... and differ from each other in aspect ratio by at least this factor
 
@@ -439,7 +450,8 @@ def row_spec_choices(name: str, devices: list, letters: dict[str, str], n: int =
     """Up to ``n`` variants of :func:`row_variants` for a packer to choose from, best first.
 
     Only variants whose :func:`centroid_error_um` is within ``CENTROID_TOL_UM`` of the best
-    achievable are used (matching first). The first is the best :func:`shape_score` of the
+    achievable are used (matching first), and of those only the ones that keep the latch-up rule
+    (:func:`latchup_ok`, estimated and then drawn) where any does. The first is the best :func:`shape_score` of the
     ``CANDIDATES_DRAWN`` best by :func:`estimate_um`, drawn and measured; the others are the next
     best estimates within ``SHAPE_AREA_SLACK`` of its area whose aspect ratios differ by
     ``SHAPE_ASPECT_STEP`` from every variant taken."""
@@ -447,11 +459,13 @@ def row_spec_choices(name: str, devices: list, letters: dict[str, str], n: int =
     best_err = min(centroid_error_um(s) for s in specs)
     specs = sorted((s for s in specs if centroid_error_um(s) <= best_err + CENTROID_TOL_UM),
                    key=lambda s: shape_score(*estimate_um(s)))
+    specs = [s for s in specs if latchup_ok(*estimate_um(s))] or specs
 
     def drawn(spec):
         cv, _ = mos_row(spec)
         b = cv.cell.bbox()
-        return shape_score(b.width() / 1e3, b.height() / 1e3)
+        w, h = b.width() / 1e3, b.height() / 1e3
+        return shape_score(w, h) * (1 if latchup_ok(w, h) else 1e3)
 
     def aspect(spec):
         w, h = estimate_um(spec)

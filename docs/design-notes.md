@@ -9,10 +9,10 @@ second design pass found them. Figures are from the project's own benches unless
 
 | block | devices | what sets it |
 |---|---|---|
-| Banba core | P2..P4 (`pc`, gm/ID 10, L 10 um) with cascodes P2C..P4C (`pcc`, gm/ID 18, L 1 um); Q1 = 32 separate npn13G2, Qn = 256; R1 = R2 (64 rppd segments each, split into two chains at the OTA tap), R3, R4 | brief's equation Vref = R4/R2 (VBE1 + R2/R3 dVBE); m from the mismatch share |
+| Banba core | P2..P4 (`pc`, gm/ID 10, L from the mismatch allocation, ~15 um) with cascodes P2C..P4C (`pcc`, gm/ID 18, L 1 um); Q1 = m separate npn13G2 Nx=1, Qn = u separate units of Nx = k (default 24 vs 60 x Nx=10, n = 25); R1 = R2 (32 rppd segments each, split into two chains at the OTA tap), R3, R4 | brief's equation Vref = R4/R2 (VBE1 + R2/R3 dVBE); n, m, k from `npn_split`, areas from the mismatch allocation (section 4) |
 | core cascode bias | P5 (a quarter of P2) -> NMOS diode `vbc` -> sink of the PMOS diode `PCCB` (`vcpc`) | VSD(P2) = VSG(PCCB) - VSG(P2C) = 0.25 V |
 | bias cell | weak-inversion beta multiplier (K = 8, Rb rppd), unit I_u = I_branch / 4 | I = n VT ln K / Rb |
-| bandgap OTA | telescopic: NMOS pair at the taps x*Va, x*Vb (x = 0.75), NMOS cascodes gated by Vb (over the Vb-tap device) and Va (over the Va-tap device), PMOS mirror load at the P2 density | offset share of the MC budget; tail 2 I_u |
+| bandgap OTA | telescopic: NMOS pair at the taps x*Va, x*Vb (x = 0.875), NMOS cascodes (4x the weak-inversion width) gated by Vb (over the Vb-tap device) and Va (over the Va-tap device), PMOS mirror load at the P2 density | input area from the mismatch allocation (capped by the phase margin); tail 2 I_u |
 | current generator | 5T OTA (NMOS pair, PMOS load at the master's density) forcing Vref on `vset`; master PMOS (5 units) + cascode on `vcpc`; Rset = 4 rppd segments to VSSM | Imaster = Vref / Rset |
 | distribution | 2 PMOS cascode sources (vg2 / vcpc), NMOS reference (PMOS copy into a wide-swing cascode diode), 4 NMOS cascode sinks | 10 uA units; `vcn` from a master copy |
 | start-up / PD | VREF sense MS1 vs weak load MS2 -> `sux`; inverter MS3/MS5 -> `suxb`; PMOS injector MS6 into Va; MS4 kicks the bias cell; PD switches on every gate | no zero-current state, < 1 uA off |
@@ -32,9 +32,9 @@ second design pass found them. Figures are from the project's own benches unless
   independent bias it slew-locked into a large-signal limit cycle after a 1 us VDD ramp or a PD
   release (Vref swinging 0.15..1.2 V). The telescopic single stage keeps the dominant pole on the P2..P4
   gate node (phase margin 55..60 deg), has ~50 dB of gain, and starts cleanly at every corner.
-- **Taps at x = 0.75 and cascode gates on the untapped nodes.** The pair's common mode x*VBE leaves its
-  tail in saturation at 100 C (Va = 0.46 V); each input keeps VDS ~ (1-x) V over temperature because
-  its cascode gate is the node above its own tap. With both cascodes on Va the OTA locked up when Vb >>
+- **Taps (x = 0.875 now, 0.75 before; section 4.2) and cascode gates on the untapped nodes.** The pair's
+  common mode x*VBE leaves its tail in saturation at 100 C; each input keeps VDS ~ (1-x) V + VGS(in) -
+  VGS(casc) over temperature because its cascode gate is the node above its own tap. With both cascodes on Va the OTA locked up when Vb >>
   Va (the Vb-side input lost its VDS): Vref stuck at 1.2 V after a fast ramp.
 - **Beta-multiplier bias, not cascoded.** The OTAs are biased independently of the loop they close.
   A K-side cascode with its gate on Va made the whole core bistable: a temperature sweep reached a
@@ -84,85 +84,114 @@ second design pass found them. Figures are from the project's own benches unless
   (seen in the npn13G2 VBIC self-heating node, 1 ms ramp on the extracted netlist) is run once more with
   `reltol=1e-4` (`sim/runner.py`, the retry is written to `retry.txt` in the run folder).
 
-## 4. Where the mismatch comes from
+## 4. Vref mismatch: from 2.59 % to the area limit
 
-`bias-sizer mismatch` writes `build/reports/mismatch.md` (a copy from the last signoff run is
-`docs/mismatch-report.md`). It holds three things: a Monte Carlo per device class, the budget per
-device, and the area that the row would need.
+The row asks 3σ(Vref) ≤ 1.5 % (σ ≤ 3.0 mV) in a 40-run fixed-seed Monte Carlo, and the area row asks
+≤ 0.04 mm². Until this stop the design read 2.59 % (then 2.31 % with 0.65 µm resistor units). The
+budget by device (`benches/mismatch.py`: each device's simulated sensitivity times its
+characterised sigma) split it about equally between the npn pair, the MOS (OTA and P2..P4) and the
+resistors (mostly the R1/R2 tap ratios, an OTA input offset). Three changes took it to the area limit.
 
-**Monte Carlo, one class at a time.** The deck loads the `_mismatch` section of one class and the
-plain sections of the others (typ, 27 °C, 1.2 V, 40 runs, seed 1). These are the results for the
-default design:
+### 4.1 The npn pair from few wide units (n = 24..30 instead of 8)
 
-| mismatch in | sigma(Vref) | 3-sigma |
-|---|---|---|
-| all classes (the spec row) | 5.18 mV | 2.59 % |
-| MOS only | 3.38 mV | 1.69 % |
-| HBT only | 2.45 mV | 1.22 % |
-| resistors only | 3.34 mV | 1.67 % |
+The kit draws one area factor per npn13G2 instance (`qarea = agauss(1, 0.1, 1)`), whatever its
+emitter count. The characterisation now measures it for multi-emitter units: one instance's VBE
+sigma is 2.64 / 2.62 / 2.63 mV at Nx = 1 / 4 / 8. The PCell, however, grows by only 1.85 µm of width per
+emitter (47.6 µm² at Nx = 1, 139.7 µm² at Nx = 8). So Qn, which only has to carry n times Q1's
+emitter area, is built from few wide units, and the footprint saved goes to more Q1 units, whose
+sigma dominates (dVref/dVBE1 = R4/R2 + R4/R3). `sizing/design.py: npn_split` searches n, the Q1
+count m and the Qn unit width k within a footprint cap.
 
-**Budget per device (`benches/mismatch.py`).** Each device's sensitivity is multiplied by its
-characterised sigma. That covers MOS gates, the npn groups and, since this stop, every resistor
-chain. The budget predicts 5.28 mV (2.64 %), against 5.18 mV measured. By kind it gives npn
-2.72 mV, MOS 2.98 mV and resistors 3.40 mV, which agrees with the class split.
+| pair | PCell footprint | R4/R3 | npn share of σ(Vref) |
+|---|---|---|---|
+| 32 × Nx=1 vs 256 × Nx=1 (n = 8, before) | 13,720 µm² | 5.04 | 2.67 mV |
+| 27 × Nx=1 vs 81 × Nx=9 (n = 27) | 13,670 µm² | 3.15 | 2.09 mV |
 
-Until this stop the budget had no resistor terms. Its 4.0 mV missed the largest single kind, and
-the earlier notes blamed the npn alone.
+The larger n also makes ΔVBE larger (85 vs 55 mV), so R4/R3, the gain from any offset between Va
+and Vb to Vref, falls from 5.04 to 3.15. Every OTA, tap and mirror offset is then amplified 37 % less.
+On the 0.65 µm design, only this change took the 40-run MC from 2.31 % to 1.54 %. The budget said
+1.92 %: that draw was lucky, and the design was not yet taken as meeting the row.
 
-The resistor term is almost all the **R1/R2 tap ratio**. The OTA's inputs sit at 3/4 taps of R1 and
-R2. Any mismatch between the 16 segments above a tap and the 48 below it is therefore an OTA input
-offset of Va·(1−x)·(dR_above/R_above − dR_below/R_below).
-- At 0.5 µm-wide units that is 3.2 mV of Vref sigma. The four chain halves give 1.3–1.8 mV each.
-- The OTA's own devices give less: its inputs 1.22 mV each and its loads 1.30 mV each.
+Physically, a larger emitter matches better (Pelgrom), so the kit's per-instance sigma is pessimistic
+for the wide units. The design leans on the model's statistics in the safe direction.
 
-The next largest terms are:
-- Q1, the 32-unit npn group: 2.59 mV. The kit draws a fixed 10 % area sigma per npn13G2
-  instance, so only the unit count helps.
-- P3: 1.25 mV.
-- R3 and R4: 0.9 mV each.
+### 4.2 Taps at 7/8 (x = 0.875 instead of 0.75)
 
-The hand sizing now predicts the tap term too (`sizing/design.py: tap_offset_sigma_v`, 2.7 mV).
+The tap-ratio offset is ~ Va·sqrt((1−x) + (1−x)²/x)·σ(R). Moving the taps up cuts that term by 57 % in
+variance, and the OTA's own terms by (0.75/0.875)². The pair's VDS, (1−x)·Va + VGS(in) − VGS(casc),
+shrinks to ~60 mV + ΔVGS at 100 °C. In the short form every row passed (PSRR 10 kHz 58.4 dB, bandgap
+phase margin 62°, start-up 4.7 µs) and the budget fell from 3.84 to 3.58 mV.
 
-**Experiments on the netlist (resistor-only MC, 40 runs).**
+The full 45-corner form then found box TC 45.3 ppm/°C at ss/wcs/bcs, 1.08 V: a FAIL. The HBT/RES
+corner pair tilts every untrimmed bandgap, because a 14 mV VBE shift moves its slope by ΔVBE/T.
+That gives 35–38 ppm/°C here and gave 37.8 in the old design. The extra 7 ppm/°C came from MOS ss:
+the input pair's offset drifted with temperature at its small VDS (ss/typ/typ: +4.6 µV/K here,
++0.8 µV/K at x = 0.75). Measured ss/wcs/bcs at 1.08 V:
 
-| change | resistor-only 3σ | whole block |
-|---|---|---|
-| none | 1.67 % | 2.59 % |
-| R1/R2 units at 4× area | 1.03 % | – |
-| every core resistor at 4× area (1 µm units) | 0.78 % | 2.07 % |
+| OTA at x = 0.875 | ss/wcs/bcs box TC | budget σ | PSRR 10 kHz | PM |
+|---|---|---|---|---|
+| input gm/ID 16, cascodes 4× WI width | 45.3 ppm/°C | 3.17 mV | 55.3 dB | 53.8° |
+| gm/ID 16, cascodes 8× | 42.1 | – | – | – |
+| gm/ID 12, cascodes 4× | 38.4 | 3.32 | 52.0 | 57.3° |
+| **gm/ID 12, cascodes 8× (adopted)** | 36.9–37.7 | 3.33 | 51.7 | 56.8° |
+| taps at 26/32, gm/ID 16, cascodes 8× | 36.9–37.9 | 3.29 | 53.6 | 52.2° |
 
-Even the last of these fails the row. The 1 µm arrays also did not pack: the layout generator
-found no routable packing. They are not adopted.
+gm/ID 12 gives the input more VGS, so the pair keeps its VDS. It also lowers the OTA's gm: the loop
+crosses lower, which buys phase margin and costs 10 kHz PSRR. The 26/32 taps were as good for TC,
+but the tap node's 1.5× higher resistance took phase margin down to 52°, and the full form loses
+another 2–3° of margin. Taps at 15/16 were also worse (budget 2.88 vs 2.81 mV, PSRR 52.3 dB, TC
+33 ppm/°C in the short form).
 
-**Against the area row.** The report takes each term's layout footprint from the layout info (npn
-units × cell, resistor segments, MOS fingers). Each term's variance scales as 1/area. The npn
-groups are held together, because n fixes ΔVBE and every sensitivity. The report then computes the
-least total footprint that brings sigma(Vref) to 3.0 mV (Lagrange optimum: a_i ∝ sqrt(v_i a_i)):
+### 4.3 Device areas from a mismatch allocation (`sizing/allocation.py`)
 
-| kind | footprint now | footprint needed |
-|---|---|---|
-| npn units | 13,700 µm² | 20,500 µm² |
-| MOS | 4,600 µm² | 8,700 µm² |
-| resistors | 1,900 µm² | 8,100 µm² |
-| total | 20,200 µm² | 37,300 µm² |
+Each group's variance falls as c_i/A_i: the npn array, the OTA input pair, the OTA loads, P2..P4 and
+the core resistors. The c_i are hand sensitivities of the brief's equation, and they agree with the
+simulated budget (P2..P4: 1,584 hand vs 1,580 mV²µm² simulated). Placing A_i costs w_i·A_i of block,
+with w_i measured on generated layouts: npn array 1.43, resistor arrays 3.25 (per µm² of W·L: the
+heads and spacing of narrow segments), MOS cells 1.76. The least block area for a target σ is then
+A_i ∝ sqrt(c_i/w_i) (Lagrange, with bounds). When that exceeds the block's allowance, the same split
+is scaled to the allowance and the sizing report prints the σ it reaches.
 
-At the present packing, 1.41 µm² of block per µm² of device, that is a block of at least
-**0.062 mm²**, against the 0.04 mm² row. The two rows conflict at this topology's sensitivities and
-the kit's statistics, and the design keeps the area row.
+Two bounds come from the loop, not from matching:
+- **The OTA input pair is capped at 1,400 µm².** Its gate capacitance on the tap nodes (R_th
+  ~33 kΩ) is the bandgap loop's second pole. At 2 × 490 µm² with P2..P4 at L = 10 µm the phase
+  margin was 43°.
+- **The OTA loads stay at L = 10 µm.** Their gates are the mirror pole. L = 14 µm cost 5° of margin
+  and 4 dB of 10 kHz PSRR.
 
-The present allocation is not the best one, however. The npn array takes more area than its share,
-and the resistors take less. The best split of today's footprint would give sigma 4.07 mV (3σ
-2.04 %): better, but still a FAIL.
+Larger P2..P4 *help* the margin (more dominant-pole capacitance on vg: 62 → 72° at L = 15 µm).
 
-Two routes would cut the needed area:
-- an OTA input stage that needs no taps (a folded cascode, for instance). It removes the 3.2 mV tap
-  term and cuts the OTA terms by x = 0.75.
-  - The same bound, recomputed without the tap terms and with the OTA terms × 0.75, needs
-    23,100 µm² of device footprint: a block of about **0.042 mm²**.
-  - The best split of today's footprint would then give 3.30 mV (3σ 1.65 %).
-  - This does not count the folded cascode's own added current sources, whose offsets would add to
-    it.
-- a rebalanced allocation: fewer npn units, wider R1/R2 units, larger OTA loads.
+Experiments on the way (short form, typ and the two extremes; budget = simulated device budget):
 
-Even together, the two routes land at the edge of the area row. Neither was tried on the circuit at
-this stop.
+| variant | budget σ | PSRR 10 kHz | PM bandgap | start-up |
+|---|---|---|---|---|
+| x = 0.875, old areas | 3.58 mV | 58.4 dB | 62.1° | 4.7 µs |
+| OTA inputs × 2.8 area | 3.26 | 57.7 | 43.3° | 12.5 |
+| OTA loads L 10 → 14 µm | 3.50 | 54.6 | 56.7° | 5.4 |
+| P2..P4 L 10 → 15 µm | 3.43 | 56.6 | 72.4° | 7.4 |
+| R units 0.65 → 0.85 µm | 3.46 | 58.4 | 61.8° | 4.7 |
+| all four, OTA gm/ID 22 | 2.81 | 55.9 | 52.8° | 8.2 |
+| same, loads L 14 µm | 2.76 | 54.3 | 48.8° | 8.8 |
+| allocation, area-limited, 64-segment R1/R2 | 3.16 | 55.5 | 53.4° | 9.0 |
+| same, 32-segment R1/R2 (adopted) | 3.17 | 55.3 | 53.8° | 9.3 |
+
+The 32-segment R1/R2 (taps at 28/32) is the same resistance in fewer, longer units. The R1..R4
+cells fell from 5,508 to 4,655 µm², because they have fewer heads.
+
+### 4.4 Where it ends: the mismatch and area rows meet
+
+With the measured layout weights, the allocation is **area-limited**. At a 26,400 µm² allowance for
+these cells (the block: 0.0380 mm²) it reaches σ = 3.14 mV by hand and 3.17 mV by the simulated
+budget: 3σ ≈ 1.57 %, 5 % over the row. More allowance buys little: 27,400 µm² gave a 0.0394 mm² block
+and 3.15 mV. The npn array is then 54 % of the variance. It has 24 × Nx=1 and 60 × Nx=10 units, and
+only more instances would shrink that share. The OTA loads are the cheapest term left (11 % at
+135 µm²), but the phase margin holds them. The 40-run MC with seed 1 reads about 1.5 %; seeds 2 and 3
+read 1.63 % and 1.46 %. The row is printed as measured (PASS or FAIL for seed 1) and the device budget
+beside it. The shortfall entry in `specs/open_shortfalls.yaml` states the budget's 1.57 %, so that a
+lucky draw is not taken for margin.
+
+What would close it, none of it tried on the circuit:
+- trimming, the brief's next release: a resistor-trim DAC on R4 removes the whole random offset once;
+- more area (3σ = 1.4 % needs ~33,000 µm² for these cells, a block of ~0.046 mm²);
+- an OTA whose loads can grow without moving the mirror pole (e.g. degenerated loads);
+- a lower-impedance tap node, so the input pair can grow without costing phase margin.
