@@ -121,7 +121,7 @@ def step_mismatch(p: Paths, spec, n_runs: int = 40, seed: int = 1, vdd_v: float 
     netlist = p.need(p.netlist, "size").read_text()
     vref_v = sizing_targets(spec)["vref_v"]
     terms = mismatch_budget(netlist, load_device_data(), p.build / "mismatch" / "budget",
-                            vdd_v=vdd_v, nodeset=nodeset_at(_nodeset(p), vdd_v))
+                            vdd_v=vdd_v, nodeset=nodeset_at(nodeset_hints(p), vdd_v))
     split = class_split_mc(netlist, p.build / "mismatch" / "mc", vdd_v, n_runs, seed)
     text = ["# Vref mismatch: predicted by device, measured by class", "",
             format_class_split(split, seed, vdd_v), "", "## Budget by device (typ, 27 C)", "",
@@ -156,7 +156,7 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
     """Run the bench suite on the schematic or extracted netlist; merge figures into the view's JSON."""
     from .benches.measure import run_suite
     netlist = p.need(p.netlist, "size") if view == "schematic" else p.need(p.extracted, "pex")
-    nodeset = _nodeset(p)
+    nodeset = nodeset_hints(p)
     probe_text = (p.probe_netlist.read_text() if view == "schematic" and p.probe_netlist.is_file()
                   else None)
     rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
@@ -180,7 +180,7 @@ def supply_range(rows: dict, run: dict) -> dict:
                       else f"not regulated: {reg.get('where', 'no DC data')}")}
 
 
-def _nodeset(p: Paths) -> dict | None:
+def nodeset_hints(p: Paths) -> dict | None:
     """Operating-point hints from the sizing (design.json), if the sizing wrote them."""
     path = p.sizing / "nodeset.json"
     return json.loads(path.read_text()) if path.is_file() else None
@@ -304,7 +304,7 @@ def _spec_catches(p: Paths, spec, fault, netlist: Path, work: Path) -> tuple[boo
     from .specs.table import check
     clean = {v.row.id: v for v in check(spec, load_measured(p.build, "schematic"))}
     figs = run_suite(netlist, corners=[Corner()], temps=[-10.0, 27.0, 100.0], vdds=[1.2],
-                     short=True, work_dir=work / "benches", view="fault", nodeset=_nodeset(p),
+                     short=True, work_dir=work / "benches", view="fault", nodeset=nodeset_hints(p),
                      mc_runs=4)
     figs.pop("_run", None)
     got = {v.row.id: v for v in check(spec, figs)}

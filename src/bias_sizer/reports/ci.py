@@ -119,7 +119,7 @@ def pex_sanity_gate(p: flow.Paths) -> tuple[bool, str]:
     """Parasitic counts of the CI's extraction, and two deliberate parasitics that must move the
     figures (verify/pex_sanity.py)."""
     from ..verify.pex_sanity import check
-    return check(p.need(p.extracted, "pex"), p.build / "benches" / "pex_sanity")
+    return check(p.need(p.extracted, "pex"), p.build / "benches" / "pex_sanity", flow.nodeset_hints(p))
 
 
 def main(argv: list[str] | None = None) -> int:

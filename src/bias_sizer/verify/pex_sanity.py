@@ -49,10 +49,14 @@ def add_parasitic(text: str, kind: str) -> str:
     return "\n".join(lines[:end] + [f"RFAULT VREF vref_fault {R_FAULT_OHM:g}"] + lines[end:]) + "\n"
 
 
-def _jobs(text: str, tag: str) -> list:
+def _jobs(text: str, tag: str, nodeset: dict | None = None) -> list:
+    """DC point and loop probe at typ, 27 C. nodeset: the sizing's operating-point guesses, as the
+    benches get them (the extracted loop bench's op found no solution from no guess at all: gmin
+    and source stepping failed and the transient op ran past its timeout)."""
     cond = M.Condition(Corner(), 27.0, VDD_V)
-    return [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}"),
-            M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}")]
+    return [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}", nodeset=nodeset),
+            M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}",
+                       nodeset=nodeset)]
 
 
 def _measure(text: str, dc_res, loop_res) -> dict:
@@ -63,30 +67,30 @@ def _measure(text: str, dc_res, loop_res) -> dict:
             "npn_seen": dc["npn_seen"], "pm_bg": loop["bg"]["pm"], "fu_bg": loop["bg"]["fu"]}
 
 
-def figures_of(texts: dict[str, str], work_dir: Path) -> dict[str, dict]:
+def figures_of(texts: dict[str, str], work_dir: Path, nodeset: dict | None = None) -> dict[str, dict]:
     """Typical corner, 27 C, VDD_V, for each ``tag -> netlist text`` (all runs in parallel): Vref
     (V), master current (A), the bandgap OTA loop error (V), npn seen, and the bandgap loop's phase
     margin (deg) and unity-gain frequency (Hz)."""
     jobs = []
     for tag, text in texts.items():
-        for j in _jobs(text, tag):
+        for j in _jobs(text, tag, nodeset):
             j.name = f"{tag}_{j.name}"
             jobs.append(j)
     res = run_jobs(jobs, Path(work_dir), progress=False)
     return {tag: _measure(text, res[2 * k], res[2 * k + 1]) for k, (tag, text) in enumerate(texts.items())}
 
 
-def figures(text: str, work_dir: Path, tag: str) -> dict:
+def figures(text: str, work_dir: Path, tag: str, nodeset: dict | None = None) -> dict:
     """:func:`figures_of` for one netlist text."""
-    return figures_of({tag: text}, work_dir)[tag]
+    return figures_of({tag: text}, work_dir, nodeset)[tag]
 
 
-def check(netlist: Path, work_dir: Path) -> tuple[bool, str]:
+def check(netlist: Path, work_dir: Path, nodeset: dict | None = None) -> tuple[bool, str]:
     """Counts, then the clean figures against the two deliberate parasitics. (ok, one-line report)."""
     c = parasitic_counts(netlist)
     text = Path(netlist).read_text()
     f = figures_of({"clean": text, "r_vref": add_parasitic(text, "r_vref"),
-                    "c_vg": add_parasitic(text, "c_vg")}, work_dir)
+                    "c_vg": add_parasitic(text, "c_vg")}, work_dir, nodeset)
     clean, r_bad, c_bad = f["clean"], f["r_vref"], f["c_vg"]
     dv = abs(r_bad["vref"] - clean["vref"])
     loop_moved = c_bad["fu_bg"] < 0.7 * clean["fu_bg"] or abs(c_bad["pm_bg"] - clean["pm_bg"]) > 5
