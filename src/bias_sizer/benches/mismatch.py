@@ -320,7 +320,10 @@ def format_area_bound(bound: dict, sigma_target_v: float, block_mm2: float, foot
     lines += ["", f"At the present packing ({packing:.2f} um2 of block per um2 of device) the block would be "
               f"at least {block:.4f} mm2{limit} (now {block_mm2:.4f} mm2).",
               f"The best split of the present footprint would give sigma(Vref) = "
-              f"{bound['best_sigma_now_v'] * 1e3:.2f} mV."]
+              f"{bound['best_sigma_now_v'] * 1e3:.2f} mV.",
+              "This bound lets every device grow; the loop does not: the OTA input pair and loads are "
+              "held by the bandgap loop's phase margin (their gates are its second pole and mirror pole). "
+              "The sizing's mismatch allocation (sizing report) keeps those bounds."]
     return "\n".join(lines)
 
 

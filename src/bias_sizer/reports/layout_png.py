@@ -41,8 +41,11 @@ def plot(info_path: Path, png_path: Path, title: str = "bias_top") -> Path:
     info = json.loads(Path(info_path).read_text())
     devs = info["devices"]
     cells = cell_boxes(devs)
-    xs = [b[0] for b in cells.values()] + [b[2] for b in cells.values()]
-    ys = [b[1] for b in cells.values()] + [b[3] for b in cells.values()]
+    boxes = list(cells.values())
+    if info.get("logic_ring"):   # the logic-side tap bar lies outside every cell but inside the block
+        boxes.append([v / 1000 for v in info["logic_ring"]])
+    xs = [b[0] for b in boxes] + [b[2] for b in boxes]
+    ys = [b[1] for b in boxes] + [b[3] for b in boxes]
     bbox = info.get("bbox_um") or [min(xs), min(ys), max(xs), max(ys)]
     fig, ax = plt.subplots(figsize=(6.2, 6.2), dpi=90)
     for d in devs:
