@@ -39,7 +39,6 @@ Added fields (all optional for readers of the contract above):
     dvbe_sigma(units_a, units_b) that model (V)
     vbe_unit_sigma_by_nx_v[nx]  sigma of one instance's VBE (V) for an Nx-emitter npn13G2 (from u:u pairs)
     footprint_um2_by_nx[nx]     the kit PCell's bounding-box area (um^2) for Nx emitters
-    group_dvbe_sigma(a, nx_a, b, nx_b)  sigma (V) of VBE(a instances of Nx=nx_a) - VBE(b of Nx=nx_b)
     mc_draws, mc_seed           Monte Carlo samples per configuration (draws x copies) and seed
 ``ResData``
     dw_m, rend_ohm_m            geometry fit R = rsheet*l/(w+dw) + rend_ohm_m/w (both ends together)
@@ -129,12 +128,6 @@ class NpnData:
         the largest measured Nx below it (the kit draws one area factor per instance)."""
         known = self.vbe_unit_sigma_by_nx_v or {1: self.vbe_unit_sigma_v}
         return known[max(k for k in known if k <= nx)]
-
-    def group_dvbe_sigma(self, count_a: int, nx_a: int, count_b: int, nx_b: int) -> float:
-        """Sigma (V) of VBE(group A) - VBE(group B), each a parallel group of separate instances:
-        sqrt(s(nx_a)^2/count_a + s(nx_b)^2/count_b)."""
-        return math.hypot(self.instance_sigma(nx_a) / math.sqrt(count_a),
-                          self.instance_sigma(nx_b) / math.sqrt(count_b))
 
     def footprint_um2(self, nx: int) -> float:
         """Layout area (um^2) of one npn13G2 PCell with nx emitters."""

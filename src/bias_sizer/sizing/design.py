@@ -43,7 +43,6 @@ TAP_FRACTION = 0.875        # OTA inputs at x*Va, x*Vb (taps on R1, R2): the NMO
                             # The tap ratios are an input offset ~ Va*sqrt((1-x) + (1-x)^2/x)*sigma(R):
                             # x = 0.75 -> 0.875 cut the tap terms by 57 % in variance and the OTA's own
                             # terms by (0.75/0.875)^2, with every short-form row still passing
-R3_PAR_MAX = 4              # R3 = r3_seg/r3_par units: finer R2/R3 steps
 MC_MARGIN = 0.93            # sizing target sigma = MC_MARGIN * the row's limit: a 40-run Monte Carlo reads
                             # sigma with a relative spread of ~11 %, the device budget is a linear estimate
 # mismatch allocation (sizing/allocation.py): block um^2 per um^2 of the group's area (npn: PCell

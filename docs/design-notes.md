@@ -181,14 +181,15 @@ cells fell from 5,508 to 4,655 µm², because they have fewer heads.
 ### 4.4 Where it ends: the mismatch and area rows meet
 
 With the measured layout weights, the allocation is **area-limited**. At a 26,400 µm² allowance for
-these cells (the block: 0.0380 mm²) it reaches σ = 3.14 mV by hand and 3.17 mV by the simulated
-budget: 3σ ≈ 1.57 %, 5 % over the row. More allowance buys little: 27,400 µm² gave a 0.0394 mm² block
-and 3.15 mV. The npn array is then 54 % of the variance. It has 24 × Nx=1 and 60 × Nx=10 units, and
-only more instances would shrink that share. The OTA loads are the cheapest term left (11 % at
-135 µm²), but the phase margin holds them. The 40-run MC with seed 1 reads about 1.5 %; seeds 2 and 3
-read 1.63 % and 1.46 %. The row is printed as measured (PASS or FAIL for seed 1) and the device budget
-beside it. The shortfall entry in `specs/open_shortfalls.yaml` states the budget's 1.57 %, so that a
-lucky draw is not taken for margin.
+these cells (block 0.0380 mm² before, 0.0388 mm² now), with the OTA at gm/ID 16 it reached σ = 3.14 mV
+by hand and 3.17 mV by the simulated budget. More allowance buys little: 27,400 µm² gave a 0.0394 mm²
+block and 3.15 mV. The TC fix (section 4.2, OTA input gm/ID 12) raised the loads' share. The final
+design is at σ = 3.26 mV by hand and 3.33 mV by the budget, a 3σ of 1.66 %. The npn array is then half the variance. It has 24 × Nx=1 and 60 × Nx=10 units, and only more
+instances would shrink that share. The OTA loads are the cheapest term left (17 % at 135 µm²), but the
+phase margin holds them. The 40-run MC with seed 1 reads 1.76 % at every supply, and 1.51 % on the
+extracted netlist (other draws). The row is printed as measured, with the device budget beside it.
+The shortfall entry in `specs/open_shortfalls.yaml` states both, so that a lucky draw is not taken
+for margin.
 
 What would close it, none of it tried on the circuit:
 - trimming, the brief's next release: a resistor-trim DAC on R4 removes the whole random offset once;
