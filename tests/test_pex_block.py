@@ -54,7 +54,11 @@ def test_parasitics_present(extracted):
     c_vref = pex.cap_on_net(extracted.netlist_path, "VREF")
     assert 10e-15 < c_vref < 5e-12, c_vref
     text = extracted.netlist_path.read_text()
-    for model in ("sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rhigh", "cap_cmim"):
+    # every kit device model of the schematic survives extraction
+    kit_models = {"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "rhigh", "rsil", "cap_cmim"}
+    used = {tok for line in _sized_netlist().splitlines() for tok in line.split() if tok in kit_models}
+    assert {"sg13_lv_nmos", "sg13_lv_pmos", "npn13G2", "rppd", "cap_cmim"} <= used
+    for model in used:
         assert model in text, model
     assert "$" not in text
 
