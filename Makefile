@@ -12,7 +12,8 @@ export TMPDIR ?= /tmp
         extracted check faults bench clean
 
 # Main job on the default design: characterise, size, verify (full), lay out, sign off, extract,
-# re-verify post-layout, print the spec table.
+# re-verify post-layout, print the spec table. The bench steps print their tables and go on when a row
+# FAILs ('-'); `check` at the end prints both views and sets the exit status.
 all: $(STAMP) $(PEX) characterise size verify layout drc lvs rings mismatch pex extracted check
 
 $(STAMP): pyproject.toml
@@ -41,19 +42,19 @@ ci: $(STAMP) $(PEX)
 signoff: install
 	$(PY) -m pytest -q -m slow
 	$(BS) size --spec $(SPEC)
-	$(BS) verify --spec $(SPEC) --plots docs/plots
+	-$(BS) verify --spec $(SPEC) --plots docs/plots
 	$(BS) layout && $(BS) drc && $(BS) lvs && $(BS) rings && $(BS) pex
 	$(BS) mismatch --spec $(SPEC) && cp build/reports/mismatch.md docs/mismatch-report.md
-	$(BS) verify --view extracted --short --spec $(SPEC)
-	$(BS) check --view both --spec $(SPEC)
+	-$(BS) verify --view extracted --short --spec $(SPEC)
 	$(BS) faults --spec $(SPEC)
+	$(BS) check --view both --spec $(SPEC)
 
 characterise: $(STAMP)
 	$(BS) characterise
 size: $(STAMP)
 	$(BS) size --spec $(SPEC)
 verify: $(STAMP)
-	$(BS) verify --spec $(SPEC) --plots docs/plots
+	-$(BS) verify --spec $(SPEC) --plots docs/plots
 # Where the Vref spread comes from (device budget, class-split MC) and the area the row would take.
 mismatch: $(STAMP)
 	$(BS) mismatch --spec $(SPEC)
@@ -68,7 +69,7 @@ rings: $(STAMP)
 pex: $(STAMP) $(PEX)
 	$(BS) pex
 extracted: $(STAMP)
-	$(BS) verify --view extracted --short --spec $(SPEC)
+	-$(BS) verify --view extracted --short --spec $(SPEC)
 check: $(STAMP)
 	$(BS) check --view both --spec $(SPEC)
 faults: $(STAMP)

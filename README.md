@@ -15,7 +15,7 @@ make test       # unit tests + the CI gate (short forms); .ci/run calls this
 
 `make` characterises the devices and sizes the block for `specs/bias_top.yaml`. It then runs every
 bench over all corners, lays out the block, and runs the kit's DRC and LVS and the guard-ring checker.
-It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short benches on the extracted netlist, and the spec table. The table has
+It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short benches on the extracted netlist, and the spec table. The bench steps go on past a FAIL row; the final `check` prints the table and exits non-zero while a row FAILs (today the open shortfalls below). The table has
 a schematic column and an extracted column, with the brief's and the paper's figures beside ours.
 
 ## The circuit (`src/bias_sizer/circuits/bias_top.sp.j2`)
