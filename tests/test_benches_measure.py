@@ -233,3 +233,24 @@ def test_dc_temp_op_points_are_stacked_in_temperature_order():
     assert list(ports["temp-sweep"]) == [-10.0, 45.0, 100.0]
     assert ports["v(vref)"] == pytest.approx([0.5999, 0.60045, 0.601])
     assert len(nodes["xdut.va"]) == 3
+
+
+def test_extracted_view_decks_use_the_sparse_solver():
+    """Extracted netlists are solved with KLU (the default solver's op failed on one node order of
+    the extracted block); schematic decks keep the default solver their figures were measured with.
+    The short form's DC corners include the HBT/RES anti-correlated pairs, its AC benches do not."""
+    from bias_sizer.benches import measure as M
+    dut = ".subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2\n.ends\n"
+    decks = {}
+    for view in ("schematic", "extracted"):
+        plan = M.suite_plan(M.short_dc_corners(), [-10.0, 27.0, 100.0], [1.08, 1.32], True, view,
+                            default_short=True)
+        jobs = M.build_jobs(dut, dut, plan)
+        decks[view] = [j.deck for j in jobs]
+        assert jobs and len({j.name for j in jobs}) == len(jobs)
+    assert all(".options method=gear klu" in d for d in decks["extracted"])
+    assert not any("klu" in d for d in decks["schematic"])
+    plan = M.suite_plan(M.short_dc_corners(), [-10.0, 27.0, 100.0], [1.08, 1.32], True, "schematic",
+                        default_short=True)
+    assert {c.name for c in plan.corners} >= {"ss/wcs/bcs", "ff/bcs/wcs"}
+    assert {c.corner.name for c in plan.conditions()} == {c.name for c in M.short_corners()}

@@ -6,6 +6,7 @@ Placeholders used by the macros:
   dut_file    file name of the DUT netlist (written next to the deck; holds .subckt bias_top)
   temp_c      simulation temperature in C
   nodeset     dict node -> V of DC initial guesses (results are still checked for regulation)
+  solver      extra .options words ('' or 'klu': the sparse solver for extracted netlists)
   vdd_v       supply in V (DC value of VDD)
   vsnk_v      DC voltage the ISNK pins are held at (V), vsrc_v the same for ISRC pins
   vdd_spec    full source spec text of VDD after the node names (e.g. "DC 1.2 AC 1" or "PWL(...)")
@@ -16,7 +17,7 @@ Port currents: I(VSSM) = master current; -I(VSNKk) = sink k; I(VSRCk) = source k
 -#}
 {% set SINKS = ['isnk1', 'isnk2', 'isnk3', 'isnk4'] %}
 {% set SOURCES = ['isrc1', 'isrc2'] %}
-{% macro header(title, lib_lines, dut_file, temp_c, nodeset={}) -%}
+{% macro header(title, lib_lines, dut_file, temp_c, nodeset={}, solver='') -%}
 * {{ title }}
 {% for line in lib_lines %}
 {{ line }}
@@ -24,7 +25,7 @@ Port currents: I(VSSM) = master current; -I(VSNKk) = sink k; I(VSRCk) = source k
 .include {{ dut_file }}
 .temp {{ temp_c }}
 * gear: trapezoidal integration hit 'timestep too small' in the npn13G2 VBIC during slow start-up ramps
-.options method=gear
+.options method=gear{{ ' ' ~ solver if solver else '' }}
 {% for node, v in nodeset.items() %}
 .nodeset v({{ node }})={{ v }}
 {% endfor %}

@@ -7,7 +7,7 @@ sweep that carries a not-quite-converged point along (seen: an extracted core st
 stayed 22 mV low up to 100 C while a fresh op and the opposite sweep agreed) shows as a
 disagreement of the two directions, which the measurement refuses. -#}
 {% import 'benches/_common.sp.j2' as c %}
-{{ c.header(title, lib_lines, dut_file, t_stop_c, nodeset) }}
+{{ c.header(title, lib_lines, dut_file, t_stop_c, nodeset, solver) }}
 {{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
 .control
 set wr_vecnames

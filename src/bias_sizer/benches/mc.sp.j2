@@ -4,7 +4,7 @@ Placeholders: title, lib_lines (mismatch sections), dut_file, temp_c, vdd_v, vsn
 Writes mc_1.txt .. mc_<n_runs>.txt (ports, one op point each) and mcn_<k>.txt (every node,
 for the loop-error check). -#}
 {% import 'benches/_common.sp.j2' as c %}
-{{ c.header(title, lib_lines, dut_file, temp_c, nodeset) }}
+{{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
 {{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
 .control
 set wr_vecnames

@@ -352,10 +352,10 @@ def _port_currents(tab: dict) -> dict[str, np.ndarray]:
 
 
 def _base(cond: Condition, title: str, libs: list[str] | None = None,
-          nodeset: dict | None = None) -> dict:
-    """Placeholders every bench shares (outputs held at VDD/2)."""
+          nodeset: dict | None = None, solver: str = "") -> dict:
+    """Placeholders every bench shares (outputs held at VDD/2); solver: extra .options words."""
     vdd = cond.vdd_v
-    return dict(title=f"{title} {cond.where()}", nodeset=nodeset_at(nodeset, vdd),
+    return dict(title=f"{title} {cond.where()}", nodeset=nodeset_at(nodeset, vdd), solver=solver,
                 lib_lines=lib_lines(cond.corner) if libs is None else libs,
                 dut_file=DUT_FILE, temp_c=cond.temp_c if cond.temp_c is not None else T_REF_C,
                 vdd_v=vdd, vsnk_v=round(vdd / 2, 4), vsrc_v=round(vdd / 2, 4))
@@ -369,13 +369,14 @@ def _job_name(kind: str, cond: Condition, extra: str = "") -> str:
 
 def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_name: str = "",
          libs: list[str] | None = None, title: str = "bias_top", meta: dict | None = None,
-         nodeset: dict | None = None, **params) -> SimJob:
+         nodeset: dict | None = None, solver: str = "", **params) -> SimJob:
     """Render ``benches/<kind>.sp.j2`` (bench kinds share templates: pd uses startup).
-    nodeset: DC guesses (node -> V), ignored by the start-up benches (they start from zero)."""
+    nodeset: DC guesses (node -> V), ignored by the start-up benches (they start from zero);
+    solver: extra .options words (EXTRACTED_SOLVER on extracted netlists)."""
     template = {"pd": "startup"}.get(kind, kind)
     if template == "startup":
         nodeset = None
-    deck = render(f"benches/{template}.sp.j2", **(_base(cond, title, libs, nodeset) | params))
+    deck = render(f"benches/{template}.sp.j2", **(_base(cond, title, libs, nodeset, solver) | params))
     return SimJob(_job_name(kind, cond, extra_name), deck, outputs,
                   {"kind": kind, "cond": cond, "corner": cond.corner} | (meta or {}),
                   {DUT_FILE: dut_text})
@@ -482,6 +483,7 @@ class Plan:
     vdds_v: list[float]
     mc_runs: int = 40
     mc_seed: int = 1
+    solver: str = ""           # extra .options words of every deck (EXTRACTED_SOLVER on extracted netlists)
     ripple_hz: tuple[float, ...] = (50e6, 1e6)
     ramps_s: tuple[float, ...] = (1e-6, 10e-6, 100e-6, 1e-3)
     tran_corners: list[Corner] | None = None  # corners of ripple/rout/startup/pd (None: all)
@@ -516,7 +518,7 @@ def short_dc_corners() -> list[Corner]:
 def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_top",
                nodeset: dict | None = None) -> list[SimJob]:
     """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd)."""
-    kw = {"title": title, "nodeset": nodeset}
+    kw = {"title": title, "nodeset": nodeset, "solver": plan.solver}
     # Monte Carlo keeps every separate instance (mismatch is drawn per instance); every other
     # bench simulates identical parallel npn13G2 units as one instance with m=count (exact
     # without mismatch, ~10x faster; sim/netlist.py).
@@ -840,8 +842,48 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
     return rows, detail
 
 
+# Extracted netlists (thousands of ~20 ohm wire resistors beside 10 kOhm segments) are solved with
+# KLU: with the default solver the extracted loop bench's op failed gmin and source stepping and its
+# transient op ran past 600 s for one node order of the same circuit (another order converged); KLU:
+# 6 s. The schematic benches keep the default solver their figures were measured with.
+EXTRACTED_SOLVER = "klu"
 MC_RUNS = 40                   # the spec row's Monte Carlo (fixed seed), schematic in both forms
 MC_RUNS_EXTRACTED_SHORT = 10   # extracted CI form: an extracted run takes 20-45 s
+
+
+def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], short: bool, view: str,
+               mc_runs: int | None = None, mc_seed: int = 1, full_transients: bool = False,
+               default_short: bool = False) -> Plan:
+    """The conditions and bench settings of one :func:`run_suite` call (see its docstring);
+    default_short: the short form's own corners (AC benches at :func:`short_corners` only)."""
+    plan = Plan(corners, temps, vdds, mc_runs or (MC_RUNS_EXTRACTED_SHORT if short and view == "extracted"
+                                                  else MC_RUNS), mc_seed)
+    plan.dc_op_points = view != "extracted"
+    if view == "extracted":
+        plan.solver = EXTRACTED_SOLVER
+        plan.mc_run_s = 90.0   # 21 s a run alone, 43 s with the CI's other jobs on the cores
+    if not short and not full_transients:
+        plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
+    if short and view == "extracted":
+        # Extracted CI form (each job costs ~10-30x the schematic's): DC sweeps at every short-form
+        # corner at the lowest supply, the AC and transient benches at typ, 27 C, nominal supply.
+        plan.vdds_v = [min(vdds)]
+        plan.ac_conditions = [Condition(Corner(), T_REF_C, 1.2)]
+        plan.ramps_s = (1e-6, 1e-3)
+        plan.ripple_hz = (50e6,)
+        plan.mc_vdds_v = [1.2]
+        # one sink and one source (all outputs share one layout structure per kind), 20 mV steps:
+        # each extracted DC point costs ~2.5 s
+        plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
+    elif short:
+        # CI form: transients at the two stress points (cold at low supply, hot at high supply)
+        # and one Monte Carlo at the lowest supply; DC benches at every corner, AC benches at the
+        # three short_corners() x temperatures x supplies.
+        plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
+        plan.mc_vdds_v = [min(vdds)]
+        if default_short:
+            plan.ac_conditions = [Condition(c, t, v) for c in short_corners() for t in temps for v in vdds]
+    return plan
 
 
 def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | None = None,
@@ -875,36 +917,12 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     """
     from ..kit.binding import all_process_corners
 
-    default_short = short and corners is None
+    corners_given = corners
     corners = corners or (short_dc_corners() if short else all_process_corners())
     temps = temps or [-10.0, 27.0, 100.0]
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
-    plan = Plan(corners, temps, vdds, mc_runs or (MC_RUNS_EXTRACTED_SHORT if short and view == "extracted"
-                                                  else MC_RUNS), mc_seed)
-    plan.dc_op_points = view != "extracted"
-    if view == "extracted":
-        plan.mc_run_s = 90.0   # 21 s a run alone, 43 s with the CI's other jobs on the cores
-    if not short and not full_transients:
-        plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
-    if short and view == "extracted":
-        # Extracted CI form (each job costs ~10-30x the schematic's): DC sweeps at every short-form
-        # corner at the lowest supply, the AC and transient benches at typ, 27 C, nominal supply.
-        plan.vdds_v = [min(vdds)]
-        plan.ac_conditions = [Condition(Corner(), T_REF_C, 1.2)]
-        plan.ramps_s = (1e-6, 1e-3)
-        plan.ripple_hz = (50e6,)
-        plan.mc_vdds_v = [1.2]
-        # one sink and one source (all outputs share one layout structure per kind), 20 mV steps:
-        # each extracted DC point costs ~2.5 s
-        plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
-    elif short:
-        # CI form: transients at the two stress points (cold at low supply, hot at high supply)
-        # and one Monte Carlo at the lowest supply; DC benches at every corner, AC benches at the
-        # three short_corners() x temperatures x supplies.
-        plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
-        plan.mc_vdds_v = [min(vdds)]
-        if default_short:
-            plan.ac_conditions = [Condition(c, t, v) for c in short_corners() for t in temps for v in vdds]
+    plan = suite_plan(corners, temps, vdds, short, view, mc_runs, mc_seed, full_transients,
+                      default_short=short and corners_given is None)
     if dut_text is None:
         if netlist_path is None:
             raise ToolError("run_suite needs netlist_path or dut_text")

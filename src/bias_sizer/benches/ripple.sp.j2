@@ -6,7 +6,7 @@ Writes ripple.txt (time, Vref, port currents). -#}
 {% set period = 1.0 / f_hz %}
 {% set vlo = vdd_v - ripple_v / 2 %}
 {% set vhi = vdd_v + ripple_v / 2 %}
-{{ c.header(title, lib_lines, dut_file, temp_c, nodeset) }}
+{{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
 {{ c.dut('PULSE(%g %g %g %g %g %g %g)' % (vlo, vhi, period / 4, t_edge_s, t_edge_s, period / 2 - t_edge_s, period), vsnk_v, vsrc_v) }}
 .control
 set wr_vecnames

@@ -7,7 +7,7 @@ measurement requires the two directions to agree. Without the reset, a dc analys
 previous sweep's end state landed on Imaster 94 uA, then 46.5 uA for the whole sweep (ff/bcs/bcs,
 27 C, 1.2 V; a fresh op gives 55 uA). -#}
 {% import 'benches/_common.sp.j2' as c %}
-{{ c.header(title, lib_lines, dut_file, temp_c, nodeset) }}
+{{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
 {{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
 .control
 set wr_vecnames

@@ -5,7 +5,7 @@ pd_high_until_s (0 = PD low throughout; else PD is high from 0 to that time, the
 1 ns edge), nodeset_zero (bool: also a DC op with every port nodeset to 0 V, written to op.txt).
 Writes startup.txt (time, Vref, port currents) and, with nodeset_zero, op.txt. -#}
 {% import 'benches/_common.sp.j2' as c %}
-{{ c.header(title, lib_lines, dut_file, temp_c) }}
+{{ c.header(title, lib_lines, dut_file, temp_c, {}, solver) }}
 {% if pd_high_until_s > 0 %}
 {% set pd = 'DC 0 PWL(0 0 %g %s %g %s %g 0)' % (ramp_s, vdd_v, pd_high_until_s, vdd_v, pd_high_until_s + 1e-9) %}
 {% else %}

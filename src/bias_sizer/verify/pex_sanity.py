@@ -54,9 +54,9 @@ def _jobs(text: str, tag: str, nodeset: dict | None = None) -> list:
     benches get them (the extracted loop bench's op found no solution from no guess at all: gmin
     and source stepping failed and the transient op ran past its timeout)."""
     cond = M.Condition(Corner(), 27.0, VDD_V)
-    return [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}", nodeset=nodeset),
-            M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}",
-                       nodeset=nodeset)]
+    kw = {"nodeset": nodeset, "solver": M.EXTRACTED_SOLVER}
+    return [M.dc_temp_job(text, Corner(), VDD_V, 27.0, 27.0, 1.0, title=f"dc {tag}", **kw),
+            M.loop_job(insert_loop_probes(text), cond, plus_is_input=None, title=f"loop {tag}", **kw)]
 
 
 def _measure(text: str, dc_res, loop_res) -> dict:
