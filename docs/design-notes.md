@@ -79,6 +79,12 @@ second design pass found them. Figures are from the project's own benches unless
 - Op-point benches (PSRR, loop, ripple, Rout) take the typical operating point as nodesets, with the
   PMOS gate guesses moved by the supply difference. The Monte Carlo takes none: with them one draw of
   40 found no operating point; without, all 40 converge at 1.08, 1.2 and 1.32 V.
+- Extracted netlists are solved with KLU (`.options klu`, `benches/measure.py: EXTRACTED_SOLVER`).
+  Two extractions of the same layout named two well nets differently (another node order). For one
+  of them the default solver's op for the loop bench failed gmin stepping, source stepping and the
+  transient op, and ran past 600 s. With KLU the same deck solves in 6 s with identical figures.
+  Where the op still fails from the nodeset guesses, the runner retries without them: the
+  schematic loop bench at sf/wcs/wcs, 100 °C failed from the 27 °C guesses.
 - A run that does not finish (e.g. 'timestep too small') is a failed measurement of its row, never a
   silent pass and never a crash of the whole suite. A transient that stops on 'timestep too small'
   (seen in the npn13G2 VBIC self-heating node, 1 ms ramp on the extracted netlist) is run once more with
