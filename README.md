@@ -219,19 +219,19 @@ next release, or about 0.046 mm² of area.
 ### Wall time of `bash .ci/run` from a fresh clone
 
 Measured on this machine from a fresh clone of commit `f806d59` (`git clone . /tmp/x && cd /tmp/x &&
-taskset -c 0,1 bash .ci/run`). The 8-core column is the gate alone, run in the working tree.
+taskset -c 0,1 bash .ci/run`). The 8-core column is the gate alone, run in the working tree at the same commit.
 
 | step | 2 cores (`taskset -c 0,1`) | 8 cores (gate only) |
 |---|---|---|
 | install (.venv, .venv-pex; pip's cache warm) + unit tests (147, `-m "not slow"`) | 180 s (unit tests 143 s) | – |
-| size (default spec: allocation, hand equations, ngspice trim) | 28 s | 33 s |
-| short benches, schematic (DC at 5 corners, AC/transients at 3, 40-run MC) | 93 s | 34 s |
-| layout / DRC (full deck, 0) / LVS (match) / rings | 21 / 47 / 5 / 0 s | 12 / 58 / 6 / 0 s |
-| RC extraction (kpex R with TICER + CC) | 146 s | 178 s |
-| short benches, extracted (13 runs, KLU) | 49 s | 23 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 16 s | 8 s |
-| planted faults (9, all caught) | 159 s | 120 s |
-| **total** | **746 s (12.4 min)**, limit 60 min | ~470 s (gate) |
+| size (default spec: allocation, hand equations, ngspice trim) | 28 s | 28 s |
+| short benches, schematic (DC at 5 corners, AC/transients at 3, 40-run MC) | 93 s | 32 s |
+| layout / DRC (full deck, 0) / LVS (match) / rings | 21 / 47 / 5 / 0 s | 12 / 59 / 6 / 0 s |
+| RC extraction (kpex R with TICER + CC) | 146 s | 184 s |
+| short benches, extracted (13 runs, KLU) | 49 s | 25 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 16 s | 7 s |
+| planted faults (9, all caught) | 159 s | 121 s |
+| **total** | **746 s (12.4 min)**, limit 60 min | 475 s (gate) |
 
 The earlier design took 2107 s on 2 cores. It had 288 separate npn units, which this design replaces
 with 84, so extraction and the extracted benches are much lighter; the extracted benches also use KLU.
