@@ -29,6 +29,7 @@ import numpy as np
 from ..kit.binding import Corner
 from ..sim.netlist import collapse_parallel
 from ..sim.runner import FailedRun, SimJob, run_jobs
+from ..sizing.allocation import Group, least_area_split
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES_MODELS = ("rppd", "rhigh", "rsil")
@@ -131,10 +132,10 @@ def instrument(text: str) -> tuple[str, list[dict]]:
 
 def chain_sigma(res, segs: list[tuple[float, float]]) -> tuple[float, float]:
     """Resistance (ohm) of a series chain of (w, l) segments (m) and the sigma of its relative
-    value: each segment sigma(dR/R) = coeff / sqrt(2 W L [um^2]) (the characterised coefficient is
-    for the ratio of a pair), independent segments add as R_i * sigma_i."""
+    value: each segment's sigma(dR/R) is ResData.segment_sigma, independent segments add as
+    R_i * sigma_i."""
     r = [res.r_ohm(w, l) for w, l in segs]
-    s = [res.ratio_sigma_coeff_um / math.sqrt(2 * w * l * 1e12) for w, l in segs]
+    s = [res.segment_sigma(w, l) for w, l in segs]
     return sum(r), math.sqrt(sum((ri * si) ** 2 for ri, si in zip(r, s))) / sum(r)
 
 
@@ -290,16 +291,18 @@ def area_to_meet(terms: list[Term], footprints: list[float | None], sigma_target
         pairs.append((Term("npn groups", "npn", 0.0, 0.0, math.sqrt(sum(t.vref_sigma_v ** 2 for t, _ in npn)), 0.0),
                       sum(a for _, a in npn)))
     present = sum(a for _, a in pairs)
-    roots = [math.sqrt(t.vref_sigma_v ** 2 * a) for t, a in pairs]
-    total = sum(roots)
+    total = sum(math.sqrt(t.vref_sigma_v ** 2 * a) for t, a in pairs)
     best_now = math.sqrt(fixed + total ** 2 / present) if present else math.inf
     if room <= 0:
         return {"present_um2": present, "needed_um2": math.inf, "by_kind_um2": {}, "best_sigma_now_v": best_now}
+    # the sizing's least-area split (sizing/allocation.py), every term unbounded and at unit weight
+    groups = [Group(str(i), t.vref_sigma_v ** 2 * a, 1.0, 0.0, math.inf) for i, (t, a) in enumerate(pairs)]
+    need = least_area_split(groups, room)
     by_kind: dict[str, list[float]] = {}
-    for (t, a), r in zip(pairs, roots):
-        now, need = by_kind.setdefault(t.kind, [0.0, 0.0])
-        by_kind[t.kind] = [now + a, need + r * total / room]
-    return {"present_um2": present, "needed_um2": total ** 2 / room, "by_kind_um2": by_kind,
+    for i, (t, a) in enumerate(pairs):
+        now, req = by_kind.setdefault(t.kind, [0.0, 0.0])
+        by_kind[t.kind] = [now + a, req + need[str(i)]]
+    return {"present_um2": present, "needed_um2": sum(need.values()), "by_kind_um2": by_kind,
             "best_sigma_now_v": best_now}
 
 

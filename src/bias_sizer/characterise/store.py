@@ -152,6 +152,11 @@ class ResData:
     tc2_by_corner: dict = field(default_factory=dict)
     ratio_sigma_by_area: dict = field(default_factory=dict)
 
+    def segment_sigma(self, w_m: float, l_m: float) -> float:
+        """Sigma of one w_m x l_m (m) resistor's relative value: coeff / sqrt(2 W L [um^2]) (the
+        characterised coefficient is that of a pair's ratio, hence the 2)."""
+        return self.ratio_sigma_coeff_um / math.sqrt(2 * w_m * l_m * 1e12)
+
     def r_ohm(self, w_m: float, l_m: float, temp_c: float = T_REF_C, corner: str = "typ") -> float:
         """Resistance (ohm) of one w_m x l_m resistor: body + ends, times the TC and corner factors."""
         r27 = self.rsheet_ohm_sq * l_m / (w_m + self.dw_m) + self.rend_ohm_m / w_m

@@ -41,7 +41,7 @@ class Group:
         return self.c_v2um2 / area_um2
 
 
-def _lagrange(groups: list[Group], v_target: float) -> dict[str, float]:
+def least_area_split(groups: list[Group], v_target: float) -> dict[str, float]:
     """Areas (um^2) that meet sum c/A = v_target at the least sum w A, within each group's bounds."""
     fixed: dict[str, float] = {}
     while True:
@@ -76,17 +76,17 @@ def allocate(groups: list[Group], sigma_target_v: float, block_allowance_um2: fl
     sigma that the allowance reaches instead (bisection on the variance target).
 
     Returns dict(areas={name: um^2}, sigma_v, block_um2, limited_by='mismatch' | 'area')."""
-    areas = _lagrange(groups, sigma_target_v ** 2)
+    areas = least_area_split(groups, sigma_target_v ** 2)
     limited_by = "mismatch"
     if block_area_um2(groups, areas) > block_allowance_um2:
         lo, hi = sigma_target_v ** 2, sum(g.variance_v2(g.a_min_um2) for g in groups)
         for _ in range(60):
             mid = math.sqrt(lo * hi)
-            if block_area_um2(groups, _lagrange(groups, mid)) > block_allowance_um2:
+            if block_area_um2(groups, least_area_split(groups, mid)) > block_allowance_um2:
                 lo = mid
             else:
                 hi = mid
-        areas, limited_by = _lagrange(groups, hi), "area"
+        areas, limited_by = least_area_split(groups, hi), "area"
     return dict(areas=areas, sigma_v=sigma_v(groups, areas), block_um2=block_area_um2(groups, areas),
                 limited_by=limited_by,
                 shares={g.name: g.variance_v2(areas[g.name]) / sigma_v(groups, areas) ** 2 for g in groups})

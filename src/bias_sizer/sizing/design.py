@@ -235,7 +235,7 @@ def tap_offset_sigma_v(res, va_v: float, w_m: float, l_m: float, r12_seg: int, t
     x1*Va = x2*Vb, so Va - Vb moves by Va*(dx1 - dx2): sigma = sqrt(2) * Va * (1-x) * sqrt(s_a^2 + s_b^2),
     with s = coeff / sqrt(2 W L) / sqrt(segments) (characterised rppd ratio coefficient, per resistor).
     """
-    s_seg = res.ratio_sigma_coeff_um / math.sqrt(2 * w_m * l_m * 1e12)
+    s_seg = res.segment_sigma(w_m, l_m)
     s_above, s_below = s_seg / math.sqrt(tap_seg), s_seg / math.sqrt(r12_seg - tap_seg)
     x = (r12_seg - tap_seg) / r12_seg
     return math.sqrt(2) * va_v * (1 - x) * math.hypot(s_above, s_below)
@@ -473,13 +473,13 @@ def core_res_sigma_area(spec: dict, res, core: dict, w_m: float) -> tuple[float,
 
     Terms: the R1/R2 tap ratios (an OTA input offset, tap_offset_sigma_v, times loop_gain_to_vref);
     R4 (Vref moves by Vref * dR4/R4); R3 (the PTAT part R4/R3 * dVBE moves by its dR3/R3). A chain
-    of N segments has sigma(dR/R) = coeff / sqrt(2 W L N) (coeff: the characterised pair-ratio one)."""
+    of N equal segments has sigma(dR/R) = segment_sigma / sqrt(N)."""
     q = quantise_resistors(core, res, w_m)
     w_um = w_m * 1e6
     tap_seg = round(q["r12_seg"] * (1 - TAP_FRACTION))
 
     def chain(l_um: float, n: int) -> float:
-        return res.ratio_sigma_coeff_um / math.sqrt(2 * w_um * l_um * n)
+        return res.segment_sigma(w_m, l_um * 1e-6) / math.sqrt(n)
 
     s_tap = tap_offset_sigma_v(res, core["vbe_v"], w_m, q["ru_l"] * 1e-6, q["r12_seg"], tap_seg) \
         * loop_gain_to_vref(core)
