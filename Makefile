@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
 .PHONY: all install test unit ci signoff characterise size verify mismatch layout drc lvs rings pex \
-        extracted check faults bench clean
+        extracted check unmet faults bench release brief-copy clean
 
 # Main job on the default design: characterise, size, verify (full), lay out, sign off, extract,
 # re-verify post-layout, print the spec table. The bench steps print their tables and go on when a row
@@ -74,6 +74,17 @@ check: $(STAMP)
 	$(BS) check --view both --spec $(SPEC)
 faults: $(STAMP)
 	$(BS) faults --spec $(SPEC)
+# The one list of what is not met (specs/unmet.yaml), held against the figures in build/.
+unmet: $(STAMP)
+	$(BS) unmet --spec $(SPEC)
+# No release or tag while the unmet list holds an open entry: `make release VERSION=0.2.0`.
+release: $(STAMP)
+	@test -n "$(VERSION)" || { echo "make release: set VERSION"; exit 2; }
+	$(BS) unmet --spec $(SPEC) --release
+	git tag -a v$(VERSION) -m "utility bias sizer $(VERSION)"
+# The brief, copied verbatim (by command, never retyped) for the tests that read it.
+brief-copy:
+	cp ../shared/refs/brief.md tests/fixtures/brief.md
 
 bench: install
 	$(PY) -m bias_sizer.reports.bench

@@ -1,10 +1,13 @@
 """Measurement maths of the bench suite on synthetic data (no simulator)."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bias_sizer.benches import measure as M
+
+SPEC = Path(__file__).resolve().parents[1] / "specs" / "bias_top.yaml"
 
 
 def test_box_tc_of_known_parabola():
@@ -229,10 +232,15 @@ def test_dc_temp_op_points_are_stacked_in_temperature_order():
         p = _ports([0.0], [10e-6])
         p["v(vref)"] = np.array([0.6 + 1e-5 * t])
         tables[f"ports_{k}.txt"], tables[f"nodes_{k}.txt"] = p, {"xdut.va": np.array([0.6])}
-    ports, nodes = M.dc_temp_tables(_result(job, tables))
+        tables[f"comp_{k}.txt"] = _ports([0.0], [9e-6 + 1e-9 * t])
+    ports, nodes, comp = M.dc_temp_tables(_result(job, tables))
     assert list(ports["temp-sweep"]) == [-10.0, 45.0, 100.0]
     assert ports["v(vref)"] == pytest.approx([0.5999, 0.60045, 0.601])
     assert len(nodes["xdut.va"]) == 3
+    assert list(comp["temp-sweep"]) == [-10.0, 45.0, 100.0]
+    # the compliance ops: sinks at 0.35 V, sources at VDD - 0.35 V, then back to VDD/2
+    assert "alter vsnk1 dc = 0.35" in job.deck and "alter vsrc2 dc = 0.85" in job.deck
+    assert "alter vsnk1 dc = 0.6" in job.deck
 
 
 def test_extracted_view_decks_use_the_sparse_solver():
@@ -254,3 +262,86 @@ def test_extracted_view_decks_use_the_sparse_solver():
                         default_short=True)
     assert {c.name for c in plan.corners} >= {"ss/wcs/bcs", "ff/bcs/wcs"}
     assert {c.corner.name for c in plan.conditions()} == {c.name for c in M.short_corners()}
+
+
+def test_a_loop_without_crossover_fails_as_no_crossover():
+    """|T| above 1 over the whole band reads PM = +inf from margins(); the row takes -inf with the
+    reason 'no crossover', a FAIL of the >= 50 deg row, never a pass."""
+    from bias_sizer.specs.table import check, load_spec
+    f = np.logspace(0, 10, 201)
+    high = 1e9 / (1 + 1j * f / 1e3)            # |T| = 100 at 10 GHz: no unity-gain crossover
+    pm, _, fu = M.margins(f, high)
+    assert pm == math.inf and math.isnan(fu)
+    value, where = M.margin_point({"pm": pm, "fu": fu}, "typ, 27 C, 1.2 V")
+    assert value == -math.inf and "no crossover" in where
+    spec = load_spec(SPEC)
+    v = {x.row.id: x for x in check(spec, {"pm_bg_deg": M._row([(value, where)], "min")})}
+    assert v["pm_bg"].status == "FAIL" and "no crossover" in v["pm_bg"].where
+    low = M.margin_point({"pm": -math.inf, "fu": math.nan}, "typ")
+    assert low[0] == -math.inf and "below 1" in low[1]
+    assert M.margin_point({"pm": 61.0, "fu": 1e5}, "typ") == (61.0, "typ")
+
+
+def _job_of(kind, **meta):
+    from bias_sizer.kit.binding import Corner
+    from bias_sizer.sim.runner import SimJob
+    return SimJob(f"{kind}_x", "", [], {"kind": kind, "cond": M.Condition(Corner(), 27.0, 1.2)} | meta)
+
+
+def test_a_failed_run_leaves_its_rows_runs_failed():
+    """A run that did not finish gives each row it feeds 'runs failed' (never a value past a limit,
+    which a fault gate would count as caught)."""
+    from bias_sizer.sim.runner import FailedRun
+    from bias_sizer.specs.table import check, load_spec
+    rows, _ = M.aggregate([FailedRun(_job_of("rout"), "timestep too small"),
+                           FailedRun(_job_of("loop", probes=[]), "no convergence")], [])
+    assert rows["rout_min_ohm"]["failed"] and rows["pm_bg_deg"]["failed"]
+    assert "failed" not in rows["psrr_10k_db"]
+    spec = load_spec(SPEC)
+    v = {x.row.id: x for x in check(spec, rows)}
+    assert v["rout"].status == "runs failed" and v["pm_bg"].status == "runs failed"
+    assert v["psrr_10k"].status == "not measured"
+
+
+def test_monte_carlo_with_failed_runs_is_runs_failed_not_a_3sigma():
+    from bias_sizer.specs.table import check, load_spec
+    n = 6
+    tables = {}
+    for k in range(1, n + 1):
+        p = _ports([0.0], [10e-6])
+        p["v(vref)"] = np.array([0.6 + 1e-3 * k])
+        if k == 3:
+            p["v(vref)"] = np.array([0.01])            # a draw that found the zero state
+        tables[f"mc_{k}.txt"] = p
+        tables[f"mcn_{k}.txt"] = {"xdut.va": np.array([0.6]), "xdut.vb": np.array([0.6])}
+    from bias_sizer.sim.runner import SimJob
+    job = SimJob("mc_x", "", [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n + 1)],
+                 {"kind": "mc", "cond": M.Condition(M.Corner(mismatch=True), 27.0, 1.2), "seed": 1})
+    rows, _ = M.aggregate([_result(job, tables)], [])
+    failed = rows["vref_mismatch_3sigma_pct"]["failed"]
+    assert len(failed) == 1 and failed[0].endswith("seed 1, 6 runs: 1 of 6 MC runs not regulating")
+    spec = load_spec(SPEC)
+    v = {x.row.id: x for x in check(spec, rows)}
+    assert v["vref_mismatch"].status == "runs failed" and "1 of 6" in v["vref_mismatch"].where
+
+
+def test_ripple_step_resolves_the_edge():
+    """The transient's maximum time step is a fifth of the edge (200 ps for 1 ns) at every
+    frequency; the old period/20 cap gave 50 ns at 1 MHz."""
+    from bias_sizer.kit.binding import Corner
+    for f_hz in (1e6, 50e6):
+        job = M.ripple_job("", M.Condition(Corner(), 27.0, 1.2), f_hz, 0.1, 1e-9)
+        tran = next(ln for ln in job.deck.splitlines() if ln.startswith("tran "))
+        assert float(tran.split()[-1]) == pytest.approx(2e-10)
+
+
+def test_delivered_current_points_at_hold_and_compliance():
+    m = {"temp_c": np.array([-10.0, 100.0]), "compliance_v": 0.35,
+         "iouts": np.full((6, 2), 10e-6), "iouts_comp": np.array([[9.1e-6, 9.2e-6]] * 6)}
+    pts = M.delivered_points(m, M.Condition(M.Corner(), None, 1.2))
+    assert len(pts) == 24
+    assert (9.1e-6, "isnk1 at 0.35 V, tt/typ/typ, -10 C, 1.2 V") in pts
+    assert (9.1e-6, "isrc1 at 0.85 V, tt/typ/typ, -10 C, 1.2 V") in pts
+    assert (10e-6, "isnk4 at 0.6 V, tt/typ/typ, 100 C, 1.2 V") in pts
+    row = M._row(pts, f"far:{M.IOUT_NOM_A}")
+    assert row["min"] == 9.1e-6 and row["max"] == 10e-6 and "0.35 V" in row["min_where"]

@@ -28,7 +28,7 @@ def test_missing_kit():
 
 
 def test_wrong_pdk():
-    assert "not supported" in _one_line_error(_run(["--pdk", "sky130A", "check"]))
+    assert "not supported" in _one_line_error(_run(["--pdk", "nokit", "check"]))
 
 
 def test_malformed_spec():
@@ -37,3 +37,12 @@ def test_malformed_spec():
 
 def test_negative_current():
     assert "must be positive" in _one_line_error(_run(["check", "--spec", str(CASES / "spec_negative_current.yaml")]))
+
+
+def test_revision_of_a_limit_refused():
+    assert "'revisions' is not accepted" in _one_line_error(
+        _run(["check", "--spec", str(CASES / "spec_bad_revision.yaml")]))
+
+
+def test_unknown_spec_key_refused():
+    assert "unknown key(s) resistor" in _one_line_error(_run(["check", "--spec", str(CASES / "spec_unknown_key.yaml")]))

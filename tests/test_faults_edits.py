@@ -1,4 +1,6 @@
 """Netlist fault edits change exactly what they claim to change."""
+from pathlib import Path
+
 import pytest
 
 from bias_sizer.kit.binding import ToolError
@@ -58,3 +60,24 @@ def test_fault_list_is_valid_data():
     faults = load_faults()
     assert {"n_set_to_1", "r4_halved", "dist_cascode_shorted"} <= {f.id for f in faults}
     assert all(f.caught_by for f in faults)
+
+
+def test_a_failed_run_is_never_a_caught_fault():
+    """Only a measured figure past its limit on the faulted netlist, with the row passing on the
+    clean design, catches a fault; a failed or non-converged run, a row not measured, or a row that
+    already fails on the clean design proves nothing."""
+    from bias_sizer.flow import fault_hits
+    from bias_sizer.specs.table import check, load_spec
+    spec = load_spec(Path(__file__).resolve().parents[1] / "specs" / "bias_top.yaml")
+    clean = check(spec, {"rout_min_ohm": 1.7e6, "vref_v": {"min": 0.595, "max": 0.606},
+                         "imaster_a": {"min": 44e-6, "max": 50e-6}})
+    measured_past = check(spec, {"rout_min_ohm": 0.2e6})
+    hits, _ = fault_hits(["rout"], clean, measured_past)
+    assert hits == ["rout 0.2 MOhm"]
+    failed_run = check(spec, {"rout_min_ohm": {"value": 0.0, "failed": ["rout run failed (timestep too small)"]}})
+    hits, notes = fault_hits(["rout"], clean, failed_run)
+    assert hits == [] and "runs failed" in notes[0]
+    hits, notes = fault_hits(["rout", "vref_min"], clean, check(spec, {}))
+    assert hits == [] and all("not measured" in n for n in notes)
+    hits, notes = fault_hits(["imaster_min"], clean, check(spec, {"imaster_a": {"min": 20e-6, "max": 50e-6}}))
+    assert hits == [] and "on the clean design" in notes[0]

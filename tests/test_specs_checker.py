@@ -60,19 +60,48 @@ def test_supply_range_row():
     ("spec_malformed.yaml", "not valid YAML"),
     ("spec_negative_current.yaml", "must be positive"),
     ("spec_no_rows.yaml", "no 'rows'"),
-    ("spec_bad_revision.yaml", "engineering reason"),
+    ("spec_bad_revision.yaml", "'revisions' is not accepted"),
+    ("spec_unknown_key.yaml", "unknown key"),
 ])
 def test_bad_spec_files_refused(name, message):
     with pytest.raises(ToolError, match=message):
         load_spec(CASES / name)
 
 
-def test_milestone1_revision_is_backed_by_characterised_spread():
-    """The +-8 % -> +-12 % Imaster revision stands only while no kit resistor spreads less than 8 %."""
+def test_master_current_rows_hold_the_brief_window_and_stay_unmet():
+    """The master-current rows are the brief's 50 uA +-8 % (46..54 uA). The characterised corner
+    spread of every kit resistor is wider than 8 %, so an untrimmed Rset cannot hold it: the rows
+    stay in the unmet list until the trim DAC (a design fact, not a reason to ease the limit)."""
     from bias_sizer.characterise import load_device_data
+    from bias_sizer.specs.unmet import load_unmet
     data = load_device_data()
     tightest = min(max(abs(f) for f in r.corner_frac.values()) for r in data.res.values())
     assert tightest > 0.08
     spec = load_spec(SPEC)
-    assert spec.row("imaster_min").min == 44.0 and spec.row("imaster_min").revised
-    assert all(len(r["reason"]) > 100 for r in spec.revisions)
+    assert spec.row("imaster_min").min == 46.0 and spec.row("imaster_max").max == 54.0
+    listed = {e.id for e in load_unmet() if e.kind == "row"}
+    assert {"imaster_min", "imaster_max"} <= listed
+
+
+def test_strict_limit_fails_at_the_limit():
+    """The brief writes 'less than 1 %' for the output ripple: 1.0 % FAILs, 0.999 % PASSes; a
+    '<=' row passes at its limit."""
+    spec = load_spec(SPEC)
+    assert spec.row("ripple_iout").strict and spec.row("ripple_iout").limit_text == "< 1"
+    for value, status in ((1.0, "FAIL"), (1.001, "FAIL"), (0.999, "PASS")):
+        v = {x.row.id: x for x in check(spec, {"ripple_iout_inst_pct": value, "box_tc_ppm": 40.0})}
+        assert v["ripple_iout"].status == status, value
+        assert v["box_tc"].status == "PASS"
+
+
+def test_failed_runs_are_their_own_status():
+    """A row whose runs failed is 'runs failed' (not FAIL, not PASS), whatever the finished runs
+    gave; a 3-sigma from runs that did not regulate is not a measured 3-sigma."""
+    spec = load_spec(SPEC)
+    measured = {"vref_mismatch_3sigma_pct": {"value": 0.9, "where": "typ", "failed": ["3 of 40 MC runs not regulating"]},
+                "box_tc_ppm": {"value": 20.0, "failed": ["ss/wcs/wcs: dc_temp run failed (timestep too small)"]}}
+    v = {x.row.id: x for x in check(spec, measured)}
+    assert v["vref_mismatch"].status == "runs failed" and "3 of 40" in v["vref_mismatch"].where
+    assert v["box_tc"].status == "runs failed"
+    assert any_fail({"schematic": check(spec, measured)})
+    assert "2 runs failed" in format_table({"schematic": check(spec, measured)})

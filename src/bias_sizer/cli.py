@@ -14,6 +14,7 @@ from . import flow
 from .kit.binding import Corner, ToolError, check_pdk_env, find_kit
 from .specs.measured import VIEWS, load_measured
 from .specs.table import any_fail, check, format_table, load_spec
+from .specs.unmet import format_list, judge, load_unmet, release_blockers
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_SPEC = REPO / "specs" / "bias_top.yaml"
@@ -60,13 +61,19 @@ def build_parser() -> argparse.ArgumentParser:
     k.add_argument("--view", default="schematic", help="schematic, extracted or both (comma list)")
     k.add_argument("--uc", type=int, action="append", help="only rows of these use cases")
 
+    u = sub.add_parser("unmet", help="the one list of what is not met, held against the table in build/")
+    u.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    u.add_argument("--view", default="both", help="schematic, extracted or both (comma list)")
+    u.add_argument("--release", action="store_true",
+                   help="exit 1 while the list holds an open entry (no release or tag is cut then)")
+
     z = sub.add_parser("size", help="size the block for a spec file -> build/sizing/bias_top.sp")
     z.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
     v = sub.add_parser("verify", help="bench suite over corners, temperature, supply and MC")
     v.add_argument("--short", action="store_true", help="CI form: typ + two extreme corners")
     v.add_argument("--view", default="schematic", choices=VIEWS)
     v.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
-    v.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
+    v.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the spec's mc_seed)")
     v.add_argument("--plots", type=Path, default=None, help="write PNG plots to this folder")
 
     mm = sub.add_parser("mismatch", help="Vref mismatch by device (budget) and by class (Monte Carlo)")
@@ -114,14 +121,41 @@ def spec_report(spec_path: Path, build: Path, views: list[str], ucs: list[int] |
     return format_table(verdicts, title), any_fail(verdicts)
 
 
-def cmd_check(args) -> int:
-    views = [v.strip() for v in args.view.split(",")] if args.view != "both" else list(VIEWS)
+def _views(text: str) -> list[str]:
+    views = [v.strip() for v in text.split(",")] if text != "both" else list(VIEWS)
     for v in views:
         if v not in VIEWS:
             raise ToolError(f"unknown view '{v}' (known: {', '.join(VIEWS)})")
+    return views
+
+
+def cmd_check(args) -> int:
+    views = _views(args.view)
     text, failed = spec_report(args.spec, args.build, views, args.uc)
     print(text)
+    if not args.uc:
+        spec = load_spec(args.spec)
+        verdicts = {v: check(spec, load_measured(args.build, v)) for v in views}
+        print("\n".join(format_list(load_unmet(), spec, verdicts)))
     return 1 if failed else 0
+
+
+def cmd_unmet(args) -> int:
+    """Print the list with the figures measured now; problems of the list (see specs/unmet.py);
+    with --release, exit 1 while any entry is open."""
+    spec = load_spec(args.spec)
+    entries = load_unmet()
+    views = [v for v in _views(args.view) if load_measured(args.build, v)]
+    verdicts = {v: check(spec, load_measured(args.build, v)) for v in views}
+    judgement = judge(entries, verdicts, spec)
+    print("\n".join(judgement.lines))
+    for line in judgement.problems:
+        print(f"problem: {line}")
+    blockers = release_blockers(entries)
+    if args.release and blockers:
+        print(f"no release: {len(blockers)} open entries ({', '.join(blockers)})")
+        return 1
+    return 0 if judgement.ok else 1
 
 
 def cmd_corner(args) -> int:
@@ -137,7 +171,7 @@ def cmd_size(args) -> int:
 
 def cmd_verify(args) -> int:
     flow.step_verify(flow.Paths(args.build), args.view, short=args.short, plots_dir=args.plots,
-                     mc_seed=args.seed)
+                     mc_seed=args.seed, spec=load_spec(args.spec))
     text, failed = spec_report(args.spec, args.build, [args.view], ucs=[1, 2, 3, 4])
     print(text)
     return 1 if failed else 0
@@ -178,7 +212,7 @@ def cmd_faults(args) -> int:
 
 
 COMMANDS = {"faults": cmd_faults, "size": cmd_size, "verify": cmd_verify, "characterise": cmd_characterise,
-            "check": cmd_check, "corner": cmd_corner, "mismatch": cmd_mismatch,
+            "check": cmd_check, "unmet": cmd_unmet, "corner": cmd_corner, "mismatch": cmd_mismatch,
             "layout": cmd_layout, "drc": cmd_drc, "lvs": cmd_lvs, "rings": cmd_rings, "pex": cmd_pex}
 
 
@@ -188,7 +222,7 @@ def main(argv: list[str] | None = None) -> int:
         os.environ["BIAS_SIZER_JOBS"] = str(args.jobs)
     try:
         check_pdk_env(args.pdk)
-        if args.cmd not in ("check", "corner"):
+        if args.cmd not in ("check", "corner", "unmet"):
             find_kit()
         return COMMANDS[args.cmd](args)
     except ToolError as exc:

@@ -7,6 +7,7 @@ Every step stops at its first failure with the log path in the message (:class:`
 from __future__ import annotations
 
 import json
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -83,6 +84,25 @@ def sizing_targets(spec) -> dict:
     }
 
 
+def bench_conditions(spec) -> dict:
+    """The spec's bench conditions (``benches.measure.suite_plan``): VDD ramps in decades from
+    design.ramp_min_s to ramp_max_s, ripple amplitude and edge, settling band, output compliance,
+    Monte Carlo runs and seed. Keys the spec leaves out keep the benches' defaults (the brief's)."""
+    d = spec.design
+    out = {}
+    if "ramp_min_s" in d and "ramp_max_s" in d:
+        lo, hi = float(d["ramp_min_s"]), float(d["ramp_max_s"])
+        n = int(round(math.log10(hi / lo)))
+        out["ramps_s"] = tuple(float(f"{lo * 10 ** k:.6g}") for k in range(n + 1)) if n > 0 else (lo,)
+    for key in ("ripple_v", "ripple_edge_s", "settle_tol", "compliance_v"):
+        if key in d:
+            out[key] = float(d[key])
+    for key in ("mc_runs", "mc_seed"):
+        if key in d:
+            out[key] = int(d[key])
+    return out
+
+
 def step_size(p: Paths, spec) -> Path:
     """Size the block for a spec; writes build/sizing/{bias_top.sp, sizing_report.md, design.json}."""
     from .sizing import size_design
@@ -152,15 +172,17 @@ def _area_section(p: Paths, spec, terms: list, vref_v: float) -> str:
 
 # ------------------------------------------------------------------------------ benches
 def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir: Path | None = None,
-                mc_seed: int = 1) -> dict:
-    """Run the bench suite on the schematic or extracted netlist; merge figures into the view's JSON."""
+                mc_seed: int | None = None, spec=None) -> dict:
+    """Run the bench suite on the schematic or extracted netlist under the spec's bench conditions
+    (the brief's when no spec is given); merge figures into the view's JSON."""
     from .benches.measure import run_suite
     netlist = p.need(p.netlist, "size") if view == "schematic" else p.need(p.extracted, "pex")
     nodeset = nodeset_hints(p)
     probe_text = (p.probe_netlist.read_text() if view == "schematic" and p.probe_netlist.is_file()
                   else None)
     rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
-                     plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset, probe_text=probe_text)
+                     plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset, probe_text=probe_text,
+                     conditions=bench_conditions(spec) if spec is not None else None)
     run = rows.pop("_run", {})
     rows["supply_ok_v"] = supply_range(rows, run)
     merge_measured(p.build, view, rows)
@@ -175,9 +197,12 @@ def supply_range(rows: dict, run: dict) -> dict:
     reg = rows.get("dc_regulation_ok") or {}
     ok = bool(vdds) and reg.get("value") == 1
     nan = float("nan")
-    return {"min": min(vdds) if ok else nan, "max": max(vdds) if ok else nan,
-            "where": (f"all DC points regulated at {', '.join(f'{v:g}' for v in vdds)} V" if ok
-                      else f"not regulated: {reg.get('where', 'no DC data')}")}
+    out = {"min": min(vdds) if ok else nan, "max": max(vdds) if ok else nan,
+           "where": (f"all DC points regulated at {', '.join(f'{v:g}' for v in vdds)} V" if ok
+                     else f"not regulated: {reg.get('where', 'no DC data')}")}
+    if reg.get("failed"):
+        out["failed"] = list(reg["failed"])
+    return out
 
 
 def nodeset_hints(p: Paths) -> dict | None:
@@ -297,22 +322,38 @@ def step_faults(p: Paths, spec, only: list[str] | None = None) -> list[dict]:
 
 
 def _spec_catches(p: Paths, spec, fault, netlist: Path, work: Path) -> tuple[bool, str]:
-    """Run the typical-corner benches on a faulted netlist; caught if a named row fails there and
-    passes on the clean design's figures."""
+    """Run the typical-corner benches on a faulted netlist; caught if a named row FAILs there (a
+    measured figure past its limit) and passes on the clean design's figures."""
     from .benches.measure import run_suite
     from .kit.binding import Corner
     from .specs.table import check
-    clean = {v.row.id: v for v in check(spec, load_measured(p.build, "schematic"))}
+    clean = check(spec, load_measured(p.build, "schematic"))
     figs = run_suite(netlist, corners=[Corner()], temps=[-10.0, 27.0, 100.0], vdds=[1.2],
                      short=True, work_dir=work / "benches", view="fault", nodeset=nodeset_hints(p),
-                     mc_runs=4)
+                     mc_runs=4, conditions=bench_conditions(spec))
     figs.pop("_run", None)
-    got = {v.row.id: v for v in check(spec, figs)}
-    hits = []
-    for row in fault.spec_rows():
-        if got[row].status == "FAIL" and clean.get(row) is not None and clean[row].status == "PASS":
-            hits.append(f"{row} {got[row].value:.4g} {got[row].row.unit}")
-    return bool(hits), "; ".join(hits) or "no named row failed (or it already failed on the clean design)"
+    hits, notes = fault_hits(fault.spec_rows(), clean, check(spec, figs))
+    return bool(hits), "; ".join(hits + notes) or "no named row failed"
+
+
+def fault_hits(rows: list[str], clean: list, faulted: list) -> tuple[list[str], list[str]]:
+    """(hits, notes) of a netlist fault: a named row is a hit only when it FAILs on the faulted
+    netlist (a measured figure past its limit) and PASSes on the clean design. A run that failed
+    or did not converge ('runs failed'), a row not measured, or a row that already fails on the
+    clean design is a note, never a catch."""
+    clean_by, got_by = {v.row.id: v for v in clean}, {v.row.id: v for v in faulted}
+    hits, notes = [], []
+    for row in rows:
+        got, ref = got_by.get(row), clean_by.get(row)
+        if got is None:
+            notes.append(f"{row}: no such row")
+        elif ref is None or ref.status != "PASS":
+            notes.append(f"{row}: {ref.status if ref else 'missing'} on the clean design (proves nothing)")
+        elif got.status == "FAIL":
+            hits.append(f"{row} {got.value:.4g} {got.row.unit}")
+        elif got.status != "PASS":
+            notes.append(f"{row}: {got.status} ({got.where[:60]}), not counted")
+    return hits, notes
 
 
 def _layout_catches(p: Paths, fault, gds: Path, work: Path) -> tuple[bool, str]:

@@ -34,7 +34,7 @@ SINKS = ("isnk1", "isnk2", "isnk3", "isnk4")
 SOURCES = ("isrc1", "isrc2")
 OUTPUTS = SINKS + SOURCES
 BENCH_NETS = ("vdd", "0", "vssm", "pd", "vref") + OUTPUTS  # bias_top port order in the benches
-COMPLIANCE_V = 0.35
+COMPLIANCE_V = 0.35     # default output compliance (V); the spec's design.compliance_v reaches the plan
 DUT_FILE = "dut.sp"
 # Node pairs an OTA holds equal in regulation (Banba core Va = Vb; current generator Vset = Vref).
 # A latched core shows a large error. Both views must have them (the extracted drop-in keeps the
@@ -384,18 +384,22 @@ def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_na
 
 def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10.0,
                 t_hi_c: float = 100.0, t_step_c: float = 1.0, op_points: bool = False,
-                **kw) -> SimJob:
+                compliance_v: float = COMPLIANCE_V, **kw) -> SimJob:
     """DC temperature sweep t_lo..t_hi (C) at one corner and supply; ``op_points``: a fresh op at
     every temperature instead (no continuation from the previous point: the schematic form, ~0.3 s
-    a point; the extracted netlist takes minutes per fresh op and keeps the two-way sweep)."""
+    a point; the extracted netlist takes minutes per fresh op and keeps the two-way sweep).
+    The outputs are held at VDD/2, and again at the compliance limit (sinks at compliance_v,
+    sources at VDD - compliance_v: ``comp*`` tables) for the delivered-current rows."""
     cond = Condition(corner, None, vdd_v)
+    comp = {"vsnk_comp_v": round(compliance_v, 4), "vsrc_comp_v": round(vdd_v - compliance_v, 4)}
+    meta = {"compliance_v": compliance_v}
     if op_points:
         temps = [round(float(t), 4) for t in np.arange(t_lo_c, t_hi_c + t_step_c / 2, t_step_c)]
-        files = [f"{kind}_{k}.txt" for k in range(len(temps)) for kind in ("ports", "nodes")]
-        return _job("dc_temp", cond, dut_text, files, meta={"temps_c": temps},
-                    t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=temps, **kw)
-    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt"],
-                t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=[], **kw)
+        files = [f"{kind}_{k}.txt" for k in range(len(temps)) for kind in ("ports", "nodes", "comp")]
+        return _job("dc_temp", cond, dut_text, files, meta=meta | {"temps_c": temps},
+                    t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=temps, **comp, **kw)
+    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt", "comp.txt"],
+                meta=meta, t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=[], **comp, **kw)
 
 
 def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 40, seed: int = 1,
@@ -427,26 +431,34 @@ def loop_job(probe_text: str, cond: Condition, plus_is_input: bool | None = PROB
                 probes=probes, **kw)
 
 
+RIPPLE_STEPS_PER_EDGE = 5   # maximum time step = edge / 5 (200 ps for the brief's 1 ns edge)
+
+
 def ripple_job(dut_text: str, cond: Condition, f_hz: float, ripple_v: float = 0.1,
                edge_s: float = 1e-9, **kw) -> SimJob:
     """Square ripple (peak-peak ripple_v, edges edge_s) at f_hz on VDD; long enough for a
-    settled mean over the last periods (>= 4 periods and >= 0.5 us)."""
+    settled mean over the last periods (>= 4 periods and >= 0.5 us). The maximum time step resolves
+    the edge (RIPPLE_STEPS_PER_EDGE steps in it): at 1 MHz the old period/20 cap (50 ns) left 196
+    time points in 4 us. Measured on the default design, the instantaneous peaks at edge/5, edge/10
+    and edge/20 agree within 0.05 % of the current (isrc1 9.40 / 9.41 / 9.41 %)."""
     period = 1.0 / f_hz
     t_stop = max(4 * period, 0.5e-6)
     return _job("ripple", cond, dut_text, ["ripple.txt"], f"_f{f_hz:g}",
-                meta={"f_hz": f_hz, "t_stop_s": t_stop, "period_s": period},
+                meta={"f_hz": f_hz, "t_stop_s": t_stop, "period_s": period, "edge_s": edge_s,
+                      "ripple_v": ripple_v},
                 ripple_v=ripple_v, f_hz=f_hz, t_edge_s=edge_s, t_stop_s=t_stop,
-                t_step_s=period / 200, t_max_s=period / 20, **kw)
+                t_step_s=min(period / 200, edge_s / RIPPLE_STEPS_PER_EDGE),
+                t_max_s=min(period / 20, edge_s / RIPPLE_STEPS_PER_EDGE), **kw)
 
 
 def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01,
-             outputs: tuple[str, ...] = OUTPUTS, **kw) -> SimJob:
-    """Sweep each of ``outputs``: sinks COMPLIANCE..VDD, sources 0..VDD-COMPLIANCE, each from its
+             outputs: tuple[str, ...] = OUTPUTS, compliance_v: float = COMPLIANCE_V, **kw) -> SimJob:
+    """Sweep each of ``outputs``: sinks compliance..VDD, sources 0..VDD-compliance, each from its
     held value (VDD/2) down to the start first (rout.sp.j2)."""
     hold = round(cond.vdd_v / 2, 4)
-    sweeps = ([{"src": f"V{n[1:].upper()}", "start": COMPLIANCE_V, "stop": cond.vdd_v, "hold": hold}
+    sweeps = ([{"src": f"V{n[1:].upper()}", "start": compliance_v, "stop": cond.vdd_v, "hold": hold}
                for n in SINKS if n in outputs]
-              + [{"src": f"V{n[1:].upper()}", "start": 0.0, "stop": round(cond.vdd_v - COMPLIANCE_V, 4),
+              + [{"src": f"V{n[1:].upper()}", "start": 0.0, "stop": round(cond.vdd_v - compliance_v, 4),
                   "hold": hold} for n in SOURCES if n in outputs])
     files = [f"rout_{s['src'].lower()}{d}.txt" for s in sweeps for d in ("", "_down")]
     return _job("rout", cond, dut_text, files,
@@ -455,10 +467,11 @@ def rout_job(dut_text: str, cond: Condition, v_step_v: float = 0.01,
 
 
 def startup_job(dut_text: str, cond: Condition, ramp_s: float, settle_window_s: float = 60e-6,
-                nodeset_zero: bool = False, **kw) -> SimJob:
-    """VDD ramp 0 -> VDD in ramp_s from the all-zero state (UIC), then settle_window_s."""
+                nodeset_zero: bool = False, settle_tol: float = 0.01, **kw) -> SimJob:
+    """VDD ramp 0 -> VDD in ramp_s from the all-zero state (UIC), then settle_window_s; settled
+    within settle_tol (fraction) of the final value."""
     return _job("startup", cond, dut_text, ["startup.txt"] + (["op.txt"] if nodeset_zero else []),
-                f"_r{ramp_s:g}", meta={"ramp_s": ramp_s}, ramp_s=ramp_s,
+                f"_r{ramp_s:g}", meta={"ramp_s": ramp_s, "settle_tol": settle_tol}, ramp_s=ramp_s,
                 t_stop_s=ramp_s + settle_window_s,
                 # step cap: ramp/20 for fast ramps, 100 ns (0.5 % of the 20 us budget) up to
                 # ramp/2000 for slow ones (a 1 ms ramp would otherwise take 10^4 steps)
@@ -467,9 +480,10 @@ def startup_job(dut_text: str, cond: Condition, ramp_s: float, settle_window_s: 
 
 
 def pd_job(dut_text: str, cond: Condition, t_release_s: float = 20e-6,
-           settle_window_s: float = 40e-6, **kw) -> SimJob:
+           settle_window_s: float = 40e-6, settle_tol: float = 0.01, **kw) -> SimJob:
     """PD high while VDD ramps (1 us) until t_release, then released: off current and restart."""
-    return _job("pd", cond, dut_text, ["startup.txt"], meta={"t_release_s": t_release_s},
+    return _job("pd", cond, dut_text, ["startup.txt"],
+                meta={"t_release_s": t_release_s, "settle_tol": settle_tol},
                 ramp_s=1e-6, t_stop_s=t_release_s + settle_window_s, t_max_s=100e-9,
                 pd_high_until_s=t_release_s, nodeset_zero=False, **kw)
 
@@ -485,7 +499,11 @@ class Plan:
     mc_seed: int = 1
     solver: str = ""           # extra .options words of every deck (EXTRACTED_SOLVER on extracted netlists)
     ripple_hz: tuple[float, ...] = (50e6, 1e6)
+    ripple_v: float = 0.1          # peak-peak ripple on VDD (V) and its edge time (s)
+    ripple_edge_s: float = 1e-9
     ramps_s: tuple[float, ...] = (1e-6, 10e-6, 100e-6, 1e-3)
+    settle_tol: float = 0.01       # start-up: settled within this fraction of the final value
+    compliance_v: float = COMPLIANCE_V
     tran_corners: list[Corner] | None = None  # corners of ripple/rout/startup/pd (None: all)
     tran_pairs: list[tuple[float, float]] | None = None  # (temp C, vdd V) of those (None: all)
     mc_vdds_v: list[float] | None = None  # supplies of the Monte Carlo runs (None: all)
@@ -529,7 +547,7 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     # DC temperature points take no 27 C nodesets (from a 27 C guess at -10 C a sweep landed 9 mV
     # off): fresh ops per temperature on the schematic, two-way sweeps on the extracted netlist
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, plan.dc_op_points,
-                        **(kw | {'nodeset': None}))
+                        plan.compliance_v, **(kw | {'nodeset': None}))
             for c in plan.corners for v in plan.vdds_v]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
     # Monte Carlo ops start without nodesets: with them one draw of 40 (seed 1, 1.2 V) found no
@@ -545,11 +563,12 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
             continue
         if plan.tran_pairs is not None and (cond.temp_c, cond.vdd_v) not in plan.tran_pairs:
             continue
-        jobs += [ripple_job(dut_text, cond, f, **kw) for f in plan.ripple_hz]
-        jobs.append(rout_job(dut_text, cond, plan.rout_step_v, plan.rout_outputs, **kw))
-        jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), **kw)
+        jobs += [ripple_job(dut_text, cond, f, plan.ripple_v, plan.ripple_edge_s, **kw)
+                 for f in plan.ripple_hz]
+        jobs.append(rout_job(dut_text, cond, plan.rout_step_v, plan.rout_outputs, plan.compliance_v, **kw))
+        jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), settle_tol=plan.settle_tol, **kw)
                  for k, r in enumerate(plan.ramps_s)]
-        jobs.append(pd_job(dut_text, cond, **kw))
+        jobs.append(pd_job(dut_text, cond, settle_tol=plan.settle_tol, **kw))
     return jobs
 
 
@@ -559,10 +578,12 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
 def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     """Vref(T), master current(T), Iq(T), regulation flags (branch currents, Vref, and the OTA
     loop errors where the nodes are visible), junction maximum, box TC."""
-    tab, nodes = dc_temp_tables(res)
+    tab, nodes, comp = dc_temp_tables(res)
     pc = _port_currents(tab)
     temp = tab["temp-sweep"]
     iouts = np.array([pc[n] for n in OUTPUTS])
+    pc_comp = _port_currents(comp)
+    iouts_comp = np.array([np.interp(temp, comp["temp-sweep"], pc_comp[n]) for n in OUTPUTS])
     ok = regulation_ok(pc["vref"], pc["imaster"], iouts)
     lerr = loop_error_v(nodes)
     if lerr is not None:
@@ -571,23 +592,28 @@ def measure_dc_temp(res: SimResult, npn: list[dict]) -> dict:
     ok &= disagree <= SWEEP_AGREE_V
     jmax, seen = npn_junction_max_v(nodes, npn)
     return {"loop_error_v": lerr, "sweep_disagree_v": disagree, "temp_c": temp, "vref": pc["vref"],
-            "imaster": pc["imaster"], "iq": pc["iq"], "iouts": iouts, "ok": ok, "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
+            "imaster": pc["imaster"], "iq": pc["iq"], "iouts": iouts, "iouts_comp": iouts_comp,
+            "compliance_v": res.job.meta.get("compliance_v", COMPLIANCE_V), "ok": ok,
+            "box_tc_ppm": box_tc_ppm(temp, pc["vref"]),
             "npn_junction_max_v": jmax, "npn_seen": seen}
 
 
-def dc_temp_tables(res: SimResult) -> tuple[dict, dict]:
-    """(ports, nodes) tables of a dc_temp job in ascending temperature ('temp-sweep' column): the
-    hot-to-cold sweep reordered, or the per-temperature op files stacked."""
+def dc_temp_tables(res: SimResult) -> tuple[dict, dict, dict]:
+    """(ports, nodes, compliance ports) tables of a dc_temp job in ascending temperature
+    ('temp-sweep' column): the hot-to-cold sweeps reordered, or the per-temperature op files stacked."""
     temps = res.job.meta.get("temps_c")
     if temps:
         def stack(kind):
             rows = [res.tables[f"{kind}_{k}.txt"] for k in range(len(temps))]
             return {n: np.array([float(r[n][0]) for r in rows]) for n in rows[0]} | \
                 {"temp-sweep": np.array(temps, float)}
-        return stack("ports"), stack("nodes")
-    order = np.argsort(res.tables["ports.txt"]["temp-sweep"])      # the sweep runs hot to cold
-    return ({k: np.asarray(v)[order] for k, v in res.tables["ports.txt"].items()},
-            {k: np.asarray(v)[order] for k, v in res.tables["nodes.txt"].items()})
+        return stack("ports"), stack("nodes"), stack("comp")
+
+    def ascending(name):
+        tab = res.tables[name]
+        order = np.argsort(tab["temp-sweep"])      # the sweeps run hot to cold
+        return {k: np.asarray(v)[order] for k, v in tab.items()}
+    return ascending("ports.txt"), ascending("nodes.txt"), ascending("comp.txt")
 
 
 SWEEP_AGREE_V = 1e-3   # Vref of the hot-to-cold and cold-to-hot sweeps must agree to 1 mV at every point
@@ -689,14 +715,15 @@ def measure_rout(res: SimResult) -> dict:
     return out
 
 
-def measure_startup(res: SimResult, t_ref_s: float) -> dict:
-    """Settling time of Vref and master current after t_ref (1 % band), final validity."""
+def measure_startup(res: SimResult, t_ref_s: float, tol: float = 0.01) -> dict:
+    """Settling time of Vref and master current after t_ref (band: tol of the final value), final
+    validity."""
     tab = res.tables["startup.txt"]
     pc = _port_currents(tab)
     t = tab["time"]
     ok_end = bool(regulation_ok(pc["vref"][-1:], pc["imaster"][-1:],
                                 np.array([pc[n][-1:] for n in OUTPUTS]))[0])
-    ts = startup_settle_s(t, pc["vref"], pc["imaster"], t_ref_s, ok_end)
+    ts = startup_settle_s(t, pc["vref"], pc["imaster"], t_ref_s, ok_end, tol)
     out = {"t": t, "pc": pc, "settle_s": ts, "ok_end": ok_end}
     if "op.txt" in res.tables:
         op = _port_currents(res.tables["op.txt"])
@@ -708,11 +735,13 @@ def measure_startup(res: SimResult, t_ref_s: float) -> dict:
 # ---------------------------------------------------------------------------------------------
 # Aggregation into spec rows
 # ---------------------------------------------------------------------------------------------
-def _row(points: list[tuple[float, str]], worst: str) -> dict:
-    """Row from (value, where) points; worst = 'max' | 'min' | 'far:<nominal>'."""
+def _row(points: list[tuple[float, str]], worst: str, failed: list[str] | None = None) -> dict:
+    """Row from (value, where) points; worst = 'max' | 'min' | 'far:<nominal>'. ``failed``: where
+    runs of this row failed (the checker then reports the row as 'runs failed', never PASS)."""
     vals = [{"value": float(v), "where": w} for v, w in points]
+    extra = {"failed": list(failed)} if failed else {}
     if not vals:
-        return {"value": math.nan, "where": "no data", "values": []}
+        return {"value": math.nan, "where": "no data", "values": []} | extra
     arr = np.array([p["value"] for p in vals])
     if worst == "max":
         k = int(np.nanargmax(arr)) if not np.all(np.isnan(arr)) else 0
@@ -721,7 +750,7 @@ def _row(points: list[tuple[float, str]], worst: str) -> dict:
     else:
         nom = float(worst.split(":")[1])
         k = int(np.nanargmax(np.abs(arr - nom)))
-    row = {"value": vals[k]["value"], "where": vals[k]["where"], "values": vals}
+    row = {"value": vals[k]["value"], "where": vals[k]["where"], "values": vals} | extra
     if worst.startswith("far"):
         kmin, kmax = int(np.nanargmin(arr)), int(np.nanargmax(arr))
         row["min"], row["min_where"] = vals[kmin]["value"], vals[kmin]["where"]
@@ -729,28 +758,49 @@ def _row(points: list[tuple[float, str]], worst: str) -> dict:
     return row
 
 
+# The measured keys each bench kind feeds: a run of that kind that failed (no result, no
+# convergence) makes each of them 'runs failed' in the table, never a value past a limit.
+FEEDS = {
+    "dc_temp": ("vref_v", "box_tc_ppm", "imaster_a", "imaster_temp_pct", "iq_a", "iout_a",
+                "npn_junction_max_v", "dc_regulation_ok"),
+    "mc": ("vref_mismatch_3sigma_pct", "imaster_mismatch_3sigma_pct", "copy_err_3sigma_pct"),
+    "psrr": ("psrr_10k_db", "psrr_10m_db"),
+    "loop": ("pm_bg_deg", "pm_cg_deg", "gm_bg_db", "gm_cg_db"),
+    "ripple": ("ripple_vref_pct", "ripple_iout_pct", "ripple_iout_inst_pct"),
+    "rout": ("rout_min_ohm",),
+    "startup": ("startup_s", "zero_state_ok"),
+    "pd": ("pd_current_a", "startup_s", "zero_state_ok"),
+}
+ROW_KEYS = tuple(dict.fromkeys(k for keys in FEEDS.values() for k in keys))
+PSRR_LF_HZ, PSRR_HF_HZ = 1e4, 1e7   # the brief's "at 10 kHz" and "at 10 MHz"
+
+
+def margin_point(r: dict, where: str) -> tuple[float, str]:
+    """(phase margin, where) of one loop: a loop gain that never crosses unity in the swept band
+    (|T| > 1 throughout) or that is below unity from the start has no phase margin: -inf, with
+    the reason, a FAIL of the row (never +inf, which would pass a >= limit)."""
+    if math.isfinite(r["fu"]):
+        return r["pm"], where
+    if r["pm"] == -math.inf:
+        return -math.inf, f"{where}: loop gain below 1 at the lowest frequency (no regulation)"
+    return -math.inf, f"{where}: no crossover (|T| > 1 over the whole swept band)"
+
+
 def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
     """Spec rows and the per-job measurements (for plots) from all suite results."""
-    pts: dict[str, list] = {k: [] for k in (
-        "vref_v", "box_tc_ppm", "imaster_a", "imaster_temp_pct", "vref_mismatch_3sigma_pct",
-        "imaster_mismatch_3sigma_pct", "iq_a", "npn_junction_max_v", "psrr_10k_db", "psrr_10m_db",
-        "pm_bg_deg", "pm_cg_deg", "gm_bg_db", "gm_cg_db", "ripple_vref_pct", "ripple_iout_pct",
-        "ripple_iout_inst_pct",
-        "rout_min_ohm", "copy_err_3sigma_pct", "startup_s", "pd_current_a", "zero_state_ok",
-        "dc_regulation_ok")}
+    pts: dict[str, list] = {k: [] for k in ROW_KEYS}
+    fails: dict[str, list[str]] = {k: [] for k in ROW_KEYS}
     detail: dict[str, list] = {}
-    failed_row = {"dc_temp": "dc_regulation_ok", "mc": "vref_mismatch_3sigma_pct", "psrr": "psrr_10k_db",
-                  "loop": "pm_bg_deg", "ripple": "ripple_iout_pct", "rout": "rout_min_ohm",
-                  "startup": "startup_s", "pd": "startup_s"}
     for res in results:
         meta = res.job.meta
         kind, cond = meta["kind"], meta["cond"]
         if isinstance(res, FailedRun):
-            # a run that did not finish (e.g. 'timestep too small' in a transient) is a failed
-            # measurement of its row, never a silent pass
-            worst = {"dc_regulation_ok": 0, "psrr_10k_db": -math.inf, "pm_bg_deg": -math.inf,
-                     "rout_min_ohm": 0.0}.get(failed_row[kind], math.inf)
-            pts[failed_row[kind]].append((worst, f"{cond.where()}: run failed ({res.error[:80]})"))
+            # a run that did not finish (e.g. 'timestep too small' in a transient) leaves its rows
+            # without a figure: 'runs failed', never a silent pass and never a caught fault
+            for key in FEEDS[kind]:
+                if key == "imaster_temp_pct" and cond.corner != Corner():
+                    continue
+                fails[key].append(f"{cond.where()}: {kind} run failed ({res.error[:80]})")
             continue
         if kind == "dc_temp":
             m = measure_dc_temp(res, npn)
@@ -764,13 +814,17 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
                 pts["vref_v"].append((x, cond.where(t)))
             for x, t in zip(m["imaster"], m["temp_c"]):
                 pts["imaster_a"].append((x, cond.where(t)))
+            pts["iout_a"] += delivered_points(m, cond)
             k = int(np.argmax(m["iq"]))
             pts["iq_a"].append((m["iq"][k], cond.where(m["temp_c"][k])))
-            pts["box_tc_ppm"].append((m["box_tc_ppm"] if m["ok"].all() else math.inf, cond.where()))
+            pts["box_tc_ppm"].append((m["box_tc_ppm"], cond.where()))
+            if not m["ok"].all():   # a box TC over points out of regulation is no box TC
+                bad = ", ".join(f"{t:g}" for t in m["temp_c"][~m["ok"]][:4])
+                fails["box_tc_ppm"].append(f"{cond.where()}: not regulating at {bad} C")
             if m["npn_seen"] < len(npn):  # never a silent pass on devices whose nodes are missing
-                pts["npn_junction_max_v"].append(
-                    (math.inf, f"{cond.where()}: {len(npn) - m['npn_seen']} of {len(npn)} npn13G2 "
-                               f"not measurable (nodes not in the table)"))
+                fails["npn_junction_max_v"].append(
+                    f"{cond.where()}: {len(npn) - m['npn_seen']} of {len(npn)} npn13G2 not "
+                    f"measurable (nodes not in the table)")
             elif npn:
                 pts["npn_junction_max_v"].append((m["npn_junction_max_v"], cond.where()))
             if m["loop_error_v"] is None:
@@ -784,49 +838,50 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         elif kind == "mc":
             m = measure_mc(res)
             where = cond.where() + f", seed {meta['seed']}, {len(m['vref'])} runs"
-            bad = int((~m["ok"]).sum())
-            pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"] if not bad else math.inf, where))
+            pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"], where))
             pts["imaster_mismatch_3sigma_pct"].append((m["imaster_3sigma_pct"], where))
             for n, v in m["copy_3sigma_pct"].items():
                 pts["copy_err_3sigma_pct"].append((v, f"{n}, {where}"))
-            if bad:
+            bad = int((~m["ok"]).sum())
+            if bad:   # a 3-sigma over runs that did not regulate is no measured 3-sigma
+                for key in FEEDS["mc"]:
+                    fails[key].append(f"{where}: {bad} of {len(m['ok'])} MC runs not regulating")
                 pts["dc_regulation_ok"].append((0, f"{where}: {bad} MC runs not regulating"))
         elif kind == "psrr":
             tab = res.tables["psrr.txt"]
             f, p = tab["frequency"].real, psrr_db(tab["v(vref)"])
             m = {"f": f, "psrr": p}
-            pts["psrr_10k_db"].append((interp_log(f, p, 1e4), cond.where()))
-            pts["psrr_10m_db"].append((interp_log(f, p, 1e7), cond.where()))
+            pts["psrr_10k_db"].append((interp_log(f, p, PSRR_LF_HZ), cond.where()))
+            pts["psrr_10m_db"].append((interp_log(f, p, PSRR_HF_HZ), cond.where()))
         elif kind == "loop":
             m = measure_loop(res)
             for name, r in m.items():
                 if f"pm_{name}_deg" in pts:
-                    pts[f"pm_{name}_deg"].append((r["pm"], cond.where()))
+                    pts[f"pm_{name}_deg"].append(margin_point(r, cond.where()))
                     pts[f"gm_{name}_db"].append((r["gm"], cond.where()))
         elif kind == "ripple":
             m = measure_ripple(res)
             w = cond.where() + f", {meta['f_hz'] / 1e6:g} MHz"
             pts["ripple_vref_pct"].append((m["dev"]["vref"], w))
-            for n in ("imaster",) + OUTPUTS:
+            for n in OUTPUTS:
                 pts["ripple_iout_pct"].append((m["dev"][n], f"{n}, {w}"))
                 pts["ripple_iout_inst_pct"].append((m["dev_inst"][n], f"{n}, {w}"))
         elif kind == "rout":
             m = measure_rout(res)
             for n, r in m.items():
+                pts["rout_min_ohm"].append((r["rout_min"], f"{n}, {cond.where()}"))
                 if r["disagree"] > ROUT_AGREE:   # a sweep that carried a non-converged point
-                    pts["rout_min_ohm"].append((0.0, f"{n}, {cond.where()}: up/down sweeps differ by "
-                                                     f"{r['disagree'] * 100:.2f} % of the current"))
-                else:
-                    pts["rout_min_ohm"].append((r["rout_min"], f"{n}, {cond.where()}"))
+                    fails["rout_min_ohm"].append(f"{n}, {cond.where()}: up/down sweeps differ by "
+                                                 f"{r['disagree'] * 100:.2f} % of the current")
         elif kind == "startup":
-            m = measure_startup(res, meta["ramp_s"])
+            m = measure_startup(res, meta["ramp_s"], meta.get("settle_tol", 0.01))
             w = cond.where() + f", ramp {meta['ramp_s']:g} s"
             pts["startup_s"].append((m["settle_s"], w))
             pts["zero_state_ok"].append((1 if m["ok_end"] else 0, w))
             if "op_ok" in m:
                 pts["zero_state_ok"].append((1 if m["op_ok"] else 0, cond.where() + ", DC op from 0 V nodeset"))
         elif kind == "pd":
-            m = measure_startup(res, meta["t_release_s"])
+            m = measure_startup(res, meta["t_release_s"], meta.get("settle_tol", 0.01))
             t, isup = m["t"], m["pc"]["isupply"]
             sel = (t > 0.5 * meta["t_release_s"]) & (t < meta["t_release_s"])
             pts["pd_current_a"].append((float(np.max(np.abs(isup[sel]))), cond.where()))
@@ -835,11 +890,24 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         else:  # pragma: no cover
             continue
         detail.setdefault(kind, []).append({"cond": cond, "meta": meta, "m": m})
-    worst = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}", "psrr_10k_db": "min",
+    worst = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}",
+             "iout_a": f"far:{IOUT_NOM_A}", "psrr_10k_db": "min",
              "psrr_10m_db": "min", "pm_bg_deg": "min", "pm_cg_deg": "min", "gm_bg_db": "min",
              "gm_cg_db": "min", "rout_min_ohm": "min", "zero_state_ok": "min", "dc_regulation_ok": "min"}
-    rows = {k: _row(v, worst.get(k, "max")) for k, v in pts.items()}
+    rows = {k: _row(v, worst.get(k, "max"), fails[k]) for k, v in pts.items()}
     return rows, detail
+
+
+def delivered_points(m: dict, cond: Condition) -> list[tuple[float, str]]:
+    """(current, where) of every output at every temperature of a dc_temp measurement: held at
+    VDD/2 and at its compliance limit (sinks at the compliance voltage, sources at VDD minus it)."""
+    hold_v, comp_v = cond.vdd_v / 2, m["compliance_v"]
+    out = []
+    for j, n in enumerate(OUTPUTS):
+        v_comp = comp_v if n in SINKS else cond.vdd_v - comp_v
+        for label, table in ((f"{hold_v:.3g} V", m["iouts"]), (f"{v_comp:.3g} V", m["iouts_comp"])):
+            out += [(float(x), f"{n} at {label}, {cond.where(t)}") for x, t in zip(table[j], m["temp_c"])]
+    return out
 
 
 # Extracted netlists (thousands of ~20 ohm wire resistors beside 10 kOhm segments) are solved with
@@ -851,13 +919,29 @@ MC_RUNS = 40                   # the spec row's Monte Carlo (fixed seed), schema
 MC_RUNS_EXTRACTED_SHORT = 10   # extracted CI form: an extracted run takes 20-45 s
 
 
+CONDITION_KEYS = ("ramps_s", "ripple_v", "ripple_edge_s", "settle_tol", "compliance_v", "mc_runs",
+                  "mc_seed")
+
+
 def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], short: bool, view: str,
-               mc_runs: int | None = None, mc_seed: int = 1, full_transients: bool = False,
-               default_short: bool = False) -> Plan:
+               mc_runs: int | None = None, mc_seed: int | None = None, full_transients: bool = False,
+               default_short: bool = False, conditions: dict | None = None) -> Plan:
     """The conditions and bench settings of one :func:`run_suite` call (see its docstring);
-    default_short: the short form's own corners (AC benches at :func:`short_corners` only)."""
+    default_short: the short form's own corners (AC benches at :func:`short_corners` only);
+    conditions: the spec's bench conditions (``flow.bench_conditions``: VDD ramps, ripple amplitude
+    and edge, settling band, compliance, Monte Carlo runs and seed), else the brief's defaults.
+    Explicit mc_runs / mc_seed win over the conditions."""
+    cond = dict(conditions or {})
+    unknown = set(cond) - set(CONDITION_KEYS)
+    if unknown:
+        raise ToolError(f"unknown bench condition(s) {sorted(unknown)} (known: {', '.join(CONDITION_KEYS)})")
+    spec_runs = int(cond.pop("mc_runs", MC_RUNS))
+    seed = int(mc_seed if mc_seed is not None else cond.pop("mc_seed", 1))
+    cond.pop("mc_seed", None)
     plan = Plan(corners, temps, vdds, mc_runs or (MC_RUNS_EXTRACTED_SHORT if short and view == "extracted"
-                                                  else MC_RUNS), mc_seed)
+                                                  else spec_runs), seed)
+    for key, value in cond.items():
+        setattr(plan, key, tuple(value) if key == "ramps_s" else float(value))
     plan.dc_op_points = view != "extracted"
     if view == "extracted":
         plan.solver = EXTRACTED_SOLVER
@@ -869,7 +953,7 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
         # corner at the lowest supply, the AC and transient benches at typ, 27 C, nominal supply.
         plan.vdds_v = [min(vdds)]
         plan.ac_conditions = [Condition(Corner(), T_REF_C, 1.2)]
-        plan.ramps_s = (1e-6, 1e-3)
+        plan.ramps_s = (min(plan.ramps_s), max(plan.ramps_s))
         plan.ripple_hz = (50e6,)
         plan.mc_vdds_v = [1.2]
         # one sink and one source (all outputs share one layout structure per kind), 20 mV steps:
@@ -890,10 +974,10 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
               temps: list[float] | None = None, vdds: list[float] | None = None,
               short: bool = True, work_dir: str | Path = "build/benches/suite",
               view: str = "schematic", dut_params: dict | None = None,
-              mc_runs: int | None = None, mc_seed: int = 1, plots_dir: str | Path | None = None,
+              mc_runs: int | None = None, mc_seed: int | None = None, plots_dir: str | Path | None = None,
               return_detail: bool = False, dut_text: str | None = None,
               probe_text: str | None = None, nodeset: dict | None = None,
-              full_transients: bool = False):
+              full_transients: bool = False, conditions: dict | None = None):
     """Run every bench on a DUT and return ``{row_id: {'value', 'where', 'values', ...}}``.
 
     DUT: ``netlist_path`` to a ``.sp`` holding ``.subckt bias_top`` (used for every bench; the loop
@@ -908,11 +992,12 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     no ``probe_text``, the loop bench gets VLOOP_BG/VLOOP_CG spliced in at the OTA output devices
     of the extracted drop-in (verify.pex.insert_loop_probes). On any view, OTA loop-error nodes
     missing from the DC table fail row ``dc_regulation_ok`` and npn13G2 whose nodes are missing
-    make ``npn_junction_max_v`` inf (never a silent pass).
+    make ``npn_junction_max_v`` 'runs failed' (never a silent pass).
     nodeset: DC guesses such as ``{'xdut.va': 0.65}``; every DC point is still checked (branch
     currents, Vref, OTA loop errors) and flagged in row ``dc_regulation_ok`` when not regulating.
     full_transients: in the long form, run ripple/rout/start-up/PD at every corner too (by
     default they run at the short-form corners only: they cost ~20x a DC/AC job).
+    conditions: the spec's bench conditions (see :func:`suite_plan`).
     Row ``_run`` holds the job count, wall time and conditions.
     """
     from ..kit.binding import all_process_corners
@@ -922,7 +1007,7 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     temps = temps or [-10.0, 27.0, 100.0]
     vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
     plan = suite_plan(corners, temps, vdds, short, view, mc_runs, mc_seed, full_transients,
-                      default_short=short and corners_given is None)
+                      default_short=short and corners_given is None, conditions=conditions)
     if dut_text is None:
         if netlist_path is None:
             raise ToolError("run_suite needs netlist_path or dut_text")
@@ -939,9 +1024,9 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)", keep_going=True)
     rows, detail = aggregate(results, walk_dut(dut_text)["npn"])
     rows["_run"] = {"jobs": len(jobs), "wall_s": time.perf_counter() - t0, "view": view,
-                    "netlist": str(netlist_path or "<text>"), "mc_seed": mc_seed,
+                    "netlist": str(netlist_path or "<text>"), "mc_seed": plan.mc_seed,
                     "mc_runs": plan.mc_runs, "corners": [c.name for c in corners],
-                    "temps_c": temps, "vdds_v": vdds}
+                    "temps_c": temps, "vdds_v": list(plan.vdds_v)}   # the supplies the DC benches ran
     if plots_dir is not None:
         from .plots import plot_all
         rows["_run"]["plots"] = [str(p) for p in plot_all(detail, Path(plots_dir))]

@@ -2,9 +2,11 @@
 
 Steps, in flow order, each counted as passed or failed (a failed step does not stop the later
 independent ones, but the gate fails):
-size -> verify --short (schematic) -> layout -> DRC -> LVS -> rings -> PEX -> verify (extracted,
-reduced) -> spec table (both views; every row must PASS) -> planted faults (every one caught).
-Prints the spec table, the fault table, ``N passed, M failed`` and the wall time.
+spec against the brief -> size -> verify --short (schematic) -> layout -> DRC -> LVS -> rings ->
+PEX -> verify (extracted, reduced) -> spec table with the unmet list (every row PASSes or is held
+by specs/unmet.yaml at no worse than its figure) -> planted faults (every one caught).
+Prints the spec table, the fault table, the whole unmet list, ``N passed, M failed`` and the wall
+time.
 """
 from __future__ import annotations
 
@@ -16,7 +18,9 @@ from pathlib import Path
 
 from .. import flow
 from ..kit.binding import ToolError
+from ..specs.brief import format_comparison, read_brief
 from ..specs.table import check, format_table, load_spec
+from ..specs.unmet import format_list, judge, load_unmet
 
 REPO = Path(__file__).resolve().parents[3]
 
@@ -52,67 +56,44 @@ class Gate:
         return n_pass, len(self.results) - n_pass
 
 
-SHORTFALLS = REPO / "specs" / "open_shortfalls.yaml"
-
-
-def open_shortfalls(path: Path = SHORTFALLS) -> dict[str, dict]:
-    """Rows the design does not yet meet, each with its measured number, reason and issue.
-
-    They still print FAIL in the table (never PASS) and are reported by the gate; they only keep a
-    known, documented shortfall from hiding every other regression behind a red CI.
-    """
-    import yaml
-    if not path.is_file():
-        return {}
-    doc = yaml.safe_load(path.read_text()) or {}
-    out = {}
-    for entry in doc.get("shortfalls", []):
-        for need in ("row", "measured", "reason", "issue"):
-            if need not in entry:
-                raise ToolError(f"{path}: shortfall {entry} lacks '{need}'")
-        out[entry["row"]] = entry
-    return out
-
-
 def spec_gate(p: flow.Paths, spec_path: Path, views: list[str]) -> tuple[bool, str]:
-    """Every row measured and PASS in every view, except documented open shortfalls; prints the table."""
+    """Prints the spec table; passes when every row PASSes in every view or is held by the unmet
+    list (specs/unmet.yaml) at no worse than its recorded figure, no listed entry is stale and
+    every missing item of the brief is listed (specs/unmet.py)."""
     spec = load_spec(spec_path)
     verdicts = {v: check(spec, flow.measured(p, v)) for v in views}
     print(format_table(verdicts, f"Specification table ({', '.join(views)})"))
-    known = open_shortfalls()
-    bad, listed = [], []
-    for v, vs in verdicts.items():
-        for x in vs:
-            if x.status in ("PASS", "info"):
-                continue
-            (listed if x.row.id in known else bad).append(f"{v}:{x.row.id}={x.status}")
-    if listed:
-        print("Open shortfalls (specs/open_shortfalls.yaml, still FAIL above): " + ", ".join(listed))
-        for row, e in known.items():
-            print(f"  {row}: {e['measured']} - {e['reason']} (issue {e['issue']})")
-    return not bad, ", ".join(bad[:12]) + (" ..." if len(bad) > 12 else "")
+    judgement = judge(load_unmet(), verdicts, spec)
+    for line in judgement.problems:
+        print(f"  UNMET-LIST PROBLEM: {line}")
+    return judgement.ok, "; ".join(judgement.problems[:6]) + (" ..." if len(judgement.problems) > 6 else "")
+
+
+def brief_gate(spec_path: Path) -> tuple[bool, str]:
+    """Every limit and bench condition of the spec against the brief's own text (specs/brief.py)."""
+    spec = load_spec(spec_path)
+    ok, text = format_comparison(spec, read_brief())
+    print(text)
+    return ok, "" if ok else text.splitlines()[1].strip()
 
 
 def fault_gate(p: flow.Paths, spec_path: Path) -> tuple[bool, str]:
-    from ..verify.faults import load_faults
+    """Every planted fault must be caught by a check it names (a measured figure past its limit, or
+    a DRC/LVS/ring failure); a failed run never counts, and nothing excuses a fault."""
     rows = flow.step_faults(p, load_spec(spec_path))
     print(flow.format_fault_table(rows))
-    known = open_shortfalls()
-    by_id = {f.id: f for f in load_faults()}
-    missed, blocked = [], []
-    for r in rows:
-        if r["caught"]:
-            continue
-        rows_named = by_id[r["fault"]].spec_rows()
-        # a spec row that already fails on the clean design cannot prove a fault: reported, and
-        # counted against the open shortfall that blocks it
-        if rows_named and all(x in known for x in rows_named):
-            blocked.append(f"{r['fault']} (blocked by open shortfall {', '.join(rows_named)})")
-        else:
-            missed.append(r["fault"])
-    if blocked:
-        print("Faults not provable while their rows are open shortfalls: " + "; ".join(blocked))
-    return bool(rows) and not missed, ("not caught: " + ", ".join(missed)) if missed else "; ".join(blocked)
+    missed = [r["fault"] for r in rows if not r["caught"]]
+    return bool(rows) and not missed, ("not caught: " + ", ".join(missed)) if missed else ""
+
+
+def print_unmet_list(p: flow.Paths, spec_path: Path, views: list[str]) -> None:
+    """The whole unmet list, with the figure each listed row has now (printed on every CI run)."""
+    try:
+        spec = load_spec(spec_path)
+        verdicts = {v: check(spec, flow.measured(p, v)) for v in views}
+        print("\n" + "\n".join(format_list(load_unmet(), spec, verdicts)))
+    except ToolError as exc:
+        print(f"\nUnmet list: cannot be read: {exc}")
 
 
 def pex_sanity_gate(p: flow.Paths) -> tuple[bool, str]:
@@ -132,9 +113,10 @@ def main(argv: list[str] | None = None) -> int:
     p = flow.Paths(args.build)
     spec = load_spec(args.spec)
     gate = Gate()
+    gate.step("spec against the brief", brief_gate, args.spec)
     gate.step("size (default spec)", flow.step_size, p, spec)
     gate.step("verify short (schematic)", flow.step_verify, p, "schematic", True,
-              REPO / "build" / "plots")
+              REPO / "build" / "plots", None, spec)
     gate.step("layout", flow.step_layout, p)
     gate.step("DRC (kit full deck)", lambda: flow.step_drc(p, mp=2) == 0)
     gate.step("LVS (kit deck)", flow.step_lvs, p)
@@ -142,11 +124,12 @@ def main(argv: list[str] | None = None) -> int:
     views = ["schematic"]
     if not args.no_extracted:
         gate.step("PEX (KLayout-PEX RC)", flow.step_pex, p)
-        gate.step("verify short (extracted)", flow.step_verify, p, "extracted", True)
+        gate.step("verify short (extracted)", flow.step_verify, p, "extracted", True, None, None, spec)
         gate.step("extraction not vacuous", pex_sanity_gate, p)
         views.append("extracted")
-    gate.step("spec table", spec_gate, p, args.spec, views)
+    gate.step("spec table and unmet list", spec_gate, p, args.spec, views)
     gate.step("planted faults", fault_gate, p, args.spec)
+    print_unmet_list(p, args.spec, views)
     n_pass, n_fail = gate.summary()
     print(f"CI gate wall time: {time.perf_counter() - t0:.0f} s")
     print(f"{n_pass} passed, {n_fail} failed")

@@ -1,14 +1,19 @@
 """The one specification table and its checker.
 
-``specs/<design>.yaml`` holds the rows (limit, unit, the brief's figure, the paper's figure) and the
-milestone-1 revisions. :func:`check` holds measured figures against it and :func:`format_table`
-prints row, limit, ours (worst case and where), margin, brief, paper, PASS/FAIL for one or more
-views (schematic, extracted). Rows without a measurement print "not measured", never PASS.
+``specs/<design>.yaml`` holds the rows (limit, unit, the brief's figure, the paper's figure). Every
+limit of the default spec is the brief's own figure (``specs/brief.py`` reads the brief and compares);
+nothing revises or eases a limit, and a variant spec states its own targets. :func:`check` holds
+measured figures against it and :func:`format_table` prints row, limit, ours (worst case and where),
+margin, brief, paper and the status for one or more views (schematic, extracted).
+
+Statuses: PASS, FAIL (a measured figure past its limit), ``runs failed`` (a run that failed, did not
+converge or left the circuit out of regulation: no figure, never a PASS and never a caught fault),
+``not measured`` and ``info`` (a row without a limit, printed beside the others).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
@@ -16,6 +21,9 @@ import yaml
 from ..kit.binding import ToolError
 
 STATS = ("min", "max", "value", "range")
+TOP_KEYS = ("design", "rows", "extends", "limits")
+ROW_KEYS = ("id", "uc", "text", "unit", "min", "max", "strict", "scale", "brief", "paper", "measure")
+RUNS_FAILED = "runs failed"
 
 
 @dataclass(frozen=True)
@@ -33,17 +41,24 @@ class Row:
     scale: float = 1.0
     brief: str = ""
     paper: str = ""
-    revised: str = ""
+    strict: bool = False     # the brief writes "less than": a figure at the limit FAILs
 
     @property
     def limit_text(self) -> str:
+        lo, hi = (">", "<") if self.strict else (">=", "<=")
         if self.min is not None and self.max is not None:
-            return f"{_fmt(self.min)}..{_fmt(self.max)}"
+            return f"{_fmt(self.min)}..{_fmt(self.max)}" + (" (open)" if self.strict else "")
         if self.min is not None:
-            return f">= {_fmt(self.min)}"
+            return f"{lo} {_fmt(self.min)}"
         if self.max is not None:
-            return f"<= {_fmt(self.max)}"
+            return f"{hi} {_fmt(self.max)}"
         return "report"
+
+    def within(self, value: float) -> bool:
+        """True when ``value`` (in the row's unit) meets every limit of the row."""
+        if self.strict:
+            return ((self.min is None or value > self.min) and (self.max is None or value < self.max))
+        return (self.min is None or value >= self.min) and (self.max is None or value <= self.max)
 
 
 @dataclass
@@ -51,7 +66,6 @@ class Spec:
     path: Path
     design: dict
     rows: list[Row]
-    revisions: list[dict] = field(default_factory=list)
 
     def row(self, row_id: str) -> Row:
         for r in self.rows:
@@ -94,6 +108,12 @@ def load_spec(path: str | Path) -> Spec:
         doc = _extend(path, doc)
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"]:
         raise ToolError(f"spec file {path} has no 'rows' list")
+    if "revisions" in doc:
+        raise ToolError(f"spec file {path}: 'revisions' is not accepted: every limit is the brief's "
+                        f"figure (a variant spec states its own targets)")
+    unknown = sorted(set(doc) - set(TOP_KEYS))
+    if unknown:
+        raise ToolError(f"spec file {path}: unknown key(s) {', '.join(unknown)} (known: {', '.join(TOP_KEYS)})")
     design = doc.get("design") or {}
     if not isinstance(design, dict):
         raise ToolError(f"spec file {path}: 'design' must be a mapping")
@@ -103,6 +123,9 @@ def load_spec(path: str | Path) -> Spec:
         if not isinstance(raw, dict) or "id" not in raw or "measure" not in raw:
             raise ToolError(f"spec file {path}: row {i + 1} needs 'id' and 'measure'")
         rid = str(raw["id"])
+        bad_keys = sorted(set(raw) - set(ROW_KEYS))
+        if bad_keys:
+            raise ToolError(f"spec file {path}: row '{rid}' has unknown key(s) {', '.join(bad_keys)}")
         if rid in seen:
             raise ToolError(f"spec file {path}: duplicate row '{rid}'")
         seen.add(rid)
@@ -114,23 +137,25 @@ def load_spec(path: str | Path) -> Spec:
                         min=_number(raw.get("min"), f"row '{rid}' min", path),
                         max=_number(raw.get("max"), f"row '{rid}' max", path),
                         scale=_number(raw.get("scale", 1.0), f"row '{rid}' scale", path),
-                        brief=str(raw.get("brief", "")), paper=str(raw.get("paper", ""))))
-    revisions = doc.get("revisions") or []
-    spec = Spec(path, design, rows, revisions)
-    _apply_revisions(spec)
-    return spec
+                        brief=str(raw.get("brief", "")), paper=str(raw.get("paper", "")),
+                        strict=bool(raw.get("strict", False))))
+    return Spec(path, design, rows)
 
 
 def _extend(path: Path, doc: dict) -> dict:
     """A variant spec: ``extends: <base file>``, ``design:`` overrides, ``limits: {row: {min, max}}``.
 
     Variants change design targets (e.g. Vref 0.55 V) and the limits that follow from them; the
-    base's rows, brief figures and milestone-1 revisions stay.
+    base's rows and brief figures stay.
     """
     base_path = (path.parent / str(doc["extends"])).resolve()
     if not base_path.is_file():
         raise ToolError(f"spec file {path}: base {base_path} not found")
     base = yaml.safe_load(base_path.read_text())
+    extra = sorted(set(doc) - {"extends", "design", "limits"})
+    if extra:
+        raise ToolError(f"spec file {path}: unknown key(s) {', '.join(extra)} in a variant "
+                        f"(known: extends, design, limits)")
     design = dict(base.get("design") or {})
     design.update(doc.get("design") or {})
     limits = doc.get("limits") or {}
@@ -145,8 +170,7 @@ def _extend(path: Path, doc: dict) -> dict:
     unknown = set(limits) - {r.get("id") for r in rows}
     if unknown:
         raise ToolError(f"spec file {path}: limits for unknown rows {sorted(unknown)}")
-    revisions = [r for r in base.get("revisions") or [] if r.get("row") not in limits]
-    return {"design": design, "rows": rows, "revisions": revisions}
+    return {"design": design, "rows": rows}
 
 
 _POSITIVE_DESIGN = ("vref_v", "imaster_a", "vdd_min_v", "vdd_nom_v", "vdd_max_v", "icopy_a",
@@ -165,33 +189,14 @@ def _validate_design(design: dict, path: Path) -> None:
         raise ToolError(f"spec file {path}: design.temp_min_c must be below temp_max_c")
 
 
-def _apply_revisions(spec: Spec) -> None:
-    """Apply milestone-1 revisions: each names row, bound (min/max), old, new and reason."""
-    for rev in spec.revisions:
-        for need in ("row", "bound", "old", "new", "reason"):
-            if need not in rev:
-                raise ToolError(f"{spec.path}: revision {rev} lacks '{need}'")
-        if int(rev.get("milestone", 1)) != 1:
-            raise ToolError(f"{spec.path}: limits may be revised only at milestone 1 ({rev['row']})")
-        if len(str(rev["reason"]).strip()) < 40:
-            raise ToolError(f"{spec.path}: revision of '{rev['row']}' needs a written engineering reason")
-        row = spec.row(rev["row"])
-        bound = rev["bound"]
-        if bound not in ("min", "max") or getattr(row, bound) != float(rev["old"]):
-            raise ToolError(f"{spec.path}: revision of '{row.id}' {bound}: old value {rev['old']} "
-                            f"does not match the table ({getattr(row, bound)})")
-        idx = spec.rows.index(row)
-        spec.rows[idx] = Row(**{**row.__dict__, bound: float(rev["new"]),
-                                "revised": f"M1: {bound} {rev['old']} -> {rev['new']}"})
-
-
 # ---------------------------------------------------------------- checking
 @dataclass
 class Verdict:
     row: Row
-    value: float | None      # in the row's unit
+    value: float | None      # in the row's unit (a range row: the low end)
     where: str
-    status: str              # PASS, FAIL, not measured, info
+    status: str              # PASS, FAIL, runs failed, not measured, info
+    high: float | None = None  # a range row: the high end
 
     @property
     def margin(self) -> float | None:
@@ -204,6 +209,11 @@ class Verdict:
         if self.row.max is not None:
             margins.append(self.row.max - self.value)
         return min(margins) if margins else None
+
+    @property
+    def met(self) -> bool:
+        """PASS, or an information row (no limit) that was measured."""
+        return self.status in ("PASS", "info")
 
 
 def _pick(entry, stat: str) -> tuple[float | None, str, tuple | None]:
@@ -227,11 +237,29 @@ def _pick(entry, stat: str) -> tuple[float | None, str, tuple | None]:
     return (None if value is None else float(value)), str(where), None
 
 
+def failed_runs(entry) -> list[str]:
+    """Where the runs behind a measured entry failed (``entry['failed']``: a list of texts)."""
+    if isinstance(entry, dict):
+        return [str(x) for x in entry.get("failed") or []]
+    return []
+
+
 def check(spec: Spec, measured: dict) -> list[Verdict]:
-    """Hold measured figures (SI values keyed by measure key) against every row of the spec."""
+    """Hold measured figures (SI values keyed by measure key) against every row of the spec.
+
+    A row whose entry lists failed runs is ``runs failed`` (with the first failure as 'where'),
+    whatever the runs that did finish gave: a figure over part of the conditions is no figure.
+    """
     verdicts = []
     for row in spec.rows:
-        value, where, rng = _pick(measured.get(row.key), row.stat)
+        entry = measured.get(row.key)
+        value, where, rng = _pick(entry, row.stat)
+        failed = failed_runs(entry)
+        if failed:
+            shown = None if value is None or math.isnan(value) else value * row.scale
+            more = f" (+{len(failed) - 1} more)" if len(failed) > 1 else ""
+            verdicts.append(Verdict(row, shown, failed[0] + more, RUNS_FAILED))
+            continue
         if row.stat == "range":
             verdicts.append(_check_range(row, rng, where))
             continue
@@ -239,12 +267,8 @@ def check(spec: Spec, measured: dict) -> list[Verdict]:
             verdicts.append(Verdict(row, None, where, "not measured"))
             continue
         scaled = value * row.scale
-        ok = True
-        if row.min is not None and scaled < row.min:
-            ok = False
-        if row.max is not None and scaled > row.max:
-            ok = False
-        status = ("PASS" if ok else "FAIL") if (row.min is not None or row.max is not None) else "info"
+        limited = row.min is not None or row.max is not None
+        status = ("PASS" if row.within(scaled) else "FAIL") if limited else "info"
         verdicts.append(Verdict(row, scaled, where, status))
     return verdicts
 
@@ -255,12 +279,13 @@ def _check_range(row: Row, rng, where: str) -> Verdict:
         return Verdict(row, None, where, "not measured")
     lo, hi = float(rng[0]) * row.scale, float(rng[1]) * row.scale
     ok = (row.min is None or lo <= row.min + 1e-9) and (row.max is None or hi >= row.max - 1e-9)
-    v = Verdict(row, lo, f"{_fmt(lo)}..{_fmt(hi)} {where}".strip(), "PASS" if ok else "FAIL")
-    return v
+    return Verdict(row, lo, f"{_fmt(lo)}..{_fmt(hi)} {where}".strip(), "PASS" if ok else "FAIL", hi)
 
 
 def any_fail(verdicts_by_view: dict[str, list[Verdict]]) -> bool:
-    return any(v.status == "FAIL" for vs in verdicts_by_view.values() for v in vs)
+    """True when a row FAILs or its runs failed in some view ("not measured" is not a failure
+    here: `verify` alone has no layout rows yet; the CI gate requires every row measured)."""
+    return any(v.status in ("FAIL", RUNS_FAILED) for vs in verdicts_by_view.values() for v in vs)
 
 
 def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") -> str:
@@ -270,7 +295,7 @@ def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") ->
     head = ["row", "limit", "unit"]
     for view in views:
         head += [f"ours ({view})", "worst at", "margin", "status"]
-    head += ["brief", "paper", "revision"]
+    head += ["brief", "paper"]
     lines = []
     for i, v0 in enumerate(first):
         r = v0.row
@@ -279,15 +304,14 @@ def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") ->
             v = verdicts_by_view[view][i]
             cells += [_fmt(v.value) if v.value is not None else "-", v.where or "-",
                       _fmt(v.margin) if v.margin is not None else "-", v.status]
-        cells += [r.brief, r.paper or "-", r.revised or "-"]
+        cells += [r.brief, r.paper or "-"]
         lines.append(cells)
     widths = [max(len(str(c)) for c in col) for col in zip(head, *lines)]
     out = [title] if title else []
     out.append("  ".join(h.ljust(w) for h, w in zip(head, widths)))
     out.append("  ".join("-" * w for w in widths))
     out += ["  ".join(str(c).ljust(w) for c, w in zip(cells, widths)) for cells in lines]
-    n_pass = sum(v.status == "PASS" for vs in verdicts_by_view.values() for v in vs)
-    n_fail = sum(v.status == "FAIL" for vs in verdicts_by_view.values() for v in vs)
-    n_nm = sum(v.status == "not measured" for vs in verdicts_by_view.values() for v in vs)
-    out.append(f"spec rows: {n_pass} PASS, {n_fail} FAIL, {n_nm} not measured")
+    counts = {s: sum(v.status == s for vs in verdicts_by_view.values() for v in vs)
+              for s in ("PASS", "FAIL", RUNS_FAILED, "not measured", "info")}
+    out.append("spec rows: " + ", ".join(f"{n} {s}" for s, n in counts.items()))
     return "\n".join(out)

@@ -1,0 +1,121 @@
+"""The spec file against the customer's brief: every limit, range and bench condition the brief
+states is read from the brief's own text and compared; a changed figure in a copy of the spec, or
+in the brief, is a difference."""
+import copy
+from pathlib import Path
+
+import pytest
+import yaml
+
+from bias_sizer.specs import brief as B
+from bias_sizer.specs.table import load_spec
+
+REPO = Path(__file__).resolve().parents[1]
+SPEC = REPO / "specs" / "bias_top.yaml"
+
+
+def test_fixture_is_the_brief_verbatim():
+    """tests/fixtures/brief.md is a byte copy of ../shared/refs/brief.md (make brief-copy); where
+    the machine has no ../shared, the committed copy is the brief."""
+    assert B.FIXTURE_BRIEF.is_file()
+    if B.SHARED_BRIEF.is_file():
+        assert B.FIXTURE_BRIEF.read_bytes() == B.SHARED_BRIEF.read_bytes()
+
+
+def test_default_spec_equals_the_brief():
+    diffs = B.compare(load_spec(SPEC), B.read_brief())
+    assert diffs == [], [d.line() for d in diffs]
+
+
+def test_every_statement_found_and_covers_the_issue_list():
+    """Limits, temperature range, supply range, ramp times, ripple amplitude and edge, compliance,
+    number and size of the outputs and the Monte Carlo run count are all compared."""
+    text = B.read_brief()
+    entries = {e for f in B.FIGURES for e, _ in (f.entries(text) or [])}
+    assert all(f.entries(text) is not None for f in B.FIGURES)
+    must = {"design.temp_min_c", "design.temp_max_c", "design.vdd_min_v", "design.vdd_max_v",
+            "design.ramp_min_s", "design.ramp_max_s", "design.ripple_v", "design.ripple_edge_s",
+            "design.compliance_v", "design.n_sinks", "design.n_sources", "design.icopy_a",
+            "design.mc_runs", "design.settle_tol"}
+    assert must <= entries
+    spec = load_spec(SPEC)
+    limited = {r.id for r in spec.rows if (r.min is not None or r.max is not None)
+               and not r.brief.startswith("(")}     # rows the brief itself gives a figure
+    compared = {e.split(".")[1] for e in entries if e.startswith("row.")}
+    assert limited - {"lvs", "guard_rings"} <= compared, limited - compared
+
+
+def _mutations(doc: dict, text: str):
+    """(label, mutated spec doc) for every spec entry a statement of the brief fixes."""
+    for fig in B.FIGURES:
+        for entry, value in fig.entries(text):
+            kind, _, rest = entry.partition(".")
+            new = copy.deepcopy(doc)
+            if kind == "design":
+                old = new["design"][rest]
+                new["design"][rest] = type(old)(old * 1.01) if not isinstance(old, int) else old + 1
+            else:
+                rid, _, attr = rest.partition(".")
+                row = next(r for r in new["rows"] if r["id"] == rid)
+                if attr == "strict":
+                    row["strict"] = not row.get("strict", False)
+                elif attr == "paper":
+                    row["paper"] = row["paper"] + "x"
+                else:
+                    row[attr] = row[attr] * 1.001 + (0.001 if row[attr] == 0 else 0)
+            yield f"{fig.name}: {entry}", new
+
+
+def test_a_changed_figure_in_a_copy_of_the_spec_fails(tmp_path):
+    doc = yaml.safe_load(SPEC.read_text())
+    text = B.read_brief()
+    n = 0
+    for label, new in _mutations(doc, text):
+        path = tmp_path / "spec.yaml"
+        path.write_text(yaml.safe_dump(new))
+        diffs = B.compare(load_spec(path), text)
+        assert diffs, f"changing {label} went unnoticed"
+        n += 1
+    assert n >= 40
+
+
+@pytest.mark.parametrize("old, new", [("box TC ≤ 40 ppm", "box TC ≤ 45 ppm"),
+                                      ("±8 % over corners", "±12 % over corners"),
+                                      ("1 ns-edge", "2 ns-edge"),
+                                      ("40-run fixed-seed", "200-run fixed-seed")])
+def test_a_changed_brief_no_longer_matches_the_spec(old, new):
+    text = B.read_brief()
+    assert old in text
+    assert B.compare(load_spec(SPEC), text.replace(old, new))
+
+
+def test_a_statement_missing_from_the_brief_is_a_difference():
+    text = B.read_brief().replace("no junction of npn13G2 above", "junctions below")
+    diffs = B.compare(load_spec(SPEC), text)
+    assert [d.figure for d in diffs] == ["npn junction"]
+
+
+def test_bench_conditions_follow_the_spec(tmp_path):
+    """The benches run the spec's conditions: ramps in decades, ripple and edge, settle band,
+    compliance, Monte Carlo runs and seed; a changed spec changes the decks."""
+    from bias_sizer import flow
+    from bias_sizer.benches import measure as M
+    from bias_sizer.kit.binding import Corner
+    cond = flow.bench_conditions(load_spec(SPEC))
+    assert cond == {"ramps_s": (1e-6, 1e-5, 1e-4, 1e-3), "ripple_v": 0.1, "ripple_edge_s": 1e-9,
+                    "settle_tol": 0.01, "compliance_v": 0.35, "mc_runs": 40, "mc_seed": 1}
+    plan = M.suite_plan([Corner()], [27.0], [1.2], True, "schematic", conditions=cond)
+    assert plan.mc_runs == 40 and plan.ramps_s == cond["ramps_s"] and plan.compliance_v == 0.35
+    dut = ".subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2\n.ends\n"
+    other = dict(cond, ripple_v=0.2, ripple_edge_s=2e-9, compliance_v=0.3, mc_runs=7, mc_seed=5)
+    jobs = M.build_jobs(dut, dut, M.suite_plan([Corner()], [27.0], [1.2], True, "schematic",
+                                               conditions=other))
+    ripple = next(j for j in jobs if j.meta["kind"] == "ripple")
+    assert "PULSE(1.1 1.3" in ripple.deck and ripple.meta["edge_s"] == 2e-9
+    assert "tran 4e-10" in ripple.deck or "4e-10" in ripple.deck     # step = edge / 5
+    mc = next(j for j in jobs if j.meta["kind"] == "mc")
+    assert "repeat 7" in mc.deck and "setseed 5" in mc.deck
+    rout = next(j for j in jobs if j.meta["kind"] == "rout")
+    assert "dc VSNK1 0.6 0.3" in rout.deck
+    with pytest.raises(Exception, match="unknown bench condition"):
+        M.suite_plan([Corner()], [27.0], [1.2], True, "schematic", conditions={"ripple_mv": 100})

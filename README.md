@@ -15,8 +15,11 @@ make test       # unit tests + the CI gate (short forms); .ci/run calls this
 
 `make` characterises the devices and sizes the block for `specs/bias_top.yaml`. It then runs every
 bench over all corners, lays out the block, and runs the kit's DRC and LVS and the guard-ring checker.
-It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short benches on the extracted netlist, and the spec table. The bench steps go on past a FAIL row; the final `check` prints the table and exits non-zero while a row FAILs (today the open shortfalls below). The table has
-a schematic column and an extracted column, with the brief's and the paper's figures beside ours.
+It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short
+benches on the extracted netlist, and the spec table. The bench steps go on past a FAIL row; the
+final `check` prints the table and the unmet list, and exits non-zero while a row FAILs (today the
+rows in `specs/unmet.yaml`). The table has a schematic column and an extracted column, with the
+brief's and the paper's figures beside ours.
 
 ## The circuit (`src/bias_sizer/circuits/bias_top.sp.j2`)
 
@@ -83,23 +86,67 @@ measured prints "not measured", never PASS.
 row carries the brief's figure and, where the paper gives one, the paper's (630 mV, 29 ppm/°C,
 50.2 µA, 0.038 mm²).
 
-Milestone 1 (`docs/milestone1-hand-analysis.md`) confirmed every row except one: **master current
-over corners, 50 µA ±8 % → ±12 %**. The reason is that the characterised corner spread of the
-tightest kit resistor (rppd) is ±9.9 %, and an untrimmed resistor-defined current cannot beat it. The
-revision, with its old value, new value and reason, is in the spec file; the table has been fixed
-since then.
+**Every limit is the brief's own figure.** `specs/brief.py` reads the brief and compares it with the
+spec file: every limit, the temperature and supply ranges, the VDD ramp times, the ripple amplitude
+and edge, the settling band, the compliance voltage, the number and size of the outputs and the
+Monte Carlo run count (45 entries from 19 statements). The CI's first step prints that comparison,
+and a test changes each figure in a copy of the spec and expects a difference. The brief is read from
+`../shared/refs/brief.md`, or from `tests/fixtures/brief.md`, a byte copy made by `make brief-copy`
+(a test checks that the two are identical). The bench conditions (ramps, ripple, settling band,
+compliance, Monte Carlo runs and seed) come from the spec's `design:` block.
 
-`specs/variants/vref055.yaml` is a second spec (0.55 V, 40 µA) that the sizing must also meet.
+No limit is revised or eased: a spec with `revisions:` or an unknown key is refused. The master
+current stays at the brief's **50 µA ±8 % (46–54 µA)** and FAILs. Milestone 1
+(`docs/milestone1-hand-analysis.md` §3) showed why: the characterised corner spread of the tightest
+kit resistor (rppd) is ±9.9 %, so an untrimmed resistor-defined current cannot hold ±8 %. The
+resistor-trim DAC (issue 15) is what will meet it.
+
+Where the brief writes "less than" (the output ripple, "< 1 %") the row is strict: 1.00 % FAILs.
+
+`specs/variants/vref055.yaml` is a second spec (0.55 V, 40 µA ±8 %) that the sizing must also meet.
+
+### The one unmet list (`specs/unmet.yaml`)
+
+Everything not met is in one list, and CI prints it whole on every run (`bias-sizer unmet`, and at
+the end of `bias-sizer check`):
+- every row that does not PASS in a view the CI runs, with its figure, where it occurs and the
+  run-to-run spread of that figure;
+- every item of the brief that is not built yet. `specs/unmet.py` looks for each one: the trim DAC
+  and its sizing rule, the PTAT-current topology, the symbol, LEF and Verilog-A views, the datasheet,
+  each planted fault the brief names, start-up at every corner, and the extracted view where the
+  rows are set.
+
+Each entry is `open` or `out-of-reach`. An out-of-reach entry must name its analysis (a document
+section) and three recorded attempts, each with what was tried, the commit and the figure it gave.
+
+The CI gate fails when:
+- a row does not PASS and the list lacks it;
+- a listed row PASSes (the entry is stale);
+- a listed row is worse than its recorded figure by more than its spread. A listed row is a bound,
+  not an exemption: Imaster at 25 µA or a 9 % mismatch fails the gate;
+- a listed item exists, or a missing item is not listed.
+
+A failed or non-converged run is never a figure. Its rows print `runs failed`, which fails the gate
+like a FAIL. It never counts as a caught fault. A Monte Carlo with runs that do not regulate is
+`runs failed`, not a 3σ. A loop gain that never crosses unity FAILs as "no crossover".
+
+No release or tag is cut while the list holds an `open` entry: `make release VERSION=x` runs
+`bias-sizer unmet --release` first, and it refuses.
 
 ### How the transient figures are measured
 
 - **Ripple:** a 100 mV square wave with 1 ns edges on VDD, at 50 MHz and at 1 MHz.
-  - Vref is taken as it is.
-  - Each output current is taken as a 20 ns trailing average. The 1 ns edge pushes a displacement
-    charge through each output's drain junction (a spike of 9–14 % for about 1 ns), and a biased
-    circuit sees the average, not the spike.
-  - The row is the peak deviation of that average from the settled mean. The instantaneous peak is
-    printed beside it as `ripple_iout_inst` (info).
+  - The maximum time step is a fifth of the edge (200 ps) at both frequencies. Steps of 100 ps and
+    50 ps gave the same peaks within 0.05 % of the current.
+  - The row `ripple_iout` is what the brief writes: the instantaneous peak deviation of each output
+    current from its settled value (the mean of the last two periods), worst over outputs and
+    frequencies. It FAILs: 9.4 % on the schematic and 15 % extracted. The 1 ns edge pushes a
+    displacement current through each output's drain-to-well capacitance, a spike of about 1 ns.
+  - The 20 ns average is printed beside it as `ripple_iout_avg` (information only): 0.92 %.
+  - Vref is taken as it is (`ripple_vref`).
+- **Delivered currents** (`iout_min`, `iout_max`): each of the four sinks and two sources, at every
+  DC point of every corner. The output is held at VDD/2, and again at its compliance limit (a sink at
+  0.35 V, a source at VDD − 0.35 V). The window is the master's, 10 µA ±8 %.
 - **Start-up:** VDD ramps in 1 µs, 10 µs, 100 µs and 1 ms, with every port at 0 V at t = 0 (UIC).
   The time counted is from the end of the ramp until Vref and Imaster stay within 1 % of their final
   value. A state that has not settled, or is stuck at zero current, counts as infinite.

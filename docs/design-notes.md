@@ -194,8 +194,8 @@ design is at σ = 3.26 mV by hand and 3.33 mV by the budget, a 3σ of 1.66 %. Th
 instances would shrink that share. The OTA loads are the cheapest term left (17 % at 135 µm²), but the
 phase margin holds them. The 40-run MC with seed 1 reads 1.76 % at every supply, and 1.51 % on the
 extracted netlist (other draws). The row is printed as measured, with the device budget beside it.
-The shortfall entry in `specs/open_shortfalls.yaml` states both, so that a lucky draw is not taken
-for margin.
+The row's entry in the unmet list (`specs/unmet.yaml`) states the measured figure; the device budget
+is printed beside it, so that a lucky draw is not taken for margin.
 
 What would close it, none of it tried on the circuit:
 - trimming, the brief's next release: a resistor-trim DAC on R4 removes the whole random offset once;

@@ -2,8 +2,12 @@
 
 Every number below comes from `data/characterisation/` (`bias-sizer characterise`, full form, kit
 ihp-sg13g2 0.3.0, 27 °C unless stated). The outcome: every row of the brief's table is confirmed
-except the master-current corner window, which is revised from ±8 % to ±12 % (reason in §3). The
-revision is recorded in `specs/bias_top.yaml` under `revisions:`; the table is fixed from here on.
+except the master-current corner window, which an untrimmed resistor cannot hold (§3).
+
+**Status (issue 13):** the ±12 % revision this document once proposed is withdrawn. Every limit of
+`specs/bias_top.yaml` is the brief's own figure (a test reads the brief and compares); the
+master-current rows are 46–54 µA and stay FAIL, listed in `specs/unmet.yaml`, until the design meets
+them (the resistor-trim DAC, issue 15). §3 stays as the analysis of why.
 
 ## 1. Banba core: n, R2, R3, R4 for 0.60 V (brief's equation)
 
@@ -35,7 +39,7 @@ bias current and so VBE by VT·TC·ΔT, which the sizing's fitted R2/R3 absorbs.
   sizing keeps it below 0.5 %.
 - Total corner spread ≈ ±1.5 % plus mismatch (§6, 3σ ≤ 1.5 %): inside ±5 %. **Confirmed.**
 
-## 3. Master current 50 µA ±8 % over corners: **revised to ±12 %**
+## 3. Master current 50 µA ±8 % over corners: not reachable untrimmed
 
 Imaster = Vref / Rset. Vref is ratio-based (±0.75 % over corners, §2); Rset is an absolute resistor.
 The characterisation measures the corner spread of every kit resistor at 1 × 20 µm:
@@ -43,8 +47,10 @@ rppd −9.9 % / +9.9 %, rsil −13.1 % / +13.1 %, rhigh −24.9 % / +24.9 %. All
 direction in `res_bcs`/`res_wcs`, so no series or parallel combination of kit resistors spreads less
 than rppd alone. An untrimmed Imaster therefore spreads at least ±9.9 % (rppd) ⊕ ±0.75 % (Vref) ⊕
 mirror error (≈ ±0.5 %), i.e. about ±11 %: ±8 % is outside the physics of the kit without a trim.
-The limit is revised to **±12 % (44–56 µA)**; the next release's resistor-trim DAC (brief, "Next
-release") is the means to restore ±8 %. The ±2 % over temperature at typ is confirmed (below).
+This analysis first revised the limit to ±12 % (44–56 µA); that revision is withdrawn (the limit
+stays the brief's ±8 %, and the row FAILs until it is met). The next release's resistor-trim DAC
+(brief, "Next release") is the means to meet ±8 %. The ±2 % over temperature at typ is confirmed
+(below).
 
 ## 4. Vref slope versus the output resistor's drift (rows: box TC ≤ 40 ppm/°C, Imaster ±2 % over T)
 
