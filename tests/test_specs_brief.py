@@ -119,3 +119,19 @@ def test_bench_conditions_follow_the_spec(tmp_path):
     assert "dc VSNK1 0.6 0.3" in rout.deck
     with pytest.raises(Exception, match="unknown bench condition"):
         M.suite_plan([Corner()], [27.0], [1.2], True, "schematic", conditions={"ripple_mv": 100})
+
+
+def test_short_form_corners_are_the_briefs():
+    """'at typ and at least two extreme corners': the CI short form's AC/transient corners are typ
+    plus at least that many corners with every device class at an extreme, and its DC corners
+    contain them (the pairs of corner and extracted view are an item of the unmet list until the
+    extracted view runs them: specs/unmet.py, extracted_where_rows_are_set)."""
+    import re
+    from bias_sizer.benches import measure as M
+    from bias_sizer.kit.binding import Corner
+    m = re.search(r"at typ and at least (\w+) extreme corners", B.read_brief())
+    n = B._count(m.group(1))
+    corners = M.short_corners()
+    extremes = [c for c in corners if c.mos in ("ss", "ff") and c.hbt != "typ" and c.res != "typ"]
+    assert Corner() in corners and len(extremes) >= n
+    assert set(corners) <= set(M.short_dc_corners())

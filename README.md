@@ -70,7 +70,7 @@ each other, so the sizing splits the mismatch budget explicitly (`sizing/allocat
 | bench templates and measurement | `benches/` | `bias-sizer verify [--short] [--view extracted]` |
 | mismatch: budget by device, Monte Carlo by class, area the row needs | `benches/mismatch.py` | `bias-sizer mismatch` |
 | the one ngspice runner and result reader | `sim/` | (used by every step) |
-| spec table and checker | `specs/` (code) and `specs/*.yaml` (data) | `bias-sizer check --view both` |
+| spec table and checker, the spec against the brief, the one unmet list | `specs/` (code: `table.py`, `brief.py`, `unmet.py`) and `specs/*.yaml` (data) | `bias-sizer check --view both`, `bias-sizer unmet [--release]` |
 | layout (laygo2 grids, SG13_dev PCells, generators, ring checker, layout faults) | `layout/` | `bias-sizer layout`, `bias-sizer rings` |
 | DRC, LVS, extraction, netlist faults | `verify/` | `bias-sizer drc`, `lvs`, `pex`, `faults` |
 | reports: CI gate, benchmark | `reports/` | `make test`, `make bench` |
@@ -159,21 +159,23 @@ The 8-core CI gate runs the schematic short form:
   which set the box TC and the Imaster window;
 - the row's own 40-run Monte Carlo.
 
-It then runs the extracted short form. The column "schematic, full" is the `make signoff` run: all
-45 MOS×HBT×RES corners × 3 supplies, with the 40-run MC at each supply. The extracted column covers
-the five DC corners at 1.08 V, and typ at 27 °C and 1.2 V for the AC and transient benches, with a
-10-run MC. A full-corner extracted run was not made.
+It then runs the extracted short form. The column "schematic, full" is `bias-sizer verify` (the
+`make`/`make signoff` form): all 45 MOS×HBT×RES corners × 3 supplies, with the 40-run MC at each
+supply; its transients run at typ and the two short-form extremes. The extracted column covers the
+five DC corners at 1.08 V only, and typ at 27 °C and 1.2 V for the AC and transient benches, with a
+10-run MC (unmet items `extracted_where_rows_are_set` and `supply`). Every limit is the brief's;
+FAIL rows are in the unmet list.
 
-| row | limit | brief | paper | schematic, CI short | schematic, full (signoff) | extracted, CI short |
+| row | limit | brief | paper | schematic, CI short | schematic, full | extracted, CI short |
 |---|---|---|---|---|---|---|
-| supply | 1.08..1.32 V | 1.08 to 1.32 V | - | all points regulate | all points regulate (45 corners) | all points regulate |
+| supply | 1.08..1.32 V | 1.08 to 1.32 V | - | all points regulate | all points regulate (45 corners) | **1.08..1.08 FAIL** (DC at 1.08 V only) |
 | Vref lowest | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5928 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5928 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.596 (ff/bcs/wcs, 100 °C) |
 | Vref highest | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.608 (ss/wcs/bcs, 100 °C, 1.32 V) | 0.6081 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.612 (ss/wcs/bcs, 100 °C) |
 | box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 37.7 (ss/wcs/bcs, 1.32 V) | 39.0 (fs/wcs/bcs, 1.32 V) | 36.5 (ff/bcs/wcs) |
-| Imaster lowest | ≥ 44 µA (M1: 46 → 44) | 50 µA ±8 % | 50.2 µA | 44.13 (ff/bcs/wcs, 100 °C, 1.08 V) | 44.13 (same point) | **43.53 FAIL** (same point) |
-| Imaster highest | ≤ 56 µA (M1: 54 → 56) | 50 µA ±8 % | 50.2 µA | 55.93 (ss/wcs/bcs, −10 °C, 1.32 V) | 55.93 (fs/wcs/bcs, −10 °C, 1.32 V) | 55.01 (ss/wcs/bcs, −10 °C) |
+| **Imaster lowest** | ≥ 46 µA | 50 µA ±8 % | 50.2 µA | **44.13 FAIL** (ff/bcs/wcs, 100 °C, 1.08 V) | **44.13 FAIL** (same point) | **43.53 FAIL** (same point) |
+| **Imaster highest** | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | **55.93 FAIL** (ss/wcs/bcs, −10 °C, 1.32 V) | **55.93 FAIL** (fs/wcs/bcs, −10 °C, 1.32 V) | **55.01 FAIL** (ss/wcs/bcs, −10 °C) |
 | Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.28 % | 1.28 % | 1.26 % |
-| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.76 % FAIL** (40 runs) | **1.76 % FAIL** (40 runs at each supply; budget 1.66 %) | **1.77 % FAIL** (10 runs) |
+| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.763 % FAIL** (40 runs) | **1.764 % FAIL** (40 runs at each supply; budget 1.66 %) | **1.765 % FAIL** (10 runs) |
 | Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.2 (ss/wcs/bcs, 75 °C) | 91.7 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.0 |
 | area (layout bbox) | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.0388 (216.3 × 179.4 µm) | 0.0388 | 0.0388 |
 | npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.66 | 0.66 | 0.66 |
@@ -181,42 +183,50 @@ the five DC corners at 1.08 V, and typ at 27 °C and 1.2 V for the AC and transi
 | PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 47.4 | 46.8 (fs/wcs/bcs, 100 °C) | 42.6 |
 | phase margin, bandgap loop | ≥ 50° | ≥ 50° | - | 56.8 (ss/wcs/wcs, −10 °C, 1.32 V) | 54.2 (ff/wcs/wcs, −10 °C, 1.32 V) | 59.9 |
 | phase margin, current generator | ≥ 50° | ≥ 50° | - | 85.1 | 84.9 | 85.0 |
-| ripple: outputs (20 ns avg) | < 1 % | < 1 % | - | 0.92 (isrc1, ss/wcs/wcs, −10 °C, 1 MHz) | 0.96 (isrc1, typ, 27 °C, 1.08 V, 1 MHz) | 0.50 |
-| ripple: Vref | < 1 % | (issue 4) | - | 0.26 | 0.40 | 0.52 |
+| **ripple: outputs, instantaneous** | < 1 % | < 1 % | - | **9.40 FAIL** (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz) | **9.52 FAIL** (isrc1, ss/wcs/wcs, 100 °C, 1.08 V, 1 MHz) | **15.4 FAIL** (isrc1, typ, 50 MHz) |
+| ripple: outputs, 20 ns average (information) | - | - | - | 0.92 | 0.97 (isrc1, typ, 27 °C, 1.08 V, 1 MHz) | 0.50 |
+| ripple: Vref | ≤ 1 % | (issue 4) | - | 0.26 | 0.40 | 0.52 |
 | Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.76 (isnk4, ff/bcs/bcs, 100 °C) | 1.75 (isnk4, ff/bcs/bcs, 100 °C, 1.08 V) | 4.0 |
+| **delivered 10 µA, lowest** | ≥ 9.2 µA | 10 µA, master's ±8 % | - | **8.81 FAIL** (isrc1 at 0.97 V, ff/bcs/wcs, 100 °C, 1.32 V) | **8.81 FAIL** (same point) | **8.69 FAIL** (isrc1 at 0.73 V, ff/bcs/wcs, 100 °C) |
+| **delivered 10 µA, highest** | ≤ 10.8 µA | 10 µA, master's ±8 % | - | **11.25 FAIL** (isnk1 at 0.66 V, ss/wcs/bcs, −10 °C, 1.32 V) | **11.29 FAIL** (isnk1 at 0.66 V, ff/wcs/bcs, −10 °C, 1.32 V) | **11.05 FAIL** (isnk4, ss/wcs/bcs, −10 °C) |
 | start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 10.9 (ss/wcs/wcs, −10 °C, PD release) | 11.5 (ss/wcs/wcs, 100 °C, PD release) | 9.5 |
 | no zero-current state | yes | yes | - | yes | yes | yes |
 | PD supply current | ≤ 1 µA (stated) | (issue 4) | - | 0.35 µA | 0.35 µA | 0.014 µA |
 | DRC / LVS / rings | 0 / match / pass | clean | - | 0 / match (109 devices) / 4 checks pass |  | same layout |
 
-**Open shortfall: Imaster lowest after extraction.** At ff/bcs/wcs, 100 °C the extracted Imaster
-is 43.53 µA against the 44 µA limit (schematic 44.13 µA).
-- The extraction puts ~250 Ω of block routing, between the master's drains and Rset, into the
-  sensed loop, plus ~22 Ω per Rset segment joint. That is +2.1 % on Rset.
-- The schematic window already uses the milestone-1 ±12 % to within 0.2 % per side: ±9.9 % of
-  rppd corners, 1.7 % of Rset drift over temperature, and ±1.2 % of Vref's HBT-corner shift.
-- The old design had the same latent failure (schematic 44.18 µA at this point). Its extracted
-  short form never visited that corner; the short form's new DC corners found it.
-- The fix is a Kelvin sense of Rset's top inside its own array cell (`specs/open_shortfalls.yaml`).
+What the FAIL rows are, in short (each entry of `specs/unmet.yaml` gives the reason in full):
+- **Master current and the delivered copies:** an untrimmed rppd Rset spreads ±9.9 % over the
+  RES corners, so the master spans 44.13–55.93 µA and its 1/5 copies 8.81–11.29 µA. The
+  resistor-trim DAC (issue 15) is what will meet the brief's ±8 %. The extraction adds about 250 Ω
+  of routing and 22 Ω a segment joint in the Rset path (−1.4 % at typ).
+- **Output ripple:** measured as the brief writes it, the instantaneous peak. Each 1 ns, 100 mV edge
+  drives a displacement current through the outputs' drain-to-well capacitance, a spike of
+  9.4–15 % of 10 µA for about 1 ns. Averaged over 20 ns the change is under 1 % (printed beside it).
+- **Vref mismatch:** see below.
+- **Extracted supply row:** the extracted CI form runs DC at 1.08 V only, and the row now says so
+  (it used to print the supplies asked for, 1.08..1.32 V).
 
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
 histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
-The 45-corner run takes 1164 ngspice runs, 310 s on 8 cores. Its transients run at typ and the two
+The 45-corner run takes 1164 ngspice runs, 689 s on 6 cores (the DC benches now also hold the
+outputs at compliance, and the ripple transients step at 200 ps). Its transients run at typ and the two
 short-form extremes. A separate transient run covered the eight corners {ss, ff, sf, fs} ×
 {wcs/wcs, bcs/bcs} at −10 and 100 °C, 1.08 and 1.32 V (338 runs, 102 s) and found:
-- ripple on the outputs: 0.92 % (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz);
+- ripple on the outputs, 20 ns average: 0.92 % (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz; the
+  instantaneous peak was not recorded then);
 - ripple on Vref: 0.27 %;
 - Rout: 1.75 MΩ;
 - start-up: 11.5 µs at most (ss/wcs/wcs, 100 °C, PD release);
 - the zero state is always left.
 
-This run is done with `benches.measure.run_suite(..., full_transients=True)`.
+This run (of an earlier commit, before the ripple row was the instantaneous peak) was done with
+`benches.measure.run_suite(..., full_transients=True)`.
 
 On the extracted netlist, a 40-run Monte Carlo (seed 1, typ, 27 °C, 1.2 V) gives a 3σ Vref
 mismatch of 1.51 % in 170 s. Its draws differ from the schematic's, so it does not contradict the
 budget's 1.66 %.
 
-**Open shortfall: Vref mismatch.** The brief asks for 3σ ≤ 1.5 % in a 40-run fixed-seed Monte Carlo.
+**Vref mismatch (unmet).** The brief asks for 3σ ≤ 1.5 % in a 40-run fixed-seed Monte Carlo.
 The design reaches **1.76 %** (40 runs, seed 1, at each of 1.08, 1.2 and 1.32 V), and the device budget
 predicts **1.66 %** (σ 3.33 mV). The old design measured 2.59 %.
 
@@ -249,11 +259,14 @@ next release, or about 0.046 mm² of area.
 
 - `make test` / `.ci/run`:
   1. Unit tests (`pytest -m "not slow"`).
-  2. `reports/ci.py`: size, short benches on the schematic, layout, DRC, LVS, ring checker,
-     extraction, short benches on the extracted netlist.
-  3. The spec table: every row must PASS in both views, except the open shortfalls listed in
-     `specs/open_shortfalls.yaml` (each with its measured number and reason).
-  4. The nine planted faults, each of which must be caught.
+  2. `reports/ci.py`: the spec against the brief's text, size, short benches on the schematic,
+     layout, DRC, LVS, ring checker, extraction, short benches on the extracted netlist.
+  3. The spec table with the unmet list: every row PASSes in both views, or is held by
+     `specs/unmet.yaml` at no worse than its recorded figure; no entry is stale; every missing item
+     of the brief is listed.
+  4. The nine planted faults, each of which must be caught by a measured figure past its limit or
+     a DRC/LVS/ring failure.
+  5. The whole unmet list, printed on every run.
 
   It ends with `N passed, M failed` and the wall time.
 - `make signoff`: the schematic at all 45 corners × 3 supplies with the 40-run Monte Carlo (it
@@ -265,25 +278,32 @@ next release, or about 0.046 mm² of area.
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-Measured on this machine from a fresh clone of commit `f806d59` (`git clone . /tmp/x && cd /tmp/x &&
-taskset -c 0,1 bash .ci/run`). The 8-core column is the gate alone, run in the working tree at the same commit.
+Measured on this machine from a fresh clone of commit `4a54a7d` (`git clone . /tmp/x && cd /tmp/x &&
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), while another job used the other six cores. The
+8-core column is the gate alone, run in the working tree on the same code.
 
 | step | 2 cores (`taskset -c 0,1`) | 8 cores (gate only) |
 |---|---|---|
-| install (.venv, .venv-pex; pip's cache warm) + unit tests (147, `-m "not slow"`) | 180 s (unit tests 143 s) | – |
-| size (default spec: allocation, hand equations, ngspice trim) | 28 s | 28 s |
-| short benches, schematic (DC at 5 corners, AC/transients at 3, 40-run MC) | 93 s | 32 s |
-| layout / DRC (full deck, 0) / LVS (match) / rings | 21 / 47 / 5 / 0 s | 12 / 59 / 6 / 0 s |
-| RC extraction (kpex R with TICER + CC) | 146 s | 184 s |
-| short benches, extracted (13 runs, KLU) | 49 s | 25 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 16 s | 7 s |
-| planted faults (9, all caught) | 159 s | 121 s |
-| **total** | **746 s (12.4 min)**, limit 60 min | 475 s (gate) |
+| install (.venv, .venv-pex; pip's cache warm) + unit tests (183, `-m "not slow"`) | 212 s (unit tests 174 s) | – |
+| spec against the brief | 0 s | 0 s |
+| size (default spec: allocation, hand equations, ngspice trim) | 37 s | 22 s |
+| short benches, schematic (DC at 5 corners with compliance points, AC/transients at 3, 40-run MC) | 290 s | 58 s |
+| layout / DRC (full deck, 0) / LVS (match) / rings | 34 / 72 / 7 / 0 s | 9 / 55 / 5 / 0 s |
+| RC extraction (kpex R with TICER + CC) | 220 s | 159 s |
+| short benches, extracted (13 runs, KLU) | 84 s | 25 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 22 s | 7 s |
+| spec table and unmet list | 0 s | 0 s |
+| planted faults (9, all caught) | 298 s | 163 s |
+| **total** | **1276 s (21 min)**, limit 60 min | 503 s (gate) |
+
+The schematic benches cost three times what they did at `f806d59` (93 s): the ripple transients now
+step at 200 ps to resolve the 1 ns edge (a 1 MHz run takes 14 s instead of 0.5 s), and every DC
+point is solved again with the outputs at their compliance limit.
 
 The earlier design took 2107 s on 2 cores. It had 288 separate npn units, which this design replaces
 with 84, so extraction and the extracted benches are much lighter; the extracted benches also use KLU.
 
-`make signoff` is not part of CI: the 45-corner schematic form takes 310 s on 8 cores, and a
+`make signoff` is not part of CI: the 45-corner schematic form takes 689 s on 6 cores, and a
 40-run extracted MC takes 170 s.
 
 ## Planted faults
@@ -304,7 +324,9 @@ GDS, and the check that must catch it (a spec row, LVS, DRC or the ring checker)
 | a resistor spacing cut | DRC |
 
 A fault counts as caught only when its check fails on the faulted copy and passes on the clean
-design.
+design. For a spec row, "fails" means a measured figure past its limit. A run that failed or did not
+converge (`runs failed`), or a row that was not measured, never counts. Nothing excuses an uncaught
+fault.
 
 ## Where a named package was replaced or complemented
 
