@@ -54,3 +54,41 @@ def test_standin_dc_mc_startup(work):
     assert np.ptp(a["vref"]) > 0                                   # each reset re-draws
     s = M.measure_startup(su, 10e-6)
     assert s["ok_end"] and s["op_ok"] and s["settle_s"] < 20e-6
+
+
+def test_delivered_current_at_compliance_twin(work):
+    """The delivered-current rows' compliance points (a fresh op with the outputs altered to 0.35 V
+    and VDD - 0.35 V) against an independent method, the Rout bench's DC sweep read at the same
+    voltages; the stand-in has no cascodes, so the current moves with the voltage and a sink/source
+    or hold/compliance swap shows."""
+    text = STANDIN.read_text()
+    typ = Corner()
+    dc_job = M.dc_temp_job(text, typ, 1.2, 27.0, 27.0, 1.0, op_points=True, libs=None)
+    rout = M.rout_job(text, M.Condition(typ, 27.0, 1.2), 0.01)
+    dc, sweep = run_jobs([dc_job, rout], work / "compliance", progress=False)
+    d = M.measure_dc_temp(dc, M.walk_dut(text)["npn"])
+    r = M.measure_rout(sweep)
+    for j, n in enumerate(M.OUTPUTS):
+        v_comp = 0.35 if n in M.SINKS else 1.2 - 0.35
+        i_sweep = float(np.interp(v_comp, r[n]["v"], r[n]["i"]))
+        assert d["iouts_comp"][j][0] == pytest.approx(i_sweep, rel=2e-4), n
+        i_hold = float(np.interp(0.6, r[n]["v"], r[n]["i"]))
+        assert d["iouts"][j][0] == pytest.approx(i_hold, rel=2e-4), n
+        assert abs(d["iouts_comp"][j][0] / d["iouts"][j][0] - 1) > 1e-3, n   # the points differ
+
+
+def test_ripple_peak_converged_in_the_time_step(work, monkeypatch):
+    """The ripple row's instantaneous peak at the bench's step (edge/5) against the same bench at a
+    four times finer step (edge/20): the peak is resolved, not a sampling accident."""
+    text = STANDIN.read_text()
+    cond = M.Condition(Corner(), 27.0, 1.2)
+    coarse = M.ripple_job(text, cond, 50e6, 0.1, 1e-9)
+    monkeypatch.setattr(M, "RIPPLE_STEPS_PER_EDGE", 20)
+    fine = M.ripple_job(text, cond, 50e6, 0.1, 1e-9)
+    fine.name += "_fine"
+    assert fine.deck != coarse.deck
+    a, b = (M.measure_ripple(r) for r in run_jobs([coarse, fine], work / "ripple", progress=False))
+    for n in M.OUTPUTS:
+        assert a["dev_inst"][n] > 0.1                                   # the edge moves them
+        assert a["dev_inst"][n] == pytest.approx(b["dev_inst"][n], rel=0.01), n
+        assert a["dev"][n] < a["dev_inst"][n]                           # the average is smaller

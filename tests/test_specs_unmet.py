@@ -147,3 +147,15 @@ def test_open_entries_block_a_release(tmp_path):
     assert U.release_blockers(entries) == ["row imaster_min", "item lef"]
     text = "\n".join(U.format_list(entries))
     assert "release: blocked by 2 open entries" in text and "imaster_min" in text
+
+
+def test_release_command_refuses_while_entries_are_open(tmp_path):
+    import subprocess
+    import sys
+    proc = subprocess.run([sys.executable, "-m", "bias_sizer.cli", "--build", str(tmp_path), "unmet", "--release"],
+                          capture_output=True, text=True)
+    assert proc.returncode == 1, proc.stderr
+    assert "no release:" in proc.stdout and "Unmet list (specs/unmet.yaml)" in proc.stdout
+    plain = subprocess.run([sys.executable, "-m", "bias_sizer.cli", "--build", str(tmp_path), "unmet"],
+                           capture_output=True, text=True)
+    assert plain.returncode == 0 and "problem:" not in plain.stdout   # items listed exactly when missing
