@@ -158,6 +158,8 @@ def walk_dut(text: str, top: str = "bias_top", inst: str = "xdut",
 def box_tc_ppm(temp_c: np.ndarray, value: np.ndarray) -> float:
     """Box temperature coefficient (ppm/C) = (max - min) / (mean * (Tmax - Tmin)) * 1e6."""
     span_c = float(np.max(temp_c) - np.min(temp_c))
+    if span_c == 0:             # one temperature (a single DC point): no box TC
+        return math.nan
     return float((np.max(value) - np.min(value)) / (np.mean(value) * span_c) * 1e6)
 
 

@@ -56,8 +56,8 @@ each other, so the sizing splits the mismatch budget explicitly (`sizing/allocat
 - The least block area for the target sigma is A_i ∝ √(c_i/w_i), within bounds. The phase margin
   caps the OTA input pair and holds the OTA loads.
 - When that area exceeds the block's allowance, the split is scaled to the allowance and the
-  report says which sigma it reaches. For the default spec that is what happens (see the
-  shortfall below).
+  report says which sigma it reaches. For the default spec that is what happens (see "Vref
+  mismatch (unmet)" below).
 
 ## The flow, one folder per step (`src/bias_sizer/`)
 
