@@ -92,8 +92,8 @@ def bench_conditions(spec) -> dict:
     out = {}
     if "ramp_min_s" in d and "ramp_max_s" in d:
         lo, hi = float(d["ramp_min_s"]), float(d["ramp_max_s"])
-        n = int(round(math.log10(hi / lo)))
-        out["ramps_s"] = tuple(float(f"{lo * 10 ** k:.6g}") for k in range(n + 1)) if n > 0 else (lo,)
+        n_dec = math.ceil(math.log10(hi / lo) - 1e-9) if hi > lo else 0   # decades, then hi itself
+        out["ramps_s"] = tuple(float(f"{lo * 10 ** k:.6g}") for k in range(n_dec)) + (hi,)
     for key in ("ripple_v", "ripple_edge_s", "settle_tol", "compliance_v"):
         if key in d:
             out[key] = float(d[key])

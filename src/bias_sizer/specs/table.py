@@ -174,7 +174,8 @@ def _extend(path: Path, doc: dict) -> dict:
 
 
 _POSITIVE_DESIGN = ("vref_v", "imaster_a", "vdd_min_v", "vdd_nom_v", "vdd_max_v", "icopy_a",
-                    "compliance_v")
+                    "compliance_v", "ramp_min_s", "ramp_max_s", "settle_tol", "ripple_v",
+                    "ripple_edge_s", "mc_runs")
 
 
 def _validate_design(design: dict, path: Path) -> None:
@@ -185,6 +186,8 @@ def _validate_design(design: dict, path: Path) -> None:
                 raise ToolError(f"spec file {path}: design.{key} must be positive, got {v:g}")
     if design.get("vdd_min_v", 0) > design.get("vdd_max_v", math.inf):
         raise ToolError(f"spec file {path}: design.vdd_min_v is above vdd_max_v")
+    if float(design.get("ramp_min_s", 0)) > float(design.get("ramp_max_s", math.inf)):
+        raise ToolError(f"spec file {path}: design.ramp_min_s is above ramp_max_s")
     if design.get("temp_min_c", -math.inf) >= design.get("temp_max_c", math.inf):
         raise ToolError(f"spec file {path}: design.temp_min_c must be below temp_max_c")
 
