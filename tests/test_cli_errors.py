@@ -36,7 +36,7 @@ def test_malformed_spec():
 
 
 def test_negative_current():
-    assert "must be positive" in _one_line_error(_run(["check", "--spec", str(CASES / "spec_negative_current.yaml")]))
+    assert "imaster_a = -5e-06 is outside" in _one_line_error(_run(["check", "--spec", str(CASES / "spec_negative_current.yaml")]))
 
 
 def test_revision_of_a_limit_refused():

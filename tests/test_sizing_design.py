@@ -91,7 +91,7 @@ def test_npn_split_uses_wide_units_and_fits_footprint(dev):
     the split beats the all-Nx=1 array of the same footprint and stays within its cap."""
     from bias_sizer.sizing.design import branch_current_a, merged_spec, npn_sigma_vref_v, npn_split, size_core
     spec = merged_spec({})
-    i_br = branch_current_a(spec)
+    i_br, _ = branch_current_a(spec)
     split = npn_split(spec, dev.npn, i_br, 13_800.0)
     assert split["footprint_um2"] <= 13_800.0 and split["qn_nx"] > 1
     # the old array: 32 Nx=1 units against 256 (n = 8), 288 * 47.6 um2 = 13,720 um2

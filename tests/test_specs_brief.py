@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from bias_sizer.kit.binding import ToolError
 from bias_sizer.specs import brief as B
 from bias_sizer.specs.table import load_spec
 
@@ -67,16 +68,22 @@ def _mutations(doc: dict, text: str):
 
 
 def test_a_changed_figure_in_a_copy_of_the_spec_fails(tmp_path):
+    """Each changed entry is a difference from the brief, or the schema refuses the spec (a supply
+    row that no longer matches design.vdd_min_v, an output count the circuit does not have)."""
     doc = yaml.safe_load(SPEC.read_text())
     text = B.read_brief()
-    n = 0
+    n = refused = 0
     for label, new in _mutations(doc, text):
         path = tmp_path / "spec.yaml"
         path.write_text(yaml.safe_dump(new))
-        diffs = B.compare(load_spec(path), text)
-        assert diffs, f"changing {label} went unnoticed"
+        try:
+            spec = load_spec(path)
+        except ToolError:
+            refused += 1
+            continue
+        assert B.compare(spec, text), f"changing {label} went unnoticed"
         n += 1
-    assert n >= 40
+    assert n + refused >= 40 and n >= 30
 
 
 @pytest.mark.parametrize("old, new", [("box TC ≤ 40 ppm", "box TC ≤ 45 ppm"),
@@ -102,8 +109,12 @@ def test_bench_conditions_follow_the_spec(tmp_path):
     from bias_sizer.benches import measure as M
     from bias_sizer.kit.binding import Corner
     cond = flow.bench_conditions(load_spec(SPEC))
+    corners = cond.pop("corners")
     assert cond == {"ramps_s": (1e-6, 1e-5, 1e-4, 1e-3), "ripple_v": 0.1, "ripple_edge_s": 1e-9,
-                    "settle_tol": 0.01, "compliance_v": 0.35, "mc_runs": 40, "mc_seed": 1}
+                    "settle_tol": 0.01, "compliance_v": 0.35, "mc_runs": 40, "mc_seed": 1,
+                    "temps_c": (-10.0, 27.0, 100.0), "vdds_v": (1.08, 1.2, 1.32)}
+    assert len(corners["full"]) == 45 and corners["short"] == ["tt/typ/typ", "ss/wcs/wcs", "ff/bcs/bcs"]
+    assert corners["short_dc"] == ["ss/wcs/bcs", "ff/bcs/wcs"]
     plan = M.suite_plan([Corner()], [27.0], [1.2], True, "schematic", conditions=cond)
     assert plan.mc_runs == 40 and plan.ramps_s == cond["ramps_s"] and plan.compliance_v == 0.35
     dut = ".subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2\n.ends\n"

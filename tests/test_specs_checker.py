@@ -58,7 +58,7 @@ def test_supply_range_row():
 
 @pytest.mark.parametrize("name, message", [
     ("spec_malformed.yaml", "not valid YAML"),
-    ("spec_negative_current.yaml", "must be positive"),
+    ("spec_negative_current.yaml", "imaster_a = -5e-06 is outside"),
     ("spec_no_rows.yaml", "no 'rows'"),
     ("spec_bad_revision.yaml", "'revisions' is not accepted"),
     ("spec_unknown_key.yaml", "unknown key"),

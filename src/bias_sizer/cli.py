@@ -13,7 +13,7 @@ from pathlib import Path
 from . import flow
 from .kit.binding import Corner, ToolError, check_pdk_env, find_kit
 from .specs.measured import VIEWS, load_measured
-from .specs.table import any_fail, check, format_table, load_spec
+from .specs.table import any_fail, check, format_table, is_brief_spec, load_spec
 from .specs.unmet import format_list, judge, load_unmet, release_blockers
 
 REPO = Path(__file__).resolve().parents[2]
@@ -55,6 +55,8 @@ def build_parser() -> argparse.ArgumentParser:
     c.add_argument("--short", action="store_true", help="CI form: fewer corners and points")
     c.add_argument("--out", type=Path, default=None,
                    help="output folder (default data/characterisation; build/ for --short)")
+    c.add_argument("--spec", type=Path, default=None,
+                   help="also cover this spec's design.temp_min_c..temp_max_c (default range -40..125 C)")
 
     k = sub.add_parser("check", help="print the spec table from the measured figures in build/")
     k.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
@@ -78,16 +80,20 @@ def build_parser() -> argparse.ArgumentParser:
 
     mm = sub.add_parser("mismatch", help="Vref mismatch by device (budget) and by class (Monte Carlo)")
     mm.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
-    mm.add_argument("--runs", type=int, default=40, help="Monte Carlo runs per class")
-    mm.add_argument("--seed", type=int, default=1, help="Monte Carlo seed")
+    mm.add_argument("--runs", type=int, default=None, help="Monte Carlo runs per class (default: the spec's mc_runs)")
+    mm.add_argument("--seed", type=int, default=None, help="Monte Carlo seed (default: the spec's mc_seed)")
 
     lay = sub.add_parser("layout", help="generate build/layout/bias_top.gds from the sized netlist")
-    lay.add_argument("--logic-side", default="west", choices=("west", "east"))
+    lay.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    lay.add_argument("--logic-side", default=None, choices=("west", "east"),
+                     help="side facing the logic (default: the spec's design.logic_side)")
     d = sub.add_parser("drc", help="kit full DRC deck (no density/fill) on the block")
     d.add_argument("--mp", type=int, default=2, help="DRC deck parallelism")
     sub.add_parser("lvs", help="kit LVS (pins and sizes) on the block")
     r = sub.add_parser("rings", help="guard-ring / logic-side ring / npn dummy checker")
-    r.add_argument("--logic-side", default="west", choices=("west", "east"))
+    r.add_argument("--spec", type=Path, default=DEFAULT_SPEC)
+    r.add_argument("--logic-side", default=None, choices=("west", "east"),
+                   help="side facing the logic (default: the spec's design.logic_side)")
     sub.add_parser("pex", help="RC extraction (KLayout-PEX) of the block")
 
     f = sub.add_parser("faults", help="apply every planted fault and require its check to catch it")
@@ -103,8 +109,12 @@ def cmd_characterise(args) -> int:
     from .characterise import characterise
     out = args.out or (args.build / "characterisation-short" if args.short
                        else REPO / "data" / "characterisation")
+    temp_range = None
+    if args.spec is not None:
+        design = load_spec(args.spec).design
+        temp_range = (float(design["temp_min_c"]), float(design["temp_max_c"]))
     summary = characterise(out_dir=out, work_dir=args.build / "characterise",
-                           short=args.short, workers=args.jobs)
+                           short=args.short, workers=args.jobs, temp_range_c=temp_range)
     print("\n".join(summary["lines"]))
     print(f"characterisation: {summary['runs']} ngspice runs, {summary['wall_s']:.1f} s wall, "
           f"{summary['workers']} workers -> {out}")
@@ -114,11 +124,12 @@ def cmd_characterise(args) -> int:
 def spec_report(spec_path: Path, build: Path, views: list[str], ucs: list[int] | None = None) -> tuple[str, bool]:
     """The spec table text for the given views and whether any row FAILs."""
     spec = load_spec(spec_path)
+    brief = is_brief_spec(spec)
     if ucs:
         spec.rows = [r for r in spec.rows if r.uc in ucs]
     verdicts = {v: check(spec, load_measured(build, v)) for v in views}
     title = f"Specification table {spec_path.name} (views: {', '.join(views)})"
-    return format_table(verdicts, title), any_fail(verdicts)
+    return format_table(verdicts, title, spec, brief), any_fail(verdicts)
 
 
 def _views(text: str) -> list[str]:
@@ -184,7 +195,7 @@ def cmd_mismatch(args) -> int:
 
 
 def cmd_layout(args) -> int:
-    flow.step_layout(flow.Paths(args.build), args.logic_side)
+    flow.step_layout(flow.Paths(args.build), args.logic_side or load_spec(args.spec).design["logic_side"])
     return 0
 
 
@@ -197,7 +208,8 @@ def cmd_lvs(args) -> int:
 
 
 def cmd_rings(args) -> int:
-    return 0 if flow.step_rings(flow.Paths(args.build), logic_side=args.logic_side) else 1
+    side = args.logic_side or load_spec(args.spec).design["logic_side"]
+    return 0 if flow.step_rings(flow.Paths(args.build), logic_side=side) else 1
 
 
 def cmd_pex(args) -> int:

@@ -16,6 +16,7 @@ from .kit.binding import ToolError
 from .specs.measured import load_measured, merge_measured
 
 TOP = "bias_top"
+T_REF_C = 27.0     # trim and reference temperature (C); every spec's range holds it
 
 
 @dataclass(frozen=True)
@@ -68,16 +69,19 @@ def log(msg: str) -> None:
 
 # ------------------------------------------------------------------------------ sizing
 def sizing_targets(spec) -> dict:
-    """The sizing's targets (SI) from a spec table: design values plus the limits they must meet."""
+    """The sizing's targets (SI) from a spec table: design values plus the limits they must meet.
+    ``spec.design`` is complete (specs/schema.py fills in the brief's figures)."""
     d = spec.design
     vref = float(d["vref_v"])
     rows = {r.id: r for r in spec.rows}
     tol = min(vref - rows["vref_min"].min, rows["vref_max"].max - vref) / vref
     return {
         "vref_v": vref, "vref_tol": tol, "imaster_a": float(d["imaster_a"]),
-        "icopy_a": float(d.get("icopy_a", 10e-6)), "vdd_min_v": float(d["vdd_min_v"]),
-        "vdd_max_v": float(d["vdd_max_v"]), "temp_min_c": float(d.get("temp_min_c", -10)),
-        "temp_max_c": float(d.get("temp_max_c", 100)), "compliance_v": float(d.get("compliance_v", 0.35)),
+        "icopy_a": float(d["icopy_a"]), "vdd_min_v": float(d["vdd_min_v"]),
+        "vdd_nom_v": float(d["vdd_nom_v"]), "vdd_max_v": float(d["vdd_max_v"]),
+        "temp_min_c": float(d["temp_min_c"]), "temp_max_c": float(d["temp_max_c"]),
+        "compliance_v": float(d["compliance_v"]), "resistor": d["resistor"],
+        "tc_corners": tuple(dict.fromkeys(d["corners"]["short"] + d["corners"]["short_dc"])),
         "tc_max_ppm": rows["box_tc"].max, "mc_3sigma_frac": rows["vref_mismatch"].max / 100.0,
         "iq_max_a": rows["iq"].max / rows["iq"].scale, "psrr_lf_db": rows["psrr_10k"].min,
         "psrr_hf_db": rows["psrr_10m"].min, "vbe_max_v": rows["npn_junction"].max,
@@ -87,57 +91,88 @@ def sizing_targets(spec) -> dict:
 def bench_conditions(spec) -> dict:
     """The spec's bench conditions (``benches.measure.suite_plan``): VDD ramps in decades from
     design.ramp_min_s to ramp_max_s, ripple amplitude and edge, settling band, output compliance,
-    Monte Carlo runs and seed. Keys the spec leaves out keep the benches' defaults (the brief's)."""
+    Monte Carlo runs and seed, the temperatures (temp_min_c, 27 C, temp_max_c), the supplies
+    (min, nom, max) and the corner names (full, short, short_dc)."""
     d = spec.design
-    out = {}
-    if "ramp_min_s" in d and "ramp_max_s" in d:
-        lo, hi = float(d["ramp_min_s"]), float(d["ramp_max_s"])
-        n_dec = math.ceil(math.log10(hi / lo) - 1e-9) if hi > lo else 0   # decades, then hi itself
-        out["ramps_s"] = tuple(float(f"{lo * 10 ** k:.6g}") for k in range(n_dec)) + (hi,)
+    lo, hi = float(d["ramp_min_s"]), float(d["ramp_max_s"])
+    n_dec = math.ceil(math.log10(hi / lo) - 1e-9) if hi > lo else 0   # decades, then hi itself
+    out = {"ramps_s": tuple(float(f"{lo * 10 ** k:.6g}") for k in range(n_dec)) + (hi,)}
     for key in ("ripple_v", "ripple_edge_s", "settle_tol", "compliance_v"):
-        if key in d:
-            out[key] = float(d[key])
+        out[key] = float(d[key])
     for key in ("mc_runs", "mc_seed"):
-        if key in d:
-            out[key] = int(d[key])
+        out[key] = int(d[key])
+    out["temps_c"] = bench_temps_c(spec)
+    out["vdds_v"] = (float(d["vdd_min_v"]), float(d["vdd_nom_v"]), float(d["vdd_max_v"]))
+    out["corners"] = {k: list(v) for k, v in d["corners"].items()}
     return out
 
 
+def bench_temps_c(spec) -> tuple[float, ...]:
+    """The benches' temperatures: the spec's ends and the 27 C reference between them (C)."""
+    d = spec.design
+    return tuple(sorted({float(d["temp_min_c"]), T_REF_C, float(d["temp_max_c"])}))
+
+
 def step_size(p: Paths, spec) -> Path:
-    """Size the block for a spec; writes build/sizing/{bias_top.sp, sizing_report.md, design.json}."""
-    from .sizing import size_design
+    """Size the block for a spec; writes build/sizing/{bias_top.sp, sizing_report.md, design.json}
+    and merges the sizing's mismatch budget (information row beside the Monte Carlo) into both
+    views' figures."""
+    from .sizing import size_design, write_netlist
     from .sizing.refine import nodeset_guess
-    targets = sizing_targets(spec)
-    from .sizing import write_netlist
-    (design, wall) = timed(size_design, targets, p.sizing)
+    (design, wall) = timed(size_design, sizing_targets(spec), p.sizing)
     (p.sizing / "nodeset.json").write_text(json.dumps(nodeset_guess(design)))
     write_netlist(design, p.probe_netlist, loop_probe=True)  # VLOOP_BG/VLOOP_CG for the loop bench
     append_mismatch_budget(p, design)
     log(f"size: {p.netlist} and {p.sizing / 'sizing_report.md'} in {wall:.0f} s")
-
-
-def append_mismatch_budget(p: Paths, design) -> None:
-    """Add the per-device Vref mismatch budget (benches/mismatch.py) to the sizing report."""
-    from .benches.mismatch import format_budget, mismatch_budget
-    from .characterise.store import load_device_data
-    from .sim.netlist import nodeset_at
-    from .sizing.refine import nodeset_guess
-    vdd = float(design.report["spec"]["vdd_min_v"] + design.report["spec"]["vdd_max_v"]) / 2
-    terms = mismatch_budget(p.netlist.read_text(), load_device_data(), p.sizing / "mismatch",
-                            vdd_v=vdd, nodeset=nodeset_at(nodeset_guess(design), vdd))
-    report = p.sizing / "sizing_report.md"
-    report.write_text(report.read_text() + "\n## Vref mismatch budget by device (typ, 27 C)\n\n" +
-                      format_budget(terms, design.report["spec"]["vref_v"]) + "\n")
     return p.netlist
 
 
-def step_mismatch(p: Paths, spec, n_runs: int = 40, seed: int = 1, vdd_v: float = 1.2) -> Path:
+def append_mismatch_budget(p: Paths, design) -> None:
+    """Add the per-device Vref mismatch budget (benches/mismatch.py, typ, 27 C, nominal supply) to
+    the sizing report, and its 3-sigma as ``vref_mismatch_budget_3sigma_pct`` to both views."""
+    from .benches.mismatch import budget_sigma_v, format_budget, mismatch_budget
+    from .characterise.store import load_device_data
+    from .sim.netlist import nodeset_at
+    from .sizing.refine import nodeset_guess
+    spec = design.report["spec"]
+    vdd = float(spec["vdd_nom_v"])
+    terms = mismatch_budget(p.netlist.read_text(), load_device_data(), p.sizing / "mismatch",
+                            vdd_v=vdd, nodeset=nodeset_at(nodeset_guess(design), vdd))
+    report = p.sizing / "sizing_report.md"
+    report.write_text(report.read_text() + f"\n## Vref mismatch budget by device (typ, 27 C, {vdd:g} V)\n\n" +
+                      format_budget(terms, spec["vref_v"]) + "\n")
+    pct = 3 * budget_sigma_v(terms) / spec["vref_v"] * 100
+    fig = {"vref_mismatch_budget_3sigma_pct": {
+        "value": pct, "where": f"device budget of the schematic, typ, 27 C, {vdd:g} V ({len(terms)} terms)"}}
+    for view in ("schematic", "extracted"):
+        merge_measured(p.build, view, fig)
+
+
+def mc_budget_note(rows: dict, budget: dict | None) -> None:
+    """Write the Monte Carlo's distance from the device budget into both rows' 'where' (the
+    mismatch row is judged on the Monte Carlo; a draw far from the budget is visible)."""
+    from .benches.mismatch import mc_against_budget
+    mc = rows.get("vref_mismatch_3sigma_pct") or {}
+    runs = (rows.get("_run") or {}).get("mc_runs")
+    if not budget or not runs or not isinstance(mc.get("value"), (int, float)) or math.isnan(mc["value"]):
+        return
+    _, _, text = mc_against_budget(float(mc["value"]), float(budget["value"]), int(runs))
+    mc["where"] = f"{mc.get('where', '')}; {text}"
+    rows["vref_mismatch_budget_3sigma_pct"] = dict(budget, where=budget["where"].split("; MC")[0] + "; " + text)
+
+
+def step_mismatch(p: Paths, spec, n_runs: int | None = None, seed: int | None = None,
+                  vdd_v: float | None = None) -> Path:
     """Where the Vref spread comes from: the per-device budget (sensitivities) beside the measured
     class-split Monte Carlo (MOS, HBT, RES mismatch alone, and all), and, once a layout exists, the
-    device area the mismatch row would need; report -> build/reports/mismatch.md."""
+    device area the mismatch row would need; report -> build/reports/mismatch.md. Runs, seed and
+    supply default to the spec's (mc_runs, mc_seed, vdd_nom_v)."""
     from .benches.mismatch import class_split_mc, format_budget, format_class_split, mismatch_budget
     from .characterise.store import load_device_data
     from .sim.netlist import nodeset_at
+    n_runs = int(spec.design["mc_runs"]) if n_runs is None else n_runs
+    seed = int(spec.design["mc_seed"]) if seed is None else seed
+    vdd_v = float(spec.design["vdd_nom_v"]) if vdd_v is None else vdd_v
     netlist = p.need(p.netlist, "size").read_text()
     vref_v = sizing_targets(spec)["vref_v"]
     terms = mismatch_budget(netlist, load_device_data(), p.build / "mismatch" / "budget",
@@ -183,6 +218,7 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
     rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
                      plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset, probe_text=probe_text,
                      conditions=bench_conditions(spec) if spec is not None else None)
+    mc_budget_note(rows, load_measured(p.build, view).get("vref_mismatch_budget_3sigma_pct"))
     run = rows.pop("_run", {})
     rows["supply_ok_v"] = supply_range(rows, run)
     merge_measured(p.build, view, rows)
@@ -328,9 +364,9 @@ def _spec_catches(p: Paths, spec, fault, netlist: Path, work: Path) -> tuple[boo
     from .kit.binding import Corner
     from .specs.table import check
     clean = check(spec, load_measured(p.build, "schematic"))
-    figs = run_suite(netlist, corners=[Corner()], temps=[-10.0, 27.0, 100.0], vdds=[1.2],
-                     short=True, work_dir=work / "benches", view="fault", nodeset=nodeset_hints(p),
-                     mc_runs=4, conditions=bench_conditions(spec))
+    figs = run_suite(netlist, corners=[Corner()], temps=list(bench_temps_c(spec)),
+                     vdds=[float(spec.design["vdd_nom_v"])], short=True, work_dir=work / "benches",
+                     view="fault", nodeset=nodeset_hints(p), mc_runs=4, conditions=bench_conditions(spec))
     figs.pop("_run", None)
     hits, notes = fault_hits(fault.spec_rows(), clean, check(spec, figs))
     return bool(hits), "; ".join(hits + notes) or "no named row failed"

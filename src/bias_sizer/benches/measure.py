@@ -21,6 +21,7 @@ import jinja2
 import numpy as np
 
 from ..kit.binding import Corner, ToolError
+from ..specs.schema import DEFAULT_CORNERS
 from ..sim.netlist import collapse_parallel, nodeset_at
 from ..sim.runner import PACKAGE_DIR, FailedRun, SimJob, SimResult, render, run_jobs
 
@@ -44,7 +45,6 @@ LOOP_ERROR_PAIRS = (("xdut.va", "xdut.vb"), ("xdut.vset", "vref"))
 PROBE_PLUS_IS_INPUT = False
 LOOP_ERROR_MAX_V = 0.025  # latched cores show 60..190 mV (kit-notes); OTA offset stays below
 T_REF_C = 27.0
-DC_T_LO_C, DC_T_HI_C = -10.0, 100.0
 
 
 @dataclass(frozen=True)
@@ -523,16 +523,19 @@ class Plan:
         return [Condition(c, t, v) for c in self.corners for t in self.temps_c for v in self.vdds_v]
 
 
-def short_corners() -> list[Corner]:
-    """Typical plus two extreme combinations (slow MOS / worst HBT+RES and the opposite)."""
-    return [Corner(), Corner("ss", "wcs", "wcs"), Corner("ff", "bcs", "bcs")]
+def short_corners(names: list[str] | None = None) -> list[Corner]:
+    """The short form's AC/transient corners: the spec's ``design.corners.short`` (default: typical
+    plus two extreme combinations, slow MOS / worst HBT+RES and the opposite)."""
+    return [Corner.parse(n) for n in (names or DEFAULT_CORNERS["short"])]
 
 
-def short_dc_corners() -> list[Corner]:
-    """The short form's DC temperature bench also runs at the HBT/RES anti-correlated pairs: they set
-    the box TC (a VBE corner shift tilts VBE's slope by dVBE/T) and the Imaster window in the full
-    form, which the three short corners never visit (45 ppm/C at ss/wcs/bcs was found only there)."""
-    return short_corners() + [Corner("ss", "wcs", "bcs"), Corner("ff", "bcs", "wcs")]
+def short_dc_corners(short: list[str] | None = None, extra: list[str] | None = None) -> list[Corner]:
+    """The short form's DC corners: the short corners plus the spec's ``design.corners.short_dc``
+    (default: the HBT/RES anti-correlated pairs; they set the box TC, since a VBE corner shift tilts
+    VBE's slope by dVBE/T, and the Imaster window in the full form, which the three short corners
+    never visit: 45 ppm/C at ss/wcs/bcs was found only there)."""
+    ac = short_corners(short)
+    return ac + [c for c in (Corner.parse(n) for n in (extra or DEFAULT_CORNERS["short_dc"])) if c not in ac]
 
 
 def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_top",
@@ -544,8 +547,8 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     # without mismatch, ~10x faster; sim/netlist.py).
     mc_text = dut_text
     dut_text, probe_text = collapse_parallel(dut_text), collapse_parallel(probe_text)
-    # the DC sweep always covers the spec range (-10..100 C), wider if the plan asks for it
-    t_lo, t_hi = min([DC_T_LO_C, *plan.temps_c]), max([DC_T_HI_C, *plan.temps_c])
+    # the DC sweep covers the plan's temperature range (the spec's temp_min_c..temp_max_c)
+    t_lo, t_hi = min(plan.temps_c), max(plan.temps_c)
     # DC temperature points take no 27 C nodesets (from a 27 C guess at -10 C a sweep landed 9 mV
     # off): fresh ops per temperature on the schematic, two-way sweeps on the extracted netlist
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, plan.dc_op_points,
@@ -922,21 +925,29 @@ MC_RUNS_EXTRACTED_SHORT = 10   # extracted CI form: an extracted run takes 20-45
 
 
 CONDITION_KEYS = ("ramps_s", "ripple_v", "ripple_edge_s", "settle_tol", "compliance_v", "mc_runs",
-                  "mc_seed")
+                  "mc_seed", "temps_c", "vdds_v", "corners")
+# where the conditions leave them out: the brief's temperatures and supplies (min, nom, max)
+DEFAULT_TEMPS_C = (-10.0, T_REF_C, 100.0)
+DEFAULT_VDDS_V = (1.08, 1.2, 1.32)
 
 
 def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], short: bool, view: str,
                mc_runs: int | None = None, mc_seed: int | None = None, full_transients: bool = False,
                default_short: bool = False, conditions: dict | None = None) -> Plan:
     """The conditions and bench settings of one :func:`run_suite` call (see its docstring);
-    default_short: the short form's own corners (AC benches at :func:`short_corners` only);
+    default_short: the short form's own corners (AC benches at the short corners only);
     conditions: the spec's bench conditions (``flow.bench_conditions``: VDD ramps, ripple amplitude
-    and edge, settling band, compliance, Monte Carlo runs and seed), else the brief's defaults.
-    Explicit mc_runs / mc_seed win over the conditions."""
+    and edge, settling band, compliance, Monte Carlo runs and seed, temperatures, supplies (min, nom,
+    max) and corner names), else the brief's defaults. Explicit mc_runs / mc_seed win over the
+    conditions."""
     cond = dict(conditions or {})
     unknown = set(cond) - set(CONDITION_KEYS)
     if unknown:
         raise ToolError(f"unknown bench condition(s) {sorted(unknown)} (known: {', '.join(CONDITION_KEYS)})")
+    cond.pop("temps_c", None)
+    spec_vdds = sorted(cond.pop("vdds_v", DEFAULT_VDDS_V))
+    vdd_nom = float(spec_vdds[len(spec_vdds) // 2])      # (min, nom, max): the middle one
+    ac_corners = short_corners((cond.pop("corners", None) or {}).get("short"))
     spec_runs = int(cond.pop("mc_runs", MC_RUNS))
     seed = int(mc_seed if mc_seed is not None else cond.pop("mc_seed", 1))
     cond.pop("mc_seed", None)
@@ -949,26 +960,26 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
         plan.solver = EXTRACTED_SOLVER
         plan.mc_run_s = 90.0   # 21 s a run alone, 43 s with the CI's other jobs on the cores
     if not short and not full_transients:
-        plan.tran_corners = [c for c in short_corners() if c in corners] or corners[:1]
+        plan.tran_corners = [c for c in ac_corners if c in corners] or corners[:1]
     if short and view == "extracted":
         # Extracted CI form (each job costs ~10-30x the schematic's): DC sweeps at every short-form
         # corner at the lowest supply, the AC and transient benches at typ, 27 C, nominal supply.
         plan.vdds_v = [min(vdds)]
-        plan.ac_conditions = [Condition(Corner(), T_REF_C, 1.2)]
+        plan.ac_conditions = [Condition(Corner(), T_REF_C, vdd_nom)]
         plan.ramps_s = (min(plan.ramps_s), max(plan.ramps_s))
         plan.ripple_hz = (50e6,)
-        plan.mc_vdds_v = [1.2]
+        plan.mc_vdds_v = [vdd_nom]
         # one sink and one source (all outputs share one layout structure per kind), 20 mV steps:
         # each extracted DC point costs ~2.5 s
         plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
     elif short:
         # CI form: transients at the two stress points (cold at low supply, hot at high supply)
         # and one Monte Carlo at the lowest supply; DC benches at every corner, AC benches at the
-        # three short_corners() x temperatures x supplies.
+        # short corners x temperatures x supplies.
         plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
         plan.mc_vdds_v = [min(vdds)]
         if default_short:
-            plan.ac_conditions = [Condition(c, t, v) for c in short_corners() for t in temps for v in vdds]
+            plan.ac_conditions = [Condition(c, t, v) for c in ac_corners for t in temps for v in vdds]
     return plan
 
 
@@ -986,10 +997,12 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     bench probes its VLOOP_* sources if any) or to a ``.sp.j2`` template (rendered with
     ``dut_params`` and ``loop_probe=False``, and ``loop_probe=True`` for the loop bench); or the
     texts themselves (``dut_text``, optional ``probe_text``).
-    short: typical + two extreme corners, -10/27/100 C, 1.08/1.32 V (DC and AC benches), the
-    transients at (-10 C, 1.08 V) and (100 C, 1.32 V), one 40-run MC at 1.08 V (the row's own
-    definition; 10 runs on the extracted view, whose runs take 20-45 s each); long: all 45
-    MOS x HBT x RES corners, 1.08/1.2/1.32 V, 40 MC runs. Explicit corners/temps/vdds override.
+    short: typical + two extreme corners (DC also at the anti-correlated HBT/RES pairs),
+    -10/27/100 C, 1.08/1.32 V (DC and AC benches), the transients at (-10 C, 1.08 V) and
+    (100 C, 1.32 V), one 40-run MC at 1.08 V (the row's own definition; 10 runs on the extracted
+    view, whose runs take 20-45 s each); long: all 45 MOS x HBT x RES corners, 1.08/1.2/1.32 V,
+    40 MC runs. The spec's conditions (``temps_c``, ``vdds_v`` = (min, nom, max), ``corners`` =
+    {full, short, short_dc} names) replace those defaults; explicit corners/temps/vdds override.
     view labels the result (the netlist decides what is simulated); with ``view='extracted'`` and
     no ``probe_text``, the loop bench gets VLOOP_BG/VLOOP_CG spliced in at the OTA output devices
     of the extracted drop-in (verify.pex.insert_loop_probes). On any view, OTA loop-error nodes
@@ -1005,9 +1018,14 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     from ..kit.binding import all_process_corners
 
     corners_given = corners
-    corners = corners or (short_dc_corners() if short else all_process_corners())
-    temps = temps or [-10.0, 27.0, 100.0]
-    vdds = vdds or ([1.08, 1.32] if short else [1.08, 1.2, 1.32])
+    cond = conditions or {}
+    names = cond.get("corners") or {}
+    if not corners:
+        corners = (short_dc_corners(names.get("short"), names.get("short_dc")) if short else
+                   [Corner.parse(n) for n in names["full"]] if names.get("full") else all_process_corners())
+    temps = list(temps or cond.get("temps_c") or DEFAULT_TEMPS_C)
+    spec_vdds = list(cond.get("vdds_v") or DEFAULT_VDDS_V)
+    vdds = list(vdds or ([min(spec_vdds), max(spec_vdds)] if short else spec_vdds))
     plan = suite_plan(corners, temps, vdds, short, view, mc_runs, mc_seed, full_transients,
                       default_short=short and corners_given is None, conditions=conditions)
     if dut_text is None:

@@ -227,7 +227,7 @@ def layout_name(name: str, pert: dict) -> str:
 
 def format_budget(terms: list[Term], vref_v: float, top: int = 15) -> str:
     """Markdown table of the largest terms and the root-sum-square total."""
-    tot = math.sqrt(sum(t.vref_sigma_v ** 2 for t in terms))
+    tot = budget_sigma_v(terms)
     toti = math.sqrt(sum(t.imaster_sigma ** 2 for t in terms))
     lines = [f"Predicted from device sensitivities: sigma(Vref) = {tot * 1e3:.2f} mV "
              f"(3-sigma {3 * tot / vref_v * 100:.2f} %), sigma(Imaster) = {toti * 100:.2f} %", "",
@@ -243,6 +243,35 @@ def format_budget(terms: list[Term], vref_v: float, top: int = 15) -> str:
         f"{kind} {math.sqrt(sum(t.vref_sigma_v ** 2 for t in terms if t.kind == kind)) * 1e3:.2f} mV"
         for kind in ("npn", "mos", "res") if any(t.kind == kind for t in terms))]
     return "\n".join(lines)
+
+
+def budget_sigma_v(terms: list[Term]) -> float:
+    """Root-sum-square sigma (V) of Vref over the independent terms of the budget."""
+    return math.sqrt(sum(t.vref_sigma_v ** 2 for t in terms))
+
+
+Z_95 = 1.959964   # two-sided 95 % point of the standard normal
+
+
+def sample_sigma_interval(n_runs: int, z: float = Z_95) -> tuple[float, float]:
+    """The 95 % range of s/sigma for the sample standard deviation s of n_runs normal draws:
+    sqrt(chi2_{n-1}(p) / (n-1)) at p = 2.5 % and 97.5 %, with the Wilson-Hilferty approximation
+    chi2_k(p) = k (1 - 2/(9k) + z_p sqrt(2/(9k)))^3 (within 0.1 % of the exact quantile for k >= 9;
+    40 runs: 0.78..1.22)."""
+    k = n_runs - 1
+    c = 2.0 / (9.0 * k)
+    return tuple(math.sqrt((1.0 - c + zz * math.sqrt(c)) ** 3) for zz in (-z, z))
+
+
+def mc_against_budget(mc_pct: float, budget_pct: float, n_runs: int) -> tuple[float, bool, str]:
+    """(MC / budget, inside the n-run 95 % range, text): a Monte Carlo's 3-sigma beside the device
+    budget, so a draw far from the prediction is visible (the row is still judged on the MC)."""
+    lo, hi = sample_sigma_interval(n_runs)
+    ratio = mc_pct / budget_pct
+    inside = lo <= ratio <= hi
+    text = (f"MC {mc_pct:.3g} % / budget {budget_pct:.3g} % = {ratio:.2f}, "
+            f"{'inside' if inside else 'OUTSIDE'} the {n_runs}-run 95 % range {lo:.2f}..{hi:.2f}")
+    return ratio, inside, text
 
 
 # ---- what area the row would take: each term's variance falls as 1/area ----------------------------

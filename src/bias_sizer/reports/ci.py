@@ -62,7 +62,7 @@ def spec_gate(p: flow.Paths, spec_path: Path, views: list[str]) -> tuple[bool, s
     every missing item of the brief is listed (specs/unmet.py)."""
     spec = load_spec(spec_path)
     verdicts = {v: check(spec, flow.measured(p, v)) for v in views}
-    print(format_table(verdicts, f"Specification table ({', '.join(views)})"))
+    print(format_table(verdicts, f"Specification table ({', '.join(views)})", spec))
     judgement = judge(load_unmet(), verdicts, spec)
     for line in judgement.problems:
         print(f"  UNMET-LIST PROBLEM: {line}")
@@ -117,10 +117,10 @@ def main(argv: list[str] | None = None) -> int:
     gate.step("size (default spec)", flow.step_size, p, spec)
     gate.step("verify short (schematic)", flow.step_verify, p, "schematic", True,
               REPO / "build" / "plots", None, spec)
-    gate.step("layout", flow.step_layout, p)
+    gate.step("layout", flow.step_layout, p, spec.design["logic_side"])
     gate.step("DRC (kit full deck)", lambda: flow.step_drc(p, mp=2) == 0)
     gate.step("LVS (kit deck)", flow.step_lvs, p)
-    gate.step("guard rings / logic ring", flow.step_rings, p)
+    gate.step("guard rings / logic ring", flow.step_rings, p, None, spec.design["logic_side"])
     views = ["schematic"]
     if not args.no_extracted:
         gate.step("PEX (KLayout-PEX RC)", flow.step_pex, p)

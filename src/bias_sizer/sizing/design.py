@@ -22,14 +22,22 @@ from fractions import Fraction
 from ..kit.binding import ToolError
 from .allocation import Group, allocate, branch_sensitivities_v, c_core_branches, c_mos_pair_offset
 
-T_COLD_C, T_REF_C, T_HOT_C = -10.0, 27.0, 100.0
+T_REF_C = 27.0              # trim and reference temperature (the spec's range holds it)
 
 # ---- design choices (not device data) -------------------------------------------------------
 DEFAULT_SPEC = dict(
-    vref_v=0.600, vref_tol=0.05, imaster_a=50e-6, icopy_a=10e-6, vdd_min_v=1.08, vdd_max_v=1.32,
-    tc_max_ppm=40.0, mc_3sigma_frac=0.015, iq_max_a=100e-6, psrr_lf_db=50.0, psrr_hf_db=25.0,
-    temp_min_c=-10.0, temp_max_c=100.0, vbe_max_v=1.5, compliance_v=0.35,
+    vref_v=0.600, vref_tol=0.05, imaster_a=50e-6, icopy_a=10e-6, vdd_min_v=1.08, vdd_nom_v=1.20,
+    vdd_max_v=1.32, tc_max_ppm=40.0, mc_3sigma_frac=0.015, iq_max_a=100e-6, psrr_lf_db=50.0,
+    psrr_hf_db=25.0, temp_min_c=-10.0, temp_max_c=100.0, vbe_max_v=1.5, compliance_v=0.35,
+    resistor="auto", tc_corners=("tt/typ/typ", "ss/wcs/wcs", "ff/bcs/bcs", "ss/wcs/bcs", "ff/bcs/wcs"),
 )
+CORE_RESISTORS = ("rppd", "rhigh")   # the brief: "npn13G2 with rppd or rhigh resistors"
+RES_FIXED = "rppd"          # Rset (master current) and Rb (bias cell) stay rppd whatever the core uses:
+                            # Imaster = Vref/Rset must hold +-2 % over temperature, and rppd drifts
+                            # +155 ppm/C against rhigh's -2300 ppm/C (25 % over 110 C)
+IQ_WORST_MARGIN = 0.03      # the quiescent current at the worst resistor corner and temperature (hand
+                            # estimate, within 0.3 uA of the simulated 91.7 uA of the rppd design) must stay
+                            # this fraction below the row's limit
 N_RATIO_RANGE = (4, 32)      # n searched by npn_split (dVBE = VT ln n from 36 to 90 mV)
 QN_NX_MAX = 10              # npn13G2 emitters per instance: the model card's valid range is Nx = 1..10
 NPN_FOOTPRINT_MAX_UM2 = 13_800.0   # largest npn PCell area (dummy ring not counted) the allocation may
@@ -123,12 +131,15 @@ class Design:
 
 
 def merged_spec(spec: dict | None) -> dict:
-    """The spec with defaults filled in; unknown keys are refused."""
+    """The spec with defaults filled in; unknown keys are refused (numbers as float, the resistor
+    choice as text)."""
     out = dict(DEFAULT_SPEC)
     for key, value in (spec or {}).items():
         if key not in DEFAULT_SPEC:
             raise ToolError(f"spec key '{key}' unknown (known: {', '.join(DEFAULT_SPEC)})")
-        out[key] = float(value)
+        out[key] = value if isinstance(DEFAULT_SPEC[key], (str, tuple)) else float(value)
+    if out["resistor"] not in CORE_RESISTORS + ("auto",):
+        raise ToolError(f"spec key 'resistor' = {out['resistor']!r} unknown (known: rppd, rhigh, auto)")
     return out
 
 
@@ -144,9 +155,10 @@ def on_grid(x_um: float) -> bool:
 
 
 # ---- bandgap core ---------------------------------------------------------------------------
-def vbe_slope_v_per_k(npn, ic_a: float) -> float:
-    """dVBE/dT (V/K) of one unit at ic_a between T_COLD_C and T_HOT_C (box slope)."""
-    return (npn.vbe(ic_a, T_HOT_C) - npn.vbe(ic_a, T_COLD_C)) / (T_HOT_C - T_COLD_C)
+def vbe_slope_v_per_k(npn, ic_a: float, t_cold_c: float, t_hot_c: float) -> float:
+    """dVBE/dT (V/K) of one unit at ic_a between t_cold_c and t_hot_c (box slope over the spec's
+    temperature range)."""
+    return (npn.vbe(ic_a, t_hot_c) - npn.vbe(ic_a, t_cold_c)) / (t_hot_c - t_cold_c)
 
 
 def dvbe_v(npn, n: int, temp_c: float) -> float:
@@ -155,10 +167,11 @@ def dvbe_v(npn, n: int, temp_c: float) -> float:
     return npn.nf * k_over_q * (temp_c + 273.15) * math.log(n)
 
 
-def ptat_ratio(npn, n: int, ic_unit_a: float) -> float:
-    """R2/R3 = -dVBE1/dT / d(dVBE)/dT: zero first-order TC of VBE1 + R2/R3*dVBE."""
+def ptat_ratio(npn, n: int, ic_unit_a: float, spec: dict) -> float:
+    """R2/R3 = -dVBE1/dT / d(dVBE)/dT: zero first-order TC of VBE1 + R2/R3*dVBE over the spec's
+    temperature range (the box slope of VBE from temp_min_c to temp_max_c)."""
     d_dvbe_dt = dvbe_v(npn, n, T_REF_C + 1) - dvbe_v(npn, n, T_REF_C)
-    return -vbe_slope_v_per_k(npn, ic_unit_a) / d_dvbe_dt
+    return -vbe_slope_v_per_k(npn, ic_unit_a, spec["temp_min_c"], spec["temp_max_c"]) / d_dvbe_dt
 
 
 def size_core(spec: dict, npn, i_branch_a: float, q1_units: int, n: float) -> dict:
@@ -172,7 +185,7 @@ def size_core(spec: dict, npn, i_branch_a: float, q1_units: int, n: float) -> di
     for _ in range(4):  # VBE depends (weakly) on the diode current: fixed-point
         ic_unit = i_q / q1_units
         vbe = npn.vbe(ic_unit, T_REF_C)
-        k = ptat_ratio(npn, n, ic_unit)
+        k = ptat_ratio(npn, n, ic_unit, spec)
         dv = dvbe_v(npn, n, T_REF_C)
         vbg = vbe + k * dv
         i_q = i_branch_a * k * dv / vbg
@@ -291,17 +304,25 @@ def width_for_vgs(table, i_a: float, vgs_target_v: float, l_m: float, corner: st
 
 
 def check_core_headroom(spec: dict, npn, pmos, ic_unit_a: float) -> dict:
-    """Row 'supply 1.08 V': VDD_min - VBE1(cold, wcs) must hold the P2 branch (VSD_CORE_V) and its
-    cascode (VDSsat + HEADROOM_MARGIN_V)."""
-    vbe_cold = npn.vbe(ic_unit_a, spec["temp_min_c"], "wcs")
-    vdsat_c = pmos.lookup(L_CASC_M, GMID_CASC_P, "ss", spec["temp_min_c"])["vdsat"]
+    """Row 'supply': VDD_min - VBE1(cold, wcs) must hold the P2 branch and its cascode
+    (VDSsat + HEADROOM_MARGIN_V). P2..P4 get VSD_CORE_V, or what the headroom leaves them when that
+    is less (a colder spec: VBE rises ~1.6 mV/C), down to their own VDSsat (ss, cold) plus
+    HEADROOM_MARGIN_V; below that the spec is refused, naming the row."""
+    t_cold = spec["temp_min_c"]
+    vbe_cold = npn.vbe(ic_unit_a, t_cold, "wcs")
+    vdsat_c = pmos.lookup(L_CASC_M, GMID_CASC_P, "ss", t_cold)["vdsat"]
+    vdsat_p2 = pmos.lookup(L_CORE_M, GMID_CORE_PMOS, "ss", t_cold)["vdsat"]
     headroom = spec["vdd_min_v"] - vbe_cold
-    need = VSD_CORE_V + vdsat_c + HEADROOM_MARGIN_V
-    if headroom < need:
-        raise ToolError(f"spec row 'supply {spec['vdd_min_v']:.2f} V' infeasible: VBE at "
-                        f"{spec['temp_min_c']:.0f} C is {vbe_cold:.3f} V, leaving {headroom*1e3:.0f} mV "
-                        f"for the cascoded PMOS branch that needs {need*1e3:.0f} mV")
-    return dict(vbe_cold_v=vbe_cold, p_vsd_v=VSD_CORE_V, pc_vdsat_v=vdsat_c, headroom_v=headroom)
+    vsd = min(VSD_CORE_V, headroom - vdsat_c - HEADROOM_MARGIN_V)
+    vsd_min = vdsat_p2 + HEADROOM_MARGIN_V
+    if vsd < vsd_min:
+        raise ToolError(f"spec row 'supply' ({spec['vdd_min_v']:.2f} V) cannot be met: VBE at "
+                        f"{t_cold:g} C (wcs) is {vbe_cold:.3f} V, leaving {headroom*1e3:.0f} mV for the "
+                        f"cascoded PMOS branch that needs {(vsd_min + vdsat_c + HEADROOM_MARGIN_V)*1e3:.0f} mV "
+                        f"(P2 VDSsat {vdsat_p2*1e3:.0f} mV, cascode VDSsat {vdsat_c*1e3:.0f} mV, 2 x "
+                        f"{HEADROOM_MARGIN_V*1e3:.0f} mV margin)")
+    return dict(vbe_cold_v=vbe_cold, p_vsd_v=vsd, pc_vdsat_v=vdsat_c, p2_vdsat_v=vdsat_p2,
+                headroom_v=headroom)
 
 
 def mirror_units(imaster_a: float, icopy_a: float) -> tuple[int, int, float]:
@@ -354,18 +375,50 @@ def check_spec_rows(spec: dict) -> None:
 
 
 # ---- the block, part by part (each returns template parameters in um, plus report entries) -----
-def branch_current_a(spec: dict) -> float:
-    """Core branch current (A) from the quiescent budget.
+def current_factor(res, spec: dict, ptat: bool = False) -> float:
+    """Largest factor (over the RES corners and the spec's temperatures) by which a current set by
+    this resistor type rises above its typical 27 C value: R(typ, 27 C) / R(corner, T), times T/T27
+    for a PTAT current (the bias cell: I = n VT ln K / Rb). R(T) from the characterised TC fits at
+    the characterisation's reference geometry."""
+    w, l = res.tc_ref_w_m, res.tc_ref_l_m
+    r27 = res.r_ohm(w, l)
+    temps = np.linspace(spec["temp_min_c"], spec["temp_max_c"], 34)
+    return max(((t + 273.15) / (T_REF_C + 273.15)) ** int(ptat) * r27 / res.r_ohm(w, l, t, c)
+               for c in ("typ", *res.corner_frac) for t in temps)
+
+
+def iq_worst_a(spec: dict, i_branch: float, k_set: float, k_core: float, k_bias: float) -> float:
+    """Quiescent current (A) at the worst resistor corner and temperature, by the share each
+    resistor sets: Imaster, the NMOS reference copy and the vcn bias (I_br, a master copy) follow
+    Rset (k_set); P2..P4 and P5 + its vcpc diode (3 I_br + 2 I_u) the core resistors (k_core); the
+    bias cell and the OTA tails (5 I_u, PTAT) Rb (k_bias); I_u = I_br/4."""
+    return ((spec["imaster_a"] + spec["icopy_a"] + i_branch) * k_set + 3.5 * i_branch * k_core
+            + 1.25 * i_branch * k_bias)
+
+
+def branch_current_a(spec: dict, res_data: dict | None = None, core_res: str = RES_FIXED) -> tuple[float, dict]:
+    """Core branch current (A) from the quiescent budget, and its report.
 
     Iq = Imaster + Icopy(NMOS reference) + 3 I_br (P2..P4) + I_br (vcn bias) + 7 I_u (bias cell 2,
     P5 + vcpc diode 2, bandgap OTA 2, CG OTA 1) with I_u = I_br/4, i.e. 6 I_br;
-    IQ_MARGIN of what is left is spent."""
+    IQ_MARGIN of what is left is spent, and no more than keeps the quiescent current at the worst
+    resistor corner and temperature (iq_worst_a, from the core resistor type's own spread and TC)
+    IQ_WORST_MARGIN below the limit."""
     i_left = spec["iq_max_a"] - spec["imaster_a"] - spec["icopy_a"]
     i_branch = min(I_BRANCH_MAX_A, IQ_MARGIN * i_left / 6.0)
+    rep = {"i_branch_typ_share_a": i_branch}
+    if res_data:
+        k = dict(k_set=current_factor(res_data[RES_FIXED], spec), k_core=current_factor(res_data[core_res], spec),
+                 k_bias=current_factor(res_data[RES_FIXED], spec, ptat=True))
+        iq_allowed = (1 - IQ_WORST_MARGIN) * spec["iq_max_a"]
+        fixed = iq_worst_a(spec, 0.0, **k)
+        i_worst = (iq_allowed - fixed) / (iq_worst_a(spec, 1.0, **k) - fixed)
+        i_branch = min(i_branch, i_worst)
+        rep.update(k, i_branch_worst_corner_a=i_worst, iq_worst_a=iq_worst_a(spec, i_branch, **k))
     if i_branch < 0.5e-6:
         raise ToolError(f"spec row 'quiescent current <= {spec['iq_max_a']*1e6:g} uA' infeasible: "
                         f"{i_branch*1e6:.2f} uA per core branch is too little")
-    return i_branch
+    return i_branch, rep
 
 
 def size_bias_cell(nmos, pmos, res, i_u: float, pc_density: float, i_branch: float) -> dict:
@@ -387,10 +440,12 @@ def core_pmos_density(pmos, i_branch: float) -> float:
     return width_m(pmos, i_branch, GMID_CORE_PMOS, L_CORE_M) / L_CORE_M
 
 
-def size_core_pmos(pmos, nmos, i_branch: float, i_u: float, area_each_um2: float) -> dict:
+def size_core_pmos(pmos, nmos, i_branch: float, i_u: float, area_each_um2: float,
+                   vsd_core_v: float = VSD_CORE_V) -> dict:
     """P2..P4 at GMID_CORE_PMOS with W*L = area_each_um2 (the mismatch allocation), L >= L_CORE_M;
-    cascodes at GMID_CASC_P; cascode gate from a PMOS diode whose VSG = VSG(cascode) + VSD_CORE_V
-    (so P2..P4 sit at VSD_CORE_V), fed by the copy P5 (I_u, same L and density as P2)."""
+    cascodes at GMID_CASC_P; cascode gate from a PMOS diode whose VSG = VSG(cascode) + vsd_core_v
+    (so P2..P4 sit at vsd_core_v: VSD_CORE_V, or less where the headroom check says so), fed by
+    the copy P5 (I_u, same L and density as P2)."""
     density = core_pmos_density(pmos, i_branch)
     pc_l = max(L_CORE_M, math.sqrt(area_each_um2 / density) * 1e-6)
     pc_w = density * pc_l
@@ -398,7 +453,7 @@ def size_core_pmos(pmos, nmos, i_branch: float, i_u: float, area_each_um2: float
     return dict(pc_w=pc_w, pc_l=pc_l, pc_m=1,
                 pcc_w=width_m(pmos, i_branch, GMID_CASC_P, L_CASC_M), pcc_l=L_CASC_M,
                 p5_w=pc_w * i_u / i_branch, nb5_w=width_m(nmos, i_u, GMID_CORE_PMOS, L_BIAS_M),
-                pccb_w=width_for_vgs(pmos, i_u, vsg_pcc + VSD_CORE_V, L_CORE_M), pccb_l=L_CORE_M)
+                pccb_w=width_for_vgs(pmos, i_u, vsg_pcc + vsd_core_v, L_CORE_M), pccb_l=L_CORE_M)
 
 
 def ota_input_density(nmos, i_u: float) -> float:
@@ -499,10 +554,12 @@ def core_res_width_m(spec: dict, res, core: dict, area_um2: float) -> float:
 
 
 def mismatch_groups(spec: dict, dev, core: dict, split: dict, i_branch: float, i_u: float,
-                    npn_fixed: bool = False) -> list[Group]:
+                    npn_fixed: bool = False, core_res: str = RES_FIXED) -> list[Group]:
     """The device groups that carry the Vref mismatch, with their variance coefficients (V^2 um^2),
-    layout weights and area bounds (um^2). npn_fixed: hold the npn array at the split's footprint."""
-    npn, pmos, nmos, res = dev.npn, dev.mos["sg13_lv_pmos"], dev.mos["sg13_lv_nmos"], dev.res["rppd"]
+    layout weights and area bounds (um^2). npn_fixed: hold the npn array at the split's footprint;
+    core_res: the core resistor type (its own characterised ratio mismatch and sheet resistance;
+    the block-area weight W_RES was measured on rppd arrays)."""
+    npn, pmos, nmos, res = dev.npn, dev.mos["sg13_lv_pmos"], dev.mos["sg13_lv_nmos"], dev.res[core_res]
     g_in = loop_gain_to_vref(core) / TAP_FRACTION
     pc_d = core_pmos_density(pmos, i_branch)
     a_load = 2 * pc_d * i_u / i_branch * (L_OTA_LOAD_M * 1e6) ** 2
@@ -522,45 +579,124 @@ def mismatch_groups(spec: dict, dev, core: dict, split: dict, i_branch: float, i
     ]
 
 
-def allocate_mismatch(spec: dict, dev, i_branch: float, i_u: float) -> tuple[dict, dict, dict]:
+def allocate_mismatch(spec: dict, dev, i_branch: float, i_u: float,
+                      core_res: str = RES_FIXED) -> tuple[dict, dict, dict]:
     """(npn split, core, allocation): the npn split at the footprint cap fixes n and the loop gain; the
     allocation then gives every group its area for sigma = MC_MARGIN * the row's limit; if it asks for
     less npn footprint, the split is redone there and the other groups re-solved at its loop gain."""
     sigma_target = MC_MARGIN * spec["mc_3sigma_frac"] * spec["vref_v"] / 3
     split = npn_split(spec, dev.npn, i_branch)
     core = size_core(spec, dev.npn, i_branch, split["q1_units"], split["n_ratio"])
-    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u), sigma_target,
+    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u, core_res=core_res), sigma_target,
                      MATCHED_BLOCK_ALLOWANCE_UM2)
     if alloc["areas"]["npn"] < 0.99 * split["footprint_um2"]:
         split = npn_split(spec, dev.npn, i_branch, alloc["areas"]["npn"])
         core = size_core(spec, dev.npn, i_branch, split["q1_units"], split["n_ratio"])
-    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u, npn_fixed=True), sigma_target,
-                     MATCHED_BLOCK_ALLOWANCE_UM2)
+    alloc = allocate(mismatch_groups(spec, dev, core, split, i_branch, i_u, npn_fixed=True, core_res=core_res),
+                     sigma_target, MATCHED_BLOCK_ALLOWANCE_UM2)
     alloc["sigma_target_v"] = sigma_target
     return split, core, alloc
+
+
+def core_resistor_choice(spec: dict, dev) -> tuple[str, dict]:
+    """The core resistor type (R1..R4) and why: the spec's ``resistor``, or with 'auto' each of
+    CORE_RESISTORS sized to the quiescent budget at its own worst corner (branch_current_a) and given
+    the block's area allowance by the mismatch allocation; the type with the lower predicted Vref
+    sigma wins (rhigh's ratio mismatch per area is ~2.8x rppd's, so for a mismatch row it needs ~8x
+    the area). Returns (name, {name: dict(sigma_v, i_branch_a, iq_worst_a, block_um2)})."""
+    names = CORE_RESISTORS if spec["resistor"] == "auto" else (spec["resistor"],)
+    cands = {}
+    for name in names:
+        i_branch, iq = branch_current_a(spec, dev.res, name)
+        _, _, alloc = allocate_mismatch(spec, dev, i_branch, i_branch / 4, name)
+        cands[name] = dict(sigma_v=alloc["sigma_v"], i_branch_a=i_branch, iq_worst_a=iq["iq_worst_a"],
+                           block_um2=alloc["block_um2"])
+    return min(cands, key=lambda n: cands[n]["sigma_v"]), cands
+
+
+def resistor_reason(spec: dict, chosen: str, cands: dict) -> str:
+    """One sentence: why the core resistors are what they are."""
+    figs = "; ".join(f"{n}: predicted sigma(Vref) {c['sigma_v'] * 1e3:.2f} mV in {c['block_um2']:.0f} um^2 "
+                     f"of block, {c['i_branch_a'] * 1e6:.2f} uA per branch, Iq {c['iq_worst_a'] * 1e6:.1f} uA "
+                     f"at the worst resistor corner" for n, c in cands.items())
+    if spec["resistor"] != "auto":
+        return f"{chosen}, as the spec asks ({figs})"
+    return f"{chosen}: the lower predicted Vref mismatch at the area allowance ({figs})"
+
+
+# ---- box TC over the spec's range: what the first-order Banba leaves (hand) -----------------------
+def vbg_curve_v(spec: dict, dev, core: dict, n_ratio: int, core_res: str, hbt: str = "typ",
+                res_corner: str = "typ", k: float | None = None, n_points: int = 34) -> tuple[np.ndarray, np.ndarray]:
+    """(temperatures C, Vbg = VBE1 + k dVBE in V) over the spec's range at an HBT and RES corner.
+
+    The diode current is PTAT over the core resistor (I_Q = dVBE/R3): I(T) = I_27 (T/T_27)
+    R(typ, 27)/R(corner, T); VBE1 from the characterised tables at that current and corner, dVBE =
+    nf VT ln n; k = R2/R3 (default: the hand design's)."""
+    res = dev.res[core_res]
+    w, l = res.tc_ref_w_m, res.tc_ref_l_m
+    r27 = res.r_ohm(w, l)
+    temps = np.linspace(spec["temp_min_c"], spec["temp_max_c"], n_points)
+    k = core["k_r2_r3"] if k is None else k
+    vbg = [dev.npn.vbe(core["ic_unit_a"] * (t + 273.15) / (T_REF_C + 273.15) * r27 / res.r_ohm(w, l, t, res_corner),
+                       t, hbt) + k * dvbe_v(dev.npn, n_ratio, t) for t in temps]
+    return temps, np.asarray(vbg)
+
+
+def box_tc_of(temps: np.ndarray, v: np.ndarray) -> float:
+    """Box TC (ppm/C) = (max - min) / (mean * span) * 1e6."""
+    return float((v.max() - v.min()) / (v.mean() * (temps[-1] - temps[0])) * 1e6)
+
+
+def trimmed_k(spec: dict, dev, core: dict, n_ratio: int, core_res: str) -> float:
+    """R2/R3 that gives the least box TC at typ (what the ngspice trim does, by hand): the box TC
+    is convex in k near its optimum, so a ternary search over +-20 % of the hand k."""
+    lo, hi = 0.8 * core["k_r2_r3"], 1.2 * core["k_r2_r3"]
+    for _ in range(60):
+        a, b = lo + (hi - lo) / 3, hi - (hi - lo) / 3
+        fa = box_tc_of(*vbg_curve_v(spec, dev, core, n_ratio, core_res, k=a))
+        fb = box_tc_of(*vbg_curve_v(spec, dev, core, n_ratio, core_res, k=b))
+        lo, hi = (lo, b) if fa < fb else (a, hi)
+    return 0.5 * (lo + hi)
+
+
+def box_tc_prediction(spec: dict, dev, core: dict, n_ratio: int, core_res: str) -> dict:
+    """Box TC (ppm/C) over the spec's range by hand: at typ with R2/R3 trimmed (the curvature left
+    by a first-order Banba), and at every HBT x RES corner with that typ trim (the tilt a corner's VBE
+    and resistor shift bring). A first-order estimate: on the default design it reads 12 ppm/C at
+    typ where the trimmed circuit simulates 5 ppm/C, and its corner tilts (up to 36 ppm/C) sit near
+    the simulated 38-39 ppm/C; MOS corners (OTA offset drift) are not in it. The sizing's corner
+    sweeps (refine.predict_corner_tc) simulate the sized block, and the spec is judged on those."""
+    k = trimmed_k(spec, dev, core, n_ratio, core_res)
+    by_corner = {f"{h}/{r}": box_tc_of(*vbg_curve_v(spec, dev, core, n_ratio, core_res, h, r, k))
+                 for h in ("typ", *sorted(dev.npn.vbe_v.keys() - {"typ"})) for r in ("typ", *dev.res[core_res].corner_frac)}
+    return dict(k_trimmed=k, floor_ppm=by_corner["typ/typ"], by_corner_ppm=by_corner,
+                worst_ppm=max(by_corner.values()), worst_at=max(by_corner, key=by_corner.get))
 
 
 def hand_design(spec_in: dict | None, dev) -> Design:
     """All template parameters from equations and characterisation data (no simulation)."""
     spec = merged_spec(spec_in)
     check_spec_rows(spec)
+    check_characterised(spec, dev)
     npn, pmos, nmos = dev.npn, dev.mos["sg13_lv_pmos"], dev.mos["sg13_lv_nmos"]
-    res = dev.res["rppd"]
+    core_res, res_cands = core_resistor_choice(spec, dev)
+    res = dev.res[core_res]
     cmim = dev.cap["cap_cmim"] if dev.cap else None
     if cmim is None:
         raise ToolError("no cap_cmim characterisation (data/characterisation/cmim.json): run the characterisation")
     master_units, copy_units, i_unit = mirror_units(spec["imaster_a"], spec["icopy_a"])
-    i_branch = branch_current_a(spec)
+    i_branch, iq_report = branch_current_a(spec, dev.res, core_res)
     i_u = i_branch / 4
-    split, core, alloc = allocate_mismatch(spec, dev, i_branch, i_u)
+    split, core, alloc = allocate_mismatch(spec, dev, i_branch, i_u, core_res)
     q1, n_ratio = split["q1_units"], split["n_ratio"]
     head = check_core_headroom(spec, npn, pmos, core["ic_unit_a"])
+    tc = box_tc_prediction(spec, dev, core, n_ratio, core_res)
     ru_w = core_res_width_m(spec, res, core, alloc["areas"]["core_res"])
     quant = quantise_resistors(core, res, ru_w)
     pc_density = core_pmos_density(pmos, i_branch)
     m = {}   # metres
-    m.update(size_core_pmos(pmos, nmos, i_branch, i_u, alloc["areas"]["core_pmos"] / 3))
-    m.update(size_bias_cell(nmos, pmos, res, i_u, pc_density, i_branch))
+    m.update(size_core_pmos(pmos, nmos, i_branch, i_u, alloc["areas"]["core_pmos"] / 3, head["p_vsd_v"]))
+    m.update(size_bias_cell(nmos, pmos, dev.res[RES_FIXED], i_u, pc_density, i_branch))
     m.update(size_bg_ota(nmos, i_u, pc_density, i_branch, alloc["areas"]["ota_in"] / 2))
     m.update(size_master(pmos, nmos, i_unit, i_u, i_branch))
     m.update(size_caps(cmim, core["r4_ohm"]))
@@ -572,7 +708,7 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     for k in ("rb_w", "rb_l"):
         params[k] = snap_um(m[k] * 1e6, RES_MIN_UM)
     params.update(
-        r_model="rppd", ru_w=snap_um(ru_w * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
+        r_model=core_res, ru_w=snap_um(ru_w * 1e6, RES_MIN_UM), ru_l=quant["ru_l"],
         r12_seg=quant["r12_seg"], r3_seg=quant["r3_seg"], r3_par=quant["r3_par"], r4_seg=quant["r4_seg"],
         r3_w=snap_um(ru_w * 1e6, RES_MIN_UM), r3_l=quant["r3_l"], r4_l=quant["r4_l"],
         tap_seg=round(quant["r12_seg"] * (1 - TAP_FRACTION)),
@@ -583,8 +719,22 @@ def hand_design(spec_in: dict | None, dev) -> Design:
     report = dict(spec=spec, i_branch_a=i_branch, i_bias_unit_a=i_u, core=core, headroom=head, npn_split=split,
                   resistors=quant, rset=rset, i_unit_a=i_unit, predicted_vref_v=spec["vref_v"],
                   gain_ota_in_to_vref=loop_gain_to_vref(core) / TAP_FRACTION, allocation=alloc,
-                  predicted_sigma_vref_v=alloc["sigma_v"], **report_extra)
+                  predicted_sigma_vref_v=alloc["sigma_v"], core_resistor=core_res,
+                  core_resistor_why=resistor_reason(spec, core_res, res_cands), iq_budget=iq_report,
+                  box_tc_hand=tc, **report_extra)
     return Design(params=params, report=report)
+
+
+def check_characterised(spec: dict, dev) -> None:
+    """The characterisation must cover the spec's temperatures: a table is never extrapolated."""
+    rng = getattr(dev, "temp_range_c", None)
+    if rng is None:
+        temps = list(dev.npn.temps_c)
+        rng = (min(temps), max(temps))
+    if spec["temp_min_c"] < rng[0] - 1e-6 or spec["temp_max_c"] > rng[1] + 1e-6:
+        raise ToolError(f"the characterisation covers {rng[0]:g}..{rng[1]:g} C, the spec asks "
+                        f"{spec['temp_min_c']:g}..{spec['temp_max_c']:g} C: run `bias-sizer characterise "
+                        f"--spec <the spec file>` first")
 
 
 def design_dict(design: Design) -> dict:

@@ -14,11 +14,11 @@ import numpy as np
 from ..characterise.store import load_device_data
 from ..kit.binding import Corner, ToolError
 from ..sim.netlist import collapse_parallel, nodeset_at
-from ..sim.runner import SimJob, render, run_jobs
-from .design import (GRID_UM, RES_MIN_UM, Design, dvbe_v, hand_design, snap_um,
+from ..sim.runner import FailedRun, SimJob, render, run_jobs
+from .design import (GRID_UM, RES_FIXED, RES_MIN_UM, Design, dvbe_v, hand_design, snap_um,
                      unit_length_m)
 
-TEMPS = (-10, 100, 5)
+T_STEP_C = 5.0              # temperature step of the sizing's DC sweeps (C)
 REFINE_ROUNDS = 4
 LOOP_ERR_MAX_V = 5e-3       # |Va - Vb| above this = not in regulation (latched cores: 60..190 mV)
 CG_ERR_MAX_V = 5e-3         # |Vset - Vref| above this = current generator not in regulation
@@ -64,12 +64,23 @@ def op_at_27c(table: dict) -> dict:
     return {n: float(np.interp(27.0, t, table[f"v({n})"])) for n in NODESET_NODES if f"v({n})" in table}
 
 
-def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=TEMPS, pd_v: float = 0.0,
+def sweep_temps(spec: dict) -> tuple[float, float, float]:
+    """(start, stop, step) C of a DC sweep over the spec's temperature range: the step nearest
+    T_STEP_C that lands on both ends."""
+    lo, hi = float(spec["temp_min_c"]), float(spec["temp_max_c"])
+    steps = max(1, math.ceil((hi - lo) / T_STEP_C - 1e-9))
+    return lo, hi, round((hi - lo) / steps, 6)
+
+
+def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=None, pd_v: float = 0.0,
            temp_c: float = 27.0) -> SimJob:
-    """A quick_dc bench job (temperature sweep when temps is given)."""
+    """A quick_dc bench job: a temperature sweep over the spec's range (``temps`` = (start, stop,
+    step), default sweep_temps of the design's spec), or an op at temp_c when temps is False."""
+    if temps is None:
+        temps = sweep_temps(design.report["spec"])
     # identical parallel npn units as one m=count instance: exact without mismatch, ~10x faster
     deck = render("benches/quick_dc.sp.j2", lib_lines=corner.lib_lines(), dut=collapse_parallel(netlist_text(design)),
-                  vdd_v=vdd_v, temp_c=temp_c, temps=temps, pd_v=pd_v, out="dc.txt", vsnk_v=0.6,
+                  vdd_v=vdd_v, temp_c=temp_c, temps=temps or None, pd_v=pd_v, out="dc.txt", vsnk_v=0.6,
                   vsrc_drop_v=0.6, nodeset=nodeset_at(nodeset_guess(design), vdd_v))
     return SimJob(name, deck, ["dc.txt"], {"corner": corner, "vdd_v": vdd_v})
 
@@ -170,7 +181,25 @@ def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
             break
     best = trim_rset(best, best_sum, work_dir, vdd, dev, verbose)
     best.report["refine_history"] = history
+    best.report["corner_tc"] = predict_corner_tc(best, work_dir)
     return best
+
+
+def predict_corner_tc(design: Design, work_dir: Path) -> list[dict]:
+    """The sized block's box TC over the spec's temperature range at each of the spec's short-form
+    DC corners (tc_corners), at the lowest and highest supply: quick DC sweeps, in parallel. A point
+    out of regulation makes its box TC NaN (no figure)."""
+    spec = design.report["spec"]
+    conds = [(Corner.parse(c), v) for c in spec["tc_corners"] for v in (spec["vdd_min_v"], spec["vdd_max_v"])]
+    jobs = [dc_job(design, f"corner_tc_{i}", c, v) for i, (c, v) in enumerate(conds)]
+    out = []
+    for (corner, vdd), res in zip(conds, run_jobs(jobs, work_dir, progress=False, keep_going=True)):
+        s = summarise(res.table()) if not isinstance(res, FailedRun) else None
+        ok = s is not None and regulated(s)
+        out.append(dict(corner=corner.name, vdd_v=vdd, box_tc_ppm=s["tc_box_ppm"] if ok else math.nan,
+                        vref_min_v=s["vref_min_v"] if ok else math.nan,
+                        vref_max_v=s["vref_max_v"] if ok else math.nan, regulated=ok))
+    return out
 
 
 def imaster_target_a(design: Design) -> float:
@@ -227,7 +256,19 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
     write_netlist(design, work_dir / "bias_top.sp")
     write_report(design, work_dir / "sizing_report.md")
     (work_dir / "design.json").write_text(json.dumps(design.params, indent=1))
+    check_trimmed_tc(design, work_dir)
     return design
+
+
+def check_trimmed_tc(design: Design, work_dir: Path) -> None:
+    """Refuse the spec, naming the row, when the trim at typ (the best R2/R3 the sizing finds over the
+    spec's range) leaves a box TC above the row: no corner can do better than typ's trim. The netlist
+    and report stay written for inspection."""
+    spec, sim = design.report["spec"], design.report["simulated_typ"]
+    if sim["tc_box_ppm"] > spec["tc_max_ppm"]:
+        raise ToolError(f"spec row 'box_tc' (<= {spec['tc_max_ppm']:g} ppm/C) cannot be met over "
+                        f"{spec['temp_min_c']:g}..{spec['temp_max_c']:g} C: the R2/R3 trim at typ reaches "
+                        f"{sim['tc_box_ppm']:.1f} ppm/C (first-order Banba curvature); design left in {work_dir}")
 
 
 def allocation_lines(alloc: dict) -> list[str]:
@@ -243,17 +284,44 @@ def allocation_lines(alloc: dict) -> list[str]:
     return lines
 
 
+def corner_tc_lines(report: dict) -> list[str]:
+    """Markdown: the box TC predicted over the corners, by hand (design.box_tc_prediction, HBT x RES
+    corners with the typ trim) and simulated on the sized block (predict_corner_tc)."""
+    sp, hand = report["spec"], report["box_tc_hand"]
+    lines = [f"## Box TC over {sp['temp_min_c']:g}..{sp['temp_max_c']:g} C, predicted over the corners "
+             f"(limit {sp['tc_max_ppm']:g} ppm/C)", "",
+             f"Hand (first-order model, PTAT diode current, typ trim k = {hand['k_trimmed']:.3f}; no MOS "
+             f"corners): typ {hand['floor_ppm']:.1f} ppm/C, worst {hand['worst_ppm']:.1f} ppm/C at "
+             f"HBT/RES {hand['worst_at']}; " + ", ".join(f"{c} {v:.1f}" for c, v in hand["by_corner_ppm"].items()),
+             "", "Simulated on the sized block (quick DC sweeps; the verify benches judge the row):", "",
+             "| corner | VDD | box TC | Vref range |", "|---|---|---|---|"]
+    for c in report.get("corner_tc", []):
+        tc = f"{c['box_tc_ppm']:.1f} ppm/C" if c["regulated"] else "not regulating"
+        lines.append(f"| {c['corner']} | {c['vdd_v']:g} V | {tc} | {c['vref_min_v']:.4f}..{c['vref_max_v']:.4f} V |")
+    return lines
+
+
 def write_report(design: Design, path: Path) -> Path:
     """Markdown sizing report: chosen values and why, hand-predicted vs simulated Vref and TC."""
     r = design.report
     core, sim = r["core"], r.get("simulated_typ", {})
     p = design.params
+    sp = r["spec"]
     lines = [
         "# Bias generator sizing report", "",
-        f"Spec: Vref {r['spec']['vref_v']:.3f} V, Imaster {r['spec']['imaster_a']*1e6:.1f} uA, "
-        f"VDD {r['spec']['vdd_min_v']}..{r['spec']['vdd_max_v']} V", "",
+        f"Spec: Vref {sp['vref_v']:.3f} V, Imaster {sp['imaster_a']*1e6:.1f} uA, "
+        f"VDD {sp['vdd_min_v']:g}..{sp['vdd_max_v']:g} V (nominal {sp['vdd_nom_v']:g} V), "
+        f"{sp['temp_min_c']:g}..{sp['temp_max_c']:g} C, core resistors '{sp['resistor']}'", "",
+        f"Core resistors R1..R4: {r['core_resistor_why']}. Rset and Rb are {RES_FIXED} whatever the core uses "
+        f"(Imaster = Vref/Rset must hold +-2 % over temperature: rppd drifts +155 ppm/C, rhigh -2300 ppm/C).", "",
         "| quantity | value | why |", "|---|---|---|",
-        f"| core branch current | {r['i_branch_a']*1e6:.2f} uA | quiescent budget after master and copies |",
+        f"| core branch current | {r['i_branch_a']*1e6:.2f} uA | quiescent budget after master and copies "
+        f"({r['iq_budget']['i_branch_typ_share_a']*1e6:.2f} uA), no more than keeps Iq at the worst resistor corner "
+        f"under the limit ({r['iq_budget']['i_branch_worst_corner_a']*1e6:.2f} uA; predicted Iq there "
+        f"{r['iq_budget']['iq_worst_a']*1e6:.1f} uA) |",
+        f"| P2..P4 VSD | {r['headroom']['p_vsd_v']*1e3:.0f} mV | VDD_min - VBE({sp['temp_min_c']:g} C, wcs) "
+        f"= {r['headroom']['headroom_v']*1e3:.0f} mV less the cascode's VDSsat and margin (P2 VDSsat "
+        f"{r['headroom']['p2_vdsat_v']*1e3:.0f} mV) |",
         f"| bias unit (beta multiplier) | {r['i_bias_unit_a']*1e6:.2f} uA, Rb {r['rb_ohm']/1e3:.1f} kohm rppd, K {p['b_k']} | I = n VT ln K / Rb |",
         f"| n; Q1; Qn | {p['n_ratio']}; {p['q1_units']} x npn13G2 Nx=1; {p['qn_units']} x Nx={p['qn_nx']} "
         f"({r['npn_split']['footprint_um2']:.0f} um^2 of PCells) | least npn share of the Vref sigma "
@@ -275,6 +343,7 @@ def write_report(design: Design, path: Path) -> Path:
         f"| Imaster (typ target centring the corner window) | {r.get('imaster_target_a', 0)*1e6:.2f} uA | {sim.get('imaster_min_a', 0)*1e6:.2f}..{sim.get('imaster_max_a', 0)*1e6:.2f} uA |",
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
         "", *allocation_lines(r["allocation"]),
+        "", *corner_tc_lines(r),
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",
     ]
     path = Path(path)

@@ -19,16 +19,20 @@ from pathlib import Path
 import yaml
 
 from ..kit.binding import ToolError
+from . import schema
 
 STATS = ("min", "max", "value", "range")
 TOP_KEYS = ("design", "rows", "extends", "limits")
-ROW_KEYS = ("id", "uc", "text", "unit", "min", "max", "strict", "scale", "brief", "paper", "measure")
+ROW_KEYS = ("id", "uc", "text", "unit", "min", "max", "strict", "scale", "brief", "paper", "measure",
+            "target")
 RUNS_FAILED = "runs failed"
 
 
 @dataclass(frozen=True)
 class Row:
-    """One specification row; limits are in ``unit`` (measured SI values are multiplied by ``scale``)."""
+    """One specification row; limits are in ``unit`` (measured SI values are multiplied by ``scale``,
+    which follows from the unit: specs/schema.py). ``target``: the design key the row's window is
+    centred on (vref_v, imaster_a, icopy_a), '' for a row that is its limit alone."""
 
     id: str
     uc: int
@@ -42,6 +46,7 @@ class Row:
     brief: str = ""
     paper: str = ""
     strict: bool = False     # the brief writes "less than": a figure at the limit FAILs
+    target: str = ""
 
     @property
     def limit_text(self) -> str:
@@ -63,6 +68,9 @@ class Row:
 
 @dataclass
 class Spec:
+    """A validated spec: ``design`` holds every key of specs/schema.py, typed, in its unit, with
+    the brief's figure where the file leaves a key out; ``rows`` the table."""
+
     path: Path
     design: dict
     rows: list[Row]
@@ -73,6 +81,25 @@ class Spec:
                 return r
         raise ToolError(f"{self.path}: no row '{row_id}'")
 
+    def target_text(self, row: Row) -> str:
+        """The row's own target: its design value and the window the rows centred on it give
+        ('0.55 V +-5 %'), else its limit with the unit."""
+        if not row.target:
+            return f"{row.limit_text} {row.unit}".strip() if row.min is not None or row.max is not None \
+                else "(reported)"
+        centre = float(self.design[row.target]) * row.scale
+        sibs = [r for r in self.rows if r.target == row.target]
+        lo = min((r.min for r in sibs if r.min is not None), default=None)
+        hi = max((r.max for r in sibs if r.max is not None), default=None)
+        dn = None if lo is None else (centre - lo) / centre * 100
+        up = None if hi is None else (hi - centre) / centre * 100
+        if dn is not None and up is not None and math.isclose(dn, up, rel_tol=1e-6, abs_tol=1e-9):
+            tol = f"+-{dn:.3g} %"
+        else:
+            tol = " ".join(t for t in (f"-{dn:.3g} %" if dn is not None else "",
+                                       f"+{up:.3g} %" if up is not None else "") if t)
+        return f"{_fmt(centre)} {row.unit} {tol}".strip()
+
 
 def _fmt(x: float) -> str:
     if x is None or (isinstance(x, float) and math.isnan(x)):
@@ -82,85 +109,120 @@ def _fmt(x: float) -> str:
     return f"{x:.3e}"
 
 
-def _number(value, what: str, path: Path) -> float | None:
-    if value is None:
-        return None
-    if isinstance(value, str):  # YAML 1.1 reads "1.0e6" as text
-        try:
-            value = float(value)
-        except ValueError:
-            pass
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ToolError(f"{path}: {what} must be a number, got {value!r}")
-    return float(value)
-
-
 def load_spec(path: str | Path) -> Spec:
-    """Read and validate a spec file; any defect is a one-line :class:`ToolError`."""
+    """Read and validate a spec file against specs/schema.py; any defect is a one-line
+    :class:`ToolError` (the CLI: exit code 2)."""
     path = Path(path)
     if not path.is_file():
         raise ToolError(f"spec file {path} not found")
-    try:
-        doc = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as exc:
-        raise ToolError(f"spec file {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+    doc = _read_yaml(path)
+    if isinstance(doc, dict) and "revisions" in doc:
+        raise ToolError(f"spec file {path}: 'revisions' is not accepted: every limit is the brief's "
+                        f"figure (a variant spec states its own targets)")
     if isinstance(doc, dict) and "extends" in doc:
         doc = _extend(path, doc)
     if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list) or not doc["rows"]:
         raise ToolError(f"spec file {path} has no 'rows' list")
-    if "revisions" in doc:
-        raise ToolError(f"spec file {path}: 'revisions' is not accepted: every limit is the brief's "
-                        f"figure (a variant spec states its own targets)")
     unknown = sorted(set(doc) - set(TOP_KEYS))
     if unknown:
         raise ToolError(f"spec file {path}: unknown key(s) {', '.join(unknown)} (known: {', '.join(TOP_KEYS)})")
-    design = doc.get("design") or {}
-    if not isinstance(design, dict):
-        raise ToolError(f"spec file {path}: 'design' must be a mapping")
-    _validate_design(design, path)
+    design = schema.normalise_design(doc.get("design") or {}, path)
     rows, seen = [], set()
     for i, raw in enumerate(doc["rows"]):
-        if not isinstance(raw, dict) or "id" not in raw or "measure" not in raw:
-            raise ToolError(f"spec file {path}: row {i + 1} needs 'id' and 'measure'")
-        rid = str(raw["id"])
-        bad_keys = sorted(set(raw) - set(ROW_KEYS))
-        if bad_keys:
-            raise ToolError(f"spec file {path}: row '{rid}' has unknown key(s) {', '.join(bad_keys)}")
-        if rid in seen:
-            raise ToolError(f"spec file {path}: duplicate row '{rid}'")
-        seen.add(rid)
-        meas = raw["measure"]
-        if not isinstance(meas, dict) or "key" not in meas or meas.get("stat", "value") not in STATS:
-            raise ToolError(f"spec file {path}: row '{rid}' needs measure.key and a stat in {STATS}")
-        rows.append(Row(id=rid, uc=int(raw.get("uc", 0)), text=str(raw.get("text", rid)),
-                        unit=str(raw.get("unit", "")), key=meas["key"], stat=meas.get("stat", "value"),
-                        min=_number(raw.get("min"), f"row '{rid}' min", path),
-                        max=_number(raw.get("max"), f"row '{rid}' max", path),
-                        scale=_number(raw.get("scale", 1.0), f"row '{rid}' scale", path),
-                        brief=str(raw.get("brief", "")), paper=str(raw.get("paper", "")),
-                        strict=bool(raw.get("strict", False))))
+        row = _row(raw, i, path, design)
+        if row.id in seen:
+            raise ToolError(f"spec file {path}: duplicate row '{row.id}'")
+        seen.add(row.id)
+        rows.append(row)
+    _check_rows_against_design(rows, design, path)
     return Spec(path, design, rows)
+
+
+def _read_yaml(path: Path):
+    try:
+        return yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise ToolError(f"spec file {path} is not valid YAML: {str(exc).splitlines()[0]}") from None
+
+
+def _row(raw, i: int, path: Path, design: dict) -> Row:
+    if not isinstance(raw, dict) or "id" not in raw or "measure" not in raw:
+        raise ToolError(f"spec file {path}: row {i + 1} needs 'id' and 'measure'")
+    rid = str(raw["id"])
+    bad_keys = sorted(set(raw) - set(ROW_KEYS))
+    if bad_keys:
+        raise ToolError(f"spec file {path}: row '{rid}' has unknown key(s) {', '.join(bad_keys)}")
+    meas = raw["measure"]
+    if not isinstance(meas, dict) or "key" not in meas or meas.get("stat", "value") not in STATS:
+        raise ToolError(f"spec file {path}: row '{rid}' needs measure.key and a stat in {STATS}")
+    unit = str(raw.get("unit", ""))
+    scale = schema.row_scale(rid, unit, meas["key"], raw.get("scale"), path)
+    target = str(raw.get("target", ""))
+    if target and target not in schema.FIELDS:
+        raise ToolError(f"spec file {path}: row '{rid}' target '{target}' is no design key")
+    lo = schema.row_limit(raw.get("min"), rid, "min", unit, path)
+    hi = schema.row_limit(raw.get("max"), rid, "max", unit, path)
+    if lo is not None and hi is not None and lo > hi:
+        raise ToolError(f"spec file {path}: row '{rid}' limits inverted: min {lo:g} is above max {hi:g} {unit}")
+    try:
+        text = str(raw.get("text", rid)).format(**design)
+    except (KeyError, ValueError, IndexError) as exc:
+        raise ToolError(f"spec file {path}: row '{rid}' text names no design key ({exc})") from None
+    return Row(id=rid, uc=int(raw.get("uc", 0)), text=text, unit=unit, key=meas["key"],
+               stat=meas.get("stat", "value"), min=lo, max=hi, scale=scale,
+               brief=str(raw.get("brief", "")), paper=str(raw.get("paper", "")),
+               strict=bool(raw.get("strict", False)), target=target)
+
+
+def _check_rows_against_design(rows: list[Row], design: dict, path: Path) -> None:
+    """The supply row is the design's supply range; a row centred on a design value holds it."""
+    for r in rows:
+        if r.key == "supply_ok_v" and not (_same(r.min, design["vdd_min_v"]) and _same(r.max, design["vdd_max_v"])):
+            raise ToolError(f"spec file {path}: row '{r.id}' limits {_fmt(r.min)}..{_fmt(r.max)} V differ from "
+                            f"design.vdd_min_v..vdd_max_v {design['vdd_min_v']:g}..{design['vdd_max_v']:g} V")
+        if r.target:
+            centre = float(design[r.target]) * r.scale
+            if not ((r.min is None or r.min <= centre) and (r.max is None or centre <= r.max)):
+                raise ToolError(f"spec file {path}: row '{r.id}' window {r.limit_text} {r.unit} does not hold "
+                                f"its target design.{r.target} = {_fmt(centre)} {r.unit} (a variant states "
+                                f"its own limits)")
+
+
+def _same(a: float | None, b: float) -> bool:
+    return a is not None and math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-12)
 
 
 def _extend(path: Path, doc: dict) -> dict:
     """A variant spec: ``extends: <base file>``, ``design:`` overrides, ``limits: {row: {min, max}}``.
 
-    Variants change design targets (e.g. Vref 0.55 V) and the limits that follow from them; the
-    base's rows and brief figures stay.
+    Variants change design targets (e.g. Vref 0.55 V) and state the limits that follow from them;
+    the base's rows stay. The brief's and the paper's figures are printed for the brief's own spec
+    only (``specs/brief.py``: a spec that differs from the brief prints its own targets instead).
     """
     base_path = (path.parent / str(doc["extends"])).resolve()
     if not base_path.is_file():
         raise ToolError(f"spec file {path}: base {base_path} not found")
-    base = yaml.safe_load(base_path.read_text())
+    base = _read_yaml(base_path)
+    if not isinstance(base, dict):
+        raise ToolError(f"spec file {path}: base {base_path} is not a spec")
+    if "extends" in base:
+        base = _extend(base_path, base)
     extra = sorted(set(doc) - {"extends", "design", "limits"})
     if extra:
         raise ToolError(f"spec file {path}: unknown key(s) {', '.join(extra)} in a variant "
                         f"(known: extends, design, limits)")
+    overrides = doc.get("design") or {}
+    if not isinstance(overrides, dict):
+        raise ToolError(f"spec file {path}: 'design' must be a mapping")
     design = dict(base.get("design") or {})
-    design.update(doc.get("design") or {})
+    if isinstance(overrides.get("corners"), dict) and isinstance(design.get("corners"), dict):
+        overrides = dict(overrides, corners={**design["corners"], **overrides["corners"]})
+    design.update(overrides)
     limits = doc.get("limits") or {}
+    if not isinstance(limits, dict):
+        raise ToolError(f"spec file {path}: 'limits' must be a mapping of row ids")
     rows = []
-    for raw in base["rows"]:
+    for raw in base.get("rows") or []:
         raw = dict(raw)
         for bound, value in (limits.get(raw.get("id")) or {}).items():
             if bound not in ("min", "max"):
@@ -171,25 +233,6 @@ def _extend(path: Path, doc: dict) -> dict:
     if unknown:
         raise ToolError(f"spec file {path}: limits for unknown rows {sorted(unknown)}")
     return {"design": design, "rows": rows}
-
-
-_POSITIVE_DESIGN = ("vref_v", "imaster_a", "vdd_min_v", "vdd_nom_v", "vdd_max_v", "icopy_a",
-                    "compliance_v", "ramp_min_s", "ramp_max_s", "settle_tol", "ripple_v",
-                    "ripple_edge_s", "mc_runs")
-
-
-def _validate_design(design: dict, path: Path) -> None:
-    for key in _POSITIVE_DESIGN:
-        if key in design:
-            v = _number(design[key], f"design.{key}", path)
-            if v <= 0:
-                raise ToolError(f"spec file {path}: design.{key} must be positive, got {v:g}")
-    if design.get("vdd_min_v", 0) > design.get("vdd_max_v", math.inf):
-        raise ToolError(f"spec file {path}: design.vdd_min_v is above vdd_max_v")
-    if float(design.get("ramp_min_s", 0)) > float(design.get("ramp_max_s", math.inf)):
-        raise ToolError(f"spec file {path}: design.ramp_min_s is above ramp_max_s")
-    if design.get("temp_min_c", -math.inf) >= design.get("temp_max_c", math.inf):
-        raise ToolError(f"spec file {path}: design.temp_min_c must be below temp_max_c")
 
 
 # ---------------------------------------------------------------- checking
@@ -291,14 +334,20 @@ def any_fail(verdicts_by_view: dict[str, list[Verdict]]) -> bool:
     return any(v.status in ("FAIL", RUNS_FAILED) for vs in verdicts_by_view.values() for v in vs)
 
 
-def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") -> str:
-    """Plain-text table: one line per row, the view columns side by side."""
+def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "", spec: Spec | None = None,
+                 brief: bool | None = None) -> str:
+    """Plain-text table: one line per row, the view columns side by side, then the row's own target
+    (from ``spec``) and, for the brief's own spec only, the brief's and the paper's figures: a variant
+    prints its own targets, never the brief's figures beside a design made for other ones
+    (``specs/brief.py`` decides whether the spec is the brief's, unless ``brief`` says it)."""
     views = list(verdicts_by_view)
     first = verdicts_by_view[views[0]]
+    show_brief = brief if brief is not None else (spec is None or is_brief_spec(spec))
     head = ["row", "limit", "unit"]
     for view in views:
         head += [f"ours ({view})", "worst at", "margin", "status"]
-    head += ["brief", "paper"]
+    head += ["target"] if spec is not None else []
+    head += ["brief", "paper"] if show_brief else []
     lines = []
     for i, v0 in enumerate(first):
         r = v0.row
@@ -307,10 +356,14 @@ def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") ->
             v = verdicts_by_view[view][i]
             cells += [_fmt(v.value) if v.value is not None else "-", v.where or "-",
                       _fmt(v.margin) if v.margin is not None else "-", v.status]
-        cells += [r.brief, r.paper or "-"]
+        cells += [spec.target_text(r)] if spec is not None else []
+        cells += [r.brief, r.paper or "-"] if show_brief else []
         lines.append(cells)
     widths = [max(len(str(c)) for c in col) for col in zip(head, *lines)]
     out = [title] if title else []
+    if not show_brief:
+        out.append(f"(a spec of its own, not the brief's table: the target column holds its targets; the "
+                   f"brief's and the paper's figures are printed beside the brief's spec only)")
     out.append("  ".join(h.ljust(w) for h, w in zip(head, widths)))
     out.append("  ".join("-" * w for w in widths))
     out += ["  ".join(str(c).ljust(w) for c, w in zip(cells, widths)) for cells in lines]
@@ -318,3 +371,9 @@ def format_table(verdicts_by_view: dict[str, list[Verdict]], title: str = "") ->
               for s in ("PASS", "FAIL", RUNS_FAILED, "not measured", "info")}
     out.append("spec rows: " + ", ".join(f"{n} {s}" for s, n in counts.items()))
     return "\n".join(out)
+
+
+def is_brief_spec(spec: Spec) -> bool:
+    """True when every figure the brief states agrees with the spec (specs/brief.py)."""
+    from .brief import compare, read_brief
+    return not compare(spec, read_brief())

@@ -57,11 +57,14 @@ def _fault(fault_id: str) -> Callable[[Path, Spec], bool]:
 
 
 def _startup_every_corner(repo: Path, spec: Spec) -> bool:
-    """The full form's plan runs the start-up (and ripple) transients at all 45 corners."""
+    """The full form's plan runs the start-up (and ripple) transients at every corner of the spec."""
     from ..benches.measure import suite_plan
-    from ..kit.binding import all_process_corners
-    corners = all_process_corners()
-    plan = suite_plan(corners, [-10.0, 27.0, 100.0], [1.08, 1.2, 1.32], short=False, view="schematic")
+    from ..flow import bench_conditions
+    from ..kit.binding import Corner
+    cond = bench_conditions(spec)
+    corners = [Corner.parse(n) for n in cond["corners"]["full"]]
+    plan = suite_plan(corners, list(cond["temps_c"]), list(cond["vdds_v"]), short=False, view="schematic",
+                      conditions=cond)
     return plan.tran_corners is None or set(plan.tran_corners) >= set(corners)
 
 
@@ -71,15 +74,14 @@ def _extracted_where_rows_are_set(repo: Path, spec: Spec) -> bool:
     from ..benches import measure as M
     from ..flow import bench_conditions
     cond = bench_conditions(spec)
-    vdds = [float(spec.design.get("vdd_min_v", 1.08)), float(spec.design.get("vdd_max_v", 1.32))]
-    temps = [-10.0, 27.0, 100.0]
-    ref = M.suite_plan(M.short_dc_corners(), temps, vdds, True, "schematic", default_short=True,
-                       conditions=cond)
-    ext = M.suite_plan(M.short_dc_corners(), temps, vdds, True, "extracted", default_short=True,
-                       conditions=cond)
+    vdds = [min(cond["vdds_v"]), max(cond["vdds_v"])]
+    temps = list(cond["temps_c"])
+    dc = M.short_dc_corners(cond["corners"]["short"], cond["corners"]["short_dc"])
+    ref = M.suite_plan(dc, temps, vdds, True, "schematic", default_short=True, conditions=cond)
+    ext = M.suite_plan(dc, temps, vdds, True, "extracted", default_short=True, conditions=cond)
     ac_corners = {c.corner for c in ext.conditions()}
     return (len(ac_corners) >= 3 and set(ext.vdds_v) >= set(ref.vdds_v)
-            and ext.mc_runs >= int(cond.get("mc_runs", M.MC_RUNS)))
+            and ext.mc_runs >= int(cond["mc_runs"]))
 
 
 BRIEF_ITEMS = (
