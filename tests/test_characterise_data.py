@@ -134,3 +134,73 @@ def test_data_small():
     files = list(default_data_dir().iterdir())
     assert sum(f.stat().st_size for f in files) < 900_000
     assert all(f.stat().st_size < 200_000 for f in files if f.suffix == ".png")
+
+
+# ------------------------------------------------------------ temperature range and fit window
+def test_committed_data_covers_wide_range_with_fixed_fit_window(data):
+    """-40..125 C tables (npn sweep, every MOS corner), every fit over the brief's -10..100 C."""
+    assert data.temp_range_c == (-40.0, 125.0)
+    assert data.npn.temps_c[0] == -40.0 and data.npn.temps_c[-1] == 125.0
+    assert np.allclose(np.diff(data.npn.temps_c), 5.0)
+    for m in data.mos.values():
+        for corner in m.corners:
+            assert sorted({k[1] for k in m.rows if k[0] == corner}) == [-40.0, -10.0, 27.0, 100.0, 125.0]
+    assert data.npn.fit_window_c == (-10.0, 100.0)
+    for r in data.res.values():
+        assert r.fit_window_c == (-10.0, 100.0)
+
+
+@pytest.mark.parametrize("corner", ["typ", "bcs", "wcs"])
+def test_vbe_lookup_inside_range_only(data, corner):
+    from bias_sizer.kit.binding import ToolError
+    n = data.npn
+    assert n.vbe(5e-6, -40.0, corner) > n.vbe(5e-6, 125.0, corner)
+    assert n.vbe(5e-6, -40.0 - 5e-7, corner) == n.vbe(5e-6, -40.0, corner)   # within the 1e-6 C tolerance
+    for t in (-40.01, 125.01, float("nan")):
+        with pytest.raises(ToolError) as exc:
+            n.vbe(5e-6, t, corner)
+        msg = str(exc.value)
+        assert "\n" not in msg and "-40..125 C" in msg and "bias-sizer characterise --spec" in msg
+
+
+@pytest.mark.parametrize("name", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_mos_lookup_inside_range_only(data, name):
+    from bias_sizer.kit.binding import ToolError
+    m = data.mos[name]
+    for corner in m.corners:
+        cold, hot = m.lookup(1e-6, 10.0, corner, -40.0), m.lookup(1e-6, 10.0, corner, 125.0)
+        assert cold["vgs"] > hot["vgs"] > 0                      # VT falls with temperature
+        for t in (-40.01, 125.01):
+            with pytest.raises(ToolError, match=r"-40\.\.125 C.*bias-sizer characterise --spec"):
+                m.lookup(1e-6, 10.0, corner, t)
+
+
+def test_temperature_tables_physical_at_range_ends(data):
+    """VBE falls ~1.2-1.5 mV/C out to both ends; the weak-inversion gm/ID ceiling ~1/(n kT/q) drops when hot."""
+    n = data.npn
+    for t0, t1 in ((-40.0, -10.0), (100.0, 125.0)):
+        slope = (n.vbe(5e-6, t1) - n.vbe(5e-6, t0)) / (t1 - t0)
+        assert -1.5e-3 < slope < -1.1e-3, (t0, t1, slope)
+    m = data.mos["sg13_lv_nmos"]
+    reach = {t: m.gm_id[np.isfinite(m.rows[("tt", t, 1.0, m.vds_v[-1])]["vgs"])].max() for t in (-40.0, 125.0)}
+    assert reach[125.0] < reach[-40.0]
+
+
+def test_old_json_without_fit_window_loads(tmp_path):
+    """Data written before fit_window_c existed still loads (the field is None then)."""
+    import json
+    import shutil
+    from bias_sizer.characterise.store import NPN_FILE, RES_FILE, default_data_dir
+    for f in default_data_dir().iterdir():
+        shutil.copy(f, tmp_path / f.name)
+    for name in (NPN_FILE, RES_FILE):
+        d = json.loads((tmp_path / name).read_text())
+        d.pop("fit_window_c", None)
+        for v in d.values():
+            if isinstance(v, dict):
+                v.pop("fit_window_c", None)
+        (tmp_path / name).write_text(json.dumps(d))
+    old, new = load_device_data(tmp_path), load_device_data()
+    assert old.npn.fit_window_c is None and all(r.fit_window_c is None for r in old.res.values())
+    assert old.npn.nf == new.npn.nf and old.npn.vbe(5e-6, 27.0) == new.npn.vbe(5e-6, 27.0)
+    assert old.res["rppd"].r_ohm(1e-6, 20e-6, 60.0) == new.res["rppd"].r_ohm(1e-6, 20e-6, 60.0)

@@ -15,6 +15,17 @@ def thermal_voltage_v(temp_c):
     return K_B * (np.asarray(temp_c, float) + T_ZERO_K) / Q_E
 
 
+def window_mask(temps_c, window_c: tuple[float, float], tol_c: float = 1e-6, min_points: int = 3) -> np.ndarray:
+    """Boolean mask of the sweep temperatures (degC) inside window_c = (lo, hi), ends included within
+    tol_c. Fewer than min_points inside is a ValueError (no fit over so few points)."""
+    t = np.asarray(temps_c, float)
+    lo, hi = window_c
+    mask = (t >= lo - tol_c) & (t <= hi + tol_c)
+    if int(mask.sum()) < min_points:
+        raise ValueError(f"only {int(mask.sum())} sweep points inside the fit window {lo:g}..{hi:g} C")
+    return mask
+
+
 def quad_about(x, y, x0: float) -> tuple[float, float, float]:
     """Fit y = a + b*(x-x0) + c*(x-x0)^2; returns (a, b, c)."""
     c, b, a = np.polyfit(np.asarray(x, float) - x0, np.asarray(y, float), 2)

@@ -16,17 +16,20 @@ DEVICE_MODULES = (npn, res, mos, cap)
 
 
 def characterise(out_dir: Path | None = None, work_dir: Path | None = None, short: bool = False,
-                 workers: int | None = None, progress: bool = True) -> dict:
+                 workers: int | None = None, progress: bool = True,
+                 temp_range_c: tuple[float, float] | None = None) -> dict:
     """Run the characterisation and write ``out_dir`` (default ``<repo>/data/characterisation``).
 
     short: CI form (typ + extreme corners, coarse temperature and VGS steps, small Monte Carlo).
+    temp_range_c: a spec's (t_min, t_max) degC; the tables then cover its union with the default
+    -40..125 C (:meth:`Plan.make`). Fitted scalars always come from the fixed fit window.
     Returns a summary: ``runs`` (ngspice runs), ``wall_s``, ``sim_s`` (sum of run times), ``workers``,
     ``out_dir``, ``files`` and ``lines`` (:func:`summary_lines`).
     """
     out_dir = Path(out_dir) if out_dir else default_data_dir()
     work_dir = Path(work_dir) if work_dir else REPO_DIR / "build" / "characterise"
     workers = workers or default_workers()
-    plan = Plan.make(short)
+    plan = Plan.make(short, temp_range_c)
     t0 = time.perf_counter()
     jobs = [job for module in DEVICE_MODULES for job in module.jobs(plan)]
     results = run_jobs(jobs, work_dir / ("short" if short else "full"), workers=workers,
@@ -80,13 +83,17 @@ def summary_lines(data: DeviceData) -> list[str]:
     """Human summary of the characterisation (units in the text)."""
     n = data.npn
     i_ref = n.dvbe_ic_a
-    lines = ["npn13G2 (Nx=1 unit)"]
+    lo, hi = data.temp_range_c
+    window = n.fit_window_c
+    lines = [f"temperatures: tables cover {lo:g}..{hi:g} C; fits over "
+             + (f"{window[0]:g}..{window[1]:g} C" if window else "the whole sweep"), "npn13G2 (Nx=1 unit)"]
     for corner in n.vbe_v:
         slope = float(_interp_ic(n, n.vbe_slope_v_per_k[corner], i_ref))
         lines.append(f"  VBE({i_ref * 1e6:g} uA, 27 C) {corner}: {n.vbe(i_ref, 27.0, corner) * 1e3:.1f} mV, "
                      f"slope {slope * 1e3:.3f} mV/C")
-    lines.append(f"  VBE(-10 C) typ at {i_ref * 1e6:g} uA: {n.vbe(i_ref, -10.0) * 1e3:.1f} mV;"
-                 f" at 100 C: {n.vbe(i_ref, 100.0) * 1e3:.1f} mV")
+    t_lo, t_hi = float(n.temps_c[0]), float(n.temps_c[-1])
+    lines.append(f"  VBE({t_lo:g} C) typ at {i_ref * 1e6:g} uA: {n.vbe(i_ref, t_lo) * 1e3:.1f} mV;"
+                 f" at {t_hi:g} C: {n.vbe(i_ref, t_hi) * 1e3:.1f} mV")
     lines.append(f"  nf fitted {n.nf:.4f} (model card {n.nf_model:.4f})")
     for ratio, v in n.dvbe_v.items():
         lines.append(f"  dVBE n={ratio} at 27 C: {_at27(n, v) * 1e3:.2f} mV, TC {n.dvbe_tc_v_per_k[ratio] * 1e6:+.1f} uV/C")

@@ -7,8 +7,8 @@ import numpy as np
 
 from ..kit.binding import find_kit
 from ..sim.runner import SimJob, render
-from .fits import fit_nf, quad_about, slope_through_origin
-from .plan import Plan, lib_line
+from .fits import fit_nf, quad_about, slope_through_origin, window_mask
+from .plan import Plan, check_sweep, lib_line
 
 T_REF_C = 27.0
 
@@ -75,26 +75,45 @@ def model_nf() -> float:
     return float(m.group(1)) if m else float("nan")
 
 
+def fit_npn(temps_c, vbe_by_corner: dict, dvbe_typ: dict, window_c: tuple[float, float]) -> dict:
+    """The fitted npn scalars, each from the sweep points inside window_c (degC) only:
+    vbe_slope_v_per_k / vbe_curv_v_per_k2 [corner] (quadratic about 27 C, per current), nf (dVBE =
+    nf*kT/q*ln n over every ratio) and dvbe_tc_v_per_k [n] (linear). vbe_by_corner[corner] is
+    [ic, temp]; dvbe_typ[n] is over temps_c."""
+    w = window_mask(temps_c, window_c)
+    t = np.asarray(temps_c, float)[w]
+    out = {"vbe_slope_v_per_k": {}, "vbe_curv_v_per_k2": {}}
+    for corner, vbe in vbe_by_corner.items():
+        fits = [quad_about(t, np.asarray(row)[w], T_REF_C) for row in vbe]
+        out["vbe_slope_v_per_k"][corner] = np.array([f[1] for f in fits])
+        out["vbe_curv_v_per_k2"][corner] = np.array([f[2] for f in fits])
+    dvbe = {n: np.asarray(v)[w] for n, v in dvbe_typ.items()}
+    out["nf"] = fit_nf(t, dvbe)
+    out["dvbe_tc_v_per_k"] = {n: float(np.polyfit(t, v, 1)[0]) for n, v in dvbe.items()}
+    return out
+
+
 def analyse(plan: Plan, results: list) -> dict:
     """Turn the npn results into the NpnData fields (JSON-ready dict)."""
     sweeps = {r.job.meta["corner"]: r.table() for r in results if r.job.meta["kind"] == "npn_vbe"}
     tables = [r.table() for r in results if r.job.meta["kind"] == "npn_mc"]
     mc = {k: np.concatenate([t[k] for t in tables]) for k in tables[0]}
     temps = sweeps[plan.hbt_corners[0]]["temp-sweep"]
+    for corner, t in sweeps.items():
+        check_sweep(t["temp-sweep"], plan, f"npn13G2 VBE sweep ({corner})")
     out = {"temps_c": temps, "ic_a": np.array(plan.ic_a), "vbe_v": {}, "dvbe_by_corner_v": {},
            "vbe_slope_v_per_k": {}, "vbe_curv_v_per_k2": {}, "dvbe_ic_a": plan.dvbe_ic_a}
     for corner, t in sweeps.items():
-        vbe = np.array([t[f"vbe{i + 1}"] for i in range(len(plan.ic_a))])
-        out["vbe_v"][corner] = vbe
-        fits = [quad_about(temps, row, T_REF_C) for row in vbe]
-        out["vbe_slope_v_per_k"][corner] = np.array([f[1] for f in fits])
-        out["vbe_curv_v_per_k2"][corner] = np.array([f[2] for f in fits])
+        out["vbe_v"][corner] = np.array([t[f"vbe{i + 1}"] for i in range(len(plan.ic_a))])
         out["dvbe_by_corner_v"][corner] = {n: t[f"dvbe{n}"] for n in plan.dvbe_ratios}
     typ = "typ" if "typ" in sweeps else plan.hbt_corners[0]
     out["dvbe_v"] = out["dvbe_by_corner_v"][typ]
-    out["nf"] = fit_nf(temps, out["dvbe_v"])
+    fitted = fit_npn(temps, out["vbe_v"], out["dvbe_v"], plan.fit_window_c)
+    out["vbe_slope_v_per_k"], out["vbe_curv_v_per_k2"] = fitted["vbe_slope_v_per_k"], fitted["vbe_curv_v_per_k2"]
+    out["nf"] = fitted["nf"]
     out["nf_model"] = model_nf()
-    out["dvbe_tc_v_per_k"] = {n: float(np.polyfit(temps, v, 1)[0]) for n, v in out["dvbe_v"].items()}
+    out["dvbe_tc_v_per_k"] = fitted["dvbe_tc_v_per_k"]
+    out["fit_window_c"] = list(plan.fit_window_c)
     # Monte Carlo: sample std (ddof=1) of each pair's VBE difference
     sig = {name: float(np.std(np.concatenate([mc[f"d_{name}c{k}"] for k in range(plan.npn_mc_copies)]), ddof=1))
            for name, *_ in mc_configs(plan)}

@@ -40,7 +40,11 @@ def plot_npn(data, path: Path) -> Path:
 
 def plot_res(data, path: Path) -> Path:
     fig, ax = plt.subplots(1, 2, figsize=(8, 3.4))
-    temps = np.linspace(-10, 100, 23)
+    t_lo, t_hi = data.temp_range_c
+    temps = np.linspace(t_lo, t_hi, max(2, int(round((t_hi - t_lo) / 5.0)) + 1))
+    window = next((r.fit_window_c for r in data.res.values() if r.fit_window_c), None)
+    if window:   # R(T) is the quadratic fitted there; beyond it the fit extrapolates
+        ax[0].axvspan(window[0], window[1], color="0.93", zorder=0)
     for k, (name, r) in enumerate(data.res.items()):
         color = f"C{k}"
         w, l = r.tc_ref_w_m, r.tc_ref_l_m
@@ -50,7 +54,7 @@ def plot_res(data, path: Path) -> Path:
                        label=f"{name} {corner}" if corner == "typ" else None)
         areas = sorted(r.ratio_sigma_by_area)
         ax[1].loglog(areas, [r.ratio_sigma_by_area[a] * 100 for a in areas], "o-", color=color, label=name)
-    ax[0].set(xlabel="T (C)", ylabel="R / R27(typ)", title="resistors (: bcs, -- wcs)")
+    ax[0].set(xlabel="T (C)", ylabel="R / R27(typ)", title="resistors (: bcs, -- wcs; grey: fit window)")
     ax[0].legend(fontsize=7)
     ax[1].set(xlabel="W*L (um^2)", ylabel="sigma dR/R (%)", title="pair ratio mismatch")
     ax[1].legend(fontsize=7)

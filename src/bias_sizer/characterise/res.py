@@ -4,8 +4,8 @@ from __future__ import annotations
 import numpy as np
 
 from ..sim.runner import SimJob, render
-from .fits import area_coeff, tc_fit
-from .plan import Plan, lib_line
+from .fits import area_coeff, tc_fit, window_mask
+from .plan import Plan, check_sweep, lib_line
 
 
 def geoms(plan: Plan) -> list[tuple[float, float]]:
@@ -57,20 +57,37 @@ def geometry_fit(plan: Plan, r27: np.ndarray) -> tuple[float, float, float]:
     return float(rsheet), float(c * rsheet), float(np.mean(rend_w))
 
 
+def fit_res(plan: Plan, temps_c, r_by_corner: dict) -> dict:
+    """The fitted resistor scalars of one device, each from the sweep points inside plan.fit_window_c
+    only: rsheet_ohm_sq, dw_m, rend_ohm_m (geometry fit of the typ R27s, each R27 from a quadratic
+    R(T) fit), tc1/tc2 per corner at the reference geometry, and corner_frac (R at the window point
+    nearest 27 C against typ). r_by_corner[corner] is [geometry of :func:`geoms`, temp]."""
+    w = window_mask(temps_c, plan.fit_window_c)
+    t = np.asarray(temps_c, float)[w]
+    r = {c: np.asarray(rc, float)[:, w] for c, rc in r_by_corner.items()}
+    ref = geoms(plan).index(plan.res_ref_um)
+    i27 = int(np.argmin(np.abs(t - 27.0)))
+    r27 = np.array([tc_fit(t, row)[0] for row in r["typ"]])
+    rsheet, dw, rend = geometry_fit(plan, r27)
+    tcs = {c: tc_fit(t, rc[ref]) for c, rc in r.items()}
+    return {"rsheet_ohm_sq": rsheet, "dw_m": dw, "rend_ohm_m": rend,
+            "tc1_per_k": tcs["typ"][1], "tc2_per_k2": tcs["typ"][2],
+            "tc1_by_corner": {c: x[1] for c, x in tcs.items()},
+            "tc2_by_corner": {c: x[2] for c, x in tcs.items()},
+            "corner_frac": {c: float(rc[ref][i27] / r["typ"][ref][i27] - 1.0) for c, rc in r.items() if c != "typ"}}
+
+
 def analyse(plan: Plan, results: list) -> dict:
     """ResData fields per device (JSON-ready dict)."""
     out = {}
-    ref = geoms(plan).index(plan.res_ref_um)
     for device in plan.res_devices:
         sweeps = {r.job.meta["corner"]: r.table() for r in results
                   if r.job.meta["kind"] == "res_tc" and r.job.meta["device"] == device}
+        for corner, t in sweeps.items():
+            check_sweep(t["temp-sweep"], plan, f"{device} R(T) sweep ({corner})")
         temps = next(iter(sweeps.values()))["temp-sweep"]
-        i27 = int(np.argmin(np.abs(temps - 27.0)))
         n = len(geoms(plan))
         r = {c: np.array([t[f"r{i + 1}"] for i in range(n)]) for c, t in sweeps.items()}
-        r27 = np.array([tc_fit(temps, row)[0] for row in r["typ"]])
-        rsheet, dw, rend = geometry_fit(plan, r27)
-        tcs = {c: tc_fit(temps, rc[ref]) for c, rc in r.items()}
         mc = next(x.table() for x in results if x.job.meta["kind"] == "res_mc" and x.job.meta["device"] == device)
         areas, sigmas = [], []
         for i, (w, l) in enumerate(plan.res_mc_geoms_um):
@@ -78,13 +95,10 @@ def analyse(plan: Plan, results: list) -> dict:
             areas.append(w * l)
             sigmas.append(float(np.std(samples, ddof=1)))
         out[device] = {
-            "rsheet_ohm_sq": rsheet, "dw_m": dw, "rend_ohm_m": rend,
-            "tc1_per_k": tcs["typ"][1], "tc2_per_k2": tcs["typ"][2],
-            "tc1_by_corner": {c: t[1] for c, t in tcs.items()},
-            "tc2_by_corner": {c: t[2] for c, t in tcs.items()},
-            "corner_frac": {c: float(rc[ref][i27] / r["typ"][ref][i27] - 1.0) for c, rc in r.items() if c != "typ"},
+            **fit_res(plan, temps, r),
             "ratio_sigma_coeff_um": area_coeff(areas, sigmas),
             "tc_ref_w_m": plan.res_ref_um[0] * 1e-6, "tc_ref_l_m": plan.res_ref_um[1] * 1e-6,
             "ratio_sigma_by_area": dict(zip(areas, sigmas)),
+            "fit_window_c": list(plan.fit_window_c),
         }
     return out

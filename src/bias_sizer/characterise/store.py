@@ -11,7 +11,7 @@ Contract (fields are SI: V, A, ohm, K or degC as named):
     nf                          emission coefficient fitted from dVBE = nf*kT/q*ln(n)
     dvbe_v[n]                   dVBE(T) for ratio n at equal unit current, typ (1-D over temps_c)
     dvbe_sigma_v[units]         1-sigma of dVBE (V) from kit HBT mismatch vs number of separate units
-    vbe(ic_a, temp_c, corner)   interpolated VBE of one unit (V)
+    vbe(ic_a, temp_c, corner)   interpolated VBE of one unit (V); ToolError outside temps_c
 ``DeviceData.res[name]``  (:class:`ResData`) for 'rppd', 'rhigh', 'rsil'
     rsheet_ohm_sq, tc1_per_k, tc2_per_k2 (R(T) = R27*(1+tc1*dT+tc2*dT^2)),
     corner_frac {'bcs': -0.1, 'wcs': +0.1}, ratio_sigma_coeff_um (sigma(dR/R) = coeff/sqrt(W*L[um^2])),
@@ -19,7 +19,8 @@ Contract (fields are SI: V, A, ohm, K or degC as named):
 ``DeviceData.cap[name]``  (:class:`CapData`) for 'cap_cmim' (file cmim.json)
     c_area_f_per_m2, c_perim_f_per_m (C = ca*W*L + cp*2*(W+L)), *_by_corner, c_f(w_m, l_m, corner)
 ``DeviceData.mos[name]``  (:class:`MosTable`) for 'sg13_lv_nmos', 'sg13_lv_pmos'
-    lookup(l_m, gm_id, corner='tt', temp_c=27) -> dict(id_per_w, vgs, gds_per_id, ft_hz, vdsat)
+    lookup(l_m, gm_id, corner='tt', temp_c=27) -> dict(id_per_w, vgs, gds_per_id, ft_hz, vdsat);
+                                ToolError when temp_c lies outside the corner's characterised temperatures
     avt_vum                     offset coefficient: sigma(VT) = avt / sqrt(W*L[um^2]) (V*um)
 
 Added fields (all optional for readers of the contract above):
@@ -29,7 +30,8 @@ Added fields (all optional for readers of the contract above):
                                 each carry dvbe_ic_a in total: density ratio n)
     dvbe_by_corner_v[corner][n] dVBE(T) per HBT corner
     nf_model                    the model card's nf (read from the kit), for comparison with the fitted nf
-    vbe_slope_v_per_k[corner]   dVBE/dT at 27 C per current (1-D over ic_a), from a quadratic fit over temps_c
+    vbe_slope_v_per_k[corner]   dVBE/dT at 27 C per current (1-D over ic_a), from a quadratic fit over the
+                                temps_c inside fit_window_c
     vbe_curv_v_per_k2[corner]   second-order coefficient c of VBE = a + b*dT + c*dT^2 (dT = T - 27 C)
     dvbe_tc_v_per_k[n]          d(dVBE)/dT (typ, linear fit)
     dvbe_sigma_v                keys are int units = separate Nx=1 units on EACH side of a matched pair
@@ -40,11 +42,19 @@ Added fields (all optional for readers of the contract above):
     vbe_unit_sigma_by_nx_v[nx]  sigma of one instance's VBE (V) for an Nx-emitter npn13G2 (from u:u pairs)
     footprint_um2_by_nx[nx]     the kit PCell's bounding-box area (um^2) for Nx emitters
     mc_draws, mc_seed           Monte Carlo samples per configuration (draws x copies) and seed
+    fit_window_c                (lo, hi) degC: nf, the VBE slope/curvature and the dVBE TC are fitted over
+                                the sweep points inside it only (None: data written before the field,
+                                fitted over all of temps_c, which then was -10..100 C)
 ``ResData``
     dw_m, rend_ohm_m            geometry fit R = rsheet*l/(w+dw) + rend_ohm_m/w (both ends together)
     tc_ref_w_m, tc_ref_l_m      geometry at which TC and corner_frac were measured
     tc1_by_corner, tc2_by_corner
     ratio_sigma_by_area {area_um2: sigma(dR/R)} the Monte Carlo points behind ratio_sigma_coeff_um
+    fit_window_c                (lo, hi) degC of the R(T) points behind rsheet/dw/rend, tc1/tc2 and corner_frac
+                                (None in older data); r_ohm() beyond it extrapolates the quadratic
+``DeviceData``
+    temp_range_c                (t_min, t_max) degC that every device table covers (npn temps_c and the MOS
+                                temperatures of every corner): lookups outside it raise ToolError
 ``MosTable``
     w_m, l_m (axis), temps_c, corners, vds_v (axis), gm_id grid; lookup() takes vds_v (default 0.45 V,
     linear between the stored VDS) and interpolates linearly in log(L) and temperature (the corner must
@@ -63,6 +73,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit.binding import ToolError
+
 DATA_DIR_NAME = "data/characterisation"
 REPO_DIR = Path(__file__).resolve().parents[3]
 NPN_FILE = "npn13G2.json"
@@ -72,6 +84,15 @@ CAP_FILE = "cmim.json"
 MOS_TABLE_COLUMNS = ("corner", "temp_c", "l_um", "vds_v", "gm_id", "vgs", "id_per_w", "gds_per_id",
                      "ft_hz", "vdsat")
 T_REF_C = 27.0
+TEMP_TOL_C = 1e-6      # a lookup this close outside the characterised temperatures is at the edge
+
+
+def check_temp(what: str, temp_c: float, t_min_c: float, t_max_c: float) -> float:
+    """temp_c clamped onto [t_min_c, t_max_c] if within TEMP_TOL_C of it, else a one-line ToolError."""
+    if not (t_min_c - TEMP_TOL_C <= temp_c <= t_max_c + TEMP_TOL_C):   # NaN fails too
+        raise ToolError(f"{what} asked at {temp_c:g} C, outside the characterised {t_min_c:g}..{t_max_c:g} C: "
+                        f"run `bias-sizer characterise --spec <file>` to cover the spec's temperature range")
+    return min(max(temp_c, t_min_c), t_max_c)
 
 
 def default_data_dir() -> Path:
@@ -105,11 +126,14 @@ class NpnData:
     footprint_um2_by_nx: dict = field(default_factory=dict)
     mc_draws: int = 0
     mc_seed: int = 0
+    fit_window_c: tuple | None = None
 
     def vbe(self, ic_a: float, temp_c: float = T_REF_C, corner: str = "typ") -> float:
         """VBE (V) of one unit at collector current ic_a (A), interpolated linearly in ln(IC) and T;
         outside the characterised currents extrapolated along ln(IC) from the nearest two points
-        (VBE is linear in ln IC there: the core runs its units at ~0.06 uA, below the sweep)."""
+        (VBE is linear in ln IC there: the core runs its units at ~0.06 uA, below the sweep).
+        A temperature outside temps_c (by more than TEMP_TOL_C) is a ToolError."""
+        temp_c = check_temp(f"npn13G2 VBE ({corner})", temp_c, float(self.temps_c[0]), float(self.temps_c[-1]))
         table = np.asarray(self.vbe_v[corner])
         per_ic = np.array([np.interp(temp_c, self.temps_c, row) for row in table])
         x, xs = math.log(ic_a), np.log(self.ic_a)
@@ -151,6 +175,7 @@ class ResData:
     tc1_by_corner: dict = field(default_factory=dict)
     tc2_by_corner: dict = field(default_factory=dict)
     ratio_sigma_by_area: dict = field(default_factory=dict)
+    fit_window_c: tuple | None = None
 
     def segment_sigma(self, w_m: float, l_m: float) -> float:
         """Sigma of one w_m x l_m (m) resistor's relative value: coeff / sqrt(2 W L [um^2]) (the
@@ -202,11 +227,14 @@ class MosTable:
                vds_v: float = 0.45) -> dict:
         """id_per_w (A/m), vgs (V), gds_per_id (1/V), ft_hz, vdsat (V) at gm/ID (1/V) for length l_m.
 
-        Linear interpolation in gm/ID, log(L), temperature and VDS (clamped to the stored ranges).
+        Linear interpolation in gm/ID, log(L), temperature and VDS (L and VDS clamped to the stored
+        ranges). A temperature outside the corner's stored temperatures (by more than TEMP_TOL_C) is a
+        ToolError.
         """
         if corner not in self.corners:
             raise KeyError(f"{self.name}: corner {corner} not characterised (have {self.corners})")
         temps = sorted({k[1] for k in self.rows if k[0] == corner})
+        temp_c = check_temp(f"{self.name} gm/ID table ({corner})", temp_c, temps[0], temps[-1])
         lengths = sorted({k[2] for k in self.rows if k[0] == corner})
         vdss = sorted({k[3] for k in self.rows if k[0] == corner})
 
@@ -259,6 +287,18 @@ class DeviceData:
     mos: dict
     cap: dict = field(default_factory=dict)
 
+    @property
+    def temp_range_c(self) -> tuple[float, float]:
+        """(t_min, t_max) degC covered by every temperature table: the npn sweep and the MOS
+        temperatures of every corner of every MOS type."""
+        lows, highs = [float(self.npn.temps_c[0])], [float(self.npn.temps_c[-1])]
+        for m in self.mos.values():
+            for corner in m.corners:
+                temps = [k[1] for k in m.rows if k[0] == corner]
+                lows.append(min(temps))
+                highs.append(max(temps))
+        return max(lows), min(highs)
+
 
 # ----------------------------------------------------------------------------------- writing
 def _jsonable(obj):
@@ -307,12 +347,18 @@ def _load_npn(d: dict) -> NpnData:
         vbe_unit_sigma_v=d.get("vbe_unit_sigma_v") or float("nan"),
         vbe_unit_sigma_by_nx_v={int(k): v for k, v in d.get("vbe_unit_sigma_by_nx_v", {}).items()},
         footprint_um2_by_nx={int(k): v for k, v in d.get("footprint_um2_by_nx", {}).items()},
-        mc_draws=d.get("mc_draws", 0), mc_seed=d.get("mc_seed", 0))
+        mc_draws=d.get("mc_draws", 0), mc_seed=d.get("mc_seed", 0),
+        fit_window_c=_window(d.get("fit_window_c")))
+
+
+def _window(value) -> tuple | None:
+    return None if value is None else (float(value[0]), float(value[1]))
 
 
 def _load_res(name: str, d: dict) -> ResData:
     d = dict(d)
     d["ratio_sigma_by_area"] = {float(a): s for a, s in d.get("ratio_sigma_by_area", {}).items()}
+    d["fit_window_c"] = _window(d.get("fit_window_c"))
     return ResData(name=name, **d)
 
 
