@@ -50,7 +50,7 @@ signoff: install
 	$(BS) check --view both --spec $(SPEC)
 
 characterise: $(STAMP)
-	$(BS) characterise
+	$(BS) characterise --spec $(SPEC)
 size: $(STAMP)
 	$(BS) size --spec $(SPEC)
 verify: $(STAMP)

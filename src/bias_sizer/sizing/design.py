@@ -665,7 +665,7 @@ def box_tc_prediction(spec: dict, dev, core: dict, n_ratio: int, core_res: str) 
     and resistor shift bring). A first-order estimate: on the default design it reads 12 ppm/C at
     typ where the trimmed circuit simulates 5 ppm/C, and its corner tilts (up to 36 ppm/C) sit near
     the simulated 38-39 ppm/C; MOS corners (OTA offset drift) are not in it. The sizing's corner
-    sweeps (refine.predict_corner_tc) simulate the sized block, and the spec is judged on those."""
+    sweeps (refine.corner_sweeps) simulate the sized block, and the spec is judged on those."""
     k = trimmed_k(spec, dev, core, n_ratio, core_res)
     by_corner = {f"{h}/{r}": box_tc_of(*vbg_curve_v(spec, dev, core, n_ratio, core_res, h, r, k))
                  for h in ("typ", *sorted(dev.npn.vbe_v.keys() - {"typ"})) for r in ("typ", *dev.res[core_res].corner_frac)}

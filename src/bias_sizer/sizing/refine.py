@@ -129,15 +129,28 @@ def next_candidates(best: Design, summary: dict, dev, target_v: float) -> list[D
     Vref = R4/R2 * Vbg and Vbg = VBE1 + k dVBE, so R4_new = R4 * target/Vref * Vbg/Vbg_new.
     Candidates: the rounded lengths and one grid step either side of R3's.
     """
-    res = dev.res[best.params["r_model"]]
-    p = best.params
-    w = p["ru_w"]
-    r2 = p["r12_seg"] * segment_ohm(res, w, p["ru_l"])
-    r3 = p["r3_seg"] * segment_ohm(res, w, p["r3_l"])
-    r4 = p["r4_seg"] * segment_ohm(res, w, p["r4_l"])
+    r2, r3, r4 = core_ohms(best, dev)
     k = r2 / r3
-    d_dvbe_dt = dvbe_v(dev.npn, p["n_ratio"], 28) - dvbe_v(dev.npn, p["n_ratio"], 27)
-    k_new = k - summary["slope_v_per_k"] / (r4 / r2 * d_dvbe_dt)
+    d_dvbe_dt = dvbe_v(dev.npn, best.params["n_ratio"], 28) - dvbe_v(dev.npn, best.params["n_ratio"], 27)
+    return k_candidates(best, summary, dev, target_v, k - summary["slope_v_per_k"] / (r4 / r2 * d_dvbe_dt))
+
+
+def core_ohms(design: Design, dev) -> tuple[float, float, float]:
+    """(R2, R3, R4) in ohm at typ, 27 C, from the segment counts and lengths."""
+    res, p = dev.res[design.params["r_model"]], design.params
+    w = p["ru_w"]
+    return (p["r12_seg"] * segment_ohm(res, w, p["ru_l"]), p["r3_seg"] * segment_ohm(res, w, p["r3_l"]),
+            p["r4_seg"] * segment_ohm(res, w, p["r4_l"]))
+
+
+def k_candidates(best: Design, summary: dict, dev, target_v: float, k_new: float) -> list[Design]:
+    """R2/R3 = k_new realised as R3's segment length (and one grid step either side), with R4
+    re-trimmed for the Vref target: Vref = R4/R2 * Vbg and Vbg = VBE1 + k dVBE, so
+    R4_new = R4 * target/Vref * Vbg/Vbg_new with Vbg_new = Vbg + (k_new - k) dVBE."""
+    res, p = dev.res[best.params["r_model"]], best.params
+    w = p["ru_w"]
+    r2, r3, r4 = core_ohms(best, dev)
+    k = r2 / r3
     vbg = summary["vref_mean_v"] * r2 / r4
     vbe = best.report["core"]["vbe_v"]
     vbg_new = vbg + (k_new - k) * (vbg - vbe) / k
@@ -179,27 +192,87 @@ def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
                       if all(c.params != h.params for h in [best])]
         if not candidates:
             break
+    best, best_sum = balance_corner_tc(best, best_sum, work_dir, vdd, dev, verbose)
     best = trim_rset(best, best_sum, work_dir, vdd, dev, verbose)
     best.report["refine_history"] = history
-    best.report["corner_tc"] = predict_corner_tc(best, work_dir)
+    best.report["corner_tc"] = corner_summary(corner_sweeps(best, work_dir, "final"))
     return best
 
 
-def predict_corner_tc(design: Design, work_dir: Path) -> list[dict]:
-    """The sized block's box TC over the spec's temperature range at each of the spec's short-form
-    DC corners (tc_corners), at the lowest and highest supply: quick DC sweeps, in parallel. A point
-    out of regulation makes its box TC NaN (no figure)."""
+def corner_sweeps(design: Design, work_dir: Path, tag: str) -> list[tuple[Corner, float, dict | None]]:
+    """(corner, VDD, quick DC table or None when the run failed) over the spec's temperature range
+    at each of the spec's short-form DC corners (tc_corners), at the lowest and highest supply."""
     spec = design.report["spec"]
     conds = [(Corner.parse(c), v) for c in spec["tc_corners"] for v in (spec["vdd_min_v"], spec["vdd_max_v"])]
-    jobs = [dc_job(design, f"corner_tc_{i}", c, v) for i, (c, v) in enumerate(conds)]
+    jobs = [dc_job(design, f"corner_{tag}_{i}", c, v) for i, (c, v) in enumerate(conds)]
+    results = run_jobs(jobs, work_dir, progress=False, keep_going=True)
+    return [(c, v, None if isinstance(r, FailedRun) else r.table()) for (c, v), r in zip(conds, results)]
+
+
+def corner_summary(sweeps: list) -> list[dict]:
+    """Box TC, Vref range and regulation per corner sweep; a sweep out of regulation (or failed)
+    has no box TC (NaN)."""
     out = []
-    for (corner, vdd), res in zip(conds, run_jobs(jobs, work_dir, progress=False, keep_going=True)):
-        s = summarise(res.table()) if not isinstance(res, FailedRun) else None
+    for corner, vdd, tab in sweeps:
+        s = summarise(tab) if tab is not None else None
         ok = s is not None and regulated(s)
         out.append(dict(corner=corner.name, vdd_v=vdd, box_tc_ppm=s["tc_box_ppm"] if ok else math.nan,
                         vref_min_v=s["vref_min_v"] if ok else math.nan,
                         vref_max_v=s["vref_max_v"] if ok else math.nan, regulated=ok))
     return out
+
+
+def worst_corner_tc(summary: list[dict]) -> float:
+    """The largest box TC (ppm/C) over the corner sweeps; inf when one is out of regulation."""
+    return max((c["box_tc_ppm"] if c["regulated"] else math.inf) for c in summary)
+
+
+BALANCE_ROUNDS = 2
+
+
+def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev,
+                      verbose: bool) -> tuple[Design, dict]:
+    """When the typ trim leaves a corner's box TC above the row, set R2/R3 for the least worst-corner
+    box TC instead (and R4 again for Vref): a change dk of R2/R3 adds (R4/R2) dk dVBE(T) to Vref at
+    every corner alike, so the corners' opposite tilts are balanced about typ. The dk that minimises
+    the predicted worst corner (ternary search, the worst of convex functions is convex) is realised
+    in 10 nm steps of R3 and simulated at every corner; BALANCE_ROUNDS rounds. A design whose corners
+    already meet the row is returned unchanged. Returns (design, its typ summary)."""
+    spec = design.report["spec"]
+    sweeps = corner_sweeps(design, work_dir, "b0")
+    worst = worst_corner_tc(corner_summary(sweeps))
+    if worst <= spec["tc_max_ppm"]:
+        return design, summary
+    best, best_sum, best_worst = design, summary, worst
+    for rnd in range(BALANCE_ROUNDS):
+        r2, r3, r4 = core_ohms(best, dev)
+        k, gain = r2 / r3, r4 / r2
+        tabs = [t for _, _, t in sweeps if t is not None]
+
+        def predicted(dk: float) -> float:
+            return max(float(np.ptp(t["v(vref)"] + gain * dk * np.array([dvbe_v(dev.npn, best.params["n_ratio"], x)
+                                                                        for x in t["temp-sweep"]])))
+                       / float(np.mean(t["v(vref)"])) / float(np.ptp(t["temp-sweep"])) * 1e6 for t in tabs)
+        lo, hi = -0.1 * k, 0.1 * k
+        for _ in range(50):
+            a, b = lo + (hi - lo) / 3, hi - (hi - lo) / 3
+            lo, hi = (lo, b) if predicted(a) < predicted(b) else (a, hi)
+        cands = k_candidates(best, best_sum, dev, spec["vref_v"], k + 0.5 * (lo + hi))
+        improved = False
+        for i, cand in enumerate(cands):
+            c_sweeps = corner_sweeps(cand, work_dir, f"b{rnd + 1}_{i}")
+            typ = summarise(run_jobs([dc_job(cand, f"balance_typ_{rnd}_{i}", Corner(), vdd_v)], work_dir,
+                                     progress=False)[0].table())
+            c_worst = worst_corner_tc(corner_summary(c_sweeps))
+            if regulated(typ) and c_worst + 1000 * abs(typ["vref_mean_v"] / spec["vref_v"] - 1) < best_worst:
+                best, best_sum, best_worst, sweeps, improved = cand, typ, c_worst, c_sweeps, True
+        if verbose:
+            print(f"corner balance round {rnd}: worst corner box TC {best_worst:.1f} ppm/C (typ "
+                  f"{best_sum['tc_box_ppm']:.1f} ppm/C, r3_l {best.params['r3_l']}, r4_l {best.params['r4_l']})")
+        if not improved:
+            break
+    best.report["corner_balance"] = dict(worst_before_ppm=worst, worst_after_ppm=best_worst)
+    return best, best_sum
 
 
 def imaster_target_a(design: Design) -> float:
@@ -261,14 +334,19 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
 
 
 def check_trimmed_tc(design: Design, work_dir: Path) -> None:
-    """Refuse the spec, naming the row, when the trim at typ (the best R2/R3 the sizing finds over the
-    spec's range) leaves a box TC above the row: no corner can do better than typ's trim. The netlist
-    and report stay written for inspection."""
-    spec, sim = design.report["spec"], design.report["simulated_typ"]
-    if sim["tc_box_ppm"] > spec["tc_max_ppm"]:
+    """Refuse the spec, naming the row, when no R2/R3 the sizing can set (the typ trim, then the
+    balance over the corners) brings the box TC of every corner sweep within the row: R2/R3 is the
+    only lever of an untrimmed first-order Banba on it. The netlist and report stay written for
+    inspection."""
+    spec, corners = design.report["spec"], design.report["corner_tc"]
+    worst = max(corners, key=lambda c: c["box_tc_ppm"] if c["regulated"] else math.inf)
+    value = worst_corner_tc(corners)
+    if value > spec["tc_max_ppm"]:
+        figure = f"{value:.1f} ppm/C" if math.isfinite(value) else "no regulation"
         raise ToolError(f"spec row 'box_tc' (<= {spec['tc_max_ppm']:g} ppm/C) cannot be met over "
-                        f"{spec['temp_min_c']:g}..{spec['temp_max_c']:g} C: the R2/R3 trim at typ reaches "
-                        f"{sim['tc_box_ppm']:.1f} ppm/C (first-order Banba curvature); design left in {work_dir}")
+                        f"{spec['temp_min_c']:g}..{spec['temp_max_c']:g} C: with R2/R3 balanced over the corners "
+                        f"the sized block reads {figure} at {worst['corner']}, {worst['vdd_v']:g} V (typ "
+                        f"{design.report['simulated_typ']['tc_box_ppm']:.1f} ppm/C); design and report left in {work_dir}")
 
 
 def allocation_lines(alloc: dict) -> list[str]:
