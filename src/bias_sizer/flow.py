@@ -207,9 +207,10 @@ def _area_section(p: Paths, spec, terms: list, vref_v: float) -> str:
 
 # ------------------------------------------------------------------------------ benches
 def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir: Path | None = None,
-                mc_seed: int | None = None, spec=None) -> dict:
+                mc_seed: int | None = None, spec=None, kinds: tuple[str, ...] | None = None) -> dict:
     """Run the bench suite on the schematic or extracted netlist under the spec's bench conditions
-    (the brief's when no spec is given); merge figures into the view's JSON."""
+    (the brief's when no spec is given); merge figures into the view's JSON. kinds: only these
+    bench kinds (benches.measure.run_suite)."""
     from .benches.measure import run_suite
     netlist = p.need(p.netlist, "size") if view == "schematic" else p.need(p.extracted, "pex")
     nodeset = nodeset_hints(p)
@@ -217,7 +218,7 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
                   else None)
     rows = run_suite(netlist, short=short, work_dir=p.build / "benches" / view, view=view,
                      plots_dir=plots_dir, mc_seed=mc_seed, nodeset=nodeset, probe_text=probe_text,
-                     conditions=bench_conditions(spec) if spec is not None else None)
+                     conditions=bench_conditions(spec) if spec is not None else None, kinds=kinds)
     mc_budget_note(rows, load_measured(p.build, view).get("vref_mismatch_budget_3sigma_pct"))
     run = rows.pop("_run", {})
     rows["supply_ok_v"] = supply_range(rows, run)
@@ -225,6 +226,43 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
     log(f"verify [{view}, {'short' if short else 'full'}]: {run.get('jobs')} ngspice runs in "
         f"{run.get('wall_s', 0):.0f} s")
     return rows
+
+
+TWIN_TC_PPM = 1.5      # sizing's corner sweep against the DC bench: box TC (ppm/C) at the same corner and supply
+TWIN_IQ_REL = 0.03     # hand quiescent current at the worst resistor corner against the DC bench's highest
+
+
+def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]]:
+    """The sizing's predictions held against the benches' figures, two methods for one quantity:
+    box TC of each corner sweep (refine.corner_sweeps: DC sweeps with nodesets) against the DC
+    temperature bench (fresh operating points) at the same corner and supply, within TWIN_TC_PPM;
+    the hand Iq at the worst resistor corner (design.iq_worst_a) against the bench's highest Iq,
+    within TWIN_IQ_REL. Returns (agree, one line per comparison)."""
+    from .sizing.refine import PREDICTIONS_FILE
+    pred = json.loads(p.need(p.sizing / PREDICTIONS_FILE, "size").read_text())
+    got = load_measured(p.build, view)
+    bench_tc = {v["where"]: v["value"] for v in (got.get("box_tc_ppm") or {}).get("values", [])}
+    lines, ok = [], True
+    for c in pred["corner_tc"]:
+        where = f"{c['corner']}, {c['vdd_v']:g} V"
+        if where not in bench_tc:
+            continue
+        diff = abs(c["box_tc_ppm"] - bench_tc[where])
+        good = math.isfinite(diff) and diff <= TWIN_TC_PPM
+        ok &= good
+        lines.append(f"box TC {where}: sizing sweep {c['box_tc_ppm']:.2f}, DC bench {bench_tc[where]:.2f} ppm/C "
+                     f"({'agree' if good else 'DISAGREE'} within {TWIN_TC_PPM:g})")
+    if not lines:
+        ok = False
+        lines.append("box TC: no corner of the sizing's sweeps was measured by the DC bench")
+    iq = (got.get("iq_a") or {}).get("value")
+    if iq is None:
+        return False, lines + ["Iq: not measured by the DC bench"]
+    rel = abs(pred["iq_worst_a"] / iq - 1)
+    ok &= rel <= TWIN_IQ_REL
+    lines.append(f"Iq at the worst resistor corner: hand {pred['iq_worst_a'] * 1e6:.1f} uA, DC bench highest "
+                 f"{iq * 1e6:.1f} uA ({'agree' if rel <= TWIN_IQ_REL else 'DISAGREE'} within {TWIN_IQ_REL:.0%})")
+    return ok, lines
 
 
 def supply_range(rows: dict, run: dict) -> dict:

@@ -983,6 +983,27 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
     return plan
 
 
+def resolve_plan(short: bool, view: str = "schematic", conditions: dict | None = None,
+                 corners: list[Corner] | None = None, temps: list[float] | None = None,
+                 vdds: list[float] | None = None, mc_runs: int | None = None, mc_seed: int | None = None,
+                 full_transients: bool = False) -> Plan:
+    """The plan of a :func:`run_suite` call without running it: corners, temperatures and supplies
+    from the arguments, else from the spec's conditions (short form: the short DC corners and the
+    supply ends; full form: the full corner list and min/nom/max), else the brief's defaults."""
+    from ..kit.binding import all_process_corners
+    cond = conditions or {}
+    names = cond.get("corners") or {}
+    corners_given = corners
+    if not corners:
+        corners = (short_dc_corners(names.get("short"), names.get("short_dc")) if short else
+                   [Corner.parse(n) for n in names["full"]] if names.get("full") else all_process_corners())
+    temps = list(temps or cond.get("temps_c") or DEFAULT_TEMPS_C)
+    spec_vdds = list(cond.get("vdds_v") or DEFAULT_VDDS_V)
+    vdds = list(vdds or ([min(spec_vdds), max(spec_vdds)] if short else spec_vdds))
+    return suite_plan(corners, temps, vdds, short, view, mc_runs, mc_seed, full_transients,
+                      default_short=short and corners_given is None, conditions=conditions)
+
+
 def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | None = None,
               temps: list[float] | None = None, vdds: list[float] | None = None,
               short: bool = True, work_dir: str | Path = "build/benches/suite",
@@ -990,7 +1011,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
               mc_runs: int | None = None, mc_seed: int | None = None, plots_dir: str | Path | None = None,
               return_detail: bool = False, dut_text: str | None = None,
               probe_text: str | None = None, nodeset: dict | None = None,
-              full_transients: bool = False, conditions: dict | None = None):
+              full_transients: bool = False, conditions: dict | None = None,
+              kinds: tuple[str, ...] | None = None):
     """Run every bench on a DUT and return ``{row_id: {'value', 'where', 'values', ...}}``.
 
     DUT: ``netlist_path`` to a ``.sp`` holding ``.subckt bias_top`` (used for every bench; the loop
@@ -1013,21 +1035,11 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
     full_transients: in the long form, run ripple/rout/start-up/PD at every corner too (by
     default they run at the short-form corners only: they cost ~20x a DC/AC job).
     conditions: the spec's bench conditions (see :func:`suite_plan`).
+    kinds: run only these bench kinds (e.g. ``('dc_temp',)``); the rows of the others are empty.
     Row ``_run`` holds the job count, wall time and conditions.
     """
-    from ..kit.binding import all_process_corners
-
-    corners_given = corners
-    cond = conditions or {}
-    names = cond.get("corners") or {}
-    if not corners:
-        corners = (short_dc_corners(names.get("short"), names.get("short_dc")) if short else
-                   [Corner.parse(n) for n in names["full"]] if names.get("full") else all_process_corners())
-    temps = list(temps or cond.get("temps_c") or DEFAULT_TEMPS_C)
-    spec_vdds = list(cond.get("vdds_v") or DEFAULT_VDDS_V)
-    vdds = list(vdds or ([min(spec_vdds), max(spec_vdds)] if short else spec_vdds))
-    plan = suite_plan(corners, temps, vdds, short, view, mc_runs, mc_seed, full_transients,
-                      default_short=short and corners_given is None, conditions=conditions)
+    plan = resolve_plan(short, view, conditions, corners, temps, vdds, mc_runs, mc_seed, full_transients)
+    corners, temps = plan.corners, plan.temps_c
     if dut_text is None:
         if netlist_path is None:
             raise ToolError("run_suite needs netlist_path or dut_text")
@@ -1040,6 +1052,8 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
         probe_text = insert_loop_probes(dut_text)
     probe_text = probe_text or dut_text
     jobs = build_jobs(dut_text, probe_text, plan, title=f"bias_top [{view}]", nodeset=nodeset)
+    if kinds is not None:
+        jobs = [j for j in jobs if j.meta["kind"] in kinds]
     t0 = time.perf_counter()
     results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)", keep_going=True)
     rows, detail = aggregate(results, walk_dut(dut_text)["npn"])

@@ -96,6 +96,61 @@ def print_unmet_list(p: flow.Paths, spec_path: Path, views: list[str]) -> None:
         print(f"\nUnmet list: cannot be read: {exc}")
 
 
+def twins_gate(p: flow.Paths) -> tuple[bool, str]:
+    """The sizing's predictions against the benches (flow.prediction_twins): box TC of every corner
+    sweep against the DC bench at the same corner and supply, the hand Iq at the worst resistor
+    corner against the bench's highest."""
+    ok, lines = flow.prediction_twins(p)
+    print("\n".join("  " + ln for ln in lines))
+    return ok, "" if ok else next(ln for ln in lines if "DISAGREE" in ln or "no " in ln or "not " in ln)
+
+
+CASES = REPO / "tests" / "cases"
+# the re-targeted specs of tests/cases and what the sizing does with each: sized (None) or refused
+# naming a row; 'dc': the DC bench then measures it over its own temperature range
+RETARGET = (("spec_t40_125.yaml", None, True), ("spec_vref055.yaml", None, False),
+            ("spec_imaster40.yaml", None, False), ("spec_rhigh.yaml", "box_tc", False))
+
+
+def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
+    """Each re-targeted spec is sized in full (characterised range, resistor choice, trim, corner
+    balance): a design of its own, different from every other and from the default's, or refused
+    naming the row the case expects. The -40..125 C design is then measured by the DC bench at the
+    spec's short-form corners over -40..125 C; its table (its own targets) is printed and the
+    sizing's corner sweeps are held against that bench."""
+    problems, netlists = [], {"default": default.netlist.read_text()}
+    for name, refused_row, dc in RETARGET:
+        spec = load_spec(CASES / name)
+        p = flow.Paths(build / name.removesuffix(".yaml"))
+        try:
+            flow.step_size(p, spec)
+            outcome = None
+        except ToolError as exc:
+            outcome = str(exc)
+        print(f"  {name}: " + ("sized" if outcome is None else f"refused: {outcome}"))
+        if refused_row is None and outcome is not None:
+            problems.append(f"{name} refused: {outcome[:80]}")
+        elif refused_row is not None and (outcome is None or f"spec row '{refused_row}'" not in outcome):
+            problems.append(f"{name}: expected a refusal naming '{refused_row}', got {outcome or 'a design'}")
+        if outcome is None:
+            netlists[name] = p.netlist.read_text()
+        if dc and outcome is None:
+            flow.step_verify(p, "schematic", True, None, None, spec, kinds=("dc_temp",))
+            print(format_table({"schematic": check(spec, flow.measured(p, "schematic"))},
+                               f"  {name}: DC rows over {spec.design['temp_min_c']:g}..{spec.design['temp_max_c']:g} C", spec))
+            ok, lines = flow.prediction_twins(p)
+            print("\n".join("  " + ln for ln in lines))
+            if not ok:
+                problems.append(f"{name}: sizing's predictions disagree with the DC bench")
+            wheres = " ".join(v["where"] for v in flow.measured(p, "schematic").get("vref_v", {}).get("values", []))
+            for t in (spec.design["temp_min_c"], spec.design["temp_max_c"]):
+                if f", {t:g} C," not in wheres:
+                    problems.append(f"{name}: no DC point at {t:g} C")
+    if len(set(netlists.values())) != len(netlists):
+        problems.append("two specs gave the same netlist")
+    return not problems, "; ".join(problems)
+
+
 def pex_sanity_gate(p: flow.Paths) -> tuple[bool, str]:
     """Parasitic counts of the CI's extraction, and two deliberate parasitics that must move the
     figures (verify/pex_sanity.py)."""
@@ -117,6 +172,7 @@ def main(argv: list[str] | None = None) -> int:
     gate.step("size (default spec)", flow.step_size, p, spec)
     gate.step("verify short (schematic)", flow.step_verify, p, "schematic", True,
               REPO / "build" / "plots", None, spec)
+    gate.step("sizing's predictions against the benches", twins_gate, p)
     gate.step("layout", flow.step_layout, p, spec.design["logic_side"])
     gate.step("DRC (kit full deck)", lambda: flow.step_drc(p, mp=2) == 0)
     gate.step("LVS (kit deck)", flow.step_lvs, p)
@@ -129,6 +185,7 @@ def main(argv: list[str] | None = None) -> int:
         views.append("extracted")
     gate.step("spec table and unmet list", spec_gate, p, args.spec, views)
     gate.step("planted faults", fault_gate, p, args.spec)
+    gate.step("re-targeted specs (tests/cases)", retarget_gate, args.build / "retarget", p)
     print_unmet_list(p, args.spec, views)
     n_pass, n_fail = gate.summary()
     print(f"CI gate wall time: {time.perf_counter() - t0:.0f} s")

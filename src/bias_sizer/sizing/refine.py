@@ -329,8 +329,25 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
     write_netlist(design, work_dir / "bias_top.sp")
     write_report(design, work_dir / "sizing_report.md")
     (work_dir / "design.json").write_text(json.dumps(design.params, indent=1))
+    write_predictions(design, work_dir / PREDICTIONS_FILE)
     check_trimmed_tc(design, work_dir)
     return design
+
+
+PREDICTIONS_FILE = "predictions.json"
+
+
+def write_predictions(design: Design, path: Path) -> Path:
+    """The sizing's own predictions of figures the benches measure, for the twin check
+    (flow.prediction_twins): box TC per corner sweep and the quiescent current at the worst
+    resistor corner (hand), with the core resistor type and the P2..P4 VSD."""
+    r = design.report
+    out = {"corner_tc": r.get("corner_tc", []), "iq_worst_a": float(r["iq_budget"].get("iq_worst_a", math.nan)),
+           "core_resistor": r["core_resistor"], "p_vsd_v": float(r["headroom"]["p_vsd_v"]),
+           "box_tc_hand_ppm": {k: float(v) for k, v in r["box_tc_hand"]["by_corner_ppm"].items()},
+           "temp_range_c": [r["spec"]["temp_min_c"], r["spec"]["temp_max_c"]]}
+    path.write_text(json.dumps(out, indent=1))
+    return path
 
 
 def check_trimmed_tc(design: Design, work_dir: Path) -> None:

@@ -64,7 +64,7 @@ def quantity(value, unit: str, what: str, path: Path) -> float:
         if not m:
             raise ToolError(f"spec file {path}: {what} = {value!r} is not a number with a unit")
         number, text = float(m.group(1)), m.group(2)
-        got = _unit_factor(text)
+        got = (unit, 1.0) if text == "" else _unit_factor(text)    # a bare number is in the key's unit
         if got is None:
             raise ToolError(f"spec file {path}: {what} = {value!r}: unknown unit '{text}' "
                             f"(the key takes {_unit_name(unit)})")
