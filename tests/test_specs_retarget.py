@@ -193,3 +193,63 @@ def test_spec_corners_reach_the_plan():
     assert {c.corner.name for c in short.conditions()} == {"tt/typ/typ", "sf/wcs/wcs", "fs/bcs/bcs"}
     full = M.resolve_plan(False, "schematic", cond)
     assert full.corners == [Corner(), Corner("ss", "wcs", "wcs")] and full.vdds_v == [1.08, 1.2, 1.32]
+
+
+def _twin_build(tmp_path, sweep_ppm: float, bench_ppm: float, iq_hand_a: float, iq_bench_a: float):
+    """A build folder holding one sizing prediction and one bench figure of each kind."""
+    import json
+    from bias_sizer.specs.measured import merge_measured
+    p = flow.Paths(tmp_path)
+    p.sizing.mkdir(parents=True)
+    (p.sizing / "predictions.json").write_text(json.dumps({
+        "corner_tc": [{"corner": "ss/wcs/bcs", "vdd_v": 1.32, "box_tc_ppm": sweep_ppm, "regulated": True}],
+        "iq_worst_a": iq_hand_a}))
+    merge_measured(tmp_path, "schematic", {
+        "box_tc_ppm": {"value": bench_ppm, "values": [{"value": bench_ppm, "where": "ss/wcs/bcs, 1.32 V"}]},
+        "iq_a": {"value": iq_bench_a}})
+    return p
+
+
+@pytest.mark.parametrize("sweep, iq_hand, agree", [
+    (37.66 + flow.TWIN_TC_PPM * 0.99, 91.2e-6, True), (37.66 + flow.TWIN_TC_PPM * 1.01, 91.2e-6, False),
+    (37.66 - flow.TWIN_TC_PPM * 1.01, 91.2e-6, False), (2 * 37.66, 91.2e-6, False),
+    (37.66, 91.2e-6 * (1 + flow.TWIN_IQ_REL * 0.99), True), (37.66, 91.2e-6 * (1 + flow.TWIN_IQ_REL * 1.01), False),
+    (37.66, 91.2e-6 * (1 - flow.TWIN_IQ_REL * 1.01), False),
+])
+def test_prediction_twins_at_their_limits(tmp_path, sweep, iq_hand, agree):
+    """The sizing's corner sweep against the DC bench (0.5 ppm/C) and the hand Iq against the bench's
+    highest (3 %): just inside agrees, just past on either side disagrees, a factor 2 disagrees."""
+    ok, lines = flow.prediction_twins(_twin_build(tmp_path, sweep, 37.66, iq_hand, 91.2e-6))
+    assert ok is agree, lines
+
+
+def test_box_tc_refusal_at_its_limit(tmp_path):
+    """The sizing refuses a spec naming box_tc when its worst corner sweep is past the row (40.01
+    ppm/C, or a corner out of regulation), and keeps one at the limit (40.0)."""
+    from bias_sizer.sizing.design import Design
+    from bias_sizer.sizing.refine import check_trimmed_tc
+
+    def design(worst, regulated=True):
+        corners = [{"corner": "tt/typ/typ", "vdd_v": 1.08, "box_tc_ppm": 5.0, "regulated": True},
+                   {"corner": "ss/wcs/bcs", "vdd_v": 1.32, "box_tc_ppm": worst, "regulated": regulated}]
+        return Design({}, {"spec": {"tc_max_ppm": 40.0, "temp_min_c": -10.0, "temp_max_c": 100.0},
+                           "corner_tc": corners, "simulated_typ": {"tc_box_ppm": 5.0}})
+    check_trimmed_tc(design(40.0), tmp_path)
+    with pytest.raises(ToolError, match=r"spec row 'box_tc' .* reads 40.0 ppm/C at ss/wcs/bcs, 1.32 V"):
+        check_trimmed_tc(design(40.01), tmp_path)
+    with pytest.raises(ToolError, match="no regulation at ss/wcs/bcs"):
+        check_trimmed_tc(design(float("nan"), regulated=False), tmp_path)
+
+
+def test_worst_corner_iq_holds_the_branch_current(dev):
+    """The branch current is the typical share of the Iq budget unless the worst resistor corner
+    needs less: rppd leaves it (bound 4.48 uA above 3.67), rhigh takes the bound, which puts the hand
+    Iq at the worst corner exactly IQ_WORST_MARGIN under the row."""
+    from bias_sizer.sizing.design import IQ_WORST_MARGIN, branch_current_a, merged_spec
+    spec = merged_spec({})
+    i_ppd, rep_ppd = branch_current_a(spec, dev.res, "rppd")
+    i_hi, rep_hi = branch_current_a(spec, dev.res, "rhigh")
+    assert i_ppd == rep_ppd["i_branch_typ_share_a"] < rep_ppd["i_branch_worst_corner_a"]
+    assert i_hi == rep_hi["i_branch_worst_corner_a"] < rep_hi["i_branch_typ_share_a"]
+    assert rep_hi["iq_worst_a"] == pytest.approx((1 - IQ_WORST_MARGIN) * spec["iq_max_a"], rel=1e-9)
+    assert rep_ppd["iq_worst_a"] < (1 - IQ_WORST_MARGIN) * spec["iq_max_a"]

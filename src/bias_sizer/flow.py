@@ -228,7 +228,7 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
     return rows
 
 
-TWIN_TC_PPM = 1.5      # sizing's corner sweep against the DC bench: box TC (ppm/C) at the same corner and supply
+TWIN_TC_PPM = 0.5      # sizing's corner sweep against the DC bench: box TC (ppm/C) at the same corner and supply
 TWIN_IQ_REL = 0.03     # hand quiescent current at the worst resistor corner against the DC bench's highest
 
 

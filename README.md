@@ -64,13 +64,13 @@ each other, so the sizing splits the mismatch budget explicitly (`sizing/allocat
 | step | folder | command |
 |---|---|---|
 | kit binding (paths, forced `PDK=ihp-sg13g2`, corner names) | `kit/` | `bias-sizer corner ss/wcs/bcs` |
-| device characterisation (npn13G2 VBE/ΔVBE/mismatch, rppd/rhigh/rsil TC and spread, lv MOS gm/ID, cmim) | `characterise/` → `data/characterisation/` | `bias-sizer characterise [--short]` |
+| device characterisation (npn13G2 VBE/ΔVBE/mismatch, rppd/rhigh/rsil TC and spread, lv MOS gm/ID, cmim), −40..125 °C or the spec's wider range | `characterise/` → `data/characterisation/` | `bias-sizer characterise [--short] [--spec F]` |
 | sizing (equations from the brief, then an ngspice trim) | `sizing/` | `bias-sizer size --spec specs/bias_top.yaml` |
 | circuit template (jinja2 SPICE) | `circuits/` | (rendered by `size`) |
 | bench templates and measurement | `benches/` | `bias-sizer verify [--short] [--view extracted]` |
 | mismatch: budget by device, Monte Carlo by class, area the row needs | `benches/mismatch.py` | `bias-sizer mismatch` |
 | the one ngspice runner and result reader | `sim/` | (used by every step) |
-| spec table and checker, the spec against the brief, the one unmet list | `specs/` (code: `table.py`, `brief.py`, `unmet.py`) and `specs/*.yaml` (data) | `bias-sizer check --view both`, `bias-sizer unmet [--release]` |
+| spec schema, table and checker, the spec against the brief, the one unmet list | `specs/` (code: `schema.py`, `table.py`, `brief.py`, `unmet.py`) and `specs/*.yaml` (data) | `bias-sizer check --view both`, `bias-sizer unmet [--release]` |
 | layout (laygo2 grids, SG13_dev PCells, generators, ring checker, layout faults) | `layout/` | `bias-sizer layout`, `bias-sizer rings` |
 | DRC, LVS, extraction, netlist faults | `verify/` | `bias-sizer drc`, `lvs`, `pex`, `faults` |
 | reports: CI gate, benchmark | `reports/` | `make test`, `make bench` |
@@ -104,6 +104,69 @@ resistor-trim DAC (issue 15) is what will meet it.
 Where the brief writes "less than" (the output ripple, "< 1 %") the row is strict: 1.00 % FAILs.
 
 `specs/variants/vref055.yaml` is a second spec (0.55 V, 40 µA ±8 %) that the sizing must also meet.
+
+### Re-targeting: the spec's schema (`specs/schema.py`)
+
+A designer re-targets the block by editing the spec; the tool honours each key or refuses it with
+one line and exit code 2, before anything is simulated.
+- **Every `design:` key is known, typed and has a unit.** A bare number is in the unit the key's
+  name ends in (`vref_v` in V, `imaster_a` in A, `ramp_min_s` in s, `temp_min_c` in °C); text with
+  a unit is converted (`600 mV`, `50 uA`, `-40 C`, `1 %`). A unit of another quantity
+  (`vref_v: 50 uA`) is refused, and so is a number outside the key's plausible range on this kit
+  (`vref_v: 600`, meant as mV: "outside 0.3..1 V"). Keys the file leaves out take the brief's
+  figure.
+- **Ranges:** `vdd_min_v <= vdd_nom_v <= vdd_max_v` with min below max; `temp_min_c` below
+  `temp_max_c`, and the range holds 27 °C (the trim and reference temperature); `ramp_min_s <=
+  ramp_max_s`; a row's `min <= max`. The supply row must be the design's supply range, and a row
+  centred on a design value (`target: vref_v`, `imaster_a`, `icopy_a`) must hold it: a variant that
+  moves Vref states its own window.
+- **Rows:** the unit must be a unit of the measured quantity (the key's name says which:
+  `box_tc_ppm` is ppm/°C, `imaster_a` is A); the scale follows from the unit, and a stated `scale`
+  that disagrees is refused; a measured key no step produces is refused.
+- **`resistor: rppd | rhigh | auto`** chooses the core resistors R1..R4 (the brief: "rppd or rhigh").
+  The sizing uses that type's own characterised data: sheet resistance, end resistance and ΔW for
+  the lengths, ratio mismatch for the allocation, corner spread and TC for the quiescent current at
+  the worst resistor corner. `auto` sizes both and keeps the lower predicted Vref sigma at the
+  block's area allowance; the report says why (default spec: rppd, 3.26 mV against rhigh's 4.22 mV).
+  Rset and Rb stay rppd whatever the core uses: the master current must hold ±2 % over temperature,
+  and rhigh drifts −2300 ppm/°C.
+- **`corners: {full, short, short_dc}`**: the full form's corners (`all` = 45) and the short
+  form's (AC and transients; DC also at `short_dc`). Every name is checked against the kit's corner
+  table; the short form must hold typ and at least two corners with every device class at an
+  extreme (the brief's acceptance).
+- **`temp_min_c`/`temp_max_c`** reach the characterisation (`make characterise` covers the spec's
+  range; the committed data covers −40..125 °C, the fits are taken over −10..100 °C), the sizing
+  (VBE slope for R2/R3, the headroom at the cold end, the trim sweeps, the corner sweeps), every
+  bench (DC sweep over the range, AC and transients at both ends) and the row texts. A lookup outside
+  the characterised range is refused, never extrapolated.
+- **`mc_runs`, `mc_seed`, `vdd_*`, ramps, ripple, settle band, compliance, `logic_side`** reach the
+  benches, the mismatch report, the planted-fault benches and the layout's logic-side ring.
+
+**A variant prints its own targets.** The table has a `target` column (the row's design value and
+window, e.g. `0.55 V +-5 %`); the brief's and the paper's columns are printed only for a spec that
+agrees with the brief (`specs/brief.py`).
+
+**The Monte Carlo row beside the device budget.** The sizing's per-device budget (typ, 27 °C) is
+the information row `vref_mismatch_budget`, and both rows print the ratio of the Monte Carlo to the
+budget with the 95 % range of an n-run sample sigma (0.78..1.22 for 40 runs). The row is still
+judged on the 40-run figure the brief names; a draw outside that range is marked OUTSIDE.
+
+**The sizing predicts the box TC over the corners**, by hand (HBT × RES corners with the typ trim)
+and by quick DC sweeps of the sized block at the short-form DC corners and both supply ends. When
+the typ trim leaves a corner above the row, R2/R3 is balanced over the corners (a change of R2/R3
+adds the same PTAT slope at every corner) and R4 re-trimmed; when no R2/R3 brings every corner
+within the row, the spec is refused naming `box_tc` (the design and report stay in `build/sizing`).
+CI holds those sweeps against the DC bench at the same corner and supply (within 0.5 ppm/°C; they agree to 0.03) and
+the hand Iq at the worst resistor corner against the bench's highest Iq (within 3 %).
+
+The re-targeted specs in `tests/cases/`, all sized in full by the CI gate:
+
+| spec | outcome |
+|---|---|
+| `spec_t40_125.yaml` (−40..125 °C) | another design: VBE at −40 °C (wcs) leaves 371 mV of headroom, so P2..P4 get 226 mV of VSD instead of 250; the typ trim left ss/wcs/bcs at 42.9 ppm/°C, the corner balance brings the worst corner to 38.2 ppm/°C (typ 7.8). Verified over −40..125 °C (short form, see below) |
+| `spec_rhigh.yaml` (R1..R4 rhigh) | refused, naming `box_tc`: with R2/R3 balanced the sized block reads 50.0 ppm/°C at ff/bcs/wcs (typ 3.2): rhigh's ±25 % corner spread moves the diode current and tilts VBE. It also predicts σ(Vref) 4.22 mV (3σ 2.1 %) |
+| `spec_vref055.yaml` (0.55 V) | another design (R4/R2 smaller), its own ±5 % window |
+| `spec_imaster40.yaml` (40 µA) | another design (4 master units, longer Rset), its own ±8 % window |
 
 ### The one unmet list (`specs/unmet.yaml`)
 

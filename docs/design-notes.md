@@ -202,3 +202,33 @@ What would close it, none of it tried on the circuit:
 - more area (3σ = 1.4 % needs ~33,000 µm² for these cells, a block of ~0.046 mm²);
 - an OTA whose loads can grow without moving the mirror pole (e.g. degenerated loads);
 - a lower-impedance tap node, so the input pair can grow without costing phase margin.
+
+## 5. Re-targeting: what each spec field changes in the sizing (issue 14)
+
+- **Temperature range.** R2/R3 cancels VBE's box slope over the spec's own range (VBE at
+  `temp_min_c` and `temp_max_c` from the tables, never extrapolated), the trim and corner sweeps run
+  over it, and the headroom check takes VBE at `temp_min_c` (wcs). At −40 °C VBE(wcs) is 0.710 V
+  against 0.663 V at −10 °C, so VDD_min − VBE leaves 371 mV instead of 418 mV. P2..P4 then get what
+  is left after the cascode's VDSsat and the margin (226 mV instead of VSD_CORE_V = 250 mV), down to
+  their own VDSsat plus the margin (176 + 30 mV at ss, −40 °C); below that the spec is refused naming
+  the supply row. The default spec is untouched by this (250 mV, the same netlist).
+- **Core resistor type.** A current set by the core resistors moves with their corner spread and
+  TC. The quiescent current at the worst resistor corner and temperature is estimated share by share
+  (`design.iq_worst_a`: Imaster, the reference copy and the vcn bias follow Rset; P2..P4, P5 and its
+  diode the core resistors; the bias cell and OTA tails Rb, PTAT). For the default design the
+  estimate is 91.5 µA against 91.7 µA simulated over the 45 corners. The branch current is held so
+  that this stays 3 % under the limit: it binds for rhigh (±25 %, −2300 ppm/°C: 3.61 instead of
+  3.67 µA), not for rppd. With the brief's mismatch row, rppd wins `auto`: rhigh's ratio mismatch
+  per √area is 2.8× rppd's (7.5 against 2.7 %·µm), so at the same area the predicted σ(Vref) is
+  4.22 mV against 3.26 mV.
+- **Box TC over the corners.** The typ trim zeroes the slope at typ; an HBT/RES anti-correlated
+  corner then tilts Vref (default: 37.7 ppm/°C at ss/wcs/bcs, 1.32 V). Over −40..125 °C the same
+  tilt reaches 42.9 ppm/°C. A change dk of R2/R3 adds (R4/R2)·dk·ΔVBE(T) at every corner alike, so
+  the sizing balances the opposite tilts: the predicted worst corner is minimised over dk (ternary
+  search on the corner sweeps, then realised in 10 nm steps of R3 and simulated). That brings the
+  −40..125 °C design to 38.2 ppm/°C (typ 7.8). For rhigh the two tilts are 52.6 and 46.8 ppm/°C and
+  the balance ends at 50.0: the diode current follows rhigh's ±25 % and moves VBE's slope by
+  (k/q)·ln(I ratio), which no R2/R3 removes; the spec is refused naming `box_tc`.
+- **The hand box-TC model** (PTAT diode current, characterised VBE tables) reads 12 ppm/°C at typ
+  where the trimmed circuit simulates 5 ppm/°C, but its corner tilts (up to 36 ppm/°C) sit near the
+  simulated 37–38 ppm/°C. It is printed for orientation; the spec is judged on the simulated sweeps.
