@@ -17,6 +17,7 @@ import traceback
 from pathlib import Path
 
 from .. import flow
+from ..benches.measure import FEEDS
 from ..kit.binding import ToolError
 from ..specs.brief import format_comparison, read_brief
 from ..specs.table import check, format_table, load_spec
@@ -136,8 +137,11 @@ def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
             netlists[name] = p.netlist.read_text()
         if dc and outcome is None:
             flow.step_verify(p, "schematic", True, None, None, spec, kinds=("dc_temp",))
+            dc_keys = set(FEEDS["dc_temp"]) | {"supply_ok_v"}
+            spec.rows = [r for r in spec.rows if r.key in dc_keys]
             print(format_table({"schematic": check(spec, flow.measured(p, "schematic"))},
-                               f"  {name}: DC rows over {spec.design['temp_min_c']:g}..{spec.design['temp_max_c']:g} C", spec))
+                               f"  {name}: DC rows over {spec.design['temp_min_c']:g}..{spec.design['temp_max_c']:g} C",
+                               spec, brief=False))
             ok, lines = flow.prediction_twins(p)
             print("\n".join("  " + ln for ln in lines))
             if not ok:

@@ -228,6 +228,7 @@ def worst_corner_tc(summary: list[dict]) -> float:
 
 
 BALANCE_ROUNDS = 2
+BALANCE_GAIN_PPM = 0.1     # a further balance round runs only when it predicts this much less worst-corner TC
 
 
 def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev,
@@ -257,7 +258,10 @@ def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: floa
         for _ in range(50):
             a, b = lo + (hi - lo) / 3, hi - (hi - lo) / 3
             lo, hi = (lo, b) if predicted(a) < predicted(b) else (a, hi)
-        cands = k_candidates(best, best_sum, dev, spec["vref_v"], k + 0.5 * (lo + hi))
+        dk = 0.5 * (lo + hi)
+        if rnd and predicted(dk) > best_worst - BALANCE_GAIN_PPM:   # nothing left to gain: no more sims
+            break
+        cands = k_candidates(best, best_sum, dev, spec["vref_v"], k + dk)
         improved = False
         for i, cand in enumerate(cands):
             c_sweeps = corner_sweeps(cand, work_dir, f"b{rnd + 1}_{i}")

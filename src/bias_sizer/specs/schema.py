@@ -140,12 +140,7 @@ def normalise_design(raw: dict, path: Path) -> dict:
     """Every design key typed, in its unit, defaults filled in (the brief's figures); refuses an
     unknown key, a wrong unit, a value outside its range, an unknown choice or corner, and an
     inverted range."""
-    if not isinstance(raw, dict):
-        raise ToolError(f"spec file {path}: 'design' must be a mapping")
-    unknown = sorted(set(raw) - set(FIELDS))
-    if unknown:
-        raise ToolError(f"spec file {path}: unknown key(s) design.{', design.'.join(unknown)} "
-                        f"(known: {', '.join(FIELDS)})")
+    _known_keys(raw, FIELDS, "design", path)
     out = {}
     for f in DESIGN_FIELDS:
         value = raw.get(f.key, f.default)
@@ -182,6 +177,16 @@ def _field_value(f: Field, value, path: Path):
     return number
 
 
+def _known_keys(raw, known, where: str, path: Path) -> None:
+    """``raw`` is a mapping whose keys are all in ``known``; else one line naming them."""
+    if not isinstance(raw, dict):
+        raise ToolError(f"spec file {path}: '{where}' must be a mapping of {', '.join(known)}")
+    unknown = sorted(set(raw) - set(known))
+    if unknown:
+        raise ToolError(f"spec file {path}: unknown key(s) {where}.{f', {where}.'.join(unknown)} "
+                        f"(known: {', '.join(known)})")
+
+
 def _check_ranges(d: dict, path: Path) -> None:
     """Inverted or empty ranges, and the reference temperature inside the range."""
     if not d["vdd_min_v"] <= d["vdd_nom_v"] <= d["vdd_max_v"]:
@@ -206,12 +211,7 @@ def corner_lists(value, path: Path) -> dict:
     checked against the kit's corner table; 'all' is every MOS x HBT x RES combination. The short
     form must hold typ and at least two corners with every device class at an extreme (the brief's
     'typ and at least two extreme corners')."""
-    if not isinstance(value, dict):
-        raise ToolError(f"spec file {path}: design.corners must be a mapping of {', '.join(CORNER_KINDS)}")
-    unknown = sorted(set(value) - set(CORNER_KINDS))
-    if unknown:
-        raise ToolError(f"spec file {path}: unknown key(s) design.corners.{', design.corners.'.join(unknown)} "
-                        f"(known: {', '.join(CORNER_KINDS)})")
+    _known_keys(value, CORNER_KINDS, "design.corners", path)
     out = {}
     for kind in CORNER_KINDS:
         names = value.get(kind, DEFAULT_CORNERS[kind])

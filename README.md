@@ -168,6 +168,27 @@ The re-targeted specs in `tests/cases/`, all sized in full by the CI gate:
 | `spec_vref055.yaml` (0.55 V) | another design (R4/R2 smaller), its own ±5 % window |
 | `spec_imaster40.yaml` (40 µA) | another design (4 master units, longer Rset), its own ±8 % window |
 
+Their schematic short forms (`bias-sizer verify --short --spec tests/cases/<spec>`, run once on this
+machine; the CI gate runs the DC bench of the −40..125 °C design). Each table has its own target
+column; rows not listed here are as the default's (ripple, the delivered copies and the master
+current FAIL for the same reasons):
+
+| row | −40..125 °C | 0.55 V | 40 µA | rhigh (refused; the design left by the sizing) |
+|---|---|---|---|---|
+| Vref window | 0.5921–0.6086 PASS (0.6 ±5 %) | 0.5433–0.5571 PASS (0.55 ±5 %) | 0.5929–0.6078 PASS | 0.5905–0.6112 PASS |
+| box TC | 38.24 PASS (ff/bcs/wcs, 1.08 V) | 37.48 PASS | 37.22 PASS | **50.01 FAIL** (ff/bcs/wcs, as the sizing predicted) |
+| Imaster | **43.91–56.10 FAIL** (50 ±8 %) | **44.15–55.93 FAIL** | **35.31–44.76 FAIL** (40 ±8 %) | **43.96–56.15 FAIL** |
+| 3σ Vref mismatch, 40 runs / budget | 1.437 PASS / 1.66 (0.86, inside) | 1.237 PASS / 1.65 (**0.75, OUTSIDE** the 40-run range: a lucky draw) | **1.807 FAIL** / 1.62 (1.11) | **1.925 FAIL** / 2.15 (0.89) |
+| Iq | 91.3 PASS | 91.2 PASS | 86.4 PASS | 96.7 PASS (hand, worst corner: 97.0) |
+| PSRR 10 kHz | **49.90 FAIL** (ss/wcs/wcs, 125 °C, 1.08 V) | 53.0 PASS | 53.0 PASS | 51.6 PASS |
+| phase margin, bandgap loop | 54.2 PASS (−40 °C) | 56.3 PASS | 55.9 PASS | **48.2 FAIL** (ss/wcs/wcs, −10 °C) |
+| Rout | 1.46 MΩ PASS (125 °C) | 1.76 PASS | 1.83 PASS | 1.72 PASS |
+| start-up | 11.5 µs PASS (125 °C) | 11.1 PASS | 9.3 PASS | 11.8 PASS |
+
+The −40..125 °C design meets every row the default meets but one: the 10 kHz PSRR reads 49.90 dB at
+ss/wcs/wcs, 125 °C, 1.08 V (limit 50). It is a spec of its own, not the brief's, so it is not in the
+unmet list; it is recorded here.
+
 ### The one unmet list (`specs/unmet.yaml`)
 
 Everything not met is in one list, and CI prints it whole on every run (`bias-sizer unmet`, and at
