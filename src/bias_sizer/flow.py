@@ -14,9 +14,9 @@ from pathlib import Path
 
 from .kit.binding import ToolError
 from .specs.measured import load_measured, merge_measured
+from .specs.schema import T_REF_C   # trim and reference temperature (C); every spec's range holds it
 
 TOP = "bias_top"
-T_REF_C = 27.0     # trim and reference temperature (C); every spec's range holds it
 
 
 @dataclass(frozen=True)

@@ -168,7 +168,10 @@ def _row(raw, i: int, path: Path, design: dict) -> Row:
         text = str(raw.get("text", rid)).format(**design)
     except (KeyError, ValueError, IndexError) as exc:
         raise ToolError(f"spec file {path}: row '{rid}' text names no design key ({exc})") from None
-    return Row(id=rid, uc=int(raw.get("uc", 0)), text=text, unit=unit, key=meas["key"],
+    uc = raw.get("uc", 0)
+    if isinstance(uc, bool) or not isinstance(uc, int) or not 0 <= uc <= 5:
+        raise ToolError(f"spec file {path}: row '{rid}' uc must be a use case 1..5 (0: none), got {uc!r}")
+    return Row(id=rid, uc=uc, text=text, unit=unit, key=meas["key"],
                stat=meas.get("stat", "value"), min=lo, max=hi, scale=scale,
                brief=str(raw.get("brief", "")), paper=str(raw.get("paper", "")),
                strict=bool(raw.get("strict", False)), target=target)

@@ -344,13 +344,17 @@ next release, or about 0.046 mm² of area.
 - `make test` / `.ci/run`:
   1. Unit tests (`pytest -m "not slow"`).
   2. `reports/ci.py`: the spec against the brief's text, size, short benches on the schematic,
-     layout, DRC, LVS, ring checker, extraction, short benches on the extracted netlist.
+     the sizing's predictions against the benches (corner box TC, worst-corner Iq), layout, DRC,
+     LVS, ring checker, extraction, short benches on the extracted netlist.
   3. The spec table with the unmet list: every row PASSes in both views, or is held by
      `specs/unmet.yaml` at no worse than its recorded figure; no entry is stale; every missing item
      of the brief is listed.
   4. The nine planted faults, each of which must be caught by a measured figure past its limit or
      a DRC/LVS/ring failure.
-  5. The whole unmet list, printed on every run.
+  5. The re-targeted specs of `tests/cases/` sized in full (−40..125 °C, rhigh, 0.55 V, 40 µA): each
+     gives a design of its own or is refused naming the row its case expects; the −40..125 °C design
+     is measured by the DC bench over −40..125 °C and its table printed with its own targets.
+  6. The whole unmet list, printed on every run.
 
   It ends with `N passed, M failed` and the wall time.
 - `make signoff`: the schematic at all 45 corners × 3 supplies with the 40-run Monte Carlo (it
