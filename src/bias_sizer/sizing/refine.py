@@ -392,7 +392,10 @@ def corner_tc_lines(report: dict) -> list[str]:
              f"Hand (first-order model, PTAT diode current, typ trim k = {hand['k_trimmed']:.3f}; no MOS "
              f"corners): typ {hand['floor_ppm']:.1f} ppm/C, worst {hand['worst_ppm']:.1f} ppm/C at "
              f"HBT/RES {hand['worst_at']}; " + ", ".join(f"{c} {v:.1f}" for c, v in hand["by_corner_ppm"].items()),
-             "", "Simulated on the sized block (quick DC sweeps; the verify benches judge the row):", "",
+             "", "Simulated on the sized block (quick DC sweeps; the verify benches judge the row)" + (
+                 f", after R2/R3 was balanced over the corners: the typ trim left {report['corner_balance']['worst_before_ppm']:.1f} "
+                 f"ppm/C at the worst corner, the balance {report['corner_balance']['worst_after_ppm']:.1f} ppm/C"
+                 if "corner_balance" in report else "") + ":", "",
              "| corner | VDD | box TC | Vref range |", "|---|---|---|---|"]
     for c in report.get("corner_tc", []):
         tc = f"{c['box_tc_ppm']:.1f} ppm/C" if c["regulated"] else "not regulating"
