@@ -366,23 +366,25 @@ next release, or about 0.046 mm² of area.
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-Measured on this machine from a fresh clone of commit `4a54a7d` (`git clone . /tmp/x && cd /tmp/x &&
-HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), while another job used the other six cores. The
-8-core column is the gate alone, run in the working tree on the same code.
+Measured on this machine from a fresh clone of commit `1c551f3` (`git clone . /tmp/x && cd /tmp/x &&
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), while other jobs used the other six cores. The
+4-core column is the gate alone (`taskset -c 0-3`), run in the working tree on the same code.
 
-| step | 2 cores (`taskset -c 0,1`) | 8 cores (gate only) |
+| step | 2 cores (`taskset -c 0,1`) | 4 cores (gate only) |
 |---|---|---|
-| install (.venv, .venv-pex; pip's cache warm) + unit tests (183, `-m "not slow"`) | 212 s (unit tests 174 s) | – |
+| install (.venv, .venv-pex; pip's cache warm) + unit tests (285, `-m "not slow"`) | 204 s (unit tests 176 s) | – |
 | spec against the brief | 0 s | 0 s |
-| size (default spec: allocation, hand equations, ngspice trim) | 37 s | 22 s |
-| short benches, schematic (DC at 5 corners with compliance points, AC/transients at 3, 40-run MC) | 290 s | 58 s |
-| layout / DRC (full deck, 0) / LVS (match) / rings | 34 / 72 / 7 / 0 s | 9 / 55 / 5 / 0 s |
-| RC extraction (kpex R with TICER + CC) | 220 s | 159 s |
-| short benches, extracted (13 runs, KLU) | 84 s | 25 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 22 s | 7 s |
+| size (default spec: allocation, hand equations, ngspice trim, corner sweeps, mismatch budget) | 42 s | 32 s |
+| short benches, schematic (DC at 5 corners with compliance points, AC/transients at 3, 40-run MC) | 159 s | 93 s |
+| sizing's predictions against the benches | 0 s | 0 s |
+| layout / DRC (full deck, 0) / LVS (match) / rings | 19 / 50 / 5 / 0 s | 12 / 48 / 5 / 0 s |
+| RC extraction (kpex R with TICER + CC) | 178 s | 159 s |
+| short benches, extracted (13 runs, KLU) | 56 s | 29 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 14 s | 9 s |
 | spec table and unmet list | 0 s | 0 s |
-| planted faults (9, all caught) | 298 s | 163 s |
-| **total** | **1276 s (21 min)**, limit 60 min | 503 s (gate) |
+| planted faults (9, all caught) | 215 s | 189 s |
+| re-targeted specs (4 sizings, the −40..125 °C design's DC bench) | 332 s | 212 s |
+| **total** | **1274 s (21 min)**, limit 60 min | 788 s (gate) |
 
 The schematic benches cost three times what they did at `f806d59` (93 s): the ripple transients now
 step at 200 ps to resolve the 1 ns edge (a 1 MHz run takes 14 s instead of 0.5 s), and every DC
