@@ -83,7 +83,10 @@ def test_headroom_gate_at_its_edge(dev):
 def test_beyond_the_characterisation_is_refused(dev):
     spec = flow.sizing_targets(load_spec(SPEC))
     with pytest.raises(ToolError, match="characterisation covers -40..125 C.*characterise --spec"):
-        hand_design(dict(spec, temp_min_c=-55.0), dev)
+        hand_design(dict(spec, temp_min_c=-40.01), dev)
+    with pytest.raises(ToolError, match="characterisation covers -40..125 C.*characterise --spec"):
+        hand_design(dict(spec, temp_max_c=125.01), dev)
+    hand_design(dict(spec, temp_max_c=125.0), dev)           # the edge of the tables is characterised
 
 
 def test_rhigh_is_sized_from_rhigh_data(dev, default):

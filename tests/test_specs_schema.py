@@ -89,6 +89,9 @@ def test_inverted_and_empty_ranges_at_their_edges():
     assert _design(temp_min_c=27.0)["temp_min_c"] == 27.0                    # 27 C at the edge: held
     with pytest.raises(ToolError, match="must hold 27 C"):
         _design(temp_min_c=27.01)
+    assert _design(temp_max_c=27.0)["temp_max_c"] == 27.0
+    with pytest.raises(ToolError, match="must hold 27 C"):
+        _design(temp_max_c=26.99)
     assert _design(ramp_min_s=1e-3)["ramp_min_s"] == 1e-3                    # one ramp time
     with pytest.raises(ToolError, match="ramp range inverted"):
         _design(ramp_min_s=1.0001e-3)
@@ -105,6 +108,9 @@ def test_row_limits_inverted_and_windows_that_miss_their_target(tmp_path):
     assert load_spec(_variant(tmp_path, {"limits": {"imaster_min": {"min": 50.0}}})).row("imaster_min").min == 50.0
     with pytest.raises(ToolError, match="row 'imaster_min' window >= 50.01 uA does not hold its target"):
         load_spec(_variant(tmp_path, {"limits": {"imaster_min": {"min": 50.01}}}))
+    assert load_spec(_variant(tmp_path, {"limits": {"imaster_max": {"max": 50.0}}})).row("imaster_max").max == 50.0
+    with pytest.raises(ToolError, match="row 'imaster_max' window <= 49.99 uA does not hold its target"):
+        load_spec(_variant(tmp_path, {"limits": {"imaster_max": {"max": 49.99}}}))
     with pytest.raises(ToolError, match="limits inverted"):
         load_spec(_variant(tmp_path, {"limits": {"supply": {"min": 1.33}}}))
     with pytest.raises(ToolError, match="window >= 0.57 V does not hold its target design.vref_v = 0.55"):
