@@ -112,7 +112,8 @@ def test_bench_conditions_follow_the_spec(tmp_path):
     corners = cond.pop("corners")
     assert cond == {"ramps_s": (1e-6, 1e-5, 1e-4, 1e-3), "ripple_v": 0.1, "ripple_edge_s": 1e-9,
                     "settle_tol": 0.01, "compliance_v": 0.35, "mc_runs": 40, "mc_seed": 1,
-                    "temps_c": (-10.0, 27.0, 100.0), "vdds_v": (1.08, 1.2, 1.32)}
+                    "temps_c": (-10.0, 27.0, 100.0), "vdds_v": (1.08, 1.2, 1.32),
+                    "targets": {"trimi": 50e-6, "trimv": 0.6}}
     assert len(corners["full"]) == 45 and corners["short"] == ["tt/typ/typ", "ss/wcs/wcs", "ff/bcs/bcs"]
     assert corners["short_dc"] == ["ss/wcs/bcs", "ff/bcs/wcs"]
     plan = M.suite_plan([Corner()], [27.0], [1.2], True, "schematic", conditions=cond)

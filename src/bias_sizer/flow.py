@@ -34,6 +34,11 @@ class Paths:
         return self.sizing / f"{TOP}.sp"
 
     @property
+    def netlist_drawn(self) -> Path:
+        """The block as laid out: without the trim DACs (their layout follows in a later issue)."""
+        return self.sizing / f"{TOP}_drawn.sp"
+
+    @property
     def probe_netlist(self) -> Path:
         return self.sizing / f"{TOP}_probe.sp"
 
@@ -75,8 +80,10 @@ def sizing_targets(spec) -> dict:
     vref = float(d["vref_v"])
     rows = {r.id: r for r in spec.rows}
     tol = min(vref - rows["vref_min"].min, rows["vref_max"].max - vref) / vref
+    im, lo, hi = float(d["imaster_a"]), rows["imaster_min"], rows["imaster_max"]
+    tol_i = min(im - lo.min / lo.scale, hi.max / hi.scale - im) / im
     return {
-        "vref_v": vref, "vref_tol": tol, "imaster_a": float(d["imaster_a"]),
+        "vref_v": vref, "vref_tol": tol, "imaster_a": im, "imaster_tol": tol_i,
         "icopy_a": float(d["icopy_a"]), "vdd_min_v": float(d["vdd_min_v"]),
         "vdd_nom_v": float(d["vdd_nom_v"]), "vdd_max_v": float(d["vdd_max_v"]),
         "temp_min_c": float(d["temp_min_c"]), "temp_max_c": float(d["temp_max_c"]),
@@ -104,6 +111,7 @@ def bench_conditions(spec) -> dict:
     out["temps_c"] = bench_temps_c(spec)
     out["vdds_v"] = (float(d["vdd_min_v"]), float(d["vdd_nom_v"]), float(d["vdd_max_v"]))
     out["corners"] = {k: list(v) for k, v in d["corners"].items()}
+    out["targets"] = {"trimi": float(d["imaster_a"]), "trimv": float(d["vref_v"])}   # the trim bench's
     return out
 
 
@@ -287,10 +295,20 @@ def nodeset_hints(p: Paths) -> dict | None:
 
 # ------------------------------------------------------------------------------ layout and sign-off
 def step_layout(p: Paths, logic_side: str = "west") -> dict:
-    """Generate the block's GDS and LVS schematic from the sized netlist; record the area."""
+    """Generate the block's GDS and LVS schematic from the sized netlist as drawn (without the trim
+    DACs); record the area: the drawn bounding box plus an estimate of the DACs (layout/trim_estimate.py)."""
     from .layout.bias_top import run_layout
-    res = run_layout(p.need(p.netlist, "size"), p.layout, logic_side)
+    from .layout.trim_estimate import dac_estimate_mm2
+    drawn = p.need(p.netlist_drawn, "size")
+    res = run_layout(drawn, p.layout, logic_side)
     fig = {"area_mm2": {"value": res.area_mm2, "where": "layout bounding box"}}
+    dac_text = p.need(p.netlist, "size").read_text()
+    if dac_text != drawn.read_text():
+        est = dac_estimate_mm2(drawn.read_text(), dac_text, p.layout / f"{TOP}.layout.json", res.area_mm2)
+        fig["area_mm2"] = {"value": res.area_mm2 + est["dac_mm2"],
+                           "where": f"ESTIMATE: layout bounding box {res.area_mm2:.4f} mm2 + trim DACs "
+                                    f"{est['dac_mm2']:.4f} mm2 (not drawn yet: ladder +{est['ladder_extra_um2']:.0f} um2, "
+                                    f"switches {est['mos_um2']:.0f} um2, x{est['packing']:.2f} packing of the drawn block)"}
     for view in ("schematic", "extracted"):
         merge_measured(p.build, view, fig)
     x0, y0, x1, y1 = res.bbox_um

@@ -13,6 +13,9 @@ Placeholders used by the macros:
   pd_spec     source spec text of the PD pin (default "DC 0")
   out_spec    optional %-format spec of the output holding sources, filled twice with their
               voltage (start-up ramps them with VDD: "DC %s PWL(0 0 1e-6 %s)")
+  trim        list of (net, bit) of the DUT's trim-code ports (none for a DUT without a trim): a
+              1 is tied to VDD through a 0 V source (it follows VDD as a logic output would: through
+              the ramps, the ripple and the AC of the supply benches), a 0 to ground
 Port currents: I(VSSM) = master current; -I(VSNKk) = sink k; I(VSRCk) = source k; -I(VDD) = supply.
 -#}
 {% set SINKS = ['isnk1', 'isnk2', 'isnk3', 'isnk4'] %}
@@ -30,8 +33,14 @@ Port currents: I(VSSM) = master current; -I(VSNKk) = sink k; I(VSRCk) = source k
 .nodeset v({{ node }})={{ v }}
 {% endfor %}
 {%- endmacro %}
-{% macro dut(vdd_spec, vsnk_v, vsrc_v, pd_spec='DC 0', out_spec=None) -%}
-XDUT vdd 0 vssm pd vref isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 bias_top
+{% macro trim_sources(trim) -%}
+{% for net, bit in trim %}
+V{{ net }} {{ net }} {{ 'vdd' if bit else '0' }} DC 0
+{% endfor %}
+{%- endmacro %}
+{% macro dut(vdd_spec, vsnk_v, vsrc_v, pd_spec='DC 0', out_spec=None, trim=[]) -%}
+XDUT vdd 0 vssm pd vref isnk1 isnk2 isnk3 isnk4 isrc1 isrc2{% for net, bit in trim %} {{ net }}{% endfor %} bias_top
+{{ trim_sources(trim) }}
 VDD vdd 0 {{ vdd_spec }}
 VSSM vssm 0 DC 0
 VPD pd 0 {{ pd_spec }}

@@ -18,7 +18,7 @@ alter v{{ n[1:] }} dc = {{ v_src }}
 {% endfor %}
 {%- endmacro %}
 {{ c.header(title, lib_lines, dut_file, t_stop_c, nodeset, solver) }}
-{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
+{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v, trim=trim) }}
 .control
 set wr_vecnames
 set wr_singlescale

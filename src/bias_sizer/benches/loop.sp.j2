@@ -8,7 +8,7 @@ from ground into the probe's + node). A top-level element may name a flattened s
 Writes <name>_v.txt and <name>_i.txt (frequency, V(node), I(probe source)). -#}
 {% import 'benches/_common.sp.j2' as c %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
-{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
+{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v, trim=trim) }}
 {% for p in probes %}
 I{{ p.name }} 0 {{ p.node }} DC 0 AC 0
 {% endfor %}

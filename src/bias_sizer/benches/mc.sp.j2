@@ -5,7 +5,7 @@ Writes mc_1.txt .. mc_<n_runs>.txt (ports, one op point each) and mcn_<k>.txt (e
 for the loop-error check). -#}
 {% import 'benches/_common.sp.j2' as c %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
-{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
+{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v, trim=trim) }}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -22,7 +22,7 @@ import numpy as np
 
 from ..kit.binding import Corner, ToolError
 from ..specs.schema import DEFAULT_CORNERS
-from ..sim.netlist import collapse_parallel, nodeset_at
+from ..sim.netlist import collapse_parallel, default_trim_codes, nodeset_at, trim_levels, trim_ports, trim_taps
 from ..sim.runner import PACKAGE_DIR, FailedRun, SimJob, SimResult, render, run_jobs
 
 # ---------------------------------------------------------------------------------------------
@@ -40,7 +40,9 @@ DUT_FILE = "dut.sp"
 # Node pairs an OTA holds equal in regulation (Banba core Va = Vb; current generator Vset = Vref).
 # A latched core shows a large error. Both views must have them (the extracted drop-in keeps the
 # schematic net names through the LVS cross-reference); if not, dc_regulation_ok fails.
-LOOP_ERROR_PAIRS = (("xdut.va", "xdut.vb"), ("xdut.vset", "vref"))
+# With the trim DACs the current generator forces its reference tap vitap (TRIMI's choice), not VREF:
+# the first node of a tuple found in the table is taken.
+LOOP_ERROR_PAIRS = (("xdut.va", "xdut.vb"), ("xdut.vset", ("xdut.vitap", "vref")))
 # circuits/bias_top.sp.j2 writes "VLOOP_x <OTA output> <gate net> 0": + node on the driving side.
 PROBE_PLUS_IS_INPUT = False
 LOOP_ERROR_MAX_V = 0.025  # latched cores show 60..190 mV (kit-notes); OTA offset stays below
@@ -207,8 +209,16 @@ def loop_error_v(nodes: dict[str, np.ndarray], pairs=LOOP_ERROR_PAIRS) -> np.nda
     """Per point, the largest |V(a) - V(b)| over the regulated node pairs found in the table
     (None when no pair is available, e.g. an extracted netlist with renamed nodes)."""
     errs = []
+
+    def get(name):
+        for n in (name if isinstance(name, tuple) else (name,)):
+            v = nodes.get(n, nodes.get(f"v({n})"))
+            if v is not None:
+                return v
+        return None
+
     for a, b in pairs:
-        va, vb = nodes.get(a, nodes.get(f"v({a})")), nodes.get(b, nodes.get(f"v({b})"))
+        va, vb = get(a), get(b)
         if va is not None and vb is not None:
             errs.append(np.abs(va - vb))
     return np.max(errs, axis=0) if errs else None
@@ -378,6 +388,11 @@ def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_na
     template = {"pd": "startup"}.get(kind, kind)
     if template == "startup":
         nodeset = None
+    # trim-code ports of the DUT (none for the drawn block and its extraction): at ``codes``, the
+    # default code of each DAC where not given
+    codes = params.pop("codes", None)
+    if "trim" not in params:
+        params["trim"] = trim_levels(trim_ports(dut_text), codes)
     deck = render(f"benches/{template}.sp.j2", **(_base(cond, title, libs, nodeset, solver) | params))
     return SimJob(_job_name(kind, cond, extra_name), deck, outputs,
                   {"kind": kind, "cond": cond, "corner": cond.corner} | (meta or {}),
@@ -386,7 +401,7 @@ def _job(kind: str, cond: Condition, dut_text: str, outputs: list[str], extra_na
 
 def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10.0,
                 t_hi_c: float = 100.0, t_step_c: float = 1.0, op_points: bool = False,
-                compliance_v: float = COMPLIANCE_V, **kw) -> SimJob:
+                compliance_v: float = COMPLIANCE_V, trim_state: str | None = None, **kw) -> SimJob:
     """DC temperature sweep t_lo..t_hi (C) at one corner and supply; ``op_points``: a fresh op at
     every temperature instead (no continuation from the previous point: the schematic form, ~0.3 s
     a point; the extracted netlist takes minutes per fresh op and keeps the two-way sweep).
@@ -394,14 +409,90 @@ def dc_temp_job(dut_text: str, corner: Corner, vdd_v: float, t_lo_c: float = -10
     sources at VDD - compliance_v: ``comp*`` tables) for the delivered-current rows."""
     cond = Condition(corner, None, vdd_v)
     comp = {"vsnk_comp_v": round(compliance_v, 4), "vsrc_comp_v": round(vdd_v - compliance_v, 4)}
-    meta = {"compliance_v": compliance_v}
+    # trim_state: None (a DUT without a trim), 'default' (every DAC at its default code: the
+    # untrimmed block) or 'trimmed' (the codes the trim bench chose at this corner, in kw['codes'])
+    meta = {"compliance_v": compliance_v, "trim": trim_state, "codes": kw.get("codes")}
+    extra = f"_{trim_state}" if trim_state else ""
     if op_points:
         temps = [round(float(t), 4) for t in np.arange(t_lo_c, t_hi_c + t_step_c / 2, t_step_c)]
         files = [f"{kind}_{k}.txt" for k in range(len(temps)) for kind in ("ports", "nodes", "comp")]
-        return _job("dc_temp", cond, dut_text, files, meta=meta | {"temps_c": temps},
+        return _job("dc_temp", cond, dut_text, files, extra, meta=meta | {"temps_c": temps},
                     t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=temps, **comp, **kw)
-    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt", "comp.txt"],
+    return _job("dc_temp", cond, dut_text, ["ports.txt", "nodes.txt", "ports_up.txt", "comp.txt"], extra,
                 meta=meta, t_start_c=t_lo_c, t_stop_c=t_hi_c, t_step_c=t_step_c, temps_c=[], **comp, **kw)
+
+
+def trim_dacs(ports: list[str]) -> list[dict]:
+    """The DACs of a DUT's trim ports: name ('trimi'), bit nets (LSB first), code count, default
+    code (2^(bits-1), sim/netlist.default_trim_codes)."""
+    defaults = default_trim_codes(ports)
+    out = []
+    for name, default in defaults.items():
+        nets = sorted((p.lower() for p in ports if p.upper().startswith(name) and p[len(name):].isdigit()),
+                      key=lambda n: int(n[len(name):]))
+        out.append({"name": name.lower(), "nets": nets, "codes": 2 ** len(nets), "default": default})
+    return out
+
+
+TRIM_QUANTITY = {"trimi": "imaster", "trimv": "vref"}   # what each DAC trims (a _port_currents key)
+
+
+def trim_job(dut_text: str, cond: Condition, targets: dict, **kw) -> SimJob:
+    """The trim procedure at one corner (cond: the trim point, 27 C and the nominal supply): every
+    code of each DAC, the other at its default (benches/trim.sp.j2). targets: {'trimi': A, 'trimv': V}."""
+    ports = trim_ports(dut_text)
+    dacs = trim_dacs(ports)
+    files = [f"{d['name']}_{c}.txt" for d in dacs for c in range(d["codes"])]
+    return _job("trim", cond, dut_text, files, meta={"dacs": dacs, "targets": dict(targets)}, dacs=dacs,
+                trim=[(p.lower(), 0) for p in ports], **kw)
+
+
+def dac_figures(y: np.ndarray, default: int, target: float) -> dict:
+    """Code sweep y (per code, SI) of one DAC -> the trim's choice and the DAC's quality.
+
+    LSB = (y[last] - y[0]) / (codes - 1) (end-point LSB, signed: the design's codes raise the
+    quantity); step_min = smallest y[k+1] - y[k] over |LSB| (> 0: monotonic, rising); DNL_k =
+    (y[k+1] - y[k]) / LSB - 1; INL_k = (y[k] - (y[0] + k LSB)) / LSB; code = the code nearest the
+    target; margins (%): how far the range reaches beyond the target at each end."""
+    y = np.asarray(y, float)
+    n = len(y)
+    lsb = (y[-1] - y[0]) / (n - 1)
+    steps = np.diff(y) / abs(lsb) if lsb != 0 else np.full(n - 1, -math.inf)
+    dnl = np.diff(y) / lsb - 1 if lsb != 0 else np.full(n - 1, math.inf)
+    inl = (y - (y[0] + lsb * np.arange(n))) / lsb if lsb != 0 else np.full(n, math.inf)
+    code = int(np.argmin(np.abs(y - target)))
+    up, down = (y[-1] / target - 1) * 100, (1 - y[0] / target) * 100
+    return {"y": y, "code": code, "trimmed": float(y[code]), "untrimmed": float(y[default]),
+            "default": default, "lsb": float(lsb), "lsb_pct": float(lsb / y[default] * 100),
+            "step_min_lsb": float(np.min(steps)), "dnl_max_lsb": float(np.max(np.abs(dnl))),
+            "inl_max_lsb": float(np.max(np.abs(inl))), "dnl": dnl, "inl": inl,
+            "up_pct": float(up), "down_pct": float(down), "margin_pct": float(min(up, down)),
+            "error_pct": float((y[code] / target - 1) * 100)}
+
+
+def measure_trim(res: SimResult) -> dict:
+    """Per DAC (by name): the code sweep's figures (dac_figures) and whether every code regulated."""
+    out = {}
+    targets = res.job.meta["targets"]
+    for d in res.job.meta["dacs"]:
+        tabs = [_port_currents(res.tables[f"{d['name']}_{c}.txt"]) for c in range(d["codes"])]
+        y = np.array([float(t[TRIM_QUANTITY[d['name']]][0]) for t in tabs])
+        ok = all(bool(regulation_ok(t["vref"][:1], t["imaster"][:1], np.array([t[n][:1] for n in OUTPUTS]))[0])
+                 for t in tabs)
+        out[d["name"]] = dac_figures(y, d["default"], targets[d["name"]]) | {"ok": ok}
+    return out
+
+
+def trim_codes(trim_results: list) -> dict:
+    """{corner: {'TRIMI': code, 'TRIMV': code}} from the trim jobs that ran (a failed one is left
+    out: its corner's benches then run at the default codes, and the trim rows say so)."""
+    out = {}
+    for res in trim_results:
+        if isinstance(res, FailedRun):
+            continue
+        m = measure_trim(res)
+        out[res.job.meta["cond"].corner] = {name.upper(): f["code"] for name, f in m.items()}
+    return out
 
 
 def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 40, seed: int = 1,
@@ -410,8 +501,10 @@ def mc_job(dut_text: str, vdd_v: float, temp_c: float = T_REF_C, n_runs: int = 4
     timeout's allowance per run (s)."""
     corner = corner or Corner(mismatch=True)
     cond = Condition(corner, temp_c, vdd_v)
+    taps = trim_taps(dut_text)
     job = _job("mc", cond, dut_text, [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n_runs + 1)],
-               meta={"seed": seed}, seed=seed, n_runs=n_runs, **kw)
+               meta={"seed": seed, "taps": taps, "dacs": trim_dacs(trim_ports(dut_text)),
+                     "targets": kw.pop("targets", None)}, seed=seed, n_runs=n_runs, **kw)
     job.timeout_s = 60.0 + run_s * n_runs  # every separate npn13G2 instance is simulated: ~1-3 s a run
     return job
 
@@ -516,6 +609,8 @@ class Plan:
     rout_outputs: tuple[str, ...] = OUTPUTS
 
     ac_conditions: list[Condition] | None = None  # conditions of the AC/transient benches (None: all)
+    vdd_nom_v: float = 1.2         # the trim point's supply (with 27 C)
+    trim_targets: dict = field(default_factory=lambda: {"trimi": IMASTER_NOM_A, "trimv": VREF_NOM_V})
 
     def conditions(self) -> list[Condition]:
         if self.ac_conditions is not None:
@@ -539,9 +634,19 @@ def short_dc_corners(short: list[str] | None = None, extra: list[str] | None = N
 
 
 def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_top",
-               nodeset: dict | None = None) -> list[SimJob]:
-    """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd)."""
+               nodeset: dict | None = None, codes: dict | None = None) -> list[SimJob]:
+    """Every job of the suite (dc_temp, mc, psrr, loop, ripple, rout, startup, pd).
+
+    codes: {corner: {'TRIMI': c, 'TRIMV': c}}, the trim bench's choice per corner, for a DUT with
+    trim DACs: the DC bench then runs twice per corner and supply, at the default codes (the
+    untrimmed block: the Vref rows) and at the corner's codes (the master-current and delivered
+    rows); every other bench at its corner's codes, the Monte Carlo at the default codes (each
+    run's own trim is computed from its taps: mc_trim)."""
     kw = {"title": title, "nodeset": nodeset, "solver": plan.solver}
+    has_trim = bool(trim_ports(dut_text))
+
+    def at(corner):
+        return {"codes": (codes or {}).get(corner)} if has_trim else {}
     # Monte Carlo keeps every separate instance (mismatch is drawn per instance); every other
     # bench simulates identical parallel npn13G2 units as one instance with m=count (exact
     # without mismatch, ~10x faster; sim/netlist.py).
@@ -551,30 +656,43 @@ def build_jobs(dut_text: str, probe_text: str, plan: Plan, title: str = "bias_to
     t_lo, t_hi = min(plan.temps_c), max(plan.temps_c)
     # DC temperature points take no 27 C nodesets (from a 27 C guess at -10 C a sweep landed 9 mV
     # off): fresh ops per temperature on the schematic, two-way sweeps on the extracted netlist
+    states = (("default", lambda c: {}), ("trimmed", at)) if has_trim else ((None, lambda c: {}),)
     jobs = [dc_temp_job(dut_text, c, v, t_lo, t_hi, plan.dc_step_c, plan.dc_op_points,
-                        plan.compliance_v, **(kw | {'nodeset': None}))
-            for c in plan.corners for v in plan.vdds_v]
+                        plan.compliance_v, trim_state=state, **(kw | {'nodeset': None} | codes_of(c)))
+            for c in plan.corners for v in plan.vdds_v for state, codes_of in states]
     t_mc = T_REF_C if T_REF_C in plan.temps_c else plan.temps_c[0]
     # Monte Carlo ops start without nodesets: with them one draw of 40 (seed 1, 1.2 V) found no
     # operating point (gmin and source stepping failed); without, all 40 converge at every supply
     jobs += [mc_job(mc_text, v, t_mc, plan.mc_runs, plan.mc_seed, run_s=plan.mc_run_s,
-                    **(kw | {'nodeset': None}))
+                    **(kw | {'nodeset': None, 'targets': plan.trim_targets}))
              for v in (plan.mc_vdds_v or plan.vdds_v)]
     for cond in plan.conditions():
-        jobs.append(psrr_job(dut_text, cond, **kw))
-        if (job := loop_job(probe_text, cond, **kw)) is not None:
+        kc = kw | at(cond.corner)
+        jobs.append(psrr_job(dut_text, cond, **kc))
+        if (job := loop_job(probe_text, cond, **kc)) is not None:
             jobs.append(job)
         if plan.tran_corners is not None and cond.corner not in plan.tran_corners:
             continue
         if plan.tran_pairs is not None and (cond.temp_c, cond.vdd_v) not in plan.tran_pairs:
             continue
-        jobs += [ripple_job(dut_text, cond, f, plan.ripple_v, plan.ripple_edge_s, **kw)
+        jobs += [ripple_job(dut_text, cond, f, plan.ripple_v, plan.ripple_edge_s, **kc)
                  for f in plan.ripple_hz]
-        jobs.append(rout_job(dut_text, cond, plan.rout_step_v, plan.rout_outputs, plan.compliance_v, **kw))
-        jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), settle_tol=plan.settle_tol, **kw)
+        jobs.append(rout_job(dut_text, cond, plan.rout_step_v, plan.rout_outputs, plan.compliance_v, **kc))
+        jobs += [startup_job(dut_text, cond, r, nodeset_zero=(k == 0), settle_tol=plan.settle_tol, **kc)
                  for k, r in enumerate(plan.ramps_s)]
-        jobs.append(pd_job(dut_text, cond, settle_tol=plan.settle_tol, **kw))
+        jobs.append(pd_job(dut_text, cond, settle_tol=plan.settle_tol, **kc))
     return jobs
+
+
+def trim_jobs(dut_text: str, plan: Plan, title: str = "bias_top", nodeset: dict | None = None) -> list[SimJob]:
+    """The trim procedure (trim_job) at every corner the suite visits, at 27 C and the nominal
+    supply; none for a DUT without trim DACs."""
+    if not trim_ports(dut_text):
+        return []
+    corners = list(dict.fromkeys(list(plan.corners) + [c.corner for c in plan.conditions()]))
+    kw = {"title": title, "nodeset": nodeset, "solver": plan.solver}
+    return [trim_job(collapse_parallel(dut_text), Condition(c, T_REF_C, plan.vdd_nom_v), plan.trim_targets, **kw)
+            for c in corners]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -646,9 +764,40 @@ def measure_mc(res: SimResult) -> dict:
         if lerr is not None and float(lerr[0]) >= LOOP_ERROR_MAX_V:
             ok[k] = False
     copy = {n: float(3.0 * np.std(copy_error_pct(iout[n], im), ddof=1)) for n in OUTPUTS}  # % points
-    return {"vref": vref, "imaster": im, "iout": iout, "ok": ok,
-            "vref_3sigma_pct": three_sigma_pct(vref), "imaster_3sigma_pct": three_sigma_pct(im),
-            "copy_3sigma_pct": copy}
+    out = {"vref": vref, "imaster": im, "iout": iout, "ok": ok,
+           "vref_3sigma_pct": three_sigma_pct(vref), "imaster_3sigma_pct": three_sigma_pct(im),
+           "copy_3sigma_pct": copy}
+    if res.job.meta.get("taps"):
+        nodes = [res.tables[f"mcn_{k}.txt"] for k in range(1, n_runs + 1)]
+        out["trim"] = mc_trim(res.job.meta, nodes, vref, im)
+    return out
+
+
+def _node(table: dict, name: str) -> float:
+    key = f"v(xdut.{name.lower()})"
+    return 0.0 if name.upper() == "VSS" else float(table.get(key, table.get(f"xdut.{name.lower()}"))[0])
+
+
+def mc_trim(meta: dict, nodes: list[dict], vref: np.ndarray, imaster: np.ndarray) -> dict:
+    """The trim procedure per Monte Carlo run, from that run's own operating point (taps carry no DC
+    current, so every code's value is read at once): Vref(c) = V(TRIMV tap c), exactly (the pin is
+    the tap); Imaster(c) = Imaster * (V(TRIMI tap c) + Vos) / V(vset), Vos = V(vset) - V(vitap) the
+    current generator's offset (the OTA forces tap + offset across Rset). The code nearest the
+    target is chosen per run; returns the trimmed values, codes and 3-sigma (%)."""
+    targets = meta.get("targets") or {"trimi": IMASTER_NOM_A, "trimv": VREF_NOM_V}
+    taps = meta["taps"]
+    vt = np.array([[_node(n, t) for t in taps["TRIMV"]] for n in nodes])
+    it = np.array([[_node(n, t) for t in taps["TRIMI"]] for n in nodes])
+    vset = np.array([_node(n, "vset") for n in nodes])
+    vitap = np.array([_node(n, "vitap") for n in nodes])
+    i_codes = imaster[:, None] * (it + (vset - vitap)[:, None]) / vset[:, None]
+    cv = np.argmin(np.abs(vt - targets["trimv"]), axis=1)
+    ci = np.argmin(np.abs(i_codes - targets["trimi"]), axis=1)
+    rows = np.arange(len(nodes))
+    v_tr, i_tr = vt[rows, cv], i_codes[rows, ci]
+    return {"vref": v_tr, "imaster": i_tr, "codes_v": cv, "codes_i": ci,
+            "vref_3sigma_pct": three_sigma_pct(v_tr), "imaster_3sigma_pct": three_sigma_pct(i_tr),
+            "vref_at_default_check_v": float(np.max(np.abs(vt[:, int(len(taps["TRIMV"]) // 2)] - vref)))}
 
 
 def measure_loop(res: SimResult, plus_is_input: bool | None = None) -> dict:
@@ -767,8 +916,10 @@ def _row(points: list[tuple[float, str]], worst: str, failed: list[str] | None =
 # convergence) makes each of them 'runs failed' in the table, never a value past a limit.
 FEEDS = {
     "dc_temp": ("vref_v", "box_tc_ppm", "imaster_a", "imaster_temp_pct", "iq_a", "iout_a",
-                "npn_junction_max_v", "dc_regulation_ok"),
-    "mc": ("vref_mismatch_3sigma_pct", "imaster_mismatch_3sigma_pct", "copy_err_3sigma_pct"),
+                "npn_junction_max_v", "dc_regulation_ok", "imaster_untrimmed_a", "vref_trimmed_v"),
+    "trim": ("trim_step_min_lsb", "trim_range_margin_pct", "trim_dnl_lsb", "trim_inl_lsb"),
+    "mc": ("vref_mismatch_3sigma_pct", "imaster_mismatch_3sigma_pct", "copy_err_3sigma_pct",
+           "vref_trimmed_3sigma_pct"),
     "psrr": ("psrr_10k_db", "psrr_10m_db"),
     "loop": ("pm_bg_deg", "pm_cg_deg", "gm_bg_db", "gm_cg_db"),
     "ripple": ("ripple_vref_pct", "ripple_iout_pct", "ripple_iout_inst_pct"),
@@ -809,41 +960,71 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             continue
         if kind == "dc_temp":
             m = measure_dc_temp(res, npn)
+            state = meta.get("trim")      # None: no trim DACs; 'default' or 'trimmed'
+            if state == "trimmed":
+                codes = meta.get("codes") or {}
+                cw = (f", trimmed (TRIMI {codes['TRIMI']}, TRIMV {codes['TRIMV']})" if codes
+                      else ", trim bench failed: default codes")
+            else:
+                cw = ", default codes" if state == "default" else ""
             for k in np.where(~m["ok"])[0]:
                 why = (f" (up/down sweeps differ by {m['sweep_disagree_v'][k] * 1e3:.1f} mV)"
                        if m["sweep_disagree_v"][k] > SWEEP_AGREE_V else "")
-                pts["dc_regulation_ok"].append((0, cond.where(m["temp_c"][k]) + why))
+                pts["dc_regulation_ok"].append((0, cond.where(m["temp_c"][k]) + cw + why))
             if m["ok"].all():
-                pts["dc_regulation_ok"].append((1, cond.where()))
+                pts["dc_regulation_ok"].append((1, cond.where() + cw))
+            # the Vref rows are untrimmed (the brief); the master current and the delivered copies
+            # are judged after the trim, with the untrimmed master current beside them
+            vref_key = "vref_trimmed_v" if state == "trimmed" else "vref_v"
+            i_key = "imaster_untrimmed_a" if state == "default" else "imaster_a"
             for x, t in zip(m["vref"], m["temp_c"]):
-                pts["vref_v"].append((x, cond.where(t)))
+                pts[vref_key].append((x, cond.where(t) + cw))
             for x, t in zip(m["imaster"], m["temp_c"]):
-                pts["imaster_a"].append((x, cond.where(t)))
-            pts["iout_a"] += delivered_points(m, cond)
+                pts[i_key].append((x, cond.where(t) + cw))
+            if state != "default":
+                pts["iout_a"] += [(x, w + cw) for x, w in delivered_points(m, cond)]
             k = int(np.argmax(m["iq"]))
-            pts["iq_a"].append((m["iq"][k], cond.where(m["temp_c"][k])))
-            pts["box_tc_ppm"].append((m["box_tc_ppm"], cond.where()))
+            pts["iq_a"].append((m["iq"][k], cond.where(m["temp_c"][k]) + cw))
+            pts["box_tc_ppm"].append((m["box_tc_ppm"], cond.where() + cw))
             if not m["ok"].all():   # a box TC over points out of regulation is no box TC
                 bad = ", ".join(f"{t:g}" for t in m["temp_c"][~m["ok"]][:4])
-                fails["box_tc_ppm"].append(f"{cond.where()}: not regulating at {bad} C")
+                fails["box_tc_ppm"].append(f"{cond.where()}{cw}: not regulating at {bad} C")
             if m["npn_seen"] < len(npn):  # never a silent pass on devices whose nodes are missing
                 fails["npn_junction_max_v"].append(
                     f"{cond.where()}: {len(npn) - m['npn_seen']} of {len(npn)} npn13G2 not "
                     f"measurable (nodes not in the table)")
             elif npn:
-                pts["npn_junction_max_v"].append((m["npn_junction_max_v"], cond.where()))
+                pts["npn_junction_max_v"].append((m["npn_junction_max_v"], cond.where() + cw))
             if m["loop_error_v"] is None:
                 pts["dc_regulation_ok"].append((0, f"{cond.where()}: OTA loop error not measurable "
                                                    f"(nodes {LOOP_ERROR_PAIRS} not in the table)"))
-            if cond.corner == Corner():
+            if cond.corner == Corner() and state != "default":
                 i27 = float(np.interp(T_REF_C, m["temp_c"], m["imaster"]))
                 dev = np.abs(m["imaster"] / i27 - 1) * 100
                 k = int(np.argmax(dev))
-                pts["imaster_temp_pct"].append((dev[k], cond.where(m["temp_c"][k])))
+                pts["imaster_temp_pct"].append((dev[k], cond.where(m["temp_c"][k]) + cw))
+        elif kind == "trim":
+            m = measure_trim(res)
+            for name, f in m.items():
+                w = f"{name.upper()} at {cond.corner.name}: code {f['code']} of 0..{len(f['y']) - 1}"
+                pts["trim_step_min_lsb"].append((f["step_min_lsb"], w))
+                pts["trim_range_margin_pct"].append((f["margin_pct"], w + f" (reach {-f['down_pct']:+.1f}.."
+                                                                          f"{f['up_pct']:+.1f} % of the target)"))
+                pts["trim_dnl_lsb"].append((f["dnl_max_lsb"], w))
+                pts["trim_inl_lsb"].append((f["inl_max_lsb"], w))
+                if not f["ok"]:
+                    for key in FEEDS["trim"]:
+                        fails[key].append(f"{w}: a code did not regulate")
         elif kind == "mc":
             m = measure_mc(res)
             where = cond.where() + f", seed {meta['seed']}, {len(m['vref'])} runs"
             pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"], where))
+            if "trim" in m:
+                t = m["trim"]
+                pts["vref_trimmed_3sigma_pct"].append(
+                    (t["vref_3sigma_pct"], where + f", each run trimmed (TRIMV codes {int(t['codes_v'].min())}.."
+                                                   f"{int(t['codes_v'].max())}, TRIMI {int(t['codes_i'].min())}.."
+                                                   f"{int(t['codes_i'].max())})"))
             pts["imaster_mismatch_3sigma_pct"].append((m["imaster_3sigma_pct"], where))
             for n, v in m["copy_3sigma_pct"].items():
                 pts["copy_err_3sigma_pct"].append((v, f"{n}, {where}"))
@@ -896,6 +1077,8 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             continue
         detail.setdefault(kind, []).append({"cond": cond, "meta": meta, "m": m})
     worst = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}",
+             "vref_trimmed_v": f"far:{VREF_NOM_V}", "imaster_untrimmed_a": f"far:{IMASTER_NOM_A}",
+             "trim_step_min_lsb": "min", "trim_range_margin_pct": "min",
              "iout_a": f"far:{IOUT_NOM_A}", "psrr_10k_db": "min",
              "psrr_10m_db": "min", "pm_bg_deg": "min", "pm_cg_deg": "min", "gm_bg_db": "min",
              "gm_cg_db": "min", "rout_min_ohm": "min", "zero_state_ok": "min", "dc_regulation_ok": "min"}
@@ -925,7 +1108,7 @@ MC_RUNS_EXTRACTED_SHORT = 10   # extracted CI form: an extracted run takes 20-45
 
 
 CONDITION_KEYS = ("ramps_s", "ripple_v", "ripple_edge_s", "settle_tol", "compliance_v", "mc_runs",
-                  "mc_seed", "temps_c", "vdds_v", "corners")
+                  "mc_seed", "temps_c", "vdds_v", "corners", "targets")
 # where the conditions leave them out: the brief's temperatures and supplies (min, nom, max)
 DEFAULT_TEMPS_C = (-10.0, T_REF_C, 100.0)
 DEFAULT_VDDS_V = (1.08, 1.2, 1.32)
@@ -948,6 +1131,7 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
     spec_vdds = sorted(cond.pop("vdds_v", DEFAULT_VDDS_V))
     vdd_nom = float(spec_vdds[len(spec_vdds) // 2])      # (min, nom, max): the middle one
     ac_corners = short_corners((cond.pop("corners", None) or {}).get("short"))
+    targets = cond.pop("targets", None)
     spec_runs = int(cond.pop("mc_runs", MC_RUNS))
     seed = int(mc_seed if mc_seed is not None else cond.pop("mc_seed", 1))
     cond.pop("mc_seed", None)
@@ -955,6 +1139,9 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
                                                   else spec_runs), seed)
     for key, value in cond.items():
         setattr(plan, key, tuple(value) if key == "ramps_s" else float(value))
+    plan.vdd_nom_v = vdd_nom
+    if targets:
+        plan.trim_targets = dict(targets)
     plan.dc_op_points = view != "extracted"
     if view == "extracted":
         plan.solver = EXTRACTED_SOLVER
@@ -1051,16 +1238,23 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
         from ..verify.pex import insert_loop_probes
         probe_text = insert_loop_probes(dut_text)
     probe_text = probe_text or dut_text
-    jobs = build_jobs(dut_text, probe_text, plan, title=f"bias_top [{view}]", nodeset=nodeset)
+    t0 = time.perf_counter()
+    title = f"bias_top [{view}]"
+    # stage 1, the trim procedure (DUTs with trim DACs): each corner's codes at 27 C, nominal supply
+    tjobs = trim_jobs(dut_text, plan, title, nodeset)
+    trim_results = run_jobs(tjobs, Path(work_dir), label=f"trim ({len(tjobs)} jobs)", keep_going=True) if tjobs else []
+    codes = trim_codes(trim_results)
+    # stage 2, every bench at those codes (the DC bench also at the default codes)
+    jobs = build_jobs(dut_text, probe_text, plan, title=title, nodeset=nodeset, codes=codes)
     if kinds is not None:
         jobs = [j for j in jobs if j.meta["kind"] in kinds]
-    t0 = time.perf_counter()
     results = run_jobs(jobs, Path(work_dir), label=f"benches ({len(jobs)} jobs)", keep_going=True)
-    rows, detail = aggregate(results, walk_dut(dut_text)["npn"])
-    rows["_run"] = {"jobs": len(jobs), "wall_s": time.perf_counter() - t0, "view": view,
+    rows, detail = aggregate(list(trim_results) + list(results), walk_dut(dut_text)["npn"])
+    rows["_run"] = {"jobs": len(jobs) + len(tjobs), "wall_s": time.perf_counter() - t0, "view": view,
                     "netlist": str(netlist_path or "<text>"), "mc_seed": plan.mc_seed,
                     "mc_runs": plan.mc_runs, "corners": [c.name for c in corners],
-                    "temps_c": temps, "vdds_v": list(plan.vdds_v)}   # the supplies the DC benches ran
+                    "temps_c": temps, "vdds_v": list(plan.vdds_v),   # the supplies the DC benches ran
+                    "trim_codes": {c.name: v for c, v in codes.items()}}
     if plots_dir is not None:
         from .plots import plot_all
         rows["_run"]["plots"] = [str(p) for p in plot_all(detail, Path(plots_dir))]

@@ -27,10 +27,13 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.binding import Corner
-from ..sim.netlist import collapse_parallel
+from ..sim.netlist import collapse_parallel, trim_instance
 from ..sim.runner import FailedRun, SimJob, run_jobs
 from ..sizing.allocation import Group, least_area_split
 
+# the trim DACs' switches and code inverters (sizing/trim.py): no DC current flows through a switch
+# (Kelvin taps) and the inverters drive gates only, so their offsets cannot move Vref or Imaster
+TRIM_SWITCHES = re.compile(r"^X(T[IV]\d|INV_TRIM)", re.IGNORECASE)
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RES_MODELS = ("rppd", "rhigh", "rsil")
 STEP_V = 1e-3
@@ -105,7 +108,8 @@ def instrument(text: str) -> tuple[str, list[dict]]:
         tok = line.split()
         if tok and tok[0].lower() == ".subckt":
             sub = tok[1]
-        if sub and tok and tok[0].upper().startswith("X") and len(tok) > 5 and tok[5] in MOS_MODELS:
+        if sub and tok and tok[0].upper().startswith("X") and len(tok) > 5 and tok[5] in MOS_MODELS \
+                and not TRIM_SWITCHES.match(tok[0]):
             src = f"VOS_{tok[0][1:]}"
             tok[2], gate = f"gos_{tok[0]}", tok[2]
             out += [f"{src} {tok[2]} {gate} 0", " ".join(tok)]
@@ -154,8 +158,8 @@ def budget_deck(text: str, vdd_v: float, corner: Corner, nodeset: dict | None = 
     lines = [f"* mismatch budget of bias_top, {corner.name}, 27 C, {vdd_v:g} V", *corner.lib_lines(),
              ".include dut.sp", ".temp 27", ".options method=gear"]
     lines += [f".nodeset v({n})={v}" for n, v in (nodeset or {}).items()]
-    lines += ["XDUT vdd 0 vssm pd vref isnk1 isnk2 isnk3 isnk4 isrc1 isrc2 bias_top",
-              f"VDD vdd 0 {vdd_v}", "VSSM vssm 0 0", "VPD pd 0 0"]
+    inst, trim = trim_instance(text)   # trim DACs (if any) at their default codes
+    lines += [inst, *trim, f"VDD vdd 0 {vdd_v}", "VSSM vssm 0 0", "VPD pd 0 0"]
     lines += [f"V{n[1:]} {n} 0 {vdd_v / 2:g}" for n in ("isnk1", "isnk2", "isnk3", "isnk4", "isrc1", "isrc2")]
     return "\n".join(lines), []
 

@@ -3,7 +3,7 @@ Placeholders: title, lib_lines, dut_file, nodeset, temp_c, vdd_v, vsnk_v, vsrc_v
 Writes psrr.txt (frequency, complex v(vref)). -#}
 {% import 'benches/_common.sp.j2' as c %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
-{{ c.dut('DC %s AC 1' % vdd_v, vsnk_v, vsrc_v) }}
+{{ c.dut('DC %s AC 1' % vdd_v, vsnk_v, vsrc_v, trim=trim) }}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -7,7 +7,7 @@ Writes ripple.txt (time, Vref, port currents). -#}
 {% set vlo = vdd_v - ripple_v / 2 %}
 {% set vhi = vdd_v + ripple_v / 2 %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
-{{ c.dut('PULSE(%g %g %g %g %g %g %g)' % (vlo, vhi, period / 4, t_edge_s, t_edge_s, period / 2 - t_edge_s, period), vsnk_v, vsrc_v) }}
+{{ c.dut('PULSE(%g %g %g %g %g %g %g)' % (vlo, vhi, period / 4, t_edge_s, t_edge_s, period / 2 - t_edge_s, period), vsnk_v, vsrc_v, trim=trim) }}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -8,7 +8,7 @@ previous sweep's end state landed on Imaster 94 uA, then 46.5 uA for the whole s
 27 C, 1.2 V; a fresh op gives 55 uA). -#}
 {% import 'benches/_common.sp.j2' as c %}
 {{ c.header(title, lib_lines, dut_file, temp_c, nodeset, solver) }}
-{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v) }}
+{{ c.dut('DC %s' % vdd_v, vsnk_v, vsrc_v, trim=trim) }}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -11,7 +11,7 @@ Writes startup.txt (time, Vref, port currents) and, with nodeset_zero, op.txt. -
 {% else %}
 {% set pd = 'DC 0' %}
 {% endif %}
-{{ c.dut('DC %s PWL(0 0 %g %s)' % (vdd_v, ramp_s, vdd_v), vsnk_v, vsrc_v, pd, 'DC %%s PWL(0 0 %g %%s)' % ramp_s) }}
+{{ c.dut('DC %s PWL(0 0 %g %s)' % (vdd_v, ramp_s, vdd_v), vsnk_v, vsrc_v, pd, 'DC %%s PWL(0 0 %g %%s)' % ramp_s, trim=trim) }}
 .ic v(vref)=0 v(vdd)=0
 {% if nodeset_zero %}
 .nodeset v(vref)=0

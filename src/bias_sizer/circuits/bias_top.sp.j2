@@ -2,6 +2,8 @@
 Placeholders (w/l in um as numbers, counts as integers), see sizing/design.py:
   d            : every device parameter (Design.as_template())
   loop_probe   : bool, insert 0 V sources VLOOP_BG / VLOOP_CG at each OTA output (feedback point)
+  t            : the trim DACs (sizing/trim.py trim_template) or none: the block as drawn, without
+                 them (R4 a plain chain from VREF, the current generator forcing VREF across Rset)
 No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the same text).
 -#}
 {#- MOS with fingers of at most 5 um (the width the gm/ID tables were characterised at): the kit's
@@ -16,6 +18,10 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {% endfor %}
 {%- endmacro %}
 {% set N = 'sg13_lv_nmos' %}{% set P = 'sg13_lv_pmos' %}
+{% import 'circuits/trim_dac.sp.j2' as dac %}
+{#- with the trim: P4 feeds the ladder top vtop (C1 there), VREF and the current generator's
+    reference vitap are taps; without it all three are VREF -#}
+{% set vr4 = 'vtop' if t else 'VREF' %}{% set vcgref = 'vitap' if t else 'VREF' %}
 * ---------------------------------------------------------------------------
 * Bandgap OTA, single stage telescopic: NMOS pair at the taps x*Vb (inp) and x*Va (inn), NMOS
 * cascodes with their gates on the untapped nodes (vcasp = Vb over the inp device, vcasn = Va over
@@ -41,7 +47,7 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {{ mos('XML2', 'out', 'o5_d1', 'VDD', 'VDD', P, d.o5_wl, d.o5_ll) }}
 .ends bias_ota5
 * ---------------------------------------------------------------------------
-.subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2
+.subckt bias_top VDD VSS VSSM PD VREF ISNK1 ISNK2 ISNK3 ISNK4 ISRC1 ISRC2{{ (' ' ~ t.ports|join(' ')) if t else '' }}
 * power-down inverter (PD high = off), static current zero in both states
 {{ mos('XPDI_P', 'pdb', 'PD', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 {{ mos('XPDI_N', 'pdb', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}
@@ -60,7 +66,7 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {{ mos('XP4', 'p4d', 'vg', 'VDD', 'VDD', P, d.pc_w, d.pc_l, d.pc_m) }}
 {{ mos('XP2C', 'va', 'vcpc', 'p2d', 'VDD', P, d.pcc_w, d.pcc_l) }}
 {{ mos('XP3C', 'vb', 'vcpc', 'p3d', 'VDD', P, d.pcc_w, d.pcc_l) }}
-{{ mos('XP4C', 'VREF', 'vcpc', 'p4d', 'VDD', P, d.pcc_w, d.pcc_l) }}
+{{ mos('XP4C', vr4, 'vcpc', 'p4d', 'VDD', P, d.pcc_w, d.pcc_l) }}
 * core cascode gate: PMOS diode from VDD carrying a sink (VSD of P2..P4 = VSG(PCCB) - VSG(P2C))
 * (its current follows the core current through the copy P5 -> NMOS diode vbc, so VSD of P2..P4 holds
 * over temperature and corners)
@@ -77,7 +83,11 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {% for j in range(1, d.r3_par + 1) %}
 {{ rchain('XR3' if d.r3_par == 1 else 'XR3P' ~ j, 'vb', 'vq', d.r_model, d.r3_w, d.r3_l, d.r3_seg) }}
 {% endfor %}
+{% if t %}
+{{ dac.ladder(t) }}
+{% else %}
 {{ rchain('XR4', 'VREF', 'VSS', d.r_model, d.ru_w, d.r4_l, d.r4_seg) }}
+{% endif %}
 {% for k in range(1, d.q1_units + 1) %}
 XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 {% endfor %}
@@ -86,7 +96,7 @@ XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 {% for k in range(1, d.qn_units + 1) %}
 XQN{{ k }} vq vq VSS VSS npn13G2 Nx={{ d.qn_nx }}
 {% endfor %}
-XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
+XC1 {{ vr4 }} VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
 XCCP VDD vcpc cap_cmim w={{ '%.3f' % d.ccp_w }}u l={{ '%.3f' % d.ccp_w }}u
 XCG VDD vg cap_cmim w={{ '%.3f' % d.cg_w }}u l={{ '%.3f' % d.cg_w }}u
 * bandgap OTA (non-inverting from inp): R2 tap to inp, R1 tap to inn, cascode gates on va
@@ -99,7 +109,7 @@ VLOOP_BG vg_ota vg 0
 * the PMOS MS6 injects a few uA into va, which turns the OTA on in the direction that opens P2..P4;
 * MS4 pulls the bias gate vbp low (beta-multiplier start). Once VREF is up, sux = 0, suxb = VDD and
 * neither the injector nor MS4 conducts (no static current in either state).
-{{ mos('XMS1', 'sux', 'VREF', 'VSS', 'VSS', N, d.su1_w, d.su1_l) }}
+{{ mos('XMS1', 'sux', vr4, 'VSS', 'VSS', N, d.su1_w, d.su1_l) }}
 {{ mos('XMS2', 'sux', 'PD', 'VDD', 'VDD', P, d.su2_w, d.su2_l) }}
 {{ mos('XMS3', 'suxb', 'sux', 'VSS', 'VSS', N, d.su3_w, d.su3_l) }}
 {{ mos('XMS5', 'suxb', 'PD', 'VDD', 'VDD', P, d.su2_w, d.su2_l) }}
@@ -117,7 +127,7 @@ VLOOP_BG vg_ota vg 0
 {{ mos('XPD10', 'vbc', 'PD', 'VSS', 'VSS', N, d.sw_w, d.sw_l) }}
 {{ mos('XPD11', 'suxb', 'pdb', 'VDD', 'VDD', P, d.sw_w, d.sw_l) }}
 * ---- current generator: OTA forces Vref across Rset through the cascoded master PMOS
-XOTA_CG vset VREF {{ 'vg2_ota' if loop_probe else 'vg2' }} vbn VDD VSS bias_ota5
+XOTA_CG vset {{ vcgref }} {{ 'vg2_ota' if loop_probe else 'vg2' }} vbn VDD VSS bias_ota5
 {% if loop_probe %}
 VLOOP_CG vg2_ota vg2 0
 {% endif %}
@@ -125,7 +135,7 @@ XC2 VDD vg2 cap_cmim w={{ '%.3f' % d.cg2_w }}u l={{ '%.3f' % d.cg2_w }}u
 {{ mos('XPM', 'pm_s', 'vg2', 'VDD', 'VDD', P, d.pm_w, d.pm_l, d.master_units) }}
 {{ mos('XPMC', 'vset', 'vcpc', 'pm_s', 'VDD', P, d.pmc_w, d.pmc_l, d.master_units) }}
 * Rset = rppd segments returned at VSSM
-{{ rchain('XRSET_P', 'vset', 'rset_mid' if d.rsh_seg > 0 else 'VSSM', 'rppd', d.rsp_w, d.rsp_l, d.rsp_seg) }}
+{{ rchain('XRSET_P', 'vset', 'rset_mid' if d.rsh_seg > 0 else 'VSSM', 'rppd', d.rsp_w, t.rsp_l if t else d.rsp_l, d.rsp_seg) }}
 {% if d.rsh_seg > 0 %}
 {{ rchain('XRSET_H', 'rset_mid', 'VSSM', 'rhigh', d.rsh_w, d.rsh_l, d.rsh_seg) }}
 {% endif %}
@@ -148,4 +158,7 @@ XC2 VDD vg2 cap_cmim w={{ '%.3f' % d.cg2_w }}u l={{ '%.3f' % d.cg2_w }}u
 {{ mos('XNSNK' ~ k, 'nsnk' ~ k, 'vgn', 'VSS', 'VSS', N, d.nm_w, d.nm_l, d.copy_units) }}
 {{ mos('XNSNKC' ~ k, 'ISNK' ~ k, 'vcn', 'nsnk' ~ k, 'VSS', N, d.nc_w, d.nc_l, d.copy_units) }}
 {% endfor %}
+{% if t %}
+{{ dac.switches(t) }}
+{% endif %}
 .ends bias_top

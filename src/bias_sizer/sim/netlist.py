@@ -64,3 +64,62 @@ def nodeset_at(nodeset: dict | None, vdd_v: float) -> dict:
             continue
         out[node] = round(v + (vdd_v - ref if ref is not None and node in moving else 0.0), 4)
     return out
+
+
+# ---- trim-code ports of bias_top (issue 15) ----------------------------------------------------
+_TRIM_PORT = re.compile(r"^(TRIM[A-Z])(\d+)$", re.IGNORECASE)
+
+
+def trim_ports(text: str, top: str = "bias_top") -> list[str]:
+    """The trim-code ports (``TRIMI0``, ``TRIMV2`` ...) of ``.subckt top``, in port order (none for
+    the block as drawn and for its extraction)."""
+    for line in text.splitlines():
+        toks = line.split()
+        if len(toks) > 2 and toks[0].lower() == ".subckt" and toks[1].lower() == top.lower():
+            return [t for t in toks[2:] if "=" not in t and _TRIM_PORT.match(t)]
+    return []
+
+
+def default_trim_codes(ports: list[str]) -> dict[str, int]:
+    """The default (untrimmed) code of each DAC of the ports: 2^(bits-1), the middle code the trim
+    sizing centres the design on (sizing/trim.py)."""
+    bits: dict[str, int] = {}
+    for port in ports:
+        name = _TRIM_PORT.match(port).group(1).upper()
+        bits[name] = bits.get(name, 0) + 1
+    return {name: 2 ** (n - 1) for name, n in bits.items()}
+
+
+def trim_levels(ports: list[str], codes: dict[str, int] | None = None) -> list[tuple[str, int]]:
+    """(bench net, bit value 0/1) per trim port for codes ``{'TRIMI': 3, 'TRIMV': 4}``: bit k of the
+    code on port <name><k>; a DAC without a code given sits at its default code."""
+    codes = default_trim_codes(ports) | dict(codes or {})
+    out = []
+    for port in ports:
+        name, bit = _TRIM_PORT.match(port).groups()
+        out.append((port.lower(), (int(codes[name.upper()]) >> int(bit)) & 1))
+    return out
+
+
+def trim_instance(text: str, codes: dict[str, int] | None = None) -> tuple[str, list[str]]:
+    """(the bench's DUT instance line, its trim sources) for a bias_top netlist text: the trim
+    ports (if any) at ``codes`` (default codes where not given), a 1 tied to VDD, a 0 to ground."""
+    trim = trim_levels(trim_ports(text), codes)
+    line = "XDUT vdd 0 vssm pd vref isnk1 isnk2 isnk3 isnk4 isrc1 isrc2" + "".join(f" {n}" for n, _ in trim) + " bias_top"
+    return line, [f"V{n} {n} {'vdd' if b else '0'} DC 0" for n, b in trim]
+
+
+_TAP_TG = re.compile(r"^X(T[IV])0_(\d+)([ab])N\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE)
+
+
+def trim_taps(text: str) -> dict[str, list[str]]:
+    """The ladder node each code of each DAC selects, read from the first level of its mux tree
+    (``XTI0_<j>a/bN``: code 2j / 2j+1; circuits/trim_dac.sp.j2): ``{'TRIMI': [...], 'TRIMV': [...]}``,
+    node names as in bias_top (none for a netlist without a trim)."""
+    found: dict[str, dict[int, str]] = {}
+    for line in text.splitlines():
+        m = _TAP_TG.match(line.strip())
+        if m:
+            dac = {"TI": "TRIMI", "TV": "TRIMV"}[m.group(1).upper()]
+            found.setdefault(dac, {})[2 * int(m.group(2)) + (m.group(3).lower() == "b")] = m.group(4)
+    return {dac: [nodes[c] for c in sorted(nodes)] for dac, nodes in found.items()}

@@ -26,7 +26,7 @@ T_REF_C = 27.0              # trim and reference temperature (the spec's range h
 
 # ---- design choices (not device data) -------------------------------------------------------
 DEFAULT_SPEC = dict(
-    vref_v=0.600, vref_tol=0.05, imaster_a=50e-6, icopy_a=10e-6, vdd_min_v=1.08, vdd_nom_v=1.20,
+    vref_v=0.600, vref_tol=0.05, imaster_a=50e-6, imaster_tol=0.08, icopy_a=10e-6, vdd_min_v=1.08, vdd_nom_v=1.20,
     vdd_max_v=1.32, tc_max_ppm=40.0, mc_3sigma_frac=0.015, iq_max_a=100e-6, psrr_lf_db=50.0,
     psrr_hf_db=25.0, temp_min_c=-10.0, temp_max_c=100.0, vbe_max_v=1.5, compliance_v=0.35,
     resistor="auto", tc_corners=("tt/typ/typ", "ss/wcs/wcs", "ff/bcs/bcs", "ss/wcs/bcs", "ff/bcs/wcs"),

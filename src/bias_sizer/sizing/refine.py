@@ -13,8 +13,9 @@ import numpy as np
 
 from ..characterise.store import load_device_data
 from ..kit.binding import Corner, ToolError
-from ..sim.netlist import collapse_parallel, nodeset_at
+from ..sim.netlist import collapse_parallel, nodeset_at, trim_levels, trim_ports
 from ..sim.runner import FailedRun, SimJob, render, run_jobs
+from .trim import report_lines as trim_report_lines
 from .design import (GRID_UM, RES_FIXED, RES_MIN_UM, Design, dvbe_v, hand_design, snap_um,
                      unit_length_m)
 
@@ -24,17 +25,26 @@ LOOP_ERR_MAX_V = 5e-3       # |Va - Vb| above this = not in regulation (latched 
 CG_ERR_MAX_V = 5e-3         # |Vset - Vref| above this = current generator not in regulation
 
 
-def netlist_text(design: Design, loop_probe: bool = False) -> str:
-    """The plain subcircuit text (no .lib lines): usable for simulation includes and as CDL source."""
-    return render("circuits/bias_top.sp.j2", d=design.as_template(), loop_probe=loop_probe)
+def netlist_text(design: Design, loop_probe: bool = False, drawn: bool = False) -> str:
+    """The plain subcircuit text (no .lib lines): usable for simulation includes and as CDL source.
+    With the trim DACs once the sizing has them (``report['trim']``); ``drawn``: the block as laid
+    out, without them (the DAC's layout follows in a later issue)."""
+    t = None if drawn else (design.report.get("trim") or {}).get("template")
+    return render("circuits/bias_top.sp.j2", d=design.as_template(), loop_probe=loop_probe, t=t)
 
 
-def write_netlist(design: Design, path: Path, loop_probe: bool = False) -> Path:
+def write_netlist(design: Design, path: Path, loop_probe: bool = False, drawn: bool = False) -> Path:
     """Write the rendered subcircuits to ``path`` (parent folders created)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist_text(design, loop_probe))
+    path.write_text(netlist_text(design, loop_probe, drawn))
     return path
+
+
+def default_codes(design: Design) -> dict:
+    """The trim DACs' default (untrimmed) codes, {} without a trim."""
+    t = (design.report.get("trim") or {}).get("template")
+    return {"TRIMI": t["default_i"], "TRIMV": t["default_v"]} if t else {}
 
 
 NODESET_NODES = ("xdut.va", "xdut.vb", "vref", "xdut.vg", "xdut.vg2", "xdut.vset", "xdut.vcpc",
@@ -73,15 +83,18 @@ def sweep_temps(spec: dict) -> tuple[float, float, float]:
 
 
 def dc_job(design: Design, name: str, corner: Corner, vdd_v: float, temps=None, pd_v: float = 0.0,
-           temp_c: float = 27.0) -> SimJob:
+           temp_c: float = 27.0, codes: dict | None = None) -> SimJob:
     """A quick_dc bench job: a temperature sweep over the spec's range (``temps`` = (start, stop,
-    step), default sweep_temps of the design's spec), or an op at temp_c when temps is False."""
+    step), default sweep_temps of the design's spec), or an op at temp_c when temps is False;
+    trim DACs (if the design has them) at ``codes``, else at their default codes."""
     if temps is None:
         temps = sweep_temps(design.report["spec"])
+    text = netlist_text(design)
+    trim = trim_levels(trim_ports(text), codes)
     # identical parallel npn units as one m=count instance: exact without mismatch, ~10x faster
-    deck = render("benches/quick_dc.sp.j2", lib_lines=corner.lib_lines(), dut=collapse_parallel(netlist_text(design)),
+    deck = render("benches/quick_dc.sp.j2", lib_lines=corner.lib_lines(), dut=collapse_parallel(text),
                   vdd_v=vdd_v, temp_c=temp_c, temps=temps or None, pd_v=pd_v, out="dc.txt", vsnk_v=0.6,
-                  vsrc_drop_v=0.6, nodeset=nodeset_at(nodeset_guess(design), vdd_v))
+                  vsrc_drop_v=0.6, nodeset=nodeset_at(nodeset_guess(design), vdd_v), trim=trim)
     return SimJob(name, deck, ["dc.txt"], {"corner": corner, "vdd_v": vdd_v})
 
 
@@ -91,7 +104,8 @@ def summarise(table: dict) -> dict:
     vref = table["v(vref)"]
     span_t = (table["temp-sweep"][-1] - table["temp-sweep"][0]) if "temp-sweep" in table else 1.0
     err = np.abs(table["v(xdut.va)"] - table["v(xdut.vb)"])
-    cg_err = np.abs(table["v(xdut.vset)"] - vref)
+    cg_ref = table.get("v(xdut.vitap)", vref)   # the current generator's reference: a tap with the trim
+    cg_err = np.abs(table["v(xdut.vset)"] - cg_ref)
     slope = float(np.polyfit(table["temp-sweep"], vref, 1)[0]) if "temp-sweep" in table else 0.0
     return dict(vref_mean_v=float(vref.mean()), vref_min_v=float(vref.min()), vref_max_v=float(vref.max()),
                 tc_box_ppm=float((vref.max() - vref.min()) / vref.mean() / span_t * 1e6),
@@ -196,7 +210,60 @@ def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
     best = trim_rset(best, best_sum, work_dir, vdd, dev, verbose)
     best.report["refine_history"] = history
     best.report["corner_tc"] = corner_summary(corner_sweeps(best, work_dir, "final"))
-    return best
+    trimmed = size_trim(best, work_dir, dev, verbose)
+    # the signed-off block is the one with the DACs (default codes): its own corner sweeps are the
+    # sizing's predictions (box TC per corner; the drawn block's stay beside them)
+    trimmed.report["corner_tc_drawn"] = best.report["corner_tc"]
+    trimmed.report["corner_tc"] = corner_summary(corner_sweeps(trimmed, work_dir, "trimmed"))
+    return trimmed
+
+
+def size_trim(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
+    """The trim DACs (sizing/trim.py): the rule from the spec windows, the corner sweeps' drift and
+    process spread and the device budget's mismatch; the ladder that realises it with R below the
+    default Vref tap = the sized R4; switches; Rset for the spec's Imaster at the default code
+    (Imaster = Vref * R(TRIMI tap)/R4 / Rset). Checked on the block with the DACs at typ, mid supply:
+    it must regulate and give the drawn block's Vref and the spec's Imaster at the default codes."""
+    from . import trim
+    r, p = design.report, design.params
+    spec = r["spec"]
+    proc_i, drift_i = trim.sweep_figures(r["corner_tc"], "imaster")
+    proc_v, drift_v = trim.sweep_figures(r["corner_tc"], "vref")
+    rule_i = trim.dac_rule("TRIMI", "imaster", spec["imaster_tol"], drift_i, proc_i,
+                           trim.imaster_mismatch_3sigma(r, p, dev))
+    rule_v = trim.dac_rule("TRIMV", "vref", spec["vref_tol"], drift_v, proc_v,
+                           3 * r["predicted_sigma_vref_v"] / spec["vref_v"], spec["mc_3sigma_frac"])
+    res, ppd = dev.res[p["r_model"]], dev.res["rppd"]
+    r4 = p["r4_seg"] * segment_ohm(res, p["ru_w"], p["r4_l"])
+    ladder = trim.build_ladder(res, r4, p["r4_l"], p["ru_w"], rule_i, rule_v)
+    fig = trim.ladder_figures(ladder, res, rule_i.default_code, rule_v.default_code)
+    vref = r["simulated_typ"]["vref_mean_v"]
+    i_r, v_r, _ = ladder.below_ohm(res)
+    v_per_ohm = vref / fig["r_vref_ohm"]
+    sw_i = trim.size_switch(dev, spec, [x * v_per_ohm for x in i_r], fig["r_iref_ohm"], rule_i.bits)
+    sw_v = trim.size_switch(dev, spec, [x * v_per_ohm for x in v_r], fig["r_vref_ohm"], rule_v.bits)
+    sim = r["simulated_typ"]
+    i_sim = 0.5 * (sim["imaster_min_a"] + sim["imaster_max_a"])
+    scale = fig["r_iref_ohm"] / fig["r_vref_ohm"] * i_sim / spec["imaster_a"]
+    rsp_l = length_for_ohm(ppd, segment_ohm(ppd, p["rsp_w"], p["rsp_l"]) * scale, p["rsp_w"])
+    template = trim.trim_template(ladder, p["r_model"], rule_i, rule_v, sw_i, sw_v, rsp_l)
+    report = dict(r, trim=dict(template=template, rules=[vars(rule_i), vars(rule_v)], figures=fig,
+                               ladder=vars(ladder), switches={"TRIMI": sw_i, "TRIMV": sw_v},
+                               rset_scale=scale, r4_ohm=r4))
+    trimmed = replace(design, report=report)
+    vdd = 0.5 * (spec["vdd_min_v"] + spec["vdd_max_v"])
+    out = run_jobs([dc_job(trimmed, "trim_check", Corner(), vdd)], work_dir, progress=False)[0]
+    s = summarise(out.table())
+    if not regulated(s):
+        raise ToolError(f"trim sizing: the block with the trim DACs does not regulate at typ, {vdd:g} V "
+                        f"(bandgap error {s['loop_err_max_v'] * 1e3:.1f} mV, current generator "
+                        f"{s['cg_err_max_v'] * 1e3:.1f} mV); see {work_dir}")
+    trimmed.report["trim"]["simulated_typ"] = s
+    if verbose:
+        print(f"trim DACs: TRIMI {rule_i.bits} bits, LSB {fig['i_lsb_frac'] * 100:.2f} %; TRIMV {rule_v.bits} "
+              f"bits, LSB {fig['v_lsb_frac'] * 100:.2f} %; default codes: Vref {s['vref_mean_v']:.4f} V "
+              f"(drawn {vref:.4f} V), Imaster {s['imaster_min_a'] * 1e6:.2f}..{s['imaster_max_a'] * 1e6:.2f} uA")
+    return trimmed
 
 
 def corner_sweeps(design: Design, work_dir: Path, tag: str) -> list[tuple[Corner, float, dict | None]]:
@@ -218,8 +285,17 @@ def corner_summary(sweeps: list) -> list[dict]:
         ok = s is not None and regulated(s)
         out.append(dict(corner=corner.name, vdd_v=vdd, box_tc_ppm=s["tc_box_ppm"] if ok else math.nan,
                         vref_min_v=s["vref_min_v"] if ok else math.nan,
-                        vref_max_v=s["vref_max_v"] if ok else math.nan, regulated=ok))
+                        vref_max_v=s["vref_max_v"] if ok else math.nan, regulated=ok,
+                    **(at_27c(tab) if ok else {})))
     return out
+
+
+def at_27c(tab: dict) -> dict:
+    """Vref and Imaster of a quick DC sweep at 27 C and over the sweep (the trim rule's inputs)."""
+    t = tab["temp-sweep"]
+    return dict(vref_27=float(np.interp(27.0, t, tab["v(vref)"])), vref_min=float(tab["v(vref)"].min()),
+                vref_max=float(tab["v(vref)"].max()), imaster_27=float(np.interp(27.0, t, tab["imaster"])),
+                imaster_min=float(tab["imaster"].min()), imaster_max=float(tab["imaster"].max()))
 
 
 def worst_corner_tc(summary: list[dict]) -> float:
@@ -331,6 +407,7 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
     design = hand_design(spec, dev)
     design = refine(design, work_dir / "refine", dev, verbose)
     write_netlist(design, work_dir / "bias_top.sp")
+    write_netlist(design, work_dir / DRAWN_NETLIST, drawn=True)
     write_report(design, work_dir / "sizing_report.md")
     (work_dir / "design.json").write_text(json.dumps(design.params, indent=1))
     write_predictions(design, work_dir / PREDICTIONS_FILE)
@@ -339,6 +416,7 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
 
 
 PREDICTIONS_FILE = "predictions.json"
+DRAWN_NETLIST = "bias_top_drawn.sp"   # the block as laid out: without the trim DACs (their layout follows)
 
 
 def write_predictions(design: Design, path: Path) -> Path:
@@ -446,6 +524,7 @@ def write_report(design: Design, path: Path) -> Path:
         f"| resistor corner spread (Imaster cannot beat it) | +-{r['rset']['corner_spread']*100:.1f} % | |",
         "", *allocation_lines(r["allocation"]),
         "", *corner_tc_lines(r),
+        *(["", *trim_report_lines(r["trim"])] if r.get("trim") else []),
         "", "## Parameters", "", "```", json.dumps(p, indent=1), "```",
     ]
     path = Path(path)

@@ -245,11 +245,11 @@ ROW_UNITS = {
     "nA": ("A", 1e9), "s": ("s", 1.0), "ms": ("s", 1e3), "us": ("s", 1e6), "ns": ("s", 1e9),
     "Ohm": ("ohm", 1.0), "kOhm": ("ohm", 1e-3), "MOhm": ("ohm", 1e-6), "ppm/C": ("ppm/C", 1.0),
     "%": ("%", 1.0), "dB": ("dB", 1.0), "deg": ("deg", 1.0), "mm2": ("mm2", 1.0),
-    "count": ("count", 1.0), "bool": ("bool", 1.0),
+    "count": ("count", 1.0), "bool": ("bool", 1.0), "LSB": ("LSB", 1.0),
 }
 # the quantity of a measured key, from the end of its name
 _MEASURE_SUFFIX = (("_pct", "%"), ("_ppm", "ppm/C"), ("_ohm", "ohm"), ("_db", "dB"), ("_deg", "deg"),
-                   ("_mm2", "mm2"), ("_ok", "bool"), ("_v", "V"), ("_a", "A"), ("_s", "s"),
+                   ("_mm2", "mm2"), ("_lsb", "LSB"), ("_ok", "bool"), ("_v", "V"), ("_a", "A"), ("_s", "s"),
                    ("_violations", "count"), ("_match", "bool"))
 # every figure a step of the flow measures (benches/measure.py FEEDS, flow.py, the layout steps, the
 # sizing's mismatch budget); tests/test_specs_schema.py holds this list against the benches
@@ -260,6 +260,8 @@ MEASURE_KEYS = (
     "gm_cg_db", "ripple_vref_pct", "ripple_iout_pct", "ripple_iout_inst_pct", "rout_min_ohm",
     "startup_s", "zero_state_ok", "pd_current_a", "supply_ok_v", "area_mm2", "drc_violations",
     "lvs_match", "guard_ring_ok", "vref_mismatch_budget_3sigma_pct",
+    "imaster_untrimmed_a", "vref_trimmed_v", "vref_trimmed_3sigma_pct", "trim_step_min_lsb",
+    "trim_range_margin_pct", "trim_dnl_lsb", "trim_inl_lsb",
 )
 
 
