@@ -72,7 +72,8 @@ def test_the_real_list_catches_25_ua_and_9_percent():
     spec, entries = _spec(), U.load_unmet()
     for measured, rid in (({"imaster_a": {"min": 25e-6, "max": 50e-6}}, "imaster_min"),
                           ({"vref_mismatch_3sigma_pct": 9.0}, "vref_mismatch")):
-        j = U.judge(entries, {"schematic": check(spec, measured)}, spec)
+        # the extracted view holds both rows (the schematic meets them since issue 15)
+        j = U.judge(entries, {"extracted": check(spec, measured)}, spec)
         assert any("got worse" in p for p in _ids(j, rid)), j.problems
 
 
@@ -117,7 +118,8 @@ def test_the_committed_list_matches_the_repository():
     j = U.judge(U.load_unmet(), {}, spec)
     assert j.ok, j.problems
     listed = {e.id for e in U.load_unmet() if e.kind == "item"}
-    assert {"trim_dac", "ptat_topology", "symbol", "lef", "verilog_a", "datasheet"} <= listed
+    assert {"trim_dac_layout", "ptat_topology", "symbol", "lef", "verilog_a", "datasheet"} <= listed
+    assert "trim_dac" not in listed      # built by issue 15
 
 
 def test_out_of_reach_needs_analysis_and_three_attempts(tmp_path):
@@ -159,3 +161,19 @@ def test_release_command_refuses_while_entries_are_open(tmp_path):
     plain = subprocess.run([sys.executable, "-m", "bias_sizer.cli", "--build", str(tmp_path), "unmet"],
                            capture_output=True, text=True)
     assert plain.returncode == 0 and "problem:" not in plain.stdout   # items listed exactly when missing
+
+
+NOT_MEASURED = {"row": "trim_monotonic", "status": "open", "reason": "no DAC in the drawn block", "issue": 15,
+                "figures": {"schematic": {"value": "not measured", "where": "no DAC", "spread": 0}}}
+
+
+@pytest.mark.parametrize("step_lsb, problem", [(None, None), (-0.5, "list its figure"), (0.0, "list its figure"),
+                                               (0.9, "stale")])
+def test_a_row_listed_as_not_measured(tmp_path, step_lsb, problem):
+    """A view that cannot measure a row may list it as 'not measured'; once the row is measured there
+    (FAIL: list the figure; PASS: the entry is stale) the gate says so."""
+    measured = {} if step_lsb is None else {"trim_step_min_lsb": {"value": step_lsb, "where": "typ"}}
+    found = _ids(_judge(_list(tmp_path, [NOT_MEASURED]), measured), "trim_monotonic")
+    assert (not found) if problem is None else (found and problem in found[0])
+    # unlisted, a row the view does not measure fails the gate
+    assert _ids(_judge(_list(tmp_path, []), {}), "trim_monotonic")

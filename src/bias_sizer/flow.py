@@ -229,6 +229,16 @@ def step_verify(p: Paths, view: str = "schematic", short: bool = True, plots_dir
                      conditions=bench_conditions(spec) if spec is not None else None, kinds=kinds)
     mc_budget_note(rows, load_measured(p.build, view).get("vref_mismatch_budget_3sigma_pct"))
     run = rows.pop("_run", {})
+    trim_rows = rows.pop("_trim", [])
+    if trim_rows:
+        from .benches.measure import format_trim_table
+        text = format_trim_table(trim_rows)
+        (p.build / "reports").mkdir(parents=True, exist_ok=True)
+        (p.build / "reports" / f"trim_{view}.json").write_text(json.dumps(trim_rows, indent=1))
+        _write_report(p.build / "reports" / f"trim_{view}.md",
+                      [f"# Trim procedure ({view}, {'short' if short else 'full'} form): the code each corner "
+                       f"needs at {T_REF_C:g} C and the nominal supply, and each DAC's code sweep there", "", text])
+        log("trim procedure (code each corner needs, DAC quality):\n" + text)
     rows["supply_ok_v"] = supply_range(rows, run)
     merge_measured(p.build, view, rows)
     log(f"verify [{view}, {'short' if short else 'full'}]: {run.get('jobs')} ngspice runs in "
@@ -249,7 +259,10 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     from .sizing.refine import PREDICTIONS_FILE
     pred = json.loads(p.need(p.sizing / PREDICTIONS_FILE, "size").read_text())
     got = load_measured(p.build, view)
-    bench_tc = {v["where"]: v["value"] for v in (got.get("box_tc_ppm") or {}).get("values", [])}
+    # the sizing's sweeps are of the block at its default trim codes (untrimmed): the DC bench's
+    # points at the default codes, or of a block without trim DACs
+    bench_tc = {v["where"].removesuffix(", default codes"): v["value"]
+                for v in (got.get("box_tc_ppm") or {}).get("values", []) if "trimmed" not in v["where"]}
     lines, ok = [], True
     for c in pred["corner_tc"]:
         where = f"{c['corner']}, {c['vdd_v']:g} V"
@@ -263,6 +276,8 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     if not lines:
         ok = False
         lines.append("box TC: no corner of the sizing's sweeps was measured by the DC bench")
+    ok, trim_lines = trim_twins(pred, p.build / "reports" / f"trim_{view}.json", ok)
+    lines += trim_lines
     iq = (got.get("iq_a") or {}).get("value")
     if iq is None:
         return False, lines + ["Iq: not measured by the DC bench"]
@@ -270,6 +285,30 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     ok &= rel <= TWIN_IQ_REL
     lines.append(f"Iq at the worst resistor corner: hand {pred['iq_worst_a'] * 1e6:.1f} uA, DC bench highest "
                  f"{iq * 1e6:.1f} uA ({'agree' if rel <= TWIN_IQ_REL else 'DISAGREE'} within {TWIN_IQ_REL:.0%})")
+    return ok, lines
+
+
+TWIN_LSB_REL = 0.05    # the sizing's ladder LSB (resistor model) against the trim bench's at typ
+
+
+def trim_twins(pred: dict, trim_json: Path, ok: bool) -> tuple[bool, list[str]]:
+    """Each DAC's LSB as the sizing's ladder predicts it (characterised resistor model, typ 27 C)
+    against the trim bench's end-point LSB at typ (ngspice code sweep), within TWIN_LSB_REL: a
+    ladder tapped at the wrong nodes, a swapped code sense (negative LSB) or a factor 2 shows."""
+    lines = []
+    for name, rule in (pred.get("trim") or {}).items():
+        rows = json.loads(trim_json.read_text()) if trim_json.is_file() else []
+        got = next((r for r in rows if r["dac"] == name and r["corner"] == "tt/typ/typ"), None)
+        if got is None:
+            ok = False
+            lines.append(f"trim {name}: no trim bench at typ to hold the sizing's LSB against")
+            continue
+        want = rule["lsb_ladder_frac"] * 100
+        rel = abs(got["lsb_pct"] / want - 1)
+        good = rel <= TWIN_LSB_REL
+        ok &= good
+        lines.append(f"trim {name} LSB at typ: sizing's ladder {want:.3f} %, trim bench {got['lsb_pct']:.3f} % "
+                     f"({'agree' if good else 'DISAGREE'} within {TWIN_LSB_REL:.0%})")
     return ok, lines
 
 

@@ -483,6 +483,33 @@ def measure_trim(res: SimResult) -> dict:
     return out
 
 
+def trim_table(trim_detail: list) -> list[dict]:
+    """One row per trim corner and DAC (the trim bench's detail): the code it needs, untrimmed and
+    trimmed value, LSB, DNL/INL and the range's reach beyond the target."""
+    out = []
+    for item in trim_detail:
+        for name, f in item["m"].items():
+            out.append({"corner": item["cond"].corner.name, "dac": name.upper(), "code": f["code"],
+                        "codes": len(f["y"]), "default": f["default"], "untrimmed": f["untrimmed"],
+                        "trimmed": f["trimmed"], "error_pct": f["error_pct"], "lsb_pct": f["lsb_pct"],
+                        "dnl_lsb": f["dnl_max_lsb"], "inl_lsb": f["inl_max_lsb"], "step_min_lsb": f["step_min_lsb"],
+                        "down_pct": f["down_pct"], "up_pct": f["up_pct"]})
+    return out
+
+
+def format_trim_table(rows: list[dict]) -> str:
+    """Markdown table of trim_table rows."""
+    lines = ["| DAC | corner | code needed | untrimmed | trimmed | error | LSB | smallest step | max abs DNL "
+             "| max abs INL | reach (below..above the target) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        unit, k = ("uA", 1e6) if r["dac"] == "TRIMI" else ("V", 1.0)
+        lines.append(f"| {r['dac']} | {r['corner']} | {r['code']} of 0..{r['codes'] - 1} (default {r['default']}) "
+                     f"| {r['untrimmed'] * k:.4g} {unit} | {r['trimmed'] * k:.4g} {unit} | {r['error_pct']:+.2f} % "
+                     f"| {r['lsb_pct']:.2f} % | {r['step_min_lsb']:.3f} LSB | {r['dnl_lsb']:.3f} LSB | {r['inl_lsb']:.3f} LSB "
+                     f"| -{r['down_pct']:.1f} .. +{r['up_pct']:.1f} % |")
+    return "\n".join(lines)
+
+
 def trim_codes(trim_results: list) -> dict:
     """{corner: {'TRIMI': code, 'TRIMV': code}} from the trim jobs that ran (a failed one is left
     out: its corner's benches then run at the default codes, and the trim rows say so)."""
@@ -1255,6 +1282,7 @@ def run_suite(netlist_path: str | Path | None = None, corners: list[Corner] | No
                     "mc_runs": plan.mc_runs, "corners": [c.name for c in corners],
                     "temps_c": temps, "vdds_v": list(plan.vdds_v),   # the supplies the DC benches ran
                     "trim_codes": {c.name: v for c, v in codes.items()}}
+    rows["_trim"] = trim_table(detail.get("trim", []))
     if plots_dir is not None:
         from .plots import plot_all
         rows["_run"]["plots"] = [str(p) for p in plot_all(detail, Path(plots_dir))]

@@ -32,10 +32,13 @@ def _label(entry: dict) -> str:
 
 
 def plot_dc_temp(detail: dict, out_dir: Path, key: str = "vref", scale: float = 1.0,
-                 ylabel: str = "Vref (V)", name: str = "vref_temp.png") -> Path:
-    """A DC quantity versus temperature, one line per corner/supply (dashed where not regulating)."""
+                 ylabel: str = "Vref (V)", name: str = "vref_temp.png", trim: str = "default") -> Path:
+    """A DC quantity versus temperature, one line per corner/supply (dashed where not regulating);
+    of a DUT with trim DACs the runs at ``trim`` codes ('default': untrimmed, 'trimmed')."""
     fig, ax = plt.subplots(figsize=FIGSIZE_IN)
     for e in detail.get("dc_temp", []):
+        if e["meta"].get("trim") not in (None, trim):
+            continue
         m = e["m"]
         line, = ax.plot(m["temp_c"], m[key] * scale, lw=1, label=_label(e))
         if not m["ok"].all():
@@ -145,6 +148,6 @@ def plot_all(detail: dict, out_dir: Path) -> list[Path]:
     """Every figure of the suite."""
     out_dir = Path(out_dir)
     return [plot_dc_temp(detail, out_dir),
-            plot_dc_temp(detail, out_dir, "imaster", 1e6, "Imaster (uA)", "imaster_temp.png"),
+            plot_dc_temp(detail, out_dir, "imaster", 1e6, "Imaster (uA), trimmed", "imaster_temp.png", "trimmed"),
             plot_mc_hist(detail, out_dir), plot_psrr(detail, out_dir), plot_loop(detail, out_dir),
             plot_ripple(detail, out_dir), plot_rout(detail, out_dir), plot_startup(detail, out_dir)]

@@ -19,8 +19,9 @@ No .lib lines here: the text is the plain subcircuit (the CDL/LVS view uses the 
 {%- endmacro %}
 {% set N = 'sg13_lv_nmos' %}{% set P = 'sg13_lv_pmos' %}
 {% import 'circuits/trim_dac.sp.j2' as dac %}
-{#- with the trim: P4 feeds the ladder top vtop (C1 there), VREF and the current generator's
-    reference vitap are taps; without it all three are VREF -#}
+{#- with the trim: P4 feeds the ladder top vtop; VREF (with C1: the mux path and the tap's source
+    resistance filter the pin, and no switch-gate coupling from VDD reaches it unfiltered) and the
+    current generator's reference vitap are taps; without it all three are VREF -#}
 {% set vr4 = 'vtop' if t else 'VREF' %}{% set vcgref = 'vitap' if t else 'VREF' %}
 * ---------------------------------------------------------------------------
 * Bandgap OTA, single stage telescopic: NMOS pair at the taps x*Vb (inp) and x*Va (inn), NMOS
@@ -96,7 +97,7 @@ XQ1_{{ k }} va va VSS VSS npn13G2 Nx=1
 {% for k in range(1, d.qn_units + 1) %}
 XQN{{ k }} vq vq VSS VSS npn13G2 Nx={{ d.qn_nx }}
 {% endfor %}
-XC1 {{ vr4 }} VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
+XC1 VREF VSS cap_cmim w={{ '%.3f' % d.cref_w }}u l={{ '%.3f' % d.cref_w }}u
 XCCP VDD vcpc cap_cmim w={{ '%.3f' % d.ccp_w }}u l={{ '%.3f' % d.ccp_w }}u
 XCG VDD vg cap_cmim w={{ '%.3f' % d.cg_w }}u l={{ '%.3f' % d.cg_w }}u
 * bandgap OTA (non-inverting from inp): R2 tap to inp, R1 tap to inn, cascode gates on va

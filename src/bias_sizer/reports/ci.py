@@ -110,7 +110,21 @@ CASES = REPO / "tests" / "cases"
 # the re-targeted specs of tests/cases and what the sizing does with each: sized (None) or refused
 # naming a row; 'dc': the DC bench then measures it over its own temperature range
 RETARGET = (("spec_t40_125.yaml", None, True), ("spec_vref055.yaml", None, False),
-            ("spec_imaster40.yaml", None, False), ("spec_rhigh.yaml", "box_tc", False))
+            ("spec_imaster40.yaml", None, False), ("spec_imaster40_5pct.yaml", None, False),
+            ("spec_rhigh.yaml", "box_tc", False))
+# (spec, spec): the trim rule of the first (a tighter master-current window) must give the TRIMI DAC
+# a finer step than the second's (issue 15)
+TIGHTER_TRIM = ("spec_imaster40_5pct.yaml", "spec_imaster40.yaml")
+
+
+def trim_rule_lines(p: flow.Paths) -> tuple[dict, list[str]]:
+    """The sizing's trim rules of a sized build (predictions.json) and one line per DAC."""
+    import json
+    from ..sizing.refine import PREDICTIONS_FILE
+    rules = json.loads((p.sizing / PREDICTIONS_FILE).read_text()).get("trim", {})
+    return rules, [f"{name}: window +-{r['tol_frac'] * 100:g} %, range +-{r['range_frac'] * 100:.2f} %, step <= "
+                   f"{r['step_max_frac'] * 100:.2f} %, {r['bits']} bits, LSB {r['lsb_frac'] * 100:.2f} %"
+                   for name, r in rules.items()]
 
 
 def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
@@ -119,7 +133,7 @@ def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
     naming the row the case expects. The -40..125 C design is then measured by the DC bench at the
     spec's short-form corners over -40..125 C; its table (its own targets) is printed and the
     sizing's corner sweeps are held against that bench."""
-    problems, netlists = [], {"default": default.netlist.read_text()}
+    problems, netlists, trims = [], {"default": default.netlist.read_text()}, {}
     for name, refused_row, dc in RETARGET:
         spec = load_spec(CASES / name)
         p = flow.Paths(build / name.removesuffix(".yaml"))
@@ -129,6 +143,9 @@ def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
         except ToolError as exc:
             outcome = str(exc)
         print(f"  {name}: " + ("sized" if outcome is None else f"refused: {outcome}"))
+        if outcome is None:
+            trims[name], lines = trim_rule_lines(p)
+            print("\n".join("    trim " + ln for ln in lines))
         if refused_row is None and outcome is not None:
             problems.append(f"{name} refused: {outcome[:80]}")
         elif refused_row is not None and (outcome is None or f"spec row '{refused_row}'" not in outcome):
@@ -152,6 +169,9 @@ def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
                     problems.append(f"{name}: no DC point at {t:g} C")
     if len(set(netlists.values())) != len(netlists):
         problems.append("two specs gave the same netlist")
+    tight, wide = (trims.get(n, {}).get("TRIMI") for n in TIGHTER_TRIM)
+    if not (tight and wide and tight["lsb_frac"] < wide["lsb_frac"] and tight["bits"] >= wide["bits"]):
+        problems.append(f"{TIGHTER_TRIM[0]}: its trim rule does not give TRIMI a finer step than {TIGHTER_TRIM[1]}'s")
     return not problems, "; ".join(problems)
 
 

@@ -157,7 +157,8 @@ def core_ohms(design: Design, dev) -> tuple[float, float, float]:
             p["r4_seg"] * segment_ohm(res, w, p["r4_l"]))
 
 
-def k_candidates(best: Design, summary: dict, dev, target_v: float, k_new: float) -> list[Design]:
+def k_candidates(best: Design, summary: dict, dev, target_v: float, k_new: float,
+                 hold_r4: bool = False) -> list[Design]:
     """R2/R3 = k_new realised as R3's segment length (and one grid step either side), with R4
     re-trimmed for the Vref target: Vref = R4/R2 * Vbg and Vbg = VBE1 + k dVBE, so
     R4_new = R4 * target/Vref * Vbg/Vbg_new with Vbg_new = Vbg + (k_new - k) dVBE."""
@@ -170,7 +171,7 @@ def k_candidates(best: Design, summary: dict, dev, target_v: float, k_new: float
     vbg_new = vbg + (k_new - k) * (vbg - vbe) / k
     r4_new = r4 * target_v / summary["vref_mean_v"] * vbg / vbg_new
     l3 = length_for_ohm(res, r2 / k_new / p["r3_seg"], w)
-    l4 = length_for_ohm(res, r4_new / p["r4_seg"], w)
+    l4 = p["r4_l"] if hold_r4 else length_for_ohm(res, r4_new / p["r4_seg"], w)
     out = []
     for dl3 in (0.0, -GRID_UM, GRID_UM):
         params = {**p, "r3_l": round(l3 + dl3, 4), "r4_l": l4}
@@ -214,6 +215,12 @@ def refine(design: Design, work_dir: Path, dev, verbose: bool = True) -> Design:
     # the signed-off block is the one with the DACs (default codes): its own corner sweeps are the
     # sizing's predictions (box TC per corner; the drawn block's stay beside them)
     trimmed.report["corner_tc_drawn"] = best.report["corner_tc"]
+    # the DACs' switch leakage tilts Vref a little at the hot end (sizing/trim.py SW_W_MIN_UM): when
+    # that leaves a corner above the row, R2/R3 is balanced again with R4 (the ladder) held
+    vdd = 0.5 * (trimmed.report["spec"]["vdd_min_v"] + trimmed.report["spec"]["vdd_max_v"])
+    trimmed, typ = balance_corner_tc(trimmed, trimmed.report["trim"]["simulated_typ"], work_dir, vdd, dev,
+                                     verbose, hold_r4=True, key="corner_balance_trim")
+    trimmed.report["trim"]["simulated_typ"] = typ
     trimmed.report["corner_tc"] = corner_summary(corner_sweeps(trimmed, work_dir, "trimmed"))
     return trimmed
 
@@ -308,13 +315,15 @@ BALANCE_GAIN_PPM = 0.1     # a further balance round runs only when it predicts 
 
 
 def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: float, dev,
-                      verbose: bool) -> tuple[Design, dict]:
+                      verbose: bool, hold_r4: bool = False, key: str = "corner_balance") -> tuple[Design, dict]:
     """When the typ trim leaves a corner's box TC above the row, set R2/R3 for the least worst-corner
     box TC instead (and R4 again for Vref): a change dk of R2/R3 adds (R4/R2) dk dVBE(T) to Vref at
     every corner alike, so the corners' opposite tilts are balanced about typ. The dk that minimises
     the predicted worst corner (ternary search, the worst of convex functions is convex) is realised
     in 10 nm steps of R3 and simulated at every corner; BALANCE_ROUNDS rounds. A design whose corners
-    already meet the row is returned unchanged. Returns (design, its typ summary)."""
+    already meet the row is returned unchanged. Returns (design, its typ summary). hold_r4: R4 (the
+    trim ladder, built on it) stays; Vref moves by (R4/R2) dk dVBE only (~0.1 % for a few ppm/C).
+    key: the report entry of the balance's before/after figures."""
     spec = design.report["spec"]
     sweeps = corner_sweeps(design, work_dir, "b0")
     worst = worst_corner_tc(corner_summary(sweeps))
@@ -337,7 +346,7 @@ def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: floa
         dk = 0.5 * (lo + hi)
         if rnd and predicted(dk) > best_worst - BALANCE_GAIN_PPM:   # nothing left to gain: no more sims
             break
-        cands = k_candidates(best, best_sum, dev, spec["vref_v"], k + dk)
+        cands = k_candidates(best, best_sum, dev, spec["vref_v"], k + dk, hold_r4)
         improved = False
         for i, cand in enumerate(cands):
             c_sweeps = corner_sweeps(cand, work_dir, f"b{rnd + 1}_{i}")
@@ -351,7 +360,7 @@ def balance_corner_tc(design: Design, summary: dict, work_dir: Path, vdd_v: floa
                   f"{best_sum['tc_box_ppm']:.1f} ppm/C, r3_l {best.params['r3_l']}, r4_l {best.params['r4_l']})")
         if not improved:
             break
-    best.report["corner_balance"] = dict(worst_before_ppm=worst, worst_after_ppm=best_worst)
+    best.report[key] = dict(worst_before_ppm=worst, worst_after_ppm=best_worst)
     return best, best_sum
 
 
@@ -427,7 +436,10 @@ def write_predictions(design: Design, path: Path) -> Path:
     out = {"corner_tc": r.get("corner_tc", []), "iq_worst_a": float(r["iq_budget"].get("iq_worst_a", math.nan)),
            "core_resistor": r["core_resistor"], "p_vsd_v": float(r["headroom"]["p_vsd_v"]),
            "box_tc_hand_ppm": {k: float(v) for k, v in r["box_tc_hand"]["by_corner_ppm"].items()},
-           "temp_range_c": [r["spec"]["temp_min_c"], r["spec"]["temp_max_c"]]}
+           "temp_range_c": [r["spec"]["temp_min_c"], r["spec"]["temp_max_c"]],
+           "trim": {t["name"]: {**{k: t[k] for k in ("bits", "lsb_frac", "range_frac", "step_max_frac", "tol_frac")},
+                                "lsb_ladder_frac": r["trim"]["figures"][("i" if t["name"] == "TRIMI" else "v") + "_lsb_frac"]}
+                    for t in (r.get("trim") or {}).get("rules", [])}}
     path.write_text(json.dumps(out, indent=1))
     return path
 
@@ -473,7 +485,12 @@ def corner_tc_lines(report: dict) -> list[str]:
              "", "Simulated on the sized block (quick DC sweeps; the verify benches judge the row)" + (
                  f", after R2/R3 was balanced over the corners: the typ trim left {report['corner_balance']['worst_before_ppm']:.1f} "
                  f"ppm/C at the worst corner, the balance {report['corner_balance']['worst_after_ppm']:.1f} ppm/C"
-                 if "corner_balance" in report else "") + ":", "",
+                 if "corner_balance" in report else "") + (
+                 f"; with the trim DACs (their switches leak into the ladder at the hot end) R2/R3 was balanced "
+                 f"again, R4 held: {report['corner_balance_trim']['worst_before_ppm']:.1f} -> "
+                 f"{report['corner_balance_trim']['worst_after_ppm']:.1f} ppm/C at the worst corner"
+                 if "corner_balance_trim" in report else "") + ". The block with the trim DACs at their default "
+                 "codes:", "",
              "| corner | VDD | box TC | Vref range |", "|---|---|---|---|"]
     for c in report.get("corner_tc", []):
         tc = f"{c['box_tc_ppm']:.1f} ppm/C" if c["regulated"] else "not regulating"

@@ -1,10 +1,13 @@
 """Resistor-trim DACs of the master current (TRIMI) and of Vref (TRIMV): sizing rule, ladder, switches.
 
 Topology (circuits/trim_dac.sp.j2, instanced by circuits/bias_top.sp.j2 when the design has a trim):
-R4 becomes a tapped ladder from VSS to ``vtop`` (the P4 cascode's drain, carrying C1), and both DACs
-are Kelvin taps on it, selected by binary trees of sg13_lv transmission gates:
+R4 becomes a tapped ladder from VSS to ``vtop`` (the P4 cascode's drain), and both DACs are Kelvin
+taps on it, selected by binary trees of sg13_lv transmission gates:
 
-- TRIMV picks the node that drives the VREF pin: Vref(code) = I_branch * R_below(tap).
+- TRIMV picks the node that drives the VREF pin: Vref(code) = I_branch * R_below(tap). C1 sits on
+  the pin: with it on vtop the switch gates (at the code levels, i.e. at VDD) coupled the supply
+  into the unfiltered pin, 22.7 dB PSRR at 10 MHz and 7.8 % Vref ripple at ss/wcs/wcs, -10 C;
+  on the pin 54.4 dB and 0.09 %.
 - TRIMI picks the node the current-generator OTA forces across Rset (its reference input):
   Imaster(code) = I_branch * R_below(tap) / Rset.
 
@@ -47,7 +50,7 @@ SW_W_MIN_UM = 0.3            # and as narrow as the on-resistance allows: no DC 
                              # tilt Vref by +0.3 / +2.2 / +8.6 ppm/C against the block without the DACs
 SW_RON_SHARE = 1.0           # the mux path (depth switches in series) at most the tap's own source
                              # resistance (the ladder below it) at the worst corner and temperature end:
-                             # the VREF pin's output resistance at most doubles
+                             # the pin's filter pole with C1 (designed as R4*C1) stays within a factor 2
 INV_W_UM, INV_L_UM = 0.3, 0.13   # code-bit inverters (static CMOS, no current at rest)
 W_LADDER_MIN_UM = RES_MIN_UM     # rppd minimum width
 FINE_MAX_COARSE = 8          # the interpolating string spans at most this many coarse segments
@@ -304,7 +307,8 @@ def size_switch(dev, spec: dict, v_taps: list, r_source_ohm: float, depth: int) 
     if not math.isfinite(r1):
         raise ToolError(f"trim sizing: a transmission gate does not conduct at {v:.2f} V with VDD "
                         f"{spec['vdd_min_v']:g} V ({corner}, {t:g} C)")
-    w = snap_um(max(SW_W_MIN_UM, depth * r1 / (SW_RON_SHARE * r_source_ohm)), SW_W_MIN_UM)
+    w_raw = depth * r1 / (SW_RON_SHARE * r_source_ohm)
+    w = max(SW_W_MIN_UM, round(math.ceil(w_raw / GRID_UM - 1e-9) * GRID_UM, 4))   # up to the grid
     return {"w_um": w, "l_um": SW_L_UM, "ron_ohm": r1 / w, "path_ohm": depth * r1 / w,
             "worst": f"{corner}, {t:g} C, {v:.3f} V, VDD {spec['vdd_min_v']:g} V",
             "limit_ohm": SW_RON_SHARE * r_source_ohm}

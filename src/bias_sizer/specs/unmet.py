@@ -135,6 +135,7 @@ class Figure:
     where: str
     spread: float
     high: float | None = None   # a range row (supply): the high end of the measured range
+    not_measured: bool = False  # 'value: not measured': the view cannot measure the row (reason given)
 
 
 @dataclass
@@ -147,6 +148,9 @@ class Entry:
     figures: dict[str, Figure] = field(default_factory=dict)   # rows: view -> figure
     analysis: str = ""
     attempts: list[dict] = field(default_factory=list)
+
+
+NOT_MEASURED = "not measured"   # a listed figure the view cannot give (the entry's reason says why)
 
 
 def load_unmet(path: Path = UNMET_FILE, repo: Path = REPO) -> list[Entry]:
@@ -190,6 +194,9 @@ def _entry(raw, path: Path, repo: Path) -> Entry:
         for view, f in figs.items():
             if not isinstance(f, dict) or not all(k in f for k in ("value", "where", "spread")):
                 raise ToolError(f"unmet list {path}: row '{eid}' figure for {view} needs value, where, spread")
+            if f["value"] == NOT_MEASURED:
+                figures[str(view)] = Figure(math.nan, str(f["where"]), 0.0, None, True)
+                continue
             value = _num(f["value"], f"row '{eid}' {view} value", path)
             spread = _num(f["spread"], f"row '{eid}' {view} spread", path)
             if spread < 0:
@@ -285,6 +292,10 @@ def judge(entries: list[Entry], verdicts_by_view: dict[str, list[Verdict]], spec
 def _judge_row(v: Verdict, view: str, entry: Entry | None) -> list[str]:
     """Problems of one row in one view against its entry (None: not listed)."""
     fig = entry.figures.get(view) if entry else None
+    if fig is not None and fig.not_measured and not v.met:
+        return [] if v.status == "not measured" else [
+            f"row '{v.row.id}' is listed as not measured in {view} but is {v.status} there ({_shown(v)}): "
+            f"list its figure"]
     if v.met:
         if fig is not None:
             return [f"row '{v.row.id}' PASSes in {view} ({_fmt(v.value)} {v.row.unit}) but the list "
@@ -331,7 +342,8 @@ def format_list(entries: list[Entry], spec: Spec | None = None,
                 cur = ""
                 if v is not None:
                     cur = f", now {_fmt(v.value) if v.value is not None else v.status}"
-                figs.append(f"{view} {_fmt(f.value)} +- {_fmt(f.spread)} ({f.where}{cur})")
+                figs.append(f"{view} not measured ({f.where}{cur})" if f.not_measured else
+                            f"{view} {_fmt(f.value)} +- {_fmt(f.spread)} ({f.where}{cur})")
             out.append(f"{head} limit {limits.get(e.id, '?')}: " + "; ".join(figs))
         else:
             item = items.get(e.id)

@@ -23,9 +23,12 @@ brief's and the paper's figures beside ours.
 
 ## The circuit (`src/bias_sizer/circuits/bias_top.sp.j2`)
 
-Ports: `VDD VSS VSSM PD VREF ISNK1..4 ISRC1..2`. `VSSM` is the return of the master current (the
-benches measure Imaster there). `PD` high switches the block off. The subcircuit `bias_top` in
-`build/sizing/bias_top.sp` can be used on its own from any ngspice deck.
+Ports: `VDD VSS VSSM PD VREF ISNK1..4 ISRC1..2 TRIMI0..TRIMIn TRIMV0..TRIMVm`. `VSSM` is the return
+of the master current (the benches measure Imaster there). `PD` high switches the block off.
+`TRIMI<k>` and `TRIMV<k>` are the trim codes (1.2 V logic levels, LSB first; 3 bits each for the
+default spec, default code 4 = untrimmed). The subcircuit `bias_top` in `build/sizing/bias_top.sp`
+can be used on its own from any ngspice deck. `build/sizing/bias_top_drawn.sp` is the block as laid
+out: without the trim DACs, whose layout follows in a later issue (unmet item `trim_dac_layout`).
 
 - **Banba core:** P2–P4 (gm/ID 10, L ~15 µm) with cascodes, R1 = R2 in rppd (32 segments each),
   R3, R4. Q1 = 24 separate npn13G2 Nx=1; Qn = 60 separate npn13G2 **Nx=10** (n = 25). The kit
@@ -34,8 +37,18 @@ benches measure Imaster there). `PD` high switches the block off. The subcircuit
   centroid with a full dummy ring.
 - **OTA:** a telescopic OTA with its inputs at 7/8 taps of R1/R2. It is biased by a
   weak-inversion β-multiplier, so no bias current comes from outside the block.
-- **Current generator:** a 5-transistor OTA forces Vref on Rset (rppd). A cascoded PMOS master
-  (5 units) sets 50 µA.
+- **Current generator:** a 5-transistor OTA forces a tap of the Vref ladder on Rset (rppd). A
+  cascoded PMOS master (5 units) sets 50 µA.
+- **Trim DACs** (`circuits/trim_dac.sp.j2`, sized by `sizing/trim.py`): R4 is a tapped rppd ladder,
+  and both DACs are Kelvin taps on it, chosen by binary trees of sg13_lv transmission gates. TRIMV
+  picks the tap that drives the VREF pin; TRIMI picks the tap the current generator forces across
+  Rset. No DC current flows through a switch, so its resistance and its spread over corners and
+  temperature are not in the step. Every ladder segment has R4's length, so R4's TC is kept: the
+  contact heads drift less than the body (a 5.4 µm rppd segment 129 ppm/°C, a 27 µm one 172 ppm/°C),
+  and segments are made different in resistance by their width. The TRIMV steps are finer than a
+  segment: a string of 8 unit segments across the top two coarse ones interpolates them. The
+  switches are narrow (W 0.3 µm): their junction leakage flows into the ladder and grows with
+  temperature (W 2.4 µm tilted Vref by 2.2 ppm/°C at ss/wcs/bcs).
 - **Distribution:** 2 PMOS-cascode sources and 4 NMOS-cascode sinks, each 10 µA.
 - **Start-up and power-down:** a Vref sense drives an injector into Va. Power-down switches sit on
   every gate.
@@ -96,10 +109,42 @@ and a test changes each figure in a copy of the spec and expects a difference. T
 compliance, Monte Carlo runs and seed) come from the spec's `design:` block.
 
 No limit is revised or eased: a spec with `revisions:` or an unknown key is refused. The master
-current stays at the brief's **50 µA ±8 % (46–54 µA)** and FAILs. Milestone 1
-(`docs/milestone1-hand-analysis.md` §3) showed why: the characterised corner spread of the tightest
-kit resistor (rppd) is ±9.9 %, so an untrimmed resistor-defined current cannot hold ±8 %. The
-resistor-trim DAC (issue 15) is what will meet it.
+current stays at the brief's **50 µA ±8 % (46–54 µA)**. Milestone 1
+(`docs/milestone1-hand-analysis.md` §3) showed that no untrimmed design holds it: the characterised
+corner spread of the tightest kit resistor (rppd) is ±9.9 %. So the master-current rows are judged
+after one trim (below), with the untrimmed span printed beside them; the Vref rows stay untrimmed,
+as the brief writes.
+
+### The trim (issue 15)
+
+**The sizing rule** (`sizing/trim.py`, `dac_rule`; `bias-sizer size` prints it in
+`build/sizing/sizing_report.md` with the reason for each figure):
+- range (each side of the default code) = (process spread at 27 °C over the sizing's corner sweeps
+  + mismatch 3σ from the device budget) × 1.15;
+- step ≤ the spec window − the drift over temperature and supply from the trim point (after one
+  trim the error is drift + LSB/2, and LSB/2 takes half of what the window leaves);
+- for Vref also step ≤ √12 · (3σ row)/3: a trimmed spread is the quantisation, σ = LSB/√12;
+- bits: the fewest whose 2^(N−1) − 1 codes above the default reach the range; then the step is the
+  range over those codes.
+
+For the default spec: TRIMI (Imaster, ±8 %): drift 1.56 %, process 12.15 %, mismatch 1.85 % →
+range ±16.1 %, step ≤ 6.44 %, **3 bits, LSB 5.38 %**. TRIMV (Vref, ±5 %, 3σ row 1.5 %): drift
+0.32 %, process 1.08 %, mismatch 1.63 % → range ±3.1 %, step ≤ 1.73 %, **3 bits, LSB 1.04 %**. A
+40 µA ±5 % spec (`tests/cases/spec_imaster40_5pct.yaml`) gets TRIMI 4 bits with a finer step (the
+CI's re-target step checks it).
+
+**The trim procedure is a bench** (`benches/trim.sp.j2`): at 27 °C and the nominal supply, at every
+corner the suite visits, each DAC steps through all its codes (the other at its default). The code
+nearest the target is chosen, and every other bench then runs at that corner's codes. The DC bench
+runs twice: at the default codes (the untrimmed block: the Vref rows, and the untrimmed master
+current printed as `imaster_untrimmed`) and at the trimmed codes (the master-current and delivered
+rows, and the trimmed Vref as information). The Monte Carlo trims each run from its own operating
+point: the taps carry no DC current, so one operating point gives every code's Vref exactly, and
+every code's Imaster through the current generator's offset. The per-corner table (code needed,
+untrimmed and trimmed value, LSB, DNL, INL, reach) is written to `build/reports/trim_schematic.md`.
+The rows `trim_monotonic` (smallest step > 0 LSB at every corner) and `trim_range` (the range
+reaches beyond the target at both ends at every corner) gate the DACs; DNL and INL print as
+information. The planted fault `trim_switch_stuck_on` shorts one switch of the TRIMI tree.
 
 Where the brief writes "less than" (the output ripple, "< 1 %") the row is strict: 1.00 % FAILs.
 
