@@ -22,19 +22,19 @@ pytestmark = [pytest.mark.slow,
                                  reason="KLayout-PEX not installed (.venv-pex): run scripts/install_pex.sh")]
 ROOT = Path(__file__).resolve().parents[1]
 OUT = pex.BUILD_DIR / "pex" / "test_block"
-SIZED = ROOT / "build" / "sizing" / "bias_top.sp"
+SIZED = ROOT / "build" / "sizing" / "bias_top_drawn.sp"   # the block as drawn (no trim DACs yet)
 DESIGN = ROOT / "build" / "sizing" / "default" / "design.json"
 PORTS = ["VDD", "VSS", "VSSM", "PD", "VREF", "ISNK1", "ISNK2", "ISNK3", "ISNK4", "ISRC1", "ISRC2"]
 VDD_V = 1.2
 
 
 def _sized_netlist() -> str:
-    """The sized block: build/sizing/bias_top.sp, else the template with the saved design."""
+    """The sized block as drawn: build/sizing/bias_top_drawn.sp, else the template with the saved design."""
     if SIZED.is_file():
         return SIZED.read_text()
     if DESIGN.is_file():
         params = json.loads(DESIGN.read_text())
-        return render("circuits/bias_top.sp.j2", d=type("D", (), params), loop_probe=False)
+        return render("circuits/bias_top.sp.j2", d=type("D", (), params), loop_probe=False, t=None)
     pytest.skip("no sized bias_top (run `bias-sizer size` first)")
 
 

@@ -1008,6 +1008,8 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
                 pts[vref_key].append((x, cond.where(t) + cw))
             for x, t in zip(m["imaster"], m["temp_c"]):
                 pts[i_key].append((x, cond.where(t) + cw))
+                if state is None:   # a block without trim DACs is its own untrimmed figure
+                    pts["imaster_untrimmed_a"].append((x, cond.where(t) + ", no trim DACs"))
             if state != "default":
                 pts["iout_a"] += [(x, w + cw) for x, w in delivered_points(m, cond)]
             k = int(np.argmax(m["iq"]))

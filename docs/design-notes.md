@@ -232,3 +232,35 @@ What would close it, none of it tried on the circuit:
 - **The hand box-TC model** (PTAT diode current, characterised VBE tables) reads 12 ppm/°C at typ
   where the trimmed circuit simulates 5 ppm/°C, but its corner tilts (up to 36 ppm/°C) sit near the
   simulated 37–38 ppm/°C. It is printed for orientation; the spec is judged on the simulated sweeps.
+
+## 6. The trim DACs (issue 15)
+
+The master current cannot hold 50 µA ±8 % untrimmed (every kit resistor moves ±10..25 % at its
+RES corners, §3 of the milestone analysis), so the block has two resistor-trim DACs, sized by a
+rule from the spec (`sizing/trim.py`, the sizing report's last section) and chosen at 27 °C and the
+nominal supply by a bench (`benches/trim.sp.j2`). What was measured while drawing them:
+
+- **Kelvin taps, not switched segments.** Both DACs select a node of one tapped ladder (R4): TRIMV the
+  node that drives the VREF pin, TRIMI the node the current generator forces across Rset. No DC
+  current flows through a switch, so its on-resistance and its spread are not in the step. A tapped
+  Rset with the OTA sensing a tap would do the same on Rset, but the resistance above the tap sits in
+  series with the master PMOS: at the +16 % reach that is ~0.1 V of the 0.48 V the 1.08 V supply
+  leaves.
+- **One segment length.** rppd contact heads drift less than the body: a 0.69 × 5.4 µm segment
+  129 ppm/°C against 172 ppm/°C at 27.09 µm (the kit's model, typ). A ladder of short segments would
+  tilt Vref by tens of ppm/°C, so every segment keeps R4's length and the ladder sets a segment's
+  resistance by its width (0.69 / 0.81 / 0.92 µm: 172.3 / 172.4 / 172.4 ppm/°C at every RES corner).
+  The Vref steps (1 %) are finer than a segment (5 %): a string of 8 unit segments across the top two
+  coarse ones interpolates them.
+- **Narrow switches.** The switches pass no current, but their junctions leak into the ladder, and
+  more at the hot end. At ss/wcs/bcs, 1.32 V, transmission gates of W 0.3 / 2.4 / 9.6 µm raised the
+  box TC from 37.7 (no DACs) to 38.1 / 41.2 / 51.7 ppm/°C. The rule takes the narrowest gate whose
+  worst-corner mux path stays below the tap's own source resistance (W 0.3 µm), and the sizing
+  balances R2/R3 again, R4 held, when the leakage leaves a corner above the row (the −40..125 °C
+  variant needs it: 40.2 ppm/°C at ss/wcs/bcs before).
+- **C1 on the pin.** With C1 on the ladder top the pin is a tap behind ~140 kΩ of switches with the
+  switch gates at the code levels (VDD): the supply reached it unfiltered, 22.7 dB PSRR at 10 MHz and
+  7.8 % Vref ripple at ss/wcs/wcs, −10 °C. On the pin: 54.4 dB and 0.09 %.
+- **The cost at the top of the ladder.** The P4 branch now drives vtop, 3 % above Vref (the TRIMV
+  reach above the default code); the P4 cascode's lower VSD costs ~0.8 dB of PSRR at 10 kHz at the
+  hot, low-supply corner (51.7 → 50.9 dB).
