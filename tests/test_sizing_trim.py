@@ -210,3 +210,29 @@ def test_trim_lsb_twin(tmp_path, bench_lsb_pct, agree):
     ok, lines = flow.trim_twins(pred, path, True)
     assert ok is agree and ("agree" in lines[0]) is agree
     assert flow.trim_twins(pred, tmp_path / "missing.json", True)[0] is False
+
+
+def _dc_values(corner="ss/wcs/bcs", i0=50e-6):
+    """Trimmed DC points of one corner: 25 and 30 C at 1.08 and 1.32 V (linear in T and VDD)."""
+    return [{"value": i0 * (1 + 1e-4 * (t - 27) + 1e-3 * (v - 1.2)),
+             "where": f"{corner}, {t:g} C, {v:g} V, trimmed (TRIMI 2, TRIMV 3)"}
+            for t in (25.0, 30.0) for v in (1.08, 1.32)]
+
+
+@pytest.mark.parametrize("bench_factor,agree", [(1.0, True), (1.0019, True), (1.0021, False), (0.9979, False),
+                                                 (1.0537, False)])
+def test_trimmed_point_twin(tmp_path, bench_factor, agree):
+    """The trim bench's trimmed Imaster against the trimmed DC bench interpolated to 27 C and the
+    nominal supply: 0.19 % apart passes, 0.21 % (either side) or one TRIMI LSB fails."""
+    import json
+    from bias_sizer import flow
+    got = {"imaster_a": {"values": _dc_values()}}
+    assert flow.dc_at(got["imaster_a"]["values"], "ss/wcs/bcs", 27.0, 1.2) == pytest.approx(50e-6)
+    assert flow.dc_at(got["imaster_a"]["values"], "ss/wcs/bcs", 40.0, 1.2) is None      # not bracketed
+    path = tmp_path / "trim.json"
+    path.write_text(json.dumps([{"dac": "TRIMI", "corner": "ss/wcs/bcs", "vdd_v": 1.2,
+                                 "trimmed": 50e-6 * bench_factor}]))
+    ok, lines = flow.trim_point_twins(got, path, True)
+    assert ok is agree, lines
+    path.write_text(json.dumps([{"dac": "TRIMI", "corner": "ff/bcs/wcs", "vdd_v": 1.2, "trimmed": 50e-6}]))
+    assert flow.trim_point_twins(got, path, True)[0] is False                            # nothing to compare

@@ -8,9 +8,12 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from .kit.binding import ToolError
 from .specs.measured import load_measured, merge_measured
@@ -255,7 +258,9 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     box TC of each corner sweep (refine.corner_sweeps: DC sweeps with nodesets) against the DC
     temperature bench (fresh operating points) at the same corner and supply, within TWIN_TC_PPM;
     the hand Iq at the worst resistor corner (design.iq_worst_a) against the bench's highest Iq,
-    within TWIN_IQ_REL. Returns (agree, one line per comparison)."""
+    within TWIN_IQ_REL; each trim DAC's LSB at typ, the sizing's ladder against the trim bench
+    (trim_twins); each corner's trimmed Imaster and Vref, the trim bench against the trimmed DC bench
+    (trim_point_twins). Returns (agree, one line per comparison)."""
     from .sizing.refine import PREDICTIONS_FILE
     pred = json.loads(p.need(p.sizing / PREDICTIONS_FILE, "size").read_text())
     got = load_measured(p.build, view)
@@ -278,6 +283,8 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
         lines.append("box TC: no corner of the sizing's sweeps was measured by the DC bench")
     ok, trim_lines = trim_twins(pred, p.build / "reports" / f"trim_{view}.json", ok)
     lines += trim_lines
+    ok, point_lines = trim_point_twins(got, p.build / "reports" / f"trim_{view}.json", ok)
+    lines += point_lines
     iq = (got.get("iq_a") or {}).get("value")
     if iq is None:
         return False, lines + ["Iq: not measured by the DC bench"]
@@ -309,6 +316,54 @@ def trim_twins(pred: dict, trim_json: Path, ok: bool) -> tuple[bool, list[str]]:
         ok &= good
         lines.append(f"trim {name} LSB at typ: sizing's ladder {want:.3f} %, trim bench {got['lsb_pct']:.3f} % "
                      f"({'agree' if good else 'DISAGREE'} within {TWIN_LSB_REL:.0%})")
+    return ok, lines
+
+
+TWIN_TRIM_REL = 0.002   # the trim bench's trimmed value against the trimmed DC bench at the trim point
+_WHERE = re.compile(r"^(\S+), (-?[\d.]+) C, ([\d.]+) V, trimmed")
+
+
+def dc_at(values: list[dict], corner: str, temp_c: float, vdd_v: float) -> float | None:
+    """A trimmed DC bench figure at (temp_c, vdd_v) of one corner, interpolated linearly in
+    temperature and supply between the bench's points ('where': '<corner>, <T> C, <V> V, trimmed
+    ...'); None when the points do not bracket it."""
+    pts = {}
+    for v in values:
+        m = _WHERE.match(v["where"])
+        if m and m.group(1) == corner:
+            pts[(float(m.group(2)), float(m.group(3)))] = v["value"]
+    temps = sorted({t for t, _ in pts})
+    vdds = sorted({u for _, u in pts})
+    if not temps or not vdds or not (temps[0] <= temp_c <= temps[-1]) or not (vdds[0] <= vdd_v <= vdds[-1]):
+        return None
+    at_v = []
+    for u in vdds:
+        ts = [t for t in temps if (t, u) in pts]
+        at_v.append(float(np.interp(temp_c, ts, [pts[(t, u)] for t in ts])))
+    return float(np.interp(vdd_v, vdds, at_v))
+
+
+def trim_point_twins(got: dict, trim_json: Path, ok: bool, temp_c: float = T_REF_C) -> tuple[bool, list[str]]:
+    """The trim bench's trimmed Imaster and Vref at each corner (an operating point at 27 C and the
+    nominal supply, at the chosen code) against the trimmed DC temperature bench of the same corner
+    interpolated to that point (fresh operating points at other temperatures and supplies), within
+    TWIN_TRIM_REL: a code the DC bench did not apply (one TRIMI LSB is 5 %) or a swapped bit shows."""
+    rows = json.loads(trim_json.read_text()) if trim_json.is_file() else []
+    lines = []
+    for r in rows:
+        key = "imaster_a" if r["dac"] == "TRIMI" else "vref_trimmed_v"
+        vdd = r.get("vdd_v")
+        dc = dc_at((got.get(key) or {}).get("values", []), r["corner"], temp_c, vdd) if vdd else None
+        if dc is None:
+            continue
+        rel = abs(dc / r["trimmed"] - 1)
+        good = rel <= TWIN_TRIM_REL
+        ok &= good
+        lines.append(f"trimmed {r['dac']} at {r['corner']}: trim bench {r['trimmed']:.5g}, DC bench at {temp_c:g} C, "
+                     f"{vdd:g} V {dc:.5g} ({'agree' if good else 'DISAGREE'} within {TWIN_TRIM_REL:.1%})")
+    if rows and not lines:
+        ok = False
+        lines.append("trimmed values: no corner of the trim bench was bracketed by the trimmed DC bench")
     return ok, lines
 
 

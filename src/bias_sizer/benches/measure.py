@@ -489,7 +489,7 @@ def trim_table(trim_detail: list) -> list[dict]:
     out = []
     for item in trim_detail:
         for name, f in item["m"].items():
-            out.append({"corner": item["cond"].corner.name, "dac": name.upper(), "code": f["code"],
+            out.append({"corner": item["cond"].corner.name, "vdd_v": item["cond"].vdd_v, "dac": name.upper(), "code": f["code"],
                         "codes": len(f["y"]), "default": f["default"], "untrimmed": f["untrimmed"],
                         "trimmed": f["trimmed"], "error_pct": f["error_pct"], "lsb_pct": f["lsb_pct"],
                         "dnl_lsb": f["dnl_max_lsb"], "inl_lsb": f["inl_max_lsb"], "step_min_lsb": f["step_min_lsb"],

@@ -100,7 +100,8 @@ def print_unmet_list(p: flow.Paths, spec_path: Path, views: list[str]) -> None:
 def twins_gate(p: flow.Paths) -> tuple[bool, str]:
     """The sizing's predictions against the benches (flow.prediction_twins): box TC of every corner
     sweep against the DC bench at the same corner and supply, the hand Iq at the worst resistor
-    corner against the bench's highest."""
+    corner against the bench's highest, the trim DACs' LSB (ladder against trim bench) and each
+    corner's trimmed values (trim bench against the trimmed DC bench)."""
     ok, lines = flow.prediction_twins(p)
     print("\n".join("  " + ln for ln in lines))
     return ok, "" if ok else next(ln for ln in lines if "DISAGREE" in ln or "no " in ln or "not " in ln)
