@@ -1190,10 +1190,12 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
         plan.rout_outputs, plan.rout_step_v = ("isnk1", "isrc1"), 0.02
     elif short:
         # CI form: transients at the two stress points (cold at low supply, hot at high supply)
-        # and one Monte Carlo at the lowest supply; DC benches at every corner, AC benches at the
-        # short corners x temperatures x supplies.
+        # and the Monte Carlo at both supply ends (the row's 40 runs each: with the trim DACs the
+        # full form read 1.497 % at 1.08 V and 1.504 % at 1.32 V, so one end alone can pass a row
+        # the block does not meet); DC benches at every corner, AC benches at the short corners x
+        # temperatures x supplies.
         plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
-        plan.mc_vdds_v = [min(vdds)]
+        plan.mc_vdds_v = [min(vdds), max(vdds)]
         if default_short:
             plan.ac_conditions = [Condition(c, t, v) for c in ac_corners for t in temps for v in vdds]
     return plan

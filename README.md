@@ -451,6 +451,7 @@ GDS, and the check that must catch it (a spec row, LVS, DRC or the ring checker)
 | n set to 1 (the n-device rebuilt as a copy of Q1) | spec: Vref, box TC |
 | R4 halved | spec: Vref |
 | a distribution cascode shorted | spec: Rout |
+| a trim switch stuck on (the TRIMI tree's top gate of the lower half, drain shorted to source) | spec: trim DAC monotonic (−3.77 LSB) |
 | start-up branch opened in the layout | LVS |
 | a net shorted in the layout | LVS |
 | a net opened in the layout | LVS |
