@@ -267,6 +267,8 @@ def size_trim(design: Design, work_dir: Path, dev, verbose: bool = True) -> Desi
                         f"{s['cg_err_max_v'] * 1e3:.1f} mV); see {work_dir}")
     trimmed.report["trim"]["simulated_typ"] = s
     if verbose:
+        for rule in (rule_i, rule_v):
+            print(f"trim rule {rule.name} ({rule.quantity}): " + "; ".join(rule.why))
         print(f"trim DACs: TRIMI {rule_i.bits} bits, LSB {fig['i_lsb_frac'] * 100:.2f} %; TRIMV {rule_v.bits} "
               f"bits, LSB {fig['v_lsb_frac'] * 100:.2f} %; default codes: Vref {s['vref_mean_v']:.4f} V "
               f"(drawn {vref:.4f} V), Imaster {s['imaster_min_a'] * 1e6:.2f}..{s['imaster_max_a'] * 1e6:.2f} uA")

@@ -295,51 +295,59 @@ five DC corners at 1.08 V only, and typ at 27 °C and 1.2 V for the AC and trans
 10-run MC (unmet items `extracted_where_rows_are_set` and `supply`). Every limit is the brief's;
 FAIL rows are in the unmet list.
 
-| row | limit | brief | paper | schematic, CI short | schematic, full | extracted, CI short |
+| row | limit | brief | paper | schematic, CI short | schematic, full | extracted, CI short (drawn block, no trim DACs) |
 |---|---|---|---|---|---|---|
 | supply | 1.08..1.32 V | 1.08 to 1.32 V | - | all points regulate | all points regulate (45 corners) | **1.08..1.08 FAIL** (DC at 1.08 V only) |
-| Vref lowest | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5928 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5928 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.596 (ff/bcs/wcs, 100 °C) |
-| Vref highest | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.608 (ss/wcs/bcs, 100 °C, 1.32 V) | 0.6081 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.612 (ss/wcs/bcs, 100 °C) |
-| box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 37.7 (ss/wcs/bcs, 1.32 V) | 39.0 (fs/wcs/bcs, 1.32 V) | 36.5 (ff/bcs/wcs) |
-| **Imaster lowest** | ≥ 46 µA | 50 µA ±8 % | 50.2 µA | **44.13 FAIL** (ff/bcs/wcs, 100 °C, 1.08 V) | **44.13 FAIL** (same point) | **43.53 FAIL** (same point) |
-| **Imaster highest** | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | **55.93 FAIL** (ss/wcs/bcs, −10 °C, 1.32 V) | **55.93 FAIL** (fs/wcs/bcs, −10 °C, 1.32 V) | **55.01 FAIL** (ss/wcs/bcs, −10 °C) |
-| Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.28 % | 1.28 % | 1.26 % |
-| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.763 % FAIL** (40 runs) | **1.764 % FAIL** (40 runs at each supply; budget 1.66 %) | **1.765 % FAIL** (10 runs) |
-| Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.2 (ss/wcs/bcs, 75 °C) | 91.7 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.0 |
-| area (layout bbox) | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.0388 (216.3 × 179.4 µm) | 0.0388 | 0.0388 |
+| Vref lowest (untrimmed) | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.596 (ff/bcs/wcs, 100 °C) |
+| Vref highest (untrimmed) | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.6071 (ss/wcs/bcs, 100 °C, 1.32 V) | 0.6072 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.612 (ss/wcs/bcs, 100 °C) |
+| box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 38.1 (ss/wcs/bcs, 1.32 V) | 39.5 (fs/wcs/bcs, 1.32 V) | 36.5 (ff/bcs/wcs) |
+| Imaster lowest, after one trim | ≥ 46 µA | 50 µA ±8 % | 50.2 µA | 48.76 (ff/bcs/bcs, 100 °C, 1.08 V) | 48.73 (sf/bcs/bcs, 100 °C, 1.08 V) | **43.53 FAIL** (untrimmed: no DACs drawn) |
+| Imaster highest, after one trim | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | 51.01 (ss/wcs/wcs, −10 °C, 1.32 V) | 51.02 (fs/wcs/wcs, −10 °C, 1.32 V) | **55.01 FAIL** (untrimmed) |
+| Imaster untrimmed (information) | - | - | - | 44.52..56.38 | 44.52..56.39 | 43.53..55.01 |
+| Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.25 % | 1.25 % | 1.26 % |
+| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.504 % FAIL** (40 runs at 1.32 V; 1.497 % at 1.08 V) | **1.504 % FAIL** (40 runs at each supply; budget 1.66 %) | **1.765 % FAIL** (10 runs) |
+| Vref after one trim (information) | - | - | - | 0.5981..0.6034 | 0.5958..0.6034 | - |
+| 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | - |
+| Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.7 (ss/wcs/bcs, 70 °C, 1.32 V) | 92.3 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.0 |
+| area | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.0397 **estimate**: layout bbox 0.0388 (216.3 × 179.4 µm) + trim DACs 0.0009 | same | same |
 | npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.66 | 0.66 | 0.66 |
-| PSRR 10 kHz | ≥ 50 dB | ≥ 50 dB | - | 51.7 (ss/wcs/wcs, 100 °C, 1.08 V) | 51.6 (fs/wcs/wcs, 100 °C, 1.08 V) | 54.6 (typ) |
-| PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 47.4 | 46.8 (fs/wcs/bcs, 100 °C) | 42.6 |
+| trim DACs monotonic: smallest step | > 0 LSB | (issue 15) | - | 0.997 LSB | 0.995 LSB | not measured (no DACs) |
+| trim range beyond the target, nearer end | > 0 % | (issue 15) | - | 2.05 % (TRIMV, ff/bcs/wcs) | 2.05 % | not measured |
+| trim DNL / INL (information) | - | - | - | 0.004 / 0.008 LSB | 0.005 / 0.008 LSB | - |
+| PSRR 10 kHz | ≥ 50 dB | ≥ 50 dB | - | 50.7 (ss/wcs/wcs, 100 °C, 1.08 V) | 50.6 (fs/wcs/wcs, 100 °C, 1.08 V) | 54.6 (typ) |
+| PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 41.1 | 41.0 (ff/wcs/bcs, 100 °C) | 42.6 |
 | phase margin, bandgap loop | ≥ 50° | ≥ 50° | - | 56.8 (ss/wcs/wcs, −10 °C, 1.32 V) | 54.2 (ff/wcs/wcs, −10 °C, 1.32 V) | 59.9 |
-| phase margin, current generator | ≥ 50° | ≥ 50° | - | 85.1 | 84.9 | 85.0 |
-| **ripple: outputs, instantaneous** | < 1 % | < 1 % | - | **9.40 FAIL** (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz) | **9.52 FAIL** (isrc1, ss/wcs/wcs, 100 °C, 1.08 V, 1 MHz) | **15.4 FAIL** (isrc1, typ, 50 MHz) |
-| ripple: outputs, 20 ns average (information) | - | - | - | 0.92 | 0.97 (isrc1, typ, 27 °C, 1.08 V, 1 MHz) | 0.50 |
-| ripple: Vref | ≤ 1 % | (issue 4) | - | 0.26 | 0.40 | 0.52 |
-| Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.76 (isnk4, ff/bcs/bcs, 100 °C) | 1.75 (isnk4, ff/bcs/bcs, 100 °C, 1.08 V) | 4.0 |
-| **delivered 10 µA, lowest** | ≥ 9.2 µA | 10 µA, master's ±8 % | - | **8.81 FAIL** (isrc1 at 0.97 V, ff/bcs/wcs, 100 °C, 1.32 V) | **8.81 FAIL** (same point) | **8.69 FAIL** (isrc1 at 0.73 V, ff/bcs/wcs, 100 °C) |
-| **delivered 10 µA, highest** | ≤ 10.8 µA | 10 µA, master's ±8 % | - | **11.25 FAIL** (isnk1 at 0.66 V, ss/wcs/bcs, −10 °C, 1.32 V) | **11.29 FAIL** (isnk1 at 0.66 V, ff/wcs/bcs, −10 °C, 1.32 V) | **11.05 FAIL** (isnk4, ss/wcs/bcs, −10 °C) |
-| start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 10.9 (ss/wcs/wcs, −10 °C, PD release) | 11.5 (ss/wcs/wcs, 100 °C, PD release) | 9.5 |
+| phase margin, current generator | ≥ 50° | ≥ 50° | - | 72.3 | 72.3 | 85.0 |
+| **ripple: outputs, instantaneous** | < 1 % | < 1 % | - | **8.69 FAIL** (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 50 MHz) | **8.70 FAIL** (isrc1, ss/wcs/wcs, 100 °C, 1.08 V, 50 MHz) | **15.4 FAIL** (isrc1, typ, 50 MHz) |
+| ripple: outputs, 20 ns average (information) | - | - | - | 0.88 | 0.88 | 0.50 |
+| ripple: Vref | ≤ 1 % | (issue 4) | - | 0.22 | 0.35 | 0.52 |
+| Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.97 (isnk1, ff/bcs/bcs, 100 °C) | 1.95 (isnk1, ff/bcs/bcs, 100 °C, 1.08 V) | 4.0 |
+| delivered 10 µA, lowest (after the trim) | ≥ 9.2 µA | 10 µA, master's ±8 % | - | 9.73 (isrc1 at 0.97 V, ff/bcs/bcs, 100 °C, 1.32 V) | 9.73 (isrc1 at 0.97 V, sf/bcs/bcs, 100 °C, 1.32 V) | **8.69 FAIL** (untrimmed) |
+| delivered 10 µA, highest (after the trim) | ≤ 10.8 µA | 10 µA, master's ±8 % | - | 10.26 (isnk1 at 0.66 V, ss/wcs/wcs, −10 °C, 1.32 V) | 10.30 (isnk1 at 0.66 V, ff/wcs/wcs, −10 °C, 1.32 V) | **11.05 FAIL** (untrimmed) |
+| start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 10.6 (ss/wcs/wcs, 100 °C, PD release) | 11.8 (ss/wcs/wcs, 100 °C, PD release) | 9.5 |
 | no zero-current state | yes | yes | - | yes | yes | yes |
-| PD supply current | ≤ 1 µA (stated) | (issue 4) | - | 0.35 µA | 0.35 µA | 0.014 µA |
-| DRC / LVS / rings | 0 / match / pass | clean | - | 0 / match (109 devices) / 4 checks pass |  | same layout |
+| PD supply current | ≤ 1 µA (stated) | (issue 4) | - | 0.37 µA | 0.37 µA | 0.014 µA |
+| DRC / LVS / rings | 0 / match / pass | clean | - | 0 / match (109 devices) / 4 checks pass (the drawn block) |  | same layout |
 
 What the FAIL rows are, in short (each entry of `specs/unmet.yaml` gives the reason in full):
-- **Master current and the delivered copies:** an untrimmed rppd Rset spreads ±9.9 % over the
-  RES corners, so the master spans 44.13–55.93 µA and its 1/5 copies 8.81–11.29 µA. The
-  resistor-trim DAC (issue 15) is what will meet the brief's ±8 %. The extraction adds about 250 Ω
-  of routing and 22 Ω a segment joint in the Rset path (−1.4 % at typ).
+- **Master current and the delivered copies, extracted view only:** the layout is of the block
+  without the trim DACs (their layout follows: item `trim_dac_layout`), so its extraction is
+  untrimmed. An untrimmed rppd Rset spreads ±9.9 % over the RES corners; the schematic with the DACs
+  meets the rows after one trim (48.73–51.02 µA at all 45 corners, 3 supplies, −10..100 °C). The
+  extraction adds about 250 Ω of routing and 22 Ω a segment joint in the Rset path (−1.4 % at typ).
 - **Output ripple:** measured as the brief writes it, the instantaneous peak. Each 1 ns, 100 mV edge
   drives a displacement current through the outputs' drain-to-well capacitance, a spike of
-  9.4–15 % of 10 µA for about 1 ns. Averaged over 20 ns the change is under 1 % (printed beside it).
+  8.7–15 % of 10 µA for about 1 ns. Averaged over 20 ns the change is under 1 % (printed beside it).
 - **Vref mismatch:** see below.
 - **Extracted supply row:** the extracted CI form runs DC at 1.08 V only, and the row now says so
   (it used to print the supplies asked for, 1.08..1.32 V).
 
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
 histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
-The 45-corner run takes 1164 ngspice runs, 689 s on 6 cores (the DC benches now also hold the
-outputs at compliance, and the ripple transients step at 200 ps). Its transients run at typ and the two
-short-form extremes. A separate transient run covered the eight corners {ss, ff, sf, fs} ×
+The 45-corner run takes 1344 ngspice runs, 1154 s on 6 cores (45 trim benches first, then the DC
+bench twice per corner and supply: at the default codes and at the trimmed ones). Its transients run
+at typ and the two short-form extremes. The trim of every corner, with DNL and INL, is in
+`docs/trim-report.md`. A separate transient run covered the eight corners {ss, ff, sf, fs} ×
 {wcs/wcs, bcs/bcs} at −10 and 100 °C, 1.08 and 1.32 V (338 runs, 102 s) and found:
 - ripple on the outputs, 20 ns average: 0.92 % (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 1 MHz; the
   instantaneous peak was not recorded then);
@@ -356,8 +364,12 @@ mismatch of 1.51 % in 170 s. Its draws differ from the schematic's, so it does n
 budget's 1.66 %.
 
 **Vref mismatch (unmet).** The brief asks for 3σ ≤ 1.5 % in a 40-run fixed-seed Monte Carlo.
-The design reaches **1.76 %** (40 runs, seed 1, at each of 1.08, 1.2 and 1.32 V), and the device budget
-predicts **1.66 %** (σ 3.33 mV). The old design measured 2.59 %.
+The block with the trim DACs reads **1.497 % at 1.08 V, 1.501 % at 1.2 V and 1.504 % at 1.32 V**
+(40 runs, seed 1; the ladder's segments and the switches are new instances, so every draw changed:
+the block without them read 1.76 %), and the device budget predicts **1.66 %** (σ 3.33 mV). So the
+row is not met at every supply; the CI's short form runs the Monte Carlo at both supply ends for
+this reason. The Vref rows are untrimmed in the brief; trimmed per run, the 3σ is 1.04–1.06 %
+(information). The old design measured 2.59 %.
 
 Three changes got it here (`docs/design-notes.md` §4):
 - Qn is built from a few wide npn units, because the kit draws one mismatch factor per instance.
@@ -381,8 +393,8 @@ device class at a time gives MOS alone 1.11 %, HBT alone 1.11 % and resistors al
 The mismatch and area rows meet at this topology and the kit's statistics. The design keeps the
 area row, and the table prints the mismatch row as FAIL in both views.
 
-What would close the gap is listed in the design notes: a resistor trim of R4, which is the brief's
-next release, or about 0.046 mm² of area.
+What would close the gap is about 0.046 mm² of area (the trim of R4 now exists, but the brief's row
+is untrimmed).
 
 ## Targets
 
