@@ -195,6 +195,8 @@ def test_monte_carlo_trim_reads_every_code_from_the_taps():
     assert list(t["codes_i"]) == [0, 0]
     assert t["imaster"][0] == pytest.approx(55.2e-6 * 0.502 / 0.552)
     assert t["imaster"][1] == pytest.approx(51.9e-6)
+    # the pin must be the default code's tap: here it is not (0.55 V against 0.60 V), and it shows
+    assert t["tap_check_v"] == pytest.approx(0.05) and t["tap_check_v"] > M.TAP_CHECK_V
 
 
 @pytest.mark.parametrize("bench_lsb_pct,agree", [(5.38, True), (5.38 * 1.049, True), (5.38 * 1.051, False),

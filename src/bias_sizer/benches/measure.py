@@ -800,6 +800,9 @@ def measure_mc(res: SimResult) -> dict:
     return out
 
 
+TAP_CHECK_V = 1e-4   # the default code's tap against the pin, every Monte Carlo run
+
+
 def _node(table: dict, name: str) -> float:
     key = f"v(xdut.{name.lower()})"
     return 0.0 if name.upper() == "VSS" else float(table.get(key, table.get(f"xdut.{name.lower()}"))[0])
@@ -824,7 +827,9 @@ def mc_trim(meta: dict, nodes: list[dict], vref: np.ndarray, imaster: np.ndarray
     v_tr, i_tr = vt[rows, cv], i_codes[rows, ci]
     return {"vref": v_tr, "imaster": i_tr, "codes_v": cv, "codes_i": ci,
             "vref_3sigma_pct": three_sigma_pct(v_tr), "imaster_3sigma_pct": three_sigma_pct(i_tr),
-            "vref_at_default_check_v": float(np.max(np.abs(vt[:, int(len(taps["TRIMV"]) // 2)] - vref)))}
+            # the pin is the default code's tap (no DC current through the mux): reading the taps
+            # must reproduce each run's Vref, else the tap names or the code order are wrong
+            "tap_check_v": float(np.max(np.abs(vt[:, int(len(taps["TRIMV"]) // 2)] - vref)))}
 
 
 def measure_loop(res: SimResult, plus_is_input: bool | None = None) -> dict:
@@ -1050,6 +1055,9 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"], where))
             if "trim" in m:
                 t = m["trim"]
+                if t["tap_check_v"] > TAP_CHECK_V:
+                    fails["vref_trimmed_3sigma_pct"].append(
+                        f"{where}: the default TRIMV tap differs from the VREF pin by {t['tap_check_v'] * 1e3:.2f} mV")
                 pts["vref_trimmed_3sigma_pct"].append(
                     (t["vref_3sigma_pct"], where + f", each run trimmed (TRIMV codes {int(t['codes_v'].min())}.."
                                                    f"{int(t['codes_v'].max())}, TRIMI {int(t['codes_i'].min())}.."

@@ -41,12 +41,6 @@ def write_netlist(design: Design, path: Path, loop_probe: bool = False, drawn: b
     return path
 
 
-def default_codes(design: Design) -> dict:
-    """The trim DACs' default (untrimmed) codes, {} without a trim."""
-    t = (design.report.get("trim") or {}).get("template")
-    return {"TRIMI": t["default_i"], "TRIMV": t["default_v"]} if t else {}
-
-
 NODESET_NODES = ("xdut.va", "xdut.vb", "vref", "xdut.vg", "xdut.vg2", "xdut.vset", "xdut.vcpc",
                  "xdut.vcn", "xdut.vgn", "xdut.vbn", "xdut.vbp", "xdut.vbc")
 # PMOS gate and cascode-gate nodes: a fixed VSG below VDD, so their guesses move with the supply

@@ -35,7 +35,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kit.binding import ToolError
-from .design import GRID_UM, RES_MIN_UM, T_REF_C, snap_um
+from .design import GRID_UM, RES_MIN_UM, snap_um
 
 RANGE_MARGIN = 0.15          # the range covers (process + mismatch) * (1 + RANGE_MARGIN): the rest of
                              # the corner models' spread beyond the short-form corners the sweeps visit
@@ -378,13 +378,6 @@ def trim_template(ladder: Ladder, model: str, rule_i: DacRule, rule_v: DacRule, 
                 bits_i=rule_i.bits, bits_v=rule_v.bits, default_i=rule_i.default_code,
                 default_v=rule_v.default_code)
 
-
-def code_bits(code: int, bits: int) -> list:
-    """Bit values (0/1), LSB first, of a code."""
-    return [(code >> k) & 1 for k in range(bits)]
-
-
-T_TRIM_C = T_REF_C   # the trim point: 27 C at the nominal supply (issue 15)
 
 
 def report_lines(tr: dict) -> list[str]:
