@@ -238,3 +238,17 @@ def test_trimmed_point_twin(tmp_path, bench_factor, agree):
     assert ok is agree, lines
     path.write_text(json.dumps([{"dac": "TRIMI", "corner": "ff/bcs/wcs", "vdd_v": 1.2, "trimmed": 50e-6}]))
     assert flow.trim_point_twins(got, path, True)[0] is False                            # nothing to compare
+
+
+def test_short_form_monte_carlo_at_both_supply_ends_once_each():
+    """The short form runs the row's Monte Carlo at both supply ends; a plan of one supply (the
+    planted-fault runs) runs it once, and the jobs have distinct names."""
+    from bias_sizer import flow
+    from bias_sizer.kit.binding import Corner
+    cond = flow.bench_conditions(load_spec("specs/bias_top.yaml"))
+    assert M.resolve_plan(True, "schematic", cond).mc_vdds_v == [1.08, 1.32]
+    one = M.resolve_plan(True, "schematic", cond, corners=[Corner()], vdds=[1.2])
+    assert one.mc_vdds_v == [1.2]
+    jobs = M.build_jobs(".subckt bias_top VDD VSS\n.ends\n", ".subckt bias_top VDD VSS\n.ends\n", one)
+    names = [j.name for j in jobs]
+    assert len(names) == len(set(names)) and sum(j.meta["kind"] == "mc" for j in jobs) == 1

@@ -1203,7 +1203,7 @@ def suite_plan(corners: list[Corner], temps: list[float], vdds: list[float], sho
         # the block does not meet); DC benches at every corner, AC benches at the short corners x
         # temperatures x supplies.
         plan.tran_pairs = [(min(temps), min(vdds)), (max(temps), max(vdds))]
-        plan.mc_vdds_v = [min(vdds), max(vdds)]
+        plan.mc_vdds_v = sorted({min(vdds), max(vdds)})   # one run when the plan has one supply
         if default_short:
             plan.ac_conditions = [Condition(c, t, v) for c in ac_corners for t in temps for v in vdds]
     return plan
