@@ -240,10 +240,13 @@ Everything not met is in one list, and CI prints it whole on every run (`bias-si
 the end of `bias-sizer check`):
 - every row that does not PASS in a view the CI runs, with its figure, where it occurs and the
   run-to-run spread of that figure;
-- every item of the brief that is not built yet. `specs/unmet.py` looks for each one: the trim DAC
-  and its sizing rule, the PTAT-current topology, the symbol, LEF and Verilog-A views, the datasheet,
+- every item of the brief that is not built yet. `specs/unmet.py` looks for each one: the trim
+  DACs' layout, the PTAT-current topology, the symbol, LEF and Verilog-A views, the datasheet,
   each planted fault the brief names, start-up at every corner, and the extracted view where the
   rows are set.
+
+A view that cannot measure a row lists it as `not measured` with the reason (the extraction of the
+drawn block has no trim DACs to sweep); the gate fails once that view measures it.
 
 Each entry is `open` or `out-of-reach`. An out-of-reach entry must name its analysis (a document
 section) and three recorded attempts, each with what was tried, the commit and the figure it gave.
@@ -423,25 +426,30 @@ is untrimmed).
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-Measured on this machine from a fresh clone of commit `1c551f3` (`git clone . /tmp/x && cd /tmp/x &&
-HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), while other jobs used the other six cores. The
-4-core column is the gate alone (`taskset -c 0-3`), run in the working tree on the same code.
+Measured on this machine from a fresh clone of commit `0e53167` (`git clone . /tmp/x && cd /tmp/x &&
+HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`), while other jobs used some of the other six cores.
+The second column is the same gate before the trim DACs (commit `1c551f3`, `taskset -c 0,1`).
 
-| step | 2 cores (`taskset -c 0,1`) | 4 cores (gate only) |
+| step | 2 cores, with the trim DACs | 2 cores, before them |
 |---|---|---|
-| install (.venv, .venv-pex; pip's cache warm) + unit tests (285, `-m "not slow"`) | 204 s (unit tests 176 s) | – |
+| install (.venv, .venv-pex; pip's cache warm) + unit tests (318 / 285, `-m "not slow"`) | 207 s (unit tests 177 s) | 204 s (176 s) |
 | spec against the brief | 0 s | 0 s |
-| size (default spec: allocation, hand equations, ngspice trim, corner sweeps, mismatch budget) | 42 s | 32 s |
-| short benches, schematic (DC at 5 corners with compliance points, AC/transients at 3, 40-run MC) | 159 s | 93 s |
+| size (default spec: allocation, hand equations, ngspice trim, corner sweeps, trim DACs, mismatch budget) | 62 s | 42 s |
+| short benches, schematic (trim bench at 5 corners; DC at 5 corners twice, default and trimmed codes; AC/transients at 3; 40-run MC at both supply ends) | 417 s | 159 s |
 | sizing's predictions against the benches | 0 s | 0 s |
-| layout / DRC (full deck, 0) / LVS (match) / rings | 19 / 50 / 5 / 0 s | 12 / 48 / 5 / 0 s |
-| RC extraction (kpex R with TICER + CC) | 178 s | 159 s |
-| short benches, extracted (13 runs, KLU) | 56 s | 29 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 14 s | 9 s |
+| layout / DRC (full deck, 0) / LVS (match) / rings | 22 / 65 / 9 / 0 s | 19 / 50 / 5 / 0 s |
+| RC extraction (kpex R with TICER + CC) | 188 s | 178 s |
+| short benches, extracted (13 runs, KLU) | 58 s | 56 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 16 s | 14 s |
 | spec table and unmet list | 0 s | 0 s |
-| planted faults (9, all caught) | 215 s | 189 s |
-| re-targeted specs (4 sizings, the −40..125 °C design's DC bench) | 332 s | 212 s |
-| **total** | **1274 s (21 min)**, limit 60 min | 788 s (gate) |
+| planted faults (10 / 9, all caught) | 431 s | 215 s |
+| re-targeted specs (5 / 4 sizings, the −40..125 °C design's trim and DC benches) | 888 s | 332 s |
+| **total** | **2364 s (39 min)**, limit 60 min | 1274 s (21 min) |
+
+The trim doubled the DC bench (it runs at the default codes for the Vref rows and at each corner's
+trimmed codes for the master-current rows), added a trim bench per corner and a second 40-run Monte
+Carlo (at 1.32 V: the row fails there and passes at 1.08 V), and every sizing now also sizes the
+DACs, sweeps the block with them at the corners and runs the mismatch budget over their devices.
 
 The schematic benches cost three times what they did at `f806d59` (93 s): the ripple transients now
 step at 200 ps to resolve the 1 ns edge (a 1 MHz run takes 14 s instead of 0.5 s), and every DC
@@ -450,8 +458,9 @@ point is solved again with the outputs at their compliance limit.
 The earlier design took 2107 s on 2 cores. It had 288 separate npn units, which this design replaces
 with 84, so extraction and the extracted benches are much lighter; the extracted benches also use KLU.
 
-`make signoff` is not part of CI: the 45-corner schematic form takes 689 s on 6 cores, and a
-40-run extracted MC takes 170 s.
+`make signoff` is not part of CI: the 45-corner schematic form takes 1154 s on 6 cores (1344 runs),
+its slow tests 293 s (40 passed, 5 skipped: the extraction test needs `build/sizing`), and a 40-run
+extracted MC takes 170 s.
 
 ## Planted faults
 
