@@ -207,11 +207,9 @@ def test_trim_lsb_twin(tmp_path, bench_lsb_pct, agree):
     import json
     from bias_sizer import flow
     pred = {"trim": {"TRIMI": {"lsb_ladder_frac": 0.0538}}}
-    path = tmp_path / "trim_schematic.json"
-    path.write_text(json.dumps([{"dac": "TRIMI", "corner": "tt/typ/typ", "lsb_pct": bench_lsb_pct}]))
-    ok, lines = flow.trim_twins(pred, path, True)
+    ok, lines = flow.trim_twins(pred, [{"dac": "TRIMI", "corner": "tt/typ/typ", "lsb_pct": bench_lsb_pct}], True)
     assert ok is agree and ("agree" in lines[0]) is agree
-    assert flow.trim_twins(pred, tmp_path / "missing.json", True)[0] is False
+    assert flow.trim_twins(pred, [], True)[0] is False
 
 
 def _dc_values(corner="ss/wcs/bcs", i0=50e-6):
@@ -231,13 +229,11 @@ def test_trimmed_point_twin(tmp_path, bench_factor, agree):
     got = {"imaster_a": {"values": _dc_values()}}
     assert flow.dc_at(got["imaster_a"]["values"], "ss/wcs/bcs", 27.0, 1.2) == pytest.approx(50e-6)
     assert flow.dc_at(got["imaster_a"]["values"], "ss/wcs/bcs", 40.0, 1.2) is None      # not bracketed
-    path = tmp_path / "trim.json"
-    path.write_text(json.dumps([{"dac": "TRIMI", "corner": "ss/wcs/bcs", "vdd_v": 1.2,
-                                 "trimmed": 50e-6 * bench_factor}]))
-    ok, lines = flow.trim_point_twins(got, path, True)
+    rows = [{"dac": "TRIMI", "corner": "ss/wcs/bcs", "vdd_v": 1.2, "trimmed": 50e-6 * bench_factor}]
+    ok, lines = flow.trim_point_twins(got, rows, True)
     assert ok is agree, lines
-    path.write_text(json.dumps([{"dac": "TRIMI", "corner": "ff/bcs/wcs", "vdd_v": 1.2, "trimmed": 50e-6}]))
-    assert flow.trim_point_twins(got, path, True)[0] is False                            # nothing to compare
+    rows = [{"dac": "TRIMI", "corner": "ff/bcs/wcs", "vdd_v": 1.2, "trimmed": 50e-6}]
+    assert flow.trim_point_twins(got, rows, True)[0] is False                            # nothing to compare
 
 
 def test_short_form_monte_carlo_at_both_supply_ends_once_each():

@@ -281,9 +281,11 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     if not lines:
         ok = False
         lines.append("box TC: no corner of the sizing's sweeps was measured by the DC bench")
-    ok, trim_lines = trim_twins(pred, p.build / "reports" / f"trim_{view}.json", ok)
+    trim_json = p.build / "reports" / f"trim_{view}.json"
+    trim_rows = json.loads(trim_json.read_text()) if trim_json.is_file() else []
+    ok, trim_lines = trim_twins(pred, trim_rows, ok)
     lines += trim_lines
-    ok, point_lines = trim_point_twins(got, p.build / "reports" / f"trim_{view}.json", ok)
+    ok, point_lines = trim_point_twins(got, trim_rows, ok)
     lines += point_lines
     iq = (got.get("iq_a") or {}).get("value")
     if iq is None:
@@ -298,13 +300,13 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
 TWIN_LSB_REL = 0.05    # the sizing's ladder LSB (resistor model) against the trim bench's at typ
 
 
-def trim_twins(pred: dict, trim_json: Path, ok: bool) -> tuple[bool, list[str]]:
+def trim_twins(pred: dict, rows: list[dict], ok: bool) -> tuple[bool, list[str]]:
     """Each DAC's LSB as the sizing's ladder predicts it (characterised resistor model, typ 27 C)
     against the trim bench's end-point LSB at typ (ngspice code sweep), within TWIN_LSB_REL: a
-    ladder tapped at the wrong nodes, a swapped code sense (negative LSB) or a factor 2 shows."""
+    ladder tapped at the wrong nodes, a swapped code sense (negative LSB) or a factor 2 shows.
+    rows: the trim bench's table (benches.measure.trim_table, build/reports/trim_<view>.json)."""
     lines = []
     for name, rule in (pred.get("trim") or {}).items():
-        rows = json.loads(trim_json.read_text()) if trim_json.is_file() else []
         got = next((r for r in rows if r["dac"] == name and r["corner"] == "tt/typ/typ"), None)
         if got is None:
             ok = False
@@ -343,12 +345,11 @@ def dc_at(values: list[dict], corner: str, temp_c: float, vdd_v: float) -> float
     return float(np.interp(vdd_v, vdds, at_v))
 
 
-def trim_point_twins(got: dict, trim_json: Path, ok: bool, temp_c: float = T_REF_C) -> tuple[bool, list[str]]:
+def trim_point_twins(got: dict, rows: list[dict], ok: bool, temp_c: float = T_REF_C) -> tuple[bool, list[str]]:
     """The trim bench's trimmed Imaster and Vref at each corner (an operating point at 27 C and the
     nominal supply, at the chosen code) against the trimmed DC temperature bench of the same corner
     interpolated to that point (fresh operating points at other temperatures and supplies), within
     TWIN_TRIM_REL: a code the DC bench did not apply (one TRIMI LSB is 5 %) or a swapped bit shows."""
-    rows = json.loads(trim_json.read_text()) if trim_json.is_file() else []
     lines = []
     for r in rows:
         key = "imaster_a" if r["dac"] == "TRIMI" else "vref_trimmed_v"
@@ -396,9 +397,9 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
     drawn = p.need(p.netlist_drawn, "size")
     res = run_layout(drawn, p.layout, logic_side)
     fig = {"area_mm2": {"value": res.area_mm2, "where": "layout bounding box"}}
-    dac_text = p.need(p.netlist, "size").read_text()
-    if dac_text != drawn.read_text():
-        est = dac_estimate_mm2(drawn.read_text(), dac_text, p.layout / f"{TOP}.layout.json", res.area_mm2)
+    dac_text, drawn_text = p.need(p.netlist, "size").read_text(), drawn.read_text()
+    if dac_text != drawn_text:
+        est = dac_estimate_mm2(drawn_text, dac_text, p.layout / f"{TOP}.layout.json", res.area_mm2)
         fig["area_mm2"] = {"value": res.area_mm2 + est["dac_mm2"],
                            "where": f"ESTIMATE: layout bounding box {res.area_mm2:.4f} mm2 + trim DACs "
                                     f"{est['dac_mm2']:.4f} mm2 (not drawn yet: ladder +{est['ladder_extra_um2']:.0f} um2, "
