@@ -53,6 +53,7 @@ from . import cells  # noqa: F401
 from .cells import cdl as cdlmod
 from .cells.block import Column, Device, Placed, _metal3, compose_block, gap_of_keys, read_devices, well_key
 from .cells.cmim import CmimSpec, cmim
+from .cells.cmos_rows import CmosRowsSpec, cmos_rows, tree_order
 from .cells.draw import Canvas, PinRef
 from .cells.mos_row import mos_row, row_spec_choices
 from .cells.npn_array import CENTROID_TOL_UM, NX_RANGE, NpnArraySpec, core_shapes, npn_array
@@ -106,9 +107,21 @@ def _size_key(d: Device) -> tuple:
     return (d.kind, round(d.params.get("w", 0) * 1e9), round(d.params.get("l", 0) * 1e9))
 
 
+MOS_CELL_MAX = len(LETTERS)   # devices of one MOS cell at most (one pattern letter each)
+_ROLE = re.compile(r"^([A-Za-z]+)")
+
+
+def mos_role(name: str) -> str:
+    """A device's role: its name's leading letters (``XTI0_0aN`` -> ``XTI``, the TRIMI tree;
+    ``XINV_TRIMV1P`` -> ``XINV``, the code inverters; ``XPD3`` -> ``XPD``)."""
+    return _ROLE.match(name).group(1)
+
+
 def mos_groups(devs: list[Device]) -> list[list[Device]]:
     """MOS devices grouped into rows: one (kind, w, l) per row; a size group whose devices all sit in
-    hierarchical instances (names with '_' from flattening an X call) is split per instance."""
+    hierarchical instances (names with '_' from flattening an X call) is split per instance; a size
+    group of more than ``MOS_CELL_MAX`` devices (the trim DACs' switches and inverters, all of one
+    size) is split by role (:func:`mos_role`), one cell per mux tree and one for the inverters."""
     groups: dict[tuple, list[Device]] = {}
     for d in devs:
         if d.kind in ("nmos", "pmos"):
@@ -120,13 +133,70 @@ def mos_groups(devs: list[Device]) -> list[list[Device]]:
         if None not in insts and len(insts) > 1:
             for inst in sorted(insts):
                 out.append([d for d in g if d.name.rsplit("_X", 1)[0] == inst])
+        elif len(g) > MOS_CELL_MAX:
+            roles = sorted({mos_role(d.name) for d in g})
+            parts = [[d for d in g if mos_role(d.name) == r] for r in roles]
+            if any(len(part) > MOS_CELL_MAX for part in parts):
+                raise ValueError(f"MOS group {key}: a role holds more than {MOS_CELL_MAX} devices")
+            out += parts
         else:
             out.append(g)
     return out
 
 
+_PAIR = re.compile(r"^(X.+)([NP])$")
+
+
+def cmos_pairs(devs: list[Device]) -> dict[str, dict[str, Device]]:
+    """Complementary pairs of the MOS size groups too large for one row cell (more than
+    ``MOS_CELL_MAX`` devices: the trim DACs' switches and code inverters): stem -> {'N': nmos, 'P':
+    pmos} for devices named ``<stem>N`` / ``<stem>P`` of one W and L (trim_dac.sp.j2 names each
+    transmission gate's and inverter's devices so)."""
+    sizes: dict[tuple, int] = {}
+    for d in devs:
+        if d.kind in ("nmos", "pmos"):
+            sizes[_size_key(d)] = sizes.get(_size_key(d), 0) + 1
+    out: dict[str, dict[str, Device]] = {}
+    for d in devs:
+        m = _PAIR.match(d.name)
+        if d.kind in ("nmos", "pmos") and m and sizes[_size_key(d)] > MOS_CELL_MAX and \
+                (m.group(2) == "N") == (d.kind == "nmos"):
+            out.setdefault(m.group(1), {})[m.group(2)] = d
+    return {k: v for k, v in out.items() if len(v) == 2 and _size_key(v["N"])[1:] == _size_key(v["P"])[1:]}
+
+
+def cmos_cells(devs: list[Device], ports: list[str]) -> list[tuple[list[str], list[Device]]]:
+    """The complementary pairs (:func:`cmos_pairs`) grouped into cells: pairs joined by a net that
+    only the pairs use and that is no block port (a mux node, an inverter's output) share a cell,
+    one cell per trim DAC. Returns [(stems in netlist order, devices)]."""
+    pairs = cmos_pairs(devs)
+    mine = {id(d) for v in pairs.values() for d in v.values()}
+    outside = {n for d in devs if id(d) not in mine for n in d.nets} | set(ports)
+    parent = {s: s for s in pairs}
+
+    def root(s):
+        while parent[s] != s:
+            s = parent[s]
+        return s
+    by_net: dict[str, list[str]] = {}
+    for stem, v in pairs.items():
+        for d in v.values():
+            for n in d.nets[:3]:
+                if n not in outside:
+                    by_net.setdefault(n, []).append(stem)
+    for stems in by_net.values():
+        for s in stems[1:]:
+            parent[root(s)] = root(stems[0])
+    groups: dict[str, list[str]] = {}
+    for stem in pairs:
+        groups.setdefault(root(stem), []).append(stem)
+    return [(stems, [pairs[s][k] for s in stems for k in "NP"]) for stems in groups.values()]
+
+
 def res_chains(devs: list[Device]) -> dict[tuple, list[tuple[str, list[Device]]]]:
-    """Resistor chains (series strings of one netlist prefix, e.g. ``XR1_1..XR1_64``) per (model, w, l)."""
+    """Resistor chains (series strings of one netlist prefix, e.g. ``XR1_1..XR1_64``) per (model, l):
+    one array per segment length. A chain whose segments differ in width (the R4 trim ladder) is
+    split into runs of one width, named ``<prefix>:<first>-<last>`` (segment numbers)."""
     chains: dict[str, list[Device]] = {}
     for d in devs:
         if d.kind in ("rppd", "rhigh", "rsil"):
@@ -134,10 +204,39 @@ def res_chains(devs: list[Device]) -> dict[tuple, list[tuple[str, list[Device]]]
     out: dict[tuple, list] = {}
     for name, segs in chains.items():
         segs.sort(key=lambda d: int(d.name.rsplit("_", 1)[1]) if d.name.rsplit("_", 1)[1].isdigit() else 0)
-        if len({_size_key(s) for s in segs}) != 1:
-            raise ValueError(f"resistor chain {name}: segments differ in size")
-        out.setdefault(_size_key(segs[0]), []).append((name, segs))
+        if len({_size_key(s)[2] for s in segs}) != 1:
+            raise ValueError(f"resistor chain {name}: segments differ in length")
+        runs = [[segs[0]]]
+        for s in segs[1:]:
+            if _size_key(s) != _size_key(runs[-1][0]):
+                runs.append([])
+            runs[-1].append(s)
+        model, _, l_nm = _size_key(segs[0])
+        for run in runs:
+            tag = name if len(runs) == 1 else f"{name}:{_seg_no(run[0])}-{_seg_no(run[-1])}"
+            out.setdefault((model, l_nm), []).append((tag, run))
     return out
+
+
+def _seg_no(d: Device) -> str:
+    return d.name.rsplit("_", 1)[1]
+
+
+def chain_design(tag: str) -> str:
+    """The netlist chain a run of :func:`res_chains` belongs to (``XR4:12-18`` -> ``XR4``)."""
+    return tag.split(":", 1)[0]
+
+
+def inner_nodes(segs: list[Device]) -> list[str]:
+    """Nets between consecutive segments of a series chain (node k joins segment k-1 and k, 1-based)."""
+    return [next(n for n in segs[k - 1].nets[:2] if n in segs[k].nets[:2]) for k in range(1, len(segs))]
+
+
+def chain_taps(segs: list[Device], devs: list[Device]) -> dict[int, str]:
+    """{k: net} of a chain's inner nodes that another device connects to (the trim ladder's taps)."""
+    own = {id(d) for d in segs}
+    used = {n for d in devs if id(d) not in own for n in d.nets}
+    return {k: n for k, n in enumerate(inner_nodes(segs), start=1) if n in used}
 
 
 def chain_ends(segs: list[Device]) -> tuple[str, str]:
@@ -211,9 +310,13 @@ def npn_groups(npn: list[Device], vss: str = "VSS") -> tuple[tuple[str, int, int
     return a, b
 
 
-def plan_block(devs: list[Device]) -> Plan:
-    """Deterministic grouping of the devices into generator cells (see module docstring)."""
+def plan_block(devs: list[Device], ports: list[str] | tuple = ()) -> Plan:
+    """Deterministic grouping of the devices into generator cells (see module docstring); ``ports``:
+    the block's ports (a CMOS switch cell brings out the ones its devices use)."""
     plan = Plan()
+    rails = ("VDD", "VSS")
+    paired = cmos_cells(devs, list(ports))
+    in_pairs = {id(d) for _, ds in paired for d in ds}
     npn = [d for d in devs if d.kind == "npn13G2"]
     if npn:
         (a_net, m, nx_a), (b_net, u, nx_b) = npn_groups(npn)
@@ -223,26 +326,54 @@ def plan_block(devs: list[Device]) -> Plan:
                        for r in core_shapes(base, NPN_SHAPES, NPN_CENTROID_TOL_UM)]
         plan.cells.append(("qarr", "npn", spec, {"QA": a_net, "QB": b_net}))
         plan.alts["qarr"] = alts
-    # resistor arrays: one multi-row cell per (model, w, l), chains joined inside the cell
+    # resistor arrays: one multi-row cell per (model, l), chains joined inside the cell; a chain's
+    # inner nodes that other devices use (trim taps) are ports of the cell
     for gi, (key, chains) in enumerate(sorted(res_chains(devs).items())):
-        model, w_nm, l_nm = key
+        model, l_nm = key
         letters = {name: LETTERS[i] for i, (name, _) in enumerate(chains)}
         seq = interleave({letters[n]: len(s) for n, s in chains})
-        nets = {}
+        nets, widths, taps = {}, {}, {}
         for name, segs in chains:
+            ch = letters[name]
             a, b = chain_ends(segs)
-            nets[f"{letters[name]}1"], nets[f"{letters[name]}2"] = a, b
+            nets[f"{ch}1"], nets[f"{ch}2"] = a, b
+            widths[ch] = segs[0].params["w"]
+            for k, net in chain_taps(segs, devs).items():
+                nets[f"{ch}_n{k}"] = net
+                taps.setdefault(ch, []).append(k)
+        w_common = max(widths.values(), key=lambda w: (list(widths.values()).count(w), -w))
+        w_nm = round(max(widths.values()) * 1e9)
+        other = tuple(sorted((ch, w) for ch, w in widths.items() if round(w * 1e9) != round(w_common * 1e9)))
         rows = square_rows(len(seq), w_nm, l_nm)
-        spec, *alts = [ResArraySpec(name=f"res{gi}", model=model, w_m=w_nm * 1e-9, l_m=l_nm * 1e-9,
-                                    pattern=res_pattern(seq, r))
+        spec, *alts = [ResArraySpec(name=f"res{gi}", model=model, w_m=w_common, l_m=l_nm * 1e-9,
+                                    pattern=res_pattern(seq, r), widths=other,
+                                    taps=tuple(sorted((ch, tuple(ks)) for ch, ks in taps.items())))
                        for r in [rows] + _res_row_alts(rows, len(seq))]
         for sp in (spec, *alts):
             object.__setattr__(sp, "_seq", seq)           # for re-folding to a target height
-            object.__setattr__(sp, "_letters", {ch: name for name, ch in letters.items()})   # layout_info
+            object.__setattr__(sp, "_letters", {ch: chain_design(name) for name, ch in letters.items()})   # layout_info
         plan.cells.append((spec.name, "res", spec, nets))
         plan.alts[spec.name] = alts
+    # CMOS switch cells (the trim DACs: transmission-gate trees and code inverters, one cell each)
+    for gi, (stems, ds) in enumerate(paired):
+        name = f"cmos{gi}"
+        mine = {id(d) for d in ds}
+        used = {n for d in devs if id(d) not in mine for n in d.nets} | set(ports)
+        by = {d.name: d for d in ds}
+        columns = [(str(k), tuple(by[st + "N"].nets[:3]), tuple(by[st + "P"].nets[:3])) for k, st in enumerate(stems)]
+        order = tree_order(columns, set(rails))
+        tags = {}
+        for k, st in enumerate(stems):
+            tags[f"N{k}"], tags[f"P{k}"] = st + "N", st + "P"
+        cports = sorted({n for d in ds for n in d.nets[:3] if n in used} - set(rails)) + list(rails)
+        spec = CmosRowsSpec(name=name, w_m=ds[0].params["w"], l_m=ds[0].params["l"], columns=tuple(order),
+                            ports=tuple(cports), vss=rails[1], vdd=rails[0])
+        object.__setattr__(spec, "_tags", tags)             # for layout_info (design names)
+        plan.cells.append((name, "cmos", spec, {}))
+        for st in stems:
+            plan.wells[st + "P"] = f"{name}_{spec.bulk_p}"     # flat_cdl prefixes internal nets
     # MOS rows
-    for gi, group in enumerate(mos_groups(devs)):
+    for gi, group in enumerate(mos_groups([d for d in devs if id(d) not in in_pairs])):
         name = f"mos{gi}"
         letters = {d.name: LETTERS[i] for i, d in enumerate(group)}
         # a lone device (one instance, no matching partner) gets no end dummies
@@ -354,6 +485,8 @@ def build_cells(plan: Plan) -> list[Placed]:
             cv, text = res_array(spec)
         elif kind == "mos":
             cv, text = mos_row(spec)
+        elif kind == "cmos":
+            cv, text = cmos_rows(spec)
         else:
             cv, text = cap_cell(spec, shield=shield_cap(nets))
         out.append(Placed(inst, cv, text, dict(nets)))
@@ -689,7 +822,7 @@ def schematic_cdl(netlist_text: str, extra_lines: list[str] | tuple = (), top: s
     devices (dummies and tap PCells, from :attr:`LayoutResult.extra_lines`) appended as they are.
     """
     ports, devs = design_devices(netlist_text, top)
-    wells = plan_block(devs).wells
+    wells = plan_block(devs, ports).wells
     lines = []
     for d in devs:
         p = d.params
@@ -768,7 +901,7 @@ def layout_bias_top(netlist_text: str, out_gds: Path | str, logic_side: str = "w
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     ports, devs = design_devices(netlist_text)
-    plan = plan_block(devs)
+    plan = plan_block(devs, ports)
     placed = build_cells(plan)
     for p in placed:          # the VSS net must be a port of some cell for the VSS label/track
         p.nets.setdefault("VSS", "VSS")
@@ -820,6 +953,8 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
             design[inst] = {ch: name for name, ch in _row_letters(spec).items()}
         elif kind == "res":
             design[inst] = dict(getattr(spec, "_letters", {}))
+        elif kind == "cmos":
+            design[inst] = dict(getattr(spec, "_tags", {}))
     devices = []
     for p in placed:
         dx, dy = block.offsets[p.inst]
@@ -827,7 +962,8 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
             b = d["bbox"].moved(dx, dy)
             x0, x1, y0, y1 = box(b)
             devices.append({"inst": p.inst, "tag": d["tag"], "kind": d["kind"],
-                            "design": design.get(p.inst, {}).get(d["tag"][0]), "bbox": [x0, y0, x1, y1]})
+                            "design": design.get(p.inst, {}).get(d["tag"], design.get(p.inst, {}).get(d["tag"][0])),
+                            "bbox": [x0, y0, x1, y1]})
     tracks = {net: [[y, *sorted([fx(a), fx(b)])] for y, a, b in v] for net, v in block.tracks.items()}
     ring = [d for d in block.devices if d["tag"] == "Tleft"][-1]["bbox"]
     x0, x1, y0, y1 = box(ring)

@@ -20,6 +20,13 @@ Routing (only Metal1/Metal2 inside the rows, Metal3 only in join columns west of
   gets a Metal3 join column west of the array;
 * a chain end (port) gets a short Metal2 stub (an escape range for the block router);
 * dummies at row ends are strapped on Metal1 to the ptap1 bar beside them (no channel tracks).
+
+Segments of different widths (``widths``: letter -> w) share one array of one length: every
+column has the pitch of the widest segment and each segment sits centred in its column, so
+every segment sees the same neighbours at the same distance. A chain's inner nodes named in
+``taps`` (letter -> inner node indices k, node ``X_n<k>`` after the k-th segment) are ports: a
+tapped ladder (the R4 trim ladder) is one array whose taps the block router reaches on the
+joint's Metal2 strap.
 """
 from __future__ import annotations
 
@@ -52,10 +59,21 @@ class ResArraySpec:
     space_m: float | None = None   # body-to-body spacing; None = SalBlock space rule (Sal_b)
     dummy_net: str = "VSS"
     tap_net: str | None = "VSS"    # ptap1 bar net; None = no bars
+    widths: tuple = ()             # ((letter, w_m), ...): segments of another width than w_m
+    taps: tuple = ()               # ((letter, (k, ...)), ...): inner nodes X_n<k> that are ports
 
     @property
     def rows(self) -> list[str]:
         return self.pattern.split("/")
+
+    def width_of(self, letter: str) -> float:
+        """Width (m) of the segments of ``letter`` (dummies: ``w_m``)."""
+        return dict(self.widths).get(letter, self.w_m)
+
+    @property
+    def w_max_m(self) -> float:
+        """The widest segment (m): it sets the column pitch."""
+        return max([self.w_m] + [w for _, w in self.widths])
 
 
 def chain_order(spec: ResArraySpec) -> list[tuple[int, int, str]]:
@@ -105,13 +123,14 @@ def segment_nets(spec: ResArraySpec) -> dict[tuple[int, int], tuple[str, str, st
 
 def ports(spec: ResArraySpec) -> list[str]:
     names = sorted({ch for ch in spec.pattern if ch not in "D/"})
+    taps = dict(spec.taps)
     extra = sorted({spec.dummy_net} | ({spec.tap_net} if spec.tap_net else set()))
-    return [p for ch in names for p in (f"{ch}1", f"{ch}2")] + extra
+    return [p for ch in names for p in (f"{ch}1", f"{ch}2", *(f"{ch}_n{k}" for k in taps.get(ch, ())))] + extra
 
 
 def column_pitch_nm(spec: ResArraySpec) -> int:
-    """Minimum legal column pitch: w + 2*Sal_c (SalBlock overhang) + Sal_b (SalBlock space), 10 nm grid."""
-    w_nm = round(spec.w_m * 1e9)
+    """Minimum legal column pitch: widest w + 2*Sal_c (SalBlock overhang) + Sal_b (SalBlock space), 10 nm grid."""
+    w_nm = round(spec.w_max_m * 1e9)
     space = round((spec.space_m if spec.space_m is not None else rule_um("Sal_b") * 1e-6) * 1e9)
     col = w_nm + 2 * round(rule_um("Sal_c") * 1000) + space
     return -(-col // 10) * 10
@@ -145,10 +164,15 @@ def _channel_nets(pins_by_ch: dict[int, list[PinRef]], port_nets: set, skip: set
 def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
     """Draw the array; returns (canvas, CDL text)."""
     cv = Canvas(spec.name)
-    w_nm, l_nm = round(spec.w_m * 1e9), round(spec.l_m * 1e9)
     col = column_pitch_nm(spec)
     half = (col // 2) - (col // 2) % 10
-    params = {"w": si_to_param(spec.w_m), "l": si_to_param(spec.l_m), "b": "0", "ps": "0.18u", "m": "1"}
+
+    def params_of(letter: str) -> dict:
+        return {"w": si_to_param(spec.width_of(letter)), "l": si_to_param(spec.l_m), "b": "0", "ps": "0.18u", "m": "1"}
+
+    def w_nm_of(letter: str) -> int:
+        return round(spec.width_of(letter) * 1e9)
+
     nets = segment_nets(spec)
     rows = spec.rows
     w2 = metal_spec(2).width_nm
@@ -156,14 +180,22 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
     ends_only = all(ch != "D" or c in (0, len(row) - 1) for row in rows for c, ch in enumerate(row))
     strap_dummies = spec.tap_net is not None and spec.tap_net == spec.dummy_net and ends_only
     # --- pass 1: rows at provisional y to learn the head geometry, then real y with channel heights
+    # the head geometry (y) is the same for every width; x is centred per segment (x_of)
     probe = Canvas(spec.name + "_probe")
-    probe.place(spec.model, params, 0, 0, {"PLUS": "a", "MINUS": "b"}, "p")
+    probe.place(spec.model, params_of("D"), 0, 0, {"PLUS": "a", "MINUS": "b"}, "p")
     pb = probe.devices[0]
     head_lo, head_hi = pb["pins"]["PLUS"].box, pb["pins"]["MINUS"].box
     bbox = pb["bbox"]
+    w0 = w_nm_of("D")
 
     def x_of(r: int, c: int) -> int:
-        return c * col + (half if r % 2 else 0) - w_nm // 2
+        """Origin of a w_m-wide segment centred in row r, column c (the head pins' frame)."""
+        return c * col + (half if r % 2 else 0) - w0 // 2
+
+    def x_place(r: int, c: int) -> int:
+        """PCell origin of the segment in row r, column c: its own width centred in the column (5 nm grid)."""
+        dw = w_nm_of(rows[r][c]) - w0
+        return x_of(r, c) - (dw // 2 - (dw // 2) % 5)
 
     # pins per channel from the column plan (relative to row origin)
     def pins_of(r: int, y0: int) -> list[tuple[int, PinRef]]:
@@ -184,10 +216,11 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
             by_ch.setdefault(c, []).append(p)
     where = _channel_nets(by_ch, set(ports(spec)), skip)
     multi = sorted(n for n, cs in where.items() if len(cs) > 1)
-    x_min = min(x_of(r, 0) for r in range(len(rows))) + bbox.left
+    x_min = min(x_place(r, 0) for r in range(len(rows))) + bbox.left
     join_x = {n: x_min - (k + 1) * PITCH_NM - 300 for k, n in enumerate(multi)}
     # intervals and tracks per channel
     port_set = set(ports(spec))
+    tapped = {f"{ch}_n{k}" for ch, ks in spec.taps for k in ks}   # joints that are ports: their strap is a pin
     chan_tracks: dict[int, list[tuple[str, int, int, int]]] = {}    # c -> [(net, x0, x1, track)]
     for c, pins in by_ch.items():
         ivs = []
@@ -228,7 +261,7 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
     for r in range(len(rows)):
         for c in range(len(rows[r])):
             tag, bot, top = nets[(r, c)]
-            cv.place(spec.model, params, x_of(r, c), row_y[r], {"PLUS": bot, "MINUS": top}, tag)
+            cv.place(spec.model, params_of(rows[r][c]), x_place(r, c), row_y[r], {"PLUS": bot, "MINUS": top}, tag)
     m1w = metal_spec(1).width_nm
     # --- channel straps
     for c, tracks in chan_tracks.items():
@@ -245,7 +278,7 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
             cv.box("Metal2", db.Box(x0, yt - pad_h, x1, yt + pad_h))
             if net in join_x:
                 cv.via(join_x[net], yt, 2, 3)
-            if net in port_set and len(pins) == 1:
+            if net in port_set and (len(pins) == 1 or net in tapped):
                 cv.pins.append(PinRef(net, "Metal2", db.Box(x0, yt - w2 // 2, x1, yt + w2 // 2)))
     w3 = metal_spec(3).width_nm
     for net, xj in join_x.items():
@@ -274,8 +307,8 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
                 if net == spec.tap_net:
                     tie_track(cv, track_y(c, t), x0, bars.left + RING_W_NM // 2)
                     tie_track(cv, track_y(c, t), x1, bars.right - RING_W_NM // 2)
-    body = [cdl.res(tag, bot, top, spec.model, spec.w_m, spec.l_m) for tag, bot, top in
-            (nets[rc] for rc in sorted(nets))]
+    body = [cdl.res(nets[rc][0], nets[rc][1], nets[rc][2], spec.model, spec.width_of(rows[rc[0]][rc[1]]), spec.l_m)
+            for rc in sorted(nets)]
     text = cdl.subckt(spec.name, ports(spec), body + lines)
     return cv, text
 
