@@ -37,11 +37,6 @@ class Paths:
         return self.sizing / f"{TOP}.sp"
 
     @property
-    def netlist_drawn(self) -> Path:
-        """The block as laid out: without the trim DACs (their layout follows in a later issue)."""
-        return self.sizing / f"{TOP}_drawn.sp"
-
-    @property
     def probe_netlist(self) -> Path:
         return self.sizing / f"{TOP}_probe.sp"
 
@@ -390,23 +385,19 @@ def nodeset_hints(p: Paths) -> dict | None:
 
 # ------------------------------------------------------------------------------ layout and sign-off
 def step_layout(p: Paths, logic_side: str = "west") -> dict:
-    """Generate the block's GDS and LVS schematic from the sized netlist as drawn (without the trim
-    DACs); record the area: the drawn bounding box plus an estimate of the DACs (layout/trim_estimate.py)."""
+    """Generate the block's GDS and LVS schematic from the sized netlist (the one the benches
+    simulate, trim DACs included); the area row is the drawn bounding box. Writes the area by cell
+    group (layout/area.py) to build/reports/area.md."""
+    from .layout.area import area_table, format_area_table
     from .layout.bias_top import run_layout
-    from .layout.trim_estimate import dac_estimate_mm2
-    drawn = p.need(p.netlist_drawn, "size")
-    res = run_layout(drawn, p.layout, logic_side)
-    fig = {"area_mm2": {"value": res.area_mm2, "where": "layout bounding box"}}
-    dac_text, drawn_text = p.need(p.netlist, "size").read_text(), drawn.read_text()
-    if dac_text != drawn_text:
-        est = dac_estimate_mm2(drawn_text, dac_text, p.layout / f"{TOP}.layout.json", res.area_mm2)
-        fig["area_mm2"] = {"value": res.area_mm2 + est["dac_mm2"],
-                           "where": f"ESTIMATE: layout bounding box {res.area_mm2:.4f} mm2 + trim DACs "
-                                    f"{est['dac_mm2']:.4f} mm2 (not drawn yet: ladder +{est['ladder_extra_um2']:.0f} um2, "
-                                    f"switches {est['mos_um2']:.0f} um2, x{est['packing']:.2f} packing of the drawn block)"}
+    res = run_layout(p.need(p.netlist, "size"), p.layout, logic_side)
+    x0, y0, x1, y1 = res.bbox_um
+    fig = {"area_mm2": {"value": res.area_mm2, "where": f"layout bounding box {x1 - x0:.1f} x {y1 - y0:.1f} um"}}
     for view in ("schematic", "extracted"):
         merge_measured(p.build, view, fig)
-    x0, y0, x1, y1 = res.bbox_um
+    groups = area_table(json.loads((p.layout / f"{TOP}.layout.json").read_text()))
+    _write_report(p.build / "reports" / "area.md", [f"# Where the area of {TOP} went ({res.area_mm2:.5f} mm2)", "",
+                                                     format_area_table(groups)])
     log(f"layout: {res.gds} ({x1 - x0:.1f} x {y1 - y0:.1f} um = {res.area_mm2:.4f} mm2, "
         f"{res.runtime_s:.1f} s)")
     return fig

@@ -352,6 +352,7 @@ def plan_block(devs: list[Device], ports: list[str] | tuple = ()) -> Plan:
         for sp in (spec, *alts):
             object.__setattr__(sp, "_seq", seq)           # for re-folding to a target height
             object.__setattr__(sp, "_letters", {ch: chain_design(name) for name, ch in letters.items()})   # layout_info
+            object.__setattr__(sp, "_segments", {letters[name]: [d.name for d in segs] for name, segs in chains})
         plan.cells.append((spec.name, "res", spec, nets))
         plan.alts[spec.name] = alts
     # CMOS switch cells (the trim DACs: transmission-gate trees and code inverters, one cell each)
@@ -703,7 +704,7 @@ def _pack_info(p: Placed) -> tuple[int, int, object]:
 
 
 PACK_SEED = 1              # the packing search is random but reproducible: run k uses seed PACK_SEED + k
-PACK_RUNS = 16             # independent simulated-annealing runs of the packing search ...
+PACK_RUNS = 48             # independent simulated-annealing runs of the packing search ...
 PACK_STEPS = 4000          # ... and steps per run
 PACK_WORKERS = 8           # runs in parallel (forked processes; at most the CPU count)
 PACK_T0 = 0.05             # initial temperature (relative area increase accepted with p = 1/e)
@@ -810,7 +811,7 @@ def _item_names(item) -> list:
     return [[name(p) for p in sub] for sub in item.subrows] if isinstance(item, Column) else name(item)
 
 
-PACK_TRIALS = 6            # packings composed for real (smallest estimated areas); the smallest block wins
+PACK_TRIALS = 8            # packings composed for real (smallest estimated areas); the smallest block wins
 
 
 # --------------------------------------------------------------------------- schematic
@@ -955,20 +956,29 @@ def layout_info(block: Canvas, plan: Plan, placed: list[Placed], mirror: bool = 
             design[inst] = dict(getattr(spec, "_letters", {}))
         elif kind == "cmos":
             design[inst] = dict(getattr(spec, "_tags", {}))
+    segments = {inst: getattr(spec, "_segments", {}) for inst, kind, spec, _ in plan.cells if kind == "res"}
     devices = []
     for p in placed:
         dx, dy = block.offsets[p.inst]
         for d in p.canvas.devices:
             b = d["bbox"].moved(dx, dy)
             x0, x1, y0, y1 = box(b)
-            devices.append({"inst": p.inst, "tag": d["tag"], "kind": d["kind"],
-                            "design": design.get(p.inst, {}).get(d["tag"], design.get(p.inst, {}).get(d["tag"][0])),
-                            "bbox": [x0, y0, x1, y1]})
+            entry = {"inst": p.inst, "tag": d["tag"], "kind": d["kind"],
+                     "design": design.get(p.inst, {}).get(d["tag"], design.get(p.inst, {}).get(d["tag"][0])),
+                     "bbox": [x0, y0, x1, y1]}
+            segs = segments.get(p.inst, {}).get(d["tag"][0])
+            if segs and d["tag"][1:].isdigit() and int(d["tag"][1:]) < len(segs):
+                entry["segment"] = segs[int(d["tag"][1:])]       # the resistor segment's netlist name
+            devices.append(entry)
     tracks = {net: [[y, *sorted([fx(a), fx(b)])] for y, a, b in v] for net, v in block.tracks.items()}
     ring = [d for d in block.devices if d["tag"] == "Tleft"][-1]["bbox"]
     x0, x1, y0, y1 = box(ring)
+    bb = block.cell.bbox()          # the finished block (already mirrored for an east logic side)
+    bx0, bx1, by0, by1 = bb.left, bb.right, bb.bottom, bb.top
+    ladders = sorted(inst for inst, kind, spec, _ in plan.cells if kind == "res" and getattr(spec, "taps", ()))
     return {"devices": devices, "tracks": tracks, "track_layer": f"Metal{block.track_layer}",
-            "logic_ring": [x0, y0, x1, y1], "npn_array": _npn_info(block, placed, box)}
+            "logic_ring": [x0, y0, x1, y1], "npn_array": _npn_info(block, placed, box),
+            "bbox_nm": [bx0, by0, bx1, by1], "ladders": ladders}
 
 
 def _npn_info(block: Canvas, placed: list[Placed], box) -> dict | None:

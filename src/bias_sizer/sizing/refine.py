@@ -25,19 +25,20 @@ LOOP_ERR_MAX_V = 5e-3       # |Va - Vb| above this = not in regulation (latched 
 CG_ERR_MAX_V = 5e-3         # |Vset - Vref| above this = current generator not in regulation
 
 
-def netlist_text(design: Design, loop_probe: bool = False, drawn: bool = False) -> str:
-    """The plain subcircuit text (no .lib lines): usable for simulation includes and as CDL source.
-    With the trim DACs once the sizing has them (``report['trim']``); ``drawn``: the block as laid
-    out, without them (the DAC's layout follows in a later issue)."""
-    t = None if drawn else (design.report.get("trim") or {}).get("template")
+def netlist_text(design: Design, loop_probe: bool = False, trim: bool = True) -> str:
+    """The plain subcircuit text (no .lib lines): the one sized netlist that the benches simulate and
+    the layout, LVS and extraction draw from. With the trim DACs once the sizing has them
+    (``report['trim']``); ``trim=False``: without them, as the refine rounds simulate the block
+    before the DACs are sized."""
+    t = (design.report.get("trim") or {}).get("template") if trim else None
     return render("circuits/bias_top.sp.j2", d=design.as_template(), loop_probe=loop_probe, t=t)
 
 
-def write_netlist(design: Design, path: Path, loop_probe: bool = False, drawn: bool = False) -> Path:
+def write_netlist(design: Design, path: Path, loop_probe: bool = False) -> Path:
     """Write the rendered subcircuits to ``path`` (parent folders created)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist_text(design, loop_probe, drawn))
+    path.write_text(netlist_text(design, loop_probe))
     return path
 
 
@@ -412,7 +413,6 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
     design = hand_design(spec, dev)
     design = refine(design, work_dir / "refine", dev, verbose)
     write_netlist(design, work_dir / "bias_top.sp")
-    write_netlist(design, work_dir / DRAWN_NETLIST, drawn=True)
     write_report(design, work_dir / "sizing_report.md")
     (work_dir / "design.json").write_text(json.dumps(design.params, indent=1))
     write_predictions(design, work_dir / PREDICTIONS_FILE)
@@ -421,7 +421,6 @@ def size_design(spec: dict, work_dir: Path, verbose: bool = True) -> Design:
 
 
 PREDICTIONS_FILE = "predictions.json"
-DRAWN_NETLIST = "bias_top_drawn.sp"   # the block as laid out: without the trim DACs (their layout follows)
 
 
 def write_predictions(design: Design, path: Path) -> Path:

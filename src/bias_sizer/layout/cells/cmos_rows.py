@@ -35,7 +35,7 @@ from .tap_ring import add_tap_ring
 
 PITCH_NM = 500             # Metal2 track / Metal3 column pitch
 TRACK_GAP_NM = 500         # end-to-end space of two nets sharing a track (via pads + Mn_b)
-COL_GAP_NM = 400           # Activ-to-Activ space between columns (as mos_row's instances)
+COL_GAP_NM = 300           # Activ-to-Activ space between columns (Act.b 0.21 um; the Via1 pads of neighbouring strips 0.6 um apart)
 HALF_GAP_NM = 600          # ptap1 ring of the NMOS half to the PMOS half's NWell (NBL.f 0.50 um + margin)
 PAD_NM = 290               # Via2/Via3 landing pad width on Metal3 (the verticals' width)
 MIN_TRACK_NM = 500         # a track at least this long (Mn.d: 0.144 um^2 at its 0.29 um pad height)

@@ -124,8 +124,28 @@ def snap_up(value: int, pitch: int) -> int:
     return -(-value // pitch) * pitch
 
 
+SHARE_GAP_NM = 500    # end-to-end space of two nets sharing a channel track (via pads + Mn_b, rounded up)
+
+
+def share_tracks(spans: dict[str, tuple[int, int]], gap_nm: int = SHARE_GAP_NM) -> dict[str, int]:
+    """Left-edge packing of channel tracks: net -> track index; nets whose x spans (dbu) stay
+    ``gap_nm`` apart share a track (fewest tracks for interval spans)."""
+    ends: list[int] = []
+    out = {}
+    for net in sorted(spans, key=lambda n: (spans[n][0], spans[n][1], n)):
+        lo, hi = spans[net]
+        t = next((k for k, e in enumerate(ends) if e + gap_nm <= lo), None)
+        if t is None:
+            t = len(ends)
+            ends.append(0)
+        ends[t] = hi
+        out[net] = t
+    return out
+
+
 def route_channel(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, grid_name: str = "route_m1m2",
-                  first_track: int = 1, always: set | None = None) -> dict[str, int]:
+                  first_track: int = 1, always: set | None = None,
+                  spans: dict[str, tuple[int, int]] | None = None) -> dict[str, int]:
     """Connect pins of the same net with one horizontal track each in a channel above (side='top')
     or below (side='bottom') ``edge_y``.
 
@@ -133,6 +153,9 @@ def route_channel(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, grid_n
     (laygo2 ``route`` on the m1m2 grid). Returns {net: track y (dbu)}. Pin x centres are snapped to
     the routing grid pitch; the stub jogs on Metal1 where the pin centre is off-grid.
     Nets in ``always`` get a track even with one pin (to be joined to another channel).
+    ``spans``: net -> the x extent (dbu) its track will finally take (joins and stubs the caller
+    adds included); given, nets whose extents do not overlap share a track (:func:`share_tracks`),
+    else every net has a track of its own.
     """
     g = cv.tech.routing[grid_name]
     pitch = int(g.hgrid.range[1])
@@ -144,7 +167,16 @@ def route_channel(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, grid_n
     base = snap_up(edge_y, pitch) if side == "top" else -snap_up(-edge_y, pitch)
     tracks = {}
     m1w = metal_spec(1).width_nm
-    for k, net in enumerate(nets):
+    if spans is not None:
+        h = via_spec(1).size_nm // 2 + via_spec(1).enc_upper_end_nm
+        own = {n: [p.box.center().x for p in pins if p.net == n] for n in nets}
+        full = {n: (min(spans.get(n, (min(v), max(v)))[0], min(v)) - h, max(spans.get(n, (min(v), max(v)))[1], max(v)) + h)
+                for n, v in own.items()}
+        index = share_tracks(full)
+    else:
+        index = {n: k for k, n in enumerate(nets)}
+    for net in nets:
+        k = index[net]
         y = base + sign * (first_track + k) * pitch
         tracks[net] = y
         group = [p for p in pins if p.net == net]

@@ -135,7 +135,7 @@ def join_channels(cv: Canvas, channels: list[tuple[dict, list[PinRef]]], x_left:
     return x
 
 
-def track_pins(cv: Canvas, tracks: dict, pins: list[PinRef], min_len_nm: int = 2000) -> None:
+def track_pins(cv: Canvas, tracks: dict, pins: list[PinRef], min_len_nm: int = 2000) -> None:   # = STUB_NM
     """Offer every S/D channel track as a Metal2 candidate pin for a block router (a net with one
     S/D strip gets a Metal2 stub of ``min_len_nm`` on its own track, so closely spaced strips of
     short devices still get escape points one Metal3 pitch apart)."""
@@ -169,9 +169,30 @@ def _draw_row(spec: MosRowSpec, devs: list[tuple[str, str, str, str]], always_ga
         x = snap_up(act.right + spec.gap_nm, 10)
     both = ({p.net for p in sd_pins} & {p.net for p in g_pins}) | always_gate
     lo = route_channel(cv, sd_pins, "bottom", min(p.box.bottom for p in sd_pins),
-                       always={p.net for p in sd_pins})
-    hi = route_channel(cv, g_pins, "top", max(p.box.top for p in g_pins), always=both)
+                       always={p.net for p in sd_pins}, spans=_final_spans(spec, sd_pins, always_gate, STUB_NM))
+    hi = route_channel(cv, g_pins, "top", max(p.box.top for p in g_pins), always=both,
+                       spans=_final_spans(spec, g_pins, always_gate, 0))
     return cv, lo, hi, sd_pins, g_pins
+
+
+STUB_NM = 2000             # S/D channel tracks are offered to the block router at least this long (track_pins)
+FAR_NM = 10 ** 9
+
+
+def _final_spans(spec: MosRowSpec, pins: list[PinRef], joined: set, stub_nm: int) -> dict[str, tuple[int, int]]:
+    """The x extent (dbu) each channel track finally takes, for sharing tracks between nets: a net
+    joined to another channel runs to the join columns west of the row, the tap and dummy nets are
+    tied to both ring bars (the whole width), an S/D track is at least ``stub_nm`` long."""
+    out = {}
+    for net in {p.net for p in pins}:
+        xs = [p.box.center().x for p in pins if p.net == net]
+        lo, hi = min(xs), max(max(xs), min(xs) + stub_nm)
+        if net in (spec.tap_net, spec.dummy_net):
+            lo, hi = -FAR_NM, FAR_NM
+        elif net in joined:
+            lo = -FAR_NM
+        out[net] = (lo, hi)
+    return out
 
 
 def _paste(dst: Canvas, src: Canvas, dy: int) -> None:

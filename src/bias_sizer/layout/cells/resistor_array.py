@@ -128,12 +128,25 @@ def ports(spec: ResArraySpec) -> list[str]:
     return [p for ch in names for p in (f"{ch}1", f"{ch}2", *(f"{ch}_n{k}" for k in taps.get(ch, ())))] + extra
 
 
-def column_pitch_nm(spec: ResArraySpec) -> int:
-    """Minimum legal column pitch: widest w + 2*Sal_c (SalBlock overhang) + Sal_b (SalBlock space), 10 nm grid."""
-    w_nm = round(spec.w_max_m * 1e9)
+def column_pitch_nm(spec: ResArraySpec, w_a_m: float | None = None, w_b_m: float | None = None) -> int:
+    """Minimum legal pitch (10 nm grid) between two neighbouring columns of widths ``w_a``, ``w_b``
+    (default: the widest segment): (w_a + w_b)/2 + 2*Sal_c (SalBlock overhang) + Sal_b (SalBlock space)."""
+    w_nm = round(((w_a_m or spec.w_max_m) + (w_b_m or spec.w_max_m)) / 2 * 1e9)
     space = round((spec.space_m if spec.space_m is not None else rule_um("Sal_b") * 1e-6) * 1e9)
     col = w_nm + 2 * round(rule_um("Sal_c") * 1000) + space
     return -(-col // 10) * 10
+
+
+def column_x_nm(spec: ResArraySpec) -> list[int]:
+    """Centre x (dbu) of every column: each pitch the least that the segments of every row in the
+    two columns need (:func:`column_pitch_nm`), so an array of one width has one pitch."""
+    rows = spec.rows
+    xs = [0]
+    for c in range(max(len(r) for r in rows) - 1):
+        need = [column_pitch_nm(spec, spec.width_of(r[c]), spec.width_of(r[c + 1]))
+                for r in rows if c + 1 < len(r)]
+        xs.append(xs[-1] + max(need))
+    return xs
 
 
 def pack_tracks(intervals: list[tuple[str, int, int]]) -> dict[int, int]:
@@ -164,8 +177,9 @@ def _channel_nets(pins_by_ch: dict[int, list[PinRef]], port_nets: set, skip: set
 def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
     """Draw the array; returns (canvas, CDL text)."""
     cv = Canvas(spec.name)
-    col = column_pitch_nm(spec)
-    half = (col // 2) - (col // 2) % 10
+    col_x = column_x_nm(spec)
+    col = min([b - a for a, b in zip(col_x, col_x[1:])] or [column_pitch_nm(spec)])
+    half = (col // 2) - (col // 2) % 10      # odd rows' shift: half the narrowest pitch
 
     def params_of(letter: str) -> dict:
         return {"w": si_to_param(spec.width_of(letter)), "l": si_to_param(spec.l_m), "b": "0", "ps": "0.18u", "m": "1"}
@@ -190,7 +204,7 @@ def res_array(spec: ResArraySpec) -> tuple[Canvas, str]:
 
     def x_of(r: int, c: int) -> int:
         """Origin of a w_m-wide segment centred in row r, column c (the head pins' frame)."""
-        return c * col + (half if r % 2 else 0) - w0 // 2
+        return col_x[c] + (half if r % 2 else 0) - w0 // 2
 
     def x_place(r: int, c: int) -> int:
         """PCell origin of the segment in row r, column c: its own width centred in the column (5 nm grid)."""
