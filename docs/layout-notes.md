@@ -361,3 +361,34 @@ ones. Frozen netlist: build/npn_helper/sizing/bias_top.sp, Q1 = 27 x Nx=1 (va), 
   every run). Tried: `NPN_CENTROID_TOL_UM` 1.0 (adds the 0.52 um shapes), `NPN_SHAPES` 12,
   `PACK_SEED` 100/200/300, `PACK_RUNS` 32, `PACK_STEPS` 8000, `PACK_TRIALS` 12: 0.0387..0.0399,
   always the same npn shape; the spread is the packer's seed noise (~3 %), none kept.
+
+## The trim DACs drawn (Dec 2026) - cmos_rows.py, resistor_array.py widths/taps, area.py
+The layout, the LVS schematic, the extraction and the benches now all come from the one sized
+netlist `build/sizing/bias_top.sp` (the block without the DACs and its area estimate are gone).
+- **Ladder.** Resistor arrays are planned per (model, length): the R4 ladder (20 coarse segments
+  of three widths, 8 fine ones, all 27.09 um) is one array. A chain whose segments differ in width
+  is split into runs of one width (`XR4:1-11`, `XR4:12-18`, `XR4:19-20`, `XR4F`), each a pattern
+  letter, interleaved over the rows with end dummies like every other array. `ResArraySpec.widths`
+  gives a letter its own width; each column pitch is the least its two neighbours need
+  (`column_x_nm`), each segment centred in its column. An inner node that another device uses (a
+  TRIMI or TRIMV tap) is a port of the array (`ResArraySpec.taps`): the block router reaches it on
+  the joint's Metal2 strap.
+- **Switches.** A size group of more MOS than pattern letters (the DACs' 68 transmission-gate and
+  inverter devices, all W 0.3 / L 0.13 um, ng 1 as the schematic) is drawn as complementary pairs
+  (`<stem>N` / `<stem>P`) in one `cmos_rows` cell per DAC: pairs that share a net nobody else uses
+  (a mux node, an inverter's output) share a cell. The NMOS row (mirrored: S/D channel on top, in a
+  ptap1 ring) and the PMOS row (S/D channel below, NWell + ntap1 ring) stand column for column; a
+  net on several channels is joined by one Metal3 vertical (290 nm wide, as its via pads: a 200 nm
+  line between two pads 200 nm apart is an M3.b notch), a port's vertical runs the cell's height
+  and is its pin (the block router's escape runs along it). Channel tracks are shared by nets whose
+  spans do not overlap; the column order is improved by single-column moves that lower the track
+  count (`tree_order`, estimated by `order_cost`: 30 -> 18 tracks over the four channels, each DAC). Each cell: 17 columns, 21.7 x 16.1 um,
+  DRC 0, LVS match on its own.
+- **Shared MOS channel tracks.** `route_channel(spans=...)`: the MOS rows now also share channel
+  tracks between nets whose final extents (join columns, ring ties, 2 um S/D stubs) do not overlap:
+  13463 -> 13382 um^2 over the default design's MOS cells.
+- **Packing.** `PACK_RUNS` 48 (was 16), `PACK_TRIALS` 8: the block with the DACs measured 0.04006
+  (16 runs), 0.04002 (48 runs, 0.4 um column gap), 0.03988 mm^2 (48 runs, 0.3 um column gap).
+- **Area by cell group** (`layout/area.py`, written by `bias-sizer layout` to
+  `build/reports/area.md`): each cell's outline (its devices and rings), the logic-side ring, and
+  the rest of the bounding box as routing and gaps. See the README for the table before and after.
