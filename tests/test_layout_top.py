@@ -77,6 +77,8 @@ LVS_FAULTS = {
     "net_short": {"short_nets": {"a": "vbn", "b": "VSS"}},
     "net_open": {"open_net": {"net": "vbn"}},
     "device_missized": {"shrink_device": {"device": "XP2", "frac": 0.3}},
+    "trim_switch_gate_opened": {"open_gate": {"device": "XTV1_0aN"}},
+    "ladder_segment_shorted": {"short_device": {"segment": "XR4_14"}},
 }
 
 

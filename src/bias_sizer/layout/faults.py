@@ -15,6 +15,11 @@ Entries of ``faults/faults.yaml`` with ``target: layout`` carry ``edit: {<op>: {
   (``device`` = design name such as ``XR4`` or ``XP2``; ``index`` = which unit/segment)
 * ``shrink_device: {device, index: 0, frac, layer: Activ}`` cut the bottom ``frac`` of a device's
   Activ (W of a MOS drawn smaller: a mis-sized device for LVS)
+* ``open_gate: {device, index: 0}``                    delete the contacts of the device's gate poly
+  outside its Activ (the GatPoly bar's Cont): the gate is left floating (an open gate net for LVS)
+* ``short_device: {segment}``                           a Metal1 strap along a resistor segment's centre
+  line from its bottom head to its top head (``segment`` = netlist name such as ``XR4_14``, the
+  ``segment`` key of a resistor array's device in the layout info): the segment shorted for LVS
 * ``replace_pcell: {...}`` is not available: the block is flat, so PCell parameters cannot be edited
   in place; ``shrink_device`` is the geometric equivalent.
 
@@ -170,9 +175,81 @@ def shrink_device(ed: Edit, device: str, frac: float, index: int = 0, layer: str
     return 1
 
 
+def gate_contacts(ed: Edit, device: str, index: int = 0) -> list:
+    """The Cont shapes on the device's gate poly outside its Activ: the contacts of the poly
+    connected to the device's channel (GatPoly over Activ wholly inside its outline)."""
+    b = _device(ed, device, index)
+    act = db.Region(ed.shapes("Activ"))
+    poly = db.Region(ed.shapes("GatPoly")).merged()
+    channel = (poly & act).inside(db.Region(b))
+    if channel.is_empty():
+        raise ToolError(f"layout fault open_gate: {device} has no gate channel (GatPoly over Activ) in its outline")
+    gate = poly.interacting(channel)
+    out = []
+    for s in ed.shapes("Cont").each_overlapping(gate.bbox()):
+        cut = db.Region(s.bbox())
+        if not cut.inside(gate).is_empty() and cut.interacting(act).is_empty():
+            out.append(s)
+    return out
+
+
+def open_gate(ed: Edit, device: str, index: int = 0) -> int:
+    """Delete the contacts of the device's gate poly (the GatPoly bar outside its Activ): the poly
+    keeps no link to the Metal1 gate stub, so the gate floats (every device sharing that poly
+    too: one device for the switch rows)."""
+    hits = gate_contacts(ed, device, index)
+    if not hits:
+        raise ToolError(f"layout fault open_gate: {device} has no contact on its gate poly")
+    for s in hits:
+        ed.shapes("Cont").erase(s)
+    return len(hits)
+
+
+def _segment(ed: Edit, segment: str) -> db.Box:
+    """Outline (dbu) of the resistor segment whose netlist name is ``segment``."""
+    hits = [d for d in ed.info.get("devices", []) if d.get("segment") == segment]
+    if len(hits) != 1:
+        raise ToolError(f"layout fault: resistor segment {segment} not in the layout info ({len(hits)} found)")
+    return db.Box(*hits[0]["bbox"])
+
+
+def segment_heads(ed: Edit, segment: str) -> tuple[db.Box, db.Box]:
+    """(bottom, top) Metal1 head of a resistor segment: the lowest and the highest Metal1 shape
+    wholly inside its outline (the PCell's two terminal pins)."""
+    b = _segment(ed, segment)
+    m1 = [s.bbox() for s in _select(ed, "Metal1", b, inside=True)]
+    if len(m1) < 2:
+        raise ToolError(f"layout fault short_device: {segment} has {len(m1)} Metal1 head(s) in its outline, not 2")
+    lo, hi = min(m1, key=lambda q: q.bottom), max(m1, key=lambda q: q.top)
+    if lo.top >= hi.bottom:
+        raise ToolError(f"layout fault short_device: the Metal1 heads of {segment} overlap in y")
+    return lo, hi
+
+
+def short_device(ed: Edit, segment: str, width_um: float | None = None) -> int:
+    """A Metal1 strap (default width: the Metal1 minimum) along the segment's centre line from its
+    bottom head to its top head. Raises ToolError if the strap would come within the Metal1
+    spacing of any Metal1 other than the segment's own heads and what touches them (a second,
+    unplanned short)."""
+    lo, hi = segment_heads(ed, segment)
+    m1 = metal_spec(1)
+    w = round(width_um * 1000) if width_um else m1.width_nm
+    xc = (lo.center().x + hi.center().x) // 2
+    strap = db.Box(xc - w // 2, lo.bottom, xc - w // 2 + w, hi.top)
+    heads = db.Region([lo, hi])
+    near = db.Region([s.polygon for s in ed.shapes("Metal1").each_overlapping(strap.enlarged(m1.space_nm, m1.space_nm))
+                      if s.polygon is not None])
+    others = near.merged().not_interacting(heads) & db.Region(strap.enlarged(m1.space_nm - 1, m1.space_nm - 1))
+    if not others.is_empty():
+        raise ToolError(f"layout fault short_device: a strap over {segment} comes near other Metal1 at {others.bbox()}")
+    ed.shapes("Metal1").insert(strap)
+    return 1
+
+
 LAYOUT_EDITS = {"delete_shapes": delete_shapes, "move_shapes": move_shapes, "add_rect": add_rect,
                 "open_net": open_net, "short_nets": short_nets, "delete_logic_ring": delete_logic_ring,
-                "move_device": move_device, "shrink_device": shrink_device}
+                "move_device": move_device, "shrink_device": shrink_device, "open_gate": open_gate,
+                "short_device": short_device}
 
 
 def apply_layout_edit(gds: Path | str, out_gds: Path | str, edit: dict, top: str = "bias_top") -> Path:
