@@ -479,6 +479,8 @@ GDS, and the check that must catch it (a spec row, LVS, DRC or the ring checker)
 | a key device mis-sized in the layout | LVS |
 | logic-side guard ring deleted | ring checker |
 | a resistor spacing cut | DRC |
+| a trim switch's gate net opened (TRIMV tree level 1, `XTV1_0aN`: its gate-bar contacts deleted) | LVS |
+| one ladder segment shorted (R4 ladder, TRIMI step `XR4_14`: a Metal1 strap head to head) | LVS |
 
 A fault counts as caught only when its check fails on the faulted copy and passes on the clean
 design. For a spec row, "fails" means a measured figure past its limit. A run that failed or did not
