@@ -796,7 +796,10 @@ def measure_mc(res: SimResult) -> dict:
            "copy_3sigma_pct": copy}
     if res.job.meta.get("taps"):
         nodes = [res.tables[f"mcn_{k}.txt"] for k in range(1, n_runs + 1)]
-        out["trim"] = mc_trim(res.job.meta, nodes, vref, im)
+        try:
+            out["trim"] = mc_trim(res.job.meta, nodes, vref, im)
+        except ToolError as exc:         # a tap node the run did not write: the trimmed row fails
+            out["trim_error"] = str(exc)
     return out
 
 
@@ -804,8 +807,14 @@ TAP_CHECK_V = 1e-4   # the default code's tap against the pin, every Monte Carlo
 
 
 def _node(table: dict, name: str) -> float:
-    key = f"v(xdut.{name.lower()})"
-    return 0.0 if name.upper() == "VSS" else float(table.get(key, table.get(f"xdut.{name.lower()}"))[0])
+    """A DUT node's voltage in a Monte Carlo run's all-node table; ToolError when the table lacks it
+    (a tap the netlist does not name is never read as 0 V)."""
+    if name.upper() == "VSS":
+        return 0.0
+    col = table.get(f"v(xdut.{name.lower()})", table.get(f"xdut.{name.lower()}"))
+    if col is None:
+        raise ToolError(f"Monte Carlo trim: node {name} of the DUT is not in the run's node table")
+    return float(col[0])
 
 
 def mc_trim(meta: dict, nodes: list[dict], vref: np.ndarray, imaster: np.ndarray) -> dict:
@@ -1053,6 +1062,8 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
             m = measure_mc(res)
             where = cond.where() + f", seed {meta['seed']}, {len(m['vref'])} runs"
             pts["vref_mismatch_3sigma_pct"].append((m["vref_3sigma_pct"], where))
+            if "trim_error" in m:
+                fails["vref_trimmed_3sigma_pct"].append(f"{where}: {m['trim_error']}")
             if "trim" in m:
                 t = m["trim"]
                 if t["tap_check_v"] > TAP_CHECK_V:

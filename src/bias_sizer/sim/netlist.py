@@ -109,17 +109,30 @@ def trim_instance(text: str, codes: dict[str, int] | None = None) -> tuple[str, 
     return line, [f"V{n} {n} {'vdd' if b else '0'} DC 0" for n, b in trim]
 
 
-_TAP_TG = re.compile(r"^X(T[IV])0_(\d+)([ab])N\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE)
+_TAP_TG = re.compile(r"^M?X(T[IV])0_(\d+)([ab])N\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE)
+_TAP_NOTE = re.compile(r"^\*\s*TRIM_TAPS\s+(TRIM[A-Z])\s+(.+)$", re.IGNORECASE)
 
 
 def trim_taps(text: str) -> dict[str, list[str]]:
     """The ladder node each code of each DAC selects, read from the first level of its mux tree
-    (``XTI0_<j>a/bN``: code 2j / 2j+1; circuits/trim_dac.sp.j2): ``{'TRIMI': [...], 'TRIMV': [...]}``,
-    node names as in bias_top (none for a netlist without a trim)."""
+    (``XTI0_<j>a/bN``, or ``MXTI0_<j>a/bN`` in the LVS schematic: code 2j / 2j+1;
+    circuits/trim_dac.sp.j2): ``{'TRIMI': [...], 'TRIMV': [...]}``, node names as in bias_top (none
+    for a netlist without a trim). An extracted netlist names its devices after the layout: it
+    carries the schematic's taps as ``* TRIM_TAPS <DAC> <node> ...`` lines (:func:`taps_note`)."""
     found: dict[str, dict[int, str]] = {}
+    noted: dict[str, list[str]] = {}
     for line in text.splitlines():
         m = _TAP_TG.match(line.strip())
         if m:
             dac = {"TI": "TRIMI", "TV": "TRIMV"}[m.group(1).upper()]
             found.setdefault(dac, {})[2 * int(m.group(2)) + (m.group(3).lower() == "b")] = m.group(4)
-    return {dac: [nodes[c] for c in sorted(nodes)] for dac, nodes in found.items()}
+        n = _TAP_NOTE.match(line.strip())
+        if n:
+            noted[n.group(1).upper()] = n.group(2).split()
+    return {dac: [nodes[c] for c in sorted(nodes)] for dac, nodes in found.items()} or noted
+
+
+def taps_note(taps: dict[str, list[str]]) -> list[str]:
+    """Comment lines that carry the trim taps into a netlist whose devices lost their schematic
+    names (the extracted drop-in): read back by :func:`trim_taps`."""
+    return [f"* TRIM_TAPS {dac} {' '.join(nodes)}" for dac, nodes in sorted(taps.items())]

@@ -441,8 +441,10 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "R+CC",
     wall = time.perf_counter() - t0
     bodies = {m: _dropin_of(out_dir / f"kpex_{m}", cell, sch_ports, log)[1] for m, (_p, _c, log) in runs.items()}
     body = merge_r_and_cc(bodies["R"], bodies["CC"]) if mode == "R+CC" else bodies[mode]
+    from ..sim.netlist import taps_note, trim_taps
     text = dropin_text(cell, sch_ports, body, mode,
-                       [p for p in _ports_of_raw(out_dir / f"kpex_{modes[0]}", cell) if p.lower() not in {s.lower() for s in sch_ports}])
+                       [p for p in _ports_of_raw(out_dir / f"kpex_{modes[0]}", cell) if p.lower() not in {s.lower() for s in sch_ports}],
+                       taps_note(trim_taps(cdl.read_text())))
     dropin = out_dir / f"{cell}_pex.spice"
     dropin.write_text(text)
     caps = [parse_spice_number(ln.split()[3]) for ln in body if ln[0].upper() == "C"]
@@ -456,11 +458,14 @@ def _ports_of_raw(run_dir: Path, cell: str) -> list[str]:
     return [t for t in head.split()[2:] if "=" not in t]
 
 
-def dropin_text(cell: str, ports: list[str], body: list[str], mode: str, extra_ports: list[str]) -> str:
-    """The drop-in file: header comments, ``.SUBCKT cell <schematic ports>``, elements, ``.ENDS``."""
+def dropin_text(cell: str, ports: list[str], body: list[str], mode: str, extra_ports: list[str],
+                notes: list[str] | tuple = ()) -> str:
+    """The drop-in file: header comments (``notes``: e.g. the schematic's trim taps, whose nets keep
+    their schematic names through the LVS cross-reference), ``.SUBCKT cell <schematic ports>``,
+    elements, ``.ENDS``."""
     return "\n".join(
         [f"* drop-in of {cell}: kpex 2.5D extraction (mode {mode}), ports in schematic order",
-         f"* extracted ports made internal: {' '.join(extra_ports) or 'none'}",
+         f"* extracted ports made internal: {' '.join(extra_ports) or 'none'}", *notes,
          f".SUBCKT {cell} {' '.join(safe_node(p) for p in ports)}", *body, f".ENDS {cell}", ""])
 
 

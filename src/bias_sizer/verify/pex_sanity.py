@@ -15,7 +15,9 @@ from .pex import cap_on_net, insert_loop_probes
 VDD_V = 1.2
 MIN_RES, MIN_CAP = 1000, 300          # a block of ~800 devices: thousands of R after TICER, hundreds of C
 VREF_CAP_F = (10e-15, 5e-12)          # wiring capacitance on VREF (the cmim filter is a device, not counted)
-R_FAULT_OHM = 100e3                   # series resistor on VREF's resistor terminals: moves Vref > 50 mV
+R_FAULT_OHM = 100e3                   # series resistor on R1's terminals at va: moves Vref > 50 mV
+R_FAULT_NET = "va"                    # the core node R1 hangs from (with the trim DACs VREF is a mux output
+                                      # that carries no DC current: a series R there moves nothing)
 C_FAULT = "10p"                       # capacitor on the bandgap OTA output: moves its loop, not its DC
 VREF_MOVE_V = 0.05
 
@@ -30,7 +32,8 @@ def parasitic_counts(netlist: Path) -> dict:
 
 def add_parasitic(text: str, kind: str) -> str:
     """A deliberate parasitic in the extracted netlist text: ``r_vref`` puts R_FAULT_OHM in series
-    with the resistor terminals on VREF; ``c_vg`` puts C_FAULT from the bandgap OTA output to VSS."""
+    with the resistor terminals on ``R_FAULT_NET`` (R1 at the core node va: Vref = (VBE/R1 + dVBE/R3) R4
+    moves with it); ``c_vg`` puts C_FAULT from the bandgap OTA output to VSS."""
     lines = text.splitlines()
     end = max(i for i, ln in enumerate(lines) if ln.upper().startswith(".ENDS"))
     if kind == "c_vg":
@@ -40,13 +43,13 @@ def add_parasitic(text: str, kind: str) -> str:
         tok = ln.split()
         if tok and tok[0][0] in "Xx" and any(t in ("rppd", "rhigh") for t in tok):
             for k in (1, 2):
-                if tok[k].split(".")[0].upper() == "VREF":
-                    tok[k] = "vref_fault"
+                if tok[k].split(".")[0].lower() == R_FAULT_NET:
+                    tok[k] = f"{R_FAULT_NET}_fault"
                     moved += 1
             lines[i] = " ".join(tok)
     if not moved:
-        raise ValueError("no resistor terminal on VREF in the extracted netlist")
-    return "\n".join(lines[:end] + [f"RFAULT VREF vref_fault {R_FAULT_OHM:g}"] + lines[end:]) + "\n"
+        raise ValueError(f"no resistor terminal on {R_FAULT_NET} in the extracted netlist")
+    return "\n".join(lines[:end] + [f"RFAULT {R_FAULT_NET} {R_FAULT_NET}_fault {R_FAULT_OHM:g}"] + lines[end:]) + "\n"
 
 
 def _jobs(text: str, tag: str, nodeset: dict | None = None) -> list:
@@ -97,7 +100,7 @@ def check(netlist: Path, work_dir: Path, nodeset: dict | None = None) -> tuple[b
     ok = (c["n_res"] > MIN_RES and c["n_cap"] > MIN_CAP and VREF_CAP_F[0] < c["c_vref_f"] < VREF_CAP_F[1]
           and dv > VREF_MOVE_V and loop_moved and abs(c_bad["vref"] - clean["vref"]) < 1e-3)
     msg = (f"{c['n_res']} R, {c['n_cap']} C, {c['c_vref_f'] * 1e15:.1f} fF wiring on VREF; "
-           f"+{R_FAULT_OHM / 1e3:g} kOhm on VREF moves Vref {dv * 1e3:.0f} mV; "
+           f"+{R_FAULT_OHM / 1e3:g} kOhm in series with R1 at {R_FAULT_NET} moves Vref {dv * 1e3:.0f} mV; "
            f"+{C_FAULT}F on vg: bandgap loop f_u {clean['fu_bg'] / 1e3:.0f} -> {c_bad['fu_bg'] / 1e3:.0f} kHz, "
            f"PM {clean['pm_bg']:.1f} -> {c_bad['pm_bg']:.1f} deg")
     print("pex sanity: " + msg)

@@ -11,13 +11,15 @@ on the output). Geometry, bottom to top::
 * The NMOS half is drawn like :func:`mos_row.mos_row`'s row (S/D channel below, gate contacts and
   gate channel above) and mirrored in y, so both S/D channels face each other across the rings.
 * Channel tracks are shared by nets whose x spans do not overlap (left-edge packing,
-  :func:`pack_intervals`), so a tree whose nets are local (columns in tree order,
+  :func:`pack_intervals`), so a tree whose nets are local (columns in an order with few tracks,
   :func:`tree_order`) needs a few tracks, not one per net.
-* A net only on the S/D channels of both halves (a mux node, a tap) is joined by one Metal3
-  vertical at one of its strips; a net on a gate channel and another channel (a code bit, an
-  inverter output) by a Metal3 column west of the rows (:func:`mos_row.join_channels`).
+* A net on several channels (a mux node, a tap, a code bit, an inverter's output) is joined by one
+  Metal3 vertical (:func:`choose_verticals`, at least ``PITCH_NM`` from every other) with a Via2
+  on each of its tracks; a port's vertical runs the cell's whole height and is its only pin, so the
+  block router's Metal3 escape runs along it (the router keeps escapes clear of every other Metal3
+  of the cell).
 * ``ports``: the nets other cells reach; the others stay inside (the block router never sees
-  them). Every S/D and gate track of a port is a Metal2 candidate pin for the block router.
+  them). The rails are tied to the ring bars.
 """
 from __future__ import annotations
 

@@ -27,8 +27,9 @@ Ports: `VDD VSS VSSM PD VREF ISNK1..4 ISRC1..2 TRIMI0..TRIMIn TRIMV0..TRIMVm`. `
 of the master current (the benches measure Imaster there). `PD` high switches the block off.
 `TRIMI<k>` and `TRIMV<k>` are the trim codes (1.2 V logic levels, LSB first; 3 bits each for the
 default spec, default code 4 = untrimmed). The subcircuit `bias_top` in `build/sizing/bias_top.sp`
-can be used on its own from any ngspice deck. `build/sizing/bias_top_drawn.sp` is the block as laid
-out: without the trim DACs, whose layout follows in a later issue (unmet item `trim_dac_layout`).
+can be used on its own from any ngspice deck. It is the one netlist of the block: the benches
+simulate it, and the layout, the LVS schematic and the extraction are drawn from it, trim DACs
+included.
 
 - **Banba core:** P2–P4 (gm/ID 10, L ~15 µm) with cascodes, R1 = R2 in rppd (32 segments each),
   R3, R4. Q1 = 24 separate npn13G2 Nx=1; Qn = 60 separate npn13G2 **Nx=10** (n = 25). The kit
@@ -146,6 +147,35 @@ The rows `trim_monotonic` (smallest step > 0 LSB at every corner) and `trim_rang
 reaches beyond the target at both ends at every corner) gate the DACs; DNL and INL print as
 information. The planted fault `trim_switch_stuck_on` shorts one switch of the TRIMI tree.
 
+**The trim after extraction.** The DACs are drawn (below, "Layout of the trim DACs"), so the
+extracted netlist has the trim ports and the same procedure runs on it: the trim bench at 27 °C and
+1.2 V at every corner the extracted short form visits (typ, both extremes and the two HBT/RES
+pairs), the code chosen from the extracted figures, and the extracted DC bench at the default and at
+the chosen codes. The extracted master-current, delivered-current and trim rows are judged on those
+figures (`build/reports/trim_extracted.md` has the per-corner table). The extracted netlist names its
+devices after the layout, so the extraction step writes the schematic's tap nodes into the drop-in
+as `* TRIM_TAPS` lines (their nets keep the schematic names through the LVS cross-reference); the
+Monte Carlo trims each extracted run from them. A tap node a run did not write fails the trimmed row
+(never a 0 V reading).
+
+### Layout of the trim DACs
+
+- **Ladder:** resistor arrays are planned per segment length, so the R4 ladder (20 coarse segments
+  of three widths and the 8-segment interpolating string, all 27.09 µm) is one array. Each run of one
+  width is a pattern letter, interleaved over the rows with a dummy at both ends of every row like
+  the other arrays; each column pitch is the least its two neighbours need, every segment centred in
+  its column. The TRIMI and TRIMV taps are ports of the array, reached on their joint's Metal2 strap.
+- **Switches:** one CMOS switch cell per DAC (`layout/cells/cmos_rows.py`): the transmission gates
+  and the code inverters as columns of an NMOS row (ptap1 ring) and a PMOS row (NWell + ntap1 ring),
+  each device with the schematic's W 0.3 / L 0.13 µm, `ng` 1, `m` 1. Mux nodes and inverter outputs
+  stay inside the cell (Metal3 verticals); the taps, the code bits, the output and the rails are
+  its ports. The trim ports `TRIMI0..2` and `TRIMV0..2` are pins labelled like the block's other
+  ports: a Metal3 label on the net's track inside the block, not on its edge (no port is on the edge
+  yet; edge pins come with the LEF view, an unmet item).
+- **Faults:** `trim_switch_gate_opened` (one switch's gate contacts removed) and
+  `ladder_segment_shorted` (a Metal1 strap across one TRIMI step segment) are planted in the layout
+  and caught by LVS.
+
 Where the brief writes "less than" (the output ripple, "< 1 %") the row is strict: 1.00 % FAILs.
 
 `specs/variants/vref055.yaml` is a second spec (0.55 V, 40 µA ±8 %) that the sizing must also meet.
@@ -245,8 +275,8 @@ the end of `bias-sizer check`):
   each planted fault the brief names, start-up at every corner, and the extracted view where the
   rows are set.
 
-A view that cannot measure a row lists it as `not measured` with the reason (the extraction of the
-drawn block has no trim DACs to sweep); the gate fails once that view measures it.
+A view that cannot measure a row lists it as `not measured` with the reason; the gate fails once
+that view measures it.
 
 Each entry is `open` or `out-of-reach`. An out-of-reach entry must name its analysis (a document
 section) and three recorded attempts, each with what was tried, the commit and the figure it gave.
@@ -409,7 +439,7 @@ is untrimmed).
   3. The spec table with the unmet list: every row PASSes in both views, or is held by
      `specs/unmet.yaml` at no worse than its recorded figure; no entry is stale; every missing item
      of the brief is listed.
-  4. The nine planted faults, each of which must be caught by a measured figure past its limit or
+  4. The twelve planted faults, each of which must be caught by a measured figure past its limit or
      a DRC/LVS/ring failure.
   5. The re-targeted specs of `tests/cases/` sized in full (−40..125 °C, rhigh, 0.55 V, 40 µA): each
      gives a design of its own or is refused naming the row its case expects; the −40..125 °C design
