@@ -375,6 +375,34 @@ What the FAIL rows are, in short (each entry of `specs/unmet.yaml` gives the rea
 - **Extracted supply row:** the extracted CI form runs DC at 1.08 V only, and the row now says so
   (it used to print the supplies asked for, 1.08..1.32 V).
 
+### Where the area went
+
+The area row is the drawn bounding box: 224.1 × 178.0 µm = **0.03988 mm²** (limit 0.04). Each
+cell group's outline (its devices and rings, from `bias_top.layout.json`) against the block before
+the DACs were drawn. `bias-sizer layout` writes the right-hand column to `build/reports/area.md`
+(`layout/area.py`); the left-hand one is the same table of the layout that commit 5214230 generated
+from its DAC-less netlist. Run: `bias-sizer layout` at commit 5d4a0fe (the layout code is unchanged
+since).
+
+| cell group | 5214230: no DACs drawn, um^2 | with the DACs, um^2 | change, um^2 |
+|---|---|---|---|
+| npn array | 15034 | 15639 | +605 |
+| resistor arrays | 4967 | 4620 | -347 |
+| R4 array (the trim ladder) | 995 | 1804 | +808 |
+| MOS rows | 13490 | 13240 | -249 |
+| trim DAC switch cells | 0 | 696 | +696 |
+| capacitors (over other cells) | 7008 | 7008 | +0 |
+| logic-side ring | 190 | 189 | -2 |
+| routing and gaps | 4136 | 3693 | -443 |
+| **bounding box** | **38813** (0.03881 mm^2) | **39880** (0.03988 mm^2) | +1068 |
+
+- The ladder array grew by its 11 extra segments (28 against 17) and the wider TRIMI step segments
+  (0.92 µm against 0.69 µm); the two switch cells take 348 µm² each.
+- The packer found a smaller arrangement of the rest: 48 annealing runs instead of 16, shared
+  channel tracks in the MOS rows (−81 µm² over the cells), a 0.3 µm column gap in the switch cells
+  (0.04002 → 0.03988 mm² with 48 runs). The npn array took another of its shapes (+605 µm²).
+- The margin to the limit is 120 µm² (0.3 %).
+
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
 histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
 The 45-corner run takes 1344 ngspice runs, 1154 s on 6 cores (45 trim benches first, then the DC
