@@ -6,14 +6,12 @@ deliberately added parasitic moves the bench figures (the post-layout check cann
 Slow: layout (~10 s) + extraction (~4 min on 2 cores) + a few extracted-netlist simulations
 (~1 min). Artefacts in build/pex/test_block/.
 """
-import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bias_sizer.benches import measure as M
-from bias_sizer.sim.runner import render
 from bias_sizer.verify import pex
 from bias_sizer.verify import pex_sanity as sanity
 
@@ -22,20 +20,16 @@ pytestmark = [pytest.mark.slow,
                                  reason="KLayout-PEX not installed (.venv-pex): run scripts/install_pex.sh")]
 ROOT = Path(__file__).resolve().parents[1]
 OUT = pex.BUILD_DIR / "pex" / "test_block"
-SIZED = ROOT / "build" / "sizing" / "bias_top_drawn.sp"   # the block as drawn (no trim DACs yet)
-DESIGN = ROOT / "build" / "sizing" / "default" / "design.json"
-PORTS = ["VDD", "VSS", "VSSM", "PD", "VREF", "ISNK1", "ISNK2", "ISNK3", "ISNK4", "ISRC1", "ISRC2"]
+SIZED = ROOT / "build" / "sizing" / "bias_top.sp"        # the one sized netlist (trim DACs included)
+FIXTURE = ROOT / "tests" / "fixtures" / "bias_top_sized.sp"   # a committed copy (see its header)
+PORTS = ["VDD", "VSS", "VSSM", "PD", "VREF", "ISNK1", "ISNK2", "ISNK3", "ISNK4", "ISRC1", "ISRC2",
+         "TRIMI0", "TRIMI1", "TRIMI2", "TRIMV0", "TRIMV1", "TRIMV2"]
 VDD_V = 1.2
 
 
 def _sized_netlist() -> str:
-    """The sized block as drawn: build/sizing/bias_top_drawn.sp, else the template with the saved design."""
-    if SIZED.is_file():
-        return SIZED.read_text()
-    if DESIGN.is_file():
-        params = json.loads(DESIGN.read_text())
-        return render("circuits/bias_top.sp.j2", d=type("D", (), params), loop_probe=False, t=None)
-    pytest.skip("no sized bias_top (run `bias-sizer size` first)")
+    """The sized block the layout draws: build/sizing/bias_top.sp, else the committed fixture."""
+    return (SIZED if SIZED.is_file() else FIXTURE).read_text()
 
 
 @pytest.fixture(scope="module")

@@ -124,8 +124,8 @@ def _selected(text: str, port: str, code: int, bits: int, out: str) -> set:
 
 def test_dac_netlist_ports_taps_and_mux_logic(dev):
     d, lad, ri, rv = _dac_design(dev)
-    text, drawn = netlist_text(d), netlist_text(d, drawn=True)
-    assert trim_ports(drawn) == []
+    text, plain = netlist_text(d), netlist_text(d, trim=False)
+    assert trim_ports(plain) == []
     assert trim_ports(text) == ["TRIMI0", "TRIMI1", "TRIMI2", "TRIMV0", "TRIMV1", "TRIMV2"]
     assert default_trim_codes(trim_ports(text)) == {"TRIMI": 4, "TRIMV": 4}
     taps = trim_taps(text)
@@ -141,7 +141,8 @@ def test_dac_netlist_ports_taps_and_mux_logic(dev):
     assert len(segs) == len(lad.coarse_w_um) + lad.fine and set(segs) == {f"{d.params['r4_l']:.3f}"}
     # the current generator forces its reference tap, the P4 branch feeds the ladder top
     assert re.search(r"^XOTA_CG vset vitap ", text, re.M) and re.search(r"^XP4C vtop ", text, re.M)
-    assert re.search(r"^XOTA_CG vset VREF ", drawn, re.M)
+    # without the DACs (trim=False, as the refine rounds simulate the block) the loop forces Vref
+    assert re.search(r"^XOTA_CG vset VREF ", plain, re.M)
 
 
 def test_bench_instance_ties_bits_to_the_rails():

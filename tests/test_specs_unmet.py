@@ -118,7 +118,8 @@ def test_the_committed_list_matches_the_repository():
     j = U.judge(U.load_unmet(), {}, spec)
     assert j.ok, j.problems
     listed = {e.id for e in U.load_unmet() if e.kind == "item"}
-    assert {"trim_dac_layout", "ptat_topology", "symbol", "lef", "verilog_a", "datasheet"} <= listed
+    # trim_dac_layout is listed exactly while its item check finds it missing (the judge above)
+    assert {"ptat_topology", "symbol", "lef", "verilog_a", "datasheet"} <= listed
     assert "trim_dac" not in listed      # built by issue 15
 
 
@@ -163,7 +164,7 @@ def test_release_command_refuses_while_entries_are_open(tmp_path):
     assert plain.returncode == 0 and "problem:" not in plain.stdout   # items listed exactly when missing
 
 
-NOT_MEASURED = {"row": "trim_monotonic", "status": "open", "reason": "no DAC in the drawn block", "issue": 15,
+NOT_MEASURED = {"row": "trim_monotonic", "status": "open", "reason": "no DAC in the view measured", "issue": 15,
                 "figures": {"schematic": {"value": "not measured", "where": "no DAC", "spread": 0}}}
 
 
