@@ -5,6 +5,7 @@ their own CDL; a switch cell's CDL with one device 5 nm wider must not match.
 
 Slow (`make signoff`): each DRC about 20 s, each LVS about 6 s. Artefacts in build/layout/test_dac/.
 """
+import functools
 import re
 from pathlib import Path
 
@@ -26,7 +27,10 @@ SMALL_RES = ResArraySpec(name="res_wt", model="rppd", w_m=0.69e-6, l_m=5e-6,
                          widths=(("B", 0.92e-6), ("C", 0.81e-6)), taps=(("A", (1, 2, 3)), ("B", (1, 2))))
 
 
+@functools.lru_cache(maxsize=1)
 def _plan_specs() -> dict:
+    """The switch cells and the R4 array that plan_block makes of the sized netlist (built when a
+    test asks, not at collection: the fast suite imports this module too)."""
     ports, devs = design_devices(FIXTURE.read_text())
     plan = plan_block(devs, ports)
     out = {inst: spec for inst, kind, spec, _ in plan.cells if kind == "cmos"}
@@ -34,13 +38,16 @@ def _plan_specs() -> dict:
     return out
 
 
-PLAN = _plan_specs()
-CELLS = {"cmos0": PLAN["cmos0"], "cmos1": PLAN["cmos1"], "res_wt": SMALL_RES, "r4": PLAN["r4"]}
+def cell_spec(name: str):
+    return SMALL_RES if name == "res_wt" else _plan_specs()[name]
 
 
-@pytest.fixture(scope="module", params=sorted(CELLS))
+CELLS = ("cmos0", "cmos1", "r4", "res_wt")
+
+
+@pytest.fixture(scope="module", params=CELLS)
 def built(request):
-    spec = CELLS[request.param]
+    spec = cell_spec(request.param)
     out = OUT / request.param
     out.mkdir(parents=True, exist_ok=True)
     cv, text = cmos_rows(spec) if request.param.startswith("cmos") else res_array(spec)
@@ -79,7 +86,7 @@ def test_the_small_array_has_its_widths_and_taps():
 
 @pytest.mark.parametrize("inst", ["cmos0"])
 def test_switch_cell_lvs_catches_a_5nm_wider_device(inst):
-    spec = CELLS[inst]
+    spec = cell_spec(inst)
     out = OUT / f"{inst}_w5"
     out.mkdir(parents=True, exist_ok=True)
     cv, text = cmos_rows(spec)
