@@ -1,6 +1,6 @@
 """The trim DACs in the layout, fast checks (no DRC/LVS, no simulation): shared channel tracks, the
 resistor-array column pitches of mixed widths, the chains of the tapped R4 ladder, the block plan
-of the real sized netlist (tests/fixtures/bias_top_sized.sp), the switch-cell column order, the
+of the real sized netlist (tests/cases/bias_top_sized.sp), the switch-cell column order, the
 area table and a small CMOS switch cell's pins and CDL. The sign-off of the cells (DRC, LVS) is in
 tests/test_layout_dac_signoff.py (slow).
 """
@@ -20,7 +20,7 @@ from bias_sizer.layout.cells.cmos_rows import (CmosRowsSpec, cmos_rows, order_co
 from bias_sizer.layout.cells.draw import SHARE_GAP_NM, share_tracks
 from bias_sizer.layout.cells.resistor_array import ResArraySpec, column_pitch_nm, column_x_nm, ports
 
-FIXTURE = Path(__file__).resolve().parent / "fixtures" / "bias_top_sized.sp"
+FIXTURE = Path(__file__).resolve().parent / "cases" / "bias_top_sized.sp"
 RAILS = {"VDD", "VSS"}
 
 

@@ -1,5 +1,5 @@
 """Sign-off of the trim DACs' cells on the full kit decks: the two CMOS switch cells that plan_block
-makes of the real sized netlist (tests/fixtures/bias_top_sized.sp), a small resistor array of mixed
+makes of the real sized netlist (tests/cases/bias_top_sized.sp), a small resistor array of mixed
 widths with taps, and the R4 ladder array of that netlist are DRC-clean and LVS-matched against
 their own CDL; a switch cell's CDL with one device 5 nm wider must not match.
 
@@ -19,7 +19,7 @@ from bias_sizer.verify import run_drc, run_lvs
 pytestmark = pytest.mark.slow
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout" / "test_dac"
-FIXTURE = ROOT / "tests" / "fixtures" / "bias_top_sized.sp"
+FIXTURE = ROOT / "tests" / "cases" / "bias_top_sized.sp"
 
 # three chains of three widths in two rows (odd row shifted), inner nodes of A and B tapped
 SMALL_RES = ResArraySpec(name="res_wt", model="rppd", w_m=0.69e-6, l_m=5e-6,

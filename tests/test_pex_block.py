@@ -21,7 +21,7 @@ pytestmark = [pytest.mark.slow,
 ROOT = Path(__file__).resolve().parents[1]
 OUT = pex.BUILD_DIR / "pex" / "test_block"
 SIZED = ROOT / "build" / "sizing" / "bias_top.sp"        # the one sized netlist (trim DACs included)
-FIXTURE = ROOT / "tests" / "fixtures" / "bias_top_sized.sp"   # a committed copy (see its header)
+FIXTURE = ROOT / "tests" / "cases" / "bias_top_sized.sp"   # a committed copy (see its header)
 PORTS = ["VDD", "VSS", "VSSM", "PD", "VREF", "ISNK1", "ISNK2", "ISNK3", "ISNK4", "ISRC1", "ISRC2",
          "TRIMI0", "TRIMI1", "TRIMI2", "TRIMV0", "TRIMV1", "TRIMV2"]
 VDD_V = 1.2

@@ -176,6 +176,20 @@ def retarget_gate(build: Path, default: flow.Paths) -> tuple[bool, str]:
     return not problems, "; ".join(problems)
 
 
+SIZED_CASE = CASES / "bias_top_sized.sp"   # the default design's sized netlist, committed for the unit tests
+
+
+def sized_case_gate(p: flow.Paths) -> tuple[bool, str]:
+    """The committed copy of the default design's sized netlist (the unit tests plan and extract from
+    it) is the netlist this run's sizing wrote, comment lines aside."""
+    def body(text: str) -> list[str]:
+        return [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    if not SIZED_CASE.is_file():
+        return False, f"{SIZED_CASE} not found"
+    same = body(SIZED_CASE.read_text()) == body(p.need(p.netlist, "size").read_text())
+    return same, "" if same else f"{SIZED_CASE.name} differs from {p.netlist}: copy it again (its header says how)"
+
+
 def pex_sanity_gate(p: flow.Paths) -> tuple[bool, str]:
     """Parasitic counts of the CI's extraction, and two deliberate parasitics that must move the
     figures (verify/pex_sanity.py)."""
@@ -195,6 +209,7 @@ def main(argv: list[str] | None = None) -> int:
     gate = Gate()
     gate.step("spec against the brief", brief_gate, args.spec)
     gate.step("size (default spec)", flow.step_size, p, spec)
+    gate.step("committed sized netlist is this sizing's", sized_case_gate, p)
     gate.step("verify short (schematic)", flow.step_verify, p, "schematic", True,
               REPO / "build" / "plots", None, spec)
     gate.step("sizing's predictions against the benches", twins_gate, p)
