@@ -68,19 +68,22 @@ def test_bad_spec_files_refused(name, message):
         load_spec(CASES / name)
 
 
-def test_master_current_rows_hold_the_brief_window_and_stay_unmet():
+def test_master_current_rows_hold_the_brief_window_after_one_trim():
     """The master-current rows are the brief's 50 uA +-8 % (46..54 uA). The characterised corner
-    spread of every kit resistor is wider than 8 %, so an untrimmed Rset cannot hold it: the rows
-    stay in the unmet list until the trim DAC (a design fact, not a reason to ease the limit)."""
+    spread of every kit resistor is wider than 8 %, so an untrimmed Rset cannot hold it: the rows are
+    judged after one trim (a design fact, not a reason to ease the limit), and the untrimmed span is
+    an information row beside them. A trimmed figure just past the window FAILs."""
     from bias_sizer.characterise import load_device_data
-    from bias_sizer.specs.unmet import load_unmet
     data = load_device_data()
     tightest = min(max(abs(f) for f in r.corner_frac.values()) for r in data.res.values())
     assert tightest > 0.08
     spec = load_spec(SPEC)
     assert spec.row("imaster_min").min == 46.0 and spec.row("imaster_max").max == 54.0
-    listed = {e.id for e in load_unmet() if e.kind == "row"}
-    assert {"imaster_min", "imaster_max"} <= listed
+    assert "after one trim" in spec.row("imaster_min").text and "after one trim" in spec.row("imaster_max").text
+    assert spec.row("imaster_untrimmed").key == "imaster_untrimmed_a"
+    got = {v.row.id: v for v in check(spec, {"imaster_a": {"min": 45.99e-6, "max": 54.01e-6},
+                                             "imaster_untrimmed_a": {"min": 44e-6, "max": 56e-6}})}
+    assert got["imaster_min"].status == "FAIL" and got["imaster_max"].status == "FAIL"
 
 
 def test_strict_limit_fails_at_the_limit():

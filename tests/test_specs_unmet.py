@@ -67,14 +67,14 @@ def test_max_rows_get_worse_upwards(tmp_path):
 
 
 def test_the_real_list_catches_25_ua_and_9_percent():
-    """The issue's two examples: with the committed list, Imaster at 25 uA and a 9 % mismatch fail
-    the gate (they passed the old shortfall list)."""
+    """The two examples of the list as a bound: with the committed list, Imaster at 25 uA (a row no
+    view lists: a new failure) and a 9 % mismatch (listed at 1.504 %: worse than its figure) fail
+    the gate in the schematic view."""
     spec, entries = _spec(), U.load_unmet()
-    for measured, rid in (({"imaster_a": {"min": 25e-6, "max": 50e-6}}, "imaster_min"),
-                          ({"vref_mismatch_3sigma_pct": 9.0}, "vref_mismatch")):
-        # the extracted view holds both rows (the schematic meets them since issue 15)
-        j = U.judge(entries, {"extracted": check(spec, measured)}, spec)
-        assert any("got worse" in p for p in _ids(j, rid)), j.problems
+    j = U.judge(entries, {"schematic": check(spec, {"imaster_a": {"min": 25e-6, "max": 50e-6}})}, spec)
+    assert any("not in the unmet list" in p for p in _ids(j, "imaster_min")), j.problems
+    j = U.judge(entries, {"schematic": check(spec, {"vref_mismatch_3sigma_pct": 9.0})}, spec)
+    assert any("got worse" in p for p in _ids(j, "vref_mismatch")), j.problems
 
 
 def test_a_listed_view_figure_is_needed_per_view(tmp_path):
