@@ -37,3 +37,25 @@ def test_subckt_ports_and_numbers():
     assert parse_spice_number("0.163581f") == pytest.approx(0.163581e-15)
     assert parse_spice_number("2.2meg") == pytest.approx(2.2e6)
     assert parse_spice_number("13.0394") == pytest.approx(13.0394)
+
+
+def test_canonical_order_does_not_depend_on_kpex_numbering():
+    """Two extractions of one GDS list the same elements in another order and number the pieces of
+    a net differently; the drop-in's device order (the order the kit draws mismatch in) is the same."""
+    from bias_sizer.verify.pex import canonical_order
+    run1 = ["X_x1 VSS.P4.nSD g.P0.GatPoly a.P3.nSD sub! sg13_lv_nmos w=5e-07 l=2e-06",
+            "X_x2 VSS.P6.nSD g.P1.GatPoly b.P5.nSD sub! sg13_lv_nmos w=1.7e-05 l=1e-06",
+            "Rred_1 a.P3.nSD a 20.5", "Cccext_1 a b 0.1f",
+            "X_x3 va.P2.GatPoly res1_a_n1 sub! rppd w=6.9e-07 l=2.498e-05 ps=0 b=0 m=1"]
+    run2 = ["Cccext_7 a b 0.1f",
+            "X_x9 va.P9.GatPoly res1_a_n1 sub! rppd w=6.9e-07 l=2.498e-05 ps=0 b=0 m=1",
+            "X_x5 VSS.P1.nSD g.P7.GatPoly b.P2.nSD sub! sg13_lv_nmos w=1.7e-05 l=1e-06",
+            "Rred_4 a.P8.nSD a 20.5",
+            "X_x4 VSS.P3.nSD g.P2.GatPoly a.P9.nSD sub! sg13_lv_nmos w=5e-07 l=2e-06"]
+
+    def devices(body):
+        return [" ".join(t for t in ln.split()[1:] if "." not in t or "=" in t) for ln in canonical_order(body)]
+    assert devices(run1) == devices(run2)
+    order = canonical_order(run1)
+    assert [ln[0] for ln in order] == ["X", "X", "X", "R", "C"]
+    assert canonical_order(list(reversed(run1))) == order

@@ -440,7 +440,7 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "R+CC",
             raise PexError(f"kpex --mode {m} on {cell} failed with exit code {proc.returncode} (log {log})")
     wall = time.perf_counter() - t0
     bodies = {m: _dropin_of(out_dir / f"kpex_{m}", cell, sch_ports, log)[1] for m, (_p, _c, log) in runs.items()}
-    body = merge_r_and_cc(bodies["R"], bodies["CC"]) if mode == "R+CC" else bodies[mode]
+    body = canonical_order(merge_r_and_cc(bodies["R"], bodies["CC"]) if mode == "R+CC" else bodies[mode])
     from ..sim.netlist import taps_note, trim_taps
     text = dropin_text(cell, sch_ports, body, mode,
                        [p for p in _ports_of_raw(out_dir / f"kpex_{modes[0]}", cell) if p.lower() not in {s.lower() for s in sch_ports}],
@@ -456,6 +456,24 @@ def extract(gds: Path, cdl: Path, cell: str, out_dir: Path, mode: str = "R+CC",
 def _ports_of_raw(run_dir: Path, cell: str) -> list[str]:
     head = next(ln for ln in _logical_lines(_raw_netlist(run_dir, cell).read_text()) if ln.lower().startswith(".subckt"))
     return [t for t in head.split()[2:] if "=" not in t]
+
+
+def canonical_order(body: list[str]) -> list[str]:
+    """Element lines in an order that does not depend on kpex's numbering: devices, then R, then C,
+    each sorted by model and values, then by the nets of its nodes (the piece numbers kpex adds to a
+    net, ``VSS.P4.nSD``, change between runs too), last by the whole line (devices alike in all of
+    that sit on the same nets). kpex lists the same elements
+    in another order from run to run (measured: two extractions of one GDS); the kit draws mismatch
+    per instance in netlist order, so without this a fixed-seed Monte Carlo of the extraction gave
+    another 3-sigma each run (1.499 % and 1.485 %)."""
+    rank = {"X": 0, "M": 0, "Q": 0, "R": 1, "C": 2}
+
+    def key(ln: str) -> tuple:
+        tok = ln.split()
+        nodes, rest = _element_nodes(tok)
+        base = tuple(re.split(r"\.(?:P\d+|_x\d+)", n, maxsplit=1)[0] for n in nodes)   # net, not kpex's piece
+        return (rank.get(ln[:1].upper(), 3), " ".join(rest), base, " ".join(tok[1:]))
+    return sorted(body, key=key)
 
 
 def dropin_text(cell: str, ports: list[str], body: list[str], mode: str, extra_ports: list[str],
