@@ -15,7 +15,7 @@ from bias_sizer.layout import area as A
 from bias_sizer.layout.bias_top import (chain_design, chain_ends, chain_taps, design_devices, inner_nodes,
                                         plan_block, res_chains, schematic_cdl)
 from bias_sizer.layout.cells.block import read_devices
-from bias_sizer.layout.cells.cmos_rows import (CmosRowsSpec, cmos_rows, order_cost, pack_intervals,
+from bias_sizer.layout.cells.cmos_rows import (CmosRowsSpec, TRACK_GAP_NM, cmos_rows, order_cost,
                                                tree_order)
 from bias_sizer.layout.cells.draw import SHARE_GAP_NM, share_tracks
 from bias_sizer.layout.cells.resistor_array import ResArraySpec, column_pitch_nm, column_x_nm, ports
@@ -25,8 +25,7 @@ RAILS = {"VDD", "VSS"}
 
 
 # ---- shared channel tracks -------------------------------------------------------------------
-PACKERS = [pytest.param(lambda s, g: pack_intervals(s, g), id="pack_intervals"),
-           pytest.param(lambda s, g: share_tracks(s, g), id="share_tracks")]
+PACKERS = [pytest.param(lambda s, g: share_tracks(s, g), id="share_tracks")]
 
 
 @pytest.mark.parametrize("pack", PACKERS)
@@ -47,7 +46,8 @@ def test_the_gap_at_its_limit(pack):
     assert pack({"a": (0, 1000), "b": (1000 + gap - 1, 2000)}, gap) == {"a": 0, "b": 1}    # one nm less
     # the defaults are the kit's end-to-end space of two nets on a track
     assert share_tracks({"a": (0, 1000), "b": (1000 + SHARE_GAP_NM, 2000)}) == {"a": 0, "b": 0}
-    assert pack_intervals({"a": (0, 1000), "b": (1000 + SHARE_GAP_NM - 1, 2000)}) == {"a": 0, "b": 1}
+    assert share_tracks({"a": (0, 1000), "b": (1000 + SHARE_GAP_NM - 1, 2000)}) == {"a": 0, "b": 1}
+    assert TRACK_GAP_NM == SHARE_GAP_NM       # the switch cells' channels share tracks at the same space
 
 
 @pytest.mark.parametrize("pack", PACKERS)

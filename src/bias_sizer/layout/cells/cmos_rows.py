@@ -11,7 +11,7 @@ on the output). Geometry, bottom to top::
 * The NMOS half is drawn like :func:`mos_row.mos_row`'s row (S/D channel below, gate contacts and
   gate channel above) and mirrored in y, so both S/D channels face each other across the rings.
 * Channel tracks are shared by nets whose x spans do not overlap (left-edge packing,
-  :func:`pack_intervals`), so a tree whose nets are local (columns in an order with few tracks,
+  :func:`draw.share_tracks`), so a tree whose nets are local (columns in an order with few tracks,
   :func:`tree_order`) needs a few tracks, not one per net.
 * A net on several channels (a mux node, a tap, a code bit, an inverter's output) is joined by one
   Metal3 vertical (:func:`choose_verticals`, at least ``PITCH_NM`` from every other) with a Via2
@@ -31,7 +31,7 @@ import klayout.db as db
 from ..tech.grids import metal_spec, via_spec
 from ..tech.pcells import si_to_param
 from . import cdl
-from .draw import Canvas, PinRef, snap_up, tie_track
+from .draw import Canvas, PinRef, share_tracks, snap_up, tie_track
 from .mos_row import MODEL, RING_GAP_NM, gate_contact, nm
 from .tap_ring import add_tap_ring
 
@@ -61,21 +61,6 @@ class CmosRowsSpec:
     def bulk_p(self) -> str:
         """The PMOS half's NWell net in the CDL (internal; tied to ``vdd`` by the ntap1 ring)."""
         return f"{self.name}_nw"
-
-
-def pack_intervals(spans: dict[str, tuple[int, int]], gap_nm: int = TRACK_GAP_NM) -> dict[str, int]:
-    """Left-edge packing: net -> track index, nets on one track ``gap_nm`` apart end to end."""
-    ends: list[int] = []
-    out = {}
-    for net in sorted(spans, key=lambda n: (spans[n][0], spans[n][1], n)):
-        lo, hi = spans[net]
-        t = next((k for k, e in enumerate(ends) if e + gap_nm <= lo), None)
-        if t is None:
-            t = len(ends)
-            ends.append(0)
-        ends[t] = hi
-        out[net] = t
-    return out
 
 
 def _channels(columns: list) -> list[list[tuple[str, int]]]:
@@ -109,7 +94,7 @@ def order_cost(columns: list, rails: set) -> int:
                 iv[net] = (-10**6, 10**6)
             elif len(every[net]) > 1:
                 iv[net] = (min(every[net]), max(every[net]))
-        total += 1 + max(pack_intervals(iv, 1).values(), default=-1)
+        total += 1 + max(share_tracks(iv, 1).values(), default=-1)
     return total
 
 
@@ -172,7 +157,7 @@ def _route(cv: Canvas, pins: list[PinRef], side: str, edge_y: int, full: set, ex
             lo, hi = min(v) - h, max(v) + h
             grow = max(0, MIN_TRACK_NM - (hi - lo)) // 2
             spans[net] = (lo - grow, hi + grow)
-    tracks = pack_intervals(spans)
+    tracks = share_tracks(spans, TRACK_GAP_NM)
     sign = 1 if side == "top" else -1
     base = snap_up(edge_y, PITCH_NM) if side == "top" else -snap_up(-edge_y, PITCH_NM)
     out = {}
