@@ -264,3 +264,41 @@ nominal supply by a bench (`benches/trim.sp.j2`). What was measured while drawin
 - **The cost at the top of the ladder.** The P4 branch now drives vtop, 3 % above Vref (the TRIMV
   reach above the default code); the P4 cascode's lower VSD costs ~0.8 dB of PSRR at 10 kHz at the
   hot, low-supply corner (51.7 → 50.9 dB).
+
+## 7. The block as drawn with its DACs: what the extraction moved
+
+The layout now draws the trim DACs, so the extracted view is of the block the schematic table
+judges. Against its own schematic (`build/sizing/bias_top.sp`, same benches, default codes) the
+extraction moved two rows past their limits. Measured on copies of the extracted netlist
+(`build/pex/bias_top_pex.spice`, KLU, the project's DC and PSRR benches; parasitic R set to 1 mΩ or
+parasitic C removed per net):
+
+| experiment | box TC, ff/bcs/wcs, 1.08 V | PSRR 10 kHz, typ, 27 °C, 1.2 V |
+|---|---|---|
+| schematic | 35.66 ppm/°C | 54.02 dB |
+| extracted, as drawn | 41.26 | 48.52 |
+| every parasitic R shorted | 37.17 | 48.50 |
+| the parasitic R of net vq shorted (all of it on Metal1..Metal3) | 36.51 | - |
+| of those, only the 13 touching Metal2 (R3's end segment: its poly head to its strap) | 36.53 | - |
+| every parasitic C removed | - | 54.16 |
+| the switches' junction geometry (as, ad, ps, pd of the layout) added to the schematic | 35.66 | - |
+| `postsim=1` on every extracted rppd (the kit's post-layout switch of the resistor model) | 41.55 | 48.52 |
+
+- **Box TC.** Not the switches' leakage: the extracted-minus-schematic Vref difference is largest at
+  the cold end (+372 µV at −10 °C, +6 µV at 100 °C). The vq wiring acts as ~0.2 kΩ in series with R3
+  (62.6 kΩ at wcs): the voltage across R3 is ~0.7 % below dVBE, the PTAT weight falls, the falling
+  ff corners tilt further (ff/bcs/bcs 25.6 → 19.8 and ff/bcs/wcs 41.3 → 36.5 with vq shorted), the
+  rising ss corners less. Most of it sits between the R3 end segment's poly terminal and its Metal2
+  strap (two paths of 375 Ω in the reduced network). Shortening R3 by 0.4 % on the extracted copy
+  gave 36.95 / 38.68 ppm/°C at 1.08 / 1.32 V, but would move the schematic the other way; a
+  low-resistance vq feed into the QN array is the layout fix (the router draws every net at minimum
+  width, one via per landing).
+- **PSRR at 10 kHz.** The VREF pin is a mux output over the R4 ladder: 272 kΩ seen from the pin at
+  10 kHz (165 kΩ at r4n18), so each fF from a net that follows VDD puts ~17 µV/V on Vref (C1's pole
+  with 272 kΩ is near 300 kHz). VREF sees 14.1 fF from VDD and 2.2 fF from TRIMV2 (held at VDD); va
+  26.8 fF from VDD. Coupling turned into capacitance to VSS on netlist copies (a grounded shield):
+  VREF alone 49.22 dB; VREF, the ladder taps, vtop and the TRIMV tree 50.68 dB; every victim net
+  53.50 dB (at ss/wcs/wcs, 100 °C, 1.08 V: 45.42 as drawn, 49.51 with every victim shielded). Wider
+  TRIMV switches made it worse (W 1.2 µm: 48.08 dB, more overlap from the VDD-tied bit).
+- Both stay in the unmet list with these figures; the shields and a low-resistance vq feed are
+  layout work the block router does not do yet.
