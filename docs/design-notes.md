@@ -278,7 +278,7 @@ parasitic C removed per net):
 | schematic | 35.66 ppm/°C | 54.02 dB |
 | extracted, as drawn | 41.26 | 48.52 |
 | every parasitic R shorted | 37.17 | 48.50 |
-| the parasitic R of net vq shorted (all of it on Metal1..Metal3) | 36.51 | - |
+| the parasitic R of net vq shorted (poly heads, Metal1..Metal3; none on Metal4/Metal5) | 36.51 | - |
 | of those, only the 13 touching Metal2 (R3's end segment: its poly head to its strap) | 36.53 | - |
 | every parasitic C removed | - | 54.16 |
 | the switches' junction geometry (as, ad, ps, pd of the layout) added to the schematic | 35.66 | - |
