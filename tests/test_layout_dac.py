@@ -444,3 +444,20 @@ def test_cmos_cell_cdl_ports_and_devices(mux):
     # the taps of the two rings (ptap1 to VSS, ntap1 to the NWell net)
     assert any(ln.startswith("R") and "ptap1" in ln for ln in text.splitlines())
     assert any(ln.startswith("R") and "ntap1" in ln and spec.bulk_p in ln for ln in text.splitlines())
+
+
+def test_finger_counts_against_the_schematic():
+    """finger_mismatches lists the devices drawn with another finger count than the schematic's ng:
+    on the sized default design the 28 outside the trim DACs (the row chooser folds them for area
+    and matching), none of the 68 DAC devices; a narrow one-device netlist drawn as written lists
+    none, the same device written ng=2 is listed, and so is a 2 um one the chooser folds."""
+    from bias_sizer.layout.bias_top import finger_mismatches
+    got = finger_mismatches(FIXTURE.read_text())
+    names = {g.split(":")[0] for g in got}
+    assert len(got) == 28 and "XP2: schematic ng 8, drawn 2 x 1" in got
+    assert not {n for n in names if n.startswith(("XT", "XINV_"))}
+    one = ".subckt bias_top VDD VSS\nXM1 VDD VDD VSS VSS sg13_lv_nmos w=0.500u l=1.000u ng=1 m=1\n.ends bias_top\n"
+    assert finger_mismatches(one) == []
+    assert finger_mismatches(one.replace("ng=1", "ng=2")) == ["XM1: schematic ng 2, drawn 1 x 1"]
+    # a 2 um device written ng=1: the row chooser folds it into 1 um fingers
+    assert finger_mismatches(one.replace("w=0.500u", "w=2.000u")) == ["XM1: schematic ng 1, drawn 1 x 2"]

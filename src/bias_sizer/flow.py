@@ -400,6 +400,11 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
                                                      format_area_table(groups)])
     log(f"layout: {res.gds} ({x1 - x0:.1f} x {y1 - y0:.1f} um = {res.area_mm2:.4f} mm2, "
         f"{res.runtime_s:.1f} s)")
+    from .layout.bias_top import finger_mismatches
+    other = finger_mismatches(p.netlist.read_text())
+    if other:
+        log(f"layout: {len(other)} devices drawn with another finger count than the schematic's "
+            f"(unmet item drawn_finger_counts): " + "; ".join(other))
     return fig
 
 

@@ -397,6 +397,29 @@ def plan_block(devs: list[Device], ports: list[str] | tuple = ()) -> Plan:
     return plan
 
 
+def finger_mismatches(netlist_text: str, top: str = TOP) -> list[str]:
+    """Devices the layout draws with another finger count than the schematic's ``ng`` (per ``m``
+    unit: the instances a unit is split into times each instance's fingers). The kit's LVS compares
+    total W only, but the PSP model gives another device for another finger count, so such a device
+    is not simulated as drawn. Returns one 'name: schematic ng N, drawn U x G' per device."""
+    ports, devs = design_devices(netlist_text, top)
+    plan = plan_block(devs, ports)
+    by = {d.name: d for d in devs}
+    out = []
+    for _inst, kind, spec, _nets in plan.cells:
+        if kind == "mos":
+            pattern = spec.pattern.replace("/", "")
+            for name, ch in _row_letters(spec).items():
+                d = by[name]
+                units = pattern.count(ch) // int(d.params.get("m", 1))
+                if units * spec.ng != int(d.params.get("ng", 1)):
+                    out.append(f"{name}: schematic ng {int(d.params.get('ng', 1))}, drawn {units} x {spec.ng}")
+        elif kind == "cmos":
+            out += [f"{name}: schematic ng {int(by[name].params.get('ng', 1))}, drawn 1 x 1"
+                    for name in getattr(spec, "_tags", {}).values() if int(by[name].params.get("ng", 1)) != 1]
+    return out
+
+
 # --------------------------------------------------------------------------- cells
 def cap_cell(spec: CmimSpec, shield: bool = False) -> tuple[Canvas, str]:
     """cmim with both plates brought down to Metal3 pads (candidate pins for the block router).

@@ -84,6 +84,13 @@ def _extracted_where_rows_are_set(repo: Path, spec: Spec) -> bool:
             and ext.mc_runs >= int(cond["mc_runs"]))
 
 
+def _drawn_finger_counts(repo: Path, spec: Spec) -> bool:
+    """Every device of the default design's sized netlist (the committed test input) is drawn with
+    the schematic's finger count (layout.bias_top.finger_mismatches)."""
+    from ..layout.bias_top import finger_mismatches
+    return not finger_mismatches((repo / "tests" / "cases" / "bias_top_sized.sp").read_text())
+
+
 BRIEF_ITEMS = (
     Item("trim_dac", "resistor-trim DAC with a sizing rule for trim range and step (next release)",
          "circuits/trim_dac.sp.j2 and sizing/trim.py",
@@ -124,6 +131,9 @@ BRIEF_ITEMS = (
          "faults.yaml id ladder_segment_shorted", _fault("ladder_segment_shorted")),
     Item("startup_every_corner", "start-up within 1 % in <= 20 us 'at every corner' (full form: all 45 corners)",
          "the full form's plan runs the start-up transients at every corner", _startup_every_corner),
+    Item("drawn_finger_counts", "the block as drawn is the block as simulated: every device with the schematic's "
+         "finger count (the kit's LVS compares total W only)", "layout.bias_top.finger_mismatches of the sized "
+         "netlist finds none", _drawn_finger_counts),
     Item("extracted_where_rows_are_set",
          "figures after RC extraction at typ and two extreme corners, every supply, the 40-run Monte Carlo",
          "the extracted short form's plan", _extracted_where_rows_are_set),
