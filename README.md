@@ -271,9 +271,10 @@ the end of `bias-sizer check`):
 - every row that does not PASS in a view the CI runs, with its figure, where it occurs and the
   run-to-run spread of that figure;
 - every item of the brief that is not built yet. `specs/unmet.py` looks for each one: the trim
-  DACs' layout, the PTAT-current topology, the symbol, LEF and Verilog-A views, the datasheet,
-  each planted fault the brief names, start-up at every corner, and the extracted view where the
-  rows are set.
+  DACs' layout (built), the PTAT-current topology, the symbol, LEF and Verilog-A views, the
+  datasheet, each planted fault the brief names, start-up at every corner, the extracted view where
+  the rows are set, and every device drawn with the schematic's finger count (28 of the 64 devices
+  outside the DACs are not: the row chooser folds them, and the kit's LVS compares total W only).
 
 A view that cannot measure a row lists it as `not measured` with the reason; the gate fails once
 that view measures it.
