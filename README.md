@@ -339,9 +339,9 @@ FAIL rows are in the unmet list.
 | Imaster highest, after one trim | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | 51.01 (ss/wcs/wcs, −10 °C, 1.32 V) | 51.02 (fs/wcs/wcs, −10 °C, 1.32 V) | 50.24 (ss/wcs/wcs, −10 °C) |
 | Imaster untrimmed (information) | - | - | - | 44.52..56.38 | 44.52..56.39 | 43.83..55.36 |
 | Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.25 % | 1.25 % | 1.28 % |
-| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.504 % FAIL** (40 runs at 1.32 V; 1.497 % at 1.08 V) | **1.504 % FAIL** (40 runs at each supply; budget 1.66 %) | **1.765 % FAIL** (10 runs) |
+| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.504 % FAIL** (40 runs at 1.32 V; 1.497 % at 1.08 V) | **1.504 % FAIL** (40 runs at each supply; budget 1.66 %) | 1.387 % (10 runs, not the row's 40: listed as the item `extracted_where_rows_are_set`) |
 | Vref after one trim (information) | - | - | - | 0.5981..0.6034 | 0.5958..0.6034 | 0.5956..0.6034 |
-| 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | - |
+| 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | 1.08 % (10 runs) |
 | Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.7 (ss/wcs/bcs, 70 °C, 1.32 V) | 92.3 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.6 |
 | area | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.03988: the drawn bounding box, 224.1 × 178.0 µm, DACs included | same | same |
 | npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.66 | 0.66 | 0.66 |
