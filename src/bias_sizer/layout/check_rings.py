@@ -103,7 +103,7 @@ def _netlister(g: Geometry):
     for a, b in zip(CONNECT, CONNECT[1:]):
         l2n.connect(regs[a])
         l2n.connect(regs[a], regs[b])
-    for m in ("Metal1", "Metal2", "Metal3"):
+    for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):     # the block's port pins are on Metal5
         txt = l2n.make_text_layer(g.li(m, "text"), f"{m}_txt")
         l2n.connect(regs[m], txt)
     l2n.extract_netlist()

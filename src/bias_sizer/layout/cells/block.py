@@ -280,7 +280,7 @@ WIDE_KEEP_NM = round(1000 * rule_um("Mn_f")) + 100   # ... from wide cell Metal4
 
 def compose_block(name: str, rows: list[list], ports: list[str],
                   overlays: list[Placed] = (), west_net: str | None = None,
-                  quiet: tuple = ()) -> tuple[Canvas, str]:
+                  quiet: tuple = (), edge_extra_nm: int = 0) -> tuple[Canvas, str]:
     """Place cells in shelves (row 0 at the bottom), route every cell port to its block net,
     label ``ports``; returns (flat canvas, CDL text of the flat block).
 
@@ -305,6 +305,9 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     ``quiet`` nets (high-impedance nodes held to a supply by a cap, e.g. a core gate) get no
     neighbour track one pitch above or below theirs and no neighbour vertical one pitch beside.
 
+    Every port is a Metal5 pin on the block's north edge: a Metal5 line from its track in its
+    topmost band up to the top of the cells plus ``edge_extra_nm`` (:func:`_edge_pins`).
+
     ``overlays`` (e.g. MIM capacitors, Metal3 pads and up) are drawn over their ``host`` cell;
     their ports escape first across the host, and the host's escapes keep clear of them."""
     block = Canvas(name)
@@ -323,6 +326,7 @@ def compose_block(name: str, rows: list[list], ports: list[str],
         verticals.append((net, x, bis, yr))
         for b in bis:
             bands[b].pads.setdefault(net, []).append(x)
+    edge = _edge_pins(ports, bands, width, verticals, keep, quiet, edge_extra_nm)
     _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER), set(quiet), verticals, keep)
     for k, (p, dx, _, _) in enumerate(placements):
         _copy_into(block, p, dx, dys[k])
@@ -331,7 +335,7 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     block.cell.flatten(True)
     _drop_sub_labels(block)
     _draw_routes(block, bands, verticals, dys)
-    _label_ports(block, bands, ports, placements, dys, west_net)
+    _label_ports(block, bands, ports, placements, dys, west_net, edge)
     cells = [p for shelf in shelves for col in shelf for sub in col.subrows for p in sub]
     lines = [ln for p in cells for ln in flat_cdl(p)] + [ln for o in overlays for ln in flat_cdl(o)]
     return block, cdlmod.subckt(name, ports, lines)
@@ -764,11 +768,12 @@ def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[i
         for net, (yt, lo, hi) in band.track.items():
             block.box(f"Metal{TRACK_LAYER}", db.Box(lo, yt - wt // 2, hi, yt + wt // 2))
             block.tracks.setdefault(net, []).append((yt, lo, hi))
-    for net, x, bis, _ in verticals:
+    for net, x, bis, yr in verticals:
         ys = [bands[b].track[net][0] for b in bis]
         for yt in ys:
             block.via(x, yt, TRACK_LAYER, VERTICAL_LAYER)
-        block.box(f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, min(ys), x + wv // 2, max(ys)))
+        top = yr[1] if len(bis) == 1 else max(ys)       # one band: a port's line to the north edge
+        block.box(f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, min(ys), x + wv // 2, top))
 
 
 def _escape_box(x: int, y_pin: int, y_track: int, w3: int) -> db.Box:
@@ -782,22 +787,47 @@ def _escape_box(x: int, y_pin: int, y_track: int, w3: int) -> db.Box:
     return db.Box(x - h, lo - ext, x + h, hi + ext)
 
 
+def _edge_pins(ports: list[str], bands: list[_Band], width: int, verticals: list, keep: list[db.Box],
+               quiet: tuple, extra_nm: int = 0) -> list[tuple[str, int, int, int]]:
+    """A Metal5 line per port from its track in its topmost band up to the block's north edge (the
+    top of the cells, plus ``extra_nm`` where the caller adds something above them), at a free x as a
+    vertical join finds it (:func:`_vertical_x`); appended to ``verticals`` (later joins keep clear
+    of it) and a pad on the band's track. Returns [(net, x, band index, edge y)]. A port that
+    reaches no cell is left to :func:`_label_ports`."""
+    top = max(b.y1 for b in bands) + extra_nm
+    out = []
+    for net in ports:
+        bis = [i for i, b in enumerate(bands) if any(e[0] == net for e in b.esc)]
+        if not bis:
+            continue
+        bi = max(bis, key=lambda i: (bands[i].y1, i))
+        yr = (bands[bi].y0, top)
+        x = _vertical_x(net, [bi], yr, width, bands, verticals, keep, quiet)
+        verticals.append((net, x, [bi], yr))
+        bands[bi].pads.setdefault(net, []).append(x)
+        out.append((net, x, bi, top))
+    return out
+
+
+EDGE_PIN_NM = 400   # the Metal5 pin shape at the north end of a port's edge line (length)
+
+
 def _label_ports(block: Canvas, bands: list[_Band], ports: list[str], placements: list, dys: dict[int, int],
-                 west_net: str | None) -> None:
-    """A Metal3 label per port on the track end of one of its escapes; ``west_net`` on the escape of
-    the west-edge cell found by :func:`_west_tie` (sets ``block.west_tie``)."""
+                 west_net: str | None, edge: list = ()) -> None:
+    """A Metal5 pin per port at the north edge, on the end of its edge line (:func:`_edge_pins`;
+    :func:`_draw_routes` draws it with the verticals); ``west_net``: ``block.west_tie`` = the Metal1
+    pin on the west-edge cell found by :func:`_west_tie` (for the logic-side ring's strap)."""
     block.west_tie = None
     tie = _west_tie(placements, dys, west_net) if west_net else None
+    if tie is not None:
+        block.west_tie = tie[1]
+    at = {net: (x, top) for net, x, _bi, top in edge}     # drawn by _draw_routes (one-band verticals)
+    wv = metal_spec(VERTICAL_LAYER).width_nm
     for net in ports:
-        esc = [(e, b) for b in bands for e in b.esc if e[0] == net]
-        if not esc:
+        if not any(e[0] == net for b in bands for e in b.esc) or net not in at:
             raise ValueError(f"port {net} reaches no cell")
-        if net == west_net and tie is not None:
-            block.west_tie = tie[1]
-            esc = [eb for eb in esc if eb[0][4] == tie[0]] or esc
-        (_, ex, *_), band = esc[0]
-        yt = band.track[net][0]
-        block.label(net, "Metal3", db.Box(ex - 100, yt - 100, ex + 100, yt + 100))
+        x, top = at[net]
+        block.label(net, f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, top - EDGE_PIN_NM, x + wv // 2, top))
 
 
 def _west_tie(placements: list, dys: dict[int, int], net: str) -> tuple[int, db.Box] | None:
