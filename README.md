@@ -169,9 +169,10 @@ Monte Carlo trims each extracted run from them. A tap node a run did not write f
   and the code inverters as columns of an NMOS row (ptap1 ring) and a PMOS row (NWell + ntap1 ring),
   each device with the schematic's W 0.3 / L 0.13 µm, `ng` 1, `m` 1. Mux nodes and inverter outputs
   stay inside the cell (Metal3 verticals); the taps, the code bits, the output and the rails are
-  its ports. The trim ports `TRIMI0..2` and `TRIMV0..2` are pins labelled like the block's other
-  ports: a Metal3 label on the net's track inside the block, not on its edge (no port is on the edge
-  yet; edge pins come with the LEF view, an unmet item).
+  its ports.
+- **Pins:** every port of the block, the trim ports `TRIMI0..2` and `TRIMV0..2` beside the others,
+  is a Metal5 pin on the block's north edge: a Metal5 line from the net's track in its topmost band
+  up to the top of the cells, at a free x as the router's vertical joins find one.
 - **Faults:** `trim_switch_gate_opened` (one switch's gate contacts removed) and
   `ladder_segment_shorted` (a Metal1 strap across one TRIMI step segment) are planted in the layout
   and caught by LVS.
@@ -343,7 +344,7 @@ FAIL rows are in the unmet list.
 | Vref after one trim (information) | - | - | - | 0.5981..0.6034 | 0.5958..0.6034 | 0.5956..0.6034 |
 | 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | 1.08 % (10 runs) |
 | Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.7 (ss/wcs/bcs, 70 °C, 1.32 V) | 92.3 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.6 |
-| area | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.03988: the drawn bounding box, 224.1 × 178.0 µm, DACs included | same | same |
+| area | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.03943: the drawn bounding box, 224.1 × 176.0 µm, DACs included | same | same |
 | npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.66 | 0.66 | 0.66 |
 | trim DACs monotonic: smallest step | > 0 LSB | (issue 15) | - | 0.997 LSB | 0.995 LSB | 0.996 LSB (TRIMI, ss/wcs/bcs) |
 | trim range beyond the target, nearer end | > 0 % | (issue 15) | - | 2.05 % (TRIMV, ff/bcs/wcs) | 2.05 % | 2.09 % (TRIMV, ff/bcs/wcs) |
@@ -381,11 +382,11 @@ What the FAIL rows are, in short (each entry of `specs/unmet.yaml` gives the rea
 
 ### Where the area went
 
-The area row is the drawn bounding box: 224.1 × 178.0 µm = **0.03988 mm²** (limit 0.04). Each
+The area row is the drawn bounding box: 224.1 × 176.0 µm = **0.03943 mm²** (limit 0.04). Each
 cell group's outline (its devices and rings, from `bias_top.layout.json`) against the block before
 the DACs were drawn. `bias-sizer layout` writes the right-hand column to `build/reports/area.md`
 (`layout/area.py`); the left-hand one is the same table of the layout that commit 5214230 generated
-from its DAC-less netlist. Run: `bias-sizer layout` at commit 5d4a0fe (the layout code is unchanged
+from its DAC-less netlist. Run: `bias-sizer layout` at commit 620d2b0 (the layout code is unchanged
 since).
 
 | cell group | 5214230: no DACs drawn, um^2 | with the DACs, um^2 | change, um^2 |
@@ -396,16 +397,18 @@ since).
 | MOS rows | 13490 | 13240 | -249 |
 | trim DAC switch cells | 0 | 696 | +696 |
 | capacitors (over other cells) | 7008 | 7008 | +0 |
-| logic-side ring | 190 | 189 | -2 |
-| routing and gaps | 4136 | 3693 | -443 |
-| **bounding box** | **38813** (0.03881 mm^2) | **39880** (0.03988 mm^2) | +1068 |
+| logic-side ring | 190 | 187 | -4 |
+| routing and gaps | 4136 | 3247 | -889 |
+| **bounding box** | **38813** (0.03881 mm^2) | **39432** (0.03943 mm^2) | +620 |
 
 - The ladder array grew by its 11 extra segments (28 against 17) and the wider TRIMI step segments
   (0.92 µm against 0.69 µm); the two switch cells take 348 µm² each.
 - The packer found a smaller arrangement of the rest: 48 annealing runs instead of 16, shared
   channel tracks in the MOS rows (−81 µm² over the cells), a 0.3 µm column gap in the switch cells
   (0.04002 → 0.03988 mm² with 48 runs). The npn array took another of its shapes (+605 µm²).
-- The margin to the limit is 120 µm² (0.3 %).
+- The logic-side bar no longer runs 1 µm past the block at both ends: −448 µm² of "routing and
+  gaps" (0.03988 → 0.03943 mm²). The port pins on the north edge changed nothing else.
+- The margin to the limit is 568 µm² (1.4 %).
 
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC
 histogram, PSRR, loop gain, ripple, Rout, start-up), and the layout is in `docs/bias_top_layout.png`.
