@@ -27,7 +27,7 @@ Flow::
   cell, smaller cells stacked above it in sub-rows), :func:`cell_gap` apart; :func:`best_packing`
   anneals over block width, cell order and cell shapes (``PACK_RUNS`` seeded runs, in parallel),
   the ``PACK_TRIALS`` best estimates are composed and the smallest block wins. :func:`compose_block` routes over the cells: Metal3
-  escapes to Metal4 tracks, Metal5 verticals between rows; every port a Metal5 pin on the north edge.
+  escapes to Metal4 tracks, Metal5 verticals between rows; every port a Metal5 pin on the nearer of the north and south edges.
 * the logic-side substrate ring: a ptap1 bar along the whole ``logic_side`` edge,
   ``LOGIC_RING_GAP_NM`` west of the cells, tied by a Metal1 strap to the VSS tap ring of the
   west-edge cell that carries the VSS label. ``logic_side='east'`` mirrors the finished block.
@@ -898,7 +898,7 @@ def logic_ring(block: Canvas, side: str = "west") -> list[str]:
     x1 = bb.left - LOGIC_RING_GAP_NM
     x1 -= x1 % 10
     # ring_rects puts the bar left of this, LOGIC_RING_W_NM beyond both its ends: the bar spans the
-    # block's height exactly (no overhang past the cells and the port pins on the north edge)
+    # block's height exactly (no overhang past the cells and the port pins on the north and south edges)
     inner = db.Box(x1, bb.bottom + LOGIC_RING_W_NM, x1 + 10, bb.top - LOGIC_RING_W_NM)
     lines = add_tap_ring(block, inner, "VSS", width_nm=LOGIC_RING_W_NM, gap_nm=0, sides=("left",))
     # the tap helper labels the bar; the block has its own VSS port label, drop the duplicate

@@ -280,7 +280,7 @@ WIDE_KEEP_NM = round(1000 * rule_um("Mn_f")) + 100   # ... from wide cell Metal4
 
 def compose_block(name: str, rows: list[list], ports: list[str],
                   overlays: list[Placed] = (), west_net: str | None = None,
-                  quiet: tuple = (), edge_extra_nm: int = 0) -> tuple[Canvas, str]:
+                  quiet: tuple = ()) -> tuple[Canvas, str]:
     """Place cells in shelves (row 0 at the bottom), route every cell port to its block net,
     label ``ports``; returns (flat canvas, CDL text of the flat block).
 
@@ -305,8 +305,8 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     ``quiet`` nets (high-impedance nodes held to a supply by a cap, e.g. a core gate) get no
     neighbour track one pitch above or below theirs and no neighbour vertical one pitch beside.
 
-    Every port is a Metal5 pin on the block's north edge: a Metal5 line from its track in its
-    topmost band up to the top of the cells plus ``edge_extra_nm`` (:func:`_edge_pins`).
+    Every port is a Metal5 pin on the block's north or south edge, the nearer one: a Metal5 line
+    from its track to the top or the bottom of the cells (:func:`_edge_pins`).
 
     ``overlays`` (e.g. MIM capacitors, Metal3 pads and up) are drawn over their ``host`` cell;
     their ports escape first across the host, and the host's escapes keep clear of them."""
@@ -326,7 +326,7 @@ def compose_block(name: str, rows: list[list], ports: list[str],
         verticals.append((net, x, bis, yr))
         for b in bis:
             bands[b].pads.setdefault(net, []).append(x)
-    edge = _edge_pins(ports, bands, width, verticals, keep, quiet, edge_extra_nm)
+    edge = _edge_pins(ports, bands, width, verticals, keep, quiet)
     _assign_tracks(bands, dys, _upper_metal(placements, dys, TRACK_LAYER), set(quiet), verticals, keep)
     for k, (p, dx, _, _) in enumerate(placements):
         _copy_into(block, p, dx, dys[k])
@@ -334,7 +334,7 @@ def compose_block(name: str, rows: list[list], ports: list[str],
     block.channels = bands      # for reports: the routing bands
     block.cell.flatten(True)
     _drop_sub_labels(block)
-    _draw_routes(block, bands, verticals, dys)
+    _draw_routes(block, bands, verticals, dys, {(net, x): y for net, x, y in edge})
     _label_ports(block, bands, ports, placements, dys, west_net, edge)
     cells = [p for shelf in shelves for col in shelf for sub in col.subrows for p in sub]
     lines = [ln for p in cells for ln in flat_cdl(p)] + [ln for o in overlays for ln in flat_cdl(o)]
@@ -754,8 +754,10 @@ def _track_keepout(m4: db.Region) -> db.Region:
     return (m4.sized(TRACK_KEEP_NM) + wide.sized(WIDE_KEEP_NM)).merged()
 
 
-def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[int, int]) -> None:
-    """Escapes (via stack at the pin, Metal3 to the track, Via3), tracks and vertical joins."""
+def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[int, int],
+                 edge_ends: dict | None = None) -> None:
+    """Escapes (via stack at the pin, Metal3 to the track, Via3), tracks, vertical joins, and the
+    ports' lines to the block edge (``edge_ends``: (net, x) -> the edge's y)."""
     w3, wt, wv = (metal_spec(n).width_nm for n in (3, TRACK_LAYER, VERTICAL_LAYER))
     for band in bands:
         for net, ex, py, lay, k, _ in band.esc:
@@ -772,8 +774,8 @@ def _draw_routes(block: Canvas, bands: list[_Band], verticals: list, dys: dict[i
         ys = [bands[b].track[net][0] for b in bis]
         for yt in ys:
             block.via(x, yt, TRACK_LAYER, VERTICAL_LAYER)
-        top = yr[1] if len(bis) == 1 else max(ys)       # one band: a port's line to the north edge
-        block.box(f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, min(ys), x + wv // 2, top))
+        ends = ys + [(edge_ends or {})[(net, x)]] if (net, x) in (edge_ends or {}) else ys
+        block.box(f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, min(ends), x + wv // 2, max(ends)))
 
 
 def _escape_box(x: int, y_pin: int, y_track: int, w3: int) -> db.Box:
@@ -788,24 +790,28 @@ def _escape_box(x: int, y_pin: int, y_track: int, w3: int) -> db.Box:
 
 
 def _edge_pins(ports: list[str], bands: list[_Band], width: int, verticals: list, keep: list[db.Box],
-               quiet: tuple, extra_nm: int = 0) -> list[tuple[str, int, int, int]]:
-    """A Metal5 line per port from its track in its topmost band up to the block's north edge (the
-    top of the cells, plus ``extra_nm`` where the caller adds something above them), at a free x as a
-    vertical join finds it (:func:`_vertical_x`); appended to ``verticals`` (later joins keep clear
-    of it) and a pad on the band's track. Returns [(net, x, band index, edge y)]. A port that
-    reaches no cell is left to :func:`_label_ports`."""
-    top = max(b.y1 for b in bands) + extra_nm
+               quiet: tuple) -> list[tuple[str, int, int]]:
+    """A Metal5 line per port from its track to the nearer of the block's north and south edges
+    (the top and the bottom of the cells): from its topmost band up, or from its bottommost band
+    down, whichever band's middle is nearer its edge (a long line over the block couples to the
+    tracks it crosses), at a free x as a vertical join finds it (:func:`_vertical_x`); appended to
+    ``verticals`` (later joins keep clear of it) with a pad on the band's track. Returns
+    [(net, x, edge y)]. A port that reaches no cell is left to :func:`_label_ports`."""
+    top, bottom = max(b.y1 for b in bands), min(b.y0 for b in bands)
     out = []
     for net in ports:
         bis = [i for i, b in enumerate(bands) if any(e[0] == net for e in b.esc)]
         if not bis:
             continue
-        bi = max(bis, key=lambda i: (bands[i].y1, i))
-        yr = (bands[bi].y0, top)
+        hi = max(bis, key=lambda i: (bands[i].y1, i))
+        lo = min(bis, key=lambda i: (bands[i].y0, i))
+        up = top - (bands[hi].y0 + bands[hi].y1) // 2
+        down = (bands[lo].y0 + bands[lo].y1) // 2 - bottom
+        bi, yr, edge_y = (hi, (bands[hi].y0, top), top) if up <= down else (lo, (bottom, bands[lo].y1), bottom)
         x = _vertical_x(net, [bi], yr, width, bands, verticals, keep, quiet)
         verticals.append((net, x, [bi], yr))
         bands[bi].pads.setdefault(net, []).append(x)
-        out.append((net, x, bi, top))
+        out.append((net, x, edge_y))
     return out
 
 
@@ -814,20 +820,22 @@ EDGE_PIN_NM = 400   # the Metal5 pin shape at the north end of a port's edge lin
 
 def _label_ports(block: Canvas, bands: list[_Band], ports: list[str], placements: list, dys: dict[int, int],
                  west_net: str | None, edge: list = ()) -> None:
-    """A Metal5 pin per port at the north edge, on the end of its edge line (:func:`_edge_pins`;
+    """A Metal5 pin per port at the block edge, on the end of its edge line (:func:`_edge_pins`;
     :func:`_draw_routes` draws it with the verticals); ``west_net``: ``block.west_tie`` = the Metal1
     pin on the west-edge cell found by :func:`_west_tie` (for the logic-side ring's strap)."""
     block.west_tie = None
     tie = _west_tie(placements, dys, west_net) if west_net else None
     if tie is not None:
         block.west_tie = tie[1]
-    at = {net: (x, top) for net, x, _bi, top in edge}     # drawn by _draw_routes (one-band verticals)
+    at = {net: (x, edge_y) for net, x, edge_y in edge}     # drawn by _draw_routes
     wv = metal_spec(VERTICAL_LAYER).width_nm
+    top = max(b.y1 for b in bands)
     for net in ports:
         if not any(e[0] == net for b in bands for e in b.esc) or net not in at:
             raise ValueError(f"port {net} reaches no cell")
-        x, top = at[net]
-        block.label(net, f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, top - EDGE_PIN_NM, x + wv // 2, top))
+        x, y = at[net]
+        y0, y1 = (y - EDGE_PIN_NM, y) if y == top else (y, y + EDGE_PIN_NM)
+        block.label(net, f"Metal{VERTICAL_LAYER}", db.Box(x - wv // 2, y0, x + wv // 2, y1))
 
 
 def _west_tie(placements: list, dys: dict[int, int], net: str) -> tuple[int, db.Box] | None:
