@@ -171,8 +171,9 @@ Monte Carlo trims each extracted run from them. A tap node a run did not write f
   stay inside the cell (Metal3 verticals); the taps, the code bits, the output and the rails are
   its ports.
 - **Pins:** every port of the block, the trim ports `TRIMI0..2` and `TRIMV0..2` beside the others,
-  is a Metal5 pin on the block's north edge: a Metal5 line from the net's track in its topmost band
-  up to the top of the cells, at a free x as the router's vertical joins find one.
+  is a Metal5 pin on the block's edge: a Metal5 line from the net's track to the nearer of the north
+  and south edges (the top or the bottom of the cells), at a free x as the router's vertical joins
+  find one. VREF and the TRIMV bits leave south, the others north.
 - **Faults:** `trim_switch_gate_opened` (one switch's gate contacts removed) and
   `ladder_segment_shorted` (a Metal1 strap across one TRIMI step segment) are planted in the layout
   and caught by LVS.
@@ -407,7 +408,7 @@ since).
   channel tracks in the MOS rows (−81 µm² over the cells), a 0.3 µm column gap in the switch cells
   (0.04002 → 0.03988 mm² with 48 runs). The npn array took another of its shapes (+605 µm²).
 - The logic-side bar no longer runs 1 µm past the block at both ends: −448 µm² of "routing and
-  gaps" (0.03988 → 0.03943 mm²). The port pins on the north edge changed nothing else.
+  gaps" (0.03988 → 0.03943 mm²). The port pins on the edges changed nothing else.
 - The margin to the limit is 568 µm² (1.4 %).
 
 Plots of the full form are in `docs/plots/` (Vref and Imaster over temperature at all corners, MC

@@ -392,10 +392,13 @@ netlist `build/sizing/bias_top.sp` (the block without the DACs and its area esti
 - **Area by cell group** (`layout/area.py`, written by `bias-sizer layout` to
   `build/reports/area.md`): each cell's outline (its devices and rings), the logic-side ring, and
   the rest of the bounding box as routing and gaps. See the README for the table before and after.
-- **Pins on the north edge.** Every port is a Metal5 pin at the top of the cells: `_edge_pins` in
-  `block.py` runs a Metal5 line from the net's track in its topmost band up to the edge, at a free x
-  found as for a vertical join (other verticals, cap upper metal), and labels its end on Metal5
-  (the kit LVS connects Metal5 text; the ring checker now reads Metal4/Metal5 texts too). The
+- **Pins on the edge.** Every port is a Metal5 pin on the north or south edge, the nearer one:
+  `_edge_pins` in `block.py` runs a Metal5 line from the net's track in its topmost band up (or its
+  bottommost band down) to the edge, at a free x found as for a vertical join (other verticals, cap
+  upper metal), and labels its end on Metal5 (the kit LVS connects Metal5 text; the ring checker
+  now reads Metal4/Metal5 texts too). With every pin on the north edge, VREF's line ran 125 um over
+  the block and the extraction read 47.94 dB at 10 kHz and 0.89 % Vref ripple (48.52 dB and 0.53 %
+  with the pins inside the block; the supplies' entry points moved as well): VREF now leaves south. The
   logic-side bar used to run 1 um past the block at both ends (the ring helper's corner overhang):
   it now spans the block's height exactly, 224.1 x 176.0 um = 0.03943 mm^2 (was 224.1 x 178.0).
   Measured with `bias-sizer layout/drc/lvs/rings`: DRC 0, LVS match (195 devices), rings pass.
