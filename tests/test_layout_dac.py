@@ -461,3 +461,32 @@ def test_finger_counts_against_the_schematic():
     assert finger_mismatches(one.replace("ng=1", "ng=2")) == ["XM1: schematic ng 2, drawn 1 x 1"]
     # a 2 um device written ng=1: the row chooser folds it into 1 um fingers
     assert finger_mismatches(one.replace("w=0.500u", "w=2.000u")) == ["XM1: schematic ng 1, drawn 1 x 2"]
+
+
+def test_every_port_is_a_pin_on_the_nearer_edge():
+    """compose_block puts each port's Metal5 pin on the north or south edge of the cells, the nearer
+    one: a three-row OTA (tail at the bottom, load at the top) brings VBN out south and VDD north,
+    each label on a Metal5 line that reaches the edge."""
+    from bias_sizer.layout.cells.block import Placed, compose_block
+    from bias_sizer.layout.cells.mos_row import MosRowSpec, mos_row
+    from bias_sizer.layout.tech.kit_layers import layer
+    tail = MosRowSpec(name="tail", kind="nmos", pattern="DTTD", w_m=2e-6, l_m=1e-6, nets={"T": ("TAIL", "VBN", "VSS")})
+    pair = MosRowSpec(name="pair", kind="nmos", pattern="DABBAD", w_m=2e-6, l_m=0.5e-6,
+                      nets={"A": ("OUTM", "INP", "TAIL"), "B": ("OUT", "INN", "TAIL")})
+    load = MosRowSpec(name="load", kind="pmos", pattern="DABBAD", w_m=2e-6, l_m=1e-6,
+                      nets={"A": ("OUTM", "OUTM", "VDD"), "B": ("OUT", "OUTM", "VDD")}, dummy_net="VDD", tap_net="VDD")
+    ports = ["VDD", "VSS", "INP", "INN", "OUT", "VBN"]
+    cv, _ = compose_block("ota5", [[Placed(s.name, *mos_row(s))] for s in (tail, pair, load)], ports)
+    bb = cv.cell.bbox()
+    li = cv.layout.find_layer(*layer("Metal5", "text"))
+    texts = {s.text.string: s.text for s in cv.cell.shapes(li).each() if s.is_text()}
+    assert set(texts) == set(ports)
+    m5 = db.Region(cv.cell.shapes(cv.layout.find_layer(*layer("Metal5"))))
+    side = {}
+    for net, t in texts.items():
+        line = [p.bbox() for p in m5.each() if p.bbox().contains(db.Point(t.x, t.y))]
+        assert line, net
+        north, south = abs(line[0].top - bb.top) <= 100, abs(line[0].bottom - bb.bottom) <= 100
+        assert north or south, (net, line[0], bb)
+        side[net] = "north" if north else "south"
+    assert side["VBN"] == "south" and side["VDD"] == "north"
