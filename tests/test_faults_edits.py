@@ -215,3 +215,18 @@ def test_layout_faults_of_issue_24_are_listed():
     assert gate.target == seg.target == "layout" and gate.caught_by == seg.caught_by == ("lvs",)
     assert gate.edit == {"open_gate": {"device": "XTV1_0aN"}}
     assert seg.edit == {"short_device": {"segment": "XR4_14"}}
+
+
+def test_fault_benches_are_the_ones_that_measure_its_rows():
+    """A planted netlist fault runs the bench kinds that measure the rows it names (it is judged on
+    those rows only); a row no bench measures is refused, not judged on nothing."""
+    from bias_sizer import flow
+    from bias_sizer.kit.binding import ToolError
+    from bias_sizer.specs.table import load_spec
+    spec = load_spec(Path(__file__).resolve().parents[1] / "specs" / "bias_top.yaml")
+    assert flow.bench_kinds(spec, ["vref_min", "box_tc"]) == ("dc_temp",)
+    assert flow.bench_kinds(spec, ["rout"]) == ("rout",)
+    assert set(flow.bench_kinds(spec, ["trim_monotonic", "imaster_min"])) == {"dc_temp", "trim"}
+    assert set(flow.bench_kinds(spec, ["startup"])) == {"startup", "pd"}
+    with pytest.raises(ToolError):
+        flow.bench_kinds(spec, ["area"])

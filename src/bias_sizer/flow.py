@@ -513,10 +513,23 @@ def _spec_catches(p: Paths, spec, fault, netlist: Path, work: Path) -> tuple[boo
     clean = check(spec, load_measured(p.build, "schematic"))
     figs = run_suite(netlist, corners=[Corner()], temps=list(bench_temps_c(spec)),
                      vdds=[float(spec.design["vdd_nom_v"])], short=True, work_dir=work / "benches",
-                     view="fault", nodeset=nodeset_hints(p), mc_runs=4, conditions=bench_conditions(spec))
+                     view="fault", nodeset=nodeset_hints(p), mc_runs=4, conditions=bench_conditions(spec),
+                     kinds=bench_kinds(spec, fault.spec_rows()))
     figs.pop("_run", None)
     hits, notes = fault_hits(fault.spec_rows(), clean, check(spec, figs))
     return bool(hits), "; ".join(hits + notes) or "no named row failed"
+
+
+def bench_kinds(spec, row_ids: list[str]) -> tuple[str, ...]:
+    """The bench kinds that measure the named spec rows (benches.measure.FEEDS): a planted netlist
+    fault is judged on its named rows only, so the other benches need not run (the trim procedure
+    runs whenever the DUT has trim DACs)."""
+    from .benches.measure import FEEDS
+    keys = {spec.row(r).key for r in row_ids}
+    kinds = tuple(k for k, fed in FEEDS.items() if keys & set(fed))
+    if not kinds:
+        raise ToolError(f"no bench measures the rows {row_ids}")
+    return kinds
 
 
 def fault_hits(rows: list[str], clean: list, faulted: list) -> tuple[list[str], list[str]]:
