@@ -334,50 +334,51 @@ FAIL rows are in the unmet list.
 | row | limit | brief | paper | schematic, CI short | schematic, full (45 corners, run of 0e53167; same netlist) | extracted, CI short (the block with its trim DACs) |
 |---|---|---|---|---|---|---|
 | supply | 1.08..1.32 V | 1.08 to 1.32 V | - | all points regulate | all points regulate (45 corners) | **1.08..1.08 FAIL** (DC at 1.08 V only) |
-| Vref lowest (untrimmed) | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5920 (ff/bcs/wcs, 100 °C) |
-| Vref highest (untrimmed) | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.6071 (ss/wcs/bcs, 100 °C, 1.32 V) | 0.6072 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.6072 (ss/wcs/bcs, 100 °C) |
-| box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 38.1 (ss/wcs/bcs, 1.32 V) | 39.5 (fs/wcs/bcs, 1.32 V) | **41.3 FAIL** (ff/bcs/wcs; the schematic there 35.7) |
-| Imaster lowest, after one trim | ≥ 46 µA | 50 µA ±8 % | 50.2 µA | 48.76 (ff/bcs/bcs, 100 °C, 1.08 V) | 48.73 (sf/bcs/bcs, 100 °C, 1.08 V) | 47.85 (ff/bcs/bcs, 100 °C) |
-| Imaster highest, after one trim | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | 51.01 (ss/wcs/wcs, −10 °C, 1.32 V) | 51.02 (fs/wcs/wcs, −10 °C, 1.32 V) | 50.24 (ss/wcs/wcs, −10 °C) |
-| Imaster untrimmed (information) | - | - | - | 44.52..56.38 | 44.52..56.39 | 43.83..55.36 |
-| Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.25 % | 1.25 % | 1.28 % |
-| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.504 % FAIL** (40 runs at 1.32 V; 1.497 % at 1.08 V) | **1.504 % FAIL** (40 runs at each supply; budget 1.66 %) | 1.387 % (10 runs, not the row's 40: listed as the item `extracted_where_rows_are_set`) |
-| Vref after one trim (information) | - | - | - | 0.5981..0.6034 | 0.5958..0.6034 | 0.5956..0.6034 |
-| 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | 1.08 % (10 runs) |
-| Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.7 (ss/wcs/bcs, 70 °C, 1.32 V) | 92.3 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.6 |
+| Vref lowest (untrimmed) | ≥ 0.570 V | 0.60 V ±5 % | 630 mV | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5920 (ff/bcs/wcs, 100 °C, 1.08 V) | 0.5937 (ff/bcs/wcs, 100 °C) |
+| Vref highest (untrimmed) | ≤ 0.630 V | 0.60 V ±5 % | 630 mV | 0.6071 (ss/wcs/bcs, 100 °C, 1.32 V) | 0.6072 (fs/wcs/bcs, 100 °C, 1.32 V) | 0.6092 (ss/wcs/bcs, 100 °C) |
+| box TC, −10..100 °C | ≤ 40 ppm/°C | ≤ 40 ppm/°C | 29 ppm/°C | 38.1 (ss/wcs/bcs, 1.32 V) | 39.5 (fs/wcs/bcs, 1.32 V) | **40.6 FAIL** (ff/bcs/wcs; the schematic there 35.7) |
+| Imaster lowest, after one trim | ≥ 46 µA | 50 µA ±8 % | 50.2 µA | 48.76 (ff/bcs/bcs, 100 °C, 1.08 V) | 48.73 (sf/bcs/bcs, 100 °C, 1.08 V) | 48.43 (ff/bcs/wcs, 100 °C) |
+| Imaster highest, after one trim | ≤ 54 µA | 50 µA ±8 % | 50.2 µA | 51.01 (ss/wcs/wcs, −10 °C, 1.32 V) | 51.02 (fs/wcs/wcs, −10 °C, 1.32 V) | 51.59 (ff/bcs/bcs, −10 °C) |
+| Imaster untrimmed (information) | - | - | - | 44.52..56.38 | 44.52..56.39 | 43.75..55.22 |
+| Imaster over T at typ | ≤ 2 % | ±2 % | - | 1.25 % | 1.25 % | 1.27 % |
+| **3σ Vref mismatch** | ≤ 1.5 % | ≤ 1.5 % (40-run MC) | - | **1.504 % FAIL** (40 runs at 1.32 V; 1.497 % at 1.08 V) | **1.504 % FAIL** (40 runs at each supply; budget 1.66 %) | 1.391 % (10 runs, not the row's 40: listed as the item `extracted_where_rows_are_set`) |
+| Vref after one trim (information) | - | - | - | 0.5981..0.6034 | 0.5958..0.6034 | 0.5977..0.6028 |
+| 3σ Vref, each MC run trimmed (information) | - | - | - | 1.04 % | 1.06 % | 0.74 % (10 runs) |
+| Iq excl. copies | ≤ 100 µA | ≤ 100 µA | - | 91.7 (ss/wcs/bcs, 70 °C, 1.32 V) | 92.3 (ff/wcs/bcs, 95 °C, 1.32 V) | 90.0 |
 | area | ≤ 0.04 mm² | ≤ 0.04 mm² | 0.038 mm² | 0.03943: the drawn bounding box, 224.1 × 176.0 µm, DACs included | same | same |
 | npn junction max | ≤ 1.5 V | ≤ 1.5 V | - | 0.66 | 0.66 | 0.66 |
 | trim DACs monotonic: smallest step | > 0 LSB | (issue 15) | - | 0.997 LSB | 0.995 LSB | 0.996 LSB (TRIMI, ss/wcs/bcs) |
-| trim range beyond the target, nearer end | > 0 % | (issue 15) | - | 2.05 % (TRIMV, ff/bcs/wcs) | 2.05 % | 2.09 % (TRIMV, ff/bcs/wcs) |
-| trim DNL / INL (information) | - | - | - | 0.004 / 0.008 LSB | 0.005 / 0.008 LSB | 0.006 / 0.008 LSB |
-| PSRR 10 kHz | ≥ 50 dB | ≥ 50 dB | - | 50.7 (ss/wcs/wcs, 100 °C, 1.08 V) | 50.6 (fs/wcs/wcs, 100 °C, 1.08 V) | **48.5 FAIL** (typ; the schematic there 54.0) |
-| PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 41.1 | 41.0 (ff/wcs/bcs, 100 °C) | 34.1 |
-| phase margin, bandgap loop | ≥ 50° | ≥ 50° | - | 56.8 (ss/wcs/wcs, −10 °C, 1.32 V) | 54.2 (ff/wcs/wcs, −10 °C, 1.32 V) | 60.3 |
-| phase margin, current generator | ≥ 50° | ≥ 50° | - | 72.3 | 72.3 | 83.8 |
-| **ripple: outputs, instantaneous** | < 1 % | < 1 % | - | **8.69 FAIL** (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 50 MHz) | **8.70 FAIL** (isrc1, ss/wcs/wcs, 100 °C, 1.08 V, 50 MHz) | **14.3 FAIL** (isrc1, typ, 50 MHz) |
-| ripple: outputs, 20 ns average (information) | - | - | - | 0.88 | 0.88 | 0.23 |
-| ripple: Vref | ≤ 1 % | (issue 4) | - | 0.22 | 0.35 | 0.53 |
-| Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.97 (isnk1, ff/bcs/bcs, 100 °C) | 1.95 (isnk1, ff/bcs/bcs, 100 °C, 1.08 V) | 4.2 |
-| delivered 10 µA, lowest (after the trim) | ≥ 9.2 µA | 10 µA, master's ±8 % | - | 9.73 (isrc1 at 0.97 V, ff/bcs/bcs, 100 °C, 1.32 V) | 9.73 (isrc1 at 0.97 V, sf/bcs/bcs, 100 °C, 1.32 V) | 9.55 (isrc1 at 0.73 V, ff/bcs/bcs, 100 °C) |
-| delivered 10 µA, highest (after the trim) | ≤ 10.8 µA | 10 µA, master's ±8 % | - | 10.26 (isnk1 at 0.66 V, ss/wcs/wcs, −10 °C, 1.32 V) | 10.30 (isnk1 at 0.66 V, ff/wcs/wcs, −10 °C, 1.32 V) | 10.10 (isnk4 at 0.54 V, ss/wcs/wcs, −10 °C) |
-| start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 10.6 (ss/wcs/wcs, 100 °C, PD release) | 11.8 (ss/wcs/wcs, 100 °C, PD release) | 9.7 |
+| trim range beyond the target, nearer end | > 0 % | (issue 15) | - | 2.05 % (TRIMV, ff/bcs/wcs) | 2.05 % | 2.37 % (TRIMV, ff/bcs/wcs) |
+| trim DNL / INL (information) | - | - | - | 0.004 / 0.008 LSB | 0.005 / 0.008 LSB | 0.006 / 0.007 LSB |
+| PSRR 10 kHz | ≥ 50 dB | ≥ 50 dB | - | 50.7 (ss/wcs/wcs, 100 °C, 1.08 V) | 50.6 (fs/wcs/wcs, 100 °C, 1.08 V) | **48.2 FAIL** (typ; the schematic there 54.0) |
+| PSRR 10 MHz | ≥ 25 dB | ≥ 25 dB | - | 41.1 | 41.0 (ff/wcs/bcs, 100 °C) | 34.2 |
+| phase margin, bandgap loop | ≥ 50° | ≥ 50° | - | 56.8 (ss/wcs/wcs, −10 °C, 1.32 V) | 54.2 (ff/wcs/wcs, −10 °C, 1.32 V) | 60.2 |
+| phase margin, current generator | ≥ 50° | ≥ 50° | - | 72.3 | 72.3 | 83.9 |
+| **ripple: outputs, instantaneous** | < 1 % | < 1 % | - | **8.69 FAIL** (isrc1, ss/wcs/wcs, −10 °C, 1.08 V, 50 MHz) | **8.70 FAIL** (isrc1, ss/wcs/wcs, 100 °C, 1.08 V, 50 MHz) | **15.4 FAIL** (isrc1, typ, 50 MHz) |
+| ripple: outputs, 20 ns average (information) | - | - | - | 0.88 | 0.88 | 0.26 |
+| ripple: Vref | ≤ 1 % | (issue 4) | - | 0.22 | 0.35 | 0.86 |
+| Rout to 0.35 V compliance | ≥ 1 MΩ | ≥ 1 MΩ | - | 1.97 (isnk1, ff/bcs/bcs, 100 °C) | 1.95 (isnk1, ff/bcs/bcs, 100 °C, 1.08 V) | 4.0 |
+| delivered 10 µA, lowest (after the trim) | ≥ 9.2 µA | 10 µA, master's ±8 % | - | 9.73 (isrc1 at 0.97 V, ff/bcs/bcs, 100 °C, 1.32 V) | 9.73 (isrc1 at 0.97 V, sf/bcs/bcs, 100 °C, 1.32 V) | 9.67 (isrc1 at 0.73 V, ff/bcs/wcs, 100 °C) |
+| delivered 10 µA, highest (after the trim) | ≤ 10.8 µA | 10 µA, master's ±8 % | - | 10.26 (isnk1 at 0.66 V, ss/wcs/wcs, −10 °C, 1.32 V) | 10.30 (isnk1 at 0.66 V, ff/wcs/wcs, −10 °C, 1.32 V) | 10.38 (isnk4 at 0.54 V, ff/bcs/bcs, −10 °C) |
+| start-up to 1 % | ≤ 20 µs | ≤ 20 µs | - | 10.6 (ss/wcs/wcs, 100 °C, PD release) | 11.8 (ss/wcs/wcs, 100 °C, PD release) | 9.8 |
 | no zero-current state | yes | yes | - | yes | yes | yes |
 | PD supply current | ≤ 1 µA (stated) | (issue 4) | - | 0.37 µA | 0.37 µA | 0.014 µA |
 | DRC / LVS / rings | 0 / match / pass | clean | - | 0 / match (195 devices) / 4 checks pass |  | same layout |
 
 What the FAIL rows are, in short (each entry of `specs/unmet.yaml` gives the reason in full):
 - **Box TC and 10 kHz PSRR, extracted view:** two rows the drawn block with its DACs misses where
-  its schematic meets them. Diagnosed on copies of the extracted netlist (design notes, section 7):
-  - box TC 41.3 against the schematic's 35.7 ppm/°C at ff/bcs/wcs: the wiring of the net vq (R3's
+  its schematic meets them. Diagnosed on copies of the extraction with the port pins still inside
+  the block (41.3 ppm/°C and 48.5 dB then; design notes, section 7):
+  - box TC 40.6 against the schematic's 35.7 ppm/°C at ff/bcs/wcs: the wiring of the net vq (R3's
     end into the QN array) acts as ~0.2 kΩ in series with R3, the PTAT weight falls by ~0.7 %; with
     that wiring's resistance removed the corner reads 36.5;
-  - PSRR 48.5 against 54.0 dB at typ: the parasitic capacitance from nets that follow VDD onto the
+  - PSRR 48.2 against 54.0 dB at typ: the parasitic capacitance from nets that follow VDD onto the
     VREF pin (now a mux output over the R4 ladder, 272 kΩ at 10 kHz), the ladder taps and va; with
     the parasitic C removed 54.2 dB, with grounded shields on VREF, the taps, vtop and the TRIMV tree
     50.7 dB (simulated on netlist copies, not drawn).
 - **Output ripple:** measured as the brief writes it, the instantaneous peak. Each 1 ns, 100 mV edge
   drives a displacement current through the outputs' drain-to-well capacitance, a spike of
-  8.7–14.3 % of 10 µA for about 1 ns. Averaged over 20 ns the change is under 1 % (printed beside it).
+  8.7–15.4 % of 10 µA for about 1 ns. Averaged over 20 ns the change is under 1 % (printed beside it).
 - **Vref mismatch:** see below.
 - **Extracted supply row:** the extracted CI form runs DC at 1.08 V only, and the row says so.
 

@@ -268,7 +268,9 @@ nominal supply by a bench (`benches/trim.sp.j2`). What was measured while drawin
 ## 7. The block as drawn with its DACs: what the extraction moved
 
 The layout now draws the trim DACs, so the extracted view is of the block the schematic table
-judges. Against its own schematic (`build/sizing/bias_top.sp`, same benches, default codes) the
+judges. The figures below are of the extraction with the port pins inside the block (before
+they moved to its edges: there the extraction reads 40.61 ppm/°C and 48.22 dB, the supplies fed
+at their edge pins). Against its own schematic (`build/sizing/bias_top.sp`, same benches, default codes) the
 extraction moved two rows past their limits. Measured on copies of the extracted netlist
 (`build/pex/bias_top_pex.spice`, KLU, the project's DC and PSRR benches; parasitic R set to 1 mΩ or
 parasitic C removed per net):
