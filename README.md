@@ -429,9 +429,14 @@ at typ and the two short-form extremes. The trim of every corner, with DNL and I
 This run (of an earlier commit, before the ripple row was the instantaneous peak) was done with
 `benches.measure.run_suite(..., full_transients=True)`.
 
-On the extracted netlist, a 40-run Monte Carlo (seed 1, typ, 27 °C, 1.2 V) gives a 3σ Vref
-mismatch of 1.51 % in 170 s. Its draws differ from the schematic's, so it does not contradict the
-budget's 1.66 %.
+On the extracted netlist of the block with its DACs, a 40-run Monte Carlo (seed 1, typ, 27 °C,
+1.2 V) gives a 3σ Vref mismatch of 1.223 % (trimmed per run: 0.906 %) in 182 s on 4 cores (run:
+`benches.measure.run_suite(build/pex/bias_top_pex.spice, view='extracted', kinds=('mc',),
+mc_runs=40)` at commit 6150bbc). Its draws differ from the schematic's, so it does not contradict
+the budget's 1.66 %. The extracted drop-in lists its elements in a canonical order (by model, values
+and nets): kpex lists them in another order from run to run, and the kit draws mismatch per instance
+in netlist order, so two extractions of one GDS gave 1.499 % and 1.485 % in 10 runs before; two
+extractions now give the same figure.
 
 **Vref mismatch (unmet).** The brief asks for 3σ ≤ 1.5 % in a 40-run fixed-seed Monte Carlo.
 The block with the trim DACs reads **1.497 % at 1.08 V, 1.501 % at 1.2 V and 1.504 % at 1.32 V**
