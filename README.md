@@ -475,14 +475,17 @@ is untrimmed).
 
 - `make test` / `.ci/run`:
   1. Unit tests (`pytest -m "not slow"`).
-  2. `reports/ci.py`: the spec against the brief's text, size, short benches on the schematic,
-     the sizing's predictions against the benches (corner box TC, worst-corner Iq), layout, DRC,
-     LVS, ring checker, extraction, short benches on the extracted netlist.
+  2. `reports/ci.py`: the spec against the brief's text, size, the committed copy of the sized
+     netlist (`tests/cases/bias_top_sized.sp`, the unit tests' input) against this sizing, short
+     benches on the schematic, the sizing's predictions against the benches (corner box TC,
+     worst-corner Iq, the trim), layout (trim DACs included), DRC, LVS, ring checker, extraction,
+     short benches on the extracted netlist (the trim procedure first, then every bench at each
+     corner's extracted codes), extraction not vacuous.
   3. The spec table with the unmet list: every row PASSes in both views, or is held by
      `specs/unmet.yaml` at no worse than its recorded figure; no entry is stale; every missing item
      of the brief is listed.
   4. The twelve planted faults, each of which must be caught by a measured figure past its limit or
-     a DRC/LVS/ring failure.
+     a DRC/LVS/ring failure (a netlist fault runs the benches that measure the rows it names).
   5. The re-targeted specs of `tests/cases/` sized in full (−40..125 °C, rhigh, 0.55 V, 40 µA): each
      gives a design of its own or is refused naming the row its case expects; the −40..125 °C design
      is measured by the DC bench over −40..125 °C and its table printed with its own targets.
