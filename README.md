@@ -501,25 +501,34 @@ is untrimmed).
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-Measured on this machine from a fresh clone of commit `0e53167` (`git clone . /tmp/x && cd /tmp/x &&
-HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run`), while other jobs used some of the other six cores.
-The second column is the same gate before the trim DACs (commit `1c551f3`, `taskset -c 0,1`).
+Measured on this machine from a fresh clone of commit `c9baf51` (`d=$(mktemp -d) && git clone -q .
+$d/p && cd $d/p && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) with the other six cores idle:
+**15 passed, 0 failed, 3011 s (50 min)**, limit 60 min. The second column is commit `0e53167` (the
+trim DACs in the schematic only, `taskset -c 2,3`, other jobs on some of the other cores).
 
-| step | 2 cores, with the trim DACs | 2 cores, before them |
+| step | 2 cores, the DACs drawn (`c9baf51`) | 2 cores, the DACs in the schematic only (`0e53167`) |
 |---|---|---|
-| install (.venv, .venv-pex; pip's cache warm) + unit tests (318 / 285, `-m "not slow"`) | 207 s (unit tests 177 s) | 204 s (176 s) |
+| install (.venv, .venv-pex; pip's cache warm) + unit tests (355 / 318, `-m "not slow"`) | 349 s (unit tests 305 s) | 207 s (177 s) |
 | spec against the brief | 0 s | 0 s |
-| size (default spec: allocation, hand equations, ngspice trim, corner sweeps, trim DACs, mismatch budget) | 62 s | 42 s |
-| short benches, schematic (trim bench at 5 corners; DC at 5 corners twice, default and trimmed codes; AC/transients at 3; 40-run MC at both supply ends) | 417 s | 159 s |
+| size (default spec) | 99 s | 62 s |
+| the committed sized netlist against this sizing | 0 s | - |
+| short benches, schematic | 519 s | 417 s |
 | sizing's predictions against the benches | 0 s | 0 s |
-| layout / DRC (full deck, 0) / LVS (match) / rings | 22 / 65 / 9 / 0 s | 19 / 50 / 5 / 0 s |
-| RC extraction (kpex R with TICER + CC) | 188 s | 178 s |
-| short benches, extracted (13 runs, KLU) | 58 s | 56 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 16 s | 14 s |
-| spec table and unmet list | 0 s | 0 s |
-| planted faults (10 / 9, all caught) | 431 s | 215 s |
-| re-targeted specs (5 / 4 sizings, the −40..125 °C design's trim and DC benches) | 888 s | 332 s |
-| **total** | **2364 s (39 min)**, limit 60 min | 1274 s (21 min) |
+| layout (48 packing runs) / DRC (full deck, 0) / LVS (match, 195 devices) / rings | 87 / 68 / 7 / 0 s | 22 / 65 / 9 / 0 s |
+| RC extraction (kpex R with TICER + CC; 3623 R, 3470 C) | 327 s | 188 s |
+| short benches, extracted (trim at 5 corners, then 18 runs, KLU) | 276 s | 58 s |
+| extraction not vacuous (counts + 2 deliberate parasitics) | 26 s | 16 s |
+| spec table and unmet list | 2 s | 0 s |
+| planted faults (12 / 10, all caught; a netlist fault runs the benches of its rows) | 203 s | 431 s |
+| re-targeted specs (5 sizings, the −40..125 °C design's trim and DC benches) | 1048 s | 888 s |
+| **total** | **3011 s (50 min)** | 2364 s (39 min) |
+
+The drawn DACs cost: the extracted view now runs the trim procedure and every bench at each corner's
+extracted codes (+218 s), the extraction holds twice the coupling capacitors (+139 s), and the
+packing search makes 48 runs (+65 s). The planted netlist faults now run only the benches that
+measure the rows they name (−228 s, and the two new layout faults are two LVS runs). An earlier
+2-core run of `9669648` with other jobs on the other cores took 4362 s: the step times above are
+of an otherwise idle machine.
 
 The trim doubled the DC bench (it runs at the default codes for the Vref rows and at each corner's
 trimmed codes for the master-current rows), added a trim bench per corner and a second 40-run Monte
