@@ -454,7 +454,8 @@ Three changes got it here (`docs/design-notes.md` §4):
   (`sizing/allocation.py`).
 
 For this spec that split is **limited by the area row**. It gets 26,400 µm² of block for the
-mismatch-carrying cells; the block is then 0.0388 mm² against the 0.04 limit.
+mismatch-carrying cells; the block was then 0.0388 mm² without the DACs drawn, and is 0.03943 mm²
+with them (limit 0.04).
 - More area buys little: 1,000 µm² more gave 0.02 mV less σ.
 - The npn pair (24 × Nx=1 against 60 × Nx=10) is half the variance, and only more instances would
   cut it.
