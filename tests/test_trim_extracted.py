@@ -60,3 +60,21 @@ def test_series_parasitic_sits_on_r1_at_va():
     assert f"RFAULT va va_fault {pex_sanity.R_FAULT_OHM:g}" in out
     with pytest.raises(ValueError, match="va"):
         pex_sanity.add_parasitic(text.replace("va", "vz"), "r_vref")
+
+
+def test_extracted_trim_twin_fails_without_its_bench_and_on_a_factor_two(tmp_path):
+    """The extracted trim bench's LSB at typ against the sizing's ladder: agreeing passes, a missing
+    bench table fails, an LSB twice the ladder's fails."""
+    import json
+    from bias_sizer import flow
+    from bias_sizer.reports.ci import extracted_trim_twin_gate
+    from bias_sizer.sizing.refine import PREDICTIONS_FILE
+    p = flow.Paths(tmp_path)
+    p.sizing.mkdir(parents=True)
+    (p.sizing / PREDICTIONS_FILE).write_text(json.dumps({"trim": {"TRIMI": {"lsb_ladder_frac": 0.0538}}}))
+    assert extracted_trim_twin_gate(p)[0] is False                     # no extracted trim bench
+    (p.build / "reports").mkdir()
+    table = p.build / "reports" / "trim_extracted.json"
+    for lsb, ok in ((5.36, True), (2 * 5.38, False)):
+        table.write_text(json.dumps([{"dac": "TRIMI", "corner": "tt/typ/typ", "lsb_pct": lsb}]))
+        assert extracted_trim_twin_gate(p)[0] is ok

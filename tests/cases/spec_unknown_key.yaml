@@ -1,4 +1,4 @@
-# a spec with a key the tool does not know (written by hand for the refusal test)
+# a spec with a key the tool does not know (an input of the refusal test)
 rows:
   - {id: iq, unit: uA, max: 100, measure: {key: iq_a, stat: max}}
 resistor: rhigh

@@ -107,6 +107,19 @@ def twins_gate(p: flow.Paths) -> tuple[bool, str]:
     return ok, "" if ok else next(ln for ln in lines if "DISAGREE" in ln or "no " in ln or "not " in ln)
 
 
+def extracted_trim_twin_gate(p: flow.Paths) -> tuple[bool, str]:
+    """Each trim DAC's LSB at typ on the extracted netlist (its trim bench) against the sizing's
+    ladder (the characterised resistor model), within flow.TWIN_LSB_REL: the extracted DACs step as
+    sized, no tap lost or swapped in the layout (flow.trim_twins)."""
+    import json
+    from ..sizing.refine import PREDICTIONS_FILE
+    pred = json.loads(p.need(p.sizing / PREDICTIONS_FILE, "size").read_text())
+    rows = p.build / "reports" / "trim_extracted.json"
+    ok, lines = flow.trim_twins(pred, json.loads(rows.read_text()) if rows.is_file() else [], True)
+    print("\n".join("  " + ln for ln in lines))
+    return ok, "" if ok else next(ln for ln in lines if "DISAGREE" in ln or "no " in ln)
+
+
 CASES = REPO / "tests" / "cases"
 # the re-targeted specs of tests/cases and what the sizing does with each: sized (None) or refused
 # naming a row; 'dc': the DC bench then measures it over its own temperature range
@@ -221,6 +234,7 @@ def main(argv: list[str] | None = None) -> int:
     if not args.no_extracted:
         gate.step("PEX (KLayout-PEX RC)", flow.step_pex, p)
         gate.step("verify short (extracted)", flow.step_verify, p, "extracted", True, None, None, spec)
+        gate.step("trim LSB twin (extracted)", extracted_trim_twin_gate, p)
         gate.step("extraction not vacuous", pex_sanity_gate, p)
         views.append("extracted")
     gate.step("spec table and unmet list", spec_gate, p, args.spec, views)
