@@ -481,7 +481,8 @@ is untrimmed).
      benches on the schematic, the sizing's predictions against the benches (corner box TC,
      worst-corner Iq, the trim), layout (trim DACs included), DRC, LVS, ring checker, extraction,
      short benches on the extracted netlist (the trim procedure first, then every bench at each
-     corner's extracted codes), extraction not vacuous.
+     corner's extracted codes), the extracted DACs' LSB at typ against the sizing's ladder (within
+     5 %), extraction not vacuous.
   3. The spec table with the unmet list: every row PASSes in both views, or is held by
      `specs/unmet.yaml` at no worse than its recorded figure; no entry is stale; every missing item
      of the brief is listed.
