@@ -389,7 +389,7 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
     simulate, trim DACs included); the area row is the drawn bounding box. Writes the area by cell
     group (layout/area.py) to build/reports/area.md."""
     from .layout.area import area_table, format_area_table
-    from .layout.bias_top import run_layout
+    from .layout.bias_top import finger_mismatches, run_layout
     res = run_layout(p.need(p.netlist, "size"), p.layout, logic_side)
     x0, y0, x1, y1 = res.bbox_um
     fig = {"area_mm2": {"value": res.area_mm2, "where": f"layout bounding box {x1 - x0:.1f} x {y1 - y0:.1f} um"}}
@@ -400,7 +400,6 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
                                                      format_area_table(groups)])
     log(f"layout: {res.gds} ({x1 - x0:.1f} x {y1 - y0:.1f} um = {res.area_mm2:.4f} mm2, "
         f"{res.runtime_s:.1f} s)")
-    from .layout.bias_top import finger_mismatches
     other = finger_mismatches(p.netlist.read_text())
     if other:
         log(f"layout: {len(other)} devices drawn with another finger count than the schematic's "
