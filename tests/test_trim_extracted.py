@@ -78,3 +78,39 @@ def test_extracted_trim_twin_fails_without_its_bench_and_on_a_factor_two(tmp_pat
     for lsb, ok in ((5.36, True), (2 * 5.38, False)):
         table.write_text(json.dumps([{"dac": "TRIMI", "corner": "tt/typ/typ", "lsb_pct": lsb}]))
         assert extracted_trim_twin_gate(p)[0] is ok
+
+
+def test_area_twin_reads_the_gds_back(tmp_path):
+    """The area row against the written GDS: the same box passes, one grid step wider fails, a file
+    without the top cell fails."""
+    import klayout.db as db
+    from bias_sizer import flow
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("bias_top")
+    cell.shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 200000, 100000))
+    gds = tmp_path / "bias_top.gds"
+    ly.write(str(gds))
+    assert flow.area_twin(gds, 0.02) == pytest.approx(0.02)
+    with pytest.raises(ToolError):
+        flow.area_twin(gds, 0.02 * (1 + 5e-6))
+    with pytest.raises(ToolError):
+        flow.area_twin(gds, 0.02, top="other")
+
+
+def test_sized_case_gate(tmp_path, monkeypatch):
+    """The committed copy of the sized netlist against the run's sizing: equal but for comments
+    passes, one changed line fails, a missing copy fails."""
+    from bias_sizer import flow
+    from bias_sizer.reports import ci
+    p = flow.Paths(tmp_path)
+    p.sizing.mkdir(parents=True)
+    case = tmp_path / "case.sp"
+    p.netlist.write_text(".subckt bias_top A B\nR1 A B 1k\n.ends bias_top\n")
+    case.write_text("* a copy\n.subckt bias_top A B\nR1 A B 1k\n.ends bias_top\n")
+    monkeypatch.setattr(ci, "SIZED_CASE", case)
+    assert ci.sized_case_gate(p)[0] is True
+    case.write_text("* a copy\n.subckt bias_top A B\nR1 A B 2k\n.ends bias_top\n")
+    assert ci.sized_case_gate(p)[0] is False
+    case.unlink()
+    assert ci.sized_case_gate(p)[0] is False

@@ -391,6 +391,7 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
     from .layout.area import area_table, format_area_table
     from .layout.bias_top import finger_mismatches, run_layout
     res = run_layout(p.need(p.netlist, "size"), p.layout, logic_side)
+    area_twin(res.gds, res.area_mm2)
     x0, y0, x1, y1 = res.bbox_um
     fig = {"area_mm2": {"value": res.area_mm2, "where": f"layout bounding box {x1 - x0:.1f} x {y1 - y0:.1f} um"}}
     for view in ("schematic", "extracted"):
@@ -405,6 +406,26 @@ def step_layout(p: Paths, logic_side: str = "west") -> dict:
         log(f"layout: {len(other)} devices drawn with another finger count than the schematic's "
             f"(unmet item drawn_finger_counts): " + "; ".join(other))
     return fig
+
+
+AREA_TWIN_REL = 1e-6   # the layout step's area against the written GDS read back (one 1 nm grid step is ~5e-6)
+
+
+def area_twin(gds: Path, area_mm2: float, top: str = TOP) -> float:
+    """The area row's figure (the generator's bounding box) against the top cell's bounding box of
+    the GDS file as written, read back by klayout: another reading of the delivered view. Returns the
+    GDS area (mm2); ToolError when they differ by more than AREA_TWIN_REL or the cell is missing."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ToolError(f"area twin: {gds} has no cell {top}")
+    bb = cell.dbbox()
+    got = bb.width() * bb.height() * 1e-6
+    if not area_mm2 > 0 or abs(got / area_mm2 - 1) > AREA_TWIN_REL:
+        raise ToolError(f"area twin: the layout step reports {area_mm2:.6f} mm2, {gds} reads {got:.6f} mm2")
+    return got
 
 
 def step_drc(p: Paths, mp: int = 2, gds: Path | None = None, tag: str = "drc") -> int:
