@@ -152,16 +152,34 @@ def test_open_entries_block_a_release(tmp_path):
     assert "release: blocked by 2 open entries" in text and "imaster_min" in text
 
 
-def test_release_command_refuses_while_entries_are_open(tmp_path):
+def _cli(*args):
     import subprocess
     import sys
-    proc = subprocess.run([sys.executable, "-m", "bias_sizer.cli", "--build", str(tmp_path), "unmet", "--release"],
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "bias_sizer.cli", *args], capture_output=True, text=True)
+
+
+def test_release_command_refuses_while_entries_are_open(tmp_path):
+    from bias_sizer.specs.measured import merge_measured
+    for view in ("schematic", "extracted"):
+        merge_measured(tmp_path, view, {"vref_v": {"value": 0.6, "min": 0.6, "max": 0.6, "where": "typ"}})
+    proc = _cli("--build", str(tmp_path), "unmet", "--release")
     assert proc.returncode == 1, proc.stderr
     assert "no release:" in proc.stdout and "Unmet list (specs/unmet.yaml)" in proc.stdout
-    plain = subprocess.run([sys.executable, "-m", "bias_sizer.cli", "--build", str(tmp_path), "unmet"],
-                           capture_output=True, text=True)
-    assert plain.returncode == 0 and "problem:" not in plain.stdout   # items listed exactly when missing
+
+
+@pytest.mark.edge("unmet list")
+@pytest.mark.parametrize("present", [(), ("schematic",), ("extracted",)])
+def test_unmet_on_a_view_without_results_fails_with_one_line(tmp_path, present):
+    """An empty build, or one view without results: exit 2 and one line naming the missing file,
+    never a list held against nothing."""
+    from bias_sizer.specs.measured import merge_measured
+    for view in present:
+        merge_measured(tmp_path, view, {"vref_v": {"value": 0.6, "min": 0.6, "max": 0.6, "where": "typ"}})
+    proc = _cli("--build", str(tmp_path), "unmet")
+    missing = next(v for v in ("schematic", "extracted") if v not in present)
+    lines = [ln for ln in proc.stderr.splitlines() if ln.strip()]
+    assert proc.returncode == 2 and len(lines) == 1, proc.stderr
+    assert f"no results for the {missing} view" in lines[0] and f"{missing}.json" in lines[0]
 
 
 NOT_MEASURED = {"row": "trim_monotonic", "status": "open", "reason": "no DAC in the view measured", "issue": 15,

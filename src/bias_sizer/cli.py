@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import flow
 from .kit.binding import Corner, ToolError, check_pdk_env, find_kit
-from .specs.measured import VIEWS, load_measured
+from .specs.measured import VIEWS, load_measured, require_measured
 from .specs.table import any_fail, check, format_table, is_brief_spec, load_spec
 from .specs.unmet import format_list, judge, load_unmet, release_blockers
 
@@ -140,24 +140,41 @@ def _views(text: str) -> list[str]:
     return views
 
 
+def not_measured_line(verdicts_by_view: dict) -> str:
+    """One line naming every row a command must judge that has no figure ('' when none)."""
+    parts = [f"{view}: {', '.join(v.row.id for v in vs if v.status == 'not measured')}"
+             for view, vs in verdicts_by_view.items() if any(v.status == "not measured" for v in vs)]
+    return f"not measured, so not judged: {'; '.join(parts)}" if parts else ""
+
+
 def cmd_check(args) -> int:
+    """The spec table of the views given; exit 1 when a row FAILs, its runs failed or a row it
+    judges is not measured; exit 2 (one line) when a view has no results at all."""
     views = _views(args.view)
-    text, failed = spec_report(args.spec, args.build, views, args.uc)
-    print(text)
+    spec = load_spec(args.spec)
+    measured = {v: require_measured(args.build, v) for v in views}
+    brief = is_brief_spec(spec)
+    if args.uc:
+        spec.rows = [r for r in spec.rows if r.uc in args.uc]
+    verdicts = {v: check(spec, measured[v]) for v in views}
+    print(format_table(verdicts, f"Specification table {Path(args.spec).name} (views: {', '.join(views)})",
+                       spec, brief))
     if not args.uc:
-        spec = load_spec(args.spec)
-        verdicts = {v: check(spec, load_measured(args.build, v)) for v in views}
         print("\n".join(format_list(load_unmet(), spec, verdicts)))
-    return 1 if failed else 0
+    missing = not_measured_line(verdicts)
+    if missing:
+        print(f"check: {missing}")
+    return 1 if any_fail(verdicts) or missing else 0
 
 
 def cmd_unmet(args) -> int:
     """Print the list with the figures measured now; problems of the list (see specs/unmet.py);
-    with --release, exit 1 while any entry is open."""
+    with --release, exit 1 while any entry is open. A view without results is one clear error
+    (exit 2): the list is held against figures, never against an empty table."""
     spec = load_spec(args.spec)
     entries = load_unmet()
-    views = [v for v in _views(args.view) if load_measured(args.build, v)]
-    verdicts = {v: check(spec, load_measured(args.build, v)) for v in views}
+    views = _views(args.view)
+    verdicts = {v: check(spec, require_measured(args.build, v)) for v in views}
     judgement = judge(entries, verdicts, spec)
     print("\n".join(judgement.lines))
     for line in judgement.problems:

@@ -8,6 +8,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+from ..kit.binding import ToolError
+
 VIEWS = ("schematic", "extracted")
 
 
@@ -16,8 +18,29 @@ def results_path(build_dir: Path, view: str) -> Path:
 
 
 def load_measured(build_dir: Path, view: str) -> dict:
+    """The view's figures; {} when no step has written any yet (a step merging into it). A file
+    that is not a JSON mapping is one clear error, never an empty table."""
     path = results_path(build_dir, view)
-    return json.loads(path.read_text()) if path.is_file() else {}
+    if not path.is_file():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ToolError(f"results of the {view} view ({path}) are not valid JSON: {exc}") from None
+    if not isinstance(data, dict):
+        raise ToolError(f"results of the {view} view ({path}) are not a mapping of figures")
+    return data
+
+
+def require_measured(build_dir: Path, view: str) -> dict:
+    """The view's figures for a command that judges them (check, unmet): a missing or empty
+    results file is one clear error naming it, never a table of rows read as nothing to judge."""
+    data = load_measured(build_dir, view)
+    if not data:
+        raise ToolError(f"no results for the {view} view: {results_path(build_dir, view)} is missing or "
+                        f"empty (run `bias-sizer verify --view {view}`"
+                        f"{' after `bias-sizer pex`' if view == 'extracted' else ''} first)")
+    return data
 
 
 def merge_measured(build_dir: Path, view: str, figures: dict) -> dict:
