@@ -157,10 +157,17 @@ def test_lib_lines_mismatch_keeps_only_mismatch_sections():
     assert any("mos_ss_mismatch" in ln for ln in lines)
 
 
-def test_loop_error_uses_available_pairs_only():
+@pytest.mark.edge("regulation")
+def test_loop_error_needs_every_pair():
+    """Both loops' errors, the larger per point; a table without one loop's nodes gives None (the
+    point is then not regulating), never the other loop's error alone."""
     nodes = {"xdut.va": np.array([0.70, 0.70]), "xdut.vb": np.array([0.70, 0.58]),
-             "vref": np.array([0.6, 0.6])}
-    np.testing.assert_allclose(M.loop_error_v(nodes), [0.0, 0.12])
+             "xdut.vset": np.array([0.6, 0.6]), "vref": np.array([0.61, 0.6])}
+    np.testing.assert_allclose(M.loop_error_v(nodes), [0.01, 0.12])
+    nodes["xdut.vitap"] = np.array([0.6, 0.45])      # the tap, when the block has it, before VREF
+    np.testing.assert_allclose(M.loop_error_v(nodes), [0.0, 0.15])
+    del nodes["xdut.vset"]
+    assert M.loop_error_v(nodes) is None
     assert M.loop_error_v({"vref": np.array([0.6])}) is None
 
 
@@ -313,7 +320,8 @@ def test_monte_carlo_with_failed_runs_is_runs_failed_not_a_3sigma():
         if k == 3:
             p["v(vref)"] = np.array([0.01])            # a draw that found the zero state
         tables[f"mc_{k}.txt"] = p
-        tables[f"mcn_{k}.txt"] = {"xdut.va": np.array([0.6]), "xdut.vb": np.array([0.6])}
+        tables[f"mcn_{k}.txt"] = {"xdut.va": np.array([0.6]), "xdut.vb": np.array([0.6]),
+                                  "xdut.vset": np.array([0.6]), "vref": p["v(vref)"]}
     from bias_sizer.sim.runner import SimJob
     job = SimJob("mc_x", "", [f"mc{x}_{k}.txt" for x in ("", "n") for k in range(1, n + 1)],
                  {"kind": "mc", "cond": M.Condition(M.Corner(mismatch=True), 27.0, 1.2), "seed": 1})

@@ -249,3 +249,18 @@ def test_short_form_monte_carlo_at_both_supply_ends_once_each():
     jobs = M.build_jobs(".subckt bias_top VDD VSS\n.ends\n", ".subckt bias_top VDD VSS\n.ends\n", one)
     names = [j.name for j in jobs]
     assert len(names) == len(set(names)) and sum(j.meta["kind"] == "mc" for j in jobs) == 1
+
+
+@pytest.mark.edge("twins")
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_trim_corner_the_dc_bench_missed_fails_the_twin(order):
+    """One trim corner bracketed by the trimmed DC bench and agreeing, another not measured there:
+    the twin fails and names the missing corner, whichever comes first."""
+    from bias_sizer import flow
+    got = {"imaster_a": {"values": _dc_values()}}
+    rows = [{"dac": "TRIMI", "corner": "ss/wcs/bcs", "vdd_v": 1.2, "trimmed": 50e-6},
+            {"dac": "TRIMI", "corner": "ff/bcs/wcs", "vdd_v": 1.2, "trimmed": 50e-6}]
+    ok, lines = flow.trim_point_twins(got, rows[::-1] if order else rows, True)
+    assert ok is False
+    bad = [ln for ln in lines if "DISAGREE" in ln]
+    assert len(bad) == 1 and "ff/bcs/wcs" in bad[0] and "not measured" in bad[0], lines

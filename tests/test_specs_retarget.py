@@ -256,3 +256,30 @@ def test_worst_corner_iq_holds_the_branch_current(dev):
     assert i_hi == rep_hi["i_branch_worst_corner_a"] < rep_hi["i_branch_typ_share_a"]
     assert rep_hi["iq_worst_a"] == pytest.approx((1 - IQ_WORST_MARGIN) * spec["iq_max_a"], rel=1e-9)
     assert rep_ppd["iq_worst_a"] < (1 - IQ_WORST_MARGIN) * spec["iq_max_a"]
+
+
+@pytest.mark.edge("twins")
+@pytest.mark.parametrize("bench_ppm, agree", [(37.66 + 0.49, True), (37.66 + 0.51, False), (37.66 - 0.51, False),
+                                              (37.66 + 1.0, False)])
+def test_box_tc_twin_tolerance_is_half_a_ppm(tmp_path, bench_ppm, agree):
+    """The box-TC twin's tolerance in figures, not in the constant's terms: 0.49 ppm/C apart agrees,
+    0.51 ppm/C (either side) and 1 ppm/C disagree (a tolerance ten times looser would pass them)."""
+    ok, lines = flow.prediction_twins(_twin_build(tmp_path, 37.66, bench_ppm, 91.2e-6, 91.2e-6))
+    assert ok is agree, lines
+
+
+@pytest.mark.edge("twins")
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_sizing_corner_the_bench_did_not_measure_fails_the_twin(tmp_path, order):
+    """Two corner sweeps, one measured by the DC bench and agreeing, the other not measured: the
+    twin fails and names the missing corner, whichever comes first."""
+    import json
+    p = _twin_build(tmp_path, 37.66, 37.66, 91.2e-6, 91.2e-6)
+    pred = json.loads((p.sizing / "predictions.json").read_text())
+    corners = [pred["corner_tc"][0], {"corner": "ff/bcs/wcs", "vdd_v": 1.08, "box_tc_ppm": 12.0, "regulated": True}]
+    pred["corner_tc"] = corners[::-1] if order else corners
+    (p.sizing / "predictions.json").write_text(json.dumps(pred))
+    ok, lines = flow.prediction_twins(p)
+    assert ok is False
+    bad = [ln for ln in lines if "DISAGREE" in ln]
+    assert len(bad) == 1 and "ff/bcs/wcs, 1.08 V" in bad[0] and "not measured" in bad[0]

@@ -266,7 +266,10 @@ def prediction_twins(p: Paths, view: str = "schematic") -> tuple[bool, list[str]
     lines, ok = [], True
     for c in pred["corner_tc"]:
         where = f"{c['corner']}, {c['vdd_v']:g} V"
-        if where not in bench_tc:
+        if where not in bench_tc:   # a corner the sizing swept and the bench did not is no agreement
+            ok = False
+            lines.append(f"box TC {where}: sizing sweep {c['box_tc_ppm']:.2f} ppm/C, not measured by the DC "
+                         f"bench (DISAGREE: no twin)")
             continue
         diff = abs(c["box_tc_ppm"] - bench_tc[where])
         good = math.isfinite(diff) and diff <= TWIN_TC_PPM
@@ -350,16 +353,16 @@ def trim_point_twins(got: dict, rows: list[dict], ok: bool, temp_c: float = T_RE
         key = "imaster_a" if r["dac"] == "TRIMI" else "vref_trimmed_v"
         vdd = r.get("vdd_v")
         dc = dc_at((got.get(key) or {}).get("values", []), r["corner"], temp_c, vdd) if vdd else None
-        if dc is None:
+        if dc is None:   # a trim corner the trimmed DC bench does not bracket is no agreement
+            ok = False
+            lines.append(f"trimmed {r['dac']} at {r['corner']}: trim bench {r['trimmed']:.5g}, not measured by the "
+                         f"trimmed DC bench at {temp_c:g} C, {vdd} V (DISAGREE: no twin)")
             continue
         rel = abs(dc / r["trimmed"] - 1)
         good = rel <= TWIN_TRIM_REL
         ok &= good
         lines.append(f"trimmed {r['dac']} at {r['corner']}: trim bench {r['trimmed']:.5g}, DC bench at {temp_c:g} C, "
                      f"{vdd:g} V {dc:.5g} ({'agree' if good else 'DISAGREE'} within {TWIN_TRIM_REL:.1%})")
-    if rows and not lines:
-        ok = False
-        lines.append("trimmed values: no corner of the trim bench was bracketed by the trimmed DC bench")
     return ok, lines
 
 

@@ -206,8 +206,9 @@ def npn_junction_max_v(nodes: dict[str, np.ndarray], npn: list[dict]) -> tuple[f
 
 
 def loop_error_v(nodes: dict[str, np.ndarray], pairs=LOOP_ERROR_PAIRS) -> np.ndarray | None:
-    """Per point, the largest |V(a) - V(b)| over the regulated node pairs found in the table
-    (None when no pair is available, e.g. an extracted netlist with renamed nodes)."""
+    """Per point, the largest |V(a) - V(b)| over the regulated node pairs; None when a pair is not
+    in the table (e.g. an extracted netlist with renamed nodes, or a block without the loop): a
+    loop whose error cannot be read is never taken as regulating (the callers fail the point)."""
     errs = []
 
     def get(name):
@@ -219,8 +220,9 @@ def loop_error_v(nodes: dict[str, np.ndarray], pairs=LOOP_ERROR_PAIRS) -> np.nda
 
     for a, b in pairs:
         va, vb = get(a), get(b)
-        if va is not None and vb is not None:
-            errs.append(np.abs(va - vb))
+        if va is None or vb is None:
+            return None
+        errs.append(np.abs(va - vb))
     return np.max(errs, axis=0) if errs else None
 
 
@@ -786,14 +788,18 @@ def measure_mc(res: SimResult) -> dict:
     im = np.array([float(r["imaster"][0]) for r in rows])
     iout = {n: np.array([float(r[n][0]) for r in rows]) for n in OUTPUTS}
     ok = regulation_ok(vref, im, np.array([iout[n] for n in OUTPUTS]))
+    no_loop = np.zeros(n_runs, bool)
     for k in range(n_runs):
         lerr = loop_error_v(res.tables[f"mcn_{k + 1}.txt"])
-        if lerr is not None and float(lerr[0]) >= LOOP_ERROR_MAX_V:
+        if lerr is None:      # a run whose OTA inputs are not in its table is not shown to regulate
+            no_loop[k] = True
+            ok[k] = False
+        elif float(lerr[0]) >= LOOP_ERROR_MAX_V:
             ok[k] = False
     copy = {n: float(3.0 * np.std(copy_error_pct(iout[n], im), ddof=1)) for n in OUTPUTS}  # % points
     out = {"vref": vref, "imaster": im, "iout": iout, "ok": ok,
            "vref_3sigma_pct": three_sigma_pct(vref), "imaster_3sigma_pct": three_sigma_pct(im),
-           "copy_3sigma_pct": copy}
+           "copy_3sigma_pct": copy, "loop_error_missing": int(no_loop.sum())}
     if res.job.meta.get("taps"):
         nodes = [res.tables[f"mcn_{k}.txt"] for k in range(1, n_runs + 1)]
         try:
@@ -969,6 +975,8 @@ FEEDS = {
     "pd": ("pd_current_a", "startup_s", "zero_state_ok"),
 }
 ROW_KEYS = tuple(dict.fromkeys(k for keys in FEEDS.values() for k in keys))
+# the rows judged on the block after its trim (the DC bench at the trim bench's codes)
+TRIMMED_KEYS = ("imaster_a", "iout_a", "vref_trimmed_v", "imaster_temp_pct")
 PSRR_LF_HZ, PSRR_HF_HZ = 1e4, 1e7   # the brief's "at 10 kHz" and "at 10 MHz"
 
 
@@ -1006,6 +1014,10 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
                 codes = meta.get("codes") or {}
                 cw = (f", trimmed (TRIMI {codes['TRIMI']}, TRIMV {codes['TRIMV']})" if codes
                       else ", trim bench failed: default codes")
+                if not codes:   # the block ran untrimmed: its figures are no trimmed figures
+                    for key in TRIMMED_KEYS:
+                        fails[key].append(f"{cond.where()}: the trim bench gave no codes at this corner, "
+                                          f"so the 'trimmed' DC run held the default codes")
             else:
                 cw = ", default codes" if state == "default" else ""
             for k in np.where(~m["ok"])[0]:
@@ -1078,8 +1090,10 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
                 pts["copy_err_3sigma_pct"].append((v, f"{n}, {where}"))
             bad = int((~m["ok"]).sum())
             if bad:   # a 3-sigma over runs that did not regulate is no measured 3-sigma
+                why = (f" ({m['loop_error_missing']} without the OTA loop-error nodes in their tables)"
+                       if m.get("loop_error_missing") else "")
                 for key in FEEDS["mc"]:
-                    fails[key].append(f"{where}: {bad} of {len(m['ok'])} MC runs not regulating")
+                    fails[key].append(f"{where}: {bad} of {len(m['ok'])} MC runs not regulating{why}")
                 pts["dc_regulation_ok"].append((0, f"{where}: {bad} MC runs not regulating"))
         elif kind == "psrr":
             tab = res.tables["psrr.txt"]
