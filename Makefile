@@ -85,6 +85,7 @@ release: $(STAMP)
 # The brief, copied verbatim (by command, never retyped) for the tests that read it.
 brief-copy:
 	cp ../shared/refs/brief.md tests/fixtures/brief.md
+	cd tests/fixtures && sha256sum brief.md > brief.md.sha256
 
 bench: install
 	$(PY) -m bias_sizer.reports.bench

@@ -15,12 +15,58 @@ REPO = Path(__file__).resolve().parents[1]
 SPEC = REPO / "specs" / "bias_top.yaml"
 
 
-def test_fixture_is_the_brief_verbatim():
-    """tests/fixtures/brief.md is a byte copy of ../shared/refs/brief.md (make brief-copy); where
-    the machine has no ../shared, the committed copy is the brief."""
-    assert B.FIXTURE_BRIEF.is_file()
-    if B.SHARED_BRIEF.is_file():
-        assert B.FIXTURE_BRIEF.read_bytes() == B.SHARED_BRIEF.read_bytes()
+def test_fixture_is_the_requirements_verbatim():
+    """tests/fixtures/brief.md is the requirements' byte copy (make brief-copy): its SHA-256 is the
+    one recorded from the original, and where the original is on this machine (beside this checkout
+    or the one it was cloned from) the bytes are compared too."""
+    original = B.original_brief()
+    problems, what = B.copy_problems(original=original)
+    assert problems == [], problems
+    assert ("byte for byte" in what) is (original is not None)
+
+
+@pytest.mark.edge("requirements copy")
+@pytest.mark.parametrize("damage", ["missing copy", "one byte changed", "no record", "garbled record",
+                                    "original differs"])
+def test_a_missing_or_different_copy_of_the_requirements_fails(tmp_path, damage):
+    import shutil
+    fixture, sha, original = tmp_path / "brief.md", tmp_path / "brief.md.sha256", tmp_path / "original.md"
+    shutil.copy(B.FIXTURE_BRIEF, fixture)
+    shutil.copy(B.BRIEF_SHA256, sha)
+    shutil.copy(B.FIXTURE_BRIEF, original)
+    assert B.copy_problems(fixture, sha, original)[0] == []
+    if damage == "missing copy":
+        fixture.unlink()
+    elif damage == "one byte changed":
+        data = bytearray(fixture.read_bytes())
+        data[100] ^= 1
+        fixture.write_bytes(bytes(data))
+        original.write_bytes(bytes(data))          # the original changed too: the record still tells
+    elif damage == "no record":
+        sha.unlink()
+    elif damage == "garbled record":
+        sha.write_text("not a hash\n")
+    else:
+        original.write_text(original.read_text().replace("40 ppm", "45 ppm"))
+    problems, _ = B.copy_problems(fixture, sha, original)
+    assert len(problems) == 1, problems
+
+
+def test_the_original_is_found_through_a_local_origin(tmp_path):
+    """A clone (CI's clean clone) finds the requirements beside the checkout it was cloned from; a
+    checkout with neither a shared folder nor a local origin finds none."""
+    import subprocess
+    origin, shared = tmp_path / "work" / "main", tmp_path / "work" / "shared" / "refs" / "brief.md"
+    shared.parent.mkdir(parents=True)
+    shared.write_bytes(B.FIXTURE_BRIEF.read_bytes())
+    origin.mkdir()
+    clone = tmp_path / "ci" / "p"
+    subprocess.run(["git", "init", "-q", str(clone)], check=True)
+    subprocess.run(["git", "-C", str(clone), "remote", "add", "origin", str(origin)], check=True)
+    assert B.original_brief(clone) == shared
+    lone = tmp_path / "lone" / "p"
+    subprocess.run(["git", "init", "-q", str(lone)], check=True)
+    assert B.original_brief(lone) is None
 
 
 def test_default_spec_equals_the_brief():

@@ -19,7 +19,7 @@ from pathlib import Path
 from .. import flow
 from ..benches.measure import FEEDS
 from ..kit.binding import ToolError
-from ..specs.brief import format_comparison, read_brief
+from ..specs.brief import copy_problems, format_comparison, original_brief, read_brief
 from ..specs.table import check, format_table, load_spec
 from ..specs.unmet import format_list, judge, load_unmet
 
@@ -71,10 +71,16 @@ def spec_gate(p: flow.Paths, spec_path: Path, views: list[str]) -> tuple[bool, s
 
 
 def brief_gate(spec_path: Path) -> tuple[bool, str]:
-    """Every limit and bench condition of the spec against the brief's own text (specs/brief.py)."""
+    """The committed copy of the requirements is theirs (byte copy where the original is reachable,
+    the recorded SHA-256 always), then every limit and bench condition of the spec against the
+    requirements' own text (specs/brief.py)."""
+    problems, what = copy_problems(original=original_brief())
+    print(f"copy of the requirements, compared with {what}: " + ("; ".join(problems) or "identical"))
     spec = load_spec(spec_path)
     ok, text = format_comparison(spec, read_brief())
     print(text)
+    if problems:
+        return False, problems[0]
     return ok, "" if ok else text.splitlines()[1].strip()
 
 

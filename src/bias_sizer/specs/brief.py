@@ -24,9 +24,56 @@ _NUM = r"(-?\d+(?:\.\d+)?)"
 _WORDS = {"one": 1, "two": 2, "three": 3, "four": 4, "five": 5, "six": 6, "seven": 7, "eight": 8}
 
 
+BRIEF_SHA256 = FIXTURE_BRIEF.with_name(FIXTURE_BRIEF.name + ".sha256")   # written by `make brief-copy`
+
+
 def brief_path() -> Path:
     """The brief where the machine keeps it (``../shared/refs``), else the committed verbatim copy."""
     return SHARED_BRIEF if SHARED_BRIEF.is_file() else FIXTURE_BRIEF
+
+
+def original_brief(repo: Path = REPO) -> Path | None:
+    """The requirements themselves: ``../shared/refs/brief.md`` beside this checkout, else beside the
+    checkout it was cloned from (a local ``origin``: CI's clean clone); None on a machine that has
+    neither (the hash recorded from the original then stands for it)."""
+    import subprocess
+    shared = repo.parent / "shared" / "refs" / "brief.md"
+    if shared.is_file():
+        return shared
+    try:
+        url = subprocess.run(["git", "-C", str(repo), "config", "--get", "remote.origin.url"],
+                             capture_output=True, text=True, check=False).stdout.strip()
+    except OSError:
+        return None
+    url = url.removeprefix("file://")
+    if not url.startswith("/"):        # a remote origin, or none: no local original
+        return None
+    cand = Path(url).parent / "shared" / "refs" / "brief.md"
+    return cand if cand.is_file() else None
+
+
+def copy_problems(fixture: Path = FIXTURE_BRIEF, sha_file: Path = BRIEF_SHA256,
+                  original: Path | None = None) -> tuple[list[str], str]:
+    """(problems, what was compared) of the committed copy of the requirements: it must exist, its
+    SHA-256 must be the one recorded from the original when it was copied, and where the original
+    is on this machine, the copy must be its byte copy (and the record its hash)."""
+    import hashlib
+    problems = []
+    if not fixture.is_file():
+        return [f"the copy of the requirements {fixture} is missing (make brief-copy)"], "nothing"
+    digest = hashlib.sha256(fixture.read_bytes()).hexdigest()
+    recorded = sha_file.read_text().split()[0] if sha_file.is_file() and sha_file.read_text().split() else ""
+    if len(recorded) != 64 or any(c not in "0123456789abcdef" for c in recorded):
+        problems.append(f"no SHA-256 of the requirements recorded in {sha_file} (make brief-copy)")
+    elif digest != recorded:
+        problems.append(f"the copy {fixture.name} (SHA-256 {digest[:12]}..) is not the requirements recorded "
+                        f"({recorded[:12]}..)")
+    what = f"the SHA-256 recorded in {sha_file.name}"
+    if original is not None:
+        what = f"{original} byte for byte, and {what}"
+        if original.read_bytes() != fixture.read_bytes():
+            problems.append(f"the copy {fixture} differs from the requirements {original} (make brief-copy)")
+    return problems, what
 
 
 def _count(word: str) -> int:
