@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from bias_sizer.cli import not_measured_line
 from bias_sizer.specs.measured import merge_measured, results_path
 from bias_sizer.specs.table import load_spec
 
@@ -65,6 +66,16 @@ def test_one_row_not_measured_exits_1_naming_it(tmp_path, row_id):
     assert proc.returncode == 1, proc.stdout[-2000:]
     last = [ln for ln in proc.stdout.splitlines() if ln.startswith("check: ")]
     assert len(last) == 1 and "not measured" in last[0] and row_id in last[0]
+
+
+def test_the_not_measured_line_names_each_view_and_row():
+    from bias_sizer.specs.table import check
+    spec = load_spec(SPEC)
+    figures = passing_figures(spec)
+    assert not_measured_line({"schematic": check(spec, figures)}) == ""
+    del figures["iq_a"]
+    line = not_measured_line({"schematic": check(spec, figures), "extracted": check(spec, {})})
+    assert line.startswith("not measured, so not judged: schematic: iq; extracted: supply, ")
 
 
 @pytest.mark.edge("check command")

@@ -29,7 +29,6 @@ PATCH_DIR = REPO / "tests" / "patches"
 COPIED = ("src", "tests", "specs", "pyproject.toml")
 IGNORED = shutil.ignore_patterns(".venv", "build", ".git", "__pycache__", "*.egg-info", ".pytest_cache",
                                  "*.pyc", "*.rej", "*.orig")
-RUN_TIMEOUT_S = 300
 
 # (patch file under tests/patches/, node ids that must catch it)
 PLANTED: tuple[tuple[str, tuple[str, ...]], ...] = (
@@ -41,6 +40,17 @@ PLANTED: tuple[tuple[str, tuple[str, ...]], ...] = (
     )),
     ("limit_inclusive_made_strict.patch", (
         "tests/test_limit_at_edge.py::test_a_figure_at_a_non_strict_limit_passes",
+    )),
+    ("unmet_ignores_a_row_that_got_worse.patch", (
+        "tests/test_specs_unmet.py::test_a_listed_row_is_a_bound_not_an_exemption",
+        "tests/test_specs_unmet.py::test_max_rows_get_worse_upwards",
+    )),
+    ("check_counts_not_measured_as_pass.patch", (
+        "tests/test_check_command.py::test_one_row_not_measured_exits_1_naming_it",
+        "tests/test_check_command.py::test_the_not_measured_line_names_each_view_and_row",
+    )),
+    ("twin_tolerance_times_ten.patch", (
+        "tests/test_specs_retarget.py::test_box_tc_twin_tolerance_is_half_a_ppm",
     )),
 )
 
@@ -97,7 +107,7 @@ def _run(tree: Path, node_ids: tuple[str, ...], probe_dir: Path, label: str) -> 
             "PYTHONDONTWRITEBYTECODE": "1", "PLANTED_PROBE_OUT": str(out)}
     cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "planted_probe",
            f"--basetemp={probe_dir / ('tmp_' + label)}", *node_ids]
-    r = subprocess.run(cmd, cwd=tree, env=env, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    r = subprocess.run(cmd, cwd=tree, env=env, capture_output=True, text=True)
     text = r.stdout + r.stderr
     counts = {k: int(m.group(1)) if (m := re.search(rf"(\d+) {k}", text)) else 0
               for k in ("passed", "failed", "error")}

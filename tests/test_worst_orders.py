@@ -376,3 +376,22 @@ def test_sizing_box_tc_corner_out_of_regulation_is_the_worst(tmp_path, corners):
     assert worst_corner_tc(corners) == float("inf")
     with pytest.raises(ToolError, match=r"reads no regulation at ff/bcs/wcs, 1\.08 V"):
         check_trimmed_tc(_sized(corners), tmp_path)
+
+
+@pytest.mark.edge("worst corner")
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_regulated_corner_without_a_box_tc_is_the_worst_in_either_order(tmp_path, order):
+    """A regulated sweep whose box TC is NaN (no figure, e.g. one temperature) is the worst corner
+    whichever comes first: the sizing refuses the spec, naming that corner."""
+    import math
+    from bias_sizer.kit.binding import ToolError
+    from bias_sizer.sizing.design import Design
+    from bias_sizer.sizing.refine import check_trimmed_tc, worst_corner_tc
+    corners = [{"corner": "tt/typ/typ", "vdd_v": 1.08, "box_tc_ppm": 45.0, "regulated": True},
+               {"corner": "ss/wcs/bcs", "vdd_v": 1.32, "box_tc_ppm": math.nan, "regulated": True}]
+    corners = corners[::-1] if order else corners
+    assert worst_corner_tc(corners) == math.inf
+    design = Design({}, {"spec": {"tc_max_ppm": 40.0, "temp_min_c": -10.0, "temp_max_c": 100.0},
+                         "corner_tc": corners, "simulated_typ": {"tc_box_ppm": 5.0}})
+    with pytest.raises(ToolError, match="at ss/wcs/bcs, 1.32 V"):
+        check_trimmed_tc(design, tmp_path)

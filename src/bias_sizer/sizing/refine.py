@@ -302,9 +302,17 @@ def at_27c(tab: dict) -> dict:
                 imaster_min=float(tab["imaster"].min()), imaster_max=float(tab["imaster"].max()))
 
 
+def corner_tc_or_inf(c: dict) -> float:
+    """A corner sweep's box TC (ppm/C) as the worst-corner check reads it: inf when the sweep is out
+    of regulation or gave no figure (NaN), so that it is the worst whatever order the corners are in."""
+    x = c["box_tc_ppm"]
+    return x if c["regulated"] and not math.isnan(x) else math.inf
+
+
 def worst_corner_tc(summary: list[dict]) -> float:
-    """The largest box TC (ppm/C) over the corner sweeps; inf when one is out of regulation."""
-    return max((c["box_tc_ppm"] if c["regulated"] else math.inf) for c in summary)
+    """The largest box TC (ppm/C) over the corner sweeps; inf when one is out of regulation or has
+    no figure."""
+    return max(corner_tc_or_inf(c) for c in summary)
 
 
 BALANCE_ROUNDS = 2
@@ -445,7 +453,7 @@ def check_trimmed_tc(design: Design, work_dir: Path) -> None:
     only lever of an untrimmed first-order Banba on it. The netlist and report stay written for
     inspection."""
     spec, corners = design.report["spec"], design.report["corner_tc"]
-    worst = max(corners, key=lambda c: c["box_tc_ppm"] if c["regulated"] else math.inf)
+    worst = max(corners, key=corner_tc_or_inf)
     value = worst_corner_tc(corners)
     if value > spec["tc_max_ppm"]:
         figure = f"{value:.1f} ppm/C" if math.isfinite(value) else "no regulation"
