@@ -328,7 +328,8 @@ def _check_range(row: Row, rng, where: str) -> Verdict:
         return Verdict(row, None, where, "not measured")
     lo, hi = float(rng[0]) * row.scale, float(rng[1]) * row.scale
     ok = (row.min is None or lo <= row.min + 1e-9) and (row.max is None or hi >= row.max - 1e-9)
-    return Verdict(row, lo, f"{_fmt(lo)}..{_fmt(hi)} {where}".strip(), "PASS" if ok else "FAIL", hi)
+    status = ("PASS" if ok else "FAIL") if row.min is not None or row.max is not None else "info"
+    return Verdict(row, lo, f"{_fmt(lo)}..{_fmt(hi)} {where}".strip(), status, hi)
 
 
 def any_fail(verdicts_by_view: dict[str, list[Verdict]]) -> bool:
