@@ -18,13 +18,10 @@ which exists to hold the spec file to the sources named beside each value.
 """
 from __future__ import annotations
 
-import ast
 import copy
 import functools
-import inspect
 import math
 import re
-import textwrap
 from pathlib import Path
 
 import pytest
@@ -75,24 +72,9 @@ def _toward_past(bound: str, row: Row | None = None) -> float:
     return -sign if row is not None and row.stat == "range" else sign
 
 
-def _aggregate_worst() -> dict[str, str]:
-    """The worst each measured key is reduced to, read from ``aggregate``'s own ``worst`` dict
-    (evaluated in the bench module's namespace), so the test follows the benches. Keys not in the
-    dict take ``worst.get(k, "max")``'s default."""
-    src = textwrap.dedent(inspect.getsource(M.aggregate))
-    assert 'worst.get(k, "max")' in src, "aggregate no longer defaults a key's worst to 'max'"
-    for node in ast.walk(ast.parse(src)):
-        if isinstance(node, ast.Assign) and any(isinstance(t, ast.Name) and t.id == "worst"
-                                                for t in node.targets):
-            return eval(compile(ast.Expression(node.value), "aggregate.worst", "eval"), vars(M))
-    raise AssertionError("aggregate has no 'worst = {...}' dict any more")
-
-
-WORST = _aggregate_worst()
-
-
 def _worst(key: str) -> str:
-    return WORST.get(key, "max")
+    """The worst aggregate reduces the key's points to (benches.measure.row_worst)."""
+    return M.row_worst(key)
 
 
 def _entry(row: Row, figure: float, where: str) -> dict:

@@ -977,6 +977,21 @@ FEEDS = {
 ROW_KEYS = tuple(dict.fromkeys(k for keys in FEEDS.values() for k in keys))
 # the rows judged on the block after its trim (the DC bench at the trim bench's codes)
 TRIMMED_KEYS = ("imaster_a", "iout_a", "vref_trimmed_v", "imaster_temp_pct")
+# The worst point each measured key is reduced to (_row): the point farthest from the nominal for the
+# windows (their min and max ride along), the least for rows with a lower limit, else the greatest.
+ROW_WORST = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}",
+             "vref_trimmed_v": f"far:{VREF_NOM_V}", "imaster_untrimmed_a": f"far:{IMASTER_NOM_A}",
+             "trim_step_min_lsb": "min", "trim_range_margin_pct": "min",
+             "iout_a": f"far:{IOUT_NOM_A}", "psrr_10k_db": "min",
+             "psrr_10m_db": "min", "pm_bg_deg": "min", "pm_cg_deg": "min", "gm_bg_db": "min",
+             "gm_cg_db": "min", "rout_min_ohm": "min", "zero_state_ok": "min", "dc_regulation_ok": "min"}
+
+
+def row_worst(key: str) -> str:
+    """How aggregate reduces a measured key's points: 'far:<nominal>', 'min' or 'max'."""
+    return ROW_WORST.get(key, "max")
+
+
 PSRR_LF_HZ, PSRR_HF_HZ = 1e4, 1e7   # the brief's "at 10 kHz" and "at 10 MHz"
 
 
@@ -1138,13 +1153,7 @@ def aggregate(results: list[SimResult], npn: list[dict]) -> tuple[dict, dict]:
         else:  # pragma: no cover
             continue
         detail.setdefault(kind, []).append({"cond": cond, "meta": meta, "m": m})
-    worst = {"vref_v": f"far:{VREF_NOM_V}", "imaster_a": f"far:{IMASTER_NOM_A}",
-             "vref_trimmed_v": f"far:{VREF_NOM_V}", "imaster_untrimmed_a": f"far:{IMASTER_NOM_A}",
-             "trim_step_min_lsb": "min", "trim_range_margin_pct": "min",
-             "iout_a": f"far:{IOUT_NOM_A}", "psrr_10k_db": "min",
-             "psrr_10m_db": "min", "pm_bg_deg": "min", "pm_cg_deg": "min", "gm_bg_db": "min",
-             "gm_cg_db": "min", "rout_min_ohm": "min", "zero_state_ok": "min", "dc_regulation_ok": "min"}
-    rows = {k: _row(v, worst.get(k, "max"), fails[k]) for k, v in pts.items()}
+    rows = {k: _row(v, row_worst(k), fails[k]) for k, v in pts.items()}
     return rows, detail
 
 

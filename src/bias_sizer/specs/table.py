@@ -252,6 +252,12 @@ class Verdict:
         """Distance to the nearest limit in the row's unit (negative = violated)."""
         if self.value is None:
             return None
+        if self.row.stat == "range":   # the measured range must cover the limits: how far beyond each
+            if self.high is None or math.isnan(self.value) or math.isnan(self.high):
+                return None
+            margins = ([self.row.min - self.value] if self.row.min is not None else []) + \
+                ([self.high - self.row.max] if self.row.max is not None else [])
+            return min(margins) if margins else None
         margins = []
         if self.row.min is not None:
             margins.append(self.value - self.row.min)
@@ -327,8 +333,12 @@ def _check_range(row: Row, rng, where: str) -> Verdict:
     if rng is None:
         return Verdict(row, None, where, "not measured")
     lo, hi = float(rng[0]) * row.scale, float(rng[1]) * row.scale
+    limited = row.min is not None or row.max is not None
+    if not limited and (math.isnan(lo) or math.isnan(hi)):
+        return Verdict(row, None, where, "not measured")
+    # a limited row with NaN ends (e.g. the supply row: no supply range regulated) FAILs below
     ok = (row.min is None or lo <= row.min + 1e-9) and (row.max is None or hi >= row.max - 1e-9)
-    status = ("PASS" if ok else "FAIL") if row.min is not None or row.max is not None else "info"
+    status = ("PASS" if ok else "FAIL") if limited else "info"
     return Verdict(row, lo, f"{_fmt(lo)}..{_fmt(hi)} {where}".strip(), status, hi)
 
 
