@@ -18,7 +18,7 @@ bench over all corners, lays out the block, and runs the kit's DRC and LVS and t
 It writes the mismatch report (`build/reports/mismatch.md`). Last come RC extraction, the short
 benches on the extracted netlist, and the spec table. The bench steps go on past a FAIL row; the
 final `check` prints the table and the unmet list, and exits non-zero while a row FAILs (today the
-rows in `specs/unmet.yaml`). The table has a schematic column and an extracted column, with the
+rows in `specs/unmet.yaml`) or is not measured. The table has a schematic column and an extracted column, with the
 brief's and the paper's figures beside ours.
 
 ## The circuit (`src/bias_sizer/circuits/bias_top.sp.j2`)
@@ -105,8 +105,11 @@ spec file: every limit, the temperature and supply ranges, the VDD ramp times, t
 and edge, the settling band, the compliance voltage, the number and size of the outputs and the
 Monte Carlo run count (45 entries from 19 statements). The CI's first step prints that comparison,
 and a test changes each figure in a copy of the spec and expects a difference. The brief is read from
-`../shared/refs/brief.md`, or from `tests/fixtures/brief.md`, a byte copy made by `make brief-copy`
-(a test checks that the two are identical). The bench conditions (ramps, ripple, settling band,
+`../shared/refs/brief.md`, or from `tests/fixtures/brief.md`, a byte copy made by `make brief-copy`,
+which also records its SHA-256 (`tests/fixtures/brief.md.sha256`). A test and the CI's first step
+compare the copy with that record on every run, and byte for byte with the original wherever it is
+on the machine: beside this checkout, or beside the checkout a clean clone was made from. A missing
+copy, a missing or garbled record, or one changed byte fails. The bench conditions (ramps, ripple, settling band,
 compliance, Monte Carlo runs and seed) come from the spec's `design:` block.
 
 No limit is revised or eased: a spec with `revisions:` or an unknown key is refused. The master
@@ -265,6 +268,40 @@ current FAIL for the same reasons):
 The −40..125 °C design meets every row the default meets but one: the 10 kHz PSRR reads 49.90 dB at
 ss/wcs/wcs, 125 °C, 1.08 V (limit 50). It is a spec of its own, not the brief's, so it is not in the
 unmet list; it is recorded here.
+
+### Gates and their edge cases
+
+Every gate has tests at its edges, marked `@pytest.mark.edge("<gate>")`; the unit run (and so CI)
+ends with a table of edge cases per gate and how many failed (`tests/conftest.py`).
+- **Spec rows** (`tests/test_specs_edges.py`): for every row of `specs/bias_top.yaml` and every side
+  of its limit, read from the file, a figure one part in a thousand past the limit (one unit for a
+  limit of 0, 0 for a bool) FAILs, one just inside PASSes, a figure at the limit PASSes unless the
+  row is strict, and an absent entry or failed runs are never a PASS. One item just past the limit
+  among four inside, first, in the middle or last, FAILs and the verdict names it.
+- **Limits held:** every limited row is held either by the requirements comparison or by a table of
+  the limits the requirements do not give (`lvs`, `guard_rings`, `ripple_vref`, `pd_current`,
+  `trim_monotonic`, `trim_range`). A mutation test loosens and tightens each limit of each row (and
+  flips its strictness) in a copy of the spec, and the same holders must report each copy.
+- **Both orders** (`tests/test_worst_orders.py`): every worst, least or greatest figure (the row
+  reduction, the Iq point, the master-current drift, the npn junction maximum, the worst output of
+  ripple, Rout and delivered current, the latest start-up, the supply range, the sizing's worst box-TC
+  corner) is tested on unequal inputs in both orders.
+- **One item alone** (`tests/test_one_item_alone.py`): through the benches' own reduction, one supply
+  end out of regulation, one ramp settling 20.02 µs (and 19.98 µs) after its ramp, one ramp or one
+  operating point in the zero state, one Monte Carlo supply just past 1.5 %, one run out of
+  regulation, one trim corner not monotonic, and one trim corner short of the target at either end.
+- **Missing or garbled input fails:** `bias-sizer check` and `bias-sizer unmet` on a build without
+  results exit 2 with one line naming the missing file; a garbled results file is one line and
+  exit 2; `check` exits 1 while a row it judges is not measured, naming it. A twin fails on a corner
+  the bench did not measure. A corner whose trim bench gave no codes makes the trimmed rows
+  `runs failed`. A Monte Carlo run or a DC point whose table lacks either OTA's loop-error nodes is
+  not regulating.
+- **Planted checker bugs** (`tests/patches/`, `tests/test_planted_checker_bugs.py`): five patches,
+  each applied to a copy of the source tree, never to the tree: min and max swapped in the row
+  reduction, the non-strict limits made strict, the unmet gate letting a worse listed row through,
+  `check` counting a row not measured as a pass, and the box-TC twin's tolerance ten times looser.
+  The named tests must pass on the unpatched copy and fail on the patched one; the list is fixed and
+  runs on every CI run.
 
 ### The one unmet list (`specs/unmet.yaml`)
 
