@@ -333,13 +333,13 @@ def test_every_reduced_row_has_its_alone_cases():
 # (row id, bound, value in the row's unit, strict, where the value comes from)
 TABLE = (
     ("trim_monotonic", "min", 0.0, True,
-     "issue 15 as the row states it: monotonic at every corner, every code step rising (> 0 LSB)"),
+     "the trim DACs' limit as the row states it: monotonic at every corner, every code step rising (> 0 LSB)"),
     ("trim_range", "min", 0.0, True,
-     "issue 15 as the row states it: the range covers the worst corner, a reach beyond the target (> 0 %)"),
+     "the trim DACs' limit as the row states it: the range covers the worst corner, a reach beyond the target (> 0 %)"),
     ("ripple_vref", "max", 1.0, True,
-     "issue 4 as the row states it: '< 1 %', less than, so a figure at 1 % fails"),
+     "the ripple limit on Vref as the row states it: '< 1 %', less than, so a figure at 1 % fails"),
     ("pd_current", "max", 1.0, False,
-     "issue 4's stated limit (the row's own text); README, 'Results of the default design': <= 1 uA"),
+     "the power-down limit the row states; README, 'Results of the default design': <= 1 uA"),
     ("lvs", "min", 1.0, False,
      "the requirements, use case 5 (Layout): the kit's LVS is clean, a match (bool 1)"),
     ("guard_rings", "min", 1.0, False,
