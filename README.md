@@ -540,27 +540,32 @@ is untrimmed).
 
 ### Wall time of `bash .ci/run` from a fresh clone
 
-Measured on this machine from a fresh clone of commit `c9baf51` (`d=$(mktemp -d) && git clone -q .
-$d/p && cd $d/p && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`) with the other six cores idle:
-**15 passed, 0 failed, 3011 s (50 min)**, limit 60 min. The second column is commit `0e53167` (the
-trim DACs in the schematic only, `taskset -c 2,3`, other jobs on some of the other cores).
+Measured on this machine from a fresh clone with an empty HOME (`d=$(mktemp -d) && git clone -q .
+$d/p && cd $d/p && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), the other six cores idle:
+- commit `6a4f5c6` (the gates' edge cases): **16 passed, 0 failed, 5089 s (85 min): over the
+  60-minute limit.** The code added 67 s of unit tests (960 instead of 355). The rest points to this host
+  being slower today: every parallel step took 1.6-2× its time of the `c9baf51` run, and the DRC of the same GDS, run
+  again alone on the idle machine after the CI, took 144 s on cores 0,1 and 116 s on cores 4,5
+  against 104 s inside this run and 68 s in the `c9baf51` run. An earlier commit of the same work (`68474de`:
+  the source changes without the helpers' tests and the later checker fixes) passed on 6 cores
+  (`taskset -c 2-7`) in 2211 s. Cutting the gate's cost without cutting its coverage is the next
+  work item; until then the 60-minute limit on 2 cores is not met on this host.
+- commit `c9baf51` (the DACs drawn): 15 passed, 0 failed, 3011 s (50 min).
 
-| step | 2 cores, the DACs drawn (`c9baf51`) | 2 cores, the DACs in the schematic only (`0e53167`) |
-|---|---|---|
-| install (.venv, .venv-pex; pip's cache warm) + unit tests (355 / 318, `-m "not slow"`) | 349 s (unit tests 305 s) | 207 s (177 s) |
-| spec against the brief | 0 s | 0 s |
-| size (default spec) | 99 s | 62 s |
-| the committed sized netlist against this sizing | 0 s | - |
-| short benches, schematic | 519 s | 417 s |
-| sizing's predictions against the benches | 0 s | 0 s |
-| layout (48 packing runs) / DRC (full deck, 0) / LVS (match, 195 devices) / rings | 87 / 68 / 7 / 0 s | 22 / 65 / 9 / 0 s |
-| RC extraction (kpex R with TICER + CC; 3623 R, 3470 C) | 327 s | 188 s |
-| short benches, extracted (trim at 5 corners, then 18 runs, KLU) | 276 s | 58 s |
-| extraction not vacuous (counts + 2 deliberate parasitics) | 26 s | 16 s |
-| spec table and unmet list | 2 s | 0 s |
-| planted faults (12 / 10, all caught; a netlist fault runs the benches of its rows) | 203 s | 431 s |
-| re-targeted specs (5 sizings, the −40..125 °C design's trim and DC benches) | 1048 s | 888 s |
-| **total** | **3011 s (50 min)** | 2364 s (39 min) |
+| step | 2 cores, `6a4f5c6` | 2 cores, `c9baf51` | 6 cores, `68474de` |
+|---|---|---|---|
+| install (.venv, .venv-pex) + unit tests (`-m "not slow"`) | 405 s (960 tests: 372 s) | 349 s (355 tests: 305 s) | 280 s |
+| spec against the requirements (and the copy's SHA-256) | 0 s | 0 s | 0 s |
+| size (default spec) | 88 s | 99 s | 71 s |
+| short benches, schematic | 867 s | 519 s | 285 s |
+| layout / DRC / LVS / rings | 163 / 104 / 12 / 1 s | 87 / 68 / 7 / 0 s | 63 / 70 / 7 / 0 s |
+| RC extraction (kpex R with TICER + CC; 3623 R, 3470 C) | 643 s | 327 s | 417 s |
+| short benches, extracted | 437 s | 276 s | 184 s |
+| extraction not vacuous | 41 s | 26 s | 14 s |
+| spec table and unmet list | 5 s | 2 s | 2 s |
+| planted faults (12, all caught) | 417 s | 203 s | 208 s |
+| re-targeted specs (5 sizings, the −40..125 °C design's trim and DC benches) | 1905 s | 1048 s | 609 s |
+| **total** | **5089 s** | **3011 s** | **2211 s** |
 
 The drawn DACs cost: the extracted view now runs the trim procedure and every bench at each corner's
 extracted codes (+218 s), the extraction holds twice the coupling capacitors (+139 s), and the
