@@ -12,8 +12,9 @@ import pytest
 from bias_sizer import flow
 from bias_sizer.benches import measure as M
 from bias_sizer.kit.binding import Corner
-from bias_sizer.sim.runner import SimJob, SimResult
+from bias_sizer.sim.runner import SimJob
 from bias_sizer.specs.table import check, load_spec
+from fakes import fake_result, ports_table
 
 SPEC = load_spec(Path(__file__).resolve().parents[1] / "specs" / "bias_top.yaml")
 TEMPS = (-10.0, 27.0, 100.0)
@@ -21,19 +22,12 @@ VDDS = (1.08, 1.2, 1.32)
 
 
 def _ports(n=1, vref=0.6, imaster=50e-6, iout=10e-6):
-    """A port table of n points: Vref, master current, every output at iout (bench signs)."""
-    tab = {"v(vref)": np.full(n, vref, float), "i(vssm)": np.full(n, imaster, float),
-           "i(vdd)": np.full(n, -100e-6)}
-    for s in M.SINKS:
-        tab[f"i(v{s[1:]})"] = np.full(n, -iout)
-    for s in M.SOURCES:
-        tab[f"i(v{s[1:]})"] = np.full(n, iout)
-    return tab
+    """A port table of n points with every output at iout."""
+    return ports_table(n, vref, imaster, iouts={o: iout for o in M.OUTPUTS})
 
 
 def _result(kind, cond, tables, **meta):
-    job = SimJob(f"{kind}_{len(tables)}", "", list(tables), {"kind": kind, "cond": cond} | meta)
-    return SimResult(job, tables, {}, Path("."), 0.0)
+    return fake_result(SimJob(f"{kind}_{len(tables)}", "", list(tables), {"kind": kind, "cond": cond} | meta), tables)
 
 
 def _loop_nodes(err_v=0.0):

@@ -18,6 +18,8 @@ from bias_sizer.benches import measure as M
 from bias_sizer.kit.binding import Corner, ToolError
 from bias_sizer.sim.runner import SimResult
 from bias_sizer.specs.table import check, load_spec
+from fakes import fake_result as _result
+from fakes import ports_table as _ports
 
 SPEC = Path(__file__).resolve().parents[1] / "specs" / "bias_top.yaml"
 TT = Corner()
@@ -27,27 +29,6 @@ TEMPS = (-10.0, 27.0, 100.0)
 
 def _verdicts(rows: dict) -> dict:
     return {v.row.id: v for v in check(load_spec(SPEC), rows)}
-
-
-def _result(job, tables) -> SimResult:
-    return SimResult(job, tables, {}, Path("."), 0.0)
-
-
-def _ports(n: int, vref=0.6, imaster=50e-6, iq=60e-6, iouts: dict | None = None) -> dict:
-    """A port table of n points: Vref, master current, every output at 10 uA unless ``iouts``
-    gives it (delivered current, A), and the supply current that leaves ``iq`` as the quiescent
-    current (supply minus the source outputs: measure._port_currents)."""
-    cur = {o: np.full(n, 10e-6) for o in M.OUTPUTS}
-    for o, x in (iouts or {}).items():
-        cur[o] = np.broadcast_to(np.asarray(x, float), (n,)).copy()
-    tab = {"v(vref)": np.broadcast_to(np.asarray(vref, float), (n,)).copy(),
-           "i(vssm)": np.broadcast_to(np.asarray(imaster, float), (n,)).copy()}
-    for o in M.SINKS:
-        tab[f"i(v{o[1:]})"] = -cur[o]
-    for o in M.SOURCES:
-        tab[f"i(v{o[1:]})"] = cur[o]
-    tab["i(vdd)"] = -(np.broadcast_to(np.asarray(iq, float), (n,)) + sum(cur[o] for o in M.SOURCES))
-    return tab
 
 
 def _dc_result(corner: Corner, vdd: float, imaster=50e-6, iq=60e-6, iouts=None, iouts_comp=None,
